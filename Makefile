@@ -1,0 +1,59 @@
+KIT ?= sky130
+TCLSH ?= tclsh
+BUILD := build/$(KIT)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+SIZES := $(BUILD)/sizes.tcl
+NETLISTS := $(BUILD)/netlist/boot_switch.spice
+BENCHES := $(BUILD)/benches/ron.sp
+LAYOUTS := $(BUILD)/layout/boot_switch.gds
+
+.PHONY: all sizes netlists layouts kits test unit signoff pending clean
+.DELETE_ON_ERROR:
+
+all: sizes netlists layouts
+
+# SIZING
+sizes: $(SIZES)
+
+$(SIZES): spec/$(KIT).tcl size/kits/$(KIT).tcl size/size.tcl
+	$(TCLSH) size/size.tcl $(KIT) $(BUILD)
+
+# Characterising the kit takes a few minutes of ngspice, so its output is
+# committed and only this target remakes it.
+kits:
+	$(TCLSH) size/characterise.tcl $(KIT)
+
+# NETLISTS AND BENCHES
+netlists: $(NETLISTS) $(BENCHES)
+
+$(NETLISTS) $(BENCHES) &: $(SIZES) spec/$(KIT).tcl size/netlist.tcl benches/ron.sp
+	$(TCLSH) size/netlist.tcl $(KIT) $(BUILD)
+
+# LAYOUT
+layouts: $(LAYOUTS)
+
+$(BUILD)/layout/boot_switch.gds: $(SIZES) layout/tile.tcl $(wildcard layout/leaf/$(KIT)/*.tcl)
+	mkdir -p $(BUILD)/layout
+	KIT=$(KIT) BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl < /dev/null
+
+# TESTS AND SIGN-OFF
+test: all unit signoff pending
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+# signoff's last line is the verdict, and only SIGNOFF PASS is signed off.
+# Its exit status is 0 for PASS and OPEN, and not 0 for FAIL and ERROR.
+signoff: all
+	@start=$$(date +%s); \
+	signoff run signoff/sc_integrator_$(KIT).toml; status=$$?; \
+	echo "signoff run for $(KIT) took $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending, what is not met yet:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,299 @@
+namespace eval ::netlist {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # KIT DEVICE NAMES
+    variable prefix {sky130 sky130_fd_pr__}
+
+    # CELL TOPOLOGY
+    # Each device is {name kind size-key drain gate source body}; each
+    # capacitor is {name size-key top bottom}, top plate first as the MIM
+    # extraction reports it.
+    variable cells {}
+    dict set cells boot_switch ports {vin vout clk en vdd vss}
+    dict set cells boot_switch devices {
+        {nand_a    nmos nand_n    ckb         clk      nand_mid    vss}
+        {nand_b    nmos nand_n    nand_mid    en       vss         vss}
+        {nand_c    pmos nand_p    ckb         clk      vdd         vdd}
+        {nand_d    pmos nand_p    ckb         en       vdd         vdd}
+        {inv_n     nmos inv_n     ck          ckb      vss         vss}
+        {inv_p     pmos inv_p     ck          ckb      vdd         vdd}
+        {charge    pmos charge    boot_top    gate     vdd         boot_top}
+        {bottom    nmos bottom    boot_bottom ckb      vss         vss}
+        {connect   pmos connect   gate        gate_ctl boot_top    boot_top}
+        {gate_up   pmos gate_up   gate_ctl    gate     boot_top    boot_top}
+        {gate_down nmos gate_down gate_ctl    ck       boot_bottom vss}
+        {gate_hold nmos gate_hold gate_ctl    gate     boot_bottom vss}
+        {cascode   nmos cascode   gate        vdd      dis_mid     vss}
+        {discharge nmos discharge dis_mid     ckb      vss         vss}
+        {follow    nmos follow    vin         gate     boot_bottom boot_bottom}
+        {main      nmos main      vin         gate     vout        boot_bottom}
+    }
+    dict set cells boot_switch caps {
+        {boot_cap   cap_boot boot_top    boot_bottom}
+        {hold_cap   cap_hold boot_bottom vss}
+    }
+}
+
+# INPUT FILES
+proc ::netlist::read_dict {path name} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set reader [interp create -safe]
+    try {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        if {[catch {$reader eval $text} message]} {
+            error "garbled $path: $message"
+        }
+        if {![$reader eval [list info exists $name]]} {
+            error "$path sets no $name dict"
+        }
+        set value [$reader eval [list set $name]]
+        if {[catch {dict size $value}]} {
+            error "garbled $path: $name is not a dict"
+        }
+    } finally {
+        interp delete $reader
+    }
+    return $value
+}
+
+proc ::netlist::number {value what} {
+    if {![string is double -strict $value] || $value <= 0} {
+        error "garbled sizes: $what is '$value', not a positive number"
+    }
+    return $value
+}
+
+proc ::netlist::model {kit kind} {
+    variable prefix
+    if {![dict exists $prefix $kit]} {
+        error "unknown kit '$kit'"
+    }
+    set names {nmos nfet_01v8 pmos pfet_01v8 cap cap_mim_m3_1}
+    return [dict get $prefix $kit][dict get $names $kind]
+}
+
+proc ::netlist::size_of {sizes cell key fields} {
+    if {![dict exists $sizes $cell $key]} {
+        error "garbled sizes: no entry $cell $key"
+    }
+    set entry [dict get $sizes $cell $key]
+    set values {}
+    foreach field $fields {
+        if {[catch {dict get $entry $field} value]} {
+            error "garbled sizes: $cell $key has no $field"
+        }
+        lappend values [number $value "$cell $key $field"]
+    }
+    return $values
+}
+
+# SUBCIRCUIT
+# A multi-finger device is written as nf parallel copies (m) of one
+# finger, which is what the layout extracts to.
+proc ::netlist::device_line {kit sizes cell device} {
+    lassign $device name kind key drain gate source body
+    lassign [size_of $sizes $cell $key {w l nf}] width length fingers
+    if {$fingers != int($fingers)} {
+        error "garbled sizes: $cell $key nf is not a whole number"
+    }
+    set fingers [expr {int($fingers)}]
+    set finger [format %.3f [expr {double($width) / $fingers}]]
+    set line "X$name $drain $gate $source $body [model $kit $kind] l=[format %.3f $length] w=$finger"
+    if {$fingers > 1} {
+        append line " m=$fingers"
+    }
+    return $line
+}
+
+proc ::netlist::cap_line {kit sizes cell cap} {
+    lassign $cap name key top bottom
+    lassign [size_of $sizes $cell $key {w l}] width length
+    return "X$name $top $bottom [model $kit cap] w=[format %.3f $width] l=[format %.3f $length]"
+}
+
+proc ::netlist::subckt {sizes cell} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        error "unknown cell '$cell'"
+    }
+    if {![dict exists $sizes kit]} {
+        error "garbled sizes: no kit"
+    }
+    set kit [dict get $sizes kit]
+    set lines [list ".subckt $cell [dict get $cells $cell ports]"]
+    foreach device [dict get $cells $cell devices] {
+        lappend lines [device_line $kit $sizes $cell $device]
+    }
+    foreach cap [dict get $cells $cell caps] {
+        lappend lines [cap_line $kit $sizes $cell $cap]
+    }
+    lappend lines ".ends $cell"
+    return [join $lines \n]\n
+}
+
+# STRESS PROBES
+# Every gate-source and gate-drain pair of a cell, as the node names seen
+# from a bench: ports map through the instance's connections, inner nets
+# become xNAME.net.
+proc ::netlist::stress_pairs {cell instance connections} {
+    variable cells
+    set ports [dict get $cells $cell ports]
+    if {[llength $connections] != [llength $ports]} {
+        error "$instance connects [llength $connections] nets to $cell, which has [llength $ports] ports"
+    }
+    set map {}
+    foreach port $ports net $connections {
+        dict set map $port $net
+    }
+    set pairs {}
+    foreach device [dict get $cells $cell devices] {
+        lassign $device name kind key drain gate source
+        set nodes {}
+        foreach net [list $gate $source $drain] {
+            if {[dict exists $map $net]} {
+                lappend nodes [dict get $map $net]
+            } else {
+                lappend nodes [string tolower $instance].$net
+            }
+        }
+        lassign $nodes gate_node source_node drain_node
+        lappend pairs [list $instance.$name gs $gate_node $source_node]
+        lappend pairs [list $instance.$name gd $gate_node $drain_node]
+    }
+    return $pairs
+}
+
+proc ::netlist::stress_control {pairs} {
+    set lines {"let stress_v = 0"}
+    foreach pair $pairs {
+        lassign $pair label kind plus minus
+        lappend lines "let probe = vecmax(abs(v($plus) - v($minus)))" \
+            "if probe > stress_v" \
+            "  let stress_v = probe" \
+            "end"
+    }
+    return [join $lines \n]
+}
+
+# Largest and smallest of ron_0 .. ron_N-1, and their spread in percent.
+proc ::netlist::extremes_control {levels} {
+    set lines {"let ron_max = ron_0" "let ron_min = ron_0"}
+    for {set level 1} {$level < $levels} {incr level} {
+        lappend lines \
+            "if ron_$level > ron_max" "  let ron_max = ron_$level" "end" \
+            "if ron_$level < ron_min" "  let ron_min = ron_$level" "end"
+    }
+    lappend lines "let spread = 100 * (ron_max - ron_min) / ron_min"
+    return [join $lines \n]
+}
+
+# RON BENCH
+proc ::netlist::template {name} {
+    variable root
+    set path [file join $root benches $name]
+    if {![file readable $path]} {
+        error "cannot read bench template $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::netlist::ron_bench {spec} {
+    foreach key {fclk nonoverlap edge} {
+        if {![dict exists $spec $key]} {
+            error "garbled spec: no $key"
+        }
+        number [dict get $spec $key] $key
+    }
+    set period [expr {1.0 / [dict get $spec fclk]}]
+    set edge [dict get $spec edge]
+    set width [expr {$period / 2 - [dict get $spec nonoverlap] - $edge}]
+    set start 10e-9
+    set cycles 8
+    set last [expr {$start + ($cycles - 1) * $period}]
+    set levels 7
+
+    set instances {}
+    set pairs {}
+    set control {}
+    for {set level 0} {$level < $levels} {incr level} {
+        set fraction [format %.6f [expr {double($level) / ($levels - 1)}]]
+        lappend instances \
+            "Vin$level vin$level 0 {$fraction*vdd + dv/2}" \
+            "Vout$level vout$level 0 {$fraction*vdd - dv/2}" \
+            "X$level vin$level vout$level clk en vdd vss boot_switch"
+        lappend pairs {*}[stress_pairs boot_switch X$level \
+            [list vin$level vout$level clk en vdd vss]]
+        lappend control \
+            "meas tran current_$level avg i(Vout$level) from=\$&window_from to=\$&window_to" \
+            "let ron_$level = dv_v / abs(current_$level)" \
+            "echo \"ron_$level = \$&ron_$level\""
+    }
+
+    set on_from [expr {$last + $edge}]
+    set map [list \
+        @PERIOD@ [format %.6e $period] \
+        @WIDTH@ [format %.6e $width] \
+        @EDGE@ [format %.6e $edge] \
+        @START@ [format %.6e $start] \
+        @STOP@ [format %.6e [expr {$start + $cycles * $period}]] \
+        @WINDOW_FROM@ [format %.6e [expr {$on_from + 0.4 * $width}]] \
+        @WINDOW_TO@ [format %.6e [expr {$on_from + 0.95 * $width}]] \
+        @OFF_FROM@ [format %.6e [expr {$on_from + $width + $edge}]] \
+        @OFF_TO@ [format %.6e [expr {$start + $cycles * $period - 2e-9}]] \
+        @OFF_TO_LESS@ [format %.6e [expr {$start + $cycles * $period - 22e-9}]] \
+        @TOP@ [expr {$levels - 1}] \
+        @RON_EXTREMES@ [extremes_control $levels] \
+        @INSTANCES@ [join $instances \n] \
+        @RON@ [join $control \n] \
+        @STRESS@ [stress_control $pairs]]
+    return [string map $map [template ron.sp]]
+}
+
+# COMMAND
+proc ::netlist::write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path.part w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.part $path
+}
+
+proc ::netlist::main {arguments} {
+    variable root
+    if {[llength $arguments] != 2} {
+        error "usage: tclsh size/netlist.tcl KIT OUTDIR"
+    }
+    lassign $arguments kit outdir
+    set spec_path [file join $root spec $kit.tcl]
+    if {![file exists $spec_path]} {
+        error "unknown kit '$kit': no $spec_path"
+    }
+    set spec [read_dict $spec_path spec]
+    set sizes [read_dict [file join $outdir sizes.tcl] sizes]
+    if {[dict get $sizes kit] ne $kit} {
+        error "sizes in $outdir are for [dict get $sizes kit], not $kit"
+    }
+
+    # Build every text before writing any, so bad input leaves nothing behind.
+    set outputs {}
+    dict set outputs netlist/boot_switch.spice \
+        "* boot_switch, written by size/netlist.tcl\n[subckt $sizes boot_switch]"
+    dict set outputs benches/ron.sp [ron_bench $spec]
+    dict for {name text} $outputs {
+        write_file [file join $outdir $name] $text
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::netlist::main $::argv} message]} {
+        puts stderr "netlist: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,871 @@
+#!/usr/bin/env tclsh
+
+namespace eval size {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # LAYOUT ESTIMATES
+    variable diffusion      0.29      ;# um, contacted source or drain strip
+    variable well_margin    0.18      ;# um, well beyond the diffusion on every side
+    variable tap_area       4.0       ;# um^2, well tap with its spacing
+    variable plate_overhang 0.14      ;# um, metal3 bottom plate beyond capm
+    variable plate_cap      12.4e-18  ;# F/um^2, metal3 over field
+    variable wire {top 5e-15 gate 5e-15 pump 3e-15 bottom 5e-15}   ;# F, routing on each node
+
+    # DESIGN TARGETS
+    variable levels        6      ;# input steps from 0 to VDD
+    variable margin        1.25   ;# on ron_max
+    variable boost_min     0.9    ;# Vgs_boot at vin = VDD, over VDD
+    variable pump_min      0.8    ;# pumped gate of charge above VDD, over VDD
+    variable loop_share    0.1    ;# Cb charge time constant over the charge window
+    variable settle_band   0.01
+    variable finger        3.0    ;# um, main, charge and bottom fingers
+    variable follow_ratio  0.2    ;# follow over main
+    variable sizing_corner ss_hot
+    variable typical_corner tt
+    variable floors {charge 1.0 bottom 2.0 pump 0.5}   ;# um, least width of the sized small devices
+
+    # FIXED DEVICES
+    variable fixed {
+        nand_n    {w 1.0 l 0.15 nf 1}
+        nand_p    {w 1.0 l 0.15 nf 1}
+        inv_n     {w 1.0 l 0.15 nf 1}
+        inv_p     {w 2.0 l 0.15 nf 1}
+        gate_up   {w 0.5 l 0.15 nf 1}
+        gate_down {w 0.5 l 0.15 nf 1}
+        gate_hold {w 0.5 l 0.15 nf 1}
+        cascode   {w 1.0 l 0.15 nf 1}
+        discharge {w 1.0 l 0.15 nf 1}
+        connect   {w 2.0 l 0.15 nf 1}
+    }
+
+    variable spec_numbers {
+        vdd fclk osr a1 cload noise_budget noise_floor nonoverlap delay edge
+        settle_time ron_max ron_spread startup_cycles stress_max hand_tolerance
+    }
+    variable spec_pairs {vdd_range temp_range swing}
+}
+
+# INPUTS
+proc size::read_script {path variable} {
+    if {![file exists $path]} {
+        error "missing file $path"
+    }
+    set reader [interp create -safe]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[catch {$reader eval $text} message]} {
+        interp delete $reader
+        error "cannot read $path: $message"
+    }
+    if {[catch {$reader eval [list set $variable]} value]} {
+        interp delete $reader
+        error "$path defines no $variable"
+    }
+    interp delete $reader
+    return $value
+}
+
+proc size::check_spec {spec path} {
+    variable spec_numbers
+    variable spec_pairs
+    if {[catch {dict size $spec}]} {
+        error "$path does not hold a dict"
+    }
+    foreach key $spec_numbers {
+        if {![dict exists $spec $key]} {
+            error "$path has no $key"
+        }
+        set value [dict get $spec $key]
+        if {![string is double -strict $value]} {
+            error "$path: $key is '$value', not a number"
+        }
+        if {$value <= 0} {
+            error "$path: $key must be positive"
+        }
+    }
+    foreach key $spec_pairs {
+        if {![dict exists $spec $key]} {
+            error "$path has no $key"
+        }
+        set pair [dict get $spec $key]
+        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]]
+                || ![string is double -strict [lindex $pair 1]]} {
+            error "$path: $key is '$pair', not two numbers"
+        }
+        if {[lindex $pair 0] >= [lindex $pair 1]} {
+            error "$path: $key must rise from its first to its second value"
+        }
+    }
+    lassign [dict get $spec vdd_range] low high
+    set vdd [dict get $spec vdd]
+    if {$vdd < $low || $vdd > $high} {
+        error "$path: vdd $vdd lies outside vdd_range $low to $high"
+    }
+    if {[dict get $spec nonoverlap] >= 0.5 / [dict get $spec fclk]} {
+        error "$path: nonoverlap leaves no charge window"
+    }
+}
+
+proc size::check_number {kit keys path} {
+    if {![dict exists $kit {*}$keys]} {
+        error "$path has no $keys"
+    }
+    if {![string is double -strict [dict get $kit {*}$keys]]} {
+        error "$path: $keys is not a number"
+    }
+}
+
+proc size::check_kit {kit spec path} {
+    foreach key {grid lmin finger_min mim_min widths corner nmos pmos mim nwell pwell} {
+        if {![dict exists $kit $key]} {
+            error "$path has no $key"
+        }
+    }
+    foreach corner {tt ss_hot ff_cold} {
+        if {![dict exists $kit corner $corner]} {
+            error "$path has no corner $corner"
+        }
+    }
+    foreach corner {tt ss_hot ff_cold} {
+        foreach kind {nmos pmos} {
+            foreach width [dict get $kit widths] {
+                foreach key {kp vth kp_body gamma phi cox cov cja cjp cjg cja_vdd cjp_vdd cjg_vdd} {
+                    check_number $kit [list $kind $corner w$width $key] $path
+                }
+            }
+        }
+        foreach key {ca dw} {
+            check_number $kit [list mim $corner $key] $path
+        }
+        foreach well {nwell pwell} {
+            foreach key {ca cp ca_vdd cp_vdd} {
+                check_number $kit [list $well $corner $key] $path
+            }
+        }
+    }
+    lassign [dict get $spec vdd_range] low high
+    foreach corner {tt ss_hot ff_cold} expected [list [dict get $spec vdd] $low $high] {
+        if {abs([dict get $kit corner $corner vdd] - $expected) > 1e-9} {
+            error "$path was characterised at $corner VDD [dict get $kit corner $corner vdd], the spec asks $expected (run size/characterise.tcl again)"
+        }
+    }
+}
+
+# One corner's device data at the characterised width nearest the finger width.
+proc size::device {kit corner kind finger} {
+    set best {}
+    foreach width [dict get $kit widths] {
+        set distance [expr {abs($width - $finger)}]
+        if {$best eq "" || $distance < [lindex $best 0]} {
+            set best [list $distance $width]
+        }
+    }
+    set key w[lindex $best 1]
+    if {![dict exists $kit $kind $corner $key]} {
+        error "kit has no $kind data at $corner $key"
+    }
+    return [dict get $kit $kind $corner $key]
+}
+
+proc size::data {kit corner kind size} {
+    return [device $kit $corner $kind [expr {[dict get $size w] / [dict get $size nf]}]]
+}
+
+# GRID
+proc size::snap_up {value grid} {
+    return [expr {double(int(ceil($value / $grid - 1e-6))) * $grid}]
+}
+
+# Lengths in um, on a 0.005 um grid, printed without trailing zeros.
+proc size::um {value} {
+    set text [format %.3f $value]
+    regsub {0+$} $text {} text
+    regsub {\.$} $text {.0} text
+    return $text
+}
+
+# Whole fingers of at most the given finger width, with the finger width on the grid.
+proc size::fingers {width finger_max grid finger_min length} {
+    set count [expr {max(1, int(ceil($width / $finger_max - 1e-9)))}]
+    set finger [snap_up [expr {max($width / $count, $finger_min)}] $grid]
+    return [list w [um [expr {$finger * $count}]] l [um $length] nf $count]
+}
+
+# EQUATIONS
+proc size::ron {kp vth width length vgs} {
+    if {$vgs <= $vth} {
+        return Inf
+    }
+    return [expr {1.0 / ($kp * ($width / $length) * ($vgs - $vth))}]
+}
+
+proc size::threshold {vth gamma phi vsb} {
+    return [expr {$vth + $gamma * (sqrt($phi + $vsb) - sqrt($phi))}]
+}
+
+proc size::vgs_boot {cb ct cg vdd vin} {
+    return [expr {(($cb + $ct) * $vdd - ($ct + $cg) * $vin) / ($cb + $ct + $cg)}]
+}
+
+proc size::input_levels {vdd count} {
+    set levels {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend levels [expr {$k * $vdd / $count}]
+    }
+    return $levels
+}
+
+proc size::ron_levels {kp vth width length cb ct cg vdd levels} {
+    set result {}
+    foreach vin $levels {
+        lappend result [ron $kp $vth $width $length [vgs_boot $cb $ct $cg $vdd $vin]]
+    }
+    return $result
+}
+
+proc size::greatest {values} {
+    return [tcl::mathfunc::max {*}$values]
+}
+
+proc size::least {values} {
+    return [tcl::mathfunc::min {*}$values]
+}
+
+proc size::spread {values} {
+    set low [expr {double([least $values])}]
+    return [expr {([greatest $values] - $low) / $low}]
+}
+
+# Fewest fingers of the given width whose worst Ron over the levels meets the limit.
+proc size::main_fingers {kp vth finger length cb ct cg vdd levels limit} {
+    set unit [greatest [ron_levels $kp $vth $finger $length $cb $ct $cg $vdd $levels]]
+    if {$unit == Inf} {
+        error "the bootstrapped gate never clears the main threshold"
+    }
+    return [expr {max(1, int(ceil($unit / $limit - 1e-9)))}]
+}
+
+proc size::mim_cap {side ca dw} {
+    return [expr {$ca * ($side + $dw) ** 2}]
+}
+
+# Smallest square MIM side on the grid holding at least the given capacitance.
+proc size::mim_side {cap ca dw grid minimum} {
+    set side [snap_up [expr {max($minimum, sqrt($cap / $ca) - $dw)}] $grid]
+    while {[mim_cap $side $ca $dw] < $cap * (1 - 1e-12)} {
+        set side [expr {$side + $grid}]
+    }
+    return [um $side]
+}
+
+proc size::boost_ok {cb ct cg vdd} {
+    variable boost_min
+    return [expr {[vgs_boot $cb $ct $cg $vdd $vdd] >= $boost_min * $vdd}]
+}
+
+proc size::spread_ok {kp vth cb ct cg vdd levels limit} {
+    return [expr {[spread [ron_levels $kp $vth 1.0 1.0 $cb $ct $cg $vdd $levels]] <= $limit}]
+}
+
+proc size::boot_cap_passes {side kp vth ct cg vdd levels limit ca dw} {
+    set cb [mim_cap $side $ca $dw]
+    return [expr {[boost_ok $cb $ct $cg $vdd] && [spread_ok $kp $vth $cb $ct $cg $vdd $levels $limit]}]
+}
+
+# Smallest square boot_cap side on the grid for which both the boost and the
+# spread condition hold. Both improve as Cb grows, so a bisection over grid
+# steps finds the edge.
+proc size::boot_cap_side {kp vth ct cg vdd levels limit ca dw grid minimum} {
+    set arguments [list $kp $vth $ct $cg $vdd $levels $limit $ca $dw]
+    set low [expr {int(round($minimum / $grid))}]
+    if {[boot_cap_passes [expr {$low * $grid}] {*}$arguments]} {
+        return [um [expr {$low * $grid}]]
+    }
+    set high [expr {$low * 2}]
+    while {![boot_cap_passes [expr {$high * $grid}] {*}$arguments]} {
+        set high [expr {$high * 2}]
+        if {$high * $grid > 1000} {
+            error "no boot_cap below 1 mm meets the boost and spread targets"
+        }
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[boot_cap_passes [expr {$middle * $grid}] {*}$arguments]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [um [expr {$high * $grid}]]
+}
+
+proc size::charge_window {fclk nonoverlap} {
+    return [expr {0.5 / $fclk - $nonoverlap}]
+}
+
+# Cb charges through charge at the top plate and bottom at the bottom plate, in
+# series. The sum of open-circuit time constants stands for the loop.
+proc size::loop_tau {r_charge cb ct r_bottom c_bottom} {
+    return [expr {$r_charge * ($cb + $ct) + $r_bottom * ($cb + $c_bottom)}]
+}
+
+proc size::charge_ok {tau window} {
+    return [expr {5.0 * $tau < $window}]
+}
+
+proc size::pump_swing {vdd cp cnode} {
+    return [expr {$vdd * $cp / ($cp + $cnode)}]
+}
+
+proc size::pump_ok {vdd cp cnode} {
+    variable pump_min
+    return [expr {[pump_swing $vdd $cp $cnode] >= $pump_min * $vdd}]
+}
+
+# Smallest pump capacitance giving the required swing: Cp >= k/(1-k) Cnode.
+proc size::pump_cap_min {cnode} {
+    variable pump_min
+    return [expr {$pump_min / (1.0 - $pump_min) * $cnode}]
+}
+
+proc size::alpha {window tau} {
+    return [expr {1.0 - exp(-$window / $tau)}]
+}
+
+# Cycles of V(n+1) = V(n) + alpha (target - V(n)) from 0 V until V stays within
+# the band of the target.
+proc size::startup_cycles {alpha band {limit 1000}} {
+    if {$alpha <= 0} {
+        return Inf
+    }
+    set voltage 0.0
+    for {set cycle 1} {$cycle <= $limit} {incr cycle} {
+        set voltage [expr {$voltage + $alpha * (1.0 - $voltage)}]
+        if {1.0 - $voltage <= $band} {
+            return $cycle
+        }
+    }
+    return Inf
+}
+
+# Time constant of a node discharged through devices in series.
+proc size::series_tau {resistances capacitance} {
+    return [expr {[tcl::mathop::+ 0.0 {*}$resistances] * $capacitance}]
+}
+
+proc size::rc_ratio {r_well c_well r_plate c_plate} {
+    return [expr {($r_well * $c_well) / ($r_plate * $c_plate)}]
+}
+
+# Width that brings a device's share of a time constant down to the budget,
+# from its resistance-width product and the capacitance it charges.
+proc size::width_for {unit cap budget} {
+    if {$budget <= 0} {
+        error "no time left for the device in the charge window"
+    }
+    return [expr {$unit * $cap / $budget}]
+}
+
+# NODE CAPACITANCES
+proc size::gate_cap {device size} {
+    set width [dict get $size w]
+    return [expr {[dict get $device cox] * $width * [dict get $size l] + 2.0 * [dict get $device cov] * $width}]
+}
+
+proc size::overlap_cap {device size} {
+    return [expr {[dict get $device cov] * [dict get $size w]}]
+}
+
+# Junction of one terminal. With an even finger count that terminal takes the
+# inner strips only, so it has no outer edge.
+proc size::junction_cap {device size bias} {
+    variable diffusion
+    set width [dict get $size w]
+    set count [dict get $size nf]
+    set finger [expr {$width / $count}]
+    set strips [expr {($count + 1) / 2}]
+    set ends [expr {$count % 2}]
+    set suffix [expr {$bias eq "vdd" ? "_vdd" : ""}]
+    set area [expr {$strips * $finger * $diffusion}]
+    set perimeter [expr {2.0 * $strips * $diffusion + $ends * $finger}]
+    return [expr {[dict get $device cja$suffix] * $area + [dict get $device cjp$suffix] * $perimeter
+        + [dict get $device cjg$suffix] * $width}]
+}
+
+# Rectangle around a device's fingers, in um.
+proc size::footprint {size} {
+    variable diffusion
+    variable well_margin
+    set count [dict get $size nf]
+    set finger [expr {[dict get $size w] / $count}]
+    set length [expr {$count * ([dict get $size l] + $diffusion) + $diffusion + 2.0 * $well_margin}]
+    return [list [expr {$finger + 2.0 * $well_margin}] $length]
+}
+
+proc size::well_cap {well sizes bias} {
+    variable tap_area
+    set area $tap_area
+    set perimeter 0.0
+    foreach size $sizes {
+        lassign [footprint $size] x y
+        set area [expr {$area + $x * $y}]
+    }
+    set perimeter [expr {4.0 * sqrt($area)}]
+    set suffix [expr {$bias eq "vdd" ? "_vdd" : ""}]
+    return [expr {[dict get $well ca$suffix] * $area + [dict get $well cp$suffix] * $perimeter}]
+}
+
+# Every node capacitance the equations use, at one corner.
+proc size::nodes {kit corner sizes} {
+    variable wire
+    variable plate_overhang
+    variable plate_cap
+    foreach name {main follow charge bottom pump connect gate_up gate_hold gate_down cascode} {
+        set $name [dict get $sizes $name]
+        set kind [expr {$name in {connect gate_up} ? "pmos" : "nmos"}]
+        set ${name}_data [data $kit $corner $kind [dict get $sizes $name]]
+    }
+    set mim [dict get $kit mim $corner]
+
+    # boosted node: charge source, connect and gate_up well, top plate routing
+    set ct [expr {[junction_cap $charge_data $charge vdd] + [overlap_cap $charge_data $charge]
+        + [well_cap [dict get $kit nwell $corner] [list $connect $gate_up] vdd]
+        + [overlap_cap $connect_data $connect] + [dict get $wire top]}]
+
+    # gate node: gates of main, follow, gate_hold and gate_up, drains of connect and cascode
+    set cg [expr {[gate_cap $main_data $main] + [gate_cap $follow_data $follow]
+        + [gate_cap $gate_hold_data $gate_hold] + [gate_cap $gate_up_data $gate_up]
+        + [junction_cap $connect_data $connect zero] + [overlap_cap $connect_data $connect]
+        + [junction_cap $cascode_data $cascode vdd] + [overlap_cap $cascode_data $cascode]
+        + [dict get $wire gate]}]
+
+    # pump node: gates of charge and the other pump device, own pump source
+    set cpump [expr {[gate_cap $charge_data $charge] + [gate_cap $pump_data $pump]
+        + [junction_cap $pump_data $pump vdd] + [dict get $wire pump]}]
+
+    # bottom plate, which is also the isolated p-well of main and follow
+    set side [dict get $sizes cap_boot w]
+    set plate [expr {($side + 2.0 * $plate_overhang) ** 2 * $plate_cap}]
+    set cbottom [expr {[well_cap [dict get $kit pwell $corner] [list $main $follow] zero]
+        + 2.0 * [junction_cap $main_data $main zero] + [junction_cap $follow_data $follow zero]
+        + [junction_cap $bottom_data $bottom zero] + [junction_cap $gate_down_data $gate_down zero]
+        + [junction_cap $gate_hold_data $gate_hold zero] + $plate + [dict get $wire bottom]}]
+
+    set cb [mim_cap $side [dict get $mim ca] [dict get $mim dw]]
+    set cp [mim_cap [dict get $sizes cap_pump w] [dict get $mim ca] [dict get $mim dw]]
+    return [list ct $ct cg $cg cpump $cpump cbottom $cbottom cb $cb cp $cp]
+}
+
+# DEVICE RESISTANCES
+proc size::resistances {kit corner sizes nodes} {
+    set vdd [dict get $kit corner $corner vdd]
+    set swing [pump_swing $vdd [dict get $nodes cp] [dict get $nodes cpump]]
+    set result {}
+
+    # charge and pump pull their sources up to VDD with the pumped gate, body at vss
+    foreach name {charge pump} {
+        set size [dict get $sizes $name]
+        set device [data $kit $corner nmos $size]
+        set vth [threshold [dict get $device vth] [dict get $device gamma] [dict get $device phi] $vdd]
+        dict set result $name [ron [dict get $device kp_body] $vth [dict get $size w] [dict get $size l] $swing]
+    }
+
+    # full gate drive with the source on vss
+    foreach name {bottom cascode discharge} {
+        set size [dict get $sizes $name]
+        set device [data $kit $corner nmos $size]
+        dict set result $name [ron [dict get $device kp] [dict get $device vth] [dict get $size w] [dict get $size l] $vdd]
+    }
+    return $result
+}
+
+# BOOTSTRAPPED SWITCH
+proc size::boot_switch {spec kit} {
+    variable fixed
+    variable finger
+    variable levels
+    variable margin
+    variable loop_share
+    variable follow_ratio
+    variable sizing_corner
+    variable floors
+
+    set corner $sizing_corner
+    set vdd [dict get $kit corner $corner vdd]
+    set grid [dict get $kit grid]
+    set finger_min [dict get $kit finger_min]
+    set mim_min [dict get $kit mim_min]
+    set length [dict get $kit lmin]
+    set steps [input_levels $vdd $levels]
+    set limit [expr {[dict get $spec ron_max] / $margin}]
+    set spread_limit [expr {[dict get $spec ron_spread] / 2.0}]
+    set tau_target [expr {$loop_share * [charge_window [dict get $spec fclk] [dict get $spec nonoverlap]]}]
+    set main_device [device $kit $corner nmos $finger]
+    set kp [dict get $main_device kp]
+    set vth [dict get $main_device vth]
+    set mim [dict get $kit mim $corner]
+    set probe [list w $finger l $length nf 1]
+
+    # start from the prototype
+    set sizes $fixed
+    dict set sizes main [fingers 12.0 $finger $grid $finger_min $length]
+    dict set sizes follow [fingers 2.0 $finger $grid $finger_min $length]
+    foreach name {charge bottom pump} {
+        dict set sizes $name [fingers [dict get $floors $name] $finger $grid $finger_min $length]
+    }
+    dict set sizes cap_boot {w 20.0 l 20.0}
+    dict set sizes cap_pump {w 5.0 l 5.0}
+
+    for {set pass 1} {$pass <= 40} {incr pass} {
+        set previous $sizes
+        set nodes [nodes $kit $corner $sizes]
+        set ct [dict get $nodes ct]
+        set cg [dict get $nodes cg]
+
+        # boot_cap first, then main for the worst level
+        set side [boot_cap_side $kp $vth $ct $cg $vdd $steps $spread_limit \
+            [dict get $mim ca] [dict get $mim dw] $grid $mim_min]
+        dict set sizes cap_boot [list w $side l $side]
+        set cb [mim_cap $side [dict get $mim ca] [dict get $mim dw]]
+        set count [main_fingers $kp $vth $finger $length $cb $ct $cg $vdd $steps $limit]
+        dict set sizes main [list w [um [expr {$count * $finger}]] l [um $length] nf $count]
+        dict set sizes follow [fingers [expr {$follow_ratio * $count * $finger}] $finger $grid $finger_min $length]
+
+        # cap_pump for the swing at every corner
+        set side $mim_min
+        foreach other [dict keys [dict get $kit corner]] {
+            set other_nodes [nodes $kit $other $sizes]
+            set other_mim [dict get $kit mim $other]
+            set side [expr {max($side, [mim_side [pump_cap_min [dict get $other_nodes cpump]] \
+                [dict get $other_mim ca] [dict get $other_mim dw] $grid $mim_min])}]
+        }
+        dict set sizes cap_pump [list w [um $side] l [um $side]]
+
+        # bottom keeps its default unless it alone would take half the budget, charge takes the rest
+        set nodes [nodes $kit $corner $sizes]
+        set unit [dict replace $sizes charge $probe bottom $probe pump $probe]
+        set unit_resist [resistances $kit $corner $unit $nodes]
+        set bottom_width [width_for [expr {[dict get $unit_resist bottom] * $finger}] \
+            [expr {$cb + [dict get $nodes cbottom]}] [expr {$tau_target / 2.0}]]
+        dict set sizes bottom [fingers [expr {max([dict get $floors bottom], $bottom_width)}] \
+            $finger $grid $finger_min $length]
+        set resist [resistances $kit $corner $sizes $nodes]
+        set budget [expr {$tau_target - [dict get $resist bottom] * ($cb + [dict get $nodes cbottom])}]
+        set charge_width [width_for [expr {[dict get $unit_resist charge] * $finger}] \
+            [expr {$cb + [dict get $nodes ct]}] $budget]
+        dict set sizes charge [fingers [expr {max([dict get $floors charge], $charge_width)}] \
+            $finger $grid $finger_min $length]
+
+        # pump devices refill their node within the same share of the window
+        set pump_width [width_for [expr {[dict get $unit_resist pump] * $finger}] \
+            [expr {[dict get $nodes cp] + [dict get $nodes cpump]}] $tau_target]
+        dict set sizes pump [fingers [expr {max([dict get $floors pump], $pump_width)}] \
+            $finger $grid $finger_min $length]
+
+        if {$sizes eq $previous} {
+            return $sizes
+        }
+    }
+    error "the boot_switch sizing did not settle in 40 passes"
+}
+
+# Ron at level k of the input, named by its voltage in mV.
+proc size::level_name {corner vdd k levels} {
+    return ron_${corner}_vin[expr {int(round(1000.0 * $k * $vdd / $levels))}]mv_ohm
+}
+
+# Every hand figure of one corner.
+proc size::boot_predict {spec kit sizes corner} {
+    variable levels
+    variable settle_band
+    variable finger
+    set vdd [dict get $kit corner $corner vdd]
+    set nodes [nodes $kit $corner $sizes]
+    set resist [resistances $kit $corner $sizes $nodes]
+    dict with nodes {}
+    set main [dict get $sizes main]
+    set device [data $kit $corner nmos $main]
+    set kp [dict get $device kp]
+    set vth [dict get $device vth]
+    set width [dict get $main w]
+    set length [dict get $main l]
+    set steps [input_levels $vdd $levels]
+    set window [charge_window [dict get $spec fclk] [dict get $spec nonoverlap]]
+
+    set rons [ron_levels $kp $vth $width $length $cb $ct $cg $vdd $steps]
+    set quarter [ron_levels $kp $vth $width $length [expr {$cb / 4.0}] $ct $cg $vdd $steps]
+    set swing [pump_swing $vdd $cp $cpump]
+    set tau [loop_tau [dict get $resist charge] $cb $ct [dict get $resist bottom] $cbottom]
+    set pump_tau [series_tau [dict get $resist pump] [expr {$cp + $cpump}]]
+    set boost_low [vgs_boot $cb $ct $cg $vdd 0.0]
+
+    # The well of main and follow is the bottom-plate net, so both time
+    # constants come from the same node and the same device.
+    set well_rc [series_tau [dict get $resist bottom] $cbottom]
+    set plate_rc [series_tau [dict get $resist bottom] $cbottom]
+
+    set result [dict create \
+        vdd_${corner}_v                   $vdd \
+        boot_cap_${corner}_ff             [expr {$cb * 1e15}] \
+        boost_node_${corner}_ff           [expr {$ct * 1e15}] \
+        gate_node_${corner}_ff            [expr {$cg * 1e15}] \
+        bottom_node_${corner}_ff          [expr {$cbottom * 1e15}] \
+        pump_cap_${corner}_ff             [expr {$cp * 1e15}] \
+        pump_node_${corner}_ff            [expr {$cpump * 1e15}] \
+        vgs_boot_${corner}_vin0_v         $boost_low \
+        vgs_boot_${corner}_vinvdd_v       [vgs_boot $cb $ct $cg $vdd $vdd] \
+        ron_${corner}_vin0_ohm            [lindex $rons 0] \
+        ron_${corner}_vinvdd_ohm          [lindex $rons end] \
+        ron_${corner}_max_ohm             [greatest $rons] \
+        ron_${corner}_min_ohm             [least $rons] \
+        ron_${corner}_spread_pct          [expr {100.0 * [spread $rons]}] \
+        pump_swing_${corner}_v            $swing \
+        pump_gate_${corner}_v             [expr {$vdd + $swing}] \
+        charge_ron_${corner}_ohm          [dict get $resist charge] \
+        bottom_ron_${corner}_ohm          [dict get $resist bottom] \
+        pump_ron_${corner}_ohm            [dict get $resist pump] \
+        cb_charge_tau_${corner}_ns        [expr {$tau * 1e9}] \
+        cb_charge_time_${corner}_ns       [expr {5.0 * $tau * 1e9}] \
+        pump_tau_${corner}_ns             [expr {$pump_tau * 1e9}] \
+        startup_pump_${corner}_cycles     [startup_cycles [alpha $window $pump_tau] $settle_band] \
+        startup_boot_${corner}_cycles     [startup_cycles [alpha $window $tau] $settle_band] \
+        well_rc_${corner}_ns              [expr {$well_rc * 1e9}] \
+        plate_rc_${corner}_ns             [expr {$plate_rc * 1e9}] \
+        well_plate_rc_${corner}_ratio     [rc_ratio [dict get $resist bottom] $cbottom [dict get $resist bottom] $cbottom] \
+        gate_discharge_tau_${corner}_ns   [expr {[series_tau [dict values [dict filter $resist key cascode discharge]] $cg] * 1e9}] \
+        bottom_discharge_tau_${corner}_ns [expr {$plate_rc * 1e9}] \
+        fault_quarter_ron_${corner}_max_ohm [greatest $quarter] \
+        stress_${corner}_x_vdd            [expr {max($boost_low, $swing) / $vdd}]]
+    for {set k 0} {$k <= $levels} {incr k} {
+        dict set result [level_name $corner $vdd $k $levels] [lindex $rons $k]
+    }
+    return $result
+}
+
+proc size::predict_all {spec kit sizes} {
+    set predicted {}
+    foreach corner [dict keys [dict get $kit corner]] {
+        set predicted [dict merge $predicted [boot_predict $spec $kit $sizes $corner]]
+    }
+    dict set predicted charge_window_ns [expr {[charge_window [dict get $spec fclk] [dict get $spec nonoverlap]] * 1e9}]
+    return $predicted
+}
+
+# Limits on the sized design. Each row holds its name, the predicted figure it
+# reads, the value, the relation, the bound, the unit and whether it is met.
+proc size::boot_limits {spec kit predicted} {
+    variable margin
+    variable boost_min
+    variable pump_min
+    variable loop_share
+    variable sizing_corner
+    set c $sizing_corner
+    set vdd [dict get $kit corner $c vdd]
+    set window_ns [expr {[charge_window [dict get $spec fclk] [dict get $spec nonoverlap]] * 1e9}]
+    set rows [list \
+        [list "worst Ron over the levels" ron_${c}_max_ohm <= [expr {[dict get $spec ron_max] / $margin}] ohm] \
+        [list "Ron spread over the levels" ron_${c}_spread_pct <= [expr {50.0 * [dict get $spec ron_spread]}] %] \
+        [list "Vgs_boot at vin = VDD" vgs_boot_${c}_vinvdd_v >= [expr {$boost_min * $vdd}] V] \
+        [list "Cb charge time, 5 tau" cb_charge_time_${c}_ns < $window_ns ns] \
+        [list "Cb charge time constant" cb_charge_tau_${c}_ns <= [expr {$loop_share * $window_ns}] ns] \
+        [list "pump start-up" startup_pump_${c}_cycles <= [dict get $spec startup_cycles] cycles] \
+        [list "Cb start-up" startup_boot_${c}_cycles <= [dict get $spec startup_cycles] cycles] \
+        [list "well RC over bottom-plate RC" well_plate_rc_${c}_ratio <= 1.5 ratio]]
+    foreach corner [dict keys [dict get $kit corner]] {
+        set corner_vdd [dict get $kit corner $corner vdd]
+        lappend rows \
+            [list "pumped gate of charge at $corner" pump_gate_${corner}_v >= [expr {(1.0 + $pump_min) * $corner_vdd}] V] \
+            [list "gate stress at $corner" stress_${corner}_x_vdd <= [dict get $spec stress_max] {x VDD}]
+    }
+    set result {}
+    foreach row $rows {
+        lassign $row name key relation bound unit
+        set value [dict get $predicted $key]
+        lappend result [list $name $key $value $relation $bound $unit [expr "\$value $relation \$bound"]]
+    }
+    return $result
+}
+
+# OUTPUT
+proc size::sizes_text {kit spec cells} {
+    set lines [list "# generated by size/size.tcl" \
+        "dict set sizes kit [dict get $kit name]" "dict set sizes vdd [dict get $spec vdd]"]
+    dict for {cell sizes} $cells {
+        set order {nand_n nand_p inv_n inv_p pump charge bottom connect gate_up gate_down
+            gate_hold cascode discharge follow main cap_boot cap_pump}
+        foreach key $order {
+            lappend lines [format "dict set sizes %s %-9s {%s}" $cell $key [dict get $sizes $key]]
+        }
+    }
+    return [join $lines \n]\n
+}
+
+proc size::number {value} {
+    if {$value == Inf} {
+        return Inf
+    }
+    return [format %.6g $value]
+}
+
+proc size::predicted_text {predicted} {
+    set lines [list "# generated by size/size.tcl"]
+    dict for {name value} $predicted {
+        lappend lines [format "dict set predicted %-36s %s" $name [number $value]]
+    }
+    return [join $lines \n]\n
+}
+
+proc size::report_text {kit spec sizes predicted limits} {
+    variable sizing_corner
+    variable typical_corner
+    set s $sizing_corner
+    set t $typical_corner
+    set setup [dict get $kit corner $s]
+    set lines [list "boot_switch sizing for [dict get $kit name]" "" \
+        "Sized at $s ([dict get $setup process], [dict get $setup temp] C, [dict get $setup vdd] V, caps [dict get $setup caps])." \
+        "Figures at $t are for comparison with ngspice." ""]
+
+    lappend lines "SIZES" [format "%-10s %9s %6s %4s" device "w (um)" "l (um)" nf]
+    foreach key {main follow charge bottom connect pump gate_up gate_down gate_hold cascode discharge nand_n nand_p inv_n inv_p} {
+        set size [dict get $sizes $key]
+        lappend lines [format "%-10s %9s %6s %4s" $key [dict get $size w] [dict get $size l] [dict get $size nf]]
+    }
+    foreach key {cap_boot cap_pump} {
+        set size [dict get $sizes $key]
+        lappend lines [format "%-10s %9s x %s um MIM" $key [dict get $size w] [dict get $size l]]
+    }
+
+    set rows {
+        {boot_cap_%_ff                "boot_cap (Cb)"                 fF}
+        {boost_node_%_ff              "boosted node parasitic (Ct)"   fF}
+        {gate_node_%_ff               "gate node (Cg)"                fF}
+        {bottom_node_%_ff             "bottom-plate node"             fF}
+        {pump_cap_%_ff                "cap_pump"                      fF}
+        {pump_node_%_ff               "pump node"                     fF}
+        {vgs_boot_%_vin0_v            "Vgs_boot at vin = 0"           V}
+        {vgs_boot_%_vinvdd_v          "Vgs_boot at vin = VDD"         V}
+        {ron_%_vin0_ohm               "Ron at vin = 0"                ohm}
+        {ron_%_vinvdd_ohm             "Ron at vin = VDD"              ohm}
+        {ron_%_max_ohm                "Ron worst over the levels"     ohm}
+        {ron_%_spread_pct             "Ron spread"                    %}
+        {pump_gate_%_v                "pumped gate of charge"         V}
+        {charge_ron_%_ohm             "charge Ron"                    ohm}
+        {bottom_ron_%_ohm             "bottom Ron"                    ohm}
+        {pump_ron_%_ohm               "pump device Ron"               ohm}
+        {cb_charge_tau_%_ns           "Cb charge time constant"       ns}
+        {cb_charge_time_%_ns          "Cb charge time (5 tau)"        ns}
+        {startup_pump_%_cycles        "pump start-up"                 cycles}
+        {startup_boot_%_cycles        "Cb start-up"                   cycles}
+        {well_plate_rc_%_ratio        "well RC over bottom-plate RC"  ratio}
+        {gate_discharge_tau_%_ns      "gate discharge time constant"  ns}
+        {bottom_discharge_tau_%_ns    "bottom-plate discharge time constant" ns}
+        {fault_quarter_ron_%_max_ohm  "Ron worst with Cb at a quarter" ohm}
+        {stress_%_x_vdd               "largest |Vgs| over VDD"        {x VDD}}
+    }
+    lappend lines "" "PREDICTED" [format "%-38s %10s %10s  %s" figure $s $t unit]
+    foreach row $rows {
+        lassign $row pattern label unit
+        set values {}
+        foreach corner [list $s $t] {
+            lappend values [number [dict get $predicted [string map [list % $corner] $pattern]]]
+        }
+        lappend lines [format "%-38s %10s %10s  %s" $label {*}$values $unit]
+    }
+
+    variable levels
+    lappend lines "" "Ron over the input levels" [format "%-10s %10s %10s" "vin" $s $t]
+    for {set k 0} {$k <= $levels} {incr k} {
+        set values {}
+        foreach corner [list $s $t] {
+            set vdd [dict get $kit corner $corner vdd]
+            lappend values [format %.2f [dict get $predicted [level_name $corner $vdd $k $levels]]]
+        }
+        lappend lines [format "%-10s %10s %10s  ohm" "$k/$levels VDD" {*}$values]
+    }
+
+    lappend lines "" "LIMITS"
+    foreach row $limits {
+        lassign $row name key value relation bound unit ok
+        lappend lines [format "%-38s %10s %2s %-10s %-7s %s" $name [number $value] $relation [number $bound] $unit \
+            [expr {$ok ? "met" : "MISSED"}]]
+    }
+    return [join $lines \n]\n
+}
+
+# Write every file under a temporary name first, then rename them together.
+proc size::write_files {directory files} {
+    file mkdir $directory
+    set written {}
+    foreach {name text} $files {
+        set temporary [file join $directory .$name.tmp]
+        set handle [open $temporary w]
+        puts -nonewline $handle $text
+        close $handle
+        lappend written $temporary [file join $directory $name]
+    }
+    foreach {temporary final} $written {
+        file rename -force $temporary $final
+    }
+}
+
+# COMMAND
+proc size::run {kit_name outdir} {
+    variable root
+    variable sizing_corner
+    if {![regexp {^[A-Za-z0-9_]+$} $kit_name]} {
+        error "kit name '$kit_name' is not a plain name"
+    }
+    set spec_path [file join $root spec $kit_name.tcl]
+    set kit_path [file join $root size kits $kit_name.tcl]
+    if {![file exists $spec_path] && ![file exists $kit_path]} {
+        error "unknown kit '$kit_name': neither spec/$kit_name.tcl nor size/kits/$kit_name.tcl exists"
+    }
+    if {![file exists $spec_path]} {
+        error "missing spec file spec/$kit_name.tcl"
+    }
+    if {![file exists $kit_path]} {
+        error "kit '$kit_name' is not characterised: no size/kits/$kit_name.tcl (run size/characterise.tcl)"
+    }
+    set spec [read_script $spec_path spec]
+    check_spec $spec $spec_path
+    if {![dict exists $spec kit] || [dict get $spec kit] ne $kit_name} {
+        error "$spec_path is not the spec of kit $kit_name"
+    }
+    set kit [read_script $kit_path kit]
+    check_kit $kit $spec $kit_path
+
+    set sizes [boot_switch $spec $kit]
+    set predicted [predict_all $spec $kit $sizes]
+    set limits [boot_limits $spec $kit $predicted]
+    set missed {}
+    foreach row $limits {
+        if {![lindex $row end]} {
+            lappend missed [lindex $row 0]
+        }
+    }
+    if {[llength $missed]} {
+        error "the sized boot_switch misses: [join $missed {, }]"
+    }
+
+    write_files $outdir [list \
+        sizes.tcl [sizes_text $kit $spec [dict create boot_switch $sizes]] \
+        predicted.tcl [predicted_text $predicted] \
+        size_report.txt [report_text $kit $spec $sizes $predicted $limits]]
+}
+
+proc size::main {arguments} {
+    if {[llength $arguments] != 2} {
+        puts stderr "usage: tclsh size/size.tcl KIT OUTDIR"
+        exit 1
+    }
+    lassign $arguments kit_name outdir
+    if {[catch {run $kit_name $outdir} message]} {
+        puts stderr "size: [lindex [split $message \n] 0]"
+        exit 1
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    size::main $::argv
+}

@@ -1,0 +1,68 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+# LISTED MISSES
+# tests/misses.txt names the test cases that are known to fail, one a line,
+# each followed by its reason. They are reported but do not fail the run.
+set misses {}
+if {![file readable tests/misses.txt]} {
+    puts stderr "tests: cannot read tests/misses.txt"
+    exit 1
+}
+set channel [open tests/misses.txt]
+foreach line [split [read $channel] \n] {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} {
+        continue
+    }
+    dict set misses [lindex $line 0] [lrange $line 1 end]
+}
+close $channel
+
+# RUN EVERY FILE
+set passed 0
+set failed {}
+set files [lsort [glob -nocomplain tests/*.test]]
+if {[llength $files] == 0} {
+    puts stderr "tests: no test files in tests/"
+    exit 1
+}
+foreach file $files {
+    catch {exec [info nameofexecutable] $file -verbose e 2>@1} output
+    puts $output
+    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
+        lappend failed "[file tail $file] (no summary: the file crashed)"
+        continue
+    }
+    if {$skip > 0} {
+        lappend failed "[file tail $file] ($skip skipped)"
+    }
+    incr passed $pass
+    set names [regexp -all -inline -line {^==== (\S+) FAILED} $output]
+    foreach {match name} $names {
+        lappend failed $name
+    }
+    if {[llength $names] / 2 != $fail} {
+        lappend failed "[file tail $file] ($fail failed, [expr {[llength $names] / 2}] named)"
+    }
+}
+
+# SUMMARY
+set unexpected {}
+foreach name $failed {
+    if {[dict exists $misses $name]} {
+        puts "listed miss: $name: [dict get $misses $name]"
+    } else {
+        lappend unexpected $name
+    }
+}
+foreach name [dict keys $misses] {
+    if {$name ni $failed} {
+        lappend unexpected "$name (listed as a miss but passes: take it off tests/misses.txt)"
+    }
+}
+foreach name $unexpected {
+    puts "FAILED: $name"
+}
+puts "$passed passed, [llength $failed] failed"
+exit [expr {[llength $unexpected] > 0}]

@@ -1,0 +1,236 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root size netlist.tcl]
+
+proc sizes_case {} {
+    return [::netlist::read_dict [file join $::root tests cases sizes_sky130.tcl] sizes]
+}
+
+proc scratch {} {
+    set folder [file join [temporaryDirectory] netlist_[pid]_[clock clicks]]
+    file mkdir $folder
+    return $folder
+}
+
+proc run_command {arguments} {
+    set status [catch {exec [info nameofexecutable] [file join $::root size netlist.tcl] {*}$arguments 2>@1} output]
+    return [list $status $output]
+}
+
+proc run_ngspice {deck} {
+    set folder [scratch]
+    set path [file join $folder deck.sp]
+    set channel [open $path w]
+    puts $channel $deck
+    close $channel
+    set ::env(OMP_NUM_THREADS) 1
+    catch {exec ngspice -b $path 2>@1} output
+    file delete -force $folder
+    return $output
+}
+
+proc echoed {output name} {
+    if {![regexp -line "^$name = (\\S+)" $output -> value]} {
+        error "no $name in ngspice output"
+    }
+    return $value
+}
+
+# SUBCIRCUIT
+test subckt-ports {the subcircuit carries the cell's ports in order} -body {
+    lindex [split [::netlist::subckt [sizes_case] boot_switch] \n] 0
+} -result {.subckt boot_switch vin vout clk en vdd vss}
+
+test subckt-every-device {every device and capacitor is written once with a kit model} -body {
+    set text [::netlist::subckt [sizes_case] boot_switch]
+    set count 0
+    foreach line [split $text \n] {
+        if {[regexp {^X\S+ .* sky130_fd_pr__(nfet_01v8|pfet_01v8|cap_mim_m3_1) } $line]} {
+            incr count
+        }
+    }
+    set expected [expr {[llength [dict get $::netlist::cells boot_switch devices]] \
+        + [llength [dict get $::netlist::cells boot_switch caps]]}]
+    expr {$count == $expected}
+} -result 1
+
+test subckt-fingers {a multi-finger device is m copies of one finger} -body {
+    set sizes [sizes_case]
+    dict set sizes boot_switch main {w 9.0 l 0.15 nf 3}
+    regexp -inline -line {^Xmain .*$} [::netlist::subckt $sizes boot_switch]
+} -result {{Xmain vin gate vout boot_bottom sky130_fd_pr__nfet_01v8 l=0.150 w=3.000 m=3}}
+
+test subckt-single-finger {one finger carries no multiplier} -body {
+    regexp -inline -line {^Xfollow .*$} [::netlist::subckt [sizes_case] boot_switch]
+} -result {{Xfollow vin gate boot_bottom boot_bottom sky130_fd_pr__nfet_01v8 l=0.150 w=2.000}}
+
+test subckt-mim-top-first {the MIM top plate is written first} -body {
+    regexp -inline -line {^Xboot_cap \S+ \S+} [::netlist::subckt [sizes_case] boot_switch]
+} -result {{Xboot_cap boot_top boot_bottom}}
+
+test subckt-isolated-well {only main and follow have their body on boot_bottom} -body {
+    set found {}
+    foreach line [split [::netlist::subckt [sizes_case] boot_switch] \n] {
+        if {[regexp {^X(\S+) \S+ \S+ \S+ boot_bottom sky130_fd_pr__nfet} $line -> name]} {
+            lappend found $name
+        }
+    }
+    lsort $found
+} -result {follow main}
+
+# GARBLED SIZES
+test sizes-missing-entry {a missing size entry is an error} -body {
+    set sizes [sizes_case]
+    dict unset sizes boot_switch follow
+    ::netlist::subckt $sizes boot_switch
+} -returnCodes error -match glob -result {*no entry boot_switch follow*}
+
+test sizes-not-a-number {a width that is not a number is an error} -body {
+    set sizes [sizes_case]
+    dict set sizes boot_switch main {w wide l 0.15 nf 4}
+    ::netlist::subckt $sizes boot_switch
+} -returnCodes error -match glob -result {*main w is 'wide'*}
+
+test sizes-zero-width {a width of zero is an error} -body {
+    set sizes [sizes_case]
+    dict set sizes boot_switch main {w 0 l 0.15 nf 4}
+    ::netlist::subckt $sizes boot_switch
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test sizes-fractional-fingers {a finger count that is not whole is an error} -body {
+    set sizes [sizes_case]
+    dict set sizes boot_switch main {w 8 l 0.15 nf 2.5}
+    ::netlist::subckt $sizes boot_switch
+} -returnCodes error -match glob -result {*nf is not a whole number*}
+
+test sizes-unknown-kit {a kit that is not on the machine is an error} -body {
+    set sizes [sizes_case]
+    dict set sizes kit nokit
+    ::netlist::subckt $sizes boot_switch
+} -returnCodes error -result {unknown kit 'nokit'}
+
+test sizes-unknown-cell {an unknown cell is an error} -body {
+    ::netlist::subckt [sizes_case] opamp_nothing
+} -returnCodes error -result {unknown cell 'opamp_nothing'}
+
+# STRESS PROBES
+test stress-pairs-count {two pairs a device, from every instance} -body {
+    llength [::netlist::stress_pairs boot_switch X3 {vin3 vout3 clk en vdd vss}]
+} -result [expr {2 * [llength [dict get $::netlist::cells boot_switch devices]]}]
+
+test stress-pairs-mapping {ports map to bench nets, inner nets to the instance} -body {
+    set pairs [::netlist::stress_pairs boot_switch X3 {vin3 vout3 clk en vdd vss}]
+    lsearch -inline -all -index 0 $pairs X3.main
+} -result {{X3.main gs x3.gate vout3} {X3.main gd x3.gate vin3}}
+
+test stress-pairs-wrong-count {an instance with too few nets is an error} -body {
+    ::netlist::stress_pairs boot_switch X1 {vin vout clk}
+} -returnCodes error -match glob -result {*connects 3 nets*}
+
+# The stress block must keep the greatest of all probes whichever comes first.
+foreach {name order} {first {{a z} {b z}} last {{b z} {a z}}} {
+    test stress-greatest-$name "the greatest voltage wins when it comes $name" -body {
+        set pairs {}
+        foreach pair $order {
+            lappend pairs [list probe gs {*}$pair]
+        }
+        set deck "* stress order\nVa a 0 pwl(0 0 1n 2.5 2n 0)\nVb b 0 pwl(0 0 1n 1.5 2n 0)\nVz z 0 0\nR1 a 0 1k\nR2 b 0 1k\n"
+        append deck ".control\ntran 0.1n 2n\n[::netlist::stress_control $pairs]\necho \"stress_v = \$&stress_v\"\n.endc\n.end\n"
+        format %.3f [echoed [run_ngspice $deck] stress_v]
+    } -result 2.500
+}
+
+# RON EXTREMES
+foreach {name values} {rising {60 70 90} falling {90 70 60} middle {70 90 60}} {
+    test extremes-$name "largest, smallest and spread of $values" -body {
+        set deck "* extremes\nR1 a 0 1\nV1 a 0 1\n.control\nop\n"
+        foreach value $values level {0 1 2} {
+            append deck "let ron_$level = $value\n"
+        }
+        append deck "[::netlist::extremes_control 3]\necho \"ron_max = \$&ron_max\"\necho \"ron_min = \$&ron_min\"\necho \"spread = \$&spread\"\n.endc\n.end\n"
+        set output [run_ngspice $deck]
+        list [echoed $output ron_max] [echoed $output ron_min] [format %.1f [echoed $output spread]]
+    } -result {90 60 50.0}
+}
+
+# RON BENCH
+proc spec_case {} {
+    return [::netlist::read_dict [file join $::root spec sky130.tcl] spec]
+}
+
+test ron-bench-levels {the bench holds seven switches from 0 to VDD} -body {
+    set deck [::netlist::ron_bench [spec_case]]
+    list [regexp -all -line {^X\d+ vin\d+ vout\d+ clk en vdd vss boot_switch$} $deck] \
+        [regexp -line {^Vin6 vin6 0 \{1.000000\*vdd} $deck] \
+        [regexp -line {^Vin0 vin0 0 \{0.000000\*vdd} $deck]
+} -result {7 1 1}
+
+test ron-bench-window {the measuring window lies inside the last on phase} -body {
+    set spec [spec_case]
+    set deck [::netlist::ron_bench $spec]
+    regexp {pulse\(0 \{vdd\} (\S+) (\S+) \S+ (\S+) (\S+)\)} $deck -> start edge width period
+    regexp -line {^let window_from = (\S+)} $deck -> from
+    regexp -line {^let window_to = (\S+)} $deck -> to
+    regexp {tran \S+ (\S+)} $deck -> stop
+    set cycles [expr {round(($stop - $start) / $period)}]
+    set rise [expr {$start + ($cycles - 1) * $period}]
+    list [expr {$from > $rise + $edge}] [expr {$to < $rise + $edge + $width}] [expr {$to > $from}]
+} -result {1 1 1}
+
+test ron-bench-no-fclk {a spec without fclk is an error} -body {
+    set spec [spec_case]
+    dict unset spec fclk
+    ::netlist::ron_bench $spec
+} -returnCodes error -result {garbled spec: no fclk}
+
+test ron-bench-garbled-edge {a spec whose edge is not a number is an error} -body {
+    set spec [spec_case]
+    dict set spec edge fast
+    ::netlist::ron_bench $spec
+} -returnCodes error -match glob -result {*edge is 'fast'*}
+
+# COMMAND
+test command-writes {the command writes the netlist and the bench} -body {
+    set folder [scratch]
+    file copy [file join $::root tests cases sizes_sky130.tcl] [file join $folder sizes.tcl]
+    lassign [run_command [list sky130 $folder]] status output
+    set result [list $status [file exists $folder/netlist/boot_switch.spice] [file exists $folder/benches/ron.sp]]
+    file delete -force $folder
+    set result
+} -result {0 1 1}
+
+test command-nokit {the kit nokit fails and writes nothing} -body {
+    set folder [scratch]
+    file copy [file join $::root tests cases sizes_sky130.tcl] [file join $folder sizes.tcl]
+    lassign [run_command [list nokit $folder]] status output
+    set result [list $status [string match *nokit* $output] [lsort [glob -nocomplain -tails -directory $folder *]]]
+    file delete -force $folder
+    set result
+} -result {1 1 sizes.tcl}
+
+test command-missing-sizes {missing sizes fail and write nothing} -body {
+    set folder [scratch]
+    lassign [run_command [list sky130 $folder]] status output
+    set result [list $status [string match {*cannot read*sizes.tcl*} $output] [glob -nocomplain -directory $folder *]]
+    file delete -force $folder
+    set result
+} -result {1 1 {}}
+
+test command-garbled-sizes {garbled sizes fail and write nothing} -body {
+    set folder [scratch]
+    set channel [open $folder/sizes.tcl w]
+    puts $channel "dict set sizes kit sky130\nset broken \[expr 1 +"
+    close $channel
+    lassign [run_command [list sky130 $folder]] status output
+    set result [list $status [string match *garbled* $output] [lsort [glob -nocomplain -tails -directory $folder *]]]
+    file delete -force $folder
+    set result
+} -result {1 1 sizes.tcl}
+
+test command-usage {a wrong argument count is an error} -body {
+    lindex [run_command {sky130}] 0
+} -result 1
+
+cleanupTests

@@ -1,0 +1,37 @@
+# prasc
+
+prasc sizes, draws and signs off a switched-capacitor integrator stage for a burst-powered audio delta-sigma loop (20 kHz band, fclk = 2.56 MHz, OSR 64). The stage is a fully differential SC integrator with coefficient a1 = Cs/Ci = 0.8587, whose input is sampled by clock-bootstrapped switches. It is built on SKY130 at 1.8 V and on SG13G2 at 1.2 V from the same Tcl sources.
+
+size/size.tcl turns the locked specification (spec/KIT.tcl) and a dict of kit parameters (size/kits/KIT.tcl, characterised from the kit's own models by size/characterise.tcl) into device sizes and a report of the predicted figures. size/netlist.tcl writes the schematic netlists and the ngspice testbenches from those sizes. Magic Tcl scripts under layout/ draw every leaf cell from the same sizes, with Magic's own device generators and our own wiring, wells and guard rings, and layout/tile.tcl assembles the cells and writes GDS.
+
+The first cell built is the bootstrapped sampling switch on SKY130 (doc/boot_switch.md). The op-amp, the capacitor array, the whole stage and the SG13G2 kit follow. Everything that is not built or not met yet is listed in signoff/pending, which `make test` prints.
+
+## Use
+
+On a fresh machine with the tools below:
+
+    make          # sizes, netlists, benches and layouts (KIT=sky130, the default for now)
+    make test     # unit tests, then `signoff run` for each configuration, then signoff/pending
+
+Build outputs go to build/KIT/ and are never committed. `make kits` characterises the kit again and rewrites size/kits/KIT.tcl.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcllib and tcltest | sizing, netlisting, tests |
+| ngspice 45 | testbenches and kit characterisation |
+| Magic with the kit's tech files | layout and extraction |
+| Netgen, KLayout | LVS and DRC, run by signoff |
+| signoff | the project's sign-off |
+| make, patch | the flow, planted faults |
+
+The kits are read from $PDK_ROOT (sky130A and ihp-sg13g2). .ci/run installs the Debian packages (tcl, tcllib, make, patch, git) and stops with an error when one of the EDA tools is missing.
+
+## Sign-off
+
+Sign-off is the installed command `signoff`, which the project needs and does not contain. `make test` runs `signoff run signoff/sc_integrator_KIT.toml` whole on what `make` has just built. It runs the kit's DRC, LVS and parasitic extraction, simulates the project's testbenches on the extracted netlists at tt, ss_hot and ff_cold, and holds every figure against the locked limits in signoff/sc_integrator_KIT.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+LVS on both kits is signoff's comparison of Magic's extraction with the schematic by Netgen. The KLayout LVS deck of SG13G2 is not run by the project.
+
+The specification files spec/*.tcl and signoff/*.limits.toml are copies of the locked specification and are never edited here. They are refreshed with `rsync -rl --exclude pending` from the lock.
