@@ -9,20 +9,20 @@ namespace eval size {
     variable tap_area       4.0       ;# um^2, well tap with its spacing
     variable plate_overhang 0.14      ;# um, metal3 bottom plate beyond capm
     variable plate_cap      12.4e-18  ;# F/um^2, metal3 over field
-    variable wire {top 5e-15 gate 5e-15 pump 3e-15 bottom 5e-15}   ;# F, routing on each node
+    variable wire {top 5e-15 gate 5e-15 bottom 5e-15}   ;# F, routing on each node
 
     # DESIGN TARGETS
     variable levels        6      ;# input steps from 0 to VDD
     variable margin        1.25   ;# on ron_max
     variable boost_min     0.9    ;# Vgs_boot at vin = VDD, over VDD
-    variable pump_min      0.8    ;# pumped gate of charge above VDD, over VDD
+    variable dip_max       0.05   ;# bottom-plate dip on the turn-on edge, over VDD
     variable loop_share    0.1    ;# Cb charge time constant over the charge window
     variable settle_band   0.01
-    variable finger        3.0    ;# um, main, charge and bottom fingers
+    variable finger        3.0    ;# um, widest finger
     variable follow_ratio  0.2    ;# follow over main
     variable sizing_corner ss_hot
     variable typical_corner tt
-    variable floors {charge 1.0 bottom 2.0 pump 0.5}   ;# um, least width of the sized small devices
+    variable floors {charge 1.0 bottom 2.0}   ;# um, least width of the sized small devices
 
     # FIXED DEVICES
     variable fixed {
@@ -204,8 +204,8 @@ proc size::threshold {vth gamma phi vsb} {
     return [expr {$vth + $gamma * (sqrt($phi + $vsb) - sqrt($phi))}]
 }
 
-proc size::vgs_boot {cb ct cg vdd vin} {
-    return [expr {(($cb + $ct) * $vdd - ($ct + $cg) * $vin) / ($cb + $ct + $cg)}]
+proc size::vgs_boot {cb ct cg cbody vdd vin} {
+    return [expr {(($cb + $ct) * $vdd - ($ct + $cg) * $vin) / ($cb + $ct + $cg + $cbody)}]
 }
 
 proc size::input_levels {vdd count} {
@@ -216,10 +216,10 @@ proc size::input_levels {vdd count} {
     return $levels
 }
 
-proc size::ron_levels {kp vth width length cb ct cg vdd levels} {
+proc size::ron_levels {kp vth width length cb ct cg cbody vdd levels} {
     set result {}
     foreach vin $levels {
-        lappend result [ron $kp $vth $width $length [vgs_boot $cb $ct $cg $vdd $vin]]
+        lappend result [ron $kp $vth $width $length [vgs_boot $cb $ct $cg $cbody $vdd $vin]]
     }
     return $result
 }
@@ -238,8 +238,8 @@ proc size::spread {values} {
 }
 
 # Fewest fingers of the given width whose worst Ron over the levels meets the limit.
-proc size::main_fingers {kp vth finger length cb ct cg vdd levels limit} {
-    set unit [greatest [ron_levels $kp $vth $finger $length $cb $ct $cg $vdd $levels]]
+proc size::main_fingers {kp vth finger length cb ct cg cbody vdd levels limit} {
+    set unit [greatest [ron_levels $kp $vth $finger $length $cb $ct $cg $cbody $vdd $levels]]
     if {$unit == Inf} {
         error "the bootstrapped gate never clears the main threshold"
     }
@@ -259,25 +259,25 @@ proc size::mim_side {cap ca dw grid minimum} {
     return [um $side]
 }
 
-proc size::boost_ok {cb ct cg vdd} {
+proc size::boost_ok {cb ct cg cbody vdd} {
     variable boost_min
-    return [expr {[vgs_boot $cb $ct $cg $vdd $vdd] >= $boost_min * $vdd}]
+    return [expr {[vgs_boot $cb $ct $cg $cbody $vdd $vdd] >= $boost_min * $vdd}]
 }
 
-proc size::spread_ok {kp vth cb ct cg vdd levels limit} {
-    return [expr {[spread [ron_levels $kp $vth 1.0 1.0 $cb $ct $cg $vdd $levels]] <= $limit}]
+proc size::spread_ok {kp vth cb ct cg cbody vdd levels limit} {
+    return [expr {[spread [ron_levels $kp $vth 1.0 1.0 $cb $ct $cg $cbody $vdd $levels]] <= $limit}]
 }
 
-proc size::boot_cap_passes {side kp vth ct cg vdd levels limit ca dw} {
+proc size::boot_cap_passes {side kp vth ct cg cbody vdd levels limit ca dw} {
     set cb [mim_cap $side $ca $dw]
-    return [expr {[boost_ok $cb $ct $cg $vdd] && [spread_ok $kp $vth $cb $ct $cg $vdd $levels $limit]}]
+    return [expr {[boost_ok $cb $ct $cg $cbody $vdd] && [spread_ok $kp $vth $cb $ct $cg $cbody $vdd $levels $limit]}]
 }
 
 # Smallest square boot_cap side on the grid for which both the boost and the
 # spread condition hold. Both improve as Cb grows, so a bisection over grid
 # steps finds the edge.
-proc size::boot_cap_side {kp vth ct cg vdd levels limit ca dw grid minimum} {
-    set arguments [list $kp $vth $ct $cg $vdd $levels $limit $ca $dw]
+proc size::boot_cap_side {kp vth ct cg cbody vdd levels limit ca dw grid minimum} {
+    set arguments [list $kp $vth $ct $cg $cbody $vdd $levels $limit $ca $dw]
     set low [expr {int(round($minimum / $grid))}]
     if {[boot_cap_passes [expr {$low * $grid}] {*}$arguments]} {
         return [um [expr {$low * $grid}]]
@@ -300,6 +300,31 @@ proc size::boot_cap_side {kp vth ct cg vdd levels limit ca dw grid minimum} {
     return [um [expr {$high * $grid}]]
 }
 
+# On the turn-on edge the bottom plate floats until follow conducts, while
+# connect fills the gate from Cb. About half of VDD on the gate side is drawn
+# before follow takes over, and the bottom-plate node absorbs it.
+proc size::bottom_dip {cgate cbottom vdd} {
+    return [expr {$cgate * $vdd / 2.0 / $cbottom}]
+}
+
+proc size::dip_ok {cgate cbottom vdd} {
+    variable dip_max
+    return [expr {[bottom_dip $cgate $cbottom $vdd] <= $dip_max * $vdd}]
+}
+
+# Least hold_cap side that keeps the dip within its limit, given the rest of
+# the bottom-plate node.
+proc size::hold_side {cgate cother vdd ca dw grid minimum} {
+    set side $minimum
+    while {![dip_ok $cgate [expr {$cother + [mim_cap $side $ca $dw]}] $vdd]} {
+        set side [expr {$side + $grid}]
+        if {$side > 1000} {
+            error "no hold_cap below 1 mm holds the bottom-plate dip"
+        }
+    }
+    return [um $side]
+}
+
 proc size::charge_window {fclk nonoverlap} {
     return [expr {0.5 / $fclk - $nonoverlap}]
 }
@@ -312,21 +337,6 @@ proc size::loop_tau {r_charge cb ct r_bottom c_bottom} {
 
 proc size::charge_ok {tau window} {
     return [expr {5.0 * $tau < $window}]
-}
-
-proc size::pump_swing {vdd cp cnode} {
-    return [expr {$vdd * $cp / ($cp + $cnode)}]
-}
-
-proc size::pump_ok {vdd cp cnode} {
-    variable pump_min
-    return [expr {[pump_swing $vdd $cp $cnode] >= $pump_min * $vdd}]
-}
-
-# Smallest pump capacitance giving the required swing: Cp >= k/(1-k) Cnode.
-proc size::pump_cap_min {cnode} {
-    variable pump_min
-    return [expr {$pump_min / (1.0 - $pump_min) * $cnode}]
 }
 
 proc size::alpha {window tau} {
@@ -416,60 +426,60 @@ proc size::well_cap {well sizes bias} {
     return [expr {[dict get $well ca$suffix] * $area + [dict get $well cp$suffix] * $perimeter}]
 }
 
-# Every node capacitance the equations use, at one corner.
+# Every node capacitance the equations use, at one corner. A capacitance
+# between boot_top and gate holds no net charge once connect joins them, so
+# only capacitance to nodes that stay put, or to vss, is counted.
 proc size::nodes {kit corner sizes} {
     variable wire
     variable plate_overhang
     variable plate_cap
-    foreach name {main follow charge bottom pump connect gate_up gate_hold gate_down cascode} {
+    foreach name {main follow charge bottom connect gate_up gate_hold gate_down cascode} {
         set $name [dict get $sizes $name]
-        set kind [expr {$name in {connect gate_up} ? "pmos" : "nmos"}]
+        set kind [expr {$name in {charge connect gate_up} ? "pmos" : "nmos"}]
         set ${name}_data [data $kit $corner $kind [dict get $sizes $name]]
     }
     set mim [dict get $kit mim $corner]
 
-    # boosted node: charge source, connect and gate_up well, top plate routing
-    set ct [expr {[junction_cap $charge_data $charge vdd] + [overlap_cap $charge_data $charge]
-        + [well_cap [dict get $kit nwell $corner] [list $connect $gate_up] vdd]
-        + [overlap_cap $connect_data $connect] + [dict get $wire top]}]
+    # boosted node: n-well of charge, connect and gate_up, the vdd source of charge in that well, top plate routing
+    set ct [expr {[well_cap [dict get $kit nwell $corner] [list $charge $connect $gate_up] vdd]
+        + [junction_cap $charge_data $charge zero] + [dict get $wire top]}]
 
-    # gate node: gates of main, follow, gate_hold and gate_up, drains of connect and cascode
-    set cg [expr {[gate_cap $main_data $main] + [gate_cap $follow_data $follow]
-        + [gate_cap $gate_hold_data $gate_hold] + [gate_cap $gate_up_data $gate_up]
-        + [junction_cap $connect_data $connect zero] + [overlap_cap $connect_data $connect]
-        + [junction_cap $cascode_data $cascode vdd] + [overlap_cap $cascode_data $cascode]
-        + [dict get $wire gate]}]
+    # The gate side splits by what its far plate does. Overlaps onto vin and
+    # vout sit at the input in both phases; the channel and body of main and
+    # follow, and gate_hold's source, are at vss while off and at the input
+    # while on, because the body is the bottom plate. Charge conservation
+    # puts only the first kind, with ct, into the slope of Vgs_boot.
+    set cg [expr {2.0 * [overlap_cap $main_data $main] + [overlap_cap $follow_data $follow]}]
+    set cbody [expr {[gate_cap $main_data $main] - 2.0 * [overlap_cap $main_data $main]
+        + [gate_cap $follow_data $follow] - [overlap_cap $follow_data $follow]
+        + [gate_cap $gate_hold_data $gate_hold]}]
 
-    # pump node: gates of charge and the other pump device, own pump source
-    set cpump [expr {[gate_cap $charge_data $charge] + [gate_cap $pump_data $pump]
-        + [junction_cap $pump_data $pump vdd] + [dict get $wire pump]}]
+    # gate wiring, the cascode drain and charge's gate face fixed nodes
+    set ct [expr {$ct + [dict get $wire gate] + [gate_cap $charge_data $charge]
+        + [junction_cap $cascode_data $cascode vdd] + [overlap_cap $cascode_data $cascode]}]
 
     # bottom plate, which is also the isolated p-well of main and follow
     set side [dict get $sizes cap_boot w]
     set plate [expr {($side + 2.0 * $plate_overhang) ** 2 * $plate_cap}]
+    set chold [mim_cap [dict get $sizes cap_hold w] [dict get $mim ca] [dict get $mim dw]]
     set cbottom [expr {[well_cap [dict get $kit pwell $corner] [list $main $follow] zero]
         + 2.0 * [junction_cap $main_data $main zero] + [junction_cap $follow_data $follow zero]
         + [junction_cap $bottom_data $bottom zero] + [junction_cap $gate_down_data $gate_down zero]
-        + [junction_cap $gate_hold_data $gate_hold zero] + $plate + [dict get $wire bottom]}]
+        + [junction_cap $gate_hold_data $gate_hold zero] + $plate + $chold + [dict get $wire bottom]}]
 
     set cb [mim_cap $side [dict get $mim ca] [dict get $mim dw]]
-    set cp [mim_cap [dict get $sizes cap_pump w] [dict get $mim ca] [dict get $mim dw]]
-    return [list ct $ct cg $cg cpump $cpump cbottom $cbottom cb $cb cp $cp]
+    return [list ct $ct cg $cg cbody $cbody cbottom $cbottom cb $cb chold $chold]
 }
 
 # DEVICE RESISTANCES
-proc size::resistances {kit corner sizes nodes} {
+proc size::resistances {kit corner sizes} {
     set vdd [dict get $kit corner $corner vdd]
-    set swing [pump_swing $vdd [dict get $nodes cp] [dict get $nodes cpump]]
     set result {}
 
-    # charge and pump pull their sources up to VDD with the pumped gate, body at vss
-    foreach name {charge pump} {
-        set size [dict get $sizes $name]
-        set device [data $kit $corner nmos $size]
-        set vth [threshold [dict get $device vth] [dict get $device gamma] [dict get $device phi] $vdd]
-        dict set result $name [ron [dict get $device kp_body] $vth [dict get $size w] [dict get $size l] $swing]
-    }
+    # charge ends its stroke with the gate at vss and its well, boot_top, at VDD like its source
+    set size [dict get $sizes charge]
+    set device [data $kit $corner pmos $size]
+    dict set result charge [ron [dict get $device kp] [dict get $device vth] [dict get $size w] [dict get $size l] $vdd]
 
     # full gate drive with the source on vss
     foreach name {bottom cascode discharge} {
@@ -507,61 +517,59 @@ proc size::boot_switch {spec kit} {
     set mim [dict get $kit mim $corner]
     set probe [list w $finger l $length nf 1]
 
-    # start from the prototype
+    # first guess
     set sizes $fixed
     dict set sizes main [fingers 12.0 $finger $grid $finger_min $length]
     dict set sizes follow [fingers 2.0 $finger $grid $finger_min $length]
-    foreach name {charge bottom pump} {
+    foreach name {charge bottom} {
         dict set sizes $name [fingers [dict get $floors $name] $finger $grid $finger_min $length]
     }
     dict set sizes cap_boot {w 20.0 l 20.0}
-    dict set sizes cap_pump {w 5.0 l 5.0}
+    dict set sizes cap_hold {w 7.0 l 7.0}
 
     for {set pass 1} {$pass <= 40} {incr pass} {
         set previous $sizes
         set nodes [nodes $kit $corner $sizes]
         set ct [dict get $nodes ct]
         set cg [dict get $nodes cg]
+        set cbody [dict get $nodes cbody]
 
         # boot_cap first, then main for the worst level
-        set side [boot_cap_side $kp $vth $ct $cg $vdd $steps $spread_limit \
+        set side [boot_cap_side $kp $vth $ct $cg $cbody $vdd $steps $spread_limit \
             [dict get $mim ca] [dict get $mim dw] $grid $mim_min]
         dict set sizes cap_boot [list w $side l $side]
         set cb [mim_cap $side [dict get $mim ca] [dict get $mim dw]]
-        set count [main_fingers $kp $vth $finger $length $cb $ct $cg $vdd $steps $limit]
+        set count [main_fingers $kp $vth $finger $length $cb $ct $cg $cbody $vdd $steps $limit]
         dict set sizes main [list w [um [expr {$count * $finger}]] l [um $length] nf $count]
         dict set sizes follow [fingers [expr {$follow_ratio * $count * $finger}] $finger $grid $finger_min $length]
 
-        # cap_pump for the swing at every corner
-        set side $mim_min
-        foreach other [dict keys [dict get $kit corner]] {
-            set other_nodes [nodes $kit $other $sizes]
-            set other_mim [dict get $kit mim $other]
-            set side [expr {max($side, [mim_side [pump_cap_min [dict get $other_nodes cpump]] \
-                [dict get $other_mim ca] [dict get $other_mim dw] $grid $mim_min])}]
-        }
-        dict set sizes cap_pump [list w [um $side] l [um $side]]
-
         # bottom keeps its default unless it alone would take half the budget, charge takes the rest
         set nodes [nodes $kit $corner $sizes]
-        set unit [dict replace $sizes charge $probe bottom $probe pump $probe]
-        set unit_resist [resistances $kit $corner $unit $nodes]
+        set unit [dict replace $sizes charge $probe bottom $probe]
+        set unit_resist [resistances $kit $corner $unit]
         set bottom_width [width_for [expr {[dict get $unit_resist bottom] * $finger}] \
             [expr {$cb + [dict get $nodes cbottom]}] [expr {$tau_target / 2.0}]]
         dict set sizes bottom [fingers [expr {max([dict get $floors bottom], $bottom_width)}] \
             $finger $grid $finger_min $length]
-        set resist [resistances $kit $corner $sizes $nodes]
+        set resist [resistances $kit $corner $sizes]
         set budget [expr {$tau_target - [dict get $resist bottom] * ($cb + [dict get $nodes cbottom])}]
         set charge_width [width_for [expr {[dict get $unit_resist charge] * $finger}] \
             [expr {$cb + [dict get $nodes ct]}] $budget]
         dict set sizes charge [fingers [expr {max([dict get $floors charge], $charge_width)}] \
             $finger $grid $finger_min $length]
 
-        # pump devices refill their node within the same share of the window
-        set pump_width [width_for [expr {[dict get $unit_resist pump] * $finger}] \
-            [expr {[dict get $nodes cp] + [dict get $nodes cpump]}] $tau_target]
-        dict set sizes pump [fingers [expr {max([dict get $floors pump], $pump_width)}] \
-            $finger $grid $finger_min $length]
+        # hold_cap last, at the corner that needs the most, since the MIM
+        # is smallest where the capacitors are low
+        set hold $mim_min
+        foreach other [dict keys [dict get $kit corner]] {
+            set nodes [nodes $kit $other $sizes]
+            set other_mim [dict get $kit mim $other]
+            set cgate [expr {[dict get $nodes cg] + [dict get $nodes cbody]}]
+            set cother [expr {[dict get $nodes cbottom] - [dict get $nodes chold]}]
+            set hold [expr {max($hold, [hold_side $cgate $cother [dict get $kit corner $other vdd] \
+                [dict get $other_mim ca] [dict get $other_mim dw] $grid $mim_min])}]
+        }
+        dict set sizes cap_hold [list w $hold l $hold]
 
         if {$sizes eq $previous} {
             return $sizes
@@ -579,10 +587,9 @@ proc size::level_name {corner vdd k levels} {
 proc size::boot_predict {spec kit sizes corner} {
     variable levels
     variable settle_band
-    variable finger
     set vdd [dict get $kit corner $corner vdd]
     set nodes [nodes $kit $corner $sizes]
-    set resist [resistances $kit $corner $sizes $nodes]
+    set resist [resistances $kit $corner $sizes]
     dict with nodes {}
     set main [dict get $sizes main]
     set device [data $kit $corner nmos $main]
@@ -593,12 +600,10 @@ proc size::boot_predict {spec kit sizes corner} {
     set steps [input_levels $vdd $levels]
     set window [charge_window [dict get $spec fclk] [dict get $spec nonoverlap]]
 
-    set rons [ron_levels $kp $vth $width $length $cb $ct $cg $vdd $steps]
-    set quarter [ron_levels $kp $vth $width $length [expr {$cb / 4.0}] $ct $cg $vdd $steps]
-    set swing [pump_swing $vdd $cp $cpump]
+    set rons [ron_levels $kp $vth $width $length $cb $ct $cg $cbody $vdd $steps]
+    set quarter [ron_levels $kp $vth $width $length [expr {$cb / 4.0}] $ct $cg $cbody $vdd $steps]
     set tau [loop_tau [dict get $resist charge] $cb $ct [dict get $resist bottom] $cbottom]
-    set pump_tau [series_tau [dict get $resist pump] [expr {$cp + $cpump}]]
-    set boost_low [vgs_boot $cb $ct $cg $vdd 0.0]
+    set boost_low [vgs_boot $cb $ct $cg $cbody $vdd 0.0]
 
     # The well of main and follow is the bottom-plate net, so both time
     # constants come from the same node and the same device.
@@ -609,34 +614,30 @@ proc size::boot_predict {spec kit sizes corner} {
         vdd_${corner}_v                   $vdd \
         boot_cap_${corner}_ff             [expr {$cb * 1e15}] \
         boost_node_${corner}_ff           [expr {$ct * 1e15}] \
-        gate_node_${corner}_ff            [expr {$cg * 1e15}] \
+        gate_input_node_${corner}_ff      [expr {$cg * 1e15}] \
+        gate_body_node_${corner}_ff       [expr {$cbody * 1e15}] \
         bottom_node_${corner}_ff          [expr {$cbottom * 1e15}] \
-        pump_cap_${corner}_ff             [expr {$cp * 1e15}] \
-        pump_node_${corner}_ff            [expr {$cpump * 1e15}] \
+        bottom_dip_${corner}_v            [bottom_dip [expr {$cg + $cbody}] $cbottom $vdd] \
+        hold_cap_${corner}_ff             [expr {$chold * 1e15}] \
         vgs_boot_${corner}_vin0_v         $boost_low \
-        vgs_boot_${corner}_vinvdd_v       [vgs_boot $cb $ct $cg $vdd $vdd] \
+        vgs_boot_${corner}_vinvdd_v       [vgs_boot $cb $ct $cg $cbody $vdd $vdd] \
         ron_${corner}_vin0_ohm            [lindex $rons 0] \
         ron_${corner}_vinvdd_ohm          [lindex $rons end] \
         ron_${corner}_max_ohm             [greatest $rons] \
         ron_${corner}_min_ohm             [least $rons] \
         ron_${corner}_spread_pct          [expr {100.0 * [spread $rons]}] \
-        pump_swing_${corner}_v            $swing \
-        pump_gate_${corner}_v             [expr {$vdd + $swing}] \
         charge_ron_${corner}_ohm          [dict get $resist charge] \
         bottom_ron_${corner}_ohm          [dict get $resist bottom] \
-        pump_ron_${corner}_ohm            [dict get $resist pump] \
         cb_charge_tau_${corner}_ns        [expr {$tau * 1e9}] \
         cb_charge_time_${corner}_ns       [expr {5.0 * $tau * 1e9}] \
-        pump_tau_${corner}_ns             [expr {$pump_tau * 1e9}] \
-        startup_pump_${corner}_cycles     [startup_cycles [alpha $window $pump_tau] $settle_band] \
         startup_boot_${corner}_cycles     [startup_cycles [alpha $window $tau] $settle_band] \
         well_rc_${corner}_ns              [expr {$well_rc * 1e9}] \
         plate_rc_${corner}_ns             [expr {$plate_rc * 1e9}] \
         well_plate_rc_${corner}_ratio     [rc_ratio [dict get $resist bottom] $cbottom [dict get $resist bottom] $cbottom] \
-        gate_discharge_tau_${corner}_ns   [expr {[series_tau [dict values [dict filter $resist key cascode discharge]] $cg] * 1e9}] \
+        gate_discharge_tau_${corner}_ns   [expr {[series_tau [dict values [dict filter $resist key cascode discharge]] [expr {$cg + $cbody}]] * 1e9}] \
         bottom_discharge_tau_${corner}_ns [expr {$plate_rc * 1e9}] \
         fault_quarter_ron_${corner}_max_ohm [greatest $quarter] \
-        stress_${corner}_x_vdd            [expr {max($boost_low, $swing) / $vdd}]]
+        stress_${corner}_x_vdd            [expr {$boost_low / $vdd}]]
     for {set k 0} {$k <= $levels} {incr k} {
         dict set result [level_name $corner $vdd $k $levels] [lindex $rons $k]
     }
@@ -656,8 +657,8 @@ proc size::predict_all {spec kit sizes} {
 # reads, the value, the relation, the bound, the unit and whether it is met.
 proc size::boot_limits {spec kit predicted} {
     variable margin
+    variable dip_max
     variable boost_min
-    variable pump_min
     variable loop_share
     variable sizing_corner
     set c $sizing_corner
@@ -669,14 +670,11 @@ proc size::boot_limits {spec kit predicted} {
         [list "Vgs_boot at vin = VDD" vgs_boot_${c}_vinvdd_v >= [expr {$boost_min * $vdd}] V] \
         [list "Cb charge time, 5 tau" cb_charge_time_${c}_ns < $window_ns ns] \
         [list "Cb charge time constant" cb_charge_tau_${c}_ns <= [expr {$loop_share * $window_ns}] ns] \
-        [list "pump start-up" startup_pump_${c}_cycles <= [dict get $spec startup_cycles] cycles] \
         [list "Cb start-up" startup_boot_${c}_cycles <= [dict get $spec startup_cycles] cycles] \
-        [list "well RC over bottom-plate RC" well_plate_rc_${c}_ratio <= 1.5 ratio]]
+        [list "well RC over bottom-plate RC" well_plate_rc_${c}_ratio <= 1.5 ratio] \
+        [list "bottom-plate dip on the turn-on edge" bottom_dip_${c}_v <= [expr {$dip_max * $vdd}] V]]
     foreach corner [dict keys [dict get $kit corner]] {
-        set corner_vdd [dict get $kit corner $corner vdd]
-        lappend rows \
-            [list "pumped gate of charge at $corner" pump_gate_${corner}_v >= [expr {(1.0 + $pump_min) * $corner_vdd}] V] \
-            [list "gate stress at $corner" stress_${corner}_x_vdd <= [dict get $spec stress_max] {x VDD}]
+        lappend rows [list "gate stress at $corner" stress_${corner}_x_vdd <= [dict get $spec stress_max] {x VDD}]
     }
     set result {}
     foreach row $rows {
@@ -691,10 +689,12 @@ proc size::boot_limits {spec kit predicted} {
 proc size::sizes_text {kit spec cells} {
     set lines [list "# generated by size/size.tcl" \
         "dict set sizes kit [dict get $kit name]" "dict set sizes vdd [dict get $spec vdd]"]
+    set order {
+        boot_switch {nand_n nand_p inv_n inv_p charge bottom connect gate_up gate_down
+            gate_hold cascode discharge follow main cap_boot cap_hold}
+    }
     dict for {cell sizes} $cells {
-        set order {nand_n nand_p inv_n inv_p pump charge bottom connect gate_up gate_down
-            gate_hold cascode discharge follow main cap_boot cap_pump}
-        foreach key $order {
+        foreach key [dict get $order $cell] {
             lappend lines [format "dict set sizes %s %-9s {%s}" $cell $key [dict get $sizes $key]]
         }
     }
@@ -719,6 +719,7 @@ proc size::predicted_text {predicted} {
 proc size::report_text {kit spec sizes predicted limits} {
     variable sizing_corner
     variable typical_corner
+    variable levels
     set s $sizing_corner
     set t $typical_corner
     set setup [dict get $kit corner $s]
@@ -727,11 +728,11 @@ proc size::report_text {kit spec sizes predicted limits} {
         "Figures at $t are for comparison with ngspice." ""]
 
     lappend lines "SIZES" [format "%-10s %9s %6s %4s" device "w (um)" "l (um)" nf]
-    foreach key {main follow charge bottom connect pump gate_up gate_down gate_hold cascode discharge nand_n nand_p inv_n inv_p} {
+    foreach key {main follow charge bottom connect gate_up gate_down gate_hold cascode discharge nand_n nand_p inv_n inv_p} {
         set size [dict get $sizes $key]
         lappend lines [format "%-10s %9s %6s %4s" $key [dict get $size w] [dict get $size l] [dict get $size nf]]
     }
-    foreach key {cap_boot cap_pump} {
+    foreach key {cap_boot cap_hold} {
         set size [dict get $sizes $key]
         lappend lines [format "%-10s %9s x %s um MIM" $key [dict get $size w] [dict get $size l]]
     }
@@ -739,23 +740,21 @@ proc size::report_text {kit spec sizes predicted limits} {
     set rows {
         {boot_cap_%_ff                "boot_cap (Cb)"                 fF}
         {boost_node_%_ff              "boosted node parasitic (Ct)"   fF}
-        {gate_node_%_ff               "gate node (Cg)"                fF}
+        {gate_input_node_%_ff         "gate to vin and vout (Cg)"     fF}
+        {gate_body_node_%_ff          "gate to body (Cbody)"          fF}
         {bottom_node_%_ff             "bottom-plate node"             fF}
-        {pump_cap_%_ff                "cap_pump"                      fF}
-        {pump_node_%_ff               "pump node"                     fF}
+        {hold_cap_%_ff                "hold_cap"                      fF}
+        {bottom_dip_%_v               "bottom-plate dip at turn-on"   V}
         {vgs_boot_%_vin0_v            "Vgs_boot at vin = 0"           V}
         {vgs_boot_%_vinvdd_v          "Vgs_boot at vin = VDD"         V}
         {ron_%_vin0_ohm               "Ron at vin = 0"                ohm}
         {ron_%_vinvdd_ohm             "Ron at vin = VDD"              ohm}
         {ron_%_max_ohm                "Ron worst over the levels"     ohm}
         {ron_%_spread_pct             "Ron spread"                    %}
-        {pump_gate_%_v                "pumped gate of charge"         V}
         {charge_ron_%_ohm             "charge Ron"                    ohm}
         {bottom_ron_%_ohm             "bottom Ron"                    ohm}
-        {pump_ron_%_ohm               "pump device Ron"               ohm}
         {cb_charge_tau_%_ns           "Cb charge time constant"       ns}
         {cb_charge_time_%_ns          "Cb charge time (5 tau)"        ns}
-        {startup_pump_%_cycles        "pump start-up"                 cycles}
         {startup_boot_%_cycles        "Cb start-up"                   cycles}
         {well_plate_rc_%_ratio        "well RC over bottom-plate RC"  ratio}
         {gate_discharge_tau_%_ns      "gate discharge time constant"  ns}
@@ -773,7 +772,6 @@ proc size::report_text {kit spec sizes predicted limits} {
         lappend lines [format "%-38s %10s %10s  %s" $label {*}$values $unit]
     }
 
-    variable levels
     lappend lines "" "Ron over the input levels" [format "%-10s %10s %10s" "vin" $s $t]
     for {set k 0} {$k <= $levels} {incr k} {
         set values {}
@@ -797,12 +795,19 @@ proc size::report_text {kit spec sizes predicted limits} {
 proc size::write_files {directory files} {
     file mkdir $directory
     set written {}
-    foreach {name text} $files {
-        set temporary [file join $directory .$name.tmp]
-        set handle [open $temporary w]
-        puts -nonewline $handle $text
-        close $handle
-        lappend written $temporary [file join $directory $name]
+    try {
+        foreach {name text} $files {
+            set temporary [file join $directory .$name.tmp]
+            lappend written $temporary [file join $directory $name]
+            set handle [open $temporary w]
+            puts -nonewline $handle $text
+            close $handle
+        }
+    } on error {message options} {
+        foreach {temporary final} $written {
+            file delete $temporary
+        }
+        return -options $options $message
     }
     foreach {temporary final} $written {
         file rename -force $temporary $final
@@ -812,7 +817,6 @@ proc size::write_files {directory files} {
 # COMMAND
 proc size::run {kit_name outdir} {
     variable root
-    variable sizing_corner
     if {![regexp {^[A-Za-z0-9_]+$} $kit_name]} {
         error "kit name '$kit_name' is not a plain name"
     }

@@ -15,7 +15,11 @@ foreach line [split [read $channel] \n] {
     if {$line eq "" || [string index $line 0] eq "#"} {
         continue
     }
-    dict set misses [lindex $line 0] [lrange $line 1 end]
+    if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
+        puts stderr "tests: a listed miss needs a name and a reason: $line"
+        exit 1
+    }
+    dict set misses $name $reason
 }
 close $channel
 
