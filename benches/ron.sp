@@ -43,6 +43,12 @@ meas tran cross_near when cb_voltage=$&level_near rise=1 from=@OFF_FROM@
 let charge_tau = 1e9 * (cross_near - cross_far) / ln(4)
 echo "charge_tau_ns = $&charge_tau"
 
+* CHARGE WELL FORWARD BIAS
+* The source of charge is p+ at vdd in the n-well on boot_top, so the
+* junction conducts whenever boot_top falls below vdd.
+@FORWARD@
+echo "well_forward_v = $&forward_v"
+
 * DEVICE STRESS
 @STRESS@
 let stress = stress_v / vdd_v

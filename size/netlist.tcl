@@ -191,6 +191,17 @@ proc ::netlist::extremes_control {levels} {
     return [join $lines \n]
 }
 
+# Largest forward bias of charge's source junction, vdd over boot_top, over
+# every switch of the bench.
+proc ::netlist::forward_control {levels} {
+    set lines {"let forward_v = 0"}
+    for {set level 0} {$level < $levels} {incr level} {
+        lappend lines "let probe = vecmax(v(vdd) - v(x$level.boot_top))" \
+            "if probe > forward_v" "  let forward_v = probe" "end"
+    }
+    return [join $lines \n]
+}
+
 # RON BENCH
 proc ::netlist::template {name} {
     variable root
@@ -250,6 +261,7 @@ proc ::netlist::ron_bench {spec} {
         @OFF_TO_LESS@ [format %.6e [expr {$start + $cycles * $period - 22e-9}]] \
         @TOP@ [expr {$levels - 1}] \
         @RON_EXTREMES@ [extremes_control $levels] \
+        @FORWARD@ [forward_control $levels] \
         @INSTANCES@ [join $instances \n] \
         @RON@ [join $control \n] \
         @STRESS@ [stress_control $pairs]]

@@ -9,7 +9,10 @@ namespace eval size {
     variable tap_area       4.0       ;# um^2, well tap with its spacing
     variable plate_overhang 0.14      ;# um, metal3 bottom plate beyond capm
     variable plate_cap      12.4e-18  ;# F/um^2, metal3 over field
-    variable wire {top 5e-15 gate 5e-15 bottom 5e-15}   ;# F, routing on each node
+    # Routing on each node, from the extracted boot_switch layout: the gate's
+    # coupling to gate_ctl and boot_bottom moves with the body, the rest of
+    # the gate and boot_top routing faces fixed nets.
+    variable wire {top 15e-15 gate 12e-15 gate_body 10e-15 bottom 30e-15}   ;# F
 
     # DESIGN TARGETS
     variable levels        6      ;# input steps from 0 to VDD
@@ -23,6 +26,10 @@ namespace eval size {
     variable sizing_corner ss_hot
     variable typical_corner tt
     variable floors {charge 1.0 bottom 2.0}   ;# um, least width of the sized small devices
+    # On the turn-off edge the bottom plate must fall at least as fast as the
+    # gate empties, or boot_top stays near vin + VDD over an empty gate and
+    # charge and gate_up see more than VDD.
+    variable bottom_over_discharge 2.0
 
     # FIXED DEVICES
     variable fixed {
@@ -452,7 +459,7 @@ proc size::nodes {kit corner sizes} {
     set cg [expr {2.0 * [overlap_cap $main_data $main] + [overlap_cap $follow_data $follow]}]
     set cbody [expr {[gate_cap $main_data $main] - 2.0 * [overlap_cap $main_data $main]
         + [gate_cap $follow_data $follow] - [overlap_cap $follow_data $follow]
-        + [gate_cap $gate_hold_data $gate_hold]}]
+        + [gate_cap $gate_hold_data $gate_hold] + [dict get $wire gate_body]}]
 
     # gate wiring, the cascode drain and charge's gate face fixed nodes
     set ct [expr {$ct + [dict get $wire gate] + [gate_cap $charge_data $charge]
@@ -500,6 +507,7 @@ proc size::boot_switch {spec kit} {
     variable follow_ratio
     variable sizing_corner
     variable floors
+    variable bottom_over_discharge
 
     set corner $sizing_corner
     set vdd [dict get $kit corner $corner vdd]
@@ -549,6 +557,7 @@ proc size::boot_switch {spec kit} {
         set unit_resist [resistances $kit $corner $unit]
         set bottom_width [width_for [expr {[dict get $unit_resist bottom] * $finger}] \
             [expr {$cb + [dict get $nodes cbottom]}] [expr {$tau_target / 2.0}]]
+        set bottom_width [expr {max($bottom_width, $bottom_over_discharge * [dict get $sizes discharge w])}]
         dict set sizes bottom [fingers [expr {max([dict get $floors bottom], $bottom_width)}] \
             $finger $grid $finger_min $length]
         set resist [resistances $kit $corner $sizes]
@@ -650,12 +659,14 @@ proc size::predict_all {spec kit sizes} {
         set predicted [dict merge $predicted [boot_predict $spec $kit $sizes $corner]]
     }
     dict set predicted charge_window_ns [expr {[charge_window [dict get $spec fclk] [dict get $spec nonoverlap]] * 1e9}]
+    dict set predicted bottom_discharge_ratio [expr {double([dict get $sizes bottom w]) / [dict get $sizes discharge w]}]
     return $predicted
 }
 
 # Limits on the sized design. Each row holds its name, the predicted figure it
 # reads, the value, the relation, the bound, the unit and whether it is met.
 proc size::boot_limits {spec kit predicted} {
+    variable bottom_over_discharge
     variable margin
     variable dip_max
     variable boost_min
@@ -672,7 +683,8 @@ proc size::boot_limits {spec kit predicted} {
         [list "Cb charge time constant" cb_charge_tau_${c}_ns <= [expr {$loop_share * $window_ns}] ns] \
         [list "Cb start-up" startup_boot_${c}_cycles <= [dict get $spec startup_cycles] cycles] \
         [list "well RC over bottom-plate RC" well_plate_rc_${c}_ratio <= 1.5 ratio] \
-        [list "bottom-plate dip on the turn-on edge" bottom_dip_${c}_v <= [expr {$dip_max * $vdd}] V]]
+        [list "bottom-plate dip on the turn-on edge" bottom_dip_${c}_v <= [expr {$dip_max * $vdd}] V] \
+        [list "bottom over discharge width" bottom_discharge_ratio >= $bottom_over_discharge ratio]]
     foreach corner [dict keys [dict get $kit corner]] {
         lappend rows [list "gate stress at $corner" stress_${corner}_x_vdd <= [dict get $spec stress_max] {x VDD}]
     }

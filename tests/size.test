@@ -184,6 +184,15 @@ test size-5.5 {boot_cap side stops at the least MIM side} {
     size::boot_cap_side 1.2e-4 0.49 0 0 0 1.62 {0 1.62} 0.075 2.23e-15 0.245 0.005 2.0
 } 2.0
 
+# TURN-OFF ORDER
+test size-5.10 {a wider discharge path makes bottom wider too} {
+    set saved $size::fixed
+    dict set size::fixed discharge {w 2.0 l 0.15 nf 1}
+    set sizes [size::boot_switch $size_spec $size_kit]
+    set size::fixed $saved
+    expr {[dict get $sizes bottom w] >= 2.0 * [dict get $sizes discharge w]}
+} 1
+
 # BOTTOM-PLATE DIP
 test size-5.6 {the dip is half of VDD on the gate side shared onto the bottom plate} {
     size_test::near [size::bottom_dip 20e-15 200e-15 1.8] 0.09
@@ -382,7 +391,7 @@ test size-11.1 {every limit row flips just past its bound} {
         }
     }
     list [llength $rows] $wrong
-} {11 {}}
+} {12 {}}
 
 test size-11.2 {the charge limit is strict: five time constants equal to the window miss} {
     set window [dict get $size_predicted charge_window_ns]

@@ -1,0 +1,283 @@
+namespace eval ::tile {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # PORTS
+    # {name edges use class}, in the order of the schematic's subcircuit
+    variable ports {
+        {vin  left       signal inout}
+        {vout right      signal inout}
+        {clk  {left right} signal input}
+        {en   {left right} signal input}
+        {vdd  {left right} power  inout}
+        {vss  {left right} ground inout}
+    }
+
+    variable cap_gap    2.2   ;# switch top to the capacitor plates (um)
+    variable stub_width 0.40
+    variable stub_pitch 0.80
+    variable partial {}
+}
+
+proc ::tile::units {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc ::tile::paint_rect {layer x0 y0 x1 y1} {
+    box values [units $x0]i [units $y0]i [units $x1]i [units $y1]i
+    paint $layer
+}
+
+proc ::tile::square {layer x y side} {
+    set half [expr {$side / 2.0}]
+    paint_rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc ::tile::snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+# INPUT
+proc ::tile::project_path {value} {
+    variable root
+    if {[file pathtype $value] eq "relative"} {
+        return [file join $root $value]
+    }
+    return $value
+}
+
+proc ::tile::read_sizes {path} {
+    if {![file readable $path]} {
+        error "cannot read sizes file $path"
+    }
+    set reader [interp create]
+    try {
+        if {[catch {$reader eval [list source $path]} message]} {
+            error "garbled $path: $message"
+        }
+        if {![$reader eval {info exists sizes}]} {
+            error "$path sets no sizes dict"
+        }
+        set sizes [$reader eval {set sizes}]
+    } finally {
+        interp delete $reader
+    }
+    if {[catch {dict size $sizes}]} {
+        error "garbled $path: sizes is not a dict"
+    }
+    if {![dict exists $sizes kit] || [dict get $sizes kit] ne "sky130"} {
+        error "$path is not a sky130 sizes file"
+    }
+    foreach key {nand_n nand_p inv_n inv_p charge bottom connect gate_up
+                 gate_down gate_hold cascode discharge follow main} {
+        ::switch_leaf::device_size $sizes $key
+    }
+    foreach key {cap_boot cap_hold} {
+        foreach field {w l} {
+            ::cap_leaf::side $sizes $key $field
+        }
+    }
+    return $sizes
+}
+
+# CAPACITOR STUBS
+# The x of a stub inside [low, high], as near the middle as the metal3
+# columns of the switch and the stubs already placed allow.
+proc ::tile::stub_x {net low high bottom top blocked} {
+    variable stub_pitch
+    set middle [expr {($low + $high) / 2.0}]
+    set best {}
+    for {set x [snap $low]} {$x <= $high + 1e-9} {set x [expr {$x + 0.05}]} {
+        set clear 1
+        foreach column $blocked {
+            lassign $column other_x other_low other_high
+            if {abs($x - $other_x) < $stub_pitch - 1e-6 && $bottom < $other_high && $other_low < $top} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear && ($best eq "" || abs($x - $middle) < abs($best - $middle))} {
+            set best $x
+        }
+    }
+    if {$best eq ""} {
+        error "layout: no room for the $net stub between x $low and $high"
+    }
+    return [snap $best]
+}
+
+# Each capacitor terminal drops on metal3 to its track in the switch
+# channel.
+proc ::tile::stubs {switch caps caps_x caps_y} {
+    variable stub_width
+    set tracks [dict get $switch tracks]
+    set spans [dict get $switch spans]
+    set blocked [dict get $switch columns]
+    set half [expr {$stub_width / 2.0}]
+    set track_half [expr {[dict get $switch track_width] / 2.0}]
+
+    dict for {net terminal} [dict get $caps terminals] {
+        lassign $terminal layer low high edge
+        set low [expr {$caps_x + $low + 0.6}]
+        set high [expr {$caps_x + $high - 0.6}]
+        set edge [expr {$caps_y + $edge}]
+        set track [dict get $tracks $net]
+        set x [stub_x $net $low $high [expr {$track - $half}] $edge $blocked]
+        lappend blocked [list $x [expr {$track - $half}] $edge $net]
+
+        # The via3 under the top plate is held 1.34 um below the capm,
+        # because its metal3 is not on the bottom plate's net.
+        if {$layer eq "m4"} {
+            set via_y [expr {$caps_y - 1.6}]
+            paint_rect m4 [expr {$x - 0.3}] [expr {$via_y - 0.3}] [expr {$x + 0.3}] [expr {$edge + 0.3}]
+            square via3 $x $via_y 0.32
+            square m3 $x $via_y 0.44
+            set stub_top $via_y
+        } else {
+            set stub_top [expr {$edge + 0.1}]
+        }
+        paint_rect m3 [expr {$x - $half}] [expr {$track - $half}] [expr {$x + $half}] $stub_top
+        square via2 $x $track 0.28
+        square m3 $x $track $stub_width
+
+        lassign [dict get $spans $net] track_low track_high
+        if {$x - 0.23 < $track_low} {
+            paint_rect m2 [expr {$x - 0.23}] [expr {$track - $track_half}] \
+                $track_low [expr {$track + $track_half}]
+        }
+        if {$x + 0.23 > $track_high} {
+            paint_rect m2 $track_high [expr {$track - $track_half}] \
+                [expr {$x + 0.23}] [expr {$track + $track_half}]
+        }
+    }
+}
+
+# PINS
+# Metal2 pins over the track ends at the cell edges.
+proc ::tile::pins {switch left right} {
+    variable ports
+    set tracks [dict get $switch tracks]
+    set half [expr {[dict get $switch track_width] / 2.0}]
+    set index 1
+    foreach port $ports {
+        lassign $port net edges use class
+        set y [dict get $tracks $net]
+        foreach edge $edges {
+            if {$edge eq "left"} {
+                set x0 $left
+                set x1 1.0
+            } else {
+                set x0 [expr {[dict get $switch width] - 1.0}]
+                set x1 $right
+            }
+            paint_rect m2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+            label $net c metal2
+            port make $index
+            port use $use
+            port class $class
+        }
+        incr index
+    }
+}
+
+# Magic stamps the library and each structure with the time of writing,
+# even under nodatestamp. Copying the zero creation date over every
+# modification date makes a rebuild byte-identical.
+proc ::tile::clear_dates {path} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set offset 0
+    set size [string length $data]
+    while {$offset + 4 <= $size} {
+        binary scan $data @${offset}Sucu length type
+        if {$length < 4} {
+            break
+        }
+        if {($type == 0x01 || $type == 0x05) && $length == 28} {
+            set created [string range $data [expr {$offset + 4}] [expr {$offset + 15}]]
+            set data [string replace $data [expr {$offset + 16}] [expr {$offset + 27}] $created]
+        }
+        incr offset $length
+    }
+    set channel [open $path wb]
+    puts -nonewline $channel $data
+    close $channel
+}
+
+# BUILD
+# BOOT_SWITCH_SIZES and BOOT_SWITCH_OUT override the sizes file and the
+# output folder, relative to the project root.
+proc ::tile::main {} {
+    variable root
+    variable cap_gap
+    variable partial
+    global env
+
+    set sizes_path [project_path build/sky130/sizes.tcl]
+    if {[info exists env(BOOT_SWITCH_SIZES)]} {
+        set sizes_path [project_path $env(BOOT_SWITCH_SIZES)]
+    }
+    set out_dir [project_path build/sky130/layout]
+    if {[info exists env(BOOT_SWITCH_OUT)]} {
+        set out_dir [project_path $env(BOOT_SWITCH_OUT)]
+    }
+    if {[tech name] ne "sky130A"} {
+        error "Magic has loaded technology [tech name], not sky130A"
+    }
+    box values 0 0 1um 1um
+    if {[box width] != 200} {
+        error "Magic's internal grid is not 0.005 um"
+    }
+
+    source [file join $root layout leaf sky130 switch.tcl]
+    source [file join $root layout leaf sky130 boot_cap.tcl]
+    set sizes [read_sizes $sizes_path]
+
+    set switch [::switch_leaf::draw $sizes boot_switch_fets]
+    set caps [::cap_leaf::draw $sizes boot_switch_caps]
+
+    # PLACEMENT
+    # Switch at the origin, capacitors centred above it.
+    ::switch_leaf::new_cell boot_switch
+    getcell boot_switch_fets child 0 0 parent 0 0
+    set width [dict get $switch width]
+    set caps_x [snap [expr {($width - [dict get $caps width]) / 2.0}]]
+    set caps_y [snap [expr {[dict get $switch height] + $cap_gap}]]
+    getcell boot_switch_caps child 0 0 parent [units $caps_x]i [units $caps_y]i
+    stubs $switch $caps $caps_x $caps_y
+
+    set left [expr {min(0, $caps_x)}]
+    set right [expr {max($width, $caps_x + [dict get $caps width])}]
+    pins $switch $left $right
+    set top [expr {$caps_y + [dict get $caps height]}]
+    property FIXED_BBOX "[units $left] 0 [units $right] [units $top]"
+
+    # OUTPUT
+    file mkdir $out_dir
+    set gds [file join $out_dir boot_switch.gds]
+    set lef [file join $out_dir boot_switch.lef]
+    set partial [list $gds.part $lef.part]
+    gds nodatestamp yes
+    gds write $gds.part
+    lef write $lef.part -hide
+    foreach path $partial {
+        if {![file exists $path]} {
+            error "Magic wrote no $path"
+        }
+    }
+    clear_dates $gds.part
+    file rename -force $gds.part $gds
+    file rename -force $lef.part $lef
+    set partial {}
+    puts [format "tile: boot_switch is %.3f x %.3f um" [expr {$right - $left}] $top]
+}
+
+if {[catch {::tile::main} message]} {
+    puts stderr "tile: $message"
+    foreach path $::tile::partial {
+        file delete $path
+    }
+    exit 1
+}
+exit 0
