@@ -8,7 +8,7 @@ NETLISTS := $(BUILD)/netlist/boot_switch.spice
 BENCHES := $(BUILD)/benches/ron.sp
 LAYOUTS := $(BUILD)/layout/boot_switch.gds
 
-.PHONY: all sizes netlists layouts kits test unit signoff pending clean
+.PHONY: all sizes netlists layouts kits test unit signoff hand pending clean
 .DELETE_ON_ERROR:
 
 all: sizes netlists layouts
@@ -35,10 +35,11 @@ layouts: $(LAYOUTS)
 
 $(BUILD)/layout/boot_switch.gds: $(SIZES) layout/tile.tcl $(wildcard layout/leaf/$(KIT)/*.tcl)
 	mkdir -p $(BUILD)/layout
-	KIT=$(KIT) BUILD=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl < /dev/null
+	BOOT_SWITCH_SIZES=$(SIZES) BOOT_SWITCH_OUT=$(BUILD)/layout \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl < /dev/null
 
 # TESTS AND SIGN-OFF
-test: all unit signoff pending
+test: all unit signoff hand pending
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -50,6 +51,12 @@ signoff: all
 	signoff run signoff/sc_integrator_$(KIT).toml; status=$$?; \
 	echo "signoff run for $(KIT) took $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# Hand figures of the switch against the ron bench on the extracted netlist
+# at tt, from the run that signoff has just made.
+hand: signoff
+	$(TCLSH) checks/hand.tcl $(BUILD)/predicted.tcl \
+		build/signoff/sc_integrator_$(KIT)/spec/ron/tt/run.log spec/$(KIT).tcl
 
 pending:
 	@echo "signoff/pending, what is not met yet:"

@@ -83,28 +83,39 @@ proc ::hand::read_file {path} {
     return $text
 }
 
+proc ::hand::read_dict {path name} {
+    set reader [interp create -safe]
+    try {
+        if {[catch {$reader eval [read_file $path]} message]} {
+            error "garbled $path: $message"
+        }
+        if {![$reader eval [list info exists $name]]} {
+            error "$path sets no $name dict"
+        }
+        return [$reader eval [list set $name]]
+    } finally {
+        interp delete $reader
+    }
+}
+
 proc ::hand::main {arguments} {
     if {[llength $arguments] != 3} {
-        error "usage: tclsh checks/hand.tcl PREDICTED.tcl BENCH_LOG TOLERANCE_PCT"
+        error "usage: tclsh checks/hand.tcl PREDICTED.tcl BENCH_LOG SPEC.tcl"
     }
-    lassign $arguments predicted_path log_path tolerance
+    lassign $arguments predicted_path log_path spec_path
+    set spec [read_dict $spec_path spec]
+    if {![dict exists $spec hand_tolerance]} {
+        error "$spec_path has no hand_tolerance"
+    }
+    set tolerance [dict get $spec hand_tolerance]
     if {![string is double -strict $tolerance] || $tolerance <= 0} {
-        error "tolerance '$tolerance' is not a positive number"
+        error "hand_tolerance '$tolerance' is not a positive number"
     }
-    set reader [interp create -safe]
-    if {[catch {$reader eval [read_file $predicted_path]} message]} {
-        interp delete $reader
-        error "garbled $predicted_path: $message"
-    }
-    if {![$reader eval {info exists predicted}]} {
-        interp delete $reader
-        error "$predicted_path sets no predicted dict"
-    }
-    set predicted [$reader eval {set predicted}]
-    interp delete $reader
+    set tolerance [expr {100.0 * $tolerance}]
+    set predicted [read_dict $predicted_path predicted]
 
     lassign [compare $predicted [read_figures [read_file $log_path]]] rows worst
-    puts [report $rows $worst $tolerance]
+    puts [report $rows $worst [format %g $tolerance]]
     return [expr {$worst <= $tolerance}]
 }
 

@@ -21,9 +21,10 @@ proc write_temporary {name text} {
 proc run_hand {predicted_text log_text tolerance} {
     set predicted_path [write_temporary predicted.tcl $predicted_text]
     set log_path [write_temporary run.log $log_text]
+    set spec_path [write_temporary spec.tcl "dict set spec hand_tolerance $tolerance\n"]
     set status [catch {exec [info nameofexecutable] [file join $::root checks hand.tcl] \
-        $predicted_path $log_path $tolerance 2>@1} output]
-    file delete $predicted_path $log_path
+        $predicted_path $log_path $spec_path 2>@1} output]
+    file delete $predicted_path $log_path $spec_path
     return [list $status $output]
 }
 
@@ -91,27 +92,36 @@ test compare-zero-measured {a measured zero is an error, not an infinite agreeme
 
 # COMMAND
 test command-inside {an error of exactly the tolerance passes} -body {
-    lindex [run_hand [predicted_text $predicted] [string map {"ron_0 = 100" "ron_0 = 80"} $log] 25] 0
+    lindex [run_hand [predicted_text $predicted] [string map {"ron_0 = 100" "ron_0 = 80"} $log] 0.25] 0
 } -result 0
 
 test command-just-past {an error just past the tolerance fails} -body {
-    lindex [run_hand [predicted_text $predicted] [string map {"ron_0 = 100" "ron_0 = 79.99"} $log] 25] 0
+    lindex [run_hand [predicted_text $predicted] [string map {"ron_0 = 100" "ron_0 = 79.99"} $log] 0.25] 0
 } -result 1
 
 test command-missing-log {a missing bench log fails} -body {
     set predicted_path [write_temporary predicted.tcl [predicted_text $predicted]]
     set status [catch {exec [info nameofexecutable] [file join $::root checks hand.tcl] \
-        $predicted_path [file join [temporaryDirectory] no_such.log] 25 2>@1} output]
+        $predicted_path [file join [temporaryDirectory] no_such.log] [file join $::root spec sky130.tcl] 2>@1} output]
     file delete $predicted_path
     list $status [string match {*cannot read*} $output]
 } -result {1 1}
 
+test command-spec-tolerance {the tolerance comes from the spec's hand_tolerance} -body {
+    set predicted_path [write_temporary predicted.tcl [predicted_text $predicted]]
+    set log_path [write_temporary run.log $log]
+    catch {exec [info nameofexecutable] [file join $::root checks hand.tcl] \
+        $predicted_path $log_path [file join $::root spec sky130.tcl] 2>@1} output
+    file delete $predicted_path $log_path
+    string match {*every figure agrees within 25 %*} $output
+} -result 1
+
 test command-garbled-predicted {a garbled prediction file fails} -body {
-    lassign [run_hand "dict set predicted ron_tt_vin0_ohm \[expr" $log 25] status output
+    lassign [run_hand "dict set predicted ron_tt_vin0_ohm \[expr" $log 0.25] status output
     list $status [string match {*garbled*} $output]
 } -result {1 1}
 
-test command-bad-tolerance {a tolerance that is not a number fails} -body {
+test command-bad-tolerance {a spec tolerance that is not a number fails} -body {
     lindex [run_hand [predicted_text $predicted] $log wide] 0
 } -result 1
 
