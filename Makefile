@@ -39,7 +39,9 @@ $(BUILD)/layout/boot_switch.gds: $(SIZES) layout/tile.tcl $(wildcard layout/leaf
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl < /dev/null
 
 # TESTS AND SIGN-OFF
+# The unit tests' count closes the run, after signoff and the pending list.
 test: all unit signoff hand pending
+	@cat build/unit_summary.txt
 
 unit:
 	$(TCLSH) tests/all.tcl

@@ -81,7 +81,7 @@ Plan review
      - 0.1 % of a 0.28 V step and THD of −80 dB lie below default simulator tolerances.
      - minor
      - Tight tolerances in [spice], and each bench shows once that its figures stay put when the maximum step is halved.
-     - Boot switch: the halved-step run of the ron bench in doc/boot_switch.md. The other benches come with their parts.
+     - Boot switch: the halved-step run of the ron bench, in the bootstrapped switch note (doc/boot_switch.md). The other benches come with their parts.
    * - DR14
      - ibias sunk in power-down lets microamps flow while the vdd figure still passes.
      - minor
@@ -132,3 +132,43 @@ These cases were found by reading the plan and the specification. Each is entere
      - serious
      - The startup bench starts with every bootstrap capacitor at 0 V and prints their voltages when en rises. The charge pump is gone from the switch (see below), so Cb is the only capacitor to charge.
      - Stage (not built): the startup bench and the startup_boot row. Listed under the startup bench rows in signoff/pending.
+
+Review of the bootstrapped switch change
+----------------------------------------
+
+Simulation of the first plan's switch showed that its charge pump overstressed the NMOS charging device at start-up and that the floating bottom plate dipped below ground on the turn-on edge. The switch was changed to a PMOS charging device gated by the switch gate, the isolated well was taken from the bottom plate, and a hold capacitor was added (doc/boot_switch.md). The change was reviewed against the requirements and the plan by a reviewer who simulated it with sizes of their own (main 20 um, Cb 1 pF, hold_cap 100 fF). The cases below are those of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - On the turn-off edge at vin = VDD the gate empties in about 0.4 ns while the bottom plate, loaded by Cb, hold_cap and the well, falls more slowly. boot_top stays near vin + VDD over an empty gate, so charge and gate_up reach 1.11 VDD at tt and 1.17 VDD at ff_cold when bottom is no wider than discharge.
+     - serious
+     - size.tcl makes bottom at least twice as wide as discharge. The plan's rule that the body-to-vss device turns on only after the gate has discharged is dropped for this circuit, because it makes the case certain.
+     - A size.tcl test that a wider discharge widens bottom, the limit row in the size report, and stress_ron at every corner including ff_cold, vin = VDD, over several turn-off edges.
+   * - S2
+     - With the reviewer's sizes a quarter Cb raises the worst Ron at ss_hot only to 88 ohm, so boot_cap_quarter would not fail ron_max.
+     - serious
+     - None needed for the design as sized. With main at 9 um and Cb at 827 fF, the fault raised the worst extracted Ron at ss_hot to 238 ohm. The hand equations predict 194 ohm, which stays as a listed miss. The design is not trimmed to move either figure.
+     - The boot_cap_quarter fault entry in signoff, and the listed miss size-10.5.
+   * - S3
+     - The bottom-plate dip on the turn-on edge was 0.13 V with a 100 fF hold_cap, above the 0.1 V the change first claimed, with a stress margin of 2 % on bottom at ss_hot.
+     - minor
+     - size.tcl sizes hold_cap from the gate-side charge so the predicted dip stays within 5 % of VDD at every corner, and prints it. The claim was taken out of the note.
+     - size.tcl tests of the dip limit and of the hold_cap search, and stress_ron.
+   * - S4
+     - The p+ source of charge at vdd sits in the n-well on boot_top, so the junction is forward-biased whenever boot_top is below vdd, by up to 0.33 V in the review and 0.42 V on the extracted layout.
+     - minor
+     - Accepted. The kit's diode model gives 9 nA for this junction at 0.42 V and 85 C, for the length of an edge. The ron bench prints the peak as well_forward_v.
+     - The ron bench's well_forward_v, recorded in doc/boot_switch.md.
+   * - S5
+     - The switch draws about 0.5 pC from vin each cycle, to lift hold_cap, Cb's bottom plate and the well, with peaks of 0.5 mA on the turn-on edge.
+     - minor
+     - The driving stage must carry it in its settling budget, and the thd bench must model the source with it. hold_cap is kept no larger than the dip needs.
+     - Not built yet: the thd bench. The rule stands in its rows in signoff/pending.

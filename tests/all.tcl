@@ -68,5 +68,10 @@ foreach name [dict keys $misses] {
 foreach name $unexpected {
     puts "FAILED: $name"
 }
-puts "$passed passed, [llength $failed] failed"
+set summary "$passed passed, [llength $failed] failed"
+puts $summary
+file mkdir build
+set channel [open build/unit_summary.txt w]
+puts $channel $summary
+close $channel
 exit [expr {[llength $unexpected] > 0}]

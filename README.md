@@ -15,6 +15,17 @@ On a fresh machine with the tools below:
 
 Build outputs go to build/KIT/ and are never committed. `make kits` characterises the kit again and rewrites size/kits/KIT.tcl.
 
+The unit tests (tcltest, under tests/) close with a line 'N passed, N failed'. A case that is known to fail stays in and is listed with its reason in tests/misses.txt, and only a failure that is not listed fails the run. After signoff, `make test` holds the hand figures of size.tcl against the ron bench on the extracted netlist at tt (checks/hand.tcl).
+
+## Documents
+
+| document | contents |
+|---|---|
+| doc/boot_switch.md | the bootstrapped switch, its sizing and its signed-off figures |
+| doc/design_review.rst | the cases found by the design reviews, with their fixes and covers |
+| doc/crossings.md | the shortest benches at the corner crossings, run outside CI |
+| doc/ci_time.md | the time of a CI run on two cores |
+
 ## Tools
 
 | tool | used for |

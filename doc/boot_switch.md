@@ -50,4 +50,69 @@ The first plan drove an NMOS charging device from a cross-coupled charge pump, a
 
 - The charge pump overstressed its own devices at start-up. The pumped gate of the NMOS charging device reaches 2 VDD while Cb is still nearly empty, so its Vgs reached 1.33 VDD in the first cycles, and a pump node that starts at 0 V is driven below ground by the first falling clock edge. We replaced the pump and the NMOS by the PMOS charge, whose gate is the switch gate. It needs no start-up cycles of its own, it pulls boot_top fully to VDD, and its Vgs and Vgd stay within VDD in both phases.
 - The well is taken from the bottom plate, as the plan allowed, so the well-to-bottom-plate RC ratio of DR5 is 1 by construction.
-- On the turn-on edge the bottom plate floats between the moment bottom opens and the moment follow conducts. The charge drawn by the gate and the clock edges coupled into the floating Cb pushed it to −0.45 V, so gate_down saw Vgs of ck minus a negative bottom plate, up to 1.24 VDD. hold_cap, a MIM of about 100 fF from the bottom plate to vss, holds the dip under 0.1 V. Its cost is a little more charge drawn from vin each cycle, which the driving stage supplies along with the charge of Cb's bottom plate.
+- On the turn-on edge the bottom plate floats between the moment bottom opens and the moment follow conducts. The charge drawn by the gate and the clock edges coupled into the floating Cb pushed it to −0.45 V, so gate_down saw Vgs of ck minus a negative bottom plate, up to 1.24 VDD. hold_cap, a MIM from the bottom plate to vss, absorbs that charge. size.tcl sizes it so the predicted dip stays within 5 % of VDD at every corner. Its cost is more charge drawn from vin each cycle, which the driving stage supplies along with the charge of Cb's bottom plate.
+
+## Sizing
+
+size.tcl sizes the switch at ss_hot with capacitors high and takes every width and capacitor from the rules below. The routing parasitics in its node estimates come from the extracted layout of this cell.
+
+| rule | limit |
+|---|---|
+| worst Ron over seven input levels from 0 to VDD | ron_max / 1.25 |
+| Ron spread predicted from Vgs_boot(vin) | half of ron_spread |
+| Vgs_boot at vin = VDD | at least 0.9 VDD |
+| Cb charge time constant | a tenth of the off phase |
+| bottom-plate dip on the turn-on edge, (Cg + Cbody)·VDD/2 over the bottom-plate node, at every corner | 5 % of VDD |
+| width of bottom over width of discharge | at least 2 |
+
+Because the body of main is on boot_bottom, the gate's capacitance to the channel and the body moves with vin and adds no slope to Vgs_boot. Charge conservation then gives
+
+    Vgs_boot = ((Cb + Ct)·VDD − (Ct + Cg)·vin) / (Cb + Ct + Cg + Cbody)
+
+with Cg the overlap onto vin and vout and Cbody the rest of the gate side. The last rule comes from the review of this change. On the turn-off edge the bottom plate must fall at least as fast as the gate empties, or boot_top stays near vin + VDD over an empty gate and charge and gate_up see more than VDD.
+
+With these rules the spread rule sets Cb. The sizes from `make` at commit b865712 are:
+
+| device | W (um) | L (um) | fingers |
+|---|---|---|---|
+| main | 9.0 | 0.15 | 3 |
+| follow | 1.8 | 0.15 | 1 |
+| bottom | 2.0 | 0.15 | 1 |
+| charge | 1.0 | 0.15 | 1 |
+| connect | 2.0 | 0.15 | 1 |
+| cascode, discharge | 1.0 | 0.15 | 1 |
+| gate_up, gate_down, gate_hold | 0.5 | 0.15 | 1 |
+| boot_cap | 19.01 x 19.01 MIM, 827 fF at ss_hot | | |
+| hold_cap | 11.135 x 11.135 MIM | | |
+
+The cell is 51.56 by 44.54 um (2314 um²).
+
+## Results
+
+The figures below are from `taskset -c 0,1 bash .ci/run` on a clean clone of commit b865712, whose `signoff run signoff/sc_integrator_sky130.toml` simulated the ron bench on the extracted netlist.
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| worst Ron (ohm) | 96.5 | 142.0 | 64.7 | 200 |
+| Ron spread (%) | 4.75 | 5.03 | 4.44 | 15 |
+| largest \|Vgs\| or \|Vgd\| over VDD | 1.048 | 1.050 | 1.044 | 1.1 |
+| Vgs_boot at vin = 0 (V) | 1.666 | 1.510 | 1.816 | |
+| Vgs_boot at vin = VDD (V) | 1.596 | 1.454 | 1.730 | |
+| Cb charge time constant (ns) | 3.20 | 4.65 | 2.30 | |
+| forward bias of charge's source junction (V) | 0.41 | 0.42 | 0.41 | |
+
+The same run compared the hand figures with the tt run (checks/hand.tcl, which `make test` runs after signoff).
+
+| figure | hand | ngspice | error |
+|---|---|---|---|
+| Ron at vin = 0 (ohm) | 88.1 | 92.1 | 4.4 % |
+| Ron at vin = VDD (ohm) | 94.1 | 96.5 | 2.5 % |
+| Vgs_boot at vin = 0 (V) | 1.739 | 1.666 | 4.4 % |
+| Vgs_boot at vin = VDD (V) | 1.649 | 1.596 | 3.3 % |
+| Cb charge time constant (ns) | 3.13 | 3.20 | 2.3 % |
+
+Both planted faults were caught in the same run. boot_cap_quarter raised the worst Ron at ss_hot to 238 ohm, and boot_node_shorted failed LVS. The hand equations put the worst Ron with a quarter Cb at 194 ohm, under the limit, because they underestimate the gate-side parasitics that the layout adds. That prediction is kept as the listed miss size-10.5 in tests/misses.txt.
+
+The ron bench was run once more on the extracted tt netlist with the maximum time step halved from 0.2 ns to 0.1 ns (ngspice outside signoff, same deck). Ron moved by 0.002 %, the charge time constant by 0.09 % and the stress figure by 0.006 %.
+
+The source of charge is p+ at vdd in the n-well on boot_top, so that junction is forward-biased whenever boot_top sits below vdd, by up to 0.42 V in the runs above. For a junction of this size the kit's p+/n-well diode model gives 9 nA at 0.42 V and 85 C (an ngspice operating point run outside the project). The peak lasts only through the edges, and no row is affected. The ron bench prints the figure as well_forward_v so that a change that raises it is seen.
