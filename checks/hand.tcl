@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] size dicts.tcl]
+
 namespace eval ::hand {
     # Measured figure of the ron bench at tt, and the hand figure it is held to.
     variable pairs {
@@ -73,37 +75,13 @@ proc ::hand::report {rows worst tolerance_pct} {
     return [join $lines \n]
 }
 
-proc ::hand::read_file {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc ::hand::read_dict {path name} {
-    set reader [interp create -safe]
-    try {
-        if {[catch {$reader eval [read_file $path]} message]} {
-            error "garbled $path: $message"
-        }
-        if {![$reader eval [list info exists $name]]} {
-            error "$path sets no $name dict"
-        }
-        return [$reader eval [list set $name]]
-    } finally {
-        interp delete $reader
-    }
-}
 
 proc ::hand::main {arguments} {
     if {[llength $arguments] != 3} {
         error "usage: tclsh checks/hand.tcl PREDICTED.tcl BENCH_LOG SPEC.tcl"
     }
     lassign $arguments predicted_path log_path spec_path
-    set spec [read_dict $spec_path spec]
+    set spec [::dicts::load $spec_path spec]
     if {![dict exists $spec hand_tolerance]} {
         error "$spec_path has no hand_tolerance"
     }
@@ -112,9 +90,9 @@ proc ::hand::main {arguments} {
         error "hand_tolerance '$tolerance' is not a positive number"
     }
     set tolerance [expr {100.0 * $tolerance}]
-    set predicted [read_dict $predicted_path predicted]
+    set predicted [::dicts::load $predicted_path predicted]
 
-    lassign [compare $predicted [read_figures [read_file $log_path]]] rows worst
+    lassign [compare $predicted [read_figures [::dicts::text $log_path]]] rows worst
     puts [report $rows $worst [format %g $tolerance]]
     return [expr {$worst <= $tolerance}]
 }

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the stage was reviewed before design work, by reviewers who were given only the requirements and the plan. Each case below was worked through by hand or by simulation, and the plan was fixed. Later changes to the architecture were reviewed the same way, and their cases follow in their own tables. No case eased a limit.
+Before design work, the plan of the stage went to reviewers who had only the requirements and the plan. Each case below was worked through by hand or by simulation, and the plan was fixed. Later changes to the architecture were reviewed the same way, and their cases follow in their own tables. No case eased a limit.
 
 Severity is *serious* where a binding row or the stress invariant fails, and *minor* where a margin, a cost or a measurement is at stake. Where the part that covers a case is not built yet, the last column names that part, and the case stays open in signoff/pending under that part's row.
 
@@ -136,7 +136,7 @@ These cases were found by reading the plan and the specification. Each is entere
 Review of the bootstrapped switch change
 ----------------------------------------
 
-Simulation of the first plan's switch showed that its charge pump overstressed the NMOS charging device at start-up and that the floating bottom plate dipped below ground on the turn-on edge. The switch was changed to a PMOS charging device gated by the switch gate, the isolated well was taken from the bottom plate, and a hold capacitor was added (doc/boot_switch.md). The change was reviewed against the requirements and the plan by a reviewer who simulated it with sizes of their own (main 20 um, Cb 1 pF, hold_cap 100 fF). The cases below are those of that review.
+Simulation of the first plan's switch showed that its charge pump overstressed the NMOS charging device at start-up and that the floating bottom plate dipped below ground on the turn-on edge. The switch was changed to a PMOS charging device gated by the switch gate, the isolated well was taken from the bottom plate, and a hold capacitor was added (doc/boot_switch.md). The change then went to a fresh review, which had only the requirements, the plan and the change, and simulated the switch with sizes chosen there (main 20 um, Cb 1 pF, hold_cap 100 fF). The cases below are those it found.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +153,7 @@ Simulation of the first plan's switch showed that its charge pump overstressed t
      - size.tcl makes bottom at least twice as wide as discharge. The plan's rule that the body-to-vss device turns on only after the gate has discharged is dropped for this circuit, because it makes the case certain.
      - A size.tcl test that a wider discharge widens bottom, the limit row in the size report, and stress_ron at every corner including ff_cold, vin = VDD, over several turn-off edges.
    * - S2
-     - With the reviewer's sizes a quarter Cb raises the worst Ron at ss_hot only to 88 ohm, so boot_cap_quarter would not fail ron_max.
+     - With the sizes of that review a quarter Cb raises the worst Ron at ss_hot only to 88 ohm, so boot_cap_quarter would not fail ron_max.
      - serious
      - None needed for the design as sized. With main at 9 um and Cb at 827 fF, the fault raised the worst extracted Ron at ss_hot to 238 ohm. The hand equations predict 194 ohm, which stays as a listed miss. The design is not trimmed to move either figure.
      - The boot_cap_quarter fault entry in signoff, and the listed miss size-10.5.

@@ -18,24 +18,10 @@ namespace eval ::tile {
     variable partial {}
 }
 
-proc ::tile::units {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc ::tile::paint_rect {layer x0 y0 x1 y1} {
-    box values [units $x0]i [units $y0]i [units $x1]i [units $y1]i
-    paint $layer
-}
-
-proc ::tile::square {layer x y side} {
-    set half [expr {$side / 2.0}]
-    paint_rect $layer [expr {$x - $half}] [expr {$y - $half}] \
-        [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc ::tile::snap {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
+interp alias {} ::tile::units {} ::paint::units
+interp alias {} ::tile::paint_rect {} ::paint::rect
+interp alias {} ::tile::square {} ::paint::square
+interp alias {} ::tile::snap {} ::paint::snap
 
 # INPUT
 proc ::tile::project_path {value} {
@@ -47,24 +33,7 @@ proc ::tile::project_path {value} {
 }
 
 proc ::tile::read_sizes {path} {
-    if {![file readable $path]} {
-        error "cannot read sizes file $path"
-    }
-    set reader [interp create]
-    try {
-        if {[catch {$reader eval [list source $path]} message]} {
-            error "garbled $path: $message"
-        }
-        if {![$reader eval {info exists sizes}]} {
-            error "$path sets no sizes dict"
-        }
-        set sizes [$reader eval {set sizes}]
-    } finally {
-        interp delete $reader
-    }
-    if {[catch {dict size $sizes}]} {
-        error "garbled $path: sizes is not a dict"
-    }
+    set sizes [::dicts::load $path sizes]
     if {![dict exists $sizes kit] || [dict get $sizes kit] ne "sky130"} {
         error "$path is not a sky130 sizes file"
     }
@@ -230,6 +199,8 @@ proc ::tile::main {} {
         error "Magic's internal grid is not 0.005 um"
     }
 
+    source [file join $root size dicts.tcl]
+    source [file join $root layout paint.tcl]
     source [file join $root layout leaf sky130 switch.tcl]
     source [file join $root layout leaf sky130 boot_cap.tcl]
     set sizes [read_sizes $sizes_path]

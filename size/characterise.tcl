@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file normalize [info script]]] dicts.tcl]
+
 namespace eval characterise {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -24,23 +26,6 @@ namespace eval characterise {
 
 proc characterise::fail {message} {
     return -code error -errorcode {CHARACTERISE FAIL} $message
-}
-
-proc characterise::read_spec {path} {
-    set reader [interp create -safe]
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {[catch {$reader eval $text} message]} {
-        interp delete $reader
-        fail "cannot read $path: $message"
-    }
-    if {[catch {$reader eval {set spec}} spec]} {
-        interp delete $reader
-        fail "$path defines no spec"
-    }
-    interp delete $reader
-    return $spec
 }
 
 # Three corners built from the locked spec: typical, slow at the hot end
@@ -569,7 +554,9 @@ proc characterise::run {arguments} {
     if {![file readable $spec_file]} {
         fail "missing spec file $spec_file"
     }
-    set spec [read_spec $spec_file]
+    if {[catch {::dicts::load $spec_file spec} spec]} {
+        fail $spec
+    }
     foreach key {vdd vdd_range temp_range devices} {
         if {![dict exists $spec $key]} {
             fail "$spec_file has no $key"

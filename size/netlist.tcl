@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] dicts.tcl]
+
 namespace eval ::netlist {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -32,32 +34,6 @@ namespace eval ::netlist {
         {boot_cap   cap_boot boot_top    boot_bottom}
         {hold_cap   cap_hold boot_bottom vss}
     }
-}
-
-# INPUT FILES
-proc ::netlist::read_dict {path name} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set reader [interp create -safe]
-    try {
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        if {[catch {$reader eval $text} message]} {
-            error "garbled $path: $message"
-        }
-        if {![$reader eval [list info exists $name]]} {
-            error "$path sets no $name dict"
-        }
-        set value [$reader eval [list set $name]]
-        if {[catch {dict size $value}]} {
-            error "garbled $path: $name is not a dict"
-        }
-    } finally {
-        interp delete $reader
-    }
-    return $value
 }
 
 proc ::netlist::number {value what} {
@@ -205,14 +181,7 @@ proc ::netlist::forward_control {levels} {
 # RON BENCH
 proc ::netlist::template {name} {
     variable root
-    set path [file join $root benches $name]
-    if {![file readable $path]} {
-        error "cannot read bench template $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [::dicts::text [file join $root benches $name]]
 }
 
 proc ::netlist::ron_bench {spec} {
@@ -287,8 +256,8 @@ proc ::netlist::main {arguments} {
     if {![file exists $spec_path]} {
         error "unknown kit '$kit': no $spec_path"
     }
-    set spec [read_dict $spec_path spec]
-    set sizes [read_dict [file join $outdir sizes.tcl] sizes]
+    set spec [::dicts::load $spec_path spec]
+    set sizes [::dicts::load [file join $outdir sizes.tcl] sizes]
     if {[dict get $sizes kit] ne $kit} {
         error "sizes in $outdir are for [dict get $sizes kit], not $kit"
     }

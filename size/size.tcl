@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file normalize [info script]]] dicts.tcl]
+
 namespace eval size {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -53,26 +55,6 @@ namespace eval size {
 }
 
 # INPUTS
-proc size::read_script {path variable} {
-    if {![file exists $path]} {
-        error "missing file $path"
-    }
-    set reader [interp create -safe]
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {[catch {$reader eval $text} message]} {
-        interp delete $reader
-        error "cannot read $path: $message"
-    }
-    if {[catch {$reader eval [list set $variable]} value]} {
-        interp delete $reader
-        error "$path defines no $variable"
-    }
-    interp delete $reader
-    return $value
-}
-
 proc size::check_spec {spec path} {
     variable spec_numbers
     variable spec_pairs
@@ -843,12 +825,12 @@ proc size::run {kit_name outdir} {
     if {![file exists $kit_path]} {
         error "kit '$kit_name' is not characterised: no size/kits/$kit_name.tcl (run size/characterise.tcl)"
     }
-    set spec [read_script $spec_path spec]
+    set spec [::dicts::load $spec_path spec]
     check_spec $spec $spec_path
     if {![dict exists $spec kit] || [dict get $spec kit] ne $kit_name} {
         error "$spec_path is not the spec of kit $kit_name"
     }
-    set kit [read_script $kit_path kit]
+    set kit [::dicts::load $kit_path kit]
     check_kit $kit $spec $kit_path
 
     set sizes [boot_switch $spec $kit]

@@ -88,7 +88,7 @@ test characterise-1.5 {area and perimeter terms from two shapes} {
 } {1 1}
 
 # CORNERS AND DECK
-set characterise_spec [characterise::read_spec [file join $characterise_root spec sky130.tcl]]
+set characterise_spec [::dicts::load [file join $characterise_root spec sky130.tcl] spec]
 set characterise_corners [characterise::corners $characterise_spec]
 
 test characterise-2.1 {corners follow the spec: slow hot at the low supply, fast cold at the high one} {
@@ -97,7 +97,7 @@ test characterise-2.1 {corners follow the spec: slow hot at the low supply, fast
 
 test characterise-2.2 {the deck reads the combined library section and the cap corner file} {
     set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
-    set ::env(PDK_ROOT) /kits
+    set ::env(PDK_ROOT) kit_root
     set slow [characterise::deck $characterise_spec ss_hot [dict get $characterise_corners ss_hot]]
     set typical [characterise::deck $characterise_spec tt [dict get $characterise_corners tt]]
     if {$saved eq ""} {
@@ -105,15 +105,15 @@ test characterise-2.2 {the deck reads the combined library section and the cap c
     } else {
         set ::env(PDK_ROOT) $saved
     }
-    list [expr {[string first ".lib /kits/sky130A/libs.tech/combined/sky130.lib.spice ss\n" $slow] >= 0}] \
-        [expr {[string first "/kits/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice" $slow] >= 0}] \
+    list [expr {[string first ".lib kit_root/sky130A/libs.tech/combined/sky130.lib.spice ss\n" $slow] >= 0}] \
+        [expr {[string first "kit_root/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice" $slow] >= 0}] \
         [expr {[string first "parameters_cap" $typical] < 0}] \
         [expr {[string first ".temp 85\n" $slow] >= 0}]
 } {1 1 1 1}
 
 test characterise-2.3 {the triode sweep runs from 0.7 VDD to VDD in seven steps} {
     set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
-    set ::env(PDK_ROOT) /kits
+    set ::env(PDK_ROOT) kit_root
     set deck [characterise::deck $characterise_spec tt [dict get $characterise_corners tt]]
     if {$saved eq ""} {
         unset ::env(PDK_ROOT)

@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root size netlist.tcl]
 
 proc sizes_case {} {
-    return [::netlist::read_dict [file join $::root tests cases sizes_sky130.tcl] sizes]
+    return [::dicts::load [file join $::root tests cases sizes_sky130.tcl] sizes]
 }
 
 proc scratch {} {
@@ -157,7 +157,7 @@ foreach {name values} {rising {60 70 90} falling {90 70 60} middle {70 90 60}} {
 
 # RON BENCH
 proc spec_case {} {
-    return [::netlist::read_dict [file join $::root spec sky130.tcl] spec]
+    return [::dicts::load [file join $::root spec sky130.tcl] spec]
 }
 
 test ron-bench-levels {the bench holds seven switches from 0 to VDD} -body {

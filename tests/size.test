@@ -8,8 +8,8 @@ set size_scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) 
 file delete -force $size_scratch
 file mkdir $size_scratch
 
-set size_spec [size::read_script [file join $size_root spec sky130.tcl] spec]
-set size_kit [size::read_script [file join $size_root size kits sky130.tcl] kit]
+set size_spec [::dicts::load [file join $size_root spec sky130.tcl] spec]
+set size_kit [::dicts::load [file join $size_root size kits sky130.tcl] kit]
 
 namespace eval size_test {}
 
@@ -42,6 +42,7 @@ proc size_test::fake_root {name} {
     set fake [file join $size_scratch $name]
     file mkdir [file join $fake size kits] [file join $fake spec]
     file copy -force [file join $size_root size size.tcl] [file join $fake size size.tcl]
+    file copy -force [file join $size_root size dicts.tcl] [file join $fake size dicts.tcl]
     file copy -force [file join $size_root size kits sky130.tcl] [file join $fake size kits sky130.tcl]
     file copy -force [file join $size_root spec sky130.tcl] [file join $fake spec sky130.tcl]
     return $fake
@@ -475,7 +476,7 @@ test size-12.9 {a spec that is not valid Tcl fails and writes nothing} {
     size_test::edit_spec $fake {^dict set spec osr .*$} "dict set spec osr \{64"
     set out [file join $fake out]
     lassign [size_test::run_size [file join $fake size size.tcl] sky130 $out] status output
-    list $status [string match "*cannot read*" $output] [file exists $out]
+    list $status [string match "*garbled*" $output] [file exists $out]
 } {1 1 0}
 
 test size-12.10 {a missing kit characterisation fails and writes nothing} {

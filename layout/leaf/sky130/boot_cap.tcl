@@ -6,14 +6,8 @@ namespace eval ::cap_leaf {
     variable via_clear     1.00   ;# strap via3 to the boot_cap capm
 }
 
-proc ::cap_leaf::units {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc ::cap_leaf::paint_rect {layer x0 y0 x1 y1} {
-    box values [units $x0]i [units $y0]i [units $x1]i [units $y1]i
-    paint $layer
-}
+interp alias {} ::cap_leaf::units {} ::paint::units
+interp alias {} ::cap_leaf::paint_rect {} ::paint::rect
 
 proc ::cap_leaf::side {sizes key field} {
     if {![dict exists $sizes boot_switch $key $field]} {

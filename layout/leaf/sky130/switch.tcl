@@ -40,21 +40,9 @@ namespace eval ::switch_leaf {
     variable edge_clear    0.30
 }
 
-# Magic works on a 0.005 um grid once the sky130A rc file has run.
-proc ::switch_leaf::units {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc ::switch_leaf::paint_rect {layer x0 y0 x1 y1} {
-    box values [units $x0]i [units $y0]i [units $x1]i [units $y1]i
-    paint $layer
-}
-
-proc ::switch_leaf::square {layer x y side} {
-    set half [expr {$side / 2.0}]
-    paint_rect $layer [expr {$x - $half}] [expr {$y - $half}] \
-        [expr {$x + $half}] [expr {$y + $half}]
-}
+interp alias {} ::switch_leaf::units {} ::paint::units
+interp alias {} ::switch_leaf::paint_rect {} ::paint::rect
+interp alias {} ::switch_leaf::square {} ::paint::square
 
 proc ::switch_leaf::new_cell {name} {
     if {[cellname list exists $name] ne "0"} {
