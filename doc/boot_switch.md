@@ -38,17 +38,13 @@ The n-well of charge, connect and gate_up is tied to boot_top, which rises to 2 
 
 While clk is low, ckb is high. bottom and discharge pull the bottom plate and the gate to vss, gate_up holds gate_ctl at boot_top so connect is off, and charge, whose gate is at vss, charges Cb to VDD. When clk rises, ckb falls and ck rises. gate_down pulls gate_ctl to the bottom plate, connect turns on and the gate rises to boot_top. main and follow then conduct, the bottom plate rises to vin and lifts boot_top and the gate by the same amount. charge is off in this phase because its gate equals its source (boot_top). When clk falls, discharge and bottom pull the gate and the bottom plate down, and gate_up turns connect off.
 
-The bootstrapped Vgs is not exactly VDD because Cb shares its charge with the gate side. Charge conservation gives
-
-    Vgs = ((Cb + Ct)·VDD − (Ct + Cg)·vin) / (Cb + Ct + Cg)
-
-where Ct is the parasitic of the boosted node to fixed nodes and Cg that of the gate side. size.tcl sizes Cb against both Ron at vin = VDD and the spread of Ron over the input range.
+The bootstrapped Vgs is a little below VDD and falls slowly as vin rises, because Cb shares its charge with the gate side and with the parasitics of the boosted node. The sizing section gives the expression that size.tcl uses.
 
 ## Departures from the first plan
 
 The first plan drove an NMOS charging device from a cross-coupled charge pump, and offered two ways of switching the well. Schematic runs of the ron bench at tt, ss_hot and ff_cold (scratch decks of the same topology, before size.tcl existed) showed three faults, each fixed in the circuit.
 
-- The charge pump overstressed its own devices at start-up. The pumped gate of the NMOS charging device reaches 2 VDD while Cb is still nearly empty, so its Vgs reached 1.33 VDD in the first cycles, and a pump node that starts at 0 V is driven below ground by the first falling clock edge. We replaced the pump and the NMOS by the PMOS charge, whose gate is the switch gate. It needs no start-up cycles of its own, it pulls boot_top fully to VDD, and its Vgs and Vgd stay within VDD in both phases.
+- The charge pump overstressed its own devices at start-up. The pumped gate of the NMOS charging device reaches 2 VDD while Cb is still nearly empty, so its Vgs reached 1.33 VDD in the first cycles, and a pump node that starts at 0 V is driven below ground by the first falling clock edge. We replaced the pump and the NMOS by the PMOS charge, whose gate is the switch gate. It needs no start-up cycles of its own, it pulls boot_top fully to VDD, and its Vgs and Vgd stay within VDD in both phases. On the turn-off edge it relies on the bottom plate falling as fast as the gate, which size.tcl enforces.
 - The well is taken from the bottom plate, as the plan allowed, so the well-to-bottom-plate RC ratio of DR5 is 1 by construction.
 - On the turn-on edge the bottom plate floats between the moment bottom opens and the moment follow conducts. The charge drawn by the gate and the clock edges coupled into the floating Cb pushed it to −0.45 V, so gate_down saw Vgs of ck minus a negative bottom plate, up to 1.24 VDD. hold_cap, a MIM from the bottom plate to vss, absorbs that charge. size.tcl sizes it so the predicted dip stays within 5 % of VDD at every corner. Its cost is more charge drawn from vin each cycle, which the driving stage supplies along with the charge of Cb's bottom plate.
 
