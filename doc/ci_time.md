@@ -12,4 +12,4 @@ Two runs of `rm -rf build && bash .ci/run` in a clean clone of commit 884df49, p
 | CPU time, user and system (s) | 111.0 | 113.7 | 116.3 |
 | peak memory of one process (MiB) | 398 | 399 | 401 |
 
-Within these runs `signoff run signoff/sc_integrator_sky130.toml` took 86 to 88 s, of which the two planted faults took about 52 s. The median CPU time is 1.9 core-minutes, against the plan's budget of 90 core-minutes for all of CI. Only the SKY130 bootstrapped switch is built so far, so the figure will grow with every cell, bench and fault.
+Within these runs `signoff run signoff/sc_integrator_sky130.toml` took 86 to 88 s, of which the two planted faults took about 52 s. The median CPU time is 1.9 core-minutes, against the CI budget of 90 core-minutes (design review DR9). Only the SKY130 bootstrapped switch is built so far, so the figure will grow with every cell, bench and fault.
