@@ -19,7 +19,7 @@ sizes: $(SIZES)
 $(SIZES): spec/$(KIT).tcl size/kits/$(KIT).tcl size/size.tcl
 	$(TCLSH) size/size.tcl $(KIT) $(BUILD)
 
-# Characterising the kit takes a few minutes of ngspice, so its output is
+# Characterising the kit runs ngspice at every corner, so its output is
 # committed and only this target remakes it.
 kits:
 	$(TCLSH) size/characterise.tcl $(KIT)
