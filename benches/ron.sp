@@ -49,6 +49,14 @@ echo "charge_tau_ns = $&charge_tau"
 @FORWARD@
 echo "well_forward_v = $&forward_v"
 
+* CHARGE FROM THE INPUT ON THE TURN-OFF EDGE
+* Both sources of the switch at vin = VDD are summed, so the current that dv
+* drives through main cancels and what is left is drawn by the switch itself.
+meas tran off_vin integ i(Vin@TOP@) from=@EDGE_FROM@ to=@EDGE_TO@
+meas tran off_vout integ i(Vout@TOP@) from=@EDGE_FROM@ to=@EDGE_TO@
+let off_charge = -1e12 * (off_vin + off_vout)
+echo "off_charge_pc = $&off_charge"
+
 * DEVICE STRESS
 @STRESS@
 let stress = stress_v / vdd_v

@@ -226,6 +226,8 @@ proc ::netlist::ron_bench {spec} {
         @WINDOW_FROM@ [format %.6e [expr {$on_from + 0.4 * $width}]] \
         @WINDOW_TO@ [format %.6e [expr {$on_from + 0.95 * $width}]] \
         @OFF_FROM@ [format %.6e [expr {$on_from + $width + $edge}]] \
+        @EDGE_FROM@ [format %.6e [expr {$on_from + $width}]] \
+        @EDGE_TO@ [format %.6e [expr {$on_from + $width + $edge + 3e-9}]] \
         @OFF_TO@ [format %.6e [expr {$start + $cycles * $period - 2e-9}]] \
         @OFF_TO_LESS@ [format %.6e [expr {$start + $cycles * $period - 22e-9}]] \
         @TOP@ [expr {$levels - 1}] \

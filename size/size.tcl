@@ -13,8 +13,19 @@ namespace eval size {
     variable plate_cap      12.4e-18  ;# F/um^2, metal3 over field
     # Routing on each node, from the extracted boot_switch layout: the gate's
     # coupling to gate_ctl and boot_bottom moves with the body, the rest of
-    # the gate and boot_top routing faces fixed nets.
-    variable wire {top 15e-15 gate 12e-15 gate_body 10e-15 bottom 30e-15}   ;# F
+    # the gate and boot_top routing faces fixed nets. All of gate_ctl's
+    # routing is counted against a fixed net.
+    variable wire {top 15e-15 gate 12e-15 gate_body 10e-15 bottom 30e-15 ctl 14e-15}   ;# F
+
+    # The schematic has none of that routing and another layout may have any
+    # part of it, so each stress rule is judged with every node at whichever
+    # end of its estimate is worse for that rule.
+    variable worst_wiring {
+        turn_off {top 0 gate 0 gate_body 0 bottom 1 ctl 0}
+        track    {top 0 gate 0 gate_body 0 bottom 0 ctl 1}
+        dip      {top 0 gate 0 gate_body 1 bottom 0 ctl 0}
+        stress   {top 1 gate 1 gate_body 0 bottom 0 ctl 0}
+    }
 
     # DESIGN TARGETS
     variable levels        6      ;# input steps from 0 to VDD
@@ -27,11 +38,16 @@ namespace eval size {
     variable follow_ratio  0.2    ;# follow over main
     variable sizing_corner ss_hot
     variable typical_corner tt
-    variable floors {charge 1.0 bottom 2.0}   ;# um, least width of the sized small devices
-    # On the turn-off edge the bottom plate must fall at least as fast as the
-    # gate empties, or boot_top stays near vin + VDD over an empty gate and
-    # charge and gate_up see more than VDD.
-    variable bottom_over_discharge 2.0
+    variable floors {charge 1.0 bottom 2.0 gate_hold 0.5}   ;# um, least width of the sized small devices
+    # On the turn-off edge the bottom plate must fall no later than the gate
+    # empties, or connect opens with boot_top near vin + VDD over an empty
+    # gate. The schematic crossed 1.1 VDD near a ratio of 1.7, so 1.0 keeps
+    # a margin on the rate.
+    variable turn_off_ratio_max 1.0   ;# bottom-plate over gate discharge time constant
+    # gate_ctl must follow the falling bottom plate through gate_hold, or
+    # connect opens early with the same result. Schematic runs crossed
+    # 1.1 VDD between ratios of 1.0 and 1.4.
+    variable track_ratio_max 0.5      ;# gate_ctl over bottom-plate time constant
 
     # FIXED DEVICES
     variable fixed {
@@ -41,7 +57,6 @@ namespace eval size {
         inv_p     {w 2.0 l 0.15 nf 1}
         gate_up   {w 0.5 l 0.15 nf 1}
         gate_down {w 0.5 l 0.15 nf 1}
-        gate_hold {w 0.5 l 0.15 nf 1}
         cascode   {w 1.0 l 0.15 nf 1}
         discharge {w 1.0 l 0.15 nf 1}
         connect   {w 2.0 l 0.15 nf 1}
@@ -314,6 +329,140 @@ proc size::hold_side {cgate cother vdd ca dw grid minimum} {
     return [um $side]
 }
 
+# TURN-OFF ORDER
+# While connect is on, the gate pulls boot_top down with it, so the gate side
+# is the gate, its body and the boosted node together.
+proc size::gate_discharge_tau {resist nodes} {
+    return [series_tau [list [dict get $resist cascode] [dict get $resist discharge]] \
+        [expr {[dict get $nodes cg] + [dict get $nodes cbody] + [dict get $nodes ct]}]]
+}
+
+proc size::bottom_discharge_tau {resist nodes} {
+    return [series_tau [list [dict get $resist bottom]] [dict get $nodes cbottom]]
+}
+
+# gate_hold, with the boosted gate on its gate, pulls gate_ctl down after
+# the falling bottom plate and so keeps connect on.
+proc size::track_tau {resist nodes} {
+    return [series_tau [list [dict get $resist gate_hold]] [dict get $nodes cctl]]
+}
+
+proc size::turn_off_ratio {resist nodes} {
+    return [expr {[bottom_discharge_tau $resist $nodes] / [gate_discharge_tau $resist $nodes]}]
+}
+
+proc size::track_ratio {resist nodes} {
+    return [expr {[track_tau $resist $nodes] / [bottom_discharge_tau $resist $nodes]}]
+}
+
+proc size::turn_off_ok {ratio} {
+    variable turn_off_ratio_max
+    return [expr {$ratio <= $turn_off_ratio_max}]
+}
+
+proc size::track_ok {ratio} {
+    variable track_ratio_max
+    return [expr {$ratio <= $track_ratio_max}]
+}
+
+# CORNER CROSSINGS
+# Every pair of one corner's devices with one corner's MIM capacitors, which
+# covers fast devices against high capacitors and slow against low.
+proc size::crossings {kit} {
+    set pairs {}
+    foreach corner [dict keys [dict get $kit corner]] {
+        foreach capacitors [dict keys [dict get $kit corner]] {
+            lappend pairs $corner $capacitors
+        }
+    }
+    return $pairs
+}
+
+proc size::crossed {kit corner capacitors} {
+    if {![dict exists $kit mim $capacitors]} {
+        error "kit has no capacitor data at $capacitors"
+    }
+    dict set kit mim $corner [dict get $kit mim $capacitors]
+    return $kit
+}
+
+# STRESS RULES
+# Scale of each node's routing estimate: none, all of it, or for one rule
+# the end of each node's estimate that is worse for that rule.
+proc size::wiring {bound {rule ""}} {
+    variable wire
+    variable worst_wiring
+    switch -- $bound {
+        none {
+            return [dict map {key value} $wire {expr {0.0}}]
+        }
+        estimate {
+            return [dict map {key value} $wire {expr {1.0}}]
+        }
+        worst {
+            if {![dict exists $worst_wiring $rule]} {
+                error "no stress rule '$rule'"
+            }
+            return [dict get $worst_wiring $rule]
+        }
+    }
+    error "no wiring bound '$bound'"
+}
+
+# A rule's figure at one corner of a kit that may be crossed.
+proc size::rule_figure {rule kit corner sizes wiring} {
+    set vdd [dict get $kit corner $corner vdd]
+    set nodes [nodes $kit $corner $sizes $wiring]
+    set resist [resistances $kit $corner $sizes]
+    switch -- $rule {
+        turn_off {
+            return [turn_off_ratio $resist $nodes]
+        }
+        track {
+            return [track_ratio $resist $nodes]
+        }
+        dip {
+            set cgate [expr {[dict get $nodes cg] + [dict get $nodes cbody]}]
+            return [expr {[bottom_dip $cgate [dict get $nodes cbottom] $vdd] / $vdd}]
+        }
+        stress {
+            return [expr {[vgs_boot [dict get $nodes cb] [dict get $nodes ct] [dict get $nodes cg] \
+                [dict get $nodes cbody] $vdd 0.0] / $vdd}]
+        }
+    }
+    error "no stress rule '$rule'"
+}
+
+# A rule's worst crossing at one wiring bound: {value corner capacitors}.
+proc size::rule_worst {rule kit sizes bound} {
+    set wiring [wiring $bound $rule]
+    set worst {}
+    foreach {corner capacitors} [crossings $kit] {
+        set value [rule_figure $rule [crossed $kit $corner $capacitors] $corner $sizes $wiring]
+        if {$worst eq "" || $value > [lindex $worst 0]} {
+            set worst [list $value $corner $capacitors]
+        }
+    }
+    return $worst
+}
+
+proc size::stress_rules {kit sizes bound} {
+    set result {}
+    foreach rule {turn_off track dip stress} {
+        dict set result $rule [rule_worst $rule $kit $sizes $bound]
+    }
+    return $result
+}
+
+# Name of a stress rule's figure at one wiring bound.
+proc size::rule_key {rule bound} {
+    set units {turn_off ratio track ratio dip x_vdd stress x_vdd}
+    if {![dict exists $units $rule]} {
+        error "no stress rule '$rule'"
+    }
+    return ${rule}_wiring_${bound}_[dict get $units $rule]
+}
+
 proc size::charge_window {fclk nonoverlap} {
     return [expr {0.5 / $fclk - $nonoverlap}]
 }
@@ -415,13 +564,24 @@ proc size::well_cap {well sizes bias} {
     return [expr {[dict get $well ca$suffix] * $area + [dict get $well cp$suffix] * $perimeter}]
 }
 
-# Every node capacitance the equations use, at one corner. A capacitance
-# between boot_top and gate holds no net charge once connect joins them, so
-# only capacitance to nodes that stay put, or to vss, is counted.
-proc size::nodes {kit corner sizes} {
+# Every node capacitance the equations use, at one corner, with the routing
+# estimate scaled by wiring. A capacitance between boot_top and gate holds no
+# net charge once connect joins them, so only capacitance to nodes that stay
+# put, or to vss, is counted.
+proc size::nodes {kit corner sizes {wiring ""}} {
     variable wire
     variable plate_overhang
     variable plate_cap
+    if {$wiring eq ""} {
+        set wiring [wiring estimate]
+    }
+    foreach key [dict keys $wire] {
+        if {![dict exists $wiring $key]} {
+            error "wiring has no scale for $key"
+        }
+        set routing($key) [expr {[dict get $wiring $key] * [dict get $wire $key]}]
+    }
+
     foreach name {main follow charge bottom connect gate_up gate_hold gate_down cascode} {
         set $name [dict get $sizes $name]
         set kind [expr {$name in {charge connect gate_up} ? "pmos" : "nmos"}]
@@ -431,7 +591,7 @@ proc size::nodes {kit corner sizes} {
 
     # boosted node: n-well of charge, connect and gate_up, the vdd source of charge in that well, top plate routing
     set ct [expr {[well_cap [dict get $kit nwell $corner] [list $charge $connect $gate_up] vdd]
-        + [junction_cap $charge_data $charge zero] + [dict get $wire top]}]
+        + [junction_cap $charge_data $charge zero] + $routing(top)}]
 
     # The gate side splits by what its far plate does. Overlaps onto vin and
     # vout sit at the input in both phases; the channel and body of main and
@@ -441,10 +601,10 @@ proc size::nodes {kit corner sizes} {
     set cg [expr {2.0 * [overlap_cap $main_data $main] + [overlap_cap $follow_data $follow]}]
     set cbody [expr {[gate_cap $main_data $main] - 2.0 * [overlap_cap $main_data $main]
         + [gate_cap $follow_data $follow] - [overlap_cap $follow_data $follow]
-        + [gate_cap $gate_hold_data $gate_hold] + [dict get $wire gate_body]}]
+        + [gate_cap $gate_hold_data $gate_hold] + $routing(gate_body)}]
 
     # gate wiring, the cascode drain and charge's gate face fixed nodes
-    set ct [expr {$ct + [dict get $wire gate] + [gate_cap $charge_data $charge]
+    set ct [expr {$ct + $routing(gate) + [gate_cap $charge_data $charge]
         + [junction_cap $cascode_data $cascode vdd] + [overlap_cap $cascode_data $cascode]}]
 
     # bottom plate, which is also the isolated p-well of main and follow
@@ -454,10 +614,15 @@ proc size::nodes {kit corner sizes} {
     set cbottom [expr {[well_cap [dict get $kit pwell $corner] [list $main $follow] zero]
         + 2.0 * [junction_cap $main_data $main zero] + [junction_cap $follow_data $follow zero]
         + [junction_cap $bottom_data $bottom zero] + [junction_cap $gate_down_data $gate_down zero]
-        + [junction_cap $gate_hold_data $gate_hold zero] + $plate + $chold + [dict get $wire bottom]}]
+        + [junction_cap $gate_hold_data $gate_hold zero] + $plate + $chold + $routing(bottom)}]
+
+    # gate_ctl: the gate of connect and three drains
+    set cctl [expr {[gate_cap $connect_data $connect] + [junction_cap $gate_up_data $gate_up zero]
+        + [junction_cap $gate_down_data $gate_down zero] + [junction_cap $gate_hold_data $gate_hold zero]
+        + $routing(ctl)}]
 
     set cb [mim_cap $side [dict get $mim ca] [dict get $mim dw]]
-    return [list ct $ct cg $cg cbody $cbody cbottom $cbottom cb $cb chold $chold]
+    return [list ct $ct cg $cg cbody $cbody cbottom $cbottom cb $cb chold $chold cctl $cctl]
 }
 
 # DEVICE RESISTANCES
@@ -470,8 +635,8 @@ proc size::resistances {kit corner sizes} {
     set device [data $kit $corner pmos $size]
     dict set result charge [ron [dict get $device kp] [dict get $device vth] [dict get $size w] [dict get $size l] $vdd]
 
-    # full gate drive with the source on vss
-    foreach name {bottom cascode discharge} {
+    # full gate drive with the source on vss, or for gate_hold on the bottom plate
+    foreach name {bottom cascode discharge gate_hold} {
         set size [dict get $sizes $name]
         set device [data $kit $corner nmos $size]
         dict set result $name [ron [dict get $device kp] [dict get $device vth] [dict get $size w] [dict get $size l] $vdd]
@@ -480,6 +645,26 @@ proc size::resistances {kit corner sizes} {
 }
 
 # BOOTSTRAPPED SWITCH
+# Least width on the grid, not under the floor, at which one device meets
+# its turn-off rule at the worst crossing and wiring.
+proc size::least_width {kit sizes name rule floor finger grid finger_min length} {
+    while {![${rule}_ok [lindex [rule_worst $rule $kit $sizes worst] 0]]} {
+        set width [expr {[dict get $sizes $name w] + $grid * [dict get $sizes $name nf]}]
+        if {$width > 100.0} {
+            error "no $name below 100 um meets the $rule rule"
+        }
+        dict set sizes $name [fingers $width $finger $grid $finger_min $length]
+    }
+    while 1 {
+        set width [expr {[dict get $sizes $name w] - $grid * [dict get $sizes $name nf]}]
+        set narrower [dict replace $sizes $name [fingers $width $finger $grid $finger_min $length]]
+        if {$width < $floor - 1e-9 || ![${rule}_ok [lindex [rule_worst $rule $kit $narrower worst] 0]]} {
+            return $sizes
+        }
+        set sizes $narrower
+    }
+}
+
 proc size::boot_switch {spec kit} {
     variable fixed
     variable finger
@@ -489,7 +674,8 @@ proc size::boot_switch {spec kit} {
     variable follow_ratio
     variable sizing_corner
     variable floors
-    variable bottom_over_discharge
+    variable turn_off_ratio_max
+    variable track_ratio_max
 
     set corner $sizing_corner
     set vdd [dict get $kit corner $corner vdd]
@@ -511,7 +697,7 @@ proc size::boot_switch {spec kit} {
     set sizes $fixed
     dict set sizes main [fingers 12.0 $finger $grid $finger_min $length]
     dict set sizes follow [fingers 2.0 $finger $grid $finger_min $length]
-    foreach name {charge bottom} {
+    foreach name {charge bottom gate_hold} {
         dict set sizes $name [fingers [dict get $floors $name] $finger $grid $finger_min $length]
     }
     dict set sizes cap_boot {w 20.0 l 20.0}
@@ -533,15 +719,58 @@ proc size::boot_switch {spec kit} {
         dict set sizes main [list w [um [expr {$count * $finger}]] l [um $length] nf $count]
         dict set sizes follow [fingers [expr {$follow_ratio * $count * $finger}] $finger $grid $finger_min $length]
 
-        # bottom keeps its default unless it alone would take half the budget, charge takes the rest
+        # bottom takes at most half of the loop budget, and no less than its floor
         set nodes [nodes $kit $corner $sizes]
         set unit [dict replace $sizes charge $probe bottom $probe]
         set unit_resist [resistances $kit $corner $unit]
         set bottom_width [width_for [expr {[dict get $unit_resist bottom] * $finger}] \
             [expr {$cb + [dict get $nodes cbottom]}] [expr {$tau_target / 2.0}]]
-        set bottom_width [expr {max($bottom_width, $bottom_over_discharge * [dict get $sizes discharge w])}]
-        dict set sizes bottom [fingers [expr {max([dict get $floors bottom], $bottom_width)}] \
-            $finger $grid $finger_min $length]
+
+        # bottom also keeps the bottom plate ahead of the gate on the
+        # turn-off edge, and gate_hold keeps gate_ctl after the bottom plate,
+        # each at the worst crossing with its worst wiring
+        set wiring [wiring worst turn_off]
+        set turn_off_width 0.0
+        foreach {other capacitors} [crossings $kit] {
+            set crossed [crossed $kit $other $capacitors]
+            set other_nodes [nodes $crossed $other $sizes $wiring]
+            set gate_tau [gate_discharge_tau [resistances $crossed $other $sizes] $other_nodes]
+            set unit_bottom [dict get [resistances $crossed $other $unit] bottom]
+            set turn_off_width [expr {max($turn_off_width, [width_for [expr {$unit_bottom * $finger}] \
+                [dict get $other_nodes cbottom] [expr {$turn_off_ratio_max * $gate_tau}]])}]
+        }
+        set least(bottom) [expr {max([dict get $floors bottom], $bottom_width)}]
+        set bottom_width [expr {max($least(bottom), $turn_off_width)}]
+        dict set sizes bottom [fingers $bottom_width $finger $grid $finger_min $length]
+
+        set wiring [wiring worst track]
+        set least(gate_hold) [dict get $floors gate_hold]
+        set hold_width $least(gate_hold)
+        foreach {other capacitors} [crossings $kit] {
+            set crossed [crossed $kit $other $capacitors]
+            set other_nodes [nodes $crossed $other $sizes $wiring]
+            set bottom_tau [bottom_discharge_tau [resistances $crossed $other $sizes] $other_nodes]
+            set unit_hold [dict get [resistances $crossed $other [dict replace $sizes gate_hold $probe]] gate_hold]
+            set hold_width [expr {max($hold_width, [width_for [expr {$unit_hold * $finger}] \
+                [dict get $other_nodes cctl] [expr {$track_ratio_max * $bottom_tau}]])}]
+        }
+        dict set sizes gate_hold [fingers $hold_width $finger $grid $finger_min $length]
+
+        # The widths above take the data of a whole probe finger, so step
+        # them on the grid to the least that meets the rule with the drawn
+        # fingers. Each width moves the other rule a little, hence the rounds.
+        for {set round 1} {$round <= 10} {incr round} {
+            set before $sizes
+            foreach {name rule} {bottom turn_off gate_hold track} {
+                set sizes [least_width $kit $sizes $name $rule $least($name) $finger $grid $finger_min $length]
+            }
+            if {$sizes eq $before} {
+                break
+            }
+        }
+
+        # charge takes what bottom leaves of the loop budget
+        set nodes [nodes $kit $corner $sizes]
         set resist [resistances $kit $corner $sizes]
         set budget [expr {$tau_target - [dict get $resist bottom] * ($cb + [dict get $nodes cbottom])}]
         set charge_width [width_for [expr {[dict get $unit_resist charge] * $finger}] \
@@ -549,12 +778,13 @@ proc size::boot_switch {spec kit} {
         dict set sizes charge [fingers [expr {max([dict get $floors charge], $charge_width)}] \
             $finger $grid $finger_min $length]
 
-        # hold_cap last, at the corner that needs the most, since the MIM
-        # is smallest where the capacitors are low
+        # hold_cap last, at the crossing and wiring that need the most,
+        # since the MIM is smallest where the capacitors are low
         set hold $mim_min
-        foreach other [dict keys [dict get $kit corner]] {
-            set nodes [nodes $kit $other $sizes]
-            set other_mim [dict get $kit mim $other]
+        set wiring [wiring worst dip]
+        foreach {other capacitors} [crossings $kit] {
+            set nodes [nodes [crossed $kit $other $capacitors] $other $sizes $wiring]
+            set other_mim [dict get $kit mim $capacitors]
             set cgate [expr {[dict get $nodes cg] + [dict get $nodes cbody]}]
             set cother [expr {[dict get $nodes cbottom] - [dict get $nodes chold]}]
             set hold [expr {max($hold, [hold_side $cgate $cother [dict get $kit corner $other vdd] \
@@ -625,8 +855,11 @@ proc size::boot_predict {spec kit sizes corner} {
         well_rc_${corner}_ns              [expr {$well_rc * 1e9}] \
         plate_rc_${corner}_ns             [expr {$plate_rc * 1e9}] \
         well_plate_rc_${corner}_ratio     [rc_ratio [dict get $resist bottom] $cbottom [dict get $resist bottom] $cbottom] \
-        gate_discharge_tau_${corner}_ns   [expr {[series_tau [dict values [dict filter $resist key cascode discharge]] [expr {$cg + $cbody}]] * 1e9}] \
-        bottom_discharge_tau_${corner}_ns [expr {$plate_rc * 1e9}] \
+        gate_discharge_tau_${corner}_ns   [expr {[gate_discharge_tau $resist $nodes] * 1e9}] \
+        bottom_discharge_tau_${corner}_ns [expr {[bottom_discharge_tau $resist $nodes] * 1e9}] \
+        track_tau_${corner}_ns            [expr {[track_tau $resist $nodes] * 1e9}] \
+        turn_off_ratio_${corner}          [turn_off_ratio $resist $nodes] \
+        track_ratio_${corner}             [track_ratio $resist $nodes] \
         fault_quarter_ron_${corner}_max_ohm [greatest $quarter] \
         stress_${corner}_x_vdd            [expr {$boost_low / $vdd}]]
     for {set k 0} {$k <= $levels} {incr k} {
@@ -641,14 +874,21 @@ proc size::predict_all {spec kit sizes} {
         set predicted [dict merge $predicted [boot_predict $spec $kit $sizes $corner]]
     }
     dict set predicted charge_window_ns [expr {[charge_window [dict get $spec fclk] [dict get $spec nonoverlap]] * 1e9}]
-    dict set predicted bottom_discharge_ratio [expr {double([dict get $sizes bottom w]) / [dict get $sizes discharge w]}]
+
+    # the stress rules at both ends of the wiring and at their worst mix
+    foreach bound {none estimate worst} {
+        dict for {rule worst} [stress_rules $kit $sizes $bound] {
+            dict set predicted [rule_key $rule $bound] [lindex $worst 0]
+        }
+    }
     return $predicted
 }
 
 # Limits on the sized design. Each row holds its name, the predicted figure it
 # reads, the value, the relation, the bound, the unit and whether it is met.
 proc size::boot_limits {spec kit predicted} {
-    variable bottom_over_discharge
+    variable turn_off_ratio_max
+    variable track_ratio_max
     variable margin
     variable dip_max
     variable boost_min
@@ -664,12 +904,12 @@ proc size::boot_limits {spec kit predicted} {
         [list "Cb charge time, 5 tau" cb_charge_time_${c}_ns < $window_ns ns] \
         [list "Cb charge time constant" cb_charge_tau_${c}_ns <= [expr {$loop_share * $window_ns}] ns] \
         [list "Cb start-up" startup_boot_${c}_cycles <= [dict get $spec startup_cycles] cycles] \
-        [list "well RC over bottom-plate RC" well_plate_rc_${c}_ratio <= 1.5 ratio] \
-        [list "bottom-plate dip on the turn-on edge" bottom_dip_${c}_v <= [expr {$dip_max * $vdd}] V] \
-        [list "bottom over discharge width" bottom_discharge_ratio >= $bottom_over_discharge ratio]]
-    foreach corner [dict keys [dict get $kit corner]] {
-        lappend rows [list "gate stress at $corner" stress_${corner}_x_vdd <= [dict get $spec stress_max] {x VDD}]
-    }
+        [list "well RC over bottom-plate RC" well_plate_rc_${c}_ratio <= 1.5 ratio]]
+    lappend rows \
+        [list "turn-off, bottom over gate tau" [rule_key turn_off worst] <= $turn_off_ratio_max ratio] \
+        [list "turn-off, gate_ctl over bottom tau" [rule_key track worst] <= $track_ratio_max ratio] \
+        [list "bottom-plate dip at turn-on" [rule_key dip worst] <= $dip_max {x VDD}] \
+        [list "largest |Vgs| over VDD" [rule_key stress worst] <= [dict get $spec stress_max] {x VDD}]
     set result {}
     foreach row $rows {
         lassign $row name key relation bound unit
@@ -753,6 +993,9 @@ proc size::report_text {kit spec sizes predicted limits} {
         {well_plate_rc_%_ratio        "well RC over bottom-plate RC"  ratio}
         {gate_discharge_tau_%_ns      "gate discharge time constant"  ns}
         {bottom_discharge_tau_%_ns    "bottom-plate discharge time constant" ns}
+        {track_tau_%_ns               "gate_ctl tracking time constant" ns}
+        {turn_off_ratio_%             "turn-off, bottom over gate tau" ratio}
+        {track_ratio_%                "turn-off, gate_ctl over bottom tau" ratio}
         {fault_quarter_ron_%_max_ohm  "Ron worst with Cb at a quarter" ohm}
         {stress_%_x_vdd               "largest |Vgs| over VDD"        {x VDD}}
     }
@@ -774,6 +1017,28 @@ proc size::report_text {kit spec sizes predicted limits} {
             lappend values [format %.2f [dict get $predicted [level_name $corner $vdd $k $levels]]]
         }
         lappend lines [format "%-10s %10s %10s  ohm" "$k/$levels VDD" {*}$values]
+    }
+
+    set worst {}
+    foreach bound {none estimate worst} {
+        dict set worst $bound [stress_rules $kit $sizes $bound]
+    }
+    lappend lines "" "STRESS RULES" \
+        "Worst pair of one corner's devices with one corner's capacitors, with the routing estimate" \
+        "on no node, on every node, and on each node at the end that is worse for the rule." \
+        [format "%-34s %-34s %-34s %s" rule "wiring none" "wiring estimate" "worst mix"]
+    foreach {rule label} {
+        turn_off "turn-off, bottom over gate tau"
+        track    "turn-off, gate_ctl over bottom tau"
+        dip      "bottom-plate dip over VDD"
+        stress   "largest |Vgs| over VDD"
+    } {
+        set cells {}
+        foreach bound {none estimate worst} {
+            lassign [dict get $worst $bound $rule] value corner capacitors
+            lappend cells "[format %.4g $value] ($corner, caps $capacitors)"
+        }
+        lappend lines [format "%-34s %-34s %-34s %s" $label {*}$cells]
     }
 
     lappend lines "" "LIMITS"

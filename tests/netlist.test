@@ -179,6 +179,19 @@ test ron-bench-window {the measuring window lies inside the last on phase} -body
     list [expr {$from > $rise + $edge}] [expr {$to < $rise + $edge + $width}] [expr {$to > $from}]
 } -result {1 1 1}
 
+test ron-bench-off-edge {the turn-off charge window spans the last falling edge of clk} -body {
+    set spec [spec_case]
+    set deck [::netlist::ron_bench $spec]
+    regexp {pulse\(0 \{vdd\} (\S+) (\S+) \S+ (\S+) (\S+)\)} $deck -> start edge width period
+    regexp {tran \S+ (\S+)} $deck -> stop
+    regexp -line {^meas tran off_vin integ i\(Vin6\) from=(\S+) to=(\S+)$} $deck -> from to
+    regexp -line {^meas tran off_vout integ i\(Vout6\) from=(\S+) to=(\S+)$} $deck -> vout_from vout_to
+    set cycles [expr {round(($stop - $start) / $period)}]
+    set fall [expr {$start + ($cycles - 1) * $period + $edge + $width}]
+    list [expr {abs($from - $fall) < 1e-12}] [expr {$to > $fall + $edge && $to < $stop}] \
+        [expr {$vout_from == $from && $vout_to == $to}]
+} -result {1 1 1}
+
 test ron-bench-no-fclk {a spec without fclk is an error} -body {
     set spec [spec_case]
     dict unset spec fclk

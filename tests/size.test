@@ -11,6 +11,9 @@ file mkdir $size_scratch
 set size_spec [::dicts::load [file join $size_root spec sky130.tcl] spec]
 set size_kit [::dicts::load [file join $size_root size kits sky130.tcl] kit]
 
+set size_sizes [size::boot_switch $size_spec $size_kit]
+set size_predicted [size::predict_all $size_spec $size_kit $size_sizes]
+
 namespace eval size_test {}
 
 proc size_test::near {a b {tolerance 1e-9}} {
@@ -191,8 +194,121 @@ test size-5.10 {a wider discharge path makes bottom wider too} {
     dict set size::fixed discharge {w 2.0 l 0.15 nf 1}
     set sizes [size::boot_switch $size_spec $size_kit]
     set size::fixed $saved
-    expr {[dict get $sizes bottom w] >= 2.0 * [dict get $sizes discharge w]}
-} 1
+    list [expr {[dict get $sizes bottom w] > [dict get $size_sizes bottom w]}] \
+        [size::turn_off_ok [lindex [size::rule_worst turn_off $size_kit $sizes worst] 0]]
+} {1 1}
+
+test size-5.11 {turn-off time constants from series resistances and node capacitances} {
+    set resist {cascode 1000.0 discharge 500.0 bottom 200.0 gate_hold 2000.0}
+    set nodes {cg 5e-15 cbody 20e-15 ct 35e-15 cbottom 300e-15 cctl 15e-15}
+    list [size_test::near [size::gate_discharge_tau $resist $nodes] [expr {1500.0 * 60e-15}]] \
+        [size_test::near [size::bottom_discharge_tau $resist $nodes] [expr {200.0 * 300e-15}]] \
+        [size_test::near [size::track_tau $resist $nodes] [expr {2000.0 * 15e-15}]] \
+        [size_test::near [size::turn_off_ratio $resist $nodes] [expr {60e-12 / 90e-12}]] \
+        [size_test::near [size::track_ratio $resist $nodes] [expr {30e-12 / 60e-12}]]
+} {1 1 1 1 1}
+
+test size-5.12 {both turn-off rules flip just past their limits} {
+    list [size::turn_off_ok 0.999999] [size::turn_off_ok 1.0] [size::turn_off_ok 1.000001] \
+        [size::track_ok 0.499999] [size::track_ok 0.5] [size::track_ok 0.500001]
+} {1 1 0 1 1 0}
+
+test size-5.13 {the routing estimate is all that the wiring bounds remove} {
+    set full [size::nodes $size_kit tt $size_sizes [size::wiring estimate]]
+    set bare [size::nodes $size_kit tt $size_sizes [size::wiring none]]
+    set wire $size::wire
+    list [size_test::near [expr {[dict get $full ct] - [dict get $bare ct]}] [expr {[dict get $wire top] + [dict get $wire gate]}] 1e-6] \
+        [size_test::near [expr {[dict get $full cbody] - [dict get $bare cbody]}] [dict get $wire gate_body] 1e-6] \
+        [size_test::near [expr {[dict get $full cbottom] - [dict get $bare cbottom]}] [dict get $wire bottom] 1e-6] \
+        [size_test::near [expr {[dict get $full cctl] - [dict get $bare cctl]}] [dict get $wire ctl] 1e-6] \
+        [expr {[dict get $full cg] == [dict get $bare cg] && [dict get $full cb] == [dict get $bare cb]}] \
+        [expr {[size::nodes $size_kit tt $size_sizes] eq $full}]
+} {1 1 1 1 1 1}
+
+test size-5.14 {bottom and gate_hold are the least widths on the grid that keep their rules} {
+    set result {}
+    foreach {name rule} {bottom turn_off gate_hold track} {
+        set size [dict get $size_sizes $name]
+        set narrower [dict replace $size_sizes $name [dict replace $size w \
+            [expr {[dict get $size w] - 0.005 * [dict get $size nf]}]]]
+        lappend result [size::${rule}_ok [lindex [size::rule_worst $rule $size_kit $size_sizes worst] 0]] \
+            [size::${rule}_ok [lindex [size::rule_worst $rule $size_kit $narrower worst] 0]]
+    }
+    set result
+} {1 0 1 0}
+
+test size-5.15 {a bottom that holds only with the routing estimate misses the turn-off rule} {
+    set sizes [dict replace $size_sizes bottom {w 4.0 l 0.15 nf 2}]
+    set predicted [size::predict_all $size_spec $size_kit $sizes]
+    set row [lsearch -inline -index 0 [size::boot_limits $size_spec $size_kit $predicted] "turn-off, bottom over gate tau"]
+    list [size::turn_off_ok [dict get $predicted turn_off_wiring_estimate_ratio]] \
+        [size::turn_off_ok [dict get $predicted turn_off_wiring_none_ratio]] [lindex $row end]
+} {1 0 0}
+
+test size-5.16 {a gate_hold that holds only without routing misses the tracking rule} {
+    set sizes [dict replace $size_sizes gate_hold {w 0.5 l 0.15 nf 1}]
+    set predicted [size::predict_all $size_spec $size_kit $sizes]
+    set row [lsearch -inline -index 0 [size::boot_limits $size_spec $size_kit $predicted] "turn-off, gate_ctl over bottom tau"]
+    list [size::track_ok [dict get $predicted track_wiring_none_ratio]] \
+        [size::track_ok [dict get $predicted track_wiring_estimate_ratio]] [lindex $row end]
+} {1 0 0}
+
+test size-5.17 {each rule's worst mix is at least as bad as either end of the wiring} {
+    set wrong {}
+    foreach rule {turn_off track dip stress} {
+        set worst [dict get $size_predicted [size::rule_key $rule worst]]
+        foreach bound {none estimate} {
+            if {[dict get $size_predicted [size::rule_key $rule $bound]] > $worst} {
+                lappend wrong "$rule $bound"
+            }
+        }
+    }
+    set wrong
+} {}
+
+test size-5.18 {the turn-off rule binds without routing, tracking and the dip with it} {
+    list [expr {[dict get $size_predicted turn_off_wiring_none_ratio] > [dict get $size_predicted turn_off_wiring_estimate_ratio]}] \
+        [expr {[dict get $size_predicted track_wiring_estimate_ratio] > [dict get $size_predicted track_wiring_none_ratio]}] \
+        [expr {[dict get $size_predicted dip_wiring_estimate_x_vdd] > [dict get $size_predicted dip_wiring_none_x_vdd]}] \
+        [expr {[dict get $size_predicted stress_wiring_none_x_vdd] > [dict get $size_predicted stress_wiring_estimate_x_vdd]}]
+} {1 1 1 1}
+
+test size-5.19 {the worst crossing is the same whatever the order of the corners} {
+    set reversed $size_kit
+    set corners [dict get $size_kit corner]
+    dict set reversed corner [dict create {*}[concat {*}[lreverse [lmap {name value} $corners {list $name $value}]]]]
+    set wrong {}
+    if {[lindex [dict keys $corners] 0] eq [lindex [dict keys [dict get $reversed corner]] 0]} {
+        lappend wrong "the corners were not reversed"
+    }
+    foreach bound {none estimate worst} {
+        set forward [size::stress_rules $size_kit $size_sizes $bound]
+        set backward [size::stress_rules $reversed $size_sizes $bound]
+        foreach rule {turn_off track dip stress} {
+            if {[dict get $forward $rule] ne [dict get $backward $rule]} {
+                lappend wrong "$rule at $bound"
+            }
+        }
+    }
+    set wrong
+} {}
+
+test size-5.20 {the worst crossing pairs fast devices with high capacitors for the turn-off rule} {
+    lrange [size::rule_worst turn_off $size_kit $size_sizes worst] 1 2
+} {ff_cold ss_hot}
+
+test size-5.21 {a crossing with capacitors the kit lacks fails} -body {
+    size::crossed $size_kit tt nokit_corner
+} -returnCodes error -result {kit has no capacitor data at nokit_corner}
+
+test size-5.22 {an unknown stress rule or wiring bound fails} {
+    list [catch {size::rule_key settle none} one] $one [catch {size::wiring worst settle} two] $two \
+        [catch {size::wiring most} three] $three
+} {1 {no stress rule 'settle'} 1 {no stress rule 'settle'} 1 {no wiring bound 'most'}}
+
+test size-5.23 {a wiring scale without every node fails} -body {
+    size::nodes $size_kit tt $size_sizes {top 1 gate 1 gate_body 1 bottom 1}
+} -returnCodes error -result {wiring has no scale for ctl}
 
 # BOTTOM-PLATE DIP
 test size-5.6 {the dip is half of VDD on the gate side shared onto the bottom plate} {
@@ -279,7 +395,7 @@ test size-9.4 {device data comes from the nearest characterised width} {
 
 test size-9.6 {charge is a PMOS with the full supply on its gate} {
     set sizes [dict create charge {w 1.0 l 0.15 nf 1} bottom {w 2.0 l 0.15 nf 1} cascode {w 1.0 l 0.15 nf 1} \
-        discharge {w 1.0 l 0.15 nf 1}]
+        discharge {w 1.0 l 0.15 nf 1} gate_hold {w 0.5 l 0.15 nf 1}]
     set data [dict get $size_kit pmos ss_hot w1]
     size_test::near [dict get [size::resistances $size_kit ss_hot $sizes] charge] \
         [size::ron [dict get $data kp] [dict get $data vth] 1.0 0.15 1.62]
@@ -287,7 +403,7 @@ test size-9.6 {charge is a PMOS with the full supply on its gate} {
 
 test size-9.7 {hold_cap loads the bottom plate, a wider charge the boosted node, a wider main the gate} {
     set base [dict merge $size::fixed {main {w 9.0 l 0.15 nf 3} follow {w 1.8 l 0.15 nf 1} charge {w 1.0 l 0.15 nf 1}
-        bottom {w 2.0 l 0.15 nf 1} cap_boot {w 18.0 l 18.0} cap_hold {w 7.0 l 7.0}}]
+        bottom {w 2.0 l 0.15 nf 1} gate_hold {w 0.5 l 0.15 nf 1} cap_boot {w 18.0 l 18.0} cap_hold {w 7.0 l 7.0}}]
     set nodes [size::nodes $size_kit tt $base]
     set wide [size::nodes $size_kit tt [dict replace $base charge {w 3.0 l 0.15 nf 1}]]
     set wider [size::nodes $size_kit tt [dict replace $base main {w 12.0 l 0.15 nf 4}]]
@@ -301,8 +417,6 @@ test size-9.5 {level names carry the input in mV} {
 } {ron_ss_hot_vin270mv_ohm ron_tt_vin1800mv_ohm}
 
 # SIZED DESIGN
-set size_sizes [size::boot_switch $size_spec $size_kit]
-set size_predicted [size::predict_all $size_spec $size_kit $size_sizes]
 
 test size-10.1 {every size key is present and drawable} {
     set bad {}
@@ -392,7 +506,7 @@ test size-11.1 {every limit row flips just past its bound} {
         }
     }
     list [llength $rows] $wrong
-} {12 {}}
+} {11 {}}
 
 test size-11.2 {the charge limit is strict: five time constants equal to the window miss} {
     set window [dict get $size_predicted charge_window_ns]
