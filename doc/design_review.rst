@@ -150,8 +150,8 @@ Simulation of the first plan's switch showed that its charge pump overstressed t
    * - S1
      - On the turn-off edge at vin = VDD the gate empties in about 0.4 ns while the bottom plate, loaded by Cb, hold_cap and the well, falls more slowly. boot_top stays near vin + VDD over an empty gate, so charge and gate_up reach 1.11 VDD at tt and 1.17 VDD at ff_cold when bottom is no wider than discharge.
      - serious
-     - size.tcl makes bottom at least twice as wide as discharge. The plan's rule that the body-to-vss device turns on only after the gate has discharged is dropped for this circuit, because it makes the case certain.
-     - A size.tcl test that a wider discharge widens bottom, the limit row in the size report, and stress_ron at every corner including ff_cold, vin = VDD, over several turn-off edges.
+     - size.tcl made bottom at least twice as wide as discharge. That held only with the routing of the extracted layout, and the time-constant rules of cases T1 and T2 below replace it. The plan's rule that the body-to-vss device turns on only after the gate has discharged is dropped for this circuit, because it makes the case certain.
+     - Cases T1 and T2 below, and stress_ron at every corner including ff_cold, vin = VDD, over several turn-off edges.
    * - S2
      - With the sizes of that review a quarter Cb raises the worst Ron at ss_hot only to 88 ohm, so boot_cap_quarter would not fail ron_max.
      - serious
@@ -172,3 +172,70 @@ Simulation of the first plan's switch showed that its charge pump overstressed t
      - minor
      - The driving stage must carry it in its settling budget, and the thd bench must model the source with it. hold_cap is kept no larger than the dip needs.
      - Not built yet: the thd bench. The rule stands in its rows in signoff/pending.
+
+Review of the turn-off order
+----------------------------
+
+The ron bench on the schematic netlist of the switch, which has no routing, overstressed on the turn-off edge (case T1) while the extracted layout held. The first fix sized bottom by a time-constant rule. That change went to a fresh review with only the requirements and the changed plan, which simulated the switch from a netlist of its own and found cases T2 to T5. The second fix, which sizes gate_hold by a second rule and judges every stress rule with the routing of each node at its worse end, went to a second fresh review in the same way, which found cases T6 to T10. Figures marked as reproduced come from scratch decks of the project's own netlist, outside the project. The runs that cover each case are named in doc/boot_switch.md and doc/crossings.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Schematic netlist, vin = VDD, turn-off edge: 1.115 VDD at tt, 1.213 at ff_cold and 1.347 at ff, −40 C, 1.98 V, capacitors high, with bottom at twice the width of discharge (2 um). The gate empties before the bottom plate falls, so connect opens with boot_top near vin + VDD. The extracted layout held 1.050 only because the gate's routing slowed the gate.
+     - serious
+     - bottom is sized so that R_bottom·C_bottom is at most (R_cascode + R_discharge)·(Cg + Cbody + Ct), for every corner's devices against every corner's capacitors. bottom grew to 7.56 um.
+     - The size report's rule "turn-off, bottom over gate tau" and tests size-5.10 to size-5.15, size-5.19 and size-5.20. The ron bench on the schematic and the extracted netlist at tt, ss_hot, ff_cold and every crossing, and stress_ron in every signoff run.
+   * - T2
+     - ss, −40 C, 1.62 V, capacitors high, vin = VDD, turn-off edge, no routing on the gate and 20 to 60 fF on gate_ctl: 1.11 to 1.12 VDD with bottom at 6.25 to 6.5 um. Reproduced: 1.091 VDD with 14 fF and 1.104 with 20 fF on gate_ctl. Once ck is low only gate_hold (0.5 um) pulls gate_ctl after the falling bottom plate, and a lagging gate_ctl opens connect early.
+     - serious
+     - gate_hold is sized so that R_gate_hold·C_gate_ctl is at most half of R_bottom·C_bottom, with 14 fF of routing on gate_ctl in the estimate. gate_hold grew to 1.04 um. The crossing was added to signoff/crossings_sky130.toml.
+     - The size report's rule "turn-off, gate_ctl over bottom tau", tests size-5.14 and size-5.16, and the ron bench at the new crossing ss_cold_caps_high on both views.
+   * - T3
+     - The first fix judged its rule with the routing of every node at none or at the estimate together. The mix of T2 lies between: with 20 fF on every node that crossing gave 1.024 VDD, without the gate's routing 1.059, and with routing on gate_ctl and the bottom plate alone 1.136.
+     - serious
+     - Each stress rule is judged with each node's routing at the end, none or all, that is worse for that rule. The size report prints each rule with no routing, with all of it and at that worst mix.
+     - Tests size-5.13, size-5.17 and size-5.18, and the STRESS RULES table of the size report.
+   * - T4
+     - bottom written as one device of w = 7 um with nf = 3 stopped ngspice at ff with a BSIM4 parameter error and gave 35 % less current at tt.
+     - minor
+     - None needed. size/netlist.tcl writes a multi-finger device as m parallel copies of one finger (w = 2.52 um, m = 3), which is also what the layout extracts to.
+     - The netlist test subckt-fingers, and the ff_cold runs of the ron bench on both views.
+   * - T5
+     - The charge drawn from vin on the turn-off edge grows with routing (0.12 pC with none, 0.23 to 0.33 pC with 20 to 40 fF on every node, against 0.06 pC with bottom at 2 um), more than the change first stated.
+     - minor
+     - The ron bench prints off_charge_pc, the charge that the switch at vin = VDD draws over the turn-off edge, and doc/boot_switch.md gives it for both views and for the first cell.
+     - off_charge_pc in every ron run. The thd bench, which must carry the charge (case S5), is not built yet and stands in signoff/pending.
+   * - T6
+     - ss, −40 C, 1.62 V, capacitors high, vin = VDD, with twice the estimate on the bottom plate and on gate_ctl and none on the gate side: 1.060 VDD at the chosen sizes. A heavier bottom plate eases the gate_ctl rule while it slows the plate, so the two rules' worst mixes differ. With gate_hold at 0.52 um that mix failed at 1.108.
+     - minor
+     - None. Both rules hold at the routing estimate, and at twice the estimate the margin is 0.04 VDD. gate_hold stays in the substrate, which the review found 0.01 VDD worse than the bottom-plate well at 60 fF on gate_ctl.
+     - The ron bench at the ss_cold_caps_high crossing on both views.
+   * - T7
+     - ss, 85 C, 1.62 V, capacitors high, vin = 0: main turns off 1.76 ns after p1d falls (1.86 ns at twice the routing; reproduced 1.76 ns, and 1.65 ns before the change), because with the bottom plate already low the discharge path empties Cb through connect. That is close to the 2 ns before p2.
+     - minor
+     - None. The deadline that binds is S3 closing on p2d, 4 ns after p1d. While S1 stays on, S4 closing on p2 moves neither plate of Cs, because its top plate floats at vcmx from the fall of p1 and the summing node sits at vcmx.
+     - The settle bench of the stage, which clocks S1 and S3 as the stage does. Not built yet, listed in signoff/pending.
+   * - T8
+     - vin = VDD with the Cs bottom plate starting at 0 V, as in the first sample after power-down if that plate is left to fall: main reaches 1.21 VDD at tt and 1.27 at ff, −40 C, with no routing. Reproduced: 1.19 VDD at tt and 1.26 at ff_cold (1.23 and 1.28 before the change). From vcm it holds at 1.044.
+     - serious
+     - The stage must hold the Cs bottom plate at vcm before the first p1d after en rises. The ron bench holds vout at the input and does not show the case.
+     - The startup bench of the stage and the stress_startup row. Not built yet, and named in the startup bench rows of signoff/pending.
+   * - T9
+     - ff, 85 C, 1.98 V, capacitors low, vin = 0, twice the routing on the gate side and none on the bottom plate: the bottom-plate dip on the turn-on edge is 5.05 % of VDD against the 5 % target. The dip model leaves out the gate's capacitance to fixed nets.
+     - minor
+     - None. The dip is a design target, gate_down stayed at 1.050 VDD in that case, and at the routing estimate the dip stays within 5 %.
+     - stress_ron at every corner and crossing.
+   * - T10
+     - The turn-off charge was 0.166 pC at tt in the review's netlist (0.140 in the project's), and the turn-on charge, (0.26 to 0.34 pF + 30 fF)·vin, up to about 0.6 pC, was not listed.
+     - minor
+     - None. Both costs are given in doc/boot_switch.md.
+     - off_charge_pc in every ron run, and the thd bench (case S5), not built yet.
+
+Both reviews also worked cases that held. The first found the turn-on edge within 1.05 VDD with up to 50 fF on gate_ctl, the dip within 3.1 % of VDD, Ron and its spread unchanged between bottom widths of 2 and 7 um, Cb full after one off phase from empty, boot_top at most 0.28 V below vdd, and ckb's rise slowed from 0.12 to 0.17 ns to 0.20 to 0.30 ns. The second ran 17 combinations of process, temperature, supply and capacitors at five input levels with the routing estimate and found at most 1.065 VDD, varied the routing of each node from none to twice the estimate at six corners and found the turn-off edge at most 1.060 VDD, found Ron from 59 to 153 ohm with a spread of at most 5 %, and found start-up from an empty Cb within row 4.

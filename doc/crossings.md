@@ -1,25 +1,61 @@
 # Corner crossings
 
-The locked corners are tt, ss_hot (ss, 1.62 V, 85 C, capacitors high) and ff_cold (ff, 1.98 V, −40 C, capacitors low). The specification's ranges also allow the crossings below, so the shortest bench of each block is run once at each of them, outside CI, on the extracted netlist. signoff/crossings_sky130.toml names them, and `signoff sim signoff/crossings_sky130.toml BENCH` runs one bench at all of them.
+The locked corners are tt, ss_hot (ss, 1.62 V, 85 C, capacitors high) and ff_cold (ff, 1.98 V, −40 C, capacitors low). The specification's ranges also allow the crossings below, so the shortest bench of each block is run once at each of them, outside CI, on the extracted netlist and on the schematic netlist. signoff/crossings_sky130.toml names them, and `signoff sim signoff/crossings_sky130.toml BENCH` runs one bench at all of them (with `--schematic` for the schematic netlist).
 
 | crossing | process | VDD (V) | temperature (C) | resistors and capacitors |
 |---|---|---|---|---|
 | ss_cold | ss | 1.62 | −40 | nominal |
 | ff_hot_low | ff | 1.62 | 85 | nominal |
 | ss_caps_low | ss | 1.62 | 85 | low |
+| ss_cold_caps_high | ss | 1.62 | −40 | high |
 | ff_caps_high | ff | 1.98 | −40 | high |
+
+The schematic netlist is a crossing of its own, transistors against no routing at all. It is the case in which the switch first failed, and it is kept as a row below.
 
 ## Bootstrapped switch
 
-The ron bench on the extracted boot_switch, from `signoff sim signoff/crossings_sky130.toml ron` on the tree of commit b865712 with the sizes in doc/boot_switch.md. Every figure meets its row, so no case was added.
+The ron bench on boot_switch, from `signoff sim signoff/crossings_sky130.toml ron` and the same command with `--schematic`, on the tree of commit 70ad1f6 with the sizes in doc/boot_switch.md. Every figure meets its row.
 
-| crossing | worst Ron (ohm) | Ron spread (%) | largest \|Vgs\| or \|Vgd\| over VDD | well_forward_v (V) |
-|---|---|---|---|---|
-| tt, for reference | 96.5 | 4.75 | 1.048 | 0.41 |
-| ss_cold | 98.8 | 6.47 | 1.070 | 0.40 |
-| ff_hot_low | 114.7 | 5.76 | 1.038 | 0.36 |
-| ss_caps_low | 147.6 | 6.76 | 1.050 | 0.45 |
-| ff_caps_high | 63.1 | 3.31 | 1.044 | 0.36 |
-| limit | 200 | 15 | 1.1 | |
+Extracted netlist:
 
-The slow, cold crossing gives the highest stress, 1.070 VDD, with a margin of 3 % to the limit. The op-amp, the capacitor array and the stage are not built yet, and their crossings stand in signoff/pending.
+| crossing | worst Ron (ohm) | Ron spread (%) | largest \|Vgs\| or \|Vgd\| over VDD | well_forward_v (V) | off_charge_pc (pC) |
+|---|---|---|---|---|---|
+| tt, for reference | 96.6 | 4.81 | 1.047 | 0.39 | 0.270 |
+| ss_cold | 98.9 | 6.54 | 1.069 | 0.36 | 0.219 |
+| ff_hot_low | 114.8 | 5.82 | 1.037 | 0.35 | 0.234 |
+| ss_caps_low | 147.8 | 6.84 | 1.048 | 0.42 | 0.236 |
+| ss_cold_caps_high | 97.0 | 5.67 | 1.069 | 0.33 | 0.221 |
+| ff_caps_high | 63.1 | 3.35 | 1.043 | 0.35 | 0.310 |
+| limit | 200 | 15 | 1.1 | | |
+
+Schematic netlist:
+
+| crossing | worst Ron (ohm) | Ron spread (%) | largest \|Vgs\| or \|Vgd\| over VDD | well_forward_v (V) | off_charge_pc (pC) |
+|---|---|---|---|---|---|
+| tt, for reference | 88.5 | 0.74 | 1.039 | 0.20 | 0.140 |
+| ss_cold | 87.9 | 0.97 | 1.067 | 0.14 | 0.092 |
+| ff_hot_low | 104.0 | 1.17 | 1.033 | 0.19 | 0.127 |
+| ss_caps_low | 130.6 | 1.02 | 1.043 | 0.26 | 0.146 |
+| ss_cold_caps_high | 87.5 | 0.85 | 1.068 | 0.13 | 0.089 |
+| ff_caps_high | 59.4 | 0.53 | 1.036 | 0.15 | 0.137 |
+| limit | 200 | 15 | 1.1 | | |
+
+The slow, cold crossings give the highest stress, 1.069 VDD extracted and 1.068 on the schematic, on the turn-on edge at vin = 0, with a margin of 3 % to the limit.
+
+### Routing against transistors
+
+The first cell (commit 5f2ab55) met every row on its extracted netlist but not on its schematic netlist, whose stress on the turn-off edge at vin = VDD is in the table below. The schematic figures of 5f2ab55 come from the same commands on its own tree, and those at ss_cold_caps_high were run with the crossing file of 70ad1f6. The circuit was mended (doc/boot_switch.md, "Turn-off order"), and in CI size.tcl now judges every stress rule of the switch with the routing of each node at its worse end, none or the extracted estimate.
+
+| corner or crossing | schematic, 5f2ab55 | schematic, 70ad1f6 | extracted, 70ad1f6 |
+|---|---|---|---|
+| tt | 1.115 | 1.039 | 1.047 |
+| ss_hot | 1.042 | 1.043 | 1.049 |
+| ff_cold | 1.213 | 1.036 | 1.043 |
+| ss_cold | 1.151 | 1.067 | 1.069 |
+| ff_hot_low | 1.150 | 1.033 | 1.037 |
+| ss_caps_low | 1.042 | 1.043 | 1.048 |
+| ss_cold_caps_high | 1.215 | 1.068 | 1.069 |
+| ff_caps_high | 1.347 | 1.036 | 1.043 |
+| limit | 1.1 | 1.1 | 1.1 |
+
+The op-amp, the capacitor array and the stage are not built yet, and their crossings stand in signoff/pending.
