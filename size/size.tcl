@@ -674,8 +674,6 @@ proc size::boot_switch {spec kit} {
     variable follow_ratio
     variable sizing_corner
     variable floors
-    variable turn_off_ratio_max
-    variable track_ratio_max
 
     set corner $sizing_corner
     set vdd [dict get $kit corner $corner vdd]
@@ -728,37 +726,14 @@ proc size::boot_switch {spec kit} {
 
         # bottom also keeps the bottom plate ahead of the gate on the
         # turn-off edge, and gate_hold keeps gate_ctl after the bottom plate,
-        # each at the worst crossing with its worst wiring
-        set wiring [wiring worst turn_off]
-        set turn_off_width 0.0
-        foreach {other capacitors} [crossings $kit] {
-            set crossed [crossed $kit $other $capacitors]
-            set other_nodes [nodes $crossed $other $sizes $wiring]
-            set gate_tau [gate_discharge_tau [resistances $crossed $other $sizes] $other_nodes]
-            set unit_bottom [dict get [resistances $crossed $other $unit] bottom]
-            set turn_off_width [expr {max($turn_off_width, [width_for [expr {$unit_bottom * $finger}] \
-                [dict get $other_nodes cbottom] [expr {$turn_off_ratio_max * $gate_tau}]])}]
-        }
+        # each the least width on the grid that meets its rule at the worst
+        # crossing and wiring. Each width moves the other rule a little,
+        # hence the rounds.
         set least(bottom) [expr {max([dict get $floors bottom], $bottom_width)}]
-        set bottom_width [expr {max($least(bottom), $turn_off_width)}]
-        dict set sizes bottom [fingers $bottom_width $finger $grid $finger_min $length]
-
-        set wiring [wiring worst track]
         set least(gate_hold) [dict get $floors gate_hold]
-        set hold_width $least(gate_hold)
-        foreach {other capacitors} [crossings $kit] {
-            set crossed [crossed $kit $other $capacitors]
-            set other_nodes [nodes $crossed $other $sizes $wiring]
-            set bottom_tau [bottom_discharge_tau [resistances $crossed $other $sizes] $other_nodes]
-            set unit_hold [dict get [resistances $crossed $other [dict replace $sizes gate_hold $probe]] gate_hold]
-            set hold_width [expr {max($hold_width, [width_for [expr {$unit_hold * $finger}] \
-                [dict get $other_nodes cctl] [expr {$track_ratio_max * $bottom_tau}]])}]
+        if {[dict get $sizes bottom w] < $least(bottom)} {
+            dict set sizes bottom [fingers $least(bottom) $finger $grid $finger_min $length]
         }
-        dict set sizes gate_hold [fingers $hold_width $finger $grid $finger_min $length]
-
-        # The widths above take the data of a whole probe finger, so step
-        # them on the grid to the least that meets the rule with the drawn
-        # fingers. Each width moves the other rule a little, hence the rounds.
         for {set round 1} {$round <= 10} {incr round} {
             set before $sizes
             foreach {name rule} {bottom turn_off gate_hold track} {
