@@ -34,6 +34,59 @@ namespace eval ::netlist {
         {boot_cap   cap_boot boot_top    boot_bottom}
         {hold_cap   cap_hold boot_bottom vss}
     }
+
+    # The op-amp's two halves differ only in their nets, so each device of
+    # a half is listed once, with @ standing for the half's letter (p or n).
+    dict set cells opamp ports {inp inn outp outn vcm p1 p1b p2 p2b preset presetb en ibias vdd vss}
+    dict set cells opamp devices {
+        {off_n       nmos off_n       off    en      vss    vss}
+        {off_p       pmos off_p       off    en      vdd    vdd}
+        {on_n        nmos on_n        on     off     vss    vss}
+        {on_p        pmos on_p        on     off     vdd    vdd}
+        {bias_in     nmos bias_in     ibias  on      nbias  vss}
+        {bias_diode  nmos bias_diode  nbias  nbias   vss    vss}
+        {bias_off    nmos bias_off    nbias  off     vss    vss}
+        {vbp_sink    nmos vbp_sink    vbp    nbias   vss    vss}
+        {vbp_diode   pmos vbp_diode   vbp    vbp     vdd    vdd}
+        {vbp_off     pmos vbp_off     vbp    on      vdd    vdd}
+        {vbnc_source pmos vbnc_source vbnc   vbp     vdd    vdd}
+        {vbnc_diode  nmos vbnc_diode  vbnc   vbnc    vss    vss}
+        {vbnc_off    nmos vbnc_off    vbnc   off     vss    vss}
+        {vbpc_sink   nmos vbpc_sink   vbpc   nbias   vss    vss}
+        {vbpc_diode  pmos vbpc_diode  vbpc   vbpc    vdd    vdd}
+        {vbpc_off    pmos vbpc_off    vbpc   on      vdd    vdd}
+        {top_diode   pmos top_diode   vbt    vbt     vdd    vdd}
+        {top_sink    nmos top_sink    vbt    nbias   vss    vss}
+        {cmfb        nmos cmfb        vbt    ctl     vss    vss}
+        {top_off     pmos top_off     vbt    on      vdd    vdd}
+        {ctl_off     nmos ctl_off     ctl    off     vss    vss}
+        {ctl_preset  nmos ctl_preset  ctl    preset  nbias  vss}
+        {tail        pmos tail        tail   vbp     vdd    vdd}
+        {load_pass   nmos load_pass   vbp2   presetb vbp    vss}
+        {load_off    pmos load_off    vbp2   presetb vdd    vdd}
+        {input_@     pmos input       fold_@ in@     tail   tail}
+        {sink_@      nmos sink        fold_@ nbias   vss    vss}
+        {ncas_@      nmos ncas        o1@    vbnc    fold_@ vss}
+        {top_@       pmos top         top_@  vbt     vdd    vdd}
+        {pcas_@      pmos pcas        o1@    vbpc    top_@  vdd}
+        {driver_@    nmos driver      out@   o1@     vss    vss}
+        {load_@      pmos load        out@   vbp2    vdd    vdd}
+        {null_@      nmos null        o1@    vdd     comp_@ vss}
+        {clamp_@     nmos clamp       o1@    preset  vss    vss}
+        {hold_n_@    nmos hold_n      out@   preset  vcm    vss}
+        {hold_p_@    pmos hold_p      out@   presetb vcm    vdd}
+        {out_n_@     nmos out_n       out@   p1      sample_@ vss}
+        {out_p_@     pmos out_p       out@   p1b     sample_@ vdd}
+        {vcm_n_@     nmos vcm_n       vcm    p2      sample_@ vss}
+        {vcm_p_@     pmos vcm_p       vcm    p2b     sample_@ vdd}
+        {ctl_sw_@    nmos ctl_switch  ctl    p1      refresh_@ vss}
+        {ref_sw_@    nmos ref_switch  nbias  p2      refresh_@ vss}
+    }
+    dict set cells opamp caps {
+        {comp_cap_@    comp    comp_@    out@}
+        {sense_cap_@   sense   ctl       out@}
+        {refresh_cap_@ refresh refresh_@ sample_@}
+    }
 }
 
 proc ::netlist::number {value what} {
@@ -91,6 +144,23 @@ proc ::netlist::cap_line {kit sizes cell cap} {
     return "X$name $top $bottom [model $kit cap] w=[format %.3f $width] l=[format %.3f $length]"
 }
 
+# Every entry of a cell's list, with each entry that holds @ written once
+# for each half.
+proc ::netlist::entries {cell list} {
+    variable cells
+    set result {}
+    foreach entry [dict get $cells $cell $list] {
+        if {[string first @ $entry] < 0} {
+            lappend result $entry
+            continue
+        }
+        foreach half {p n} {
+            lappend result [string map [list @ $half] $entry]
+        }
+    }
+    return $result
+}
+
 proc ::netlist::subckt {sizes cell} {
     variable cells
     if {![dict exists $cells $cell]} {
@@ -101,10 +171,10 @@ proc ::netlist::subckt {sizes cell} {
     }
     set kit [dict get $sizes kit]
     set lines [list ".subckt $cell [dict get $cells $cell ports]"]
-    foreach device [dict get $cells $cell devices] {
+    foreach device [entries $cell devices] {
         lappend lines [device_line $kit $sizes $cell $device]
     }
-    foreach cap [dict get $cells $cell caps] {
+    foreach cap [entries $cell caps] {
         lappend lines [cap_line $kit $sizes $cell $cap]
     }
     lappend lines ".ends $cell"
@@ -126,7 +196,7 @@ proc ::netlist::stress_pairs {cell instance connections} {
         dict set map $port $net
     }
     set pairs {}
-    foreach device [dict get $cells $cell devices] {
+    foreach device [entries $cell devices] {
         lassign $device name kind key drain gate source
         set nodes {}
         foreach net [list $gate $source $drain] {
@@ -268,6 +338,8 @@ proc ::netlist::main {arguments} {
     set outputs {}
     dict set outputs netlist/boot_switch.spice \
         "* boot_switch, written by size/netlist.tcl\n[subckt $sizes boot_switch]"
+    dict set outputs netlist/opamp.spice \
+        "* opamp, written by size/netlist.tcl\n[subckt $sizes opamp]"
     dict set outputs benches/ron.sp [ron_bench $spec]
     dict for {name text} $outputs {
         write_file [file join $outdir $name] $text

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 source [file join [file dirname [file normalize [info script]]] dicts.tcl]
+source [file join [file dirname [file normalize [info script]]] opamp.tcl]
 
 namespace eval size {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -901,10 +902,15 @@ proc size::sizes_text {kit spec cells} {
     set order {
         boot_switch {nand_n nand_p inv_n inv_p charge bottom connect gate_up gate_down
             gate_hold cascode discharge follow main cap_boot cap_hold}
+        opamp {off_n off_p on_n on_p bias_in bias_diode bias_off vbp_sink vbp_diode vbp_off
+            vbnc_source vbnc_diode vbnc_off vbpc_sink vbpc_diode vbpc_off top_diode top_sink
+            cmfb top_off ctl_off ctl_preset tail load_pass load_off input sink ncas top pcas
+            driver load null clamp hold_n hold_p out_n out_p vcm_n vcm_p ctl_switch ref_switch
+            comp sense refresh}
     }
     dict for {cell sizes} $cells {
         foreach key [dict get $order $cell] {
-            lappend lines [format "dict set sizes %s %-9s {%s}" $cell $key [dict get $sizes $key]]
+            lappend lines [format "dict set sizes %s %-11s {%s}" $cell $key [dict get $sizes $key]]
         }
     }
     return [join $lines \n]\n
@@ -1087,7 +1093,7 @@ proc size::run {kit_name outdir} {
     }
 
     write_files $outdir [list \
-        sizes.tcl [sizes_text $kit $spec [dict create boot_switch $sizes]] \
+        sizes.tcl [sizes_text $kit $spec [dict create boot_switch $sizes opamp [opamp $spec $kit]]] \
         predicted.tcl [predicted_text $predicted] \
         size_report.txt [report_text $kit $spec $sizes $predicted $limits]]
 }
