@@ -4,8 +4,8 @@ BUILD := build/$(KIT)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SIZES := $(BUILD)/sizes.tcl
-NETLISTS := $(BUILD)/netlist/boot_switch.spice
-BENCHES := $(BUILD)/benches/ron.sp
+NETLISTS := $(BUILD)/netlist/boot_switch.spice $(BUILD)/netlist/opamp.spice
+BENCHES := $(BUILD)/benches/ron.sp $(BUILD)/benches/openloop.sp
 LAYOUTS := $(BUILD)/layout/boot_switch.gds
 
 .PHONY: all sizes netlists layouts kits test unit signoff hand pending clean
@@ -16,7 +16,7 @@ all: sizes netlists layouts
 # SIZING
 sizes: $(SIZES)
 
-$(SIZES): spec/$(KIT).tcl size/kits/$(KIT).tcl size/size.tcl
+$(SIZES): spec/$(KIT).tcl size/kits/$(KIT).tcl $(wildcard size/*.tcl)
 	$(TCLSH) size/size.tcl $(KIT) $(BUILD)
 
 # Characterising the kit runs ngspice at every corner, so its output is
@@ -27,7 +27,7 @@ kits:
 # NETLISTS AND BENCHES
 netlists: $(NETLISTS) $(BENCHES)
 
-$(NETLISTS) $(BENCHES) &: $(SIZES) spec/$(KIT).tcl size/netlist.tcl benches/ron.sp
+$(NETLISTS) $(BENCHES) &: $(SIZES) spec/$(KIT).tcl size/netlist.tcl $(wildcard benches/*.sp)
 	$(TCLSH) size/netlist.tcl $(KIT) $(BUILD)
 
 # LAYOUT

@@ -15,6 +15,15 @@ namespace eval characterise {
     variable mim_sides  {10 20}              ;# um, square
     variable well_shapes {{100 40} {400 80}} ;# um2 and um
 
+    # OP-AMP DEVICES
+    # Saturation tables for gm/Id sizing, at the op-amp's lengths and at two
+    # drain voltages: a current source near the edge of saturation and a
+    # device with half the supply across it.
+    variable analog_width   10                 ;# um, single finger
+    variable analog_lengths {0.5 1 2}          ;# um
+    variable analog_vds     {low 0.25 mid 0.5} ;# V, or fraction of VDD for mid
+    variable analog_vgs     {0.3 1.4 0.05}     ;# V, from, to, step
+
     # SKY130 RULES
     variable rules {
         grid        0.005
@@ -41,6 +50,15 @@ proc characterise::corners {spec} {
 
 proc characterise::tag {width} {
     return [string map {. p} "w$width"]
+}
+
+proc characterise::ltag {length} {
+    return [string map {. p} "l$length"]
+}
+
+proc characterise::analog_drains {vdd} {
+    variable analog_vds
+    return [list low [dict get $analog_vds low] mid [expr {[dict get $analog_vds mid] * $vdd}]]
 }
 
 proc characterise::model {spec kind} {
@@ -150,6 +168,28 @@ proc characterise::deck {spec corner setup} {
         incr index
     }
 
+    # saturation sweep of the op-amp devices
+    variable analog_width
+    variable analog_lengths
+    lappend lines "vgate gate 0 0" "ega_p ga_p 0 gate 0 -1"
+    set analog_saves {}
+    foreach kind {nmos pmos} sign {1 -1} {
+        set model [model $spec $kind]
+        set prefix [string index $kind 0]
+        set gate [expr {$sign > 0 ? "gate" : "ga_p"}]
+        foreach channel $analog_lengths {
+            foreach {bias drain} [analog_drains $vdd] {
+                set name a_${prefix}_[ltag $channel]_$bias
+                lappend lines \
+                    "vd_$name d_$name 0 [expr {$sign * $drain}]" \
+                    "x_$name d_$name $gate 0 0 $model w=$analog_width l=$channel nf=1"
+                foreach parameter {id gm gds} {
+                    lappend analog_saves "${name}_$parameter [inner $model x_$name]\[$parameter\]"
+                }
+            }
+        }
+    }
+
     # control
     lassign $vgs_span from to
     set step [expr {($to - $from) * $vdd / ($vgs_points - 1)}]
@@ -169,7 +209,22 @@ proc characterise::deck {spec corner setup} {
         lappend lines "let $item"
         lappend names [lindex $item 0]
     }
-    lappend lines "wrdata triode.txt $names" "echo characterise_done" ".endc" ".end"
+    lappend lines "wrdata triode.txt $names"
+
+    variable analog_vgs
+    set saved {}
+    set names {}
+    foreach item $analog_saves {
+        lassign $item name expression
+        lappend saved $expression
+        lappend names $name
+    }
+    lappend lines "save [join $saved]" "dc vgate [join $analog_vgs]"
+    foreach item $analog_saves {
+        lassign $item name expression
+        lappend lines "let $name = abs($expression)"
+    }
+    lappend lines "wrdata saturation.txt $names" "echo characterise_done" ".endc" ".end"
     return [join $lines \n]\n
 }
 
@@ -242,7 +297,13 @@ proc characterise::parse {directory} {
         }
     }
 
-    set table [file join $directory triode.txt]
+    lassign [read_table [file join $directory triode.txt]] sweep columns
+    lassign [read_table [file join $directory saturation.txt]] gate_sweep saturation
+    return [list values $values sweep $sweep columns $columns gate_sweep $gate_sweep saturation $saturation]
+}
+
+# A wrdata table with a header of vector names: the sweep and each column.
+proc characterise::read_table {table} {
     if {![file exists $table]} {
         fail "$table was not written"
     }
@@ -264,7 +325,10 @@ proc characterise::parse {directory} {
             dict lappend columns $name $value
         }
     }
-    return [list values $values sweep $sweep columns $columns]
+    if {![llength $sweep]} {
+        fail "$table holds no rows"
+    }
+    return [list $sweep $columns]
 }
 
 proc characterise::get {values name} {
@@ -419,6 +483,39 @@ proc characterise::extract {spec corner setup result} {
         }
     }
 
+    # saturation rows: Vgs, then Id/W, gm/Id and gds/Id at each drain voltage
+    variable analog_width
+    variable analog_lengths
+    variable analog_vds
+    set gate_sweep [dict get $result gate_sweep]
+    set saturation [dict get $result saturation]
+    foreach kind {nmos pmos} {
+        set prefix [string index $kind 0]
+        foreach channel $analog_lengths {
+            set rows {}
+            set index 0
+            foreach vgs $gate_sweep {
+                set row [list [format %.3f $vgs]]
+                foreach bias [dict keys $analog_vds] {
+                    set name a_${prefix}_[ltag $channel]_$bias
+                    foreach parameter {id gm gds} {
+                        if {![dict exists $saturation ${name}_$parameter]} {
+                            fail "$corner saturation sweep lacks ${name}_$parameter"
+                        }
+                        set $parameter [lindex [dict get $saturation ${name}_$parameter] $index]
+                    }
+                    if {$id <= 0} {
+                        fail "$corner $name carries no current at Vgs $vgs"
+                    }
+                    lappend row [expr {$id / $analog_width}] [expr {$gm / $id}] [expr {$gds / $id}]
+                }
+                lappend rows $row
+                incr index
+            }
+            dict set out saturation $corner $kind $channel $rows
+        }
+    }
+
     # MIM: sqrt(C) = sqrt(ca) * (side + dw)
     lassign $mim_sides small large
     set root_small [expr {sqrt([get $values mim_${small}_c])}]
@@ -497,6 +594,26 @@ proc characterise::write_kit {kit spec corners data path} {
                     lappend lines [format "dict set kit %s %-7s %-5s %-11s %-12.5g ;# %s" \
                         $kind $corner w$width $name $value [dict get $units $name]]
                 }
+            }
+        }
+    }
+
+    variable analog_vds
+    lappend lines "" "# SATURATION" \
+        "# Vgs (V), then Id/W (A/um), gm/Id (1/V) and gds/Id (1/V) at |Vds| = [dict get $analog_vds low] V" \
+        "# and again at |Vds| = [dict get $analog_vds mid] VDD; W = 10 um, one finger."
+    foreach kind {nmos pmos} {
+        foreach {corner setup} $corners {
+            dict for {channel rows} [dict get $data saturation $corner $kind] {
+                lappend lines "dict set kit saturation $corner $kind $channel \{"
+                foreach row $rows {
+                    set cells [list [lindex $row 0]]
+                    foreach value [lrange $row 1 end] {
+                        lappend cells [format %.5g $value]
+                    }
+                    lappend lines "    \{[join $cells]\}"
+                }
+                lappend lines "\}"
             }
         }
     }

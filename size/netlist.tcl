@@ -309,6 +309,57 @@ proc ::netlist::ron_bench {spec} {
     return [string map $map [template ron.sp]]
 }
 
+# OPENLOOP BENCH
+# One period under preset after en, then two set-points of the output, each
+# held long enough for the servo to settle; figures are read over the last
+# two periods of each.
+proc ::netlist::openloop_bench {spec sizes} {
+    foreach key {fclk nonoverlap edge} {
+        if {![dict exists $spec $key]} {
+            error "garbled spec: no $key"
+        }
+        number [dict get $spec $key] $key
+    }
+    foreach key {vcmx ibias load_cap} {
+        if {![dict exists $sizes $key]} {
+            error "garbled sizes: no $key"
+        }
+        number [dict get $sizes $key] $key
+    }
+    set period [expr {1.0 / [dict get $spec fclk]}]
+    set edge [dict get $spec edge]
+    set width [expr {$period / 2 - [dict get $spec nonoverlap] - $edge}]
+    set start 5e-9
+    set release [expr {$start + $period}]
+    set hold 9
+    set turn [expr {$release + $hold * $period}]
+    set stop [expr {$turn + $hold * $period}]
+
+    set pairs [stress_pairs opamp Xdut {inp inn outp outn vcm p1 p1b p2 p2b preset presetb en ibias vdd vss}]
+    set map [list \
+        @VCMX@ [dict get $sizes vcmx] \
+        @IBIAS@ [dict get $sizes ibias] \
+        @LOAD@ [format %.4e [dict get $sizes load_cap]] \
+        @SERVO@ 0.5 \
+        @SETPOINT@ 0.1 \
+        @PERIOD@ [format %.6e $period] \
+        @WIDTH@ [format %.6e $width] \
+        @EDGE@ [format %.6e $edge] \
+        @START@ [format %.6e $start] \
+        @SECOND@ [format %.6e [expr {$start + $period / 2}]] \
+        @RELEASE@ [format %.6e $release] \
+        @RELEASED@ [format %.6e [expr {$release + $edge}]] \
+        @TURN@ [format %.6e $turn] \
+        @STOP@ [format %.6e $stop] \
+        @MAXSTEP@ 2n \
+        @HIGH_FROM@ [format %.6e [expr {$turn - 2 * $period}]] \
+        @HIGH_TO@ [format %.6e $turn] \
+        @LOW_FROM@ [format %.6e [expr {$stop - 2 * $period}]] \
+        @LOW_TO@ [format %.6e $stop] \
+        @STRESS@ [stress_control $pairs]]
+    return [string map $map [template openloop.sp]]
+}
+
 # COMMAND
 proc ::netlist::write_file {path text} {
     file mkdir [file dirname $path]
@@ -341,6 +392,7 @@ proc ::netlist::main {arguments} {
     dict set outputs netlist/opamp.spice \
         "* opamp, written by size/netlist.tcl\n[subckt $sizes opamp]"
     dict set outputs benches/ron.sp [ron_bench $spec]
+    dict set outputs benches/openloop.sp [openloop_bench $spec $sizes]
     dict for {name text} $outputs {
         write_file [file join $outdir $name] $text
     }

@@ -1,39 +1,54 @@
+source [file join [file dirname [file normalize [info script]]] caps.tcl]
+
 namespace eval size {
-    # OP-AMP, PROVISIONAL
+    # OP-AMP DESIGN CHOICES
+    variable ibias        2.5e-6    ;# A, into the ibias pin
+    variable cmfb_share   0.5       ;# cmfb current over ibias, at ctl = nbias
+    variable summing_cap  0.3e-12   ;# F, Cp on each summing node
+    variable settle_margin 1.25     ;# on the error at the fall of p2
+    variable pole_ratio   2.5       ;# p2 over the loop crossover
+    variable null_factor  1.5       ;# nulling resistance over 1/gm2
+    variable headroom     0.1       ;# V, over a current source's saturation voltage
+    variable vcmx_least   0.15      ;# V, summing nodes kept off the substrate junctions
+    variable sense_cap    0.1e-12   ;# F, CMFB sense capacitor
+    variable refresh_share 0.25     ;# refresh over sense capacitor
+    variable opamp_finger 4.0       ;# um, widest finger
+    variable comp_sides   {8.0 25.0 0.5}   ;# um, Cc search: from, to, step
+    variable noise_share  0.5       ;# of the in-band noise budget, as power
+    variable noise_gamma  0.667     ;# channel thermal noise factor
+    variable gain_margin_db 10      ;# dB over the spec's gain
+    variable phase_margin_least 60  ;# deg, at every corner
+    variable tail_search  {0.5e-6 200e-6}  ;# A
+
+    # Length, gm/Id at the sizing corner and the drain voltage column of the
+    # characterised table, by device group.
+    variable groups {
+        input   {kind pmos l 1.0 gm_id 14 column mid}
+        ncas    {kind nmos l 0.5 gm_id 14 column mid}
+        pcas    {kind pmos l 0.5 gm_id 14 column mid}
+        driver  {kind nmos l 0.5 gm_id 14 column mid}
+        nmirror {kind nmos l 2.0 gm_id 8 column low}
+        pmirror {kind pmos l 2.0 gm_id 8 column low}
+        nref    {kind nmos l 2.0 gm_id 8 column mid}
+        pref    {kind pmos l 2.0 gm_id 8 column mid}
+    }
+
+    # Logic, switches and pulls: fixed, as in the boot_switch.
     variable opamp_fixed {
         off_n       {w 1.0 l 0.15 nf 1}
         off_p       {w 2.0 l 0.15 nf 1}
         on_n        {w 1.0 l 0.15 nf 1}
         on_p        {w 2.0 l 0.15 nf 1}
         bias_in     {w 2.0 l 0.15 nf 1}
-        bias_diode  {w 4.0 l 2.0 nf 1}
         bias_off    {w 1.0 l 0.15 nf 1}
-        vbp_sink    {w 4.0 l 2.0 nf 1}
-        vbp_diode   {w 4.0 l 2.0 nf 1}
         vbp_off     {w 1.0 l 0.15 nf 1}
-        vbnc_source {w 4.0 l 2.0 nf 1}
-        vbnc_diode  {w 1.0 l 2.0 nf 1}
         vbnc_off    {w 1.0 l 0.15 nf 1}
-        vbpc_sink   {w 4.0 l 2.0 nf 1}
-        vbpc_diode  {w 1.0 l 2.0 nf 1}
         vbpc_off    {w 1.0 l 0.15 nf 1}
-        top_diode   {w 6.0 l 2.0 nf 2}
-        top_sink    {w 4.0 l 2.0 nf 1}
-        cmfb        {w 2.0 l 2.0 nf 1}
         top_off     {w 1.0 l 0.15 nf 1}
         ctl_off     {w 1.0 l 0.15 nf 1}
         ctl_preset  {w 1.0 l 0.15 nf 1}
-        tail        {w 8.0 l 2.0 nf 2}
         load_pass   {w 1.0 l 0.15 nf 1}
         load_off    {w 1.0 l 0.15 nf 1}
-        input       {w 32.0 l 1.0 nf 8}
-        sink        {w 8.0 l 2.0 nf 2}
-        ncas        {w 4.0 l 0.5 nf 1}
-        top         {w 4.0 l 2.0 nf 1}
-        pcas        {w 4.0 l 0.5 nf 1}
-        driver      {w 24.0 l 0.5 nf 6}
-        load        {w 28.0 l 2.0 nf 7}
-        null        {w 1.0 l 1.0 nf 1}
         clamp       {w 1.0 l 0.15 nf 1}
         hold_n      {w 1.0 l 0.15 nf 1}
         hold_p      {w 2.0 l 0.15 nf 1}
@@ -43,13 +58,761 @@ namespace eval size {
         vcm_p       {w 2.0 l 0.15 nf 1}
         ctl_switch  {w 1.0 l 0.15 nf 1}
         ref_switch  {w 1.0 l 0.15 nf 1}
-        comp        {w 13.0 l 13.0}
-        sense       {w 8.0 l 8.0}
-        refresh     {w 4.0 l 4.0}
     }
 }
 
-proc size::opamp {spec kit} {
+# SATURATION TABLES
+# Rows are {Vgs Id/W gm/Id gds/Id} at |Vds| = 0.25 V (low) and again at
+# half the supply (mid).
+proc size::table {kit corner kind length column} {
+    set found {}
+    if {[dict exists $kit saturation $corner $kind]} {
+        foreach key [dict keys [dict get $kit saturation $corner $kind]] {
+            if {[string is double -strict $key] && abs($key - $length) < 1e-9} {
+                set found $key
+            }
+        }
+    }
+    if {$found eq ""} {
+        error "kit has no $kind saturation table at $corner, l $length"
+    }
+    if {![dict exists {low 1 mid 4} $column]} {
+        error "no drain voltage column '$column' in the saturation tables"
+    }
+    set offset [dict get {low 1 mid 4} $column]
+    set rows {}
+    foreach row [dict get $kit saturation $corner $kind $found] {
+        if {[llength $row] != 7} {
+            error "garbled $kind saturation row at $corner, l $length: $row"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "garbled $kind saturation row at $corner, l $length: $row"
+            }
+        }
+        lappend rows [list [lindex $row 0] {*}[lrange $row $offset [expr {$offset + 2}]]]
+    }
+    if {[llength $rows] < 2} {
+        error "kit $kind saturation table at $corner, l $length has under two rows"
+    }
+    return $rows
+}
+
+proc size::group_table {kit corner group} {
+    variable groups
+    set setup [dict get $groups $group]
+    return [table $kit $corner [dict get $setup kind] [dict get $setup l] [dict get $setup column]]
+}
+
+# Point between two rows, with the current density interpolated on a log scale.
+proc size::between {low high fraction} {
+    lassign $low vgs0 j0 g0 d0
+    lassign $high vgs1 j1 g1 d1
+    return [dict create \
+        vgs [expr {$vgs0 + $fraction * ($vgs1 - $vgs0)}] \
+        j [expr {exp(log($j0) + $fraction * (log($j1) - log($j0)))}] \
+        gm_id [expr {$g0 + $fraction * ($g1 - $g0)}] \
+        gds_id [expr {$d0 + $fraction * ($d1 - $d0)}]]
+}
+
+# The operating point at a gm/Id, on the falling side of the table.
+proc size::at_gm_id {rows target} {
+    for {set index [expr {[llength $rows] - 2}]} {$index >= 0} {incr index -1} {
+        set low [lindex $rows $index]
+        set high [lindex $rows [expr {$index + 1}]]
+        set g0 [lindex $low 2]
+        set g1 [lindex $high 2]
+        if {$g0 >= $target && $target >= $g1 && $g0 > $g1} {
+            return [between $low $high [expr {($g0 - $target) / ($g0 - $g1)}]]
+        }
+    }
+    error "gm/Id $target is outside the characterised table"
+}
+
+proc size::at_density {rows density} {
+    for {set index 0} {$index < [llength $rows] - 1} {incr index} {
+        set low [lindex $rows $index]
+        set high [lindex $rows [expr {$index + 1}]]
+        set j0 [lindex $low 1]
+        set j1 [lindex $high 1]
+        if {$j0 <= $density && $density <= $j1 && $j0 < $j1} {
+            return [between $low $high [expr {(log($density) - log($j0)) / (log($j1) - log($j0))}]]
+        }
+    }
+    error "current density $density A/um is outside the characterised table"
+}
+
+proc size::at_vgs {rows vgs} {
+    for {set index 0} {$index < [llength $rows] - 1} {incr index} {
+        set low [lindex $rows $index]
+        set high [lindex $rows [expr {$index + 1}]]
+        set v0 [lindex $low 0]
+        set v1 [lindex $high 0]
+        if {$v0 <= $vgs && $vgs <= $v1 && $v0 < $v1} {
+            return [between $low $high [expr {($vgs - $v0) / ($v1 - $v0)}]]
+        }
+    }
+    error "Vgs $vgs V is outside the characterised table"
+}
+
+# Saturation voltage read from gm/Id, 2/(gm/Id): square law in strong
+# inversion, about four thermal voltages in weak.
+proc size::saturation_voltage {gm_id} {
+    return [expr {2.0 / $gm_id}]
+}
+
+proc size::parallel {args} {
+    set sum 0.0
+    foreach value $args {
+        set sum [expr {$sum + 1.0 / $value}]
+    }
+    return [expr {1.0 / $sum}]
+}
+
+# LOOP
+proc size::feedback_factor {ci cs cp} {
+    return [expr {$ci / ($ci + $cs + $cp)}]
+}
+
+proc size::effective_load {cl cpar ci cs cp} {
+    return [expr {$cl + $cpar + $ci * ($cs + $cp) / ($ci + $cs + $cp)}]
+}
+
+# Each output slews at the lesser of the first stage's rate into Cc and the
+# second stage's rate into its load and Cc.
+proc size::slew_rate {tail cc second load} {
+    return [expr {min($tail / (2.0 * $cc), $second / ($load + $cc))}]
+}
+
+proc size::second_pole {gm2 cc c1 c2} {
+    return [expr {$gm2 * $cc / ($c1 * $c2 + $cc * ($c1 + $c2))}]
+}
+
+proc size::gm_for_pole {pole cc c1 c2} {
+    return [expr {$pole * ($c1 * $c2 + $cc * ($c1 + $c2)) / $cc}]
+}
+
+# Normalised error of the closed loop with crossover wc and second pole p2,
+# s^2 + p2 s + wc p2 = 0, from a unit step at t = 0. An underdamped loop
+# gives its envelope.
+proc size::two_pole_error {time wc p2} {
+    if {$time <= 0} {
+        return 1.0
+    }
+    set discriminant [expr {$p2 * $p2 - 4.0 * $wc * $p2}]
+    if {$discriminant > 1e-9 * $p2 * $p2} {
+        set root [expr {sqrt($discriminant)}]
+        set s1 [expr {(-$p2 + $root) / 2.0}]
+        set s2 [expr {(-$p2 - $root) / 2.0}]
+        return [expr {($s2 * exp($s1 * $time) - $s1 * exp($s2 * $time)) / ($s2 - $s1)}]
+    }
+    set sigma [expr {$p2 / 2.0}]
+    if {$discriminant >= -1e-9 * $p2 * $p2} {
+        return [expr {(1.0 + $sigma * $time) * exp(-$sigma * $time)}]
+    }
+    set damped [expr {sqrt(-$discriminant) / 2.0}]
+    return [expr {exp(-$sigma * $time) * sqrt(1.0 + ($sigma / $damped) ** 2)}]
+}
+
+# Slewing lasts until the error left is SR/wc; the linear two-pole response
+# takes over from there. Returns {slew time, error at the end of the window}.
+proc size::settle {step rate wc p2 window} {
+    set handover [expr {$rate / $wc}]
+    if {$step <= $handover} {
+        return [list 0.0 [expr {$step * [two_pole_error $window $wc $p2]}]]
+    }
+    set slewing [expr {($step - $handover) / $rate}]
+    return [list $slewing [expr {$handover * [two_pole_error [expr {$window - $slewing}] $wc $p2]}]]
+}
+
+# Phase margin in degrees with a nulling resistor: its zero is in the left
+# half plane once rz exceeds 1/gm2.
+proc size::phase_margin {wc p2 gm2 rz cc} {
+    set pi [expr {acos(-1.0)}]
+    set margin [expr {90.0 - atan($wc / $p2) * 180.0 / $pi}]
+    set offset [expr {1.0 / $gm2 - $rz}]
+    if {abs($offset) > 1e-12} {
+        set zero [expr {1.0 / ($cc * abs($offset))}]
+        set turn [expr {atan($wc / $zero) * 180.0 / $pi}]
+        set margin [expr {$offset > 0 ? $margin - $turn : $margin + $turn}]
+    }
+    return $margin
+}
+
+proc size::gain_db {gain} {
+    return [expr {20.0 * log10($gain)}]
+}
+
+# Cycles until the CMFB's stored error falls under the band, each refresh
+# keeping Cs/(Cs + Cr) of it.
+proc size::refresh_cycles {sense refresh band} {
+    return [startup_cycles [expr {$refresh / ($sense + $refresh)}] $band]
+}
+
+# In-band input-referred noise of the op-amp, as a variance. The summing
+# node carries the input noise over the loop's noise bandwidth wc/4, which
+# gives 2 kT gamma F beta / Cc differentially, F the noise factor of the
+# first stage. Ci keeps (Cs + Cp)/Cs of it, referred to the stage's input.
+proc size::opamp_noise {kelvin factor beta cs cp cc osr} {
+    variable boltzmann
+    variable noise_gamma
+    return [expr {2.0 * $boltzmann * $kelvin * $noise_gamma * $factor * $beta
+        * (($cs + $cp) / $cs) ** 2 / ($cc * $osr)}]
+}
+
+# The first stage's noise factor: the fold sinks and the top loads add
+# their gm over the input pair's.
+proc size::noise_factor {gm_input gm_sink gm_top} {
+    return [expr {1.0 + ($gm_sink + $gm_top) / $gm_input}]
+}
+
+# Least Cc that keeps the op-amp's in-band noise within its share.
+proc size::noise_cc {kelvin factor beta cs cp osr budget} {
+    variable noise_share
+    set unit [opamp_noise $kelvin $factor $beta $cs $cp 1.0 $osr]
+    return [expr {$unit / ($noise_share * $budget * $budget)}]
+}
+
+# GEOMETRY
+proc size::device_size {width length} {
+    variable opamp_finger
+    return [fingers $width $opamp_finger 0.005 0.42 $length]
+}
+
+proc size::width_of {size} {
+    return [dict get $size w]
+}
+
+# Drain junction of a device of the given size, and its gate, from the kit's
+# short-channel data at the finger width.
+proc size::drain_cap {kit corner kind size} {
+    return [junction_cap [data $kit $corner $kind $size] $size zero]
+}
+
+proc size::input_cap {kit corner kind size} {
+    return [gate_cap [data $kit $corner $kind $size] $size]
+}
+
+# SIZING
+# The op-amp at the sizing corner, capacitors high. For each Cc on the grid
+# the least tail current that settles with margin is found, the second stage
+# is sized for the second pole, and the Cc with the least supply current is
+# kept. Returns the design: sizes, currents and the figures behind them.
+proc size::opamp_design {spec kit} {
+    variable sizing_corner
+    variable summing_cap
+    variable comp_sides
+    variable settle_margin
+    variable sense_cap
+    variable refresh_share
+    variable plate_cap
+    variable ibias
+    variable cmfb_share
+
+    set corner $sizing_corner
+    set vdd [dict get $kit corner $corner vdd]
+    lassign [mim_data $kit $corner] ca dw
+    set cs [sampling_cap $spec]
+    set ci [integrating_cap $spec]
+    set beta [feedback_factor $ci $cs $summing_cap]
+    lassign [dict get $spec swing] low high
+    set step [expr {[dict get $spec a1] * ($high - $low) / 2.0 * $vdd}]
+    set window [dict get $spec settle_time]
+    set target [expr {[dict get $spec settle_error] / $settle_margin}]
+    set sense [mim_cap [mim_side $sense_cap [dict get $kit mim tt ca] [dict get $kit mim tt dw] 0.005 2.0] $ca $dw]
+
+    # Each gm is its group's gm/Id times its current, so the noise factor
+    # follows from the gm/Id targets alone.
+    variable groups
+    set gm_input [expr {[dict get $groups input gm_id] / 2.0}]
+    set factor [noise_factor $gm_input [dict get $groups nmirror gm_id] [expr {[dict get $groups pmirror gm_id] / 2.0}]]
+    set kelvin [expr {[lindex [dict get $spec temp_range] 1] + 273.15}]
+    set least_cc [noise_cc $kelvin $factor $beta $cs $summing_cap [dict get $spec osr] [dict get $spec noise_budget]]
+
+    set best {}
+    lassign $comp_sides from to by
+    for {set side $from} {$side <= $to + 1e-9} {set side [expr {$side + $by}]} {
+        set cc [mim_cap $side $ca $dw]
+        if {$cc < $least_cc} {
+            continue
+        }
+        set plate [expr {$plate_cap * ($side + 0.28) ** 2}]
+        if {[catch {first_stage_for $spec $kit $cc $plate $sense $beta $cs $ci $step $window $target} design]} {
+            continue
+        }
+        dict set design comp_side $side
+        set total [dict get $design supply]
+        if {$best eq "" || $total < [dict get $best supply]} {
+            set best $design
+        }
+    }
+    if {$best eq ""} {
+        error "no Cc from [lindex $comp_sides 0] to [lindex $comp_sides 1] um settles within the spec"
+    }
+    dict set best least_cc $least_cc
+    dict set best noise_factor $factor
+    return $best
+}
+
+proc size::mim_data {kit corner} {
+    if {![dict exists $kit mim $corner ca] || ![dict exists $kit mim $corner dw]} {
+        error "kit has no MIM data at $corner"
+    }
+    return [list [dict get $kit mim $corner ca] [dict get $kit mim $corner dw]]
+}
+
+# Least tail current for one Cc, by bisection: settling improves with the
+# tail current at a fixed Cc, because gm1, the slew rate and (through the
+# second pole) the second stage all grow with it.
+proc size::first_stage_for {spec kit cc plate sense beta cs ci step window target} {
+    variable tail_search
+    lassign $tail_search low high
+    set design [stage_at $spec $kit $high $cc $plate $sense $beta $cs $ci $step $window]
+    if {[dict get $design error] > $target} {
+        error "does not settle at the largest tail current"
+    }
+    for {set round 0} {$round < 60} {incr round} {
+        set middle [expr {sqrt($low * $high)}]
+        set trial [stage_at $spec $kit $middle $cc $plate $sense $beta $cs $ci $step $window]
+        if {[dict get $trial error] <= $target} {
+            set high $middle
+            set design $trial
+        } else {
+            set low $middle
+        }
+        if {$high / $low < 1.001} {
+            break
+        }
+    }
+    return $design
+}
+
+# The whole op-amp for one tail current and Cc, at the sizing corner.
+proc size::stage_at {spec kit tail cc plate sense beta cs ci step window} {
+    variable sizing_corner
+    variable summing_cap
+    variable groups
+    variable pole_ratio
+    variable ibias
+    variable cmfb_share
+    set corner $sizing_corner
+
+    set input [at_gm_id [group_table $kit $corner input] [dict get $groups input gm_id]]
+    set driver [at_gm_id [group_table $kit $corner driver] [dict get $groups driver gm_id]]
+    set gm1 [expr {[dict get $input gm_id] * $tail / 2.0}]
+    set wc [expr {$beta * $gm1 / $cc}]
+    set pole [expr {$pole_ratio * $wc}]
+
+    set input_size [device_size [expr {$tail / 2.0 / [dict get $input j]}] [dict get $groups input l]]
+    set cascode [at_gm_id [group_table $kit $corner ncas] [dict get $groups ncas gm_id]]
+    set pcascode [at_gm_id [group_table $kit $corner pcas] [dict get $groups pcas gm_id]]
+    set ncas_size [device_size [expr {$tail / 2.0 / [dict get $cascode j]}] [dict get $groups ncas l]]
+    set pcas_size [device_size [expr {$tail / 2.0 / [dict get $pcascode j]}] [dict get $groups pcas l]]
+
+    # C1 needs the driver, and the driver needs C1.
+    set load_cap [expr {[dict get $spec cload] + $sense + $plate}]
+    set c1 50e-15
+    for {set round 0} {$round < 20} {incr round} {
+        set c2 [effective_load $load_cap 0.0 $ci $cs $summing_cap]
+        set gm2 [gm_for_pole $pole $cc $c1 $c2]
+        set second [expr {$gm2 / [dict get $driver gm_id]}]
+        set driver_size [device_size [expr {$second / [dict get $driver j]}] [dict get $groups driver l]]
+        set next [expr {[input_cap $kit $corner nmos $driver_size]
+            + [drain_cap $kit $corner nmos $ncas_size] + [drain_cap $kit $corner pmos $pcas_size]}]
+        if {abs($next - $c1) < 1e-18} {
+            set c1 $next
+            break
+        }
+        set c1 $next
+    }
+    set c2 [effective_load $load_cap 0.0 $ci $cs $summing_cap]
+    set gm2 [gm_for_pole $pole $cc $c1 $c2]
+    set second [expr {$gm2 / [dict get $driver gm_id]}]
+    set p2 [second_pole $gm2 $cc $c1 $c2]
+    set rate [slew_rate $tail $cc $second [expr {$c2}]]
+    lassign [settle $step $rate $wc $p2 $window] slewing error
+    set bias [expr {$ibias * (5.0 + $cmfb_share)}]
+    return [dict create tail $tail cc $cc gm1 $gm1 gm2 $gm2 second $second wc $wc p2 $p2 \
+        c1 $c1 c2 $c2 rate $rate slewing $slewing error [expr {$error / $step}] step $step \
+        beta $beta sense $sense supply [expr {2.0 * $tail + 2.0 * $second + $bias}]]
+}
+
+# Device sizes from the design: mirrors scaled from the reference diodes by
+# current, cascode bias diodes sized for their gate voltages, and the
+# nulling device for rz at the sizing corner.
+proc size::opamp_sizes {spec kit design} {
+    variable sizing_corner
+    variable groups
+    variable ibias
+    variable cmfb_share
+    variable headroom
+    variable null_factor
     variable opamp_fixed
-    return $opamp_fixed
+    variable refresh_share
+    variable sense_cap
+    set corner $sizing_corner
+    set vdd [dict get $kit corner $corner vdd]
+    set tail [dict get $design tail]
+    set second [dict get $design second]
+
+    set nmirror [at_gm_id [group_table $kit $corner nmirror] [dict get $groups nmirror gm_id]]
+    set pmirror [at_gm_id [group_table $kit $corner pmirror] [dict get $groups pmirror gm_id]]
+    set nl [dict get $groups nmirror l]
+    set pl [dict get $groups pmirror l]
+    set nunit [expr {1.0 / [dict get $nmirror j]}]
+    set punit [expr {1.0 / [dict get $pmirror j]}]
+
+    set sizes $opamp_fixed
+    foreach {key current} [list bias_diode $ibias vbp_sink $ibias vbpc_sink $ibias top_sink $ibias \
+            cmfb [expr {$cmfb_share * $ibias}] sink $tail] {
+        dict set sizes $key [device_size [expr {$nunit * $current}] $nl]
+    }
+    set top_current [expr {(1.0 + $cmfb_share) * $ibias}]
+    foreach {key current} [list vbp_diode $ibias vbnc_source $ibias top_diode $top_current \
+            tail $tail load $second top [expr {$tail / 2.0}]] {
+        dict set sizes $key [device_size [expr {$punit * $current}] $pl]
+    }
+
+    foreach group {input ncas pcas driver} current [list [expr {$tail / 2.0}] [expr {$tail / 2.0}] \
+            [expr {$tail / 2.0}] $second] {
+        set point [at_gm_id [group_table $kit $corner $group] [dict get $groups $group gm_id]]
+        dict set sizes $group [device_size [expr {$current / [dict get $point j]}] [dict get $groups $group l]]
+    }
+
+    # Cascode gates: the fold node sits a headroom above the sink's
+    # saturation, the top load's drain a headroom below vdd less its own.
+    set fold [expr {[saturation_voltage [dict get $nmirror gm_id]] + $headroom}]
+    set ncas [at_gm_id [group_table $kit $corner ncas] [dict get $groups ncas gm_id]]
+    set body [body_shift $kit $corner nmos $fold]
+    set vbnc [expr {$fold + [dict get $ncas vgs] + $body}]
+    set reference [at_vgs [group_table $kit $corner nref] $vbnc]
+    lassign [bias_branch [dict get $reference j]] width current
+    dict set sizes vbnc_diode [device_size $width [dict get $groups nref l]]
+    dict set sizes vbnc_source [device_size [expr {$punit * $current}] $pl]
+
+    set drop [expr {[saturation_voltage [dict get $pmirror gm_id]] + $headroom}]
+    set pcas [at_gm_id [group_table $kit $corner pcas] [dict get $groups pcas gm_id]]
+    set vbpc [expr {$drop + [dict get $pcas vgs] + [body_shift $kit $corner pmos $drop]}]
+    set reference [at_vgs [group_table $kit $corner pref] $vbpc]
+    lassign [bias_branch [dict get $reference j]] width current
+    dict set sizes vbpc_diode [device_size $width [dict get $groups pref l]]
+    dict set sizes vbpc_sink [device_size [expr {$nunit * $current}] $nl]
+
+    # Nulling device in triode between o1 and Cc, its gate at vdd. It is
+    # sized where it conducts best, so its zero stays in the left half plane
+    # at every corner.
+    set ratios {}
+    foreach other [dict keys [dict get $kit corner]] {
+        set point [at_density [group_table $kit $other driver] \
+            [expr {$second / [width_of [dict get $sizes driver]]}]]
+        set o1 [dict get $point vgs]
+        set gm2 [expr {[dict get $point gm_id] * $second}]
+        set device [device $kit $other nmos 3]
+        set vth [threshold [dict get $device vth] [dict get $device gamma] [dict get $device phi] $o1]
+        set rz [expr {$null_factor / $gm2}]
+        set supply [dict get $kit corner $other vdd]
+        lappend ratios [expr {1.0 / ([dict get $device kp] * ($supply - $o1 - $vth) * $rz)}]
+    }
+    set ratio [least $ratios]
+    if {$ratio * 0.15 >= 0.42} {
+        dict set sizes null [device_size [expr {$ratio * 0.15}] 0.15]
+    } else {
+        dict set sizes null [device_size 0.42 [snap_up [expr {0.42 / $ratio}] 0.01]]
+    }
+
+    # MIM sides at the typical MIM data, as drawn.
+    lassign [mim_data $kit tt] ca dw
+    set side [dict get $design comp_side]
+    dict set sizes comp [list w [um $side] l [um $side]]
+    set sense_side [mim_side $sense_cap $ca $dw 0.005 2.0]
+    dict set sizes sense [list w [um $sense_side] l [um $sense_side]]
+    set refresh_side [mim_side [expr {$refresh_share * [mim_cap $sense_side $ca $dw]}] $ca $dw 0.005 2.0]
+    dict set sizes refresh [list w [um $refresh_side] l [um $refresh_side]]
+    return $sizes
+}
+
+# A bias diode of the least width runs at the density its gate voltage
+# needs; the branch current grows to match when the width would fall under
+# the least finger. Returns {width current}.
+proc size::bias_branch {density} {
+    variable ibias
+    set width [expr {$ibias / $density}]
+    if {$width >= 0.42} {
+        return [list $width $ibias]
+    }
+    set current [expr {0.42 * $density}]
+    if {$current > 4.0 * $ibias} {
+        error "a bias diode would need [format %.3g $current] A, over four times ibias"
+    }
+    return [list 0.42 $current]
+}
+
+proc size::body_shift {kit corner kind vsb} {
+    set device [device $kit $corner $kind 1]
+    return [expr {[threshold 0.0 [dict get $device gamma] [dict get $device phi] $vsb]}]
+}
+
+# vcmx: the highest level that leaves the tail its saturation voltage and a
+# headroom at both the slow, hot and the fast, cold corner, on the 10 mV grid.
+proc size::vcmx {kit sizes} {
+    variable groups
+    variable headroom
+    variable vcmx_least
+    set levels {}
+    set tail [tail_current $sizes]
+    foreach corner {ss_hot ff_cold} {
+        set vdd [dict get $kit corner $corner vdd]
+        set pair [at_density [group_table $kit $corner input] [expr {$tail / 2.0 / [width_of [dict get $sizes input]]}]]
+        set source [at_density [group_table $kit $corner pmirror] [expr {$tail / [width_of [dict get $sizes tail]]}]]
+        lappend levels [expr {$vdd - [dict get $pair vgs] - [saturation_voltage [dict get $source gm_id]] - $headroom}]
+    }
+    set level [expr {floor([least $levels] * 100.0 + 1e-9) / 100.0}]
+    if {$level < $vcmx_least} {
+        error "vcmx would be [format %.3f $level] V, under [format %.2f $vcmx_least] V"
+    }
+    return [format %.2f $level]
+}
+
+# Current into vdd and ibias with the CMFB at its reference: the pin,
+# every branch mirrored from it, the first stage and both second stages.
+proc size::supply_current {sizes} {
+    variable ibias
+    set pmos [width_of [dict get $sizes vbp_diode]]
+    set nmos [width_of [dict get $sizes bias_diode]]
+    set total [expr {2.0 * $ibias}]
+    foreach key {vbnc_source top_diode} {
+        set total [expr {$total + $ibias * [width_of [dict get $sizes $key]] / $pmos}]
+    }
+    set total [expr {$total + $ibias * [width_of [dict get $sizes vbpc_sink]] / $nmos}]
+    return [expr {$total + 2.0 * [tail_current $sizes] + 2.0 * [second_current $sizes]}]
+}
+
+# Currents follow from the mirror ratios, the same at every corner.
+proc size::tail_current {sizes} {
+    variable ibias
+    return [expr {$ibias * [width_of [dict get $sizes tail]] / [width_of [dict get $sizes vbp_diode]]}]
+}
+
+proc size::second_current {sizes} {
+    variable ibias
+    return [expr {$ibias * [width_of [dict get $sizes load]] / [width_of [dict get $sizes vbp_diode]]}]
+}
+
+proc size::opamp {spec kit} {
+    set design [opamp_design $spec $kit]
+    return [opamp_sizes $spec $kit $design]
+}
+
+# PREDICTION
+# Figures of the sized op-amp at one corner, from its currents and the
+# corner's tables.
+proc size::opamp_predict {spec kit sizes corner} {
+    variable groups
+    variable ibias
+    variable cmfb_share
+    variable summing_cap
+    variable sense_cap
+    variable plate_cap
+    variable settle_margin
+    variable null_factor
+
+    set vdd [dict get $kit corner $corner vdd]
+    lassign [mim_data $kit $corner] ca dw
+    set tail [tail_current $sizes]
+    set second [second_current $sizes]
+    set half [expr {$tail / 2.0}]
+    set out {}
+
+    # gm and gds of each group at its current
+    foreach {group key current} [list input input $half ncas ncas $half pcas pcas $half \
+            driver driver $second nmirror sink $tail pmirror top $half pmirror load $second pmirror tail $tail] {
+        set point [at_density [group_table $kit $corner $group] [expr {$current / [width_of [dict get $sizes $key]]}]]
+        dict set out gm_$key [expr {[dict get $point gm_id] * $current}]
+        dict set out gds_$key [expr {[dict get $point gds_id] * $current}]
+        dict set out vgs_$key [dict get $point vgs]
+    }
+    set gm1 [dict get $out gm_input]
+    set gm2 [dict get $out gm_driver]
+    set ro [dict create]
+    foreach key {input ncas pcas driver sink top load} {
+        dict set ro $key [expr {1.0 / [dict get $out gds_$key]}]
+    }
+    set down [expr {[dict get $out gm_ncas] * [dict get $ro ncas] * [parallel [dict get $ro sink] [dict get $ro input]]}]
+    set up [expr {[dict get $out gm_pcas] * [dict get $ro pcas] * [dict get $ro top]}]
+    set first_gain [expr {$gm1 * [parallel $down $up]}]
+    set second_gain [expr {$gm2 * [parallel [dict get $ro driver] [dict get $ro load]]}]
+    dict set out dc_gain_db [gain_db [expr {$first_gain * $second_gain}]]
+
+    # loop
+    set cs [sampling_cap $spec]
+    set ci [integrating_cap $spec]
+    set beta [feedback_factor $ci $cs $summing_cap]
+    set side [dict get $sizes comp w]
+    set cc [mim_cap $side $ca $dw]
+    set sense [mim_cap [dict get $sizes sense w] $ca $dw]
+    set plate [expr {$plate_cap * ($side + 0.28) ** 2}]
+    set c1 [expr {[input_cap $kit $corner nmos [dict get $sizes driver]]
+        + [drain_cap $kit $corner nmos [dict get $sizes ncas]] + [drain_cap $kit $corner pmos [dict get $sizes pcas]]}]
+    set c2 [effective_load [expr {[dict get $spec cload] + $sense + $plate}] 0.0 $ci $cs $summing_cap]
+    set wc [expr {$beta * $gm1 / $cc}]
+    set p2 [second_pole $gm2 $cc $c1 $c2]
+    set rate [slew_rate $tail $cc $second $c2]
+    lassign [dict get $spec swing] low high
+    set step [expr {[dict get $spec a1] * ($high - $low) / 2.0 * $vdd}]
+    lassign [settle $step $rate $wc $p2 [dict get $spec settle_time]] slewing error
+
+    set device [device $kit $corner nmos 3]
+    set o1 [dict get $out vgs_driver]
+    set vth [threshold [dict get $device vth] [dict get $device gamma] [dict get $device phi] $o1]
+    set null [dict get $sizes null]
+    set rz [ron [dict get $device kp] $vth [dict get $null w] [dict get $null l] [expr {$vdd - $o1}]]
+
+    dict set out beta $beta
+    dict set out cc_ff [expr {$cc * 1e15}]
+    dict set out c1_ff [expr {$c1 * 1e15}]
+    dict set out c2_ff [expr {$c2 * 1e15}]
+    dict set out crossover_mhz [expr {$wc / (2.0 * acos(-1.0)) / 1e6}]
+    dict set out second_pole_mhz [expr {$p2 / (2.0 * acos(-1.0)) / 1e6}]
+    dict set out null_ohm $rz
+    dict set out phase_margin_deg [phase_margin $wc $p2 $gm2 $rz $cc]
+    dict set out slew_v_us [expr {$rate / 1e6}]
+    dict set out slew_ns [expr {$slewing * 1e9}]
+    dict set out settle_error_pct [expr {100.0 * $error / $step}]
+    dict set out tail_ua [expr {$tail * 1e6}]
+    dict set out second_ua [expr {$second * 1e6}]
+    dict set out supply_ua [expr {[supply_current $sizes] * 1e6}]
+    dict set out bias_start_ns [expr {[bias_start $kit $corner $sizes $out] * 1e9}]
+    set factor [noise_factor $gm1 [dict get $out gm_sink] [dict get $out gm_top]]
+    set kelvin [expr {[dict get $kit corner $corner temp] + 273.15}]
+    dict set out noise_factor $factor
+    dict set out noise_uv [expr {1e6 * sqrt([opamp_noise $kelvin $factor $beta $cs $summing_cap $cc [dict get $spec osr]])}]
+    set refresh [mim_cap [dict get $sizes refresh w] $ca $dw]
+    dict set out refresh_contraction [expr {$sense / ($sense + $refresh)}]
+    return $out
+}
+
+# The slowest bias line to charge from its power-down level: the gate
+# capacitance on the line times its swing, over the current that drives it.
+proc size::bias_start {kit corner sizes figures} {
+    variable ibias
+    set lines {
+        nbias {nmos {bias_diode vbp_sink vbpc_sink top_sink sink sink}}
+        vbp   {pmos {vbp_diode vbnc_source tail load load}}
+    }
+    set longest 0.0
+    foreach {line members} $lines {
+        lassign $members kind keys
+        set cap 0.0
+        foreach key $keys {
+            set cap [expr {$cap + [input_cap $kit $corner $kind [dict get $sizes $key]]}]
+        }
+        set swing [expr {$line eq "nbias" ? [dict get $figures vgs_sink] : [dict get $figures vgs_tail]}]
+        set longest [expr {max($longest, $cap * $swing / $ibias)}]
+    }
+    return $longest
+}
+
+# Each output's load in the integration phase, less the op-amp's own: the
+# spec's load and Ci in series with Cs and Cp.
+proc size::bench_load {spec} {
+    variable summing_cap
+    return [effective_load [dict get $spec cload] 0.0 [integrating_cap $spec] [sampling_cap $spec] $summing_cap]
+}
+
+proc size::opamp_predict_all {spec kit sizes} {
+    set predicted {}
+    foreach corner [dict keys [dict get $kit corner]] {
+        dict for {name value} [opamp_predict $spec $kit $sizes $corner] {
+            dict set predicted opamp_${name}_$corner $value
+        }
+    }
+    return $predicted
+}
+
+# LIMITS
+# The design targets 70 dB, 10 dB over the spec's gain, so that the
+# coefficient's finite-gain error stays a small share of the ratio budget.
+proc size::opamp_limits {spec kit predicted} {
+    variable sizing_corner
+    variable settle_margin
+    variable gain_margin_db
+    variable phase_margin_least
+    variable noise_share
+    set rows {}
+    foreach corner [dict keys [dict get $kit corner]] {
+        lappend rows [list "op-amp DC gain at $corner" opamp_dc_gain_db_$corner >= \
+            [expr {[dict get $spec gain_min] + $gain_margin_db}] dB]
+        lappend rows [list "phase margin at $corner" opamp_phase_margin_deg_$corner >= $phase_margin_least deg]
+    }
+    set c $sizing_corner
+    lappend rows \
+        [list "settling error at the fall of p2" opamp_settle_error_pct_$c <= \
+            [expr {100.0 * [dict get $spec settle_error] / $settle_margin}] %] \
+        [list "op-amp in-band noise" opamp_noise_uv_$c <= \
+            [expr {1e6 * sqrt($noise_share) * [dict get $spec noise_budget]}] uV]
+    set result {}
+    foreach row $rows {
+        lassign $row name key relation bound unit
+        set value [dict get $predicted $key]
+        lappend result [list $name $key $value $relation $bound $unit [expr "\$value $relation \$bound"]]
+    }
+    return $result
+}
+
+# REPORT
+proc size::opamp_report {kit sizes predicted design vcmx} {
+    variable sizing_corner
+    variable typical_corner
+    variable ibias
+    set corners [list $sizing_corner $typical_corner ff_cold]
+    set lines [list "" "OP-AMP" \
+        "Cc chosen from the grid for the least supply current, at least [format %.1f [expr {[dict get $design least_cc] * 1e15}]] fF for noise." \
+        "ibias [format %.2f [expr {$ibias * 1e6}]] uA, vcmx $vcmx V." "" \
+        [format "%-12s %9s %6s %4s" device "w (um)" "l (um)" nf]]
+    foreach key {input tail sink ncas top pcas driver load null bias_diode vbp_sink vbp_diode vbnc_source
+            vbnc_diode vbpc_sink vbpc_diode top_diode top_sink cmfb} {
+        set size [dict get $sizes $key]
+        lappend lines [format "%-12s %9s %6s %4s" $key [dict get $size w] [dict get $size l] [dict get $size nf]]
+    }
+    foreach key {comp sense refresh} {
+        set size [dict get $sizes $key]
+        lappend lines [format "%-12s %9s x %s um MIM" $key [dict get $size w] [dict get $size l]]
+    }
+    set rows {
+        {gm_input            "gm, input pair (each)"           uS 1e6}
+        {gm_sink             "gm, fold sink"                    uS 1e6}
+        {gm_ncas             "gm, NMOS cascode"                 uS 1e6}
+        {gm_top              "gm, top load"                     uS 1e6}
+        {gm_pcas             "gm, PMOS cascode"                 uS 1e6}
+        {gm_driver           "gm, second stage"                 uS 1e6}
+        {gm_load             "gm, second-stage load"            uS 1e6}
+        {dc_gain_db          "DC gain"                          dB 1}
+        {beta                "feedback factor"                  {} 1}
+        {cc_ff               "Cc"                               fF 1}
+        {c1_ff               "C1, first-stage output"           fF 1}
+        {c2_ff               "C2, output with the beta network" fF 1}
+        {crossover_mhz       "loop crossover, beta gm1/Cc"      MHz 1}
+        {second_pole_mhz     "second pole"                      MHz 1}
+        {null_ohm            "nulling resistance"               ohm 1}
+        {phase_margin_deg    "phase margin"                     deg 1}
+        {slew_v_us           "slew rate, each output"           V/us 1}
+        {slew_ns             "slew time, full-scale step"       ns 1}
+        {settle_error_pct    "error at the fall of p2"          % 1}
+        {noise_uv            "in-band noise, input-referred"    uV 1}
+        {tail_ua             "tail current"                     uA 1}
+        {second_ua           "second stage, each"               uA 1}
+        {supply_ua           "vdd and ibias current"            uA 1}
+        {bias_start_ns       "bias start, slowest line"         ns 1}
+        {refresh_contraction "CMFB error kept per refresh"      {} 1}
+    }
+    lappend lines "" [format "%-36s %10s %10s %10s  %s" figure {*}$corners unit]
+    foreach row $rows {
+        lassign $row name label unit scale
+        set values {}
+        foreach corner $corners {
+            lappend values [number [expr {[dict get $predicted opamp_${name}_$corner] * $scale}]]
+        }
+        lappend lines [format "%-36s %10s %10s %10s  %s" $label {*}$values $unit]
+    }
+    return $lines
 }

@@ -1,5 +1,8 @@
 dict set sizes kit sky130
 dict set sizes vdd 1.8
+dict set sizes vcmx 0.31
+dict set sizes ibias 2.5e-06
+dict set sizes load_cap 2.44574e-12
 dict set sizes boot_switch nand_n    {w 1.0 l 0.15 nf 1}
 dict set sizes boot_switch nand_p    {w 1.0 l 0.15 nf 1}
 dict set sizes boot_switch inv_n     {w 1.0 l 0.15 nf 1}
@@ -21,34 +24,34 @@ dict set sizes opamp off_p       {w 2.0 l 0.15 nf 1}
 dict set sizes opamp on_n        {w 1.0 l 0.15 nf 1}
 dict set sizes opamp on_p        {w 2.0 l 0.15 nf 1}
 dict set sizes opamp bias_in     {w 2.0 l 0.15 nf 1}
-dict set sizes opamp bias_diode  {w 4.0 l 2.0 nf 1}
+dict set sizes opamp bias_diode  {w 0.96 l 2.0 nf 1}
 dict set sizes opamp bias_off    {w 1.0 l 0.15 nf 1}
-dict set sizes opamp vbp_sink    {w 4.0 l 2.0 nf 1}
-dict set sizes opamp vbp_diode   {w 4.0 l 2.0 nf 1}
+dict set sizes opamp vbp_sink    {w 0.96 l 2.0 nf 1}
+dict set sizes opamp vbp_diode   {w 3.64 l 2.0 nf 1}
 dict set sizes opamp vbp_off     {w 1.0 l 0.15 nf 1}
-dict set sizes opamp vbnc_source {w 4.0 l 2.0 nf 1}
-dict set sizes opamp vbnc_diode  {w 1.0 l 2.0 nf 1}
+dict set sizes opamp vbnc_source {w 10.68 l 2.0 nf 3}
+dict set sizes opamp vbnc_diode  {w 0.42 l 2.0 nf 1}
 dict set sizes opamp vbnc_off    {w 1.0 l 0.15 nf 1}
-dict set sizes opamp vbpc_sink   {w 4.0 l 2.0 nf 1}
-dict set sizes opamp vbpc_diode  {w 1.0 l 2.0 nf 1}
+dict set sizes opamp vbpc_sink   {w 0.96 l 2.0 nf 1}
+dict set sizes opamp vbpc_diode  {w 1.13 l 2.0 nf 1}
 dict set sizes opamp vbpc_off    {w 1.0 l 0.15 nf 1}
-dict set sizes opamp top_diode   {w 6.0 l 2.0 nf 2}
-dict set sizes opamp top_sink    {w 4.0 l 2.0 nf 1}
-dict set sizes opamp cmfb        {w 2.0 l 2.0 nf 1}
+dict set sizes opamp top_diode   {w 5.46 l 2.0 nf 2}
+dict set sizes opamp top_sink    {w 0.96 l 2.0 nf 1}
+dict set sizes opamp cmfb        {w 0.48 l 2.0 nf 1}
 dict set sizes opamp top_off     {w 1.0 l 0.15 nf 1}
 dict set sizes opamp ctl_off     {w 1.0 l 0.15 nf 1}
 dict set sizes opamp ctl_preset  {w 1.0 l 0.15 nf 1}
-dict set sizes opamp tail        {w 8.0 l 2.0 nf 2}
+dict set sizes opamp tail        {w 8.25 l 2.0 nf 3}
 dict set sizes opamp load_pass   {w 1.0 l 0.15 nf 1}
 dict set sizes opamp load_off    {w 1.0 l 0.15 nf 1}
-dict set sizes opamp input       {w 32.0 l 1.0 nf 8}
-dict set sizes opamp sink        {w 8.0 l 2.0 nf 2}
-dict set sizes opamp ncas        {w 4.0 l 0.5 nf 1}
-dict set sizes opamp top         {w 4.0 l 2.0 nf 1}
-dict set sizes opamp pcas        {w 4.0 l 0.5 nf 1}
-dict set sizes opamp driver      {w 24.0 l 0.5 nf 6}
-dict set sizes opamp load        {w 28.0 l 2.0 nf 7}
-dict set sizes opamp null        {w 1.0 l 1.0 nf 1}
+dict set sizes opamp input       {w 16.0 l 1.0 nf 4}
+dict set sizes opamp sink        {w 2.175 l 2.0 nf 1}
+dict set sizes opamp ncas        {w 1.09 l 0.5 nf 1}
+dict set sizes opamp top         {w 4.13 l 2.0 nf 2}
+dict set sizes opamp pcas        {w 8.28 l 0.5 nf 3}
+dict set sizes opamp driver      {w 6.95 l 0.5 nf 2}
+dict set sizes opamp load        {w 26.39 l 2.0 nf 7}
+dict set sizes opamp null        {w 0.42 l 0.29 nf 1}
 dict set sizes opamp clamp       {w 1.0 l 0.15 nf 1}
 dict set sizes opamp hold_n      {w 1.0 l 0.15 nf 1}
 dict set sizes opamp hold_p      {w 2.0 l 0.15 nf 1}
@@ -58,6 +61,6 @@ dict set sizes opamp vcm_n       {w 1.0 l 0.15 nf 1}
 dict set sizes opamp vcm_p       {w 2.0 l 0.15 nf 1}
 dict set sizes opamp ctl_switch  {w 1.0 l 0.15 nf 1}
 dict set sizes opamp ref_switch  {w 1.0 l 0.15 nf 1}
-dict set sizes opamp comp        {w 13.0 l 13.0}
-dict set sizes opamp sense       {w 8.0 l 8.0}
-dict set sizes opamp refresh     {w 4.0 l 4.0}
+dict set sizes opamp comp        {w 15.5 l 15.5}
+dict set sizes opamp sense       {w 6.925 l 6.925}
+dict set sizes opamp refresh     {w 3.39 l 3.39}

@@ -1,0 +1,68 @@
+* openloop: differential DC gain and input offset of the op-amp with the CMFB running
+.param vcmx = @VCMX@
+.param servo = @SERVO@
+.param setpoint = {@SETPOINT@*vdd}
+.csparam vdd_v = {vdd}
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 {vdd/2}
+Ibias vdd ibias @IBIAS@
+Ven en 0 {vdd}
+Vpreset preset 0 pwl(0 {vdd} @RELEASE@ {vdd} @RELEASED@ 0)
+Vpresetb presetb 0 pwl(0 0 @RELEASE@ 0 @RELEASED@ {vdd})
+Vp1 p1 0 pulse(0 {vdd} @START@ @EDGE@ @EDGE@ @WIDTH@ @PERIOD@)
+Vp1b p1b 0 pulse({vdd} 0 @START@ @EDGE@ @EDGE@ @WIDTH@ @PERIOD@)
+Vp2 p2 0 pulse(0 {vdd} @SECOND@ @EDGE@ @EDGE@ @WIDTH@ @PERIOD@)
+Vp2b p2b 0 pulse({vdd} 0 @SECOND@ @EDGE@ @EDGE@ @WIDTH@ @PERIOD@)
+
+* SERVO
+* The differential input follows the output's distance from the set-point,
+* and the common mode of both inputs stays at vcmx.
+Btarget target 0 V = time < @TURN@ ? setpoint : -setpoint
+Bdrive drive 0 V = servo*(v(target) - v(outp) + v(outn))
+Binp inp 0 V = vcmx + v(drive)/2
+Binn inn 0 V = vcmx - v(drive)/2
+
+Cloadp outp 0 @LOAD@
+Cloadn outn 0 @LOAD@
+Xdut inp inn outp outn vcm p1 p1b p2 p2b preset presetb en ibias vdd vss opamp
+
+.control
+set noaskquit
+tran 0.1n @STOP@ 0 @MAXSTEP@
+
+* GAIN AND OFFSET
+* Whole clock periods at the end of each set-point average out the CMFB's
+* switching.
+let output = v(outp) - v(outn)
+let input = v(inp) - v(inn)
+meas tran output_high avg output from=@HIGH_FROM@ to=@HIGH_TO@
+meas tran input_high avg input from=@HIGH_FROM@ to=@HIGH_TO@
+meas tran output_low avg output from=@LOW_FROM@ to=@LOW_TO@
+meas tran input_low avg input from=@LOW_FROM@ to=@LOW_TO@
+let gain = (output_high - output_low) / (input_high - input_low)
+let gain_db = 20 * log10(abs(gain))
+let offset = 1000 * abs(input_high - output_high / gain)
+echo "gain_db = $&gain_db"
+echo "offset_mv = $&offset"
+
+* OPERATING POINT
+let output_sum = v(outp) + v(outn)
+let input_sum = v(inp) + v(inn)
+meas tran common avg output_sum from=@LOW_FROM@ to=@LOW_TO@
+let common_mode = common / 2
+echo "output_cm_v = $&common_mode"
+meas tran summing avg input_sum from=@LOW_FROM@ to=@LOW_TO@
+let input_cm = summing / 2
+echo "input_cm_v = $&input_cm"
+meas tran supply avg i(Vdd) from=@LOW_FROM@ to=@LOW_TO@
+let supply_ua = -1e6 * supply
+echo "supply_ua = $&supply_ua"
+
+* DEVICE STRESS
+@STRESS@
+let stress = stress_v / vdd_v
+echo "stress = $&stress"
+.endc
+.end
