@@ -1,4 +1,8 @@
 * openloop: differential DC gain and input offset of the op-amp with the CMFB running
+* The gain moves the differential input by microvolts on inputs at 0.3 V,
+* which the run's relative tolerance of 1e-4 cannot resolve, so this deck
+* tightens it (90 dB at 1e-4, 110.9 dB at 1e-6 and 110.6 dB at 1e-7, tt).
+.options reltol=1e-6
 .param vcmx = @VCMX@
 .param servo = @SERVO@
 .param setpoint = {@SETPOINT@*vdd}

@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] caps.tcl]
 namespace eval size {
     # OP-AMP DESIGN CHOICES
     variable ibias        2.5e-6    ;# A, into the ibias pin
-    variable cmfb_share   0.5       ;# cmfb current over ibias, at ctl = nbias
+    variable cmfb_share   2.0       ;# cmfb current over ibias, at ctl = nbias
     variable summing_cap  0.3e-12   ;# F, Cp on each summing node
     variable settle_margin 1.25     ;# on the error at the fall of p2
     variable pole_ratio   2.5       ;# p2 over the loop crossover

@@ -1,0 +1,680 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set opamp_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $opamp_root size size.tcl]
+source [file join $opamp_root size netlist.tcl]
+
+set opamp_spec [::dicts::load [file join $opamp_root spec sky130.tcl] spec]
+set opamp_kit [::dicts::load [file join $opamp_root size kits sky130.tcl] kit]
+
+set opamp_design [size::opamp_design $opamp_spec $opamp_kit]
+set opamp_sizes [size::opamp_sizes $opamp_spec $opamp_kit $opamp_design]
+set opamp_predicted [size::opamp_predict_all $opamp_spec $opamp_kit $opamp_sizes]
+
+namespace eval opamp_test {}
+
+proc opamp_test::near {a b {tolerance 1e-9}} {
+    expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b), 1e-30)}
+}
+
+# Run a script with one of the op-amp design choices changed, and put it back.
+proc opamp_test::with_choice {name value script} {
+    set saved [set ::size::$name]
+    set ::size::$name $value
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::size::$name $saved
+    }
+}
+
+# A kit holding one saturation table, rows {Vgs j_low gm_id_low gds_id_low j_mid gm_id_mid gds_id_mid}.
+proc opamp_test::table_kit {corner kind length rows} {
+    set kit {}
+    dict set kit saturation $corner $kind $length $rows
+    return $kit
+}
+
+# Two PMOS rows whose low and mid columns differ in gm/Id, at the two
+# corners vcmx reads, so a swapped column or corner moves the answer.
+proc opamp_test::vcmx_kit {ss_vdd ff_vdd} {
+    set rows {
+        {0.6 1e-7 24 0.2 1e-7 20 0.1}
+        {1.0 1e-5 12 0.2 1e-5 10 0.1}
+    }
+    set kit {}
+    foreach corner {ss_hot ff_cold} vdd [list $ss_vdd $ff_vdd] {
+        dict set kit corner $corner vdd $vdd
+        dict set kit saturation $corner pmos 1 $rows
+        dict set kit saturation $corner pmos 2 $rows
+    }
+    return $kit
+}
+
+# Tail 10 uA through a 10 um tail: 1 uA/um in the source and, over two
+# 5 um input devices, 1 uA/um in the pair.
+proc opamp_test::vcmx_sizes {} {
+    set ratio [expr {1e-5 / $::size::ibias}]
+    return [dict create input {w 5.0 l 1.0 nf 2} tail {w 10.0 l 2.0 nf 3} \
+        vbp_diode [list w [expr {10.0 / $ratio}] l 2.0 nf 1]]
+}
+
+# The whole op-amp at one tail current, at the sized design's Cc.
+proc opamp_test::stage {tail} {
+    global opamp_spec opamp_kit opamp_design
+    set side [dict get $opamp_design comp_side]
+    set plate [expr {$::size::plate_cap * ($side + 0.28) ** 2}]
+    size::stage_at $opamp_spec $opamp_kit $tail [dict get $opamp_design cc] $plate [dict get $opamp_design sense] \
+        [dict get $opamp_design beta] [size::sampling_cap $opamp_spec] [size::integrating_cap $opamp_spec] \
+        [dict get $opamp_design step] [dict get $opamp_spec settle_time]
+}
+
+proc opamp_test::limit_value {rows name} {
+    lindex [lsearch -inline -index 0 $rows $name] end
+}
+
+# SAMPLING AND INTEGRATING CAPACITORS
+test opamp-1.1 {Cs is the floor over kT/C at the hot end of the range} {
+    # 2 x 4kT/(100 x (10 uV)^2) at 300 K: 8 x 4.141947e-21 / 1e-8
+    set spec {temp_range {-40 26.85} osr 100 noise_budget 1e-5 noise_floor 2 a1 0.5}
+    size_test_near_cs [size::sampling_cap $spec]
+} 1
+
+test opamp-1.2 {Ci is Cs over a1} {
+    set spec {temp_range {-40 26.85} osr 100 noise_budget 1e-5 noise_floor 2 a1 0.5}
+    opamp_test::near [size::integrating_cap $spec] 6.6271152e-12 1e-6
+} 1
+
+test opamp-1.3 {the project spec gives Cs of about 3.46 pF} {
+    # 7 x 4kT/(64 x (25 uV)^2) at 358.15 K
+    opamp_test::near [size::sampling_cap $opamp_spec] [expr {7 * 4 * 1.380649e-23 * 358.15 / (64 * 25e-6 * 25e-6)}]
+} 1
+
+test opamp-1.4 {a spec without the noise floor fails} -body {
+    size::sampling_cap [dict remove $opamp_spec noise_floor]
+} -returnCodes error -result {spec has no noise_floor}
+
+# SATURATION TABLES
+test opamp-2.1 {table takes Vgs and the low or the mid columns} {
+    set kit [opamp_test::table_kit tt nmos 1 {
+        {0.4 1e-8 20 0.5 2e-8 19 0.25}
+        {0.6 1e-6 10 0.4 2e-6 9 0.2}
+    }]
+    list [size::table $kit tt nmos 1.0 low] [size::table $kit tt nmos 1.0 mid]
+} {{{0.4 1e-8 20 0.5} {0.6 1e-6 10 0.4}} {{0.4 2e-8 19 0.25} {0.6 2e-6 9 0.2}}}
+
+test opamp-2.2 {group_table reads its group's kind, length and column} {
+    set rows {
+        {0.4 1e-8 20 0.5 2e-8 19 0.25}
+        {0.6 1e-6 10 0.4 2e-6 9 0.2}
+    }
+    set kit {}
+    dict set kit saturation tt pmos 1 $rows
+    dict set kit saturation tt nmos 2 [lreverse $rows]
+    list [size::group_table $kit tt input] [size::group_table $kit tt nmirror]
+} {{{0.4 2e-8 19 0.25} {0.6 2e-6 9 0.2}} {{0.6 1e-6 10 0.4} {0.4 1e-8 20 0.5}}}
+
+test opamp-2.3 {a length or corner the kit lacks fails} {
+    set kit [opamp_test::table_kit tt nmos 1 {{0.4 1e-8 20 0.5 2e-8 19 0.25} {0.6 1e-6 10 0.4 2e-6 9 0.2}}]
+    list [catch {size::table $kit tt nmos 0.5 low} one] $one \
+        [catch {size::table $kit ss_hot nmos 1.0 low} two] $two \
+        [catch {size::table $kit tt pmos 1.0 low} three] $three
+} {1 {kit has no nmos saturation table at tt, l 0.5} 1 {kit has no nmos saturation table at ss_hot, l 1.0} 1 {kit has no pmos saturation table at tt, l 1.0}}
+
+test opamp-2.4 {an unknown drain voltage column fails} -body {
+    set kit [opamp_test::table_kit tt nmos 1 {{0.4 1e-8 20 0.5 2e-8 19 0.25} {0.6 1e-6 10 0.4 2e-6 9 0.2}}]
+    size::table $kit tt nmos 1.0 high
+} -returnCodes error -result {no drain voltage column 'high' in the saturation tables}
+
+test opamp-2.5 {a short row, a long row and a non-number fail} {
+    set result {}
+    foreach row {{0.6 1e-6 10 0.4 2e-6 9} {0.6 1e-6 10 0.4 2e-6 9 0.2 0.1} {0.6 1e-6 ten 0.4 2e-6 9 0.2}} {
+        set kit [opamp_test::table_kit tt nmos 1 [list {0.4 1e-8 20 0.5 2e-8 19 0.25} $row]]
+        lappend result [catch {size::table $kit tt nmos 1.0 low} message] \
+            [string match "garbled nmos saturation row at tt, l 1.0: *" $message]
+    }
+    set result
+} {1 1 1 1 1 1}
+
+test opamp-2.6 {a table of one row fails} -body {
+    size::table [opamp_test::table_kit tt nmos 1 {{0.4 1e-8 20 0.5 2e-8 19 0.25}}] tt nmos 1.0 low
+} -returnCodes error -result {kit nmos saturation table at tt, l 1.0 has under two rows}
+
+test opamp-2.7 {between is linear in Vgs, gm/Id and gds/Id and logarithmic in density} {
+    # halfway from 1e-6 to 1e-4 A/um on a log scale is 1e-5 A/um
+    set point [size::between {0.5 1e-6 20 0.1} {0.6 1e-4 10 0.3} 0.5]
+    list [opamp_test::near [dict get $point vgs] 0.55] [opamp_test::near [dict get $point j] 1e-5] \
+        [opamp_test::near [dict get $point gm_id] 15.0] [opamp_test::near [dict get $point gds_id] 0.2]
+} {1 1 1 1}
+
+test opamp-2.8 {at_gm_id picks the falling side of a table that rises first} {
+    # gm/Id 22 lies between 20 and 26 on the rising side and between 24 and 16
+    # on the falling side: a quarter of the way from 0.4 V to 0.5 V
+    set rows {
+        {0.2 1e-10 20 0.1}
+        {0.3 1e-9  26 0.1}
+        {0.4 1e-8  24 0.1}
+        {0.5 1e-7  16 0.1}
+        {0.6 1e-6  8  0.1}
+    }
+    set point [size::at_gm_id $rows 22]
+    list [opamp_test::near [dict get $point vgs] 0.425] [opamp_test::near [dict get $point j] [expr {1e-8 * 10 ** 0.25}]] \
+        [opamp_test::near [dict get $point gm_id] 22.0]
+} {1 1 1}
+
+test opamp-2.9 {at_gm_id at the peak and at the last row} {
+    set rows {{0.2 1e-10 20 0.1} {0.3 1e-9 26 0.1} {0.4 1e-8 24 0.1} {0.5 1e-7 16 0.1} {0.6 1e-6 8 0.1}}
+    list [opamp_test::near [dict get [size::at_gm_id $rows 26] vgs] 0.3] \
+        [opamp_test::near [dict get [size::at_gm_id $rows 8] vgs] 0.6]
+} {1 1}
+
+test opamp-2.10 {gm/Id above the peak or below the last row fails} {
+    set rows {{0.2 1e-10 20 0.1} {0.3 1e-9 26 0.1} {0.4 1e-8 24 0.1} {0.5 1e-7 16 0.1} {0.6 1e-6 8 0.1}}
+    list [catch {size::at_gm_id $rows 26.001} one] $one [catch {size::at_gm_id $rows 7.999} two] $two
+} {1 {gm/Id 26.001 is outside the characterised table} 1 {gm/Id 7.999 is outside the characterised table}}
+
+test opamp-2.11 {at_density interpolates on a log scale between rows} {
+    # 1e-7 A/um is half way from 1e-8 to 1e-6 on a log scale
+    set rows {{0.3 1e-10 26 0.1} {0.4 1e-8 24 0.2} {0.6 1e-6 8 0.4}}
+    set point [size::at_density $rows 1e-7]
+    list [opamp_test::near [dict get $point vgs] 0.5] [opamp_test::near [dict get $point gm_id] 16.0] \
+        [opamp_test::near [dict get $point gds_id] 0.3]
+} {1 1 1}
+
+test opamp-2.12 {a density outside the table fails} {
+    set rows {{0.3 1e-10 26 0.1} {0.4 1e-8 24 0.2} {0.6 1e-6 8 0.4}}
+    list [catch {size::at_density $rows 1.01e-6} one] $one [catch {size::at_density $rows 0.99e-10} two] $two
+} {1 {current density 1.01e-6 A/um is outside the characterised table} 1 {current density 0.99e-10 A/um is outside the characterised table}}
+
+test opamp-2.13 {at_vgs interpolates linearly between rows} {
+    # 0.55 V is three quarters of the way from 0.4 V to 0.6 V
+    set rows {{0.3 1e-10 26 0.1} {0.4 1e-8 24 0.2} {0.6 1e-6 8 0.4}}
+    set point [size::at_vgs $rows 0.55]
+    list [opamp_test::near [dict get $point gm_id] 12.0] [opamp_test::near [dict get $point j] [expr {1e-8 * 10 ** 1.5}]]
+} {1 1}
+
+test opamp-2.14 {a Vgs outside the table fails} {
+    set rows {{0.3 1e-10 26 0.1} {0.4 1e-8 24 0.2} {0.6 1e-6 8 0.4}}
+    list [catch {size::at_vgs $rows 0.61} one] $one [catch {size::at_vgs $rows 0.29} two] $two
+} {1 {Vgs 0.61 V is outside the characterised table} 1 {Vgs 0.29 V is outside the characterised table}}
+
+test opamp-2.15 {saturation voltage is 2 over gm/Id} {
+    list [opamp_test::near [size::saturation_voltage 8] 0.25] [opamp_test::near [size::saturation_voltage 20] 0.1]
+} {1 1}
+
+test opamp-2.16 {parallel resistances} {
+    list [opamp_test::near [size::parallel 1000.0 1000.0] 500.0] \
+        [opamp_test::near [size::parallel 1000.0 2000.0 2000.0] 500.0] [opamp_test::near [size::parallel 300.0] 300.0]
+} {1 1 1}
+
+# LOOP
+test opamp-3.1 {feedback factor is Ci over the summing node's total} {
+    # 1 / (1 + 2 + 1)
+    opamp_test::near [size::feedback_factor 1e-12 2e-12 1e-12] 0.25
+} 1
+
+test opamp-3.2 {effective load adds Ci in series with Cs and Cp} {
+    # 1 + 0.1 + 1 x 3 / 4 pF
+    opamp_test::near [size::effective_load 1e-12 0.1e-12 1e-12 2e-12 1e-12] 1.85e-12
+} 1
+
+test opamp-3.3 {slew rate limited by the first stage} {
+    # 10 uA / 2 pF = 5 V/us against 20 uA / 2 pF = 10 V/us
+    opamp_test::near [size::slew_rate 10e-6 1e-12 20e-6 1e-12] 5e6
+} 1
+
+test opamp-3.4 {slew rate limited by the second stage} {
+    # 10 uA / 2 pF = 5 V/us against 6 uA / 2 pF = 3 V/us
+    opamp_test::near [size::slew_rate 10e-6 1e-12 6e-6 1e-12] 3e6
+} 1
+
+test opamp-3.5 {second pole from gm2, Cc, C1 and C2} {
+    # 1e-4 x 1e-12 / (0.1e-24 + 1e-12 x 1.1e-12) = 1e-16 / 1.2e-24
+    opamp_test::near [size::second_pole 1e-4 1e-12 0.1e-12 1e-12] [expr {1e-16 / 1.2e-24}]
+} 1
+
+test opamp-3.6 {gm for a pole is the inverse of the second pole} {
+    # 1e8 x 1.2e-24 / 1e-12
+    list [opamp_test::near [size::gm_for_pole 1e8 1e-12 0.1e-12 1e-12] 1.2e-4] \
+        [opamp_test::near [size::second_pole [size::gm_for_pole 1e8 1e-12 0.1e-12 1e-12] 1e-12 0.1e-12 1e-12] 1e8]
+} {1 1}
+
+test opamp-3.7 {phase margin: 45 deg with p2 at the crossover and rz at 1/gm2} {
+    opamp_test::near [size::phase_margin 1e7 1e7 1e-4 1e4 1e-12] 45.0
+} 1
+
+test opamp-3.8 {a nulling resistor over 1/gm2 adds phase, under it takes phase} {
+    # zero at 1 / (1 pF x 10 kohm) = 1e8 rad/s, atan(0.1) = 5.7106 deg
+    set turn [expr {atan(0.1) * 180.0 / acos(-1.0)}]
+    list [opamp_test::near [size::phase_margin 1e7 1e7 1e-4 2e4 1e-12] [expr {45.0 + $turn}]] \
+        [opamp_test::near [size::phase_margin 1e7 1e7 1e-4 0.0 1e-12] [expr {45.0 - $turn}]]
+} {1 1}
+
+test opamp-3.9 {gain in dB} {
+    list [opamp_test::near [size::gain_db 1000.0] 60.0] [opamp_test::near [size::gain_db 10.0] 20.0]
+} {1 1}
+
+test opamp-3.10 {CMFB refresh keeps Cs/(Cs + Cr) of its error each cycle} {
+    # 0.8^20 = 0.0115 and 0.8^21 = 0.0092 against a 1 % band
+    size::refresh_cycles 100e-15 25e-15 0.01
+} 21
+
+# SETTLING
+test opamp-4.1 {two-pole error, overdamped: roots -1 and -4} {
+    # s^2 + 5 s + 4: wc 0.8, p2 5, e(t) = (4 exp(-t) - exp(-4 t)) / 3
+    list [opamp_test::near [size::two_pole_error 1.0 0.8 5.0] [expr {(4.0 * exp(-1.0) - exp(-4.0)) / 3.0}]] \
+        [opamp_test::near [size::two_pole_error 0.25 0.8 5.0] [expr {(4.0 * exp(-0.25) - exp(-1.0)) / 3.0}]]
+} {1 1}
+
+test opamp-4.2 {two-pole error, critically damped: double root at -2} {
+    # s^2 + 4 s + 4: wc 1, p2 4, e(t) = (1 + 2 t) exp(-2 t)
+    list [opamp_test::near [size::two_pole_error 1.0 1.0 4.0] [expr {3.0 * exp(-2.0)}]] \
+        [opamp_test::near [size::two_pole_error 0.5 1.0 4.0] [expr {2.0 * exp(-1.0)}]]
+} {1 1}
+
+test opamp-4.3 {two-pole error, underdamped: the envelope of exp(-t) (cos t + sin t)} {
+    # s^2 + 2 s + 2: wc 1, p2 2, envelope sqrt(2) exp(-t)
+    list [opamp_test::near [size::two_pole_error 1.0 1.0 2.0] [expr {sqrt(2.0) * exp(-1.0)}]] \
+        [opamp_test::near [size::two_pole_error 3.0 1.0 2.0] [expr {sqrt(2.0) * exp(-3.0)}]]
+} {1 1}
+
+test opamp-4.4 {two-pole error is 1 at and before the step} {
+    list [size::two_pole_error 0.0 1.0 2.0] [size::two_pole_error -1e-9 1.0 2.0] [size::two_pole_error 0 0.8 5.0]
+} {1.0 1.0 1.0}
+
+test opamp-4.5 {settling without slewing: a step under SR/wc} {
+    # roots -1e7 and -4e7 (wc 8e6, p2 5e7), SR 4 V/us hands over at 0.5 V;
+    # 0.3 V left to the linear response over 200 ns
+    lassign [size::settle 0.3 4e6 8e6 5e7 200e-9] slewing error
+    list $slewing [opamp_test::near $error [expr {0.3 * (4.0 * exp(-2.0) - exp(-8.0)) / 3.0}]]
+} {0.0 1}
+
+test opamp-4.6 {settling with slewing: a step over SR/wc} {
+    # 0.9 V slews 0.4 V in 100 ns, then 0.5 V settles for the other 100 ns
+    lassign [size::settle 0.9 4e6 8e6 5e7 200e-9] slewing error
+    list [opamp_test::near $slewing 100e-9] [opamp_test::near $error [expr {0.5 * (4.0 * exp(-1.0) - exp(-4.0)) / 3.0}]]
+} {1 1}
+
+test opamp-4.7 {a window spent slewing leaves SR/wc} {
+    lassign [size::settle 2.0 4e6 8e6 5e7 200e-9] slewing error
+    list [opamp_test::near $slewing 375e-9] [opamp_test::near $error 0.5]
+} {1 1}
+
+# NOISE
+test opamp-5.1 {op-amp noise from 2 kT gamma F beta / Cc} {
+    # 300 K, F 2, beta 0.5, ((1 + 0.25) / 1)^2 = 1.5625, Cc 1 pF, OSR 64
+    opamp_test::near [size::opamp_noise 300.0 2.0 0.5 1e-12 0.25e-12 1e-12 64] \
+        [expr {2.0 * 1.380649e-23 * 300.0 * $size::noise_gamma * 2.0 * 0.5 * 1.5625 / (1e-12 * 64)}]
+} 1
+
+test opamp-5.2 {noise factor adds the sink and top gm over the input's} {
+    # 1 + (5 + 3) / 10
+    opamp_test::near [size::noise_factor 10e-6 5e-6 3e-6] 1.8
+} 1
+
+test opamp-5.3 {noise_cc is the Cc whose noise fills its share of the budget} {
+    set cc [size::noise_cc 300.0 2.0 0.5 1e-12 0.25e-12 64 25e-6]
+    set unit [expr {2.0 * 1.380649e-23 * 300.0 * $size::noise_gamma * 2.0 * 0.5 * 1.5625 / 64}]
+    list [opamp_test::near $cc [expr {$unit / ($size::noise_share * 25e-6 * 25e-6)}]] \
+        [opamp_test::near [size::opamp_noise 300.0 2.0 0.5 1e-12 0.25e-12 $cc 64] [expr {$size::noise_share * 25e-6 * 25e-6}]]
+} {1 1}
+
+# GEOMETRY AND BIAS
+test opamp-6.1 {op-amp devices take fingers of at most 4 um on the grid} {
+    list [size::device_size 8.0 0.5] [size::device_size 8.001 0.5] [size::device_size 0.1 2.0]
+} {{w 8.0 l 0.5 nf 2} {w 8.01 l 0.5 nf 3} {w 0.42 l 2.0 nf 1}}
+
+test opamp-6.2 {a bias diode just wider than 0.42 um keeps ibias} {
+    set density [expr {$size::ibias / 0.42 * (1 - 1e-6)}]
+    lassign [size::bias_branch $density] width current
+    list [opamp_test::near $width [expr {0.42 / (1 - 1e-6)}]] [expr {$current == $size::ibias}]
+} {1 1}
+
+test opamp-6.3 {a bias diode just narrower than 0.42 um stays at 0.42 um and draws more} {
+    set density [expr {$size::ibias / 0.42 * (1 + 1e-6)}]
+    lassign [size::bias_branch $density] width current
+    list $width [opamp_test::near $current [expr {$size::ibias * (1 + 1e-6)}]]
+} {0.42 1}
+
+test opamp-6.4 {a bias branch just under four times ibias holds, just over fails} {
+    set edge [expr {4.0 * $size::ibias / 0.42}]
+    lassign [size::bias_branch [expr {$edge * (1 - 1e-6)}]] width current
+    list $width [opamp_test::near $current [expr {4.0 * $size::ibias * (1 - 1e-6)}]] \
+        [catch {size::bias_branch [expr {$edge * (1 + 1e-6)}]} message] [string match "*over four times ibias" $message]
+} {0.42 1 1 1}
+
+test opamp-6.5 {body shift from the kit's gamma and phi} {
+    set kit {widths {1} nmos {tt {w1 {gamma 0.4 phi 0.8}}}}
+    list [size::body_shift $kit tt nmos 0.0] \
+        [opamp_test::near [size::body_shift $kit tt nmos 1.0] [expr {0.4 * (sqrt(1.8) - sqrt(0.8))}]]
+} {0.0 1}
+
+test opamp-6.6 {mirror currents and the supply current from the widths} {
+    # tail 2.5 uA x 8/2 = 10 uA, second 2.5 uA x 20/2 = 25 uA; supply 2 x 2.5 pin and nbias,
+    # 2.5 x (4 + 3)/2 vbnc and top, 2.5 x 2/1 vbpc, two tails and two seconds
+    set sizes {vbp_diode {w 2.0} bias_diode {w 1.0} vbnc_source {w 4.0} top_diode {w 3.0}
+        vbpc_sink {w 2.0} tail {w 8.0} load {w 20.0}}
+    set i $size::ibias
+    list [opamp_test::near [size::tail_current $sizes] [expr {4.0 * $i}]] \
+        [opamp_test::near [size::second_current $sizes] [expr {10.0 * $i}]] \
+        [opamp_test::near [size::supply_current $sizes] [expr {2.0 * $i + 3.5 * $i + 2.0 * $i + 8.0 * $i + 20.0 * $i}]]
+} {1 1 1}
+
+test opamp-6.7 {bias start is the slower line, whichever it is} {
+    # nbias: six NMOS gates of 1 fF; vbp: five PMOS gates of 2 fF
+    set kit {widths {1} nmos {tt {w1 {cox 1e-15 cov 0}}} pmos {tt {w1 {cox 2e-15 cov 0}}}}
+    set sizes {}
+    foreach key {bias_diode vbp_sink vbpc_sink top_sink sink vbp_diode vbnc_source tail load} {
+        dict set sizes $key {w 1.0 l 1.0 nf 1}
+    }
+    set i $size::ibias
+    list [opamp_test::near [size::bias_start $kit tt $sizes {vgs_sink 0.5 vgs_tail 0.8}] [expr {10e-15 * 0.8 / $i}]] \
+        [opamp_test::near [size::bias_start $kit tt $sizes {vgs_sink 2.0 vgs_tail 0.8}] [expr {6e-15 * 2.0 / $i}]]
+} {1 1}
+
+test opamp-6.8 {the bench load is cload and Ci in series with Cs and Cp} {
+    set spec {temp_range {-40 26.85} osr 100 noise_budget 1e-5 noise_floor 2 a1 0.5 cload 1e-12}
+    set cs 3.3135576e-12
+    set ci [expr {2.0 * $cs}]
+    set cp $size::summing_cap
+    opamp_test::near [size::bench_load $spec] [expr {1e-12 + $ci * ($cs + $cp) / ($ci + $cs + $cp)}] 1e-6
+} 1
+
+# VCMX
+test opamp-7.1 {vcmx leaves the pair's Vgs, the tail's saturation and the headroom, at the lower corner} {
+    # 1 uA/um in each: pair 0.8 V (mid column), tail 2/18 V (low column)
+    set drop [expr {0.8 + 2.0 / 18.0 + $size::headroom}]
+    set expected [format %.2f [expr {floor((1.62 - $drop) * 100.0) / 100.0}]]
+    list [expr {[size::vcmx [opamp_test::vcmx_kit 1.62 1.70] [opamp_test::vcmx_sizes]] eq $expected}] \
+        [expr {[size::vcmx [opamp_test::vcmx_kit 1.70 1.62] [opamp_test::vcmx_sizes]] eq $expected}] $expected
+} {1 1 0.60}
+
+test opamp-7.2 {vcmx just over its floor holds on the grid, just under fails} {
+    set drop [expr {0.8 + 2.0 / 18.0 + $size::headroom}]
+    set above [expr {$drop + 0.1511}]
+    set below [expr {$drop + 0.1489}]
+    list [size::vcmx [opamp_test::vcmx_kit $above $above] [opamp_test::vcmx_sizes]] \
+        [catch {size::vcmx [opamp_test::vcmx_kit $below $below] [opamp_test::vcmx_sizes]} message] $message
+} {0.15 1 {vcmx would be 0.140 V, under 0.15 V}}
+
+test opamp-7.3 {the sized vcmx is on the 10 mV grid between 0.15 V and VDD/2} {
+    set vcmx [size::vcmx $opamp_kit $opamp_sizes]
+    list [string is double -strict $vcmx] [expr {abs($vcmx * 100.0 - round($vcmx * 100.0)) < 1e-9}] \
+        [expr {$vcmx >= 0.15 && $vcmx <= [dict get $opamp_spec vdd] / 2.0}]
+} {1 1 1}
+
+# SIZING
+test opamp-8.1 {the design settles within 0.08 % at ss_hot} {
+    list [expr {[dict get $opamp_design error] <= [dict get $opamp_spec settle_error] / 1.25}] \
+        [expr {[dict get $opamp_predicted opamp_settle_error_pct_ss_hot] <= 0.08}]
+} {1 1}
+
+test opamp-8.2 {the tail current is the least that settles} {
+    set target [expr {[dict get $opamp_spec settle_error] / $size::settle_margin}]
+    set tail [dict get $opamp_design tail]
+    list [expr {[dict get [opamp_test::stage $tail] error] <= $target}] \
+        [expr {[dict get [opamp_test::stage [expr {$tail * 0.998}]] error] > $target}]
+} {1 0}
+
+test opamp-8.3 {the stage's figures follow from its tail current and Cc} {
+    set stage [opamp_test::stage 5e-6]
+    set gm1 [expr {[dict get $size::groups input gm_id] * 5e-6 / 2.0}]
+    set wc [expr {[dict get $stage beta] * $gm1 / [dict get $stage cc]}]
+    set second [expr {[dict get $stage gm2] / [dict get $size::groups driver gm_id]}]
+    list [opamp_test::near [dict get $stage gm1] $gm1 1e-6] [opamp_test::near [dict get $stage wc] $wc 1e-6] \
+        [opamp_test::near [dict get $stage p2] [expr {$size::pole_ratio * $wc}] 1e-6] \
+        [opamp_test::near [dict get $stage second] $second 1e-6] \
+        [opamp_test::near [dict get $stage supply] [expr {2.0 * 5e-6 + 2.0 * $second + (5.0 + $size::cmfb_share) * $size::ibias}] 1e-6] \
+        [opamp_test::near [dict get $stage rate] [size::slew_rate 5e-6 [dict get $stage cc] $second [dict get $stage c2]] 1e-6]
+} {1 1 1 1 1 1}
+
+test opamp-8.4 {the Cc with the least supply current is kept, first or last on the grid} {
+    # supply falls from 8 um to 10 um and rises from 10 um to 14 um on this kit
+    opamp_test::with_choice noise_share 100.0 {
+        set sides {}
+        foreach grid {{8.0 10.0 2.0} {10.0 14.0 2.0}} {
+            opamp_test::with_choice comp_sides $grid {
+                lappend sides [dict get [size::opamp_design $opamp_spec $opamp_kit] comp_side]
+            }
+        }
+    }
+    set sides
+} {10.0 10.0}
+
+test opamp-8.5 {the least-supply Cc lies inside the grid, below the noise limit's} {
+    opamp_test::with_choice noise_share 100.0 {
+        set design [size::opamp_design $opamp_spec $opamp_kit]
+    }
+    list [expr {[dict get $design comp_side] > 8.0 && [dict get $design comp_side] < 25.0}] \
+        [expr {[dict get $design supply] < [dict get $opamp_design supply]}]
+} {1 1}
+
+test opamp-8.6 {the design's least Cc is noise_cc at the hot end} {
+    # F = 1 + (8 + 8/2) / (14/2) with the group gm/Id targets
+    set groups $size::groups
+    set factor [expr {1.0 + ([dict get $groups nmirror gm_id] + [dict get $groups pmirror gm_id] / 2.0) / ([dict get $groups input gm_id] / 2.0)}]
+    set cs [size::sampling_cap $opamp_spec]
+    set ci [size::integrating_cap $opamp_spec]
+    set cp $size::summing_cap
+    set beta [expr {$ci / ($ci + $cs + $cp)}]
+    set unit [expr {2.0 * 1.380649e-23 * 358.15 * $size::noise_gamma * $factor * $beta * (($cs + $cp) / $cs) ** 2 / 64}]
+    list [opamp_test::near [dict get $opamp_design noise_factor] $factor] \
+        [opamp_test::near [dict get $opamp_design least_cc] [expr {$unit / ($size::noise_share * 25e-6 * 25e-6)}] 1e-6] \
+        [expr {[dict get $opamp_design cc] >= [dict get $opamp_design least_cc]}]
+} {1 1 1}
+
+test opamp-8.7 {a Cc just under the noise limit is skipped, just over it is taken} {
+    # the supply rises with Cc past 10 um, so the least Cc allowed is kept
+    set side [dict get $opamp_design comp_side]
+    lassign [size::mim_data $opamp_kit ss_hot] ca dw
+    set cc [size::mim_cap $side $ca $dw]
+    set scale [expr {$size::noise_share * [dict get $opamp_design least_cc] / $cc}]
+    set sides {}
+    foreach share [list [expr {$scale / (1 + 1e-6)}] [expr {$scale / (1 - 1e-6)}]] {
+        opamp_test::with_choice noise_share $share {
+            lappend sides [expr {[dict get [size::opamp_design $opamp_spec $opamp_kit] comp_side] - $side}]
+        }
+    }
+    set sides
+} {0.5 0.0}
+
+test opamp-8.8 {no Cc settles in a window too short} -body {
+    size::opamp_design [dict replace $opamp_spec settle_time 10e-9] $opamp_kit
+} -returnCodes error -result {no Cc from 8.0 to 25.0 um settles within the spec}
+
+test opamp-8.9 {the sizes hold every key the op-amp netlist needs} {
+    set missing {}
+    foreach device [dict get $::netlist::cells opamp devices] {
+        foreach half {p n} {
+            set key [string map [list @ $half] [lindex $device 2]]
+            foreach field {w l nf} {
+                if {![dict exists $opamp_sizes $key $field] || ![string is double -strict [dict get $opamp_sizes $key $field]]} {
+                    lappend missing "$key $field"
+                }
+            }
+        }
+    }
+    foreach cap [dict get $::netlist::cells opamp caps] {
+        foreach half {p n} {
+            set key [string map [list @ $half] [lindex $cap 1]]
+            foreach field {w l} {
+                if {![dict exists $opamp_sizes $key $field] || ![string is double -strict [dict get $opamp_sizes $key $field]]} {
+                    lappend missing "$key $field"
+                }
+            }
+        }
+    }
+    lsort -unique $missing
+} {}
+
+test opamp-8.10 {the mirrors carry the design's currents within the finger grid} {
+    list [opamp_test::near [size::tail_current $opamp_sizes] [dict get $opamp_design tail] 0.01] \
+        [opamp_test::near [size::second_current $opamp_sizes] [dict get $opamp_design second] 0.01]
+} {1 1}
+
+test opamp-8.11 {the null device gives 1.5/gm2 where it conducts best and more elsewhere} {
+    # the length is snapped up by at most 0.01 um, so the best corner may sit a little over
+    set products {}
+    foreach corner [dict keys [dict get $opamp_kit corner]] {
+        lappend products [expr {[dict get $opamp_predicted opamp_null_ohm_$corner]
+            * [dict get $opamp_predicted opamp_gm_driver_$corner] / $size::null_factor}]
+    }
+    set null [dict get $opamp_sizes null]
+    set snap [expr {[dict get $null l] / ([dict get $null l] - 0.01)}]
+    list [expr {[size::least $products] >= 1.0 - 1e-6}] [expr {[size::least $products] <= $snap}]
+} {1 1}
+
+test opamp-8.12 {the null device is the same whatever the order of the corners} {
+    set reversed $opamp_kit
+    set corners [dict get $opamp_kit corner]
+    dict set reversed corner [dict create {*}[concat {*}[lreverse [lmap {name value} $corners {list $name $value}]]]]
+    list [expr {[lindex [dict keys $corners] 0] ne [lindex [dict keys [dict get $reversed corner]] 0]}] \
+        [expr {[dict get [size::opamp_sizes $opamp_spec $reversed $opamp_design] null] eq [dict get $opamp_sizes null]}]
+} {1 1}
+
+test opamp-8.13 {opamp is the design's sizes} {
+    expr {[size::opamp $opamp_spec $opamp_kit] eq $opamp_sizes}
+} 1
+
+# PREDICTION
+test opamp-9.1 {every figure is predicted at every corner} {
+    set figures [dict keys [size::opamp_predict $opamp_spec $opamp_kit $opamp_sizes tt]]
+    set missing {}
+    foreach corner [dict keys [dict get $opamp_kit corner]] {
+        foreach name $figures {
+            if {![dict exists $opamp_predicted opamp_${name}_$corner]} {
+                lappend missing opamp_${name}_$corner
+            }
+        }
+    }
+    list [expr {[dict size $opamp_predicted] == 3 * [llength $figures]}] $missing
+} {1 {}}
+
+test opamp-9.2 {the predicted loop figures follow from the predicted gm and capacitances} {
+    set result {}
+    foreach corner {ss_hot ff_cold} {
+        set figure [size::opamp_predict $opamp_spec $opamp_kit $opamp_sizes $corner]
+        set cc [expr {[dict get $figure cc_ff] * 1e-15}]
+        set c2 [expr {[dict get $figure c2_ff] * 1e-15}]
+        set wc [expr {[dict get $figure beta] * [dict get $figure gm_input] / $cc}]
+        set tail [expr {[dict get $figure tail_ua] * 1e-6}]
+        set second [expr {[dict get $figure second_ua] * 1e-6}]
+        lappend result [opamp_test::near [dict get $figure crossover_mhz] [expr {$wc / (2.0 * acos(-1.0)) / 1e6}]] \
+            [opamp_test::near [dict get $figure slew_v_us] [expr {min($tail / (2.0 * $cc), $second / ($c2 + $cc)) / 1e6}]] \
+            [opamp_test::near $tail [size::tail_current $opamp_sizes]]
+    }
+    set result
+} {1 1 1 1 1 1}
+
+test opamp-9.3 {the predicted DC gain is the folded cascode's times the second stage's} {
+    set f [size::opamp_predict $opamp_spec $opamp_kit $opamp_sizes ss_hot]
+    foreach key {input ncas pcas driver sink top load} {
+        set ro($key) [expr {1.0 / [dict get $f gds_$key]}]
+    }
+    set down [expr {[dict get $f gm_ncas] * $ro(ncas) * ($ro(sink) * $ro(input) / ($ro(sink) + $ro(input)))}]
+    set up [expr {[dict get $f gm_pcas] * $ro(pcas) * $ro(top)}]
+    set first [expr {[dict get $f gm_input] * $down * $up / ($down + $up)}]
+    set second [expr {[dict get $f gm_driver] * $ro(driver) * $ro(load) / ($ro(driver) + $ro(load))}]
+    opamp_test::near [dict get $f dc_gain_db] [expr {20.0 * log10($first * $second)}] 1e-9
+} 1
+
+test opamp-9.4 {the predicted noise is the corner's kT with its own noise factor} {
+    set result {}
+    foreach corner {ss_hot ff_cold} {
+        set f [size::opamp_predict $opamp_spec $opamp_kit $opamp_sizes $corner]
+        set factor [expr {1.0 + ([dict get $f gm_sink] + [dict get $f gm_top]) / [dict get $f gm_input]}]
+        set kelvin [expr {[dict get $opamp_kit corner $corner temp] + 273.15}]
+        set cs [size::sampling_cap $opamp_spec]
+        set cp $size::summing_cap
+        set variance [expr {2.0 * 1.380649e-23 * $kelvin * $size::noise_gamma * $factor * [dict get $f beta]
+            * (($cs + $cp) / $cs) ** 2 / ([dict get $f cc_ff] * 1e-15 * 64)}]
+        lappend result [opamp_test::near [dict get $f noise_factor] $factor] \
+            [opamp_test::near [dict get $f noise_uv] [expr {1e6 * sqrt($variance)}]]
+    }
+    set result
+} {1 1 1 1}
+
+# LIMITS
+test opamp-10.1 {op-amp limits: gain 10 dB over the spec, 60 deg, 0.08 %, sqrt(0.5) of the noise budget} {
+    set bounds {}
+    foreach row [size::opamp_limits $opamp_spec $opamp_kit $opamp_predicted] {
+        lassign $row name key value relation bound
+        lappend bounds [list $key $relation [format %.6g $bound]]
+    }
+    set bounds
+} {{opamp_dc_gain_db_tt >= 70} {opamp_phase_margin_deg_tt >= 60} {opamp_dc_gain_db_ss_hot >= 70} {opamp_phase_margin_deg_ss_hot >= 60} {opamp_dc_gain_db_ff_cold >= 70} {opamp_phase_margin_deg_ff_cold >= 60} {opamp_settle_error_pct_ss_hot <= 0.08} {opamp_noise_uv_ss_hot <= 17.6777}}
+
+test opamp-10.2 {every op-amp limit row flips just past its bound} {
+    set wrong {}
+    set rows [size::opamp_limits $opamp_spec $opamp_kit $opamp_predicted]
+    foreach row $rows {
+        lassign $row name key value relation bound
+        set inside [expr {$relation in {<= <} ? $bound * (1 - 1e-6) : $bound * (1 + 1e-6)}]
+        set outside [expr {$relation in {<= <} ? $bound * (1 + 1e-6) : $bound * (1 - 1e-6)}]
+        set good [opamp_test::limit_value [size::opamp_limits $opamp_spec $opamp_kit [dict replace $opamp_predicted $key $inside]] $name]
+        set poor [opamp_test::limit_value [size::opamp_limits $opamp_spec $opamp_kit [dict replace $opamp_predicted $key $outside]] $name]
+        if {$good != 1 || $poor != 0} {
+            lappend wrong $name
+        }
+    }
+    list [llength $rows] $wrong
+} {8 {}}
+
+test opamp-10.3 {the gain bound follows the spec's gain_min} {
+    set spec [dict replace $opamp_spec gain_min 50]
+    lindex [lsearch -inline -index 0 [size::opamp_limits $spec $opamp_kit $opamp_predicted] "op-amp DC gain at tt"] 4
+} 60
+
+test opamp-10.4 {the sized op-amp meets every limit} {
+    set missed {}
+    foreach row [size::opamp_limits $opamp_spec $opamp_kit $opamp_predicted] {
+        if {![lindex $row end]} {
+            lappend missed [lindex $row 0]
+        }
+    }
+    set missed
+} {}
+
+# MISSING OR GARBLED INPUT
+test opamp-11.1 {a spec without settle_error fails} {
+    list [catch {size::opamp_design [dict remove $opamp_spec settle_error] $opamp_kit} message] \
+        [string match *settle_error* $message] \
+        [catch {size::check_spec [dict remove $opamp_spec settle_error] spec/sky130.tcl} message] $message
+} {1 1 1 {spec/sky130.tcl has no settle_error}}
+
+test opamp-11.2 {a spec without gain_min fails} {
+    list [catch {size::opamp_limits [dict remove $opamp_spec gain_min] $opamp_kit $opamp_predicted} message] \
+        [string match *gain_min* $message] \
+        [catch {size::check_spec [dict remove $opamp_spec gain_min] spec/sky130.tcl} message] $message
+} {1 1 1 {spec/sky130.tcl has no gain_min}}
+
+test opamp-11.3 {a kit without saturation tables fails the design naming the table} -body {
+    size::opamp_design $opamp_spec [dict remove $opamp_kit saturation]
+} -returnCodes error -match glob -result {kit has no * saturation table at ss_hot, l *}
+
+test opamp-11.4 {a kit without saturation tables at ff_cold fails the sizes} -body {
+    set kit $opamp_kit
+    dict unset kit saturation ff_cold
+    size::opamp_sizes $opamp_spec $kit $opamp_design
+} -returnCodes error -match glob -result {kit has no * saturation table at ff_cold, l *}
+
+test opamp-11.5 {a kit without MIM data at the sizing corner fails the design} -body {
+    set kit $opamp_kit
+    dict unset kit mim ss_hot
+    size::opamp_design $opamp_spec $kit
+} -returnCodes error -result {kit has no MIM data at ss_hot}
+
+test opamp-11.6 {a kit without MIM data at ff_cold fails the prediction} -body {
+    set kit $opamp_kit
+    dict unset kit mim ff_cold
+    size::opamp_predict_all $opamp_spec $kit $opamp_sizes
+} -returnCodes error -result {kit has no MIM data at ff_cold}
+
+test opamp-11.7 {a kit without MIM data at tt fails the design with the kit's message} -body {
+    set kit $opamp_kit
+    dict unset kit mim tt
+    size::opamp_design $opamp_spec $kit
+} -returnCodes error -result {kit has no MIM data at tt}
+
+cleanupTests
