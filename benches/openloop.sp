@@ -1,8 +1,8 @@
 * openloop: differential DC gain and input offset of the op-amp with the CMFB running
-* The gain moves the differential input by microvolts on inputs at 0.3 V,
-* which the run's relative tolerance of 1e-4 cannot resolve, so this deck
-* tightens it (90 dB at 1e-4, 110.9 dB at 1e-6 and 110.6 dB at 1e-7, tt).
-.options reltol=1e-6
+* Between the set-points the differential input moves by about a microvolt
+* on inputs at 0.3 V, which the run's relative tolerance of 1e-4 cannot
+* resolve, so this deck tightens it.
+.options reltol=1e-7
 .param vcmx = @VCMX@
 .param servo = @SERVO@
 .param setpoint = {@SETPOINT@*vdd}
@@ -23,7 +23,10 @@ Vp2b p2b 0 pulse({vdd} 0 @SECOND@ @EDGE@ @EDGE@ @WIDTH@ @PERIOD@)
 * SERVO
 * The differential input follows the output's distance from the set-point,
 * and the common mode of both inputs stays at vcmx.
-Btarget target 0 V = time < @TURN@ ? setpoint : -setpoint
+* The output is held at +setpoint, then at zero for the offset, then at
+* -setpoint. The target ramps between them, because a step at this
+* tolerance stalls the time step.
+Vtarget target 0 pwl(0 {setpoint} @TURN@ {setpoint} @TURNED@ 0 @NULL@ 0 @NULLED@ {-setpoint})
 Bdrive drive 0 V = servo*(v(target) - v(outp) + v(outn))
 Binp inp 0 V = vcmx + v(drive)/2
 Binn inn 0 V = vcmx - v(drive)/2
@@ -45,9 +48,11 @@ meas tran output_high avg output from=@HIGH_FROM@ to=@HIGH_TO@
 meas tran input_high avg input from=@HIGH_FROM@ to=@HIGH_TO@
 meas tran output_low avg output from=@LOW_FROM@ to=@LOW_TO@
 meas tran input_low avg input from=@LOW_FROM@ to=@LOW_TO@
+meas tran input_null avg input from=@NULL_FROM@ to=@NULL_TO@
+meas tran output_null avg output from=@NULL_FROM@ to=@NULL_TO@
 let gain = (output_high - output_low) / (input_high - input_low)
 let gain_db = 20 * log10(abs(gain))
-let offset = 1000 * abs(input_high - output_high / gain)
+let offset = 1000 * abs(input_null - output_null / gain)
 echo "gain_db = $&gain_db"
 echo "offset_mv = $&offset"
 

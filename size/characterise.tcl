@@ -317,11 +317,13 @@ proc characterise::read_table {table} {
         if {[llength $row] != [llength $header] + 1} {
             fail "ragged row in $table"
         }
-        lappend sweep [lindex $row 0]
-        foreach name $header value [lrange $row 1 end] {
-            if {![string is double -strict $value]} {
+        foreach name [list sweep {*}$header] value $row {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
                 fail "unreadable value '$value' for $name in $table"
             }
+        }
+        lappend sweep [lindex $row 0]
+        foreach name $header value [lrange $row 1 end] {
             dict lappend columns $name $value
         }
     }

@@ -310,9 +310,9 @@ proc ::netlist::ron_bench {spec} {
 }
 
 # OPENLOOP BENCH
-# One period under preset after en, then two set-points of the output, each
-# held long enough for the servo to settle; figures are read over the last
-# two periods of each.
+# One period under preset after en, then three set-points of the output,
+# each held long enough for the servo to settle; figures are read over the
+# last two periods of each.
 proc ::netlist::openloop_bench {spec sizes} {
     foreach key {fclk nonoverlap edge} {
         if {![dict exists $spec $key]} {
@@ -333,7 +333,8 @@ proc ::netlist::openloop_bench {spec sizes} {
     set release [expr {$start + $period}]
     set hold 9
     set turn [expr {$release + $hold * $period}]
-    set stop [expr {$turn + $hold * $period}]
+    set null [expr {$turn + $hold * $period}]
+    set stop [expr {$null + $hold * $period}]
 
     set pairs [stress_pairs opamp Xdut {inp inn outp outn vcm p1 p1b p2 p2b preset presetb en ibias vdd vss}]
     set map [list \
@@ -341,7 +342,7 @@ proc ::netlist::openloop_bench {spec sizes} {
         @IBIAS@ [dict get $sizes ibias] \
         @LOAD@ [format %.4e [dict get $sizes load_cap]] \
         @SERVO@ 0.5 \
-        @SETPOINT@ 0.1 \
+        @SETPOINT@ 0.2 \
         @PERIOD@ [format %.6e $period] \
         @WIDTH@ [format %.6e $width] \
         @EDGE@ [format %.6e $edge] \
@@ -350,6 +351,11 @@ proc ::netlist::openloop_bench {spec sizes} {
         @RELEASE@ [format %.6e $release] \
         @RELEASED@ [format %.6e [expr {$release + $edge}]] \
         @TURN@ [format %.6e $turn] \
+        @NULL@ [format %.6e $null] \
+        @TURNED@ [format %.6e [expr {$turn + 50e-9}]] \
+        @NULLED@ [format %.6e [expr {$null + 50e-9}]] \
+        @NULL_FROM@ [format %.6e [expr {$null - 2 * $period}]] \
+        @NULL_TO@ [format %.6e $null] \
         @STOP@ [format %.6e $stop] \
         @MAXSTEP@ 2n \
         @HIGH_FROM@ [format %.6e [expr {$turn - 2 * $period}]] \

@@ -3,9 +3,13 @@ source [file join [file dirname [file normalize [info script]]] caps.tcl]
 namespace eval size {
     # OP-AMP DESIGN CHOICES
     variable ibias        2.5e-6    ;# A, into the ibias pin
-    variable cmfb_share   2.0       ;# cmfb current over ibias, at ctl = nbias
+    variable cmfb_share   4.0       ;# cmfb current over ibias, at ctl = nbias
     variable summing_cap  0.3e-12   ;# F, Cp on each summing node
     variable settle_margin 1.25     ;# on the error at the fall of p2
+    # A step study of the op-amp in its feedback network slewed at 0.54 (tt)
+    # to 0.61 (ss_hot) of the rate below: one output is held back by the
+    # class-A second stage while the CMFB pulls the common mode along.
+    variable slew_share   0.5
     variable pole_ratio   2.5       ;# p2 over the loop crossover
     variable null_factor  1.5       ;# nulling resistance over 1/gm2
     variable headroom     0.1       ;# V, over a current source's saturation voltage
@@ -123,7 +127,7 @@ proc size::at_gm_id {rows target} {
         set g0 [lindex $low 2]
         set g1 [lindex $high 2]
         if {$g0 >= $target && $target >= $g1 && $g0 > $g1} {
-            return [between $low $high [expr {($g0 - $target) / ($g0 - $g1)}]]
+            return [between $low $high [expr {double($g0 - $target) / ($g0 - $g1)}]]
         }
     }
     error "gm/Id $target is outside the characterised table"
@@ -149,7 +153,7 @@ proc size::at_vgs {rows vgs} {
         set v0 [lindex $low 0]
         set v1 [lindex $high 0]
         if {$v0 <= $vgs && $vgs <= $v1 && $v0 < $v1} {
-            return [between $low $high [expr {($vgs - $v0) / ($v1 - $v0)}]]
+            return [between $low $high [expr {double($vgs - $v0) / ($v1 - $v0)}]]
         }
     }
     error "Vgs $vgs V is outside the characterised table"
@@ -184,6 +188,11 @@ proc size::slew_rate {tail cc second load} {
     return [expr {min($tail / (2.0 * $cc), $second / ($load + $cc))}]
 }
 
+proc size::effective_slew {rate} {
+    variable slew_share
+    return [expr {$slew_share * $rate}]
+}
+
 proc size::second_pole {gm2 cc c1 c2} {
     return [expr {$gm2 * $cc / ($c1 * $c2 + $cc * ($c1 + $c2))}]
 }
@@ -212,6 +221,15 @@ proc size::two_pole_error {time wc p2} {
     }
     set damped [expr {sqrt(-$discriminant) / 2.0}]
     return [expr {exp(-$sigma * $time) * sqrt(1.0 + ($sigma / $damped) ** 2)}]
+}
+
+# When p2 starts, the input step on Cs first kicks the output the wrong way
+# through the capacitive divider, before the op-amp can answer: the output
+# jumps by this fraction of the input step and then travels back past its
+# start to a1 times the step.
+proc size::kick {cs cp ci cl} {
+    set series [expr {$ci * $cl / ($ci + $cl)}]
+    return [expr {$ci / ($ci + $cl) * $cs / ($cs + $cp + $series)}]
 }
 
 # Slewing lasts until the error left is SR/wc; the linear two-pole response
@@ -316,10 +334,12 @@ proc size::opamp_design {spec kit} {
     set ci [integrating_cap $spec]
     set beta [feedback_factor $ci $cs $summing_cap]
     lassign [dict get $spec swing] low high
-    set step [expr {[dict get $spec a1] * ($high - $low) / 2.0 * $vdd}]
+    set input_step [expr {($high - $low) / 2.0 * $vdd}]
+    set step [expr {[dict get $spec a1] * $input_step}]
     set window [dict get $spec settle_time]
     set target [expr {[dict get $spec settle_error] / $settle_margin}]
-    set sense [mim_cap [mim_side $sense_cap [dict get $kit mim tt ca] [dict get $kit mim tt dw] 0.005 2.0] $ca $dw]
+    lassign [mim_data $kit tt] drawn_ca drawn_dw
+    set sense [mim_cap [mim_side $sense_cap $drawn_ca $drawn_dw 0.005 2.0] $ca $dw]
 
     # Each gm is its group's gm/Id times its current, so the noise factor
     # follows from the gm/Id targets alone.
@@ -337,7 +357,10 @@ proc size::opamp_design {spec kit} {
             continue
         }
         set plate [expr {$plate_cap * ($side + 0.28) ** 2}]
-        if {[catch {first_stage_for $spec $kit $cc $plate $sense $beta $cs $ci $step $window $target} design]} {
+        set travel [expr {$step + $input_step * [kick $cs $summing_cap $ci [expr {[dict get $spec cload] + $sense + $plate}]]}]
+        try {
+            set design [first_stage_for $spec $kit $cc $plate $sense $beta $cs $ci $step $travel $window $target]
+        } trap {SIZE UNSETTLED} {} {
             continue
         }
         dict set design comp_side $side
@@ -364,16 +387,16 @@ proc size::mim_data {kit corner} {
 # Least tail current for one Cc, by bisection: settling improves with the
 # tail current at a fixed Cc, because gm1, the slew rate and (through the
 # second pole) the second stage all grow with it.
-proc size::first_stage_for {spec kit cc plate sense beta cs ci step window target} {
+proc size::first_stage_for {spec kit cc plate sense beta cs ci step travel window target} {
     variable tail_search
     lassign $tail_search low high
-    set design [stage_at $spec $kit $high $cc $plate $sense $beta $cs $ci $step $window]
+    set design [stage_at $spec $kit $high $cc $plate $sense $beta $cs $ci $step $travel $window]
     if {[dict get $design error] > $target} {
-        error "does not settle at the largest tail current"
+        return -code error -errorcode {SIZE UNSETTLED} "does not settle at the largest tail current"
     }
     for {set round 0} {$round < 60} {incr round} {
         set middle [expr {sqrt($low * $high)}]
-        set trial [stage_at $spec $kit $middle $cc $plate $sense $beta $cs $ci $step $window]
+        set trial [stage_at $spec $kit $middle $cc $plate $sense $beta $cs $ci $step $travel $window]
         if {[dict get $trial error] <= $target} {
             set high $middle
             set design $trial
@@ -388,7 +411,7 @@ proc size::first_stage_for {spec kit cc plate sense beta cs ci step window targe
 }
 
 # The whole op-amp for one tail current and Cc, at the sizing corner.
-proc size::stage_at {spec kit tail cc plate sense beta cs ci step window} {
+proc size::stage_at {spec kit tail cc plate sense beta cs ci step travel window} {
     variable sizing_corner
     variable summing_cap
     variable groups
@@ -430,7 +453,7 @@ proc size::stage_at {spec kit tail cc plate sense beta cs ci step window} {
     set second [expr {$gm2 / [dict get $driver gm_id]}]
     set p2 [second_pole $gm2 $cc $c1 $c2]
     set rate [slew_rate $tail $cc $second [expr {$c2}]]
-    lassign [settle $step $rate $wc $p2 $window] slewing error
+    lassign [settle $travel [effective_slew $rate] $wc $p2 $window] slewing error
     set bias [expr {$ibias * (5.0 + $cmfb_share)}]
     return [dict create tail $tail cc $cc gm1 $gm1 gm2 $gm2 second $second wc $wc p2 $p2 \
         c1 $c1 c2 $c2 rate $rate slewing $slewing error [expr {$error / $step}] step $step \
@@ -658,8 +681,12 @@ proc size::opamp_predict {spec kit sizes corner} {
     set p2 [second_pole $gm2 $cc $c1 $c2]
     set rate [slew_rate $tail $cc $second $c2]
     lassign [dict get $spec swing] low high
-    set step [expr {[dict get $spec a1] * ($high - $low) / 2.0 * $vdd}]
-    lassign [settle $step $rate $wc $p2 [dict get $spec settle_time]] slewing error
+    set input_step [expr {($high - $low) / 2.0 * $vdd}]
+    set step [expr {[dict get $spec a1] * $input_step}]
+    set jump [kick $cs $summing_cap $ci [expr {[dict get $spec cload] + $sense + $plate}]]
+    set travel [expr {$step + $jump * $input_step}]
+    lassign [settle $travel [effective_slew $rate] $wc $p2 [dict get $spec settle_time]] slewing error
+    dict set out kick $jump
 
     set device [device $kit $corner nmos 3]
     set o1 [dict get $out vgs_driver]
@@ -796,6 +823,7 @@ proc size::opamp_report {kit sizes predicted design vcmx} {
         {null_ohm            "nulling resistance"               ohm 1}
         {phase_margin_deg    "phase margin"                     deg 1}
         {slew_v_us           "slew rate, each output"           V/us 1}
+        {kick                "output kick over the input step"  {} 1}
         {slew_ns             "slew time, full-scale step"       ns 1}
         {settle_error_pct    "error at the fall of p2"          % 1}
         {noise_uv            "in-band noise, input-referred"    uV 1}

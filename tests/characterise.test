@@ -244,5 +244,166 @@ test characterise-5.4 {a kit tree without the model library fails and writes not
     list $status [string match "characterise: missing model file *" $output] [expr {[file mtime $characterise_kit_path] == $before}]
 } {1 1 1}
 
+# WRDATA TABLES
+test characterise-6.1 {a table gives the sweep and each named column} {
+    set path [file join $characterise_scratch tables good.txt]
+    characterise_test::write $path "v-sweep g_a g_b\n1.0 1e-3 2e-3\n1.5 3e-3 4e-3\n"
+    characterise::read_table $path
+} {{1.0 1.5} {g_a {1e-3 3e-3} g_b {2e-3 4e-3}}}
+
+test characterise-6.2 {a row short of a value fails} -body {
+    set path [file join $characterise_scratch tables ragged.txt]
+    characterise_test::write $path "v-sweep g_a g_b\n1.0 1e-3 2e-3\n1.5 3e-3\n"
+    characterise::read_table $path
+} -returnCodes error -match glob -result {ragged row in *ragged.txt}
+
+test characterise-6.3 {an unreadable value fails naming its column} -body {
+    set path [file join $characterise_scratch tables unreadable.txt]
+    characterise_test::write $path "v-sweep g_a g_b\n1.0 1e-3 2e-3\n1.5 3e-3 nan(ind)\n"
+    characterise::read_table $path
+} -returnCodes error -match glob -result {unreadable value 'nan(ind)' for g_b in *unreadable.txt}
+
+test characterise-6.4 {an unreadable sweep value fails} -body {
+    set path [file join $characterise_scratch tables sweep.txt]
+    characterise_test::write $path "v-sweep g_a\n1.0 1e-3\nnan(ind) 3e-3\n"
+    characterise::read_table $path
+} -returnCodes error -match glob -result {unreadable value 'nan(ind)'*}
+
+test characterise-6.5 {a NaN as ngspice prints it fails} -body {
+    # Tcl's string is double takes nan and -nan
+    set path [file join $characterise_scratch tables nan.txt]
+    characterise_test::write $path "v-sweep g_a g_b\n1.0 1e-3 2e-3\n1.5 3e-3 -nan\n"
+    characterise::read_table $path
+} -returnCodes error -match glob -result {unreadable value '-nan' for g_b in *nan.txt}
+
+test characterise-6.6 {a table that was not written fails} -body {
+    characterise::read_table [file join $characterise_scratch tables missing.txt]
+} -returnCodes error -match glob -result {*missing.txt was not written}
+
+test characterise-6.7 {an empty table and a header alone fail} {
+    set empty [file join $characterise_scratch tables empty.txt]
+    set header [file join $characterise_scratch tables header.txt]
+    characterise_test::write $empty ""
+    characterise_test::write $header "v-sweep g_a g_b\n"
+    list [catch {characterise::read_table $empty} one] [string match "*empty.txt holds no rows" $one] \
+        [catch {characterise::read_table $header} two] [string match "*header.txt holds no rows" $two]
+} {1 1 1 1}
+
+# SATURATION EXTRACTION
+# A bench result for one corner: every printed value and triode column the
+# extraction reads, and a saturation sweep of Id, gm and gds that differs by
+# device, length and drain voltage.
+proc characterise_test::bench_result {} {
+    set values {}
+    set columns {}
+    foreach prefix {n p} {
+        foreach tag {w0p5 w1 w2 w3} {
+            foreach name {off_cgd on_cgg leak_id} value {0.5e-15 2e-15 1e-12} {
+                dict set values ${prefix}_${tag}_$name $value
+            }
+            foreach bias {zero vdd} {
+                foreach shape {edge area perimeter} value {1e-16 5e-15 2e-15} {
+                    dict set values ${prefix}_${tag}_${shape}_${bias}_capbd $value
+                }
+            }
+            foreach step {0 25 50 75 100} {
+                set conductance {}
+                foreach vgs {1.26 1.35 1.44 1.53 1.62 1.71 1.8} {
+                    lappend conductance [expr {1e-3 * ($vgs - 0.45 - 0.002 * $step)}]
+                }
+                dict set columns g_${prefix}_${tag}_b$step $conductance
+            }
+        }
+    }
+    dict set values mim_10_c [expr {2e-15 * 10.15 ** 2}]
+    dict set values mim_20_c [expr {2e-15 * 20.15 ** 2}]
+    foreach well {nwell pwell} {
+        foreach index {0 1} {
+            foreach bias {zero vdd} {
+                dict set values ${well}_${index}_${bias}_c 1e-13
+            }
+        }
+    }
+    set saturation {}
+    foreach prefix {n p} scale {1.0 0.5} {
+        foreach tag {l0p5 l1 l2} length {0.5 1 2} {
+            foreach bias {low mid} drain {1.0 1.2} {
+                set name a_${prefix}_${tag}_$bias
+                dict set saturation ${name}_id [list [expr {1e-6 * $scale / $length * $drain}] [expr {4e-6 * $scale / $length * $drain}]]
+                dict set saturation ${name}_gm [list [expr {2e-5 * $scale / $length}] [expr {4e-5 * $scale / $length}]]
+                dict set saturation ${name}_gds [list [expr {1e-7 * $scale * $drain}] [expr {2e-7 * $scale * $drain}]]
+            }
+        }
+    }
+    return [dict create values $values sweep {1.26 1.35 1.44 1.53 1.62 1.71 1.8} columns $columns \
+        gate_sweep {0.3 0.35} saturation $saturation]
+}
+
+test characterise-7.1 {saturation rows hold Vgs, then Id/10 um, gm/Id and gds/Id at each drain voltage} {
+    # PMOS at l 2: Id 0.25 and 1 uA, gm 5 and 10 uS, gds 0.05 and 0.1 uS at the low drain,
+    # Id and gds 1.2 times that at the mid drain
+    set data [characterise::extract $characterise_spec tt [dict get $characterise_corners tt] [characterise_test::bench_result]]
+    set rows [dict get $data saturation tt pmos 2]
+    set expected {
+        {0.300 0.25e-7 20.0 0.2 0.3e-7 16.6666666667 0.2}
+        {0.350 1.0e-7 10.0 0.1 1.2e-7 8.33333333333 0.1}
+    }
+    set wrong {}
+    foreach row $rows want $expected {
+        if {[lindex $row 0] ne [lindex $want 0]} {
+            lappend wrong $row
+            continue
+        }
+        foreach value [lrange $row 1 end] target [lrange $want 1 end] {
+            if {![characterise_test::near $value $target 1e-9]} {
+                lappend wrong $row
+                break
+            }
+        }
+    }
+    list [lsort [dict keys [dict get $data saturation tt]]] [lsort [dict keys [dict get $data saturation tt nmos]]] $wrong
+} {{nmos pmos} {0.5 1 2} {}}
+
+test characterise-7.2 {NMOS and PMOS rows are kept apart} {
+    set data [characterise::extract $characterise_spec tt [dict get $characterise_corners tt] [characterise_test::bench_result]]
+    set nmos [lindex [dict get $data saturation tt nmos 0.5] 0]
+    set pmos [lindex [dict get $data saturation tt pmos 0.5] 0]
+    list [characterise_test::near [lindex $nmos 1] 2e-7] [characterise_test::near [lindex $pmos 1] 1e-7]
+} {1 1}
+
+test characterise-7.3 {a saturation point without current fails} -body {
+    set result [characterise_test::bench_result]
+    dict set result saturation a_n_l1_mid_id {1e-6 0.0}
+    characterise::extract $characterise_spec tt [dict get $characterise_corners tt] $result
+} -returnCodes error -result {tt a_n_l1_mid carries no current at Vgs 0.35}
+
+test characterise-7.4 {a saturation sweep without a column fails} -body {
+    set result [characterise_test::bench_result]
+    dict unset result saturation a_p_l0p5_low_gds
+    characterise::extract $characterise_spec tt [dict get $characterise_corners tt] $result
+} -returnCodes error -result {tt saturation sweep lacks a_p_l0p5_low_gds}
+
+test characterise-7.5 {the kit file's SATURATION section reads back as the extracted rows} {
+    set corners [list tt [dict get $characterise_corners tt]]
+    set data [characterise::extract $characterise_spec tt [dict get $corners tt] [characterise_test::bench_result]]
+    set path [file join $characterise_scratch written kit.tcl]
+    file mkdir [file dirname $path]
+    characterise::write_kit sky130 $characterise_spec $corners $data $path
+    set kit [::dicts::load $path kit]
+    set wrong {}
+    foreach kind {nmos pmos} {
+        foreach length {0.5 1 2} {
+            foreach row [dict get $kit saturation tt $kind $length] extracted [dict get $data saturation tt $kind $length] {
+                foreach value $row target $extracted {
+                    if {![characterise_test::near $value $target 1e-4]} {
+                        lappend wrong "$kind $length"
+                    }
+                }
+            }
+        }
+    }
+    lsort -unique $wrong
+} {}
+
 file delete -force $characterise_scratch
 cleanupTests

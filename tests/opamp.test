@@ -36,8 +36,8 @@ proc opamp_test::table_kit {corner kind length rows} {
     return $kit
 }
 
-# Two PMOS rows whose low and mid columns differ in gm/Id, at the two
-# corners vcmx reads, so a swapped column or corner moves the answer.
+# Two PMOS rows whose low and mid columns differ in gm/Id, so a swapped
+# column moves the answer, at the two corners vcmx reads.
 proc opamp_test::vcmx_kit {ss_vdd ff_vdd} {
     set rows {
         {0.6 1e-7 24 0.2 1e-7 20 0.1}
@@ -55,19 +55,23 @@ proc opamp_test::vcmx_kit {ss_vdd ff_vdd} {
 # Tail 10 uA through a 10 um tail: 1 uA/um in the source and, over two
 # 5 um input devices, 1 uA/um in the pair.
 proc opamp_test::vcmx_sizes {} {
-    set ratio [expr {1e-5 / $::size::ibias}]
     return [dict create input {w 5.0 l 1.0 nf 2} tail {w 10.0 l 2.0 nf 3} \
-        vbp_diode [list w [expr {10.0 / $ratio}] l 2.0 nf 1]]
+        vbp_diode [list w [expr {10.0 * $::size::ibias / 1e-5}] l 2.0 nf 1]]
 }
 
-# The whole op-amp at one tail current, at the sized design's Cc.
+# The whole op-amp at one tail current, at the sized design's Cc, with
+# the output's travel from its kick to a1 times the input step.
 proc opamp_test::stage {tail} {
     global opamp_spec opamp_kit opamp_design
     set side [dict get $opamp_design comp_side]
     set plate [expr {$::size::plate_cap * ($side + 0.28) ** 2}]
+    set cs [size::sampling_cap $opamp_spec]
+    set ci [size::integrating_cap $opamp_spec]
+    set step [dict get $opamp_design step]
+    set load [expr {[dict get $opamp_spec cload] + [dict get $opamp_design sense] + $plate}]
+    set travel [expr {$step + $step / [dict get $opamp_spec a1] * [size::kick $cs $::size::summing_cap $ci $load]}]
     size::stage_at $opamp_spec $opamp_kit $tail [dict get $opamp_design cc] $plate [dict get $opamp_design sense] \
-        [dict get $opamp_design beta] [size::sampling_cap $opamp_spec] [size::integrating_cap $opamp_spec] \
-        [dict get $opamp_design step] [dict get $opamp_spec settle_time]
+        [dict get $opamp_design beta] $cs $ci $step $travel [dict get $opamp_spec settle_time]
 }
 
 proc opamp_test::limit_value {rows name} {
@@ -78,7 +82,7 @@ proc opamp_test::limit_value {rows name} {
 test opamp-1.1 {Cs is the floor over kT/C at the hot end of the range} {
     # 2 x 4kT/(100 x (10 uV)^2) at 300 K: 8 x 4.141947e-21 / 1e-8
     set spec {temp_range {-40 26.85} osr 100 noise_budget 1e-5 noise_floor 2 a1 0.5}
-    size_test_near_cs [size::sampling_cap $spec]
+    opamp_test::near [size::sampling_cap $spec] 3.3135576e-12 1e-6
 } 1
 
 test opamp-1.2 {Ci is Cs over a1} {
@@ -87,7 +91,6 @@ test opamp-1.2 {Ci is Cs over a1} {
 } 1
 
 test opamp-1.3 {the project spec gives Cs of about 3.46 pF} {
-    # 7 x 4kT/(64 x (25 uV)^2) at 358.15 K
     opamp_test::near [size::sampling_cap $opamp_spec] [expr {7 * 4 * 1.380649e-23 * 358.15 / (64 * 25e-6 * 25e-6)}]
 } 1
 
@@ -142,7 +145,7 @@ test opamp-2.6 {a table of one row fails} -body {
 } -returnCodes error -result {kit nmos saturation table at tt, l 1.0 has under two rows}
 
 test opamp-2.7 {between is linear in Vgs, gm/Id and gds/Id and logarithmic in density} {
-    # halfway from 1e-6 to 1e-4 A/um on a log scale is 1e-5 A/um
+    # log midpoint of 1e-6 and 1e-4
     set point [size::between {0.5 1e-6 20 0.1} {0.6 1e-4 10 0.3} 0.5]
     list [opamp_test::near [dict get $point vgs] 0.55] [opamp_test::near [dict get $point j] 1e-5] \
         [opamp_test::near [dict get $point gm_id] 15.0] [opamp_test::near [dict get $point gds_id] 0.2]
@@ -152,71 +155,75 @@ test opamp-2.8 {at_gm_id picks the falling side of a table that rises first} {
     # gm/Id 22 lies between 20 and 26 on the rising side and between 24 and 16
     # on the falling side: a quarter of the way from 0.4 V to 0.5 V
     set rows {
-        {0.2 1e-10 20 0.1}
-        {0.3 1e-9  26 0.1}
-        {0.4 1e-8  24 0.1}
-        {0.5 1e-7  16 0.1}
-        {0.6 1e-6  8  0.1}
+        {0.2 1e-10 20.0 0.1}
+        {0.3 1e-9  26.0 0.1}
+        {0.4 1e-8  24.0 0.1}
+        {0.5 1e-7  16.0 0.1}
+        {0.6 1e-6  8.0  0.1}
     }
-    set point [size::at_gm_id $rows 22]
+    set point [size::at_gm_id $rows 22.0]
     list [opamp_test::near [dict get $point vgs] 0.425] [opamp_test::near [dict get $point j] [expr {1e-8 * 10 ** 0.25}]] \
         [opamp_test::near [dict get $point gm_id] 22.0]
 } {1 1 1}
 
-test opamp-2.9 {at_gm_id at the peak and at the last row} {
+test opamp-2.9 {at_gm_id interpolates between whole-number gm/Id values} {
+    # the kit prints gm/Id with %.5g, so a row may read 24 or 16, and the groups ask for 14 or 8
+    set point [size::at_gm_id {{0.4 1e-8 24 0.1} {0.5 1e-7 16 0.1}} 22]
+    opamp_test::near [dict get $point vgs] 0.425
+} 1
+
+test opamp-2.10 {at_gm_id at the peak and at the last row} {
     set rows {{0.2 1e-10 20 0.1} {0.3 1e-9 26 0.1} {0.4 1e-8 24 0.1} {0.5 1e-7 16 0.1} {0.6 1e-6 8 0.1}}
     list [opamp_test::near [dict get [size::at_gm_id $rows 26] vgs] 0.3] \
         [opamp_test::near [dict get [size::at_gm_id $rows 8] vgs] 0.6]
 } {1 1}
 
-test opamp-2.10 {gm/Id above the peak or below the last row fails} {
+test opamp-2.11 {gm/Id above the peak or below the last row fails} {
     set rows {{0.2 1e-10 20 0.1} {0.3 1e-9 26 0.1} {0.4 1e-8 24 0.1} {0.5 1e-7 16 0.1} {0.6 1e-6 8 0.1}}
     list [catch {size::at_gm_id $rows 26.001} one] $one [catch {size::at_gm_id $rows 7.999} two] $two
 } {1 {gm/Id 26.001 is outside the characterised table} 1 {gm/Id 7.999 is outside the characterised table}}
 
-test opamp-2.11 {at_density interpolates on a log scale between rows} {
-    # 1e-7 A/um is half way from 1e-8 to 1e-6 on a log scale
+test opamp-2.12 {at_density interpolates on a log scale between rows} {
+    # log midpoint of 1e-8 and 1e-6
     set rows {{0.3 1e-10 26 0.1} {0.4 1e-8 24 0.2} {0.6 1e-6 8 0.4}}
     set point [size::at_density $rows 1e-7]
     list [opamp_test::near [dict get $point vgs] 0.5] [opamp_test::near [dict get $point gm_id] 16.0] \
         [opamp_test::near [dict get $point gds_id] 0.3]
 } {1 1 1}
 
-test opamp-2.12 {a density outside the table fails} {
+test opamp-2.13 {a density outside the table fails} {
     set rows {{0.3 1e-10 26 0.1} {0.4 1e-8 24 0.2} {0.6 1e-6 8 0.4}}
     list [catch {size::at_density $rows 1.01e-6} one] $one [catch {size::at_density $rows 0.99e-10} two] $two
 } {1 {current density 1.01e-6 A/um is outside the characterised table} 1 {current density 0.99e-10 A/um is outside the characterised table}}
 
-test opamp-2.13 {at_vgs interpolates linearly between rows} {
-    # 0.55 V is three quarters of the way from 0.4 V to 0.6 V
+test opamp-2.14 {at_vgs interpolates linearly between rows} {
+    # three quarters of the way
     set rows {{0.3 1e-10 26 0.1} {0.4 1e-8 24 0.2} {0.6 1e-6 8 0.4}}
     set point [size::at_vgs $rows 0.55]
     list [opamp_test::near [dict get $point gm_id] 12.0] [opamp_test::near [dict get $point j] [expr {1e-8 * 10 ** 1.5}]]
 } {1 1}
 
-test opamp-2.14 {a Vgs outside the table fails} {
+test opamp-2.15 {a Vgs outside the table fails} {
     set rows {{0.3 1e-10 26 0.1} {0.4 1e-8 24 0.2} {0.6 1e-6 8 0.4}}
     list [catch {size::at_vgs $rows 0.61} one] $one [catch {size::at_vgs $rows 0.29} two] $two
 } {1 {Vgs 0.61 V is outside the characterised table} 1 {Vgs 0.29 V is outside the characterised table}}
 
-test opamp-2.15 {saturation voltage is 2 over gm/Id} {
+test opamp-2.16 {saturation voltage is 2 over gm/Id} {
     list [opamp_test::near [size::saturation_voltage 8] 0.25] [opamp_test::near [size::saturation_voltage 20] 0.1]
 } {1 1}
 
-test opamp-2.16 {parallel resistances} {
+test opamp-2.17 {parallel resistances} {
     list [opamp_test::near [size::parallel 1000.0 1000.0] 500.0] \
         [opamp_test::near [size::parallel 1000.0 2000.0 2000.0] 500.0] [opamp_test::near [size::parallel 300.0] 300.0]
 } {1 1 1}
 
 # LOOP
 test opamp-3.1 {feedback factor is Ci over the summing node's total} {
-    # 1 / (1 + 2 + 1)
-    opamp_test::near [size::feedback_factor 1e-12 2e-12 1e-12] 0.25
+    opamp_test::near [size::feedback_factor 1e-12 2e-12 1e-12] [expr {1.0 / (1.0 + 2.0 + 1.0)}]
 } 1
 
 test opamp-3.2 {effective load adds Ci in series with Cs and Cp} {
-    # 1 + 0.1 + 1 x 3 / 4 pF
-    opamp_test::near [size::effective_load 1e-12 0.1e-12 1e-12 2e-12 1e-12] 1.85e-12
+    opamp_test::near [size::effective_load 1e-12 0.1e-12 1e-12 2e-12 1e-12] [expr {(1.0 + 0.1 + 1.0 * 3.0 / 4.0) * 1e-12}]
 } 1
 
 test opamp-3.3 {slew rate limited by the first stage} {
@@ -229,74 +236,84 @@ test opamp-3.4 {slew rate limited by the second stage} {
     opamp_test::near [size::slew_rate 10e-6 1e-12 6e-6 1e-12] 3e6
 } 1
 
-test opamp-3.5 {second pole from gm2, Cc, C1 and C2} {
-    # 1e-4 x 1e-12 / (0.1e-24 + 1e-12 x 1.1e-12) = 1e-16 / 1.2e-24
-    opamp_test::near [size::second_pole 1e-4 1e-12 0.1e-12 1e-12] [expr {1e-16 / 1.2e-24}]
+test opamp-3.5 {the effective slew rate is the step study's share of the rate} {
+    opamp_test::with_choice slew_share 0.5 {
+        set rate [size::effective_slew 4e6]
+    }
+    opamp_test::near $rate 2e6
 } 1
 
-test opamp-3.6 {gm for a pole is the inverse of the second pole} {
-    # 1e8 x 1.2e-24 / 1e-12
-    list [opamp_test::near [size::gm_for_pole 1e8 1e-12 0.1e-12 1e-12] 1.2e-4] \
+test opamp-3.6 {second pole from gm2, Cc, C1 and C2} {
+    opamp_test::near [size::second_pole 1e-4 1e-12 0.1e-12 1e-12] [expr {1e-4 * 1e-12 / (0.1e-24 + 1e-12 * 1.1e-12)}]
+} 1
+
+test opamp-3.7 {gm for a pole is the inverse of the second pole} {
+    list [opamp_test::near [size::gm_for_pole 1e8 1e-12 0.1e-12 1e-12] [expr {1e8 * 1.2e-24 / 1e-12}]] \
         [opamp_test::near [size::second_pole [size::gm_for_pole 1e8 1e-12 0.1e-12 1e-12] 1e-12 0.1e-12 1e-12] 1e8]
 } {1 1}
 
-test opamp-3.7 {phase margin: 45 deg with p2 at the crossover and rz at 1/gm2} {
+test opamp-3.8 {phase margin: 45 deg with p2 at the crossover and rz at 1/gm2} {
     opamp_test::near [size::phase_margin 1e7 1e7 1e-4 1e4 1e-12] 45.0
 } 1
 
-test opamp-3.8 {a nulling resistor over 1/gm2 adds phase, under it takes phase} {
+test opamp-3.9 {a nulling resistor over 1/gm2 adds phase, under it takes phase} {
     # zero at 1 / (1 pF x 10 kohm) = 1e8 rad/s, atan(0.1) = 5.7106 deg
     set turn [expr {atan(0.1) * 180.0 / acos(-1.0)}]
     list [opamp_test::near [size::phase_margin 1e7 1e7 1e-4 2e4 1e-12] [expr {45.0 + $turn}]] \
         [opamp_test::near [size::phase_margin 1e7 1e7 1e-4 0.0 1e-12] [expr {45.0 - $turn}]]
 } {1 1}
 
-test opamp-3.9 {gain in dB} {
+test opamp-3.10 {gain in dB} {
     list [opamp_test::near [size::gain_db 1000.0] 60.0] [opamp_test::near [size::gain_db 10.0] 20.0]
 } {1 1}
 
-test opamp-3.10 {CMFB refresh keeps Cs/(Cs + Cr) of its error each cycle} {
+test opamp-3.11 {CMFB refresh keeps Cs/(Cs + Cr) of its error each cycle} {
     # 0.8^20 = 0.0115 and 0.8^21 = 0.0092 against a 1 % band
     size::refresh_cycles 100e-15 25e-15 0.01
 } 21
 
 # SETTLING
-test opamp-4.1 {two-pole error, overdamped: roots -1 and -4} {
+test opamp-4.1 {the kick is Ci over Ci + CL times Cs over the summing node with Ci in series with CL} {
+    # Ci = CL = 1 pF in series is 0.5 pF; 0.5 x 2 / (2 + 0.5 + 0.5)
+    opamp_test::near [size::kick 2e-12 0.5e-12 1e-12 1e-12] [expr {0.5 * 2.0 / 3.0}]
+} 1
+
+test opamp-4.2 {two-pole error, overdamped: roots -1 and -4} {
     # s^2 + 5 s + 4: wc 0.8, p2 5, e(t) = (4 exp(-t) - exp(-4 t)) / 3
     list [opamp_test::near [size::two_pole_error 1.0 0.8 5.0] [expr {(4.0 * exp(-1.0) - exp(-4.0)) / 3.0}]] \
         [opamp_test::near [size::two_pole_error 0.25 0.8 5.0] [expr {(4.0 * exp(-0.25) - exp(-1.0)) / 3.0}]]
 } {1 1}
 
-test opamp-4.2 {two-pole error, critically damped: double root at -2} {
+test opamp-4.3 {two-pole error, critically damped: double root at -2} {
     # s^2 + 4 s + 4: wc 1, p2 4, e(t) = (1 + 2 t) exp(-2 t)
     list [opamp_test::near [size::two_pole_error 1.0 1.0 4.0] [expr {3.0 * exp(-2.0)}]] \
         [opamp_test::near [size::two_pole_error 0.5 1.0 4.0] [expr {2.0 * exp(-1.0)}]]
 } {1 1}
 
-test opamp-4.3 {two-pole error, underdamped: the envelope of exp(-t) (cos t + sin t)} {
+test opamp-4.4 {two-pole error, underdamped: the envelope of exp(-t) (cos t + sin t)} {
     # s^2 + 2 s + 2: wc 1, p2 2, envelope sqrt(2) exp(-t)
     list [opamp_test::near [size::two_pole_error 1.0 1.0 2.0] [expr {sqrt(2.0) * exp(-1.0)}]] \
         [opamp_test::near [size::two_pole_error 3.0 1.0 2.0] [expr {sqrt(2.0) * exp(-3.0)}]]
 } {1 1}
 
-test opamp-4.4 {two-pole error is 1 at and before the step} {
+test opamp-4.5 {two-pole error is 1 at and before the step} {
     list [size::two_pole_error 0.0 1.0 2.0] [size::two_pole_error -1e-9 1.0 2.0] [size::two_pole_error 0 0.8 5.0]
 } {1.0 1.0 1.0}
 
-test opamp-4.5 {settling without slewing: a step under SR/wc} {
+test opamp-4.6 {settling without slewing: a step under SR/wc} {
     # roots -1e7 and -4e7 (wc 8e6, p2 5e7), SR 4 V/us hands over at 0.5 V;
     # 0.3 V left to the linear response over 200 ns
     lassign [size::settle 0.3 4e6 8e6 5e7 200e-9] slewing error
     list $slewing [opamp_test::near $error [expr {0.3 * (4.0 * exp(-2.0) - exp(-8.0)) / 3.0}]]
 } {0.0 1}
 
-test opamp-4.6 {settling with slewing: a step over SR/wc} {
+test opamp-4.7 {settling with slewing: a step over SR/wc} {
     # 0.9 V slews 0.4 V in 100 ns, then 0.5 V settles for the other 100 ns
     lassign [size::settle 0.9 4e6 8e6 5e7 200e-9] slewing error
     list [opamp_test::near $slewing 100e-9] [opamp_test::near $error [expr {0.5 * (4.0 * exp(-1.0) - exp(-4.0)) / 3.0}]]
 } {1 1}
 
-test opamp-4.7 {a window spent slewing leaves SR/wc} {
+test opamp-4.8 {a window spent slewing leaves SR/wc} {
     lassign [size::settle 2.0 4e6 8e6 5e7 200e-9] slewing error
     list [opamp_test::near $slewing 375e-9] [opamp_test::near $error 0.5]
 } {1 1}
@@ -309,8 +326,7 @@ test opamp-5.1 {op-amp noise from 2 kT gamma F beta / Cc} {
 } 1
 
 test opamp-5.2 {noise factor adds the sink and top gm over the input's} {
-    # 1 + (5 + 3) / 10
-    opamp_test::near [size::noise_factor 10e-6 5e-6 3e-6] 1.8
+    opamp_test::near [size::noise_factor 10e-6 5e-6 3e-6] [expr {1.0 + (5.0 + 3.0) / 10.0}]
 } 1
 
 test opamp-5.3 {noise_cc is the Cc whose noise fills its share of the budget} {
@@ -383,12 +399,13 @@ test opamp-6.8 {the bench load is cload and Ci in series with Cs and Cp} {
 
 # VCMX
 test opamp-7.1 {vcmx leaves the pair's Vgs, the tail's saturation and the headroom, at the lower corner} {
-    # 1 uA/um in each: pair 0.8 V (mid column), tail 2/18 V (low column)
-    set drop [expr {0.8 + 2.0 / 18.0 + $size::headroom}]
-    set expected [format %.2f [expr {floor((1.62 - $drop) * 100.0) / 100.0}]]
-    list [expr {[size::vcmx [opamp_test::vcmx_kit 1.62 1.70] [opamp_test::vcmx_sizes]] eq $expected}] \
-        [expr {[size::vcmx [opamp_test::vcmx_kit 1.70 1.62] [opamp_test::vcmx_sizes]] eq $expected}] $expected
-} {1 1 0.60}
+    # 1 uA/um in each: 1.62 - 0.8 (pair, mid column) - 2/18 (tail, low column) - 0.1 = 0.609
+    opamp_test::with_choice headroom 0.1 {
+        set result [list [size::vcmx [opamp_test::vcmx_kit 1.62 1.70] [opamp_test::vcmx_sizes]] \
+            [size::vcmx [opamp_test::vcmx_kit 1.70 1.62] [opamp_test::vcmx_sizes]]]
+    }
+    set result
+} {0.60 0.60}
 
 test opamp-7.2 {vcmx just over its floor holds on the grid, just under fails} {
     set drop [expr {0.8 + 2.0 / 18.0 + $size::headroom}]
@@ -406,7 +423,7 @@ test opamp-7.3 {the sized vcmx is on the 10 mV grid between 0.15 V and VDD/2} {
 
 # SIZING
 test opamp-8.1 {the design settles within 0.08 % at ss_hot} {
-    list [expr {[dict get $opamp_design error] <= [dict get $opamp_spec settle_error] / 1.25}] \
+    list [expr {[dict get $opamp_design error] <= 0.08e-2}] \
         [expr {[dict get $opamp_predicted opamp_settle_error_pct_ss_hot] <= 0.08}]
 } {1 1}
 
@@ -415,7 +432,7 @@ test opamp-8.2 {the tail current is the least that settles} {
     set tail [dict get $opamp_design tail]
     list [expr {[dict get [opamp_test::stage $tail] error] <= $target}] \
         [expr {[dict get [opamp_test::stage [expr {$tail * 0.998}]] error] > $target}]
-} {1 0}
+} {1 1}
 
 test opamp-8.3 {the stage's figures follow from its tail current and Cc} {
     set stage [opamp_test::stage 5e-6]
@@ -429,26 +446,28 @@ test opamp-8.3 {the stage's figures follow from its tail current and Cc} {
         [opamp_test::near [dict get $stage rate] [size::slew_rate 5e-6 [dict get $stage cc] $second [dict get $stage c2]] 1e-6]
 } {1 1 1 1 1 1}
 
-test opamp-8.4 {the Cc with the least supply current is kept, first or last on the grid} {
-    # supply falls from 8 um to 10 um and rises from 10 um to 14 um on this kit
+test opamp-8.4 {without the noise limit the least supply lies inside the Cc grid} {
+    # the supply falls with Cc while the slew and p2 bind, then rises with the tail
     opamp_test::with_choice noise_share 100.0 {
+        set design [size::opamp_design $opamp_spec $opamp_kit]
+    }
+    set side [dict get $design comp_side]
+    lassign $size::comp_sides from to
+    list [expr {$side >= $from + 1.0 && $side <= $to - 1.0}] [expr {[dict get $design supply] < [dict get $opamp_design supply]}]
+} {1 1}
+
+test opamp-8.5 {the Cc with the least supply current is kept, first or last on the grid} {
+    opamp_test::with_choice noise_share 100.0 {
+        set side [dict get [size::opamp_design $opamp_spec $opamp_kit] comp_side]
         set sides {}
-        foreach grid {{8.0 10.0 2.0} {10.0 14.0 2.0}} {
+        foreach grid [list [list [expr {$side - 1.0}] $side 1.0] [list $side [expr {$side + 1.0}] 1.0]] {
             opamp_test::with_choice comp_sides $grid {
-                lappend sides [dict get [size::opamp_design $opamp_spec $opamp_kit] comp_side]
+                lappend sides [expr {[dict get [size::opamp_design $opamp_spec $opamp_kit] comp_side] - $side}]
             }
         }
     }
     set sides
-} {10.0 10.0}
-
-test opamp-8.5 {the least-supply Cc lies inside the grid, below the noise limit's} {
-    opamp_test::with_choice noise_share 100.0 {
-        set design [size::opamp_design $opamp_spec $opamp_kit]
-    }
-    list [expr {[dict get $design comp_side] > 8.0 && [dict get $design comp_side] < 25.0}] \
-        [expr {[dict get $design supply] < [dict get $opamp_design supply]}]
-} {1 1}
+} {0.0 0.0}
 
 test opamp-8.6 {the design's least Cc is noise_cc at the hot end} {
     # F = 1 + (8 + 8/2) / (14/2) with the group gm/Id targets
@@ -465,7 +484,7 @@ test opamp-8.6 {the design's least Cc is noise_cc at the hot end} {
 } {1 1 1}
 
 test opamp-8.7 {a Cc just under the noise limit is skipped, just over it is taken} {
-    # the supply rises with Cc past 10 um, so the least Cc allowed is kept
+    # the noise limit lies past the least-supply Cc, so the least Cc allowed is kept
     set side [dict get $opamp_design comp_side]
     lassign [size::mim_data $opamp_kit ss_hot] ca dw
     set cc [size::mim_cap $side $ca $dw]
@@ -473,14 +492,15 @@ test opamp-8.7 {a Cc just under the noise limit is skipped, just over it is take
     set sides {}
     foreach share [list [expr {$scale / (1 + 1e-6)}] [expr {$scale / (1 - 1e-6)}]] {
         opamp_test::with_choice noise_share $share {
-            lappend sides [expr {[dict get [size::opamp_design $opamp_spec $opamp_kit] comp_side] - $side}]
+            set moved [expr {[dict get [size::opamp_design $opamp_spec $opamp_kit] comp_side] - $side}]
+            lappend sides [expr {round($moved / [lindex $size::comp_sides 2])}]
         }
     }
     set sides
-} {0.5 0.0}
+} {1 0}
 
 test opamp-8.8 {no Cc settles in a window too short} -body {
-    size::opamp_design [dict replace $opamp_spec settle_time 10e-9] $opamp_kit
+    size::opamp_design [dict replace $opamp_spec settle_time 2e-9] $opamp_kit
 } -returnCodes error -result {no Cc from 8.0 to 25.0 um settles within the spec}
 
 test opamp-8.9 {the sizes hold every key the op-amp netlist needs} {
@@ -514,15 +534,16 @@ test opamp-8.10 {the mirrors carry the design's currents within the finger grid}
 } {1 1}
 
 test opamp-8.11 {the null device gives 1.5/gm2 where it conducts best and more elsewhere} {
-    # the length is snapped up by at most 0.01 um, so the best corner may sit a little over
+    # the finger width is snapped up by the grid and the length by 0.01 um
     set products {}
     foreach corner [dict keys [dict get $opamp_kit corner]] {
         lappend products [expr {[dict get $opamp_predicted opamp_null_ohm_$corner]
             * [dict get $opamp_predicted opamp_gm_driver_$corner] / $size::null_factor}]
     }
     set null [dict get $opamp_sizes null]
-    set snap [expr {[dict get $null l] / ([dict get $null l] - 0.01)}]
-    list [expr {[size::least $products] >= 1.0 - 1e-6}] [expr {[size::least $products] <= $snap}]
+    set wider [expr {1.0 - 0.005 * [dict get $null nf] / [dict get $null w]}]
+    set longer [expr {[dict get $null l] / ([dict get $null l] - 0.01)}]
+    list [expr {[size::least $products] >= $wider}] [expr {[size::least $products] <= $longer}]
 } {1 1}
 
 test opamp-8.12 {the null device is the same whatever the order of the corners} {
