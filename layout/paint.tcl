@@ -19,3 +19,28 @@ proc ::paint::square {layer x y side} {
 proc ::paint::snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
 }
+
+# Magic stamps the library and each structure with the time of writing,
+# even under nodatestamp. Copying the zero creation date over every
+# modification date makes a rebuild byte-identical.
+proc ::paint::clear_dates {path} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set offset 0
+    set size [string length $data]
+    while {$offset + 4 <= $size} {
+        binary scan $data @${offset}Sucu length type
+        if {$length < 4} {
+            break
+        }
+        if {($type == 0x01 || $type == 0x05) && $length == 28} {
+            set created [string range $data [expr {$offset + 4}] [expr {$offset + 15}]]
+            set data [string replace $data [expr {$offset + 16}] [expr {$offset + 27}] $created]
+        }
+        incr offset $length
+    }
+    set channel [open $path wb]
+    puts -nonewline $channel $data
+    close $channel
+}

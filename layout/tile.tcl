@@ -13,8 +13,6 @@ namespace eval ::tile {
     }
 
     variable cap_gap    2.2   ;# switch top to the capacitor plates (um)
-    variable stub_width 0.40
-    variable stub_pitch 0.80
     variable partial {}
 }
 
@@ -22,6 +20,8 @@ interp alias {} ::tile::units {} ::paint::units
 interp alias {} ::tile::paint_rect {} ::paint::rect
 interp alias {} ::tile::square {} ::paint::square
 interp alias {} ::tile::snap {} ::paint::snap
+interp alias {} ::tile::stubs {} ::stubs::draw
+interp alias {} ::tile::clear_dates {} ::paint::clear_dates
 
 # INPUT
 proc ::tile::project_path {value} {
@@ -47,78 +47,6 @@ proc ::tile::read_sizes {path} {
         }
     }
     return $sizes
-}
-
-# CAPACITOR STUBS
-# The x of a stub inside [low, high], as near the middle as the metal3
-# columns of the switch and the stubs already placed allow.
-proc ::tile::stub_x {net low high bottom top blocked} {
-    variable stub_pitch
-    set middle [expr {($low + $high) / 2.0}]
-    set best {}
-    for {set x [snap $low]} {$x <= $high + 1e-9} {set x [expr {$x + 0.05}]} {
-        set clear 1
-        foreach column $blocked {
-            lassign $column other_x other_low other_high
-            if {abs($x - $other_x) < $stub_pitch - 1e-6 && $bottom < $other_high && $other_low < $top} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear && ($best eq "" || abs($x - $middle) < abs($best - $middle))} {
-            set best $x
-        }
-    }
-    if {$best eq ""} {
-        error "layout: no room for the $net stub between x $low and $high"
-    }
-    return [snap $best]
-}
-
-# Each capacitor terminal drops on metal3 to its track in the switch
-# channel.
-proc ::tile::stubs {switch caps caps_x caps_y} {
-    variable stub_width
-    set tracks [dict get $switch tracks]
-    set spans [dict get $switch spans]
-    set blocked [dict get $switch columns]
-    set half [expr {$stub_width / 2.0}]
-    set track_half [expr {[dict get $switch track_width] / 2.0}]
-
-    dict for {net terminal} [dict get $caps terminals] {
-        lassign $terminal layer low high edge
-        set low [expr {$caps_x + $low + 0.6}]
-        set high [expr {$caps_x + $high - 0.6}]
-        set edge [expr {$caps_y + $edge}]
-        set track [dict get $tracks $net]
-        set x [stub_x $net $low $high [expr {$track - $half}] $edge $blocked]
-        lappend blocked [list $x [expr {$track - $half}] $edge $net]
-
-        # The via3 under the top plate is held 1.34 um below the capm,
-        # because its metal3 is not on the bottom plate's net.
-        if {$layer eq "m4"} {
-            set via_y [expr {$caps_y - 1.6}]
-            paint_rect m4 [expr {$x - 0.3}] [expr {$via_y - 0.3}] [expr {$x + 0.3}] [expr {$edge + 0.3}]
-            square via3 $x $via_y 0.32
-            square m3 $x $via_y 0.44
-            set stub_top $via_y
-        } else {
-            set stub_top [expr {$edge + 0.1}]
-        }
-        paint_rect m3 [expr {$x - $half}] [expr {$track - $half}] [expr {$x + $half}] $stub_top
-        square via2 $x $track 0.28
-        square m3 $x $track $stub_width
-
-        lassign [dict get $spans $net] track_low track_high
-        if {$x - 0.23 < $track_low} {
-            paint_rect m2 [expr {$x - 0.23}] [expr {$track - $track_half}] \
-                $track_low [expr {$track + $track_half}]
-        }
-        if {$x + 0.23 > $track_high} {
-            paint_rect m2 $track_high [expr {$track - $track_half}] \
-                [expr {$x + 0.23}] [expr {$track + $track_half}]
-        }
-    }
 }
 
 # PINS
@@ -149,31 +77,6 @@ proc ::tile::pins {switch left right} {
     }
 }
 
-# Magic stamps the library and each structure with the time of writing,
-# even under nodatestamp. Copying the zero creation date over every
-# modification date makes a rebuild byte-identical.
-proc ::tile::clear_dates {path} {
-    set channel [open $path rb]
-    set data [read $channel]
-    close $channel
-    set offset 0
-    set size [string length $data]
-    while {$offset + 4 <= $size} {
-        binary scan $data @${offset}Sucu length type
-        if {$length < 4} {
-            break
-        }
-        if {($type == 0x01 || $type == 0x05) && $length == 28} {
-            set created [string range $data [expr {$offset + 4}] [expr {$offset + 15}]]
-            set data [string replace $data [expr {$offset + 16}] [expr {$offset + 27}] $created]
-        }
-        incr offset $length
-    }
-    set channel [open $path wb]
-    puts -nonewline $channel $data
-    close $channel
-}
-
 # BUILD
 # BOOT_SWITCH_SIZES and BOOT_SWITCH_OUT override the sizes file and the
 # output folder, relative to the project root.
@@ -201,6 +104,7 @@ proc ::tile::main {} {
 
     source [file join $root size dicts.tcl]
     source [file join $root layout paint.tcl]
+    source [file join $root layout stubs.tcl]
     source [file join $root layout leaf sky130 switch.tcl]
     source [file join $root layout leaf sky130 boot_cap.tcl]
     set sizes [read_sizes $sizes_path]

@@ -9,17 +9,17 @@ namespace eval ::cap_leaf {
 interp alias {} ::cap_leaf::units {} ::paint::units
 interp alias {} ::cap_leaf::paint_rect {} ::paint::rect
 
-proc ::cap_leaf::side {sizes key field} {
-    if {![dict exists $sizes boot_switch $key $field]} {
-        error "sizes have no boot_switch $key $field"
+proc ::cap_leaf::side {sizes key field {cell boot_switch}} {
+    if {![dict exists $sizes $cell $key $field]} {
+        error "sizes have no $cell $key $field"
     }
-    set value [dict get $sizes boot_switch $key $field]
+    set value [dict get $sizes $cell $key $field]
     if {![string is double -strict $value] || $value < 2.0 - 1e-9} {
-        error "sizes: boot_switch $key $field is '$value', not a side of at least 2 um"
+        error "sizes: $cell $key $field is '$value', not a side of at least 2 um"
     }
     set steps [expr {$value / 0.005}]
     if {abs($steps - round($steps)) > 1e-6} {
-        error "sizes: boot_switch $key $field $value um is off the 0.005 um grid"
+        error "sizes: $cell $key $field $value um is off the 0.005 um grid"
     }
     return $value
 }

@@ -106,41 +106,41 @@ proc ::switch_leaf::on_grid {value step} {
     return [expr {abs($count - round($count)) < 1e-6}]
 }
 
-proc ::switch_leaf::device_size {sizes key} {
-    if {![dict exists $sizes boot_switch $key]} {
-        error "sizes have no boot_switch $key"
+proc ::switch_leaf::device_size {sizes key {cell boot_switch}} {
+    if {![dict exists $sizes $cell $key]} {
+        error "sizes have no $cell $key"
     }
-    set entry [dict get $sizes boot_switch $key]
+    set entry [dict get $sizes $cell $key]
     if {[catch {dict size $entry}]} {
-        error "sizes: boot_switch $key is not a dict"
+        error "sizes: $cell $key is not a dict"
     }
     foreach field {w l nf} {
         if {![dict exists $entry $field]} {
-            error "sizes: boot_switch $key has no $field"
+            error "sizes: $cell $key has no $field"
         }
         set value [dict get $entry $field]
         if {![string is double -strict $value] || $value <= 0} {
-            error "sizes: boot_switch $key $field is '$value', not a positive number"
+            error "sizes: $cell $key $field is '$value', not a positive number"
         }
     }
     set width [dict get $entry w]
     set length [dict get $entry l]
     set fingers [dict get $entry nf]
     if {$fingers != int($fingers)} {
-        error "sizes: boot_switch $key nf is '$fingers', not a whole number"
+        error "sizes: $cell $key nf is '$fingers', not a whole number"
     }
     set fingers [expr {int($fingers)}]
     set finger [expr {double($width) / $fingers}]
     if {![on_grid $finger 0.005]} {
-        error "sizes: boot_switch $key finger width $width/$fingers is off the 0.005 um grid"
+        error "sizes: $cell $key finger width $width/$fingers is off the 0.005 um grid"
     }
     if {$finger < 0.42 - 1e-9} {
-        error "sizes: boot_switch $key finger width [format %.3f $finger] um is under 0.42 um"
+        error "sizes: $cell $key finger width [format %.3f $finger] um is under 0.42 um"
     }
     # The generator centres the gate on its origin, so a length of an odd
     # number of grid steps would put both gate edges off the grid.
     if {![on_grid $length 0.01] || $length < 0.15 - 1e-9} {
-        error "sizes: boot_switch $key length $length um must be at least 0.15 um and a multiple of 0.01 um"
+        error "sizes: $cell $key length $length um must be at least 0.15 um and a multiple of 0.01 um"
     }
     return [list $finger $length $fingers]
 }
