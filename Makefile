@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES := $(BUILD)/sizes.tcl
 NETLISTS := $(BUILD)/netlist/boot_switch.spice
 BENCHES := $(BUILD)/benches/ron.sp
-LAYOUTS := $(BUILD)/layout/boot_switch.gds
+LAYOUTS := $(BUILD)/layout/boot_switch.gds $(BUILD)/layout/opamp.gds
 
 .PHONY: all sizes netlists layouts kits test unit signoff hand pending clean
 .DELETE_ON_ERROR:
@@ -33,10 +33,18 @@ $(NETLISTS) $(BENCHES) &: $(SIZES) spec/$(KIT).tcl size/netlist.tcl benches/ron.
 # LAYOUT
 layouts: $(LAYOUTS)
 
-$(BUILD)/layout/boot_switch.gds: $(SIZES) layout/tile.tcl $(wildcard layout/leaf/$(KIT)/*.tcl)
+LAYOUT_SCRIPTS := layout/paint.tcl layout/stubs.tcl $(wildcard layout/leaf/$(KIT)/*.tcl)
+
+$(BUILD)/layout/boot_switch.gds: $(SIZES) layout/tile.tcl $(LAYOUT_SCRIPTS)
 	mkdir -p $(BUILD)/layout
 	BOOT_SWITCH_SIZES=$(SIZES) BOOT_SWITCH_OUT=$(BUILD)/layout \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl < /dev/null
+
+# The op-amp's device list is read from size/netlist.tcl.
+$(BUILD)/layout/opamp.gds $(BUILD)/layout/opamp.lef &: $(SIZES) size/netlist.tcl layout/opamp.tcl $(LAYOUT_SCRIPTS)
+	mkdir -p $(BUILD)/layout
+	OPAMP_SIZES=$(SIZES) OPAMP_OUT=$(BUILD)/layout \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/opamp.tcl < /dev/null
 
 # TESTS AND SIGN-OFF
 # The unit tests' count closes the run, after signoff and the pending list.

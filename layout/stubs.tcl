@@ -33,16 +33,14 @@ proc ::stubs::column_x {net low high bottom top blocked} {
     return [snap $best]
 }
 
-# Each capacitor terminal drops on metal3 to its track in the channel
-# below.
-proc ::stubs::draw {row caps caps_x caps_y} {
+# The x of each capacitor terminal's stub, as {net x ...}, in the order
+# of the terminals.
+proc ::stubs::place {row caps caps_x caps_y} {
     variable stub_width
     set tracks [dict get $row tracks]
-    set spans [dict get $row spans]
     set blocked [dict get $row columns]
     set half [expr {$stub_width / 2.0}]
-    set track_half [expr {[dict get $row track_width] / 2.0}]
-
+    set places {}
     dict for {net terminal} [dict get $caps terminals] {
         lassign $terminal layer low high edge
         set low [expr {$caps_x + $low + 0.6}]
@@ -51,6 +49,24 @@ proc ::stubs::draw {row caps caps_x caps_y} {
         set track [dict get $tracks $net]
         set x [column_x $net $low $high [expr {$track - $half}] $edge $blocked]
         lappend blocked [list $x [expr {$track - $half}] $edge $net]
+        lappend places $net $x
+    }
+    return $places
+}
+
+# Each capacitor terminal drops on metal3 to its track in the channel
+# below.
+proc ::stubs::draw {row caps caps_x caps_y} {
+    variable stub_width
+    set tracks [dict get $row tracks]
+    set spans [dict get $row spans]
+    set half [expr {$stub_width / 2.0}]
+    set track_half [expr {[dict get $row track_width] / 2.0}]
+
+    foreach {net x} [place $row $caps $caps_x $caps_y] {
+        lassign [dict get $caps terminals $net] layer low high edge
+        set edge [expr {$caps_y + $edge}]
+        set track [dict get $tracks $net]
 
         # The via3 under the top plate is held 1.34 um below the capm,
         # because its metal3 is not on the bottom plate's net.
