@@ -12,8 +12,8 @@ interp alias {} ::row_leaf::paint_rect {} ::paint::rect
 # n-well of that net for a PMOS.
 proc ::row_leaf::group_of {device} {
     lassign $device name kind key drain gate source body
-    if {$kind eq "nmos" && $body ne "vss"} {
-        error "layout: NMOS $name has body $body; only the substrate, vss, is drawn"
+    if {($kind eq "nmos") != ($body eq "vss")} {
+        error "layout: $name is $kind on body $body; only NMOS sit in the substrate, on vss"
     }
     return $body
 }
