@@ -50,11 +50,24 @@ meas tran output_low avg output from=@LOW_FROM@ to=@LOW_TO@
 meas tran input_low avg input from=@LOW_FROM@ to=@LOW_TO@
 meas tran input_null avg input from=@NULL_FROM@ to=@NULL_TO@
 meas tran output_null avg output from=@NULL_FROM@ to=@NULL_TO@
+* Each half of the swing gives its own gain, printed for the record. Both
+* must have the right sign, or no gain is printed and the run fails: a
+* latched output or a reading below the solver's resolution is no figure.
+let upper = (output_high - output_null) / (input_high - input_null)
+let lower = (output_null - output_low) / (input_null - input_low)
 let gain = (output_high - output_low) / (input_high - input_low)
-let gain_db = 20 * log10(abs(gain))
 let offset = 1000 * abs(input_null - output_null / gain)
-echo "gain_db = $&gain_db"
 echo "offset_mv = $&offset"
+let upper_db = 20 * log10(abs(upper))
+let lower_db = 20 * log10(abs(lower))
+echo "gain_upper_db = $&upper_db"
+echo "gain_lower_db = $&lower_db"
+if upper > 0 & lower > 0
+  let gain_db = 20 * log10(gain)
+  echo "gain_db = $&gain_db"
+else
+  echo "openloop: the two halves of the swing give gains of $&upper and $&lower"
+end
 
 * OPERATING POINT
 let output_sum = v(outp) + v(outn)

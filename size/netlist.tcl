@@ -6,6 +6,10 @@ namespace eval ::netlist {
     # KIT DEVICE NAMES
     variable prefix {sky130 sky130_fd_pr__}
 
+    # OPENLOOP TIMING
+    variable hold    3   ;# periods at each set-point
+    variable average 1   ;# last periods of each set-point that are averaged
+
     # CELL TOPOLOGY
     # Each device is {name kind size-key drain gate source body}; each
     # capacitor is {name size-key top bottom}, top plate first as the MIM
@@ -62,17 +66,17 @@ namespace eval ::netlist {
         {ctl_off     nmos ctl_off     ctl    off     vss    vss}
         {ctl_preset  nmos ctl_preset  ctl    preset  nbias  vss}
         {tail        pmos tail        tail   vbp     vdd    vdd}
-        {load_pass   nmos load_pass   vbp2   presetb vbp    vss}
-        {load_off    pmos load_off    vbp2   presetb vdd    vdd}
+        {replica_source pmos replica_source vbn2 vbp vdd  vdd}
+        {replica_diode nmos replica_diode vbn2 vbn2   vss    vss}
         {input_@     pmos input       fold_@ in@     tail   tail}
         {sink_@      nmos sink        fold_@ nbias   vss    vss}
         {ncas_@      nmos ncas        o1@    vbnc    fold_@ vss}
         {top_@       pmos top         top_@  vbt     vdd    vdd}
         {pcas_@      pmos pcas        o1@    vbpc    top_@  vdd}
         {driver_@    nmos driver      out@   o1@     vss    vss}
-        {load_@      pmos load        out@   vbp2    vdd    vdd}
+        {load_@      pmos load        out@   vbp     vdd    vdd}
         {null_@      nmos null        o1@    vdd     comp_@ vss}
-        {clamp_@     nmos clamp       o1@    preset  vss    vss}
+        {clamp_@     nmos clamp       o1@    preset  vbn2   vss}
         {hold_n_@    nmos hold_n      out@   preset  vcm    vss}
         {hold_p_@    pmos hold_p      out@   presetb vcm    vdd}
         {out_n_@     nmos out_n       out@   p1      sample_@ vss}
@@ -314,6 +318,8 @@ proc ::netlist::ron_bench {spec} {
 # each held long enough for the servo to settle; figures are read over the
 # last two periods of each.
 proc ::netlist::openloop_bench {spec sizes} {
+    variable hold
+    variable average
     foreach key {fclk nonoverlap edge} {
         if {![dict exists $spec $key]} {
             error "garbled spec: no $key"
@@ -331,7 +337,6 @@ proc ::netlist::openloop_bench {spec sizes} {
     set width [expr {$period / 2 - [dict get $spec nonoverlap] - $edge}]
     set start 5e-9
     set release [expr {$start + $period}]
-    set hold 9
     set turn [expr {$release + $hold * $period}]
     set null [expr {$turn + $hold * $period}]
     set stop [expr {$null + $hold * $period}]
@@ -354,13 +359,13 @@ proc ::netlist::openloop_bench {spec sizes} {
         @NULL@ [format %.6e $null] \
         @TURNED@ [format %.6e [expr {$turn + 50e-9}]] \
         @NULLED@ [format %.6e [expr {$null + 50e-9}]] \
-        @NULL_FROM@ [format %.6e [expr {$null - 2 * $period}]] \
+        @NULL_FROM@ [format %.6e [expr {$null - $average * $period}]] \
         @NULL_TO@ [format %.6e $null] \
         @STOP@ [format %.6e $stop] \
         @MAXSTEP@ 2n \
-        @HIGH_FROM@ [format %.6e [expr {$turn - 2 * $period}]] \
+        @HIGH_FROM@ [format %.6e [expr {$turn - $average * $period}]] \
         @HIGH_TO@ [format %.6e $turn] \
-        @LOW_FROM@ [format %.6e [expr {$stop - 2 * $period}]] \
+        @LOW_FROM@ [format %.6e [expr {$stop - $average * $period}]] \
         @LOW_TO@ [format %.6e $stop] \
         @STRESS@ [stress_control $pairs]]
     return [string map $map [template openloop.sp]]

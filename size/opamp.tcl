@@ -10,9 +10,9 @@ namespace eval size {
     # to 0.61 (ss_hot) of the rate below: one output is held back by the
     # class-A second stage while the CMFB pulls the common mode along.
     variable slew_share   0.5
-    variable pole_ratio   2.5       ;# p2 over the loop crossover
-    variable null_factor  1.5       ;# nulling resistance over 1/gm2
+    variable pole_ratio   2.7       ;# p2 over the loop crossover
     variable headroom     0.1       ;# V, over a current source's saturation voltage
+    variable null_factor  2.5       ;# gm2 Rz at the sizing corner
     variable vcmx_least   0.15      ;# V, summing nodes kept off the substrate junctions
     variable sense_cap    0.1e-12   ;# F, CMFB sense capacitor
     variable refresh_share 0.25     ;# refresh over sense capacitor
@@ -51,8 +51,6 @@ namespace eval size {
         top_off     {w 1.0 l 0.15 nf 1}
         ctl_off     {w 1.0 l 0.15 nf 1}
         ctl_preset  {w 1.0 l 0.15 nf 1}
-        load_pass   {w 1.0 l 0.15 nf 1}
-        load_off    {w 1.0 l 0.15 nf 1}
         clamp       {w 1.0 l 0.15 nf 1}
         hold_n      {w 1.0 l 0.15 nf 1}
         hold_p      {w 2.0 l 0.15 nf 1}
@@ -502,6 +500,13 @@ proc size::opamp_sizes {spec kit design} {
         dict set sizes $group [device_size [expr {$current / [dict get $point j]}] [dict get $groups $group l]]
     }
 
+    # A replica of the second stage at ibias gives the gate level vbn2 that
+    # the first-stage outputs are held at during the preset, where the
+    # drivers carry the loads' current and the outputs sit at vcm.
+    dict set sizes replica_source [device_size [expr {$punit * $ibias}] $pl]
+    set point [at_gm_id [group_table $kit $corner driver] [dict get $groups driver gm_id]]
+    dict set sizes replica_diode [device_size [expr {$ibias / [dict get $point j]}] [dict get $groups driver l]]
+
     # Cascode gates: the fold node sits a headroom above the sink's
     # saturation, the top load's drain a headroom below vdd less its own.
     set fold [expr {[saturation_voltage [dict get $nmirror gm_id]] + $headroom}]
@@ -521,24 +526,17 @@ proc size::opamp_sizes {spec kit design} {
     dict set sizes vbpc_diode [device_size $width [dict get $groups pref l]]
     dict set sizes vbpc_sink [device_size [expr {$nunit * $current}] $nl]
 
-    # Nulling device in triode between o1 and Cc, its gate at vdd. It is
-    # sized where it conducts best, so its zero stays in the left half plane
-    # at every corner.
-    set ratios {}
-    foreach other [dict keys [dict get $kit corner]] {
-        set point [at_density [group_table $kit $other driver] \
-            [expr {$second / [width_of [dict get $sizes driver]]}]]
-        set o1 [dict get $point vgs]
-        set gm2 [expr {[dict get $point gm_id] * $second}]
-        set device [device $kit $other nmos 3]
-        set vth [threshold [dict get $device vth] [dict get $device gamma] [dict get $device phi] $o1]
-        set rz [expr {$null_factor / $gm2}]
-        set supply [dict get $kit corner $other vdd]
-        lappend ratios [expr {1.0 / ([dict get $device kp] * ($supply - $o1 - $vth) * $rz)}]
-    }
-    set ratio [least $ratios]
-    if {$ratio * 0.15 >= 0.42} {
-        dict set sizes null [device_size [expr {$ratio * 0.15}] 0.15]
+    # Nulling device in triode between o1 and Cc, its gate at vdd, sized
+    # for Rz = null_factor/gm2 at the sizing corner. Placing the zero on
+    # the second pole there (gm2 Rz = 1 + C2/Cc, about 5.6) left a slow tail
+    # in a step study (0.08 % at the fall of p2 at ss_hot, against 0.001 %
+    # at 2.5), because the device's overdrive collapses as o1 rises while
+    # slewing. The phase margin rows hold it at every corner.
+    set length 0.15
+    lassign [null_point $kit $corner $sizes $second] gm2 conductance
+    set ratio [expr {$gm2 / ($conductance * $null_factor)}]
+    if {$ratio * $length >= 0.42} {
+        dict set sizes null [device_size [expr {$ratio * $length}] $length]
     } else {
         dict set sizes null [device_size 0.42 [snap_up [expr {0.42 / $ratio}] 0.01]]
     }
@@ -552,6 +550,20 @@ proc size::opamp_sizes {spec kit design} {
     set refresh_side [mim_side [expr {$refresh_share * [mim_cap $sense_side $ca $dw]}] $ca $dw 0.005 2.0]
     dict set sizes refresh [list w [um $refresh_side] l [um $refresh_side]]
     return $sizes
+}
+
+# gm2 at a corner, and the nulling device's conductance per square there,
+# its source at the driver's gate voltage and its gate at vdd.
+proc size::null_point {kit corner sizes second} {
+    set point [at_density [group_table $kit $corner driver] [expr {$second / [width_of [dict get $sizes driver]]}]]
+    set o1 [dict get $point vgs]
+    set device [device $kit $corner nmos 3]
+    set vth [threshold [dict get $device vth] [dict get $device gamma] [dict get $device phi] $o1]
+    set overdrive [expr {[dict get $kit corner $corner vdd] - $o1 - $vth}]
+    if {$overdrive <= 0} {
+        error "the nulling device does not conduct at $corner"
+    }
+    return [list [expr {[dict get $point gm_id] * $second}] [expr {[dict get $device kp] * $overdrive}]]
 }
 
 # A bias diode of the least width runs at the density its gate voltage
@@ -603,7 +615,7 @@ proc size::supply_current {sizes} {
     set pmos [width_of [dict get $sizes vbp_diode]]
     set nmos [width_of [dict get $sizes bias_diode]]
     set total [expr {2.0 * $ibias}]
-    foreach key {vbnc_source top_diode} {
+    foreach key {vbnc_source top_diode replica_source} {
         set total [expr {$total + $ibias * [width_of [dict get $sizes $key]] / $pmos}]
     }
     set total [expr {$total + $ibias * [width_of [dict get $sizes vbpc_sink]] / $nmos}]
@@ -637,7 +649,6 @@ proc size::opamp_predict {spec kit sizes corner} {
     variable sense_cap
     variable plate_cap
     variable settle_margin
-    variable null_factor
 
     set vdd [dict get $kit corner $corner vdd]
     lassign [mim_data $kit $corner] ca dw

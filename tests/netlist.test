@@ -204,15 +204,71 @@ test ron-bench-garbled-edge {a spec whose edge is not a number is an error} -bod
     ::netlist::ron_bench $spec
 } -returnCodes error -match glob -result {*edge is 'fast'*}
 
+# OP-AMP SUBCIRCUIT
+test opamp-halves {each device of a half is written once for p and once for n} -body {
+    set text [::netlist::subckt [sizes_case] opamp]
+    list [regexp -inline -line {^Xinput_p .*$} $text] [regexp -inline -line {^Xinput_n .*$} $text] \
+        [string first @ $text]
+} -result {{{Xinput_p fold_p inp tail tail sky130_fd_pr__pfet_01v8 l=1.000 w=3.960 m=8}} {{Xinput_n fold_n inn tail tail sky130_fd_pr__pfet_01v8 l=1.000 w=3.960 m=8}} -1}
+
+test opamp-shared-once {a shared device is written once} -body {
+    llength [regexp -all -inline -line {^Xtail } [::netlist::subckt [sizes_case] opamp]]
+} -result 1
+
+# OPENLOOP BENCH
+proc openloop_deck {} {
+    return [::netlist::openloop_bench [spec_case] [sizes_case]]
+}
+
+test openloop-inputs-at-vcmx {both inputs sit at vcmx, apart by the servo's drive} -body {
+    set deck [openloop_deck]
+    regexp -line {^\.param vcmx = (\S+)$} $deck -> vcmx
+    list [expr {$vcmx == [dict get [sizes_case] vcmx]}] \
+        [regexp -line {^Binp inp 0 V = vcmx \+ v\(drive\)/2$} $deck] \
+        [regexp -line {^Binn inn 0 V = vcmx - v\(drive\)/2$} $deck] \
+        [regexp -line {^Xdut inp inn outp outn } $deck]
+} -result {1 1 1 1}
+
+test openloop-servo-sense {the drive grows as the output falls short of the target} -body {
+    regexp -inline -line {^Bdrive .*$} [openloop_deck]
+} -result {{Bdrive drive 0 V = servo*(v(target) - v(outp) + v(outn))}}
+
+test openloop-windows {each average ends with its set-point and spans whole periods} -body {
+    set deck [openloop_deck]
+    regexp {Vp1 p1 0 pulse\(0 \{vdd\} \S+ \S+ \S+ \S+ (\S+)\)} $deck -> period
+    regexp -line {^Vtarget target 0 pwl\(0 \{setpoint\} (\S+) \{setpoint\} \S+ 0 (\S+) 0 \S+ \{-setpoint\}\)$} $deck -> turn null
+    regexp {tran \S+ (\S+)} $deck -> stop
+    set result {}
+    foreach {name end} [list high $turn null $null low $stop] {
+        regexp -line "^meas tran input_$name avg input from=(\\S+) to=(\\S+)\$" $deck -> from to
+        set periods [expr {($to - $from) / $period}]
+        lappend result [expr {abs($to - $end) < 1e-12}] [expr {abs($periods - round($periods)) < 1e-4 && round($periods) >= 1}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+test openloop-no-vcmx {sizes without vcmx are an error} -body {
+    set sizes [sizes_case]
+    dict unset sizes vcmx
+    ::netlist::openloop_bench [spec_case] $sizes
+} -returnCodes error -result {garbled sizes: no vcmx}
+
+test openloop-garbled-load {a load that is not a number is an error} -body {
+    set sizes [sizes_case]
+    dict set sizes load_cap 2p
+    ::netlist::openloop_bench [spec_case] $sizes
+} -returnCodes error -result {garbled sizes: load_cap is '2p', not a positive number}
+
 # COMMAND
 test command-writes {the command writes the netlist and the bench} -body {
     set folder [scratch]
     file copy [file join $::root tests cases sizes_sky130.tcl] [file join $folder sizes.tcl]
     lassign [run_command [list sky130 $folder]] status output
-    set result [list $status [file exists $folder/netlist/boot_switch.spice] [file exists $folder/benches/ron.sp]]
+    set result [list $status [file exists $folder/netlist/boot_switch.spice] [file exists $folder/benches/ron.sp] \
+        [file exists $folder/netlist/opamp.spice] [file exists $folder/benches/openloop.sp]]
     file delete -force $folder
     set result
-} -result {0 1 1}
+} -result {0 1 1 1 1}
 
 test command-nokit {the kit nokit fails and writes nothing} -body {
     set folder [scratch]

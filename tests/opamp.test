@@ -368,13 +368,13 @@ test opamp-6.5 {body shift from the kit's gamma and phi} {
 
 test opamp-6.6 {mirror currents and the supply current from the widths} {
     # tail 2.5 uA x 8/2 = 10 uA, second 2.5 uA x 20/2 = 25 uA; supply 2 x 2.5 pin and nbias,
-    # 2.5 x (4 + 3)/2 vbnc and top, 2.5 x 2/1 vbpc, two tails and two seconds
+    # 2.5 x (4 + 3 + 1)/2 vbnc, top and replica, 2.5 x 2/1 vbpc, two tails and two seconds
     set sizes {vbp_diode {w 2.0} bias_diode {w 1.0} vbnc_source {w 4.0} top_diode {w 3.0}
-        vbpc_sink {w 2.0} tail {w 8.0} load {w 20.0}}
+        replica_source {w 1.0} vbpc_sink {w 2.0} tail {w 8.0} load {w 20.0}}
     set i $size::ibias
     list [opamp_test::near [size::tail_current $sizes] [expr {4.0 * $i}]] \
         [opamp_test::near [size::second_current $sizes] [expr {10.0 * $i}]] \
-        [opamp_test::near [size::supply_current $sizes] [expr {2.0 * $i + 3.5 * $i + 2.0 * $i + 8.0 * $i + 20.0 * $i}]]
+        [opamp_test::near [size::supply_current $sizes] [expr {2.0 * $i + 4.0 * $i + 2.0 * $i + 8.0 * $i + 20.0 * $i}]]
 } {1 1 1}
 
 test opamp-6.7 {bias start is the slower line, whichever it is} {
@@ -533,17 +533,15 @@ test opamp-8.10 {the mirrors carry the design's currents within the finger grid}
         [opamp_test::near [size::second_current $opamp_sizes] [dict get $opamp_design second] 0.01]
 } {1 1}
 
-test opamp-8.11 {the null device gives 1.5/gm2 where it conducts best and more elsewhere} {
+test opamp-8.11 {the null device gives null_factor/gm2 at the sizing corner} {
     # the finger width is snapped up by the grid and the length by 0.01 um
-    set products {}
-    foreach corner [dict keys [dict get $opamp_kit corner]] {
-        lappend products [expr {[dict get $opamp_predicted opamp_null_ohm_$corner]
-            * [dict get $opamp_predicted opamp_gm_driver_$corner] / $size::null_factor}]
-    }
+    set corner $size::sizing_corner
+    set product [expr {[dict get $opamp_predicted opamp_null_ohm_$corner]
+        * [dict get $opamp_predicted opamp_gm_driver_$corner] / $size::null_factor}]
     set null [dict get $opamp_sizes null]
     set wider [expr {1.0 - 0.005 * [dict get $null nf] / [dict get $null w]}]
     set longer [expr {[dict get $null l] / ([dict get $null l] - 0.01)}]
-    list [expr {[size::least $products] >= $wider}] [expr {[size::least $products] <= $longer}]
+    list [expr {$product >= $wider}] [expr {$product <= $longer}]
 } {1 1}
 
 test opamp-8.12 {the null device is the same whatever the order of the corners} {
@@ -674,10 +672,10 @@ test opamp-11.3 {a kit without saturation tables fails the design naming the tab
     size::opamp_design $opamp_spec [dict remove $opamp_kit saturation]
 } -returnCodes error -match glob -result {kit has no * saturation table at ss_hot, l *}
 
-test opamp-11.4 {a kit without saturation tables at ff_cold fails the sizes} -body {
+test opamp-11.4 {a kit without saturation tables at ff_cold fails vcmx} -body {
     set kit $opamp_kit
     dict unset kit saturation ff_cold
-    size::opamp_sizes $opamp_spec $kit $opamp_design
+    size::vcmx $kit $opamp_sizes
 } -returnCodes error -match glob -result {kit has no * saturation table at ff_cold, l *}
 
 test opamp-11.5 {a kit without MIM data at the sizing corner fails the design} -body {
