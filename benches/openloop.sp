@@ -23,10 +23,11 @@ Vp2b p2b 0 pulse({vdd} 0 @SECOND@ @EDGE@ @EDGE@ @WIDTH@ @PERIOD@)
 * SERVO
 * The differential input follows the output's distance from the set-point,
 * and the common mode of both inputs stays at vcmx.
-* The output is held at +setpoint, then at zero for the offset, then at
-* -setpoint. The target ramps between them, because a step at this
-* tolerance stalls the time step.
-Vtarget target 0 pwl(0 {setpoint} @TURN@ {setpoint} @TURNED@ 0 @NULL@ 0 @NULLED@ {-setpoint})
+* The target is zero under the preset, so the servo does not drive the
+* pair against the held outputs, and then the output is held at +setpoint,
+* at zero for the offset, and at -setpoint. The target ramps between them,
+* because a step at this tolerance stalls the time step.
+Vtarget target 0 pwl(0 0 @RELEASED@ 0 @RISEN@ {setpoint} @TURN@ {setpoint} @TURNED@ 0 @NULL@ 0 @NULLED@ {-setpoint})
 Bdrive drive 0 V = servo*(v(target) - v(outp) + v(outn))
 Binp inp 0 V = vcmx + v(drive)/2
 Binn inn 0 V = vcmx - v(drive)/2

@@ -31,8 +31,8 @@ namespace eval ::opamp_tile {
     variable slots {
         {vss vss} {vdd vdd} {en en} {ibias ibias} {vcm vcm}
         {p1 p1} {p1b p1b} {p2 p2} {p2b p2b} {preset preset} {presetb presetb}
-        {nbias nbias} {vbnc vbnc} {vbpc vbpc} {vbt vbt} {vbp vbp} {vbn2 vbn2} {tail tail}
-        {in@ off} {fold_@ on} {o1@ {}} {top_@ {}}
+        {nbias nbias} {vbnc vbnc} {vbpc vbpc} {vbt vbt} {vbp vbp} {tail tail}
+        {in@ off} {fold_@ on} {o1@ {}} {top_@ {}} {supply_@ {}}
         {out@ {}} {sample_@ {}} {refresh_@ {}} {ctl ctl} {comp_@ {}}
     }
 

@@ -47,7 +47,7 @@ namespace eval ::netlist {
         {off_p       pmos off_p       off    en      vdd    vdd}
         {on_n        nmos on_n        on     off     vss    vss}
         {on_p        pmos on_p        on     off     vdd    vdd}
-        {bias_in     nmos bias_in     ibias  on      nbias  vss}
+        {bias_in     pmos bias_in     nbias  off     ibias  vdd}
         {bias_diode  nmos bias_diode  nbias  nbias   vss    vss}
         {bias_off    nmos bias_off    nbias  off     vss    vss}
         {vbp_sink    nmos vbp_sink    vbp    nbias   vss    vss}
@@ -66,17 +66,16 @@ namespace eval ::netlist {
         {ctl_off     nmos ctl_off     ctl    off     vss    vss}
         {ctl_preset  nmos ctl_preset  ctl    preset  nbias  vss}
         {tail        pmos tail        tail   vbp     vdd    vdd}
-        {replica_source pmos replica_source vbn2 vbp vdd  vdd}
-        {replica_diode nmos replica_diode vbn2 vbn2   vss    vss}
         {input_@     pmos input       fold_@ in@     tail   tail}
         {sink_@      nmos sink        fold_@ nbias   vss    vss}
         {ncas_@      nmos ncas        o1@    vbnc    fold_@ vss}
         {top_@       pmos top         top_@  vbt     vdd    vdd}
         {pcas_@      pmos pcas        o1@    vbpc    top_@  vdd}
         {driver_@    nmos driver      out@   o1@     vss    vss}
-        {load_@      pmos load        out@   vbp     vdd    vdd}
+        {load_@      pmos load        out@   vbp     supply_@ vdd}
+        {cut_@       pmos cut         supply_@ preset vdd    vdd}
         {null_@      nmos null        o1@    vdd     comp_@ vss}
-        {clamp_@     nmos clamp       o1@    preset  vbn2   vss}
+        {clamp_@     nmos clamp       o1@    preset  vss    vss}
         {hold_n_@    nmos hold_n      out@   preset  vcm    vss}
         {hold_p_@    pmos hold_p      out@   presetb vcm    vdd}
         {out_n_@     nmos out_n       out@   p1      sample_@ vss}
@@ -358,6 +357,7 @@ proc ::netlist::openloop_bench {spec sizes} {
         @TURN@ [format %.6e $turn] \
         @NULL@ [format %.6e $null] \
         @TURNED@ [format %.6e [expr {$turn + 50e-9}]] \
+        @RISEN@ [format %.6e [expr {$release + $edge + 50e-9}]] \
         @NULLED@ [format %.6e [expr {$null + 50e-9}]] \
         @NULL_FROM@ [format %.6e [expr {$null - $average * $period}]] \
         @NULL_TO@ [format %.6e $null] \

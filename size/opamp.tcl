@@ -13,6 +13,7 @@ namespace eval size {
     variable pole_ratio   2.7       ;# p2 over the loop crossover
     variable headroom     0.1       ;# V, over a current source's saturation voltage
     variable null_factor  2.5       ;# gm2 Rz at the sizing corner
+    variable cut_drop     5e-3      ;# V, across the preset's load switch in operation
     variable vcmx_least   0.15      ;# V, summing nodes kept off the substrate junctions
     variable sense_cap    0.1e-12   ;# F, CMFB sense capacitor
     variable refresh_share 0.25     ;# refresh over sense capacitor
@@ -43,7 +44,7 @@ namespace eval size {
         off_p       {w 2.0 l 0.15 nf 1}
         on_n        {w 1.0 l 0.15 nf 1}
         on_p        {w 2.0 l 0.15 nf 1}
-        bias_in     {w 2.0 l 0.15 nf 1}
+        bias_in     {w 8.0 l 0.15 nf 2}
         bias_off    {w 1.0 l 0.15 nf 1}
         vbp_off     {w 1.0 l 0.15 nf 1}
         vbnc_off    {w 1.0 l 0.15 nf 1}
@@ -500,12 +501,10 @@ proc size::opamp_sizes {spec kit design} {
         dict set sizes $group [device_size [expr {$current / [dict get $point j]}] [dict get $groups $group l]]
     }
 
-    # A replica of the second stage at ibias gives the gate level vbn2 that
-    # the first-stage outputs are held at during the preset, where the
-    # drivers carry the loads' current and the outputs sit at vcm.
-    dict set sizes replica_source [device_size [expr {$punit * $ibias}] $pl]
-    set point [at_gm_id [group_table $kit $corner driver] [dict get $groups driver gm_id]]
-    dict set sizes replica_diode [device_size [expr {$ibias / [dict get $point j]}] [dict get $groups driver l]]
+    # The preset cuts each second-stage load from vdd, so that with o1
+    # pulled down the output stage carries nothing while the outputs are
+    # held at vcm. The cut device drops at most cut_drop in operation.
+    dict set sizes cut [cut_size $kit $corner $second]
 
     # Cascode gates: the fold node sits a headroom above the sink's
     # saturation, the top load's drain a headroom below vdd less its own.
@@ -550,6 +549,16 @@ proc size::opamp_sizes {spec kit design} {
     set refresh_side [mim_side [expr {$refresh_share * [mim_cap $sense_side $ca $dw]}] $ca $dw 0.005 2.0]
     dict set sizes refresh [list w [um $refresh_side] l [um $refresh_side]]
     return $sizes
+}
+
+# A PMOS switch from vdd with its gate at vss, for a drop of cut_drop at
+# the given current.
+proc size::cut_size {kit corner current} {
+    variable cut_drop
+    set device [device $kit $corner pmos 3]
+    set overdrive [expr {[dict get $kit corner $corner vdd] - [dict get $device vth]}]
+    set width [expr {0.15 * $current / ([dict get $device kp] * $overdrive * $cut_drop)}]
+    return [device_size $width 0.15]
 }
 
 # gm2 at a corner, and the nulling device's conductance per square there,
@@ -615,7 +624,7 @@ proc size::supply_current {sizes} {
     set pmos [width_of [dict get $sizes vbp_diode]]
     set nmos [width_of [dict get $sizes bias_diode]]
     set total [expr {2.0 * $ibias}]
-    foreach key {vbnc_source top_diode replica_source} {
+    foreach key {vbnc_source top_diode} {
         set total [expr {$total + $ibias * [width_of [dict get $sizes $key]] / $pmos}]
     }
     set total [expr {$total + $ibias * [width_of [dict get $sizes vbpc_sink]] / $nmos}]

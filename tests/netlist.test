@@ -236,7 +236,7 @@ test openloop-servo-sense {the drive grows as the output falls short of the targ
 test openloop-windows {each average ends with its set-point and spans whole periods} -body {
     set deck [openloop_deck]
     regexp {Vp1 p1 0 pulse\(0 \{vdd\} \S+ \S+ \S+ \S+ (\S+)\)} $deck -> period
-    regexp -line {^Vtarget target 0 pwl\(0 \{setpoint\} (\S+) \{setpoint\} \S+ 0 (\S+) 0 \S+ \{-setpoint\}\)$} $deck -> turn null
+    regexp -line {^Vtarget target 0 pwl\(0 0 \S+ 0 \S+ \{setpoint\} (\S+) \{setpoint\} \S+ 0 (\S+) 0 \S+ \{-setpoint\}\)$} $deck -> turn null
     regexp {tran \S+ (\S+)} $deck -> stop
     set result {}
     foreach {name end} [list high $turn null $null low $stop] {

@@ -368,14 +368,20 @@ test opamp-6.5 {body shift from the kit's gamma and phi} {
 
 test opamp-6.6 {mirror currents and the supply current from the widths} {
     # tail 2.5 uA x 8/2 = 10 uA, second 2.5 uA x 20/2 = 25 uA; supply 2 x 2.5 pin and nbias,
-    # 2.5 x (4 + 3 + 1)/2 vbnc, top and replica, 2.5 x 2/1 vbpc, two tails and two seconds
+    # 2.5 x (4 + 3)/2 vbnc and top, 2.5 x 2/1 vbpc, two tails and two seconds
     set sizes {vbp_diode {w 2.0} bias_diode {w 1.0} vbnc_source {w 4.0} top_diode {w 3.0}
-        replica_source {w 1.0} vbpc_sink {w 2.0} tail {w 8.0} load {w 20.0}}
+        vbpc_sink {w 2.0} tail {w 8.0} load {w 20.0}}
     set i $size::ibias
     list [opamp_test::near [size::tail_current $sizes] [expr {4.0 * $i}]] \
         [opamp_test::near [size::second_current $sizes] [expr {10.0 * $i}]] \
-        [opamp_test::near [size::supply_current $sizes] [expr {2.0 * $i + 4.0 * $i + 2.0 * $i + 8.0 * $i + 20.0 * $i}]]
+        [opamp_test::near [size::supply_current $sizes] [expr {2.0 * $i + 3.5 * $i + 2.0 * $i + 8.0 * $i + 20.0 * $i}]]
 } {1 1 1}
+
+test opamp-6.9 {the load cut drops cut_drop at the second stage's current} {
+    # kp 50 uA/V^2 per square, vth 0.8 V at 1.8 V: 0.15 x 40 uA / (50e-6 x 1.0 x 5 mV) = 24 um
+    set kit {widths {3} corner {tt {vdd 1.8}} pmos {tt {w3 {kp 50e-6 vth 0.8}}}}
+    dict get [size::cut_size $kit tt 40e-6] w
+} 24.0
 
 test opamp-6.7 {bias start is the slower line, whichever it is} {
     # nbias: six NMOS gates of 1 fF; vbp: five PMOS gates of 2 fF

@@ -23,7 +23,7 @@ dict set sizes opamp off_n       {w 1.0 l 0.15 nf 1}
 dict set sizes opamp off_p       {w 2.0 l 0.15 nf 1}
 dict set sizes opamp on_n        {w 1.0 l 0.15 nf 1}
 dict set sizes opamp on_p        {w 2.0 l 0.15 nf 1}
-dict set sizes opamp bias_in     {w 2.0 l 0.15 nf 1}
+dict set sizes opamp bias_in     {w 8.0 l 0.15 nf 2}
 dict set sizes opamp bias_diode  {w 0.96 l 2.0 nf 1}
 dict set sizes opamp bias_off    {w 1.0 l 0.15 nf 1}
 dict set sizes opamp vbp_sink    {w 0.96 l 2.0 nf 1}
@@ -42,8 +42,6 @@ dict set sizes opamp top_off     {w 1.0 l 0.15 nf 1}
 dict set sizes opamp ctl_off     {w 1.0 l 0.15 nf 1}
 dict set sizes opamp ctl_preset  {w 1.0 l 0.15 nf 1}
 dict set sizes opamp tail        {w 16.35 l 2.0 nf 5}
-dict set sizes opamp replica_source {w 3.64 l 2.0 nf 1}
-dict set sizes opamp replica_diode {w 0.96 l 0.5 nf 1}
 dict set sizes opamp input       {w 31.68 l 1.0 nf 8}
 dict set sizes opamp sink        {w 4.31 l 2.0 nf 2}
 dict set sizes opamp ncas        {w 2.155 l 0.5 nf 1}
@@ -51,6 +49,7 @@ dict set sizes opamp top         {w 8.175 l 2.0 nf 3}
 dict set sizes opamp pcas        {w 16.4 l 0.5 nf 5}
 dict set sizes opamp driver      {w 16.0 l 0.5 nf 4}
 dict set sizes opamp load        {w 60.8 l 2.0 nf 16}
+dict set sizes opamp cut         {w 35.685 l 0.15 nf 9}
 dict set sizes opamp null        {w 1.2 l 0.15 nf 1}
 dict set sizes opamp clamp       {w 1.0 l 0.15 nf 1}
 dict set sizes opamp hold_n      {w 1.0 l 0.15 nf 1}

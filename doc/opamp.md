@@ -1,0 +1,160 @@
+# Op-amp
+
+The op-amp of the stage is a fully differential two-stage amplifier: a PMOS-input folded-cascode first stage, NMOS common-source second stages with PMOS current-source loads, and Miller compensation through a nulling device and a MIM capacitor on each side. The output common mode is held by a switched-capacitor CMFB, and the whole bias block is powered down from a single enable gate. The stage it serves is the higher-order SC integrator of the mixed CT/DT modulator (A 102-dB-SNR mixed CT/DT sigma-delta ADC with capacitor digital self-calibration for RC spread compensation, section 3.2).
+
+The cell is `opamp`. Its schematic is written by size/netlist.tcl from the sizes that size/opamp.tcl computes, and the layout is drawn by layout/leaf/sky130/opamp_half.tcl, layout/leaf/sky130/row.tcl and layout/opamp.tcl.
+
+| port | direction | function |
+|---|---|---|
+| inp, inn | input | summing nodes, held near vcmx |
+| outp, outn | output | outputs, 0.2 to 0.8 VDD each |
+| vcm | input | output common mode, VDD/2 |
+| p1, p1b, p2, p2b | input | CMFB phases and their complements, gated by en in the stage |
+| preset, presetb | input | preset and its complement, high for the first full clock cycle after en rises |
+| en | input | high: active; low: power-down |
+| ibias | input | 2.5 uA into the pin from a PMOS mirror; the pin is opened in power-down |
+| vdd, vss | supply | 1.8 V on SKY130 |
+
+## Circuit
+
+Every device of a half appears once for p and once for n. The input pair drains into fold_p and fold_n, so a rising inp raises outp.
+
+| device | kind | connection | role |
+|---|---|---|---|
+| tail | PMOS, L 2 | vdd to tail, gate vbp | I_tail |
+| input_p, input_n | PMOS, L 1, n-well on tail | tail to fold, gates inp and inn | input pair |
+| sink | NMOS, L 2 | fold to vss, gate nbias | I_tail each |
+| ncas | NMOS, L 0.5 | fold to o1, gate vbnc | folded branch |
+| top | PMOS, L 2 | vdd to top, gate vbt | I_tail/2 each at balance |
+| pcas | PMOS, L 0.5 | top to o1, gate vbpc | cascode of the top load |
+| driver | NMOS, L 0.5 | out to vss, gate o1 | second stage |
+| load | PMOS, L 2 | vdd to out, gate vbp | second-stage load |
+| null | NMOS, L 0.15 | o1 to comp, gate vdd | nulling resistor in triode |
+| comp_cap | MIM | comp (top plate) to out | Cc |
+| sense_cap | MIM | ctl (top plate) to out | CMFB sense |
+| refresh_cap | MIM | refresh (top plate) to sample | CMFB refresh |
+| out_n, out_p | transmission gate | out to sample on p1 | refresh capacitor on the output |
+| vcm_n, vcm_p | transmission gate | vcm to sample on p2 | refresh capacitor on vcm |
+| ctl_sw, ref_sw | NMOS | refresh to ctl on p1, to nbias on p2 | |
+| cmfb | NMOS, L 2 | vbt to vss, gate ctl | CMFB current, 4·ibias at ctl = nbias |
+| top_sink | NMOS, L 2 | vbt to vss, gate nbias | fixed part of the top loads' current |
+| top_diode | PMOS diode, L 2 | vbt | sets the top loads |
+| bias_in | NMOS | ibias to nbias, gate on | opens the pin in power-down |
+| bias_diode | NMOS diode, L 2 | nbias | reference of every NMOS mirror |
+| vbp_sink, vbp_diode | NMOS, PMOS diode, L 2 | vbp | reference of every PMOS mirror |
+| vbnc_source, vbnc_diode | PMOS, NMOS diode | vbnc | NMOS cascode gate |
+| vbpc_sink, vbpc_diode | NMOS, PMOS diode | vbpc | PMOS cascode gate |
+| replica_source, replica_diode | PMOS, NMOS diode, L 0.5 | vbn2 | second stage at ibias, for the preset |
+| clamp | NMOS | o1 to vbn2, gate preset | holds o1 during the preset |
+| hold_n, hold_p | transmission gate | out to vcm on preset | holds the outputs during the preset |
+| ctl_preset | NMOS | ctl to nbias, gate preset | presets the CMFB |
+| off_n, off_p, on_n, on_p | inverters | off = NOT en, on = NOT off | the enable gate |
+| bias_off, vbnc_off, ctl_off | NMOS | line to vss, gate off | power-down of the NMOS lines |
+| vbp_off, vbpc_off, top_off | PMOS | line to vdd, gate on | power-down of the PMOS lines |
+
+## Operation
+
+During the integration phase the first stage steers the tail current between the folds, and the folded branches drive o1p and o1n, which the NMOS drivers follow with gain. Each Cc closes the Miller loop from its output back to o1 through the nulling device, which sits on the o1 side so that its channel stays near the driver's gate voltage.
+
+The CMFB senses the output common mode on ctl through the two sense capacitors. Each refresh capacitor is charged to vcm − nbias during p2 and placed between its output and ctl during p1, so ctl sits at nbias when the outputs are at vcm. The cmfb device on ctl adds to the fixed top_sink current in the top loads' diode, so a rising common mode raises the top loads' current, raises o1 and turns the drivers harder on. The loop runs through both stages and is negative.
+
+The preset takes the first full clock cycle after en rises. ctl is tied to nbias, the outputs are tied to vcm and o1 is held at vbn2, the gate voltage of a replica of the second stage at ibias. The drivers then carry about the loads' current, so almost nothing flows into vcm, and Ci is emptied of the charge that the last burst left on it (second review of the plan, case 1). At release every node starts at its operating point.
+
+With en low, off is high and on is low. nbias, vbnc and ctl are pulled to vss, vbp, vbpc and vbt are pulled to vdd, and bias_in opens the ibias pin. Every branch hangs off those lines, so no DC path is left. The replica branch is off with vbp. The op-amp's clock and preset inputs are gated with en in the stage, so clocks that keep running draw nothing here.
+
+## Sizing
+
+size/opamp.tcl sizes the op-amp at ss_hot with the capacitors high, from gm/Id tables that size/characterise.tcl reads from the kit's models at L = 0.5, 1 and 2 um and at two drain voltages (0.25 V and VDD/2). The groups run at fixed gm/Id at ss_hot: the input pair, the cascodes and the second stage at 14, the mirrors at 8.
+
+- Feedback factor beta = Ci/(Ci + Cs + Cp) = 0.517, with Cs = 3.46 pF from the noise floor, Ci = Cs/a1 and Cp = 0.3 pF.
+- The loop crosses over at omega_c = beta·gm1/Cc, and the second pole p2 = gm2·Cc/(C1·C2 + Cc(C1 + C2)) is held at 2.7·omega_c, which sets gm2.
+- When p2 starts, the input step on Cs first kicks each output the wrong way through the capacitive divider, by k = Ci/(Ci + CL)·Cs/(Cs + Cp + Ci·CL/(Ci + CL)) of the input step (0.70). The output travels (a1 + k) times the step.
+- Each output slews at s·min(I_tail/(2·Cc), I2/(CLeff + Cc)) with s = 0.5, until the error left is SR/omega_c, and then follows the two-pole response. The share s comes from a step study of an earlier sizing, which slewed at 0.54 (tt) to 0.61 (ss_hot) of the bare expression: one output is held back by the class-A second stage while the CMFB pulls the common mode along.
+- The error at the fall of p2 must be at most 0.08 %, the spec's 0.1 % with a margin of 25 %. For each Cc on a grid of squares from 8 to 25 um, the least tail current that meets it is found by bisection, and the Cc with the least supply current is kept.
+- The op-amp's in-band noise, 2kT·gamma·F·beta·((Cs + Cp)/Cs)²/(Cc·OSR) with F = 1 + (gm_sink + gm_top)/gm_input, may take half of the noise budget as power. This sets the least Cc (547 fF) and with it the chosen Cc.
+- Rz is sized for gm2·Rz = 2.5 at ss_hot. Placing the zero on the second pole (gm2·Rz = 1 + C2/Cc, about 5.6) left a tail of 0.08 % at the fall of p2 at ss_hot in the step study, because the device's overdrive collapses as o1 rises while slewing.
+- vcmx is the highest level on a 10 mV grid that leaves the tail its saturation voltage, 2/(gm/Id), and 0.1 V at both ss_hot and ff_cold: 0.31 V.
+- The cascode gates put the fold node 0.1 V over the sink's saturation voltage and the top load's drain 0.1 V under vdd less its own. A bias diode that would fall under 0.42 um runs at more current instead (vbnc: 2.9·ibias).
+
+Sizes as built (make at commit 0c04dd0, build/sky130/size_report.txt):
+
+| device | W (um) | L (um) | fingers |
+|---|---|---|---|
+| input | 31.68 | 1.0 | 8 |
+| tail | 16.35 | 2.0 | 5 |
+| sink | 4.31 | 2.0 | 2 |
+| ncas | 2.155 | 0.5 | 1 |
+| top | 8.175 | 2.0 | 3 |
+| pcas | 16.4 | 0.5 | 5 |
+| driver | 16.0 | 0.5 | 4 |
+| load | 60.8 | 2.0 | 16 |
+| null | 1.2 | 0.15 | 1 |
+| cmfb | 3.835 | 2.0 | 1 |
+| top_diode | 18.2 | 2.0 | 5 |
+| comp_cap | 15.5 x 15.5 | | 490 fF at tt |
+| sense_cap | 6.925 x 6.925 | | 100 fF at tt |
+| refresh_cap | 3.39 x 3.39 | | |
+
+The currents follow from the mirrors: ibias 2.5 uA, tail 11.2 uA, each second stage 41.8 uA, and 135.8 uA into vdd and ibias in all.
+
+## Results
+
+Hand figures from the size report at commit 0c04dd0. Extracted figures from `signoff run signoff/sc_integrator_sky130.toml` on the tree of commit 0c04dd0. The phase margin comes from a scratch deck outside the project: the op-amp's netlist with the CMFB replaced by an ideal continuous one (ctl = nbias + output common mode − vcm), its outputs loaded by 0.5 pF and by Ci in series with Cs + Cp, and the loop gain read at the far plate of Ci.
+
+| figure | corner | hand | schematic | extracted |
+|---|---|---|---|---|
+| DC gain (dB) | tt | 97.6 | 113.3 | 112.9 |
+| | ss_hot | 89.2 | 108.0 | 107.6 |
+| | ff_cold | 106.7 | 114.3 | 113.5 |
+| loop crossover (MHz) | tt | 15.1 | 13.8 | 13.0 |
+| | ss_hot | 11.7 | 11.0 | 10.5 |
+| | ff_cold | 21.1 | 19.0 | 17.8 |
+| phase margin (deg) | tt | 67.2 | 66.6 | 64.6 |
+| | ss_hot | 75.6 | 80.8 | 78.7 |
+| | ff_cold | 60.9 | 59.8 | 57.7 |
+| vdd and ibias current (uA) | tt | 135.8 | 135.3 | 135.3 |
+| | ss_hot | 135.8 | 135.6 | 135.5 |
+| | ff_cold | 135.8 | 134.1 | 134.0 |
+| output common mode (V) | tt, vcm 0.90 | | 0.877 | 0.919 |
+| | ss_hot, vcm 0.81 | | 0.795 | 0.834 |
+| | ff_cold, vcm 0.99 | | 0.962 | 1.010 |
+
+The gain row (60 dB at tt, ss_hot and ff_cold after extraction) holds with more than 45 dB to spare. The DC gain of the hand model is 16 dB low at tt, because it reads gds from the tables at 0.25 V or VDD/2 rather than at each device's own drain voltage.
+
+The offset over the 30 fixed seeds at tt (stretch row, at most 5 mV) is printed by the same run: from 0.019 to 6.50 mV on the extracted netlist, with 2 of 30 seeds above 5 mV. The schematic netlist gives 0.23 to 13.27 mV with 12 seeds above (`signoff sim signoff/sc_integrator_sky130.toml openloop --schematic`). The seeds fall on other devices in the two netlists, so the two sets are two draws of the same spread. An estimate with equal mismatch coefficients for both device kinds puts the largest share on the fold sinks, whose gm is 1.15 times the input pair's and whose area is 8.6 um² each.
+
+The hand figures were compared with the schematic openloop transient at tt once, by printing each group's operating point at its end.
+
+| group | hand gm (uS) | simulated gm (uS) | difference |
+|---|---|---|---|
+| input pair | 89.6 | 90.6 | −1.1 % |
+| fold sink | 104.9 | 103.0 | +1.9 % |
+| NMOS cascode | 88.9 | 87.1 | +2.1 % |
+| top load | 50.8 | 52.7 | −3.7 % |
+| PMOS cascode | 90.0 | 99.0 | −9.1 % |
+| second stage | 660.8 | 659.0 | +0.3 % |
+| second-stage load | 377.5 | 380.5 | −0.8 % |
+| tail | 101.5 | 103.3 | −1.7 % |
+
+The tail carries 11.27 uA against 11.23 uA by hand. The PMOS cascode carries 6.14 uA against 5.61 uA, because the CMFB has raised the top loads to balance the folds.
+
+The slewing of the hand model was set against the step study on the final sizes (scratch deck outside the project, schematic netlist, ideal continuous CMFB, a step of 0.3 VDD on each side through Cs). The slow output slewed at 5.1, 3.6 and 5.3 V/us at tt, ss_hot and ff_cold against 5.7, 5.1 and 6.5 V/us by hand, and the fast output at 13 to 15 V/us. The differential error 195 ns after the step was 0.00007 %, 0.00048 % and 0.00007 %, well inside the 0.08 % that size.tcl designs for. The hand model is therefore pessimistic for the differential output, which the settle row of the stage will judge.
+
+## The openloop bench
+
+benches/openloop.sp runs the op-amp clocked, with the CMFB running, one period of preset and then three set-points of the differential output: +0.2 VDD, 0 and −0.2 VDD, three periods each. An ideal servo in the bench sets the differential input to 0.5 times the distance of the output from its set-point, and holds both inputs at vcmx. The gain comes from the outer set-points, and the offset is the input at the null set-point, each averaged over the last period of its set-point. Each half of the swing also gives its own gain. If either half has the wrong sign, no gain is printed and the run fails, which happened at reltol 1e-5.
+
+The input moves by about a microvolt between the set-points, so the deck sets reltol to 1e-7. On the extracted netlist at tt the gain read 114.8 dB at 1e-6 and 112.9 dB at 1e-7, and at 1e-8 the run stopped at the preset with a time step too small. Halving the maximum step from 2 ns to 1 ns moved the gain from 112.864 to 112.851 dB, and left the offset of seed 29 at 6.49928 mV (design review DR13).
+
+The signoff run at commit 0c04dd0 took 19.4 CPU minutes (4 minutes of wall time on 8 cores), against under 4 CPU minutes before the op-amp, and the 33 runs of this bench make most of the difference.
+
+## Layout
+
+Each half is one row of devices in groups from its outer edge inward: the substrate NMOS, the PMOS in the vdd n-well, and the input device in an n-well of its own on tail. A channel of metal2 tracks runs above the row, and the half's three MIM capacitors sit above the channel. The two halves are mirrored about the centre column, which holds every shared device in one row. One p+ ring on vss closes around the whole cell, and the ports are metal2 pins at the track ends. The cell is 332.7 x 50.7 um, 16,977 um² as signoff measures it, with 1,290 fF of extracted wiring. The input devices sit at the inner edge of each half, about 90 um apart, so a gradient across the cell adds to the offset, which the seeds of the offset row do not show.
+
+## Open points
+
+- The static output common mode sits 15 to 45 mV from vcm in the review's simulation (design review, case O2), and 15 to 28 mV below it on the schematic and 19 to 24 mV above it after extraction in ours, because ctl settles where the top loads' current balances the folds, whatever the CMFB's gain. The startup_cm row judges the common mode against its own settled value, so it is not at stake, but the swing of 0.2 to 0.8 VDD loses that much at one end.
+- The offset stretch row is missed at 2 of 30 seeds (extracted).
+- vcmx leaves the tail out of saturation at the crossing of ss, −40 C and 1.62 V, where the input pair's Vgs is 0.2 V higher than at ss_hot. The kit's tables hold only the three locked corners. doc/crossings.md gives the openloop figures at the crossings.
+- The phase margin at ff_cold is 57.7 degrees after extraction, under the 60 degrees that size.tcl designs for by hand (60.9).
