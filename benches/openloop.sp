@@ -79,6 +79,8 @@ echo "output_cm_v = $&common_mode"
 meas tran summing avg input_sum from=@LOW_FROM@ to=@LOW_TO@
 let input_cm = summing / 2
 echo "input_cm_v = $&input_cm"
+meas tran pin avg v(ibias) from=@LOW_FROM@ to=@LOW_TO@
+echo "ibias_v = $&pin"
 meas tran supply avg i(Vdd) from=@LOW_FROM@ to=@LOW_TO@
 let supply_ua = -1e6 * supply
 echo "supply_ua = $&supply_ua"

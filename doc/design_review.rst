@@ -21,22 +21,22 @@ Plan review
      - A DC operating point in unity feedback puts the PMOS pair's inputs at vcm. The SKY130 pfet_01v8 has \|Vth\| near 1 V, so the tail needs about 1.9 V, above VDD, and the switched-capacitor CMFB node has no DC path.
      - serious
      - The openloop bench is a clocked transient with the CMFB running and a servo holding the inputs at vcmx, which size.tcl sets per kit.
-     - Op-amp part: the gain row at all three corners and a test that the deck holds the inputs at vcmx.
+     - The openloop bench in every signoff run: 111.3, 105.9 and 112.8 dB at tt, ss_hot and ff_cold on the extracted op-amp (signoff run at commit 3d95d41), with the inputs' common mode printed as input_cm_v (0.31 V). Tests openloop-inputs-at-vcmx, openloop-servo-sense and openloop-windows, and opamp-7.1 to opamp-7.3 of vcmx.
    * - DR2
      - The settling budget closed only at tt. The slew rate of each output is min(I_tail/(2·Cc), I2/(CLeff + Cc)), and at ss_hot tau grows 1.3 times, past the 25 % margin, so the error at the fall of p2 reaches 1.2 to 1.8e-3.
      - serious
      - size.tcl sizes at ss_hot with capacitors high, with that slew expression, the slew-to-linear handover and the two-pole response with p2 = gm2·Cc/(C1·C2 + Cc(C1 + C2)).
-     - Op-amp part: size.tcl tests of the slew minimum in both orders and of the ss_hot sizing; the settle row at ss_hot with the stage.
+     - Op-amp part: tests opamp-3.3 and opamp-3.4 (the slew minimum with either term the lesser), opamp-4.1 to opamp-4.8 (kick, two-pole response, handover) and opamp-8.1 and opamp-8.2 (the ss_hot sizing). The step study of doc/opamp.md on the op-amp of commit 3d95d41 (differential error 0.00025 to 0.00047 % 195 ns after a full-scale step). The settle row at ss_hot comes with the stage.
    * - DR3
      - Hand figures that can never agree within 25 %: the end-of-phase error lies far below simulator resolution, a sum of W·Ioff counts both devices of a stack, and start-up cycle counts are small integers.
      - serious
      - Only linear, measurable quantities are compared (Ron at vin = 0 and VDD, the bootstrapped Vgs, the Cb charge time constant, gm, slew time, ln(step/error) at 1 to 5 %, standby per path with stacks solved, kT/C noise). The phase-end error and cycle counts are judged by their rows.
-     - Boot switch: Ron, bootstrapped Vgs and charge time constant against the ron bench at tt (size report). The hand row comes with the stage.
+     - Boot switch: Ron, bootstrapped Vgs and charge time constant against the ron bench at tt (size report). Op-amp: gm of each group, the DC gain and the slew rate against the openloop transient and a step study at tt, once (doc/opamp.md). The hand row comes with the stage.
    * - DR4
      - Four devices each hold the bias off with en low, so removing one leaves standby at a few nA and the bias_gate_removed fault is not caught.
      - serious
      - One enable gate carries en into the bias block and every power-down device hangs off it. The standby bench starts active, drops en and averages later cycles.
-     - Op-amp part and stage: the bias_gate_removed fault failing the standby row.
+     - Op-amp part: one enable gate (off = NOT en, on = NOT off) drives every power-down device of the op-amp (doc/opamp.md). Stage: the bias_gate_removed fault failing the standby row.
    * - DR5
      - Body switches that lag the gate. At vin = VDD the gate reaches about 1.9 VDD as soon as the bottom plate lifts, while a body-to-source device of a few kOhm lags 3 to 10 times, so its Vgd peaks at 1.3 to 1.6 VDD.
      - serious
@@ -51,7 +51,7 @@ Plan review
      - A CMFB preset at en rising stores the bias lines' power-down levels, an error of 0.45 to 0.6 V that the refresh removes only in about 19 cycles.
      - serious
      - The preset happens at the first full clock cycle after en, once the bias has settled.
-     - Op-amp part and stage: the startup_cm row at every corner and a size.tcl test of the recurrence.
+     - Op-amp part: the size report's bias start (1.04 us at ss_hot, under three clock periods) and CMFB contraction (0.80 a refresh), tests opamp-3.11 and opamp-6.7. The startup_cm row at every corner comes with the stage.
    * - DR8
      - S3 and the CMFB switches at vcm are too weak at the slow corner (a 5 um transmission gate measured 3.1 to 5.2 kOhm), adding 10 ns or more to the settling time constant.
      - serious
@@ -81,12 +81,12 @@ Plan review
      - 0.1 % of a 0.28 V step and THD of −80 dB lie below default simulator tolerances.
      - minor
      - Tight tolerances in [spice], and each bench shows once that its figures stay put when the maximum step is halved.
-     - Boot switch: the halved-step run of the ron bench, in the bootstrapped switch note (doc/boot_switch.md). The other benches come with their parts.
+     - Boot switch: the halved-step run of the ron bench (doc/boot_switch.md). Op-amp: the openloop deck tightens reltol to 1e-7, and halving its step moved the gain by 0.013 dB (doc/opamp.md). The other benches come with their parts.
    * - DR14
      - ibias sunk in power-down lets microamps flow while the vdd figure still passes.
      - minor
      - The ibias pin is opened in power-down and the standby figure counts vdd and ibias.
-     - Op-amp part and stage: the standby row.
+     - Op-amp part: bias_in, a PMOS on off, opens the ibias pin in power-down. Stage: the standby row.
    * - DR15
      - A figure that meets a lone maximum only by being negative fails signoff.
      - minor
@@ -239,3 +239,69 @@ The ron bench on the schematic netlist of the switch, which has no routing, over
      - off_charge_pc in every ron run, and the thd bench (case S5), not built yet.
 
 Both reviews also worked cases that held. The first found the turn-on edge within 1.05 VDD with up to 50 fF on gate_ctl, the dip within 3.1 % of VDD, Ron and its spread unchanged between bottom widths of 2 and 7 um, Cb full after one off phase from empty, boot_top at most 0.28 V below vdd, and ckb's rise slowed from 0.12 to 0.17 ns to 0.20 to 0.30 ns. The second ran 17 combinations of process, temperature, supply and capacitors at five input levels with the routing estimate and found at most 1.065 VDD, varied the routing of each node from none to twice the estimate at six corners and found the turn-off edge at most 1.060 VDD, found Ron from 59 to 153 ohm with a spread of at most 5 %, and found start-up from an empty Cb within row 4.
+
+Review of the op-amp
+--------------------
+
+The op-amp's design departed from the plan in its preset, its CMFB reference, its slew model, the nulling device and the noise limit on Cc (doc/opamp.md). The changed plan went to a fresh review with only the requirements and the changed plan, which built the op-amp from the plan's own rules in netlists of its own and found cases O1 to O8. Cases O9 and O10 were found by our own runs while the review's fixes were made. Figures marked as reproduced come from scratch decks of the project's own netlist, outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - The plan turned the output stage off in the preset by pulling the loads' gate line vbp2 to vdd and switched it back onto vbp at release. The line is about 3.2 times the capacitance of vbp, so vbp jumped from 0.59 to 1.51 V at tt, the tail and the loads switched off for about a cycle, both outputs fell by 0.57 V and pulled the summing nodes to −0.20 V (tt) and −0.26 V (ff_cold). With a full-scale first sample S4 saw 1.10 to 1.17 VDD.
+     - serious
+     - vbp2 is gone and the loads stay on vbp. The preset cuts each load from vdd through a PMOS switch in its source (cut, 35.7 um, 5 mV drop in operation) and pulls o1 to vss, so the output stage carries nothing while the outputs are held at vcm. Reproduced on our netlist: the outputs sit at vcm within 5 mV during the preset at tt and at ss, −40 C, and the loads' sources snapping back lift vbp by 0.2 V for part of the first cycle.
+     - The startup bench with a full-scale sample in the first integration after the preset, judged by stress_startup, comes with the stage (its pending row names this case).
+   * - O2
+     - Once the refresh capacitors settle, the output common mode sits where the top loads' current balances the folds, whatever the CMFB's gain: 15 to 45 mV from vcm over five corners in the review's netlist.
+     - minor
+     - None yet. The startup_cm row judges the common mode against its own settled value. Ours sits 6 to 20 mV from vcm on the schematic at every corner and crossing, and 29 to 35 mV above it after extraction (openloop, output_cm_v, commit 3d95d41).
+     - output_cm_v in every openloop run; listed in doc/opamp.md under open points.
+   * - O3
+     - The plan did not say on which side of Cc the nulling device sits. On the output side its channel follows the output and turns off, and the review's settling error reached 0.3 to 42 %.
+     - serious
+     - Held as built: the nulling device sits between o1 and Cc (size/netlist.tcl). It is sized for gm2·Rz = 2.5 at ss_hot rather than at the corner where it conducts best, because the larger Rz of the first rule left a slow tail at ss_hot (0.08 % at the fall of p2 in the step study).
+     - Test opamp-8.11, the phase margin rows of the size report, and the step study of doc/opamp.md.
+   * - O4
+     - vcmx is set at ss_hot and ff_cold only. At ss, −40 C, 1.62 V the pair's Vgs is 0.2 V higher, and in the review's netlist the tail had 0.131 V against a saturation voltage of 0.146 V, losing 16 % of its current, though settling still held.
+     - minor
+     - None in the rule, because the kit's tables hold only the three locked corners. Our openloop at that crossing gives 113.9 dB on the schematic with the common mode 20 mV above vcm (doc/crossings.md).
+     - The openloop bench at every crossing, both views (doc/crossings.md).
+   * - O5
+     - The slew share s = 0.5 was fitted to a simulation, so a hand comparison of the slew time is circular, and it fits the slow output only: the review's differential output slewed at 0.84 times twice the bare rate. The 25 % margin on the final error is worth about 3 ns.
+     - minor
+     - Kept, and stated as a fit in doc/opamp.md. On the final sizes the slow output slewed at 5.0, 3.6 and 5.1 V/us against 5.7, 5.1 and 6.5 V/us by hand, and the differential error 195 ns after the step was at most 0.00047 %, so the model is pessimistic.
+     - The step study of doc/opamp.md. The settle row comes with the stage.
+   * - O6
+     - The gain moves the input by 1 to 4 uV between set-points, which the default tolerance cannot resolve: the review read 113 dB with the input's sign reversed at reltol 1e-4, 148 dB at 1e-5 and 115 to 117 dB at 1e-6 and 1e-7.
+     - minor
+     - The deck sets reltol to 1e-7, prints the gain of each half of the swing and prints no gain when a half has the wrong sign, so the run fails. The null set-point gives the offset directly. Reproduced on our extracted netlist: the check fired at 1e-5, and 1e-8 does not converge at the preset.
+     - Tests openloop-windows and openloop-servo-sense, and the halved-step and tolerance runs of doc/opamp.md.
+   * - O7
+     - With en low the vbp2 switch, if NMOS only, leaves vbp2 a threshold below vdd and both loads conduct. S3's complementary driver, if not gated, draws about 0.9 uA from a running clock.
+     - minor
+     - vbp2 is gone (O1). S3's driver and the op-amp's complementary clocks are gated by en in the stage.
+     - The standby bench with the stage (its pending row names this case).
+   * - O8
+     - The bias start estimate left out vbp2.
+     - minor
+     - vbp2 is gone; the loads are counted on vbp.
+     - Test opamp-6.7.
+   * - O9
+     - Our first fix of O1 held o1 at the gate voltage of a replica of the second stage at ibias, so the drivers would carry the loads' current with the outputs at vcm. In the preset the outputs sat at 0.68 to 0.81 V at tt (vcm 0.9 V) and 1.21 to 1.26 V at ss, −40 C (vcm 0.81 V): the first stage's imbalance moved the replica's gate node, and a 0.96 um replica does not match 4 um fingers. The sense capacitors were preset 0.1 to 0.4 V wrong and the common mode took more than ten cycles to settle.
+     - serious
+     - Replaced by the load cut of O1.
+     - The openloop bench's common mode at every corner and crossing; the startup_cm row with the stage.
+   * - O10
+     - ibias entered through an NMOS switch with its gate at on. At ss, −40 C, 1.62 V nbias sits at 0.83 V and the switch's threshold with its source there is about as large as its gate drive, so the bench's current source drove the pin to 3.25 V, and a mirror from the reference block would have starved the whole bias. The openloop bench there showed a transfer that was not monotonic, the common mode 66 mV high and 1.10 VDD across the switch.
+     - serious
+     - bias_in is a PMOS (8 um) with its gate at off, which the pin drives from 0.87 V (tt) to 1.03 V (ss, −40 C).
+     - The openloop bench at every crossing on both views (doc/crossings.md), where the pin's voltage (ibias_v) and the stress are printed.
+
