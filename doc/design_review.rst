@@ -257,12 +257,12 @@ The op-amp's design departed from the plan in its preset, its CMFB reference, it
    * - O1
      - The plan turned the output stage off in the preset by pulling the loads' gate line vbp2 to vdd and switched it back onto vbp at release. The line is about 3.2 times the capacitance of vbp, so vbp jumped from 0.59 to 1.51 V at tt, the tail and the loads switched off for about a cycle, both outputs fell by 0.57 V and pulled the summing nodes to −0.20 V (tt) and −0.26 V (ff_cold). With a full-scale first sample S4 saw 1.10 to 1.17 VDD.
      - serious
-     - vbp2 is gone and the loads stay on vbp. The preset cuts each load from vdd through a PMOS switch in its source (cut, 35.7 um, 5 mV drop in operation) and pulls o1 to vss, so the output stage carries nothing while the outputs are held at vcm. Reproduced on our netlist: the outputs sit at vcm within 5 mV during the preset at tt and at ss, −40 C, and the loads' sources snapping back lift vbp by 0.2 V for part of the first cycle.
+     - vbp2 is gone and the loads stay on vbp. The preset cuts each load from vdd through a PMOS switch in its source (cut, 35.7 um, 5 mV drop in operation) and pulls o1 to vss, so the output stage carries nothing while the outputs are held at vcm. Reproduced on our netlist: the outputs sit at vcm within 5 mV during the preset at tt and at ss, −40 C, and the loads' sources snapping back lift vbp by 0.2 V for part of the first cycle (the openloop deck of commit 6c7adab on the schematic, its waveforms read outside the project).
      - The startup bench with a full-scale sample in the first integration after the preset, judged by stress_startup, comes with the stage (its pending row names this case).
    * - O2
      - Once the refresh capacitors settle, the output common mode sits where the top loads' current balances the folds, whatever the CMFB's gain: 15 to 45 mV from vcm over five corners in the review's netlist.
      - minor
-     - None yet. The startup_cm row judges the common mode against its own settled value. Ours sits 6 to 20 mV from vcm on the schematic at every corner and crossing, and 29 to 35 mV above it after extraction (openloop, output_cm_v, commit 3d95d41).
+     - None yet. The startup_cm row judges the common mode against its own settled value. Ours sits within 20 mV of vcm on the schematic at every corner and crossing, and 13 to 66 mV above it after extraction, the most at ss, −40 C (openloop, output_cm_v, commit 6c7adab).
      - output_cm_v in every openloop run; listed in doc/opamp.md under open points.
    * - O3
      - The plan did not say on which side of Cc the nulling device sits. On the output side its channel follows the output and turns off, and the review's settling error reached 0.3 to 42 %.
@@ -272,7 +272,7 @@ The op-amp's design departed from the plan in its preset, its CMFB reference, it
    * - O4
      - vcmx is set at ss_hot and ff_cold only. At ss, −40 C, 1.62 V the pair's Vgs is 0.2 V higher, and in the review's netlist the tail had 0.131 V against a saturation voltage of 0.146 V, losing 16 % of its current, though settling still held.
      - minor
-     - None in the rule, because the kit's tables hold only the three locked corners. Our openloop at that crossing gives 113.9 dB on the schematic with the common mode 20 mV above vcm (doc/crossings.md).
+     - None in the rule, because the kit's tables hold only the three locked corners. Our openloop at that crossing gives 113.9 dB on the schematic and 105.6 dB extracted, with the common mode 20 and 66 mV above vcm (doc/crossings.md, commit 6c7adab).
      - The openloop bench at every crossing, both views (doc/crossings.md).
    * - O5
      - The slew share s = 0.5 was fitted to a simulation, so a hand comparison of the slew time is circular, and it fits the slow output only: the review's differential output slewed at 0.84 times twice the bare rate. The 25 % margin on the final error is worth about 3 ns.
@@ -300,7 +300,7 @@ The op-amp's design departed from the plan in its preset, its CMFB reference, it
      - Replaced by the load cut of O1.
      - The openloop bench's common mode at every corner and crossing; the startup_cm row with the stage.
    * - O10
-     - ibias entered through an NMOS switch with its gate at on. At ss, −40 C, 1.62 V nbias sits at 0.83 V and the switch's threshold with its source there is about as large as its gate drive, so the bench's current source drove the pin to 3.25 V, and a mirror from the reference block would have starved the whole bias. The openloop bench there showed a transfer that was not monotonic, the common mode 66 mV high and 1.10 VDD across the switch.
+     - ibias entered through an NMOS switch with its gate at on. At ss, −40 C, 1.62 V nbias sits at 0.83 V and the switch's threshold with its source there is about as large as its gate drive, so the bench's current source drove the pin to 3.25 V, and a mirror from the reference block would have starved the whole bias. The openloop bench there showed a transfer that was not monotonic, the common mode 66 mV high and 1.09 to 1.10 VDD across the switch.
      - serious
      - bias_in is a PMOS (8 um) with its gate at off, which the pin drives from 0.87 V (tt) to 1.03 V (ss, −40 C).
      - The openloop bench at every crossing on both views (doc/crossings.md), where the pin's voltage (ibias_v) and the stress are printed.

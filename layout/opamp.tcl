@@ -49,14 +49,6 @@ interp alias {} ::opamp_tile::paint_rect {} ::paint::rect
 interp alias {} ::opamp_tile::snap {} ::paint::snap
 
 # INPUT
-proc ::opamp_tile::project_path {value} {
-    variable root
-    if {[file pathtype $value] eq "relative"} {
-        return [file join $root $value]
-    }
-    return $value
-}
-
 proc ::opamp_tile::read_sizes {path devices caps} {
     set sizes [::dicts::load $path sizes]
     if {![dict exists $sizes kit] || [dict get $sizes kit] ne "sky130"} {
@@ -122,26 +114,13 @@ proc ::opamp_tile::main {} {
     variable top_clear
     variable ports
     variable partial
-    global env
 
-    set sizes_path [project_path build/sky130/sizes.tcl]
-    if {[info exists env(OPAMP_SIZES)]} {
-        set sizes_path [project_path $env(OPAMP_SIZES)]
-    }
-    set out_dir [project_path build/sky130/layout]
-    if {[info exists env(OPAMP_OUT)]} {
-        set out_dir [project_path $env(OPAMP_OUT)]
-    }
-    if {[tech name] ne "sky130A"} {
-        error "Magic has loaded technology [tech name], not sky130A"
-    }
-    box values 0 0 1um 1um
-    if {[box width] != 200} {
-        error "Magic's internal grid is not 0.005 um"
-    }
+    source [file join $root layout paint.tcl]
+    set sizes_path [::paint::setting $root OPAMP_SIZES build/sky130/sizes.tcl]
+    set out_dir [::paint::setting $root OPAMP_OUT build/sky130/layout]
+    ::paint::check_magic
 
     source [file join $root size netlist.tcl]
-    source [file join $root layout paint.tcl]
     source [file join $root layout stubs.tcl]
     source [file join $root layout leaf sky130 switch.tcl]
     source [file join $root layout leaf sky130 boot_cap.tcl]

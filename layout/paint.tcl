@@ -44,3 +44,28 @@ proc ::paint::clear_dates {path} {
     puts -nonewline $channel $data
     close $channel
 }
+
+# A path from the environment variable, or the default, relative to the
+# project root unless absolute.
+proc ::paint::setting {root name default} {
+    global env
+    set value $default
+    if {[info exists env($name)]} {
+        set value $env($name)
+    }
+    if {[file pathtype $value] eq "relative"} {
+        return [file join $root $value]
+    }
+    return $value
+}
+
+proc ::paint::check_magic {} {
+    if {[tech name] ne "sky130A"} {
+        error "Magic has loaded technology [tech name], not sky130A"
+    }
+    box values 0 0 1um 1um
+    if {[box width] != 200} {
+        error "Magic's internal grid is not 0.005 um"
+    }
+}
+

@@ -24,14 +24,6 @@ interp alias {} ::tile::stubs {} ::stubs::draw
 interp alias {} ::tile::clear_dates {} ::paint::clear_dates
 
 # INPUT
-proc ::tile::project_path {value} {
-    variable root
-    if {[file pathtype $value] eq "relative"} {
-        return [file join $root $value]
-    }
-    return $value
-}
-
 proc ::tile::read_sizes {path} {
     set sizes [::dicts::load $path sizes]
     if {![dict exists $sizes kit] || [dict get $sizes kit] ne "sky130"} {
@@ -84,26 +76,13 @@ proc ::tile::main {} {
     variable root
     variable cap_gap
     variable partial
-    global env
 
-    set sizes_path [project_path build/sky130/sizes.tcl]
-    if {[info exists env(BOOT_SWITCH_SIZES)]} {
-        set sizes_path [project_path $env(BOOT_SWITCH_SIZES)]
-    }
-    set out_dir [project_path build/sky130/layout]
-    if {[info exists env(BOOT_SWITCH_OUT)]} {
-        set out_dir [project_path $env(BOOT_SWITCH_OUT)]
-    }
-    if {[tech name] ne "sky130A"} {
-        error "Magic has loaded technology [tech name], not sky130A"
-    }
-    box values 0 0 1um 1um
-    if {[box width] != 200} {
-        error "Magic's internal grid is not 0.005 um"
-    }
+    source [file join $root layout paint.tcl]
+    set sizes_path [::paint::setting $root BOOT_SWITCH_SIZES build/sky130/sizes.tcl]
+    set out_dir [::paint::setting $root BOOT_SWITCH_OUT build/sky130/layout]
+    ::paint::check_magic
 
     source [file join $root size dicts.tcl]
-    source [file join $root layout paint.tcl]
     source [file join $root layout stubs.tcl]
     source [file join $root layout leaf sky130 switch.tcl]
     source [file join $root layout leaf sky130 boot_cap.tcl]

@@ -257,13 +257,18 @@ proc ::netlist::template {name} {
     return [::dicts::text [file join $root benches $name]]
 }
 
-proc ::netlist::ron_bench {spec} {
-    foreach key {fclk nonoverlap edge} {
-        if {![dict exists $spec $key]} {
-            error "garbled spec: no $key"
+# Each key must be in the dict and a positive number.
+proc ::netlist::require {values keys what} {
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            error "garbled $what: no $key"
         }
-        number [dict get $spec $key] $key
+        number [dict get $values $key] $key
     }
+}
+
+proc ::netlist::ron_bench {spec} {
+    require $spec {fclk nonoverlap edge} spec
     set period [expr {1.0 / [dict get $spec fclk]}]
     set edge [dict get $spec edge]
     set width [expr {$period / 2 - [dict get $spec nonoverlap] - $edge}]
@@ -319,18 +324,8 @@ proc ::netlist::ron_bench {spec} {
 proc ::netlist::openloop_bench {spec sizes} {
     variable hold
     variable average
-    foreach key {fclk nonoverlap edge} {
-        if {![dict exists $spec $key]} {
-            error "garbled spec: no $key"
-        }
-        number [dict get $spec $key] $key
-    }
-    foreach key {vcmx ibias load_cap} {
-        if {![dict exists $sizes $key]} {
-            error "garbled sizes: no $key"
-        }
-        number [dict get $sizes $key] $key
-    }
+    require $spec {fclk nonoverlap edge} spec
+    require $sizes {vcmx ibias load_cap} sizes
     set period [expr {1.0 / [dict get $spec fclk]}]
     set edge [dict get $spec edge]
     set width [expr {$period / 2 - [dict get $spec nonoverlap] - $edge}]

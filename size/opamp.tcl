@@ -132,30 +132,33 @@ proc size::at_gm_id {rows target} {
     error "gm/Id $target is outside the characterised table"
 }
 
-proc size::at_density {rows density} {
+# The point where a rising column of the table reaches a value, found
+# between the two rows around it; the density is interpolated on a log scale.
+proc size::at_rising {rows column value what} {
+    set logarithmic [expr {$column == 1}]
     for {set index 0} {$index < [llength $rows] - 1} {incr index} {
         set low [lindex $rows $index]
         set high [lindex $rows [expr {$index + 1}]]
-        set j0 [lindex $low 1]
-        set j1 [lindex $high 1]
-        if {$j0 <= $density && $density <= $j1 && $j0 < $j1} {
-            return [between $low $high [expr {(log($density) - log($j0)) / (log($j1) - log($j0))}]]
+        set x0 [lindex $low $column]
+        set x1 [lindex $high $column]
+        if {$x0 <= $value && $value <= $x1 && $x0 < $x1} {
+            if {$logarithmic} {
+                set fraction [expr {(log($value) - log($x0)) / (log($x1) - log($x0))}]
+            } else {
+                set fraction [expr {double($value - $x0) / ($x1 - $x0)}]
+            }
+            return [between $low $high $fraction]
         }
     }
-    error "current density $density A/um is outside the characterised table"
+    error "$what is outside the characterised table"
+}
+
+proc size::at_density {rows density} {
+    return [at_rising $rows 1 $density "current density $density A/um"]
 }
 
 proc size::at_vgs {rows vgs} {
-    for {set index 0} {$index < [llength $rows] - 1} {incr index} {
-        set low [lindex $rows $index]
-        set high [lindex $rows [expr {$index + 1}]]
-        set v0 [lindex $low 0]
-        set v1 [lindex $high 0]
-        if {$v0 <= $vgs && $vgs <= $v1 && $v0 < $v1} {
-            return [between $low $high [expr {double($vgs - $v0) / ($v1 - $v0)}]]
-        }
-    }
-    error "Vgs $vgs V is outside the characterised table"
+    return [at_rising $rows 0 $vgs "Vgs $vgs V"]
 }
 
 # Saturation voltage read from gm/Id, 2/(gm/Id): square law in strong
@@ -814,7 +817,8 @@ proc size::opamp_report {kit sizes predicted design vcmx} {
     set corners [list $sizing_corner $typical_corner ff_cold]
     set lines [list "" "OP-AMP" \
         "Cc chosen from the grid for the least supply current, at least [format %.1f [expr {[dict get $design least_cc] * 1e15}]] fF for noise." \
-        "ibias [format %.2f [expr {$ibias * 1e6}]] uA, vcmx $vcmx V." "" \
+        "ibias [format %.2f [expr {$ibias * 1e6}]] uA, vcmx $vcmx V." \
+        "doc/opamp.md sets these figures against the openloop bench and a step study." "" \
         [format "%-12s %9s %6s %4s" device "w (um)" "l (um)" nf]]
     foreach key {input tail sink ncas top pcas driver load null bias_diode vbp_sink vbp_diode vbnc_source
             vbnc_diode vbpc_sink vbpc_diode top_diode top_sink cmfb} {

@@ -121,28 +121,8 @@ proc ::row_leaf::draw {sizes cell name devices options} {
         set well [expr {$group ne "vss"}]
         set group_left $cursor
         set cursor [expr {$cursor + ($well ? $well_margin : 0.2)}]
-        set lowest $top_line
-        dict for {device_name geometry} $placed {
-            if {[dict get $geometry group] ne $group} {
-                continue
-            }
-            set center_x [expr {$cursor - [dict get $geometry left]}]
-            set center_y [expr {$top_line - [dict get $geometry top]}]
-            box values [units $center_x]i [units $center_y]i \
-                [units $center_x]i [units $center_y]i
-            getcell [dict get $geometry cell] child 0 0 parent \
-                [units $center_x]i [units $center_y]i
-            lassign [dict get $geometry nets] drain gate source
-            lappend columns [list [expr {$center_x + [dict get $geometry gate_x]}] \
-                [expr {$center_y + [dict get $geometry gate_y]}] $gate]
-            lappend columns [list $center_x \
-                [expr {$center_y + [dict get $geometry middle]}] $drain]
-            lappend columns [list [expr {$center_x + [dict get $geometry source_x]}] \
-                [expr {$center_y + [dict get $geometry source_y]}] $source]
-            set lowest [expr {min($lowest, $center_y + [dict get $geometry bottom])}]
-            set cursor [expr {$center_x + [dict get $geometry right] + 0.4}]
-        }
-        set slots_right [expr {$cursor - 0.4}]
+        lassign [::switch_leaf::place_group $placed $group $cursor $top_line] group_columns lowest slots_right
+        lappend columns {*}$group_columns
         set cursor $slots_right
 
         # N-WELL

@@ -145,6 +145,36 @@ proc ::switch_leaf::device_size {sizes key {cell boot_switch}} {
     return [list $finger $length $fingers]
 }
 
+# Places a group's devices left to right from the cursor, their tops on the
+# line. Returns the metal3 columns of their pads, the lowest bottom and the
+# right edge of the last slot.
+proc ::switch_leaf::place_group {placed group cursor top_line} {
+    set columns {}
+    set lowest $top_line
+    dict for {device_name geometry} $placed {
+        if {[dict get $geometry group] ne $group} {
+            continue
+        }
+        set center_x [expr {$cursor - [dict get $geometry left]}]
+        set center_y [expr {$top_line - [dict get $geometry top]}]
+        box values [units $center_x]i [units $center_y]i \
+            [units $center_x]i [units $center_y]i
+        getcell [dict get $geometry cell] child 0 0 parent \
+            [units $center_x]i [units $center_y]i
+        lassign [dict get $geometry nets] drain gate source
+        lappend columns [list [expr {$center_x + [dict get $geometry gate_x]}] \
+            [expr {$center_y + [dict get $geometry gate_y]}] $gate]
+        lappend columns [list $center_x \
+            [expr {$center_y + [dict get $geometry middle]}] $drain]
+        lappend columns [list [expr {$center_x + [dict get $geometry source_x]}] \
+            [expr {$center_y + [dict get $geometry source_y]}] $source]
+        set lowest [expr {min($lowest, $center_y + [dict get $geometry bottom])}]
+        set cursor [expr {$center_x + [dict get $geometry right] + 0.4}]
+    }
+    set slots_right [expr {$cursor - 0.4}]
+    return [list $columns $lowest $slots_right]
+}
+
 # DEVICE GEOMETRY
 # The generator stretches a multi-finger device to an effective length of
 # 0.185 um between its contact columns. It is given 0.19 instead, which
@@ -337,28 +367,8 @@ proc ::switch_leaf::draw {sizes name} {
             substrate {set cursor [expr {$cursor + 0.2}]}
             default   {set cursor [expr {$cursor + 1.2}]}
         }
-        set lowest $top_line
-        dict for {device_name geometry} $placed {
-            if {[dict get $geometry group] ne $group} {
-                continue
-            }
-            set center_x [expr {$cursor - [dict get $geometry left]}]
-            set center_y [expr {$top_line - [dict get $geometry top]}]
-            box values [units $center_x]i [units $center_y]i \
-                [units $center_x]i [units $center_y]i
-            getcell [dict get $geometry cell] child 0 0 parent \
-                [units $center_x]i [units $center_y]i
-            lassign [dict get $geometry nets] drain gate source
-            lappend columns [list [expr {$center_x + [dict get $geometry gate_x]}] \
-                [expr {$center_y + [dict get $geometry gate_y]}] $gate]
-            lappend columns [list $center_x \
-                [expr {$center_y + [dict get $geometry middle]}] $drain]
-            lappend columns [list [expr {$center_x + [dict get $geometry source_x]}] \
-                [expr {$center_y + [dict get $geometry source_y]}] $source]
-            set lowest [expr {min($lowest, $center_y + [dict get $geometry bottom])}]
-            set cursor [expr {$center_x + [dict get $geometry right] + 0.4}]
-        }
-        set slots_right [expr {$cursor - 0.4}]
+        lassign [place_group $placed $group $cursor $top_line] group_columns lowest slots_right
+        lappend columns {*}$group_columns
 
         switch -- $group {
             isolated {

@@ -2,9 +2,9 @@
 
 prasc sizes, draws and signs off a switched-capacitor integrator stage for a burst-powered audio delta-sigma loop (20 kHz band, fclk = 2.56 MHz, OSR 64). The stage is a fully differential SC integrator with coefficient a1 = Cs/Ci = 0.8587, whose input is sampled by clock-bootstrapped switches. It is built on SKY130 at 1.8 V and on SG13G2 at 1.2 V from the same Tcl sources.
 
-size/size.tcl turns the locked specification (spec/KIT.tcl) and a dict of kit parameters (size/kits/KIT.tcl, characterised from the kit's own models by size/characterise.tcl) into device sizes and a report of the predicted figures. size/netlist.tcl writes the schematic netlists and the ngspice testbenches from those sizes. Magic Tcl scripts under layout/ draw every leaf cell from the same sizes, with Magic's own device generators and our own wiring, wells and guard rings, and layout/tile.tcl assembles the cells and writes GDS.
+size/size.tcl turns the locked specification (spec/KIT.tcl) and a dict of kit parameters (size/kits/KIT.tcl, characterised from the kit's own models by size/characterise.tcl) into device sizes and a report of the predicted figures. The op-amp's equations are in size/opamp.tcl and the capacitors' in size/caps.tcl. size/netlist.tcl writes the schematic netlists and the ngspice testbenches from those sizes. Magic Tcl scripts under layout/ draw every leaf cell from the same sizes, with Magic's own device generators and our own wiring, wells and guard rings, and layout/tile.tcl and layout/opamp.tcl assemble the boot_switch and opamp cells and write GDS.
 
-The first cell built is the bootstrapped sampling switch on SKY130 (doc/boot_switch.md). The op-amp, the capacitor array, the whole stage and the SG13G2 kit follow. Everything that is not built or not met yet is listed in signoff/pending, which `make test` prints.
+The cells built so far are the bootstrapped sampling switch (doc/boot_switch.md) and the op-amp (doc/opamp.md) on SKY130. The capacitor array, the whole stage and the SG13G2 kit follow. Everything that is not built or not met yet is listed in signoff/pending, which `make test` prints.
 
 ## Use
 
@@ -22,6 +22,7 @@ The unit tests (tcltest, under tests/) close with a line 'N passed, N failed'. A
 | document | contents |
 |---|---|
 | doc/boot_switch.md | the bootstrapped switch, its sizing and its signed-off figures |
+| doc/opamp.md | the op-amp, its sizing and its figures |
 | doc/design_review.rst | the cases found by the design reviews, with their fixes and covers |
 | doc/crossings.md | the shortest benches at the corner crossings, run outside CI |
 | doc/ci_time.md | the time of a CI run on two cores |

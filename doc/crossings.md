@@ -58,4 +58,20 @@ The first cell (commit 5f2ab55) met every row on its extracted netlist but not o
 | ff_caps_high | 1.347 | 1.036 | 1.043 |
 | limit | 1.1 | 1.1 | 1.1 |
 
-The op-amp, the capacitor array and the stage are not built yet, and their crossings stand in signoff/pending.
+## Op-amp
+
+The openloop bench on opamp, from `signoff sim signoff/crossings_sky130.toml openloop` and the same command with `--schematic`, on the tree of commit 6c7adab with the sizes in doc/opamp.md. The gain row holds everywhere, and no device sees more than 1.002 VDD.
+
+| crossing | gain, schematic (dB) | gain, extracted (dB) | output common mode − vcm, schematic (mV) | extracted (mV) | ibias pin (V) | vdd and ibias current, extracted (uA) |
+|---|---|---|---|---|---|---|
+| tt, for reference | 111.3 | 111.3 | −6 | +32 | 0.87 | 129.3 |
+| ss_cold | 113.9 | 105.6 | +20 | +66 | 1.03 | 129.1 |
+| ff_hot_low | 108.2 | 108.6 | −16 | +13 | 0.75 | 125.0 |
+| ss_caps_low | 105.9 | 106.0 | +3 | +46 | 0.82 | 129.2 |
+| ss_cold_caps_high | 120.4 | 105.4 | +20 | +63 | 1.03 | 129.1 |
+| ff_caps_high | 113.8 | 113.2 | −15 | +19 | 0.95 | 128.2 |
+| limit | 60 | 60 | | | | |
+
+The first run of the op-amp at the crossings (the tree of commit 0c04dd0) failed at ss_cold and ss_cold_caps_high. The transfer was not monotonic, the halves of the swing gave gains of opposite sign at ss_cold_caps_high, and 1.09 to 1.10 VDD lay across the NMOS that then let ibias into the bias diode, because that device could no longer pass ibias and the bench's source drove the pin to 3.25 V. bias_in is now a PMOS (design review, case O10), and both crossings stay in signoff/crossings_sky130.toml for this bench.
+
+The capacitor array and the stage are not built yet, and their crossings stand in signoff/pending.

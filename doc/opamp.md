@@ -28,7 +28,8 @@ Every device of a half appears once for p and once for n. The input pair drains 
 | top | PMOS, L 2 | vdd to top, gate vbt | I_tail/2 each at balance |
 | pcas | PMOS, L 0.5 | top to o1, gate vbpc | cascode of the top load |
 | driver | NMOS, L 0.5 | out to vss, gate o1 | second stage |
-| load | PMOS, L 2 | vdd to out, gate vbp | second-stage load |
+| load | PMOS, L 2 | supply to out, gate vbp | second-stage load |
+| cut | PMOS, L 0.15 | vdd to supply, gate preset | cuts the load in the preset |
 | null | NMOS, L 0.15 | o1 to comp, gate vdd | nulling resistor in triode |
 | comp_cap | MIM | comp (top plate) to out | Cc |
 | sense_cap | MIM | ctl (top plate) to out | CMFB sense |
@@ -39,13 +40,12 @@ Every device of a half appears once for p and once for n. The input pair drains 
 | cmfb | NMOS, L 2 | vbt to vss, gate ctl | CMFB current, 4·ibias at ctl = nbias |
 | top_sink | NMOS, L 2 | vbt to vss, gate nbias | fixed part of the top loads' current |
 | top_diode | PMOS diode, L 2 | vbt | sets the top loads |
-| bias_in | NMOS | ibias to nbias, gate on | opens the pin in power-down |
+| bias_in | PMOS | ibias to nbias, gate off | opens the pin in power-down |
 | bias_diode | NMOS diode, L 2 | nbias | reference of every NMOS mirror |
 | vbp_sink, vbp_diode | NMOS, PMOS diode, L 2 | vbp | reference of every PMOS mirror |
 | vbnc_source, vbnc_diode | PMOS, NMOS diode | vbnc | NMOS cascode gate |
 | vbpc_sink, vbpc_diode | NMOS, PMOS diode | vbpc | PMOS cascode gate |
-| replica_source, replica_diode | PMOS, NMOS diode, L 0.5 | vbn2 | second stage at ibias, for the preset |
-| clamp | NMOS | o1 to vbn2, gate preset | holds o1 during the preset |
+| clamp | NMOS | o1 to vss, gate preset | turns the driver off in the preset |
 | hold_n, hold_p | transmission gate | out to vcm on preset | holds the outputs during the preset |
 | ctl_preset | NMOS | ctl to nbias, gate preset | presets the CMFB |
 | off_n, off_p, on_n, on_p | inverters | off = NOT en, on = NOT off | the enable gate |
@@ -58,9 +58,11 @@ During the integration phase the first stage steers the tail current between the
 
 The CMFB senses the output common mode on ctl through the two sense capacitors. Each refresh capacitor is charged to vcm − nbias during p2 and placed between its output and ctl during p1, so ctl sits at nbias when the outputs are at vcm. The cmfb device on ctl adds to the fixed top_sink current in the top loads' diode, so a rising common mode raises the top loads' current, raises o1 and turns the drivers harder on. The loop runs through both stages and is negative.
 
-The preset takes the first full clock cycle after en rises. ctl is tied to nbias, the outputs are tied to vcm and o1 is held at vbn2, the gate voltage of a replica of the second stage at ibias. The drivers then carry about the loads' current, so almost nothing flows into vcm, and Ci is emptied of the charge that the last burst left on it (second review of the plan, case 1). At release every node starts at its operating point.
+The preset takes the first full clock cycle after en rises. ctl is tied to nbias and the outputs to vcm, o1 is pulled to vss and cut opens each load's source, so the output stage carries nothing and the outputs sit at vcm. The sense capacitors then hold vcm − nbias, and Ci is emptied of the charge that the last burst left on it (second review of the plan, case 1). At release the loads' sources return to vdd, which lifts vbp by about 0.2 V for part of the first cycle, and o1 rises with the outputs through Cc until the drivers take the loads' current.
 
-With en low, off is high and on is low. nbias, vbnc and ctl are pulled to vss, vbp, vbpc and vbt are pulled to vdd, and bias_in opens the ibias pin. Every branch hangs off those lines, so no DC path is left. The replica branch is off with vbp. The op-amp's clock and preset inputs are gated with en in the stage, so clocks that keep running draw nothing here.
+With en low, off is high and on is low. nbias, vbnc and ctl are pulled to vss, vbp, vbpc and vbt are pulled to vdd, and bias_in opens the ibias pin. Every branch hangs off those lines, so no DC path is left. The op-amp's clock and preset inputs are gated with en in the stage, so clocks that keep running draw nothing here.
+
+bias_in is a PMOS because the pin must pass ibias at every corner. An NMOS with its gate at on, as first drawn, has its source at nbias (0.83 V at ss, −40 C, 1.62 V), where its threshold with body effect is about as large as its gate drive, and at that crossing the bench's current source drove the pin to 3.25 V (design review, case O10). With the PMOS the pin sits between 0.75 and 1.03 V at every corner and crossing.
 
 ## Sizing
 
@@ -75,8 +77,9 @@ size/opamp.tcl sizes the op-amp at ss_hot with the capacitors high, from gm/Id t
 - Rz is sized for gm2·Rz = 2.5 at ss_hot. Placing the zero on the second pole (gm2·Rz = 1 + C2/Cc, about 5.6) left a tail of 0.08 % at the fall of p2 at ss_hot in the step study, because the device's overdrive collapses as o1 rises while slewing.
 - vcmx is the highest level on a 10 mV grid that leaves the tail its saturation voltage, 2/(gm/Id), and 0.1 V at both ss_hot and ff_cold: 0.31 V.
 - The cascode gates put the fold node 0.1 V over the sink's saturation voltage and the top load's drain 0.1 V under vdd less its own. A bias diode that would fall under 0.42 um runs at more current instead (vbnc: 2.9·ibias).
+- cut drops at most 5 mV at the second stage's current at ss_hot.
 
-Sizes as built (make at commit 0c04dd0, build/sky130/size_report.txt):
+Sizes as built (make at commit 6c7adab, build/sky130/size_report.txt):
 
 | device | W (um) | L (um) | fingers |
 |---|---|---|---|
@@ -88,6 +91,7 @@ Sizes as built (make at commit 0c04dd0, build/sky130/size_report.txt):
 | pcas | 16.4 | 0.5 | 5 |
 | driver | 16.0 | 0.5 | 4 |
 | load | 60.8 | 2.0 | 16 |
+| cut | 35.685 | 0.15 | 9 |
 | null | 1.2 | 0.15 | 1 |
 | cmfb | 3.835 | 2.0 | 1 |
 | top_diode | 18.2 | 2.0 | 5 |
@@ -95,66 +99,70 @@ Sizes as built (make at commit 0c04dd0, build/sky130/size_report.txt):
 | sense_cap | 6.925 x 6.925 | | 100 fF at tt |
 | refresh_cap | 3.39 x 3.39 | | |
 
-The currents follow from the mirrors: ibias 2.5 uA, tail 11.2 uA, each second stage 41.8 uA, and 135.8 uA into vdd and ibias in all.
+The currents follow from the mirrors: ibias 2.5 uA, tail 11.2 uA, each second stage 41.8 uA, and 133.3 uA into vdd and ibias in all.
 
 ## Results
 
-Hand figures from the size report at commit 0c04dd0. Extracted figures from `signoff run signoff/sc_integrator_sky130.toml` on the tree of commit 0c04dd0. The phase margin comes from a scratch deck outside the project: the op-amp's netlist with the CMFB replaced by an ideal continuous one (ctl = nbias + output common mode − vcm), its outputs loaded by 0.5 pF and by Ci in series with Cs + Cp, and the loop gain read at the far plate of Ci.
+Hand figures come from the size report, and the schematic and extracted figures from the openloop bench (`signoff sim ... --schematic` and `signoff run signoff/sc_integrator_sky130.toml`), all at commit 6c7adab. The crossover and phase margin come from a scratch deck outside the project: the op-amp's netlist with the CMFB replaced by an ideal continuous one (ctl = nbias + output common mode − vcm), its outputs loaded by 0.5 pF and by Ci in series with Cs + Cp, and the loop gain read at the far plate of Ci.
 
 | figure | corner | hand | schematic | extracted |
 |---|---|---|---|---|
-| DC gain (dB) | tt | 97.6 | 113.3 | 112.9 |
-| | ss_hot | 89.2 | 108.0 | 107.6 |
-| | ff_cold | 106.7 | 114.3 | 113.5 |
-| loop crossover (MHz) | tt | 15.1 | 13.8 | 13.0 |
-| | ss_hot | 11.7 | 11.0 | 10.5 |
-| | ff_cold | 21.1 | 19.0 | 17.8 |
-| phase margin (deg) | tt | 67.2 | 66.6 | 64.6 |
-| | ss_hot | 75.6 | 80.8 | 78.7 |
-| | ff_cold | 60.9 | 59.8 | 57.7 |
-| vdd and ibias current (uA) | tt | 135.8 | 135.3 | 135.3 |
-| | ss_hot | 135.8 | 135.6 | 135.5 |
-| | ff_cold | 135.8 | 134.1 | 134.0 |
-| output common mode (V) | tt, vcm 0.90 | | 0.877 | 0.919 |
-| | ss_hot, vcm 0.81 | | 0.795 | 0.834 |
-| | ff_cold, vcm 0.99 | | 0.962 | 1.010 |
+| DC gain (dB) | tt | 97.6 | 111.3 | 111.3 |
+| | ss_hot | 89.2 | 105.8 | 105.9 |
+| | ff_cold | 106.7 | 113.6 | 112.8 |
+| loop crossover (MHz) | tt | 15.1 | 13.7 | 13.0 |
+| | ss_hot | 11.7 | 10.9 | 10.4 |
+| | ff_cold | 21.1 | 18.9 | 17.7 |
+| phase margin (deg) | tt | 67.2 | 65.9 | 63.8 |
+| | ss_hot | 75.6 | 79.5 | 77.4 |
+| | ff_cold | 60.9 | 59.1 | 56.9 |
+| vdd and ibias current (uA) | tt | 133.3 | 129.3 | 129.3 |
+| | ss_hot | 133.3 | 129.2 | 129.2 |
+| | ff_cold | 133.3 | 128.2 | 128.2 |
+| output common mode (V) | tt, vcm 0.90 | | 0.894 | 0.932 |
+| | ss_hot, vcm 0.81 | | 0.812 | 0.845 |
+| | ff_cold, vcm 0.99 | | 0.976 | 1.019 |
+| ibias pin (V) | tt | | 0.868 | 0.868 |
+| | ss_hot | | 0.822 | 0.822 |
+| | ff_cold | | 0.947 | 0.947 |
 
-The gain row (60 dB at tt, ss_hot and ff_cold after extraction) holds with more than 45 dB to spare. The DC gain of the hand model is 16 dB low at tt, because it reads gds from the tables at 0.25 V or VDD/2 rather than at each device's own drain voltage.
+The gain row (60 dB at tt, ss_hot and ff_cold after extraction) holds with more than 45 dB to spare. The DC gain of the hand model is 14 dB low at tt, because it reads gds from the tables at 0.25 V or VDD/2 rather than at each device's own drain voltage. The largest |Vgs| or |Vgd| in the bench is 1.0014 VDD (extracted, ff_cold).
 
-The offset over the 30 fixed seeds at tt (stretch row, at most 5 mV) is printed by the same run: from 0.019 to 6.50 mV on the extracted netlist, with 2 of 30 seeds above 5 mV. The schematic netlist gives 0.23 to 13.27 mV with 12 seeds above (`signoff sim signoff/sc_integrator_sky130.toml openloop --schematic`). The seeds fall on other devices in the two netlists, so the two sets are two draws of the same spread. An estimate with equal mismatch coefficients for both device kinds puts the largest share on the fold sinks, whose gm is 1.15 times the input pair's and whose area is 8.6 um² each.
+The offset over the 30 fixed seeds at tt (stretch row, at most 5 mV) is printed by the same run: from 0.006 to 8.90 mV on the extracted netlist, with 2 of 30 seeds above 5 mV. The schematic netlist gives 0.45 to 10.85 mV with 9 seeds above. The seeds fall on other devices in the two netlists, so the two sets are two draws of the same spread. An estimate with equal mismatch coefficients for both device kinds puts the largest share on the fold sinks, whose gm is 1.16 times the input pair's and whose area is 8.6 um² each.
 
-The hand figures were compared with the schematic openloop transient at tt once, by printing each group's operating point at its end.
+The hand figures were compared with the schematic openloop transient at tt once, by averaging each group's operating point over the null set-point (commit 6c7adab).
 
 | group | hand gm (uS) | simulated gm (uS) | difference |
 |---|---|---|---|
-| input pair | 89.6 | 90.6 | −1.1 % |
-| fold sink | 104.9 | 103.0 | +1.9 % |
-| NMOS cascode | 88.9 | 87.1 | +2.1 % |
-| top load | 50.8 | 52.7 | −3.7 % |
-| PMOS cascode | 90.0 | 99.0 | −9.1 % |
-| second stage | 660.8 | 659.0 | +0.3 % |
-| second-stage load | 377.5 | 380.5 | −0.8 % |
-| tail | 101.5 | 103.3 | −1.7 % |
+| input pair | 89.6 | 90.7 | −1.3 % |
+| fold sink | 104.9 | 105.0 | −0.2 % |
+| NMOS cascode | 88.9 | 92.4 | −3.8 % |
+| top load | 50.8 | 53.2 | −4.6 % |
+| PMOS cascode | 90.0 | 100.0 | −10.0 % |
+| second stage | 660.8 | 614.6 | +7.5 % |
+| second-stage load | 377.5 | 370.2 | +2.0 % |
+| tail | 101.5 | 103.4 | −1.8 % |
 
-The tail carries 11.27 uA against 11.23 uA by hand. The PMOS cascode carries 6.14 uA against 5.61 uA, because the CMFB has raised the top loads to balance the folds.
+The tail carries 11.29 uA against 11.23 uA by hand, and each second stage 38.9 uA against 41.8 uA. The folded branch carries 6.21 uA against 5.61 uA, because the CMFB has raised the top loads to balance the folds.
 
-The slewing of the hand model was set against the step study on the final sizes (scratch deck outside the project, schematic netlist, ideal continuous CMFB, a step of 0.3 VDD on each side through Cs). The slow output slewed at 5.1, 3.6 and 5.3 V/us at tt, ss_hot and ff_cold against 5.7, 5.1 and 6.5 V/us by hand, and the fast output at 13 to 15 V/us. The differential error 195 ns after the step was 0.00007 %, 0.00048 % and 0.00007 %, well inside the 0.08 % that size.tcl designs for. The hand model is therefore pessimistic for the differential output, which the settle row of the stage will judge.
+The slewing of the hand model was set against a step study on the same netlist (scratch deck outside the project, schematic netlist, ideal continuous CMFB, a step of 0.3 VDD on each side through Cs). The slow output slewed at 5.0, 3.6 and 5.1 V/us at tt, ss_hot and ff_cold against 5.7, 5.1 and 6.5 V/us by hand, and the fast output at 12 to 14 V/us. The differential error 195 ns after the step was 0.00025, 0.00047 and 0.00039 %, well inside the 0.08 % that size.tcl designs for. The hand model is therefore pessimistic for the differential output, which the settle row of the stage will judge.
 
 ## The openloop bench
 
 benches/openloop.sp runs the op-amp clocked, with the CMFB running, one period of preset and then three set-points of the differential output: +0.2 VDD, 0 and −0.2 VDD, three periods each. An ideal servo in the bench sets the differential input to 0.5 times the distance of the output from its set-point, and holds both inputs at vcmx. The gain comes from the outer set-points, and the offset is the input at the null set-point, each averaged over the last period of its set-point. Each half of the swing also gives its own gain. If either half has the wrong sign, no gain is printed and the run fails, which happened at reltol 1e-5.
 
-The input moves by about a microvolt between the set-points, so the deck sets reltol to 1e-7. On the extracted netlist at tt the gain read 114.8 dB at 1e-6 and 112.9 dB at 1e-7, and at 1e-8 the run stopped at the preset with a time step too small. Halving the maximum step from 2 ns to 1 ns moved the gain from 112.864 to 112.851 dB, and left the offset of seed 29 at 6.49928 mV (design review DR13).
+The input moves by about a microvolt between the set-points, so the deck sets reltol to 1e-7. On the extracted netlist of commit 0c04dd0 at tt the gain read 114.8 dB at 1e-6 and 112.9 dB at 1e-7, the check fired at 1e-5, and at 1e-8 the run stopped at the preset with a time step too small. At commit 6c7adab, halving the maximum step from 2 ns to 1 ns moved the extracted gain at tt from 111.290 to 111.303 dB, and left the offset of seed 13 at 8.8975 mV (design review DR13).
 
-The signoff run at commit 0c04dd0 took 19.4 CPU minutes (4 minutes of wall time on 8 cores), against under 4 CPU minutes before the op-amp, and the 33 runs of this bench make most of the difference.
+The signoff run at commit 6c7adab took 20.0 CPU minutes (4.1 minutes of wall time on 8 cores, shared with another simulation for part of the run), against under 4 CPU minutes before the op-amp, and the 33 runs of this bench make most of the difference.
 
 ## Layout
 
-Each half is one row of devices in groups from its outer edge inward: the substrate NMOS, the PMOS in the vdd n-well, and the input device in an n-well of its own on tail. A channel of metal2 tracks runs above the row, and the half's three MIM capacitors sit above the channel. The two halves are mirrored about the centre column, which holds every shared device in one row. One p+ ring on vss closes around the whole cell, and the ports are metal2 pins at the track ends. The cell is 332.7 x 50.7 um, 16,977 um² as signoff measures it, with 1,290 fF of extracted wiring. The input devices sit at the inner edge of each half, about 90 um apart, so a gradient across the cell adds to the offset, which the seeds of the offset row do not show.
+Each half is one row of devices in groups from its outer edge inward: the substrate NMOS, the PMOS in the vdd n-well, and the input device in an n-well of its own on tail. A channel of metal2 tracks runs above the row, and the half's three MIM capacitors sit above the channel. The two halves are mirrored about the centre column, which holds every shared device in one row. One p+ ring on vss closes around the whole cell, and the ports are metal2 pins at the track ends. The cell is 338.8 x 50.8 um, 17,300 um² as signoff measures it, with 1,321 fF of extracted wiring (commit 6c7adab). The input devices sit at the inner edge of each half, on either side of the centre column, so a gradient across the cell adds to the offset, which the seeds of the offset row do not show.
 
 ## Open points
 
-- The static output common mode sits 15 to 45 mV from vcm in the review's simulation (design review, case O2), and 15 to 28 mV below it on the schematic and 19 to 24 mV above it after extraction in ours, because ctl settles where the top loads' current balances the folds, whatever the CMFB's gain. The startup_cm row judges the common mode against its own settled value, so it is not at stake, but the swing of 0.2 to 0.8 VDD loses that much at one end.
-- The offset stretch row is missed at 2 of 30 seeds (extracted).
-- vcmx leaves the tail out of saturation at the crossing of ss, −40 C and 1.62 V, where the input pair's Vgs is 0.2 V higher than at ss_hot. The kit's tables hold only the three locked corners. doc/crossings.md gives the openloop figures at the crossings.
-- The phase margin at ff_cold is 57.7 degrees after extraction, under the 60 degrees that size.tcl designs for by hand (60.9).
+- The static output common mode sits where the top loads' current balances the folds, whatever the CMFB's gain (design review, case O2). It is within 20 mV of vcm on the schematic at every corner and crossing, but 29 to 35 mV above it after extraction at the locked corners and up to 66 mV above it at ss, −40 C (doc/crossings.md). The startup_cm row judges the common mode against its own settled value, so it is not at stake, but the upper end of the 0.2 to 0.8 VDD swing loses that much.
+- The offset stretch row is missed at 2 of 30 seeds (extracted) and 9 of 30 (schematic).
+- vcmx is set at ss_hot and ff_cold only, because the kit's tables hold only the three locked corners (design review, case O4). The openloop bench holds at every crossing on both views.
+- The phase margin at ff_cold is 56.9 degrees after extraction, under the 60 degrees that size.tcl designs for by hand (60.9). The step study at ff_cold settles to 0.0004 % in 195 ns.
+- The openloop bench adds about 16 CPU minutes to each signoff run.
