@@ -51,7 +51,7 @@ Plan review
      - A CMFB preset at en rising stores the bias lines' power-down levels, an error of 0.45 to 0.6 V that the refresh removes only in about 19 cycles.
      - serious
      - The preset happens at the first full clock cycle after en, once the bias has settled.
-     - Op-amp part: the size report's bias start (1.04 us at ss_hot, under three clock periods) and CMFB contraction (0.80 a refresh), tests opamp-3.11 and opamp-6.7. The startup_cm row at every corner comes with the stage.
+     - Op-amp part: the size report's bias start (1.04 us at ss_hot, under three clock periods) and CMFB refresh (0.80 of the error kept each cycle, 21 cycles to 1 %), tests opamp-3.11 and opamp-6.7. The startup_cm row at every corner comes with the stage.
    * - DR8
      - S3 and the CMFB switches at vcm are too weak at the slow corner (a 5 um transmission gate measured 3.1 to 5.2 kOhm), adding 10 ns or more to the settling time constant.
      - serious
@@ -243,7 +243,7 @@ Both reviews also worked cases that held. The first found the turn-on edge withi
 Review of the op-amp
 --------------------
 
-The op-amp's design departed from the plan in its preset, its CMFB reference, its slew model, the nulling device and the noise limit on Cc (doc/opamp.md). The changed plan went to a fresh review with only the requirements and the changed plan, which built the op-amp from the plan's own rules in netlists of its own and found cases O1 to O8. Cases O9 and O10 were found by our own runs while the review's fixes were made. Figures marked as reproduced come from scratch decks of the project's own netlist, outside the project.
+The op-amp's design departed from the plan in its preset, its CMFB reference, its slew model, the nulling device and the noise limit on Cc (doc/opamp.md). The changed plan went to a fresh review with only the requirements and the changed plan, which built the op-amp from the plan's own rules in netlists of its own and found cases O1 to O8. Cases O9 to O11 were found by our own runs and the size report while the review's fixes were made. Figures marked as reproduced come from scratch decks of the project's own netlist, outside the project.
 
 .. list-table::
    :header-rows: 1
@@ -304,4 +304,9 @@ The op-amp's design departed from the plan in its preset, its CMFB reference, it
      - serious
      - bias_in is a PMOS (8 um) with its gate at off, which the pin drives from 0.87 V (tt) to 1.03 V (ss, −40 C).
      - The openloop bench at every crossing on both views (doc/crossings.md), where the pin's voltage (ibias_v) and the stress are printed.
+   * - O11
+     - The plan presets the CMFB in the first full clock cycle after en rises. The size report puts the bias start at 1.04 us at ss_hot (2.7 clock periods): the vbp line carries about 2 pF of gates, mostly the second-stage loads, charged by ibias. A preset in the first cycle would store the bias's transitional levels, the failure of DR7.
+     - serious
+     - The stage's enable logic must preset once the bias has settled, in the fourth clock period after en rises, which leaves four periods of the startup_cm row's eight.
+     - The startup bench with the stage (its pending row names this case).
 

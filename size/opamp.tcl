@@ -738,6 +738,7 @@ proc size::opamp_predict {spec kit sizes corner} {
     dict set out noise_uv [expr {1e6 * sqrt([opamp_noise $kelvin $factor $beta $cs $summing_cap $cc [dict get $spec osr]])}]
     set refresh [mim_cap [dict get $sizes refresh w] $ca $dw]
     dict set out refresh_contraction [expr {$sense / ($sense + $refresh)}]
+    dict set out refresh_cycles [refresh_cycles $sense $refresh 0.01]
     return $out
 }
 
@@ -856,6 +857,7 @@ proc size::opamp_report {kit sizes predicted design vcmx} {
         {supply_ua           "vdd and ibias current"            uA 1}
         {bias_start_ns       "bias start, slowest line"         ns 1}
         {refresh_contraction "CMFB error kept per refresh"      {} 1}
+        {refresh_cycles      "CMFB refresh, cycles to 1 %"       cycles 1}
     }
     lappend lines "" [format "%-36s %10s %10s %10s  %s" figure {*}$corners unit]
     foreach row $rows {

@@ -10,7 +10,7 @@ The cell is `opamp`. Its schematic is written by size/netlist.tcl from the sizes
 | outp, outn | output | outputs, 0.2 to 0.8 VDD each |
 | vcm | input | output common mode, VDD/2 |
 | p1, p1b, p2, p2b | input | CMFB phases and their complements, gated by en in the stage |
-| preset, presetb | input | preset and its complement, high for the first full clock cycle after en rises |
+| preset, presetb | input | preset and its complement, high for one clock period once the bias has settled after en rises |
 | en | input | high: active; low: power-down |
 | ibias | input | 2.5 uA into the pin from a PMOS mirror; the pin is opened in power-down |
 | vdd, vss | supply | 1.8 V on SKY130 |
@@ -58,11 +58,21 @@ During the integration phase the first stage steers the tail current between the
 
 The CMFB senses the output common mode on ctl through the two sense capacitors. Each refresh capacitor is charged to vcm − nbias during p2 and placed between its output and ctl during p1, so ctl sits at nbias when the outputs are at vcm. The cmfb device on ctl adds to the fixed top_sink current in the top loads' diode, so a rising common mode raises the top loads' current, raises o1 and turns the drivers harder on. The loop runs through both stages and is negative.
 
-The preset takes the first full clock cycle after en rises. ctl is tied to nbias and the outputs to vcm, o1 is pulled to vss and cut opens each load's source, so the output stage carries nothing and the outputs sit at vcm. The sense capacitors then hold vcm − nbias, and Ci is emptied of the charge that the last burst left on it (second review of the plan, case 1). At release the loads' sources return to vdd, which lifts vbp by about 0.2 V for part of the first cycle, and o1 rises with the outputs through Cc until the drivers take the loads' current.
+The preset takes one clock period, once the bias has settled. The size report puts the bias start at 1.04 us at ss_hot (2.7 periods), so the stage presets in the fourth period after en rises (design review, case O11). ctl is tied to nbias and the outputs to vcm, o1 is pulled to vss and cut opens each load's source, so the output stage carries nothing and the outputs sit at vcm. The sense capacitors then hold vcm − nbias, and Ci is emptied of the charge that the last burst left on it (second review of the plan, case 1). At release the loads' sources return to vdd, which lifts vbp by about 0.2 V for part of the first cycle, and o1 rises with the outputs through Cc until the drivers take the loads' current. Each refresh keeps 0.80 of a stored error, so an error that the preset left behind would take 21 cycles to fall to 1 % (size report).
 
 With en low, off is high and on is low. nbias, vbnc and ctl are pulled to vss, vbp, vbpc and vbt are pulled to vdd, and bias_in opens the ibias pin. Every branch hangs off those lines, so no DC path is left. The op-amp's clock and preset inputs are gated with en in the stage, so clocks that keep running draw nothing here.
 
 bias_in is a PMOS because the pin must pass ibias at every corner. An NMOS with its gate at on, as first drawn, has its source at nbias (0.83 V at ss, −40 C, 1.62 V), where its threshold with body effect is about as large as its gate drive, and at that crossing the bench's current source drove the pin to 3.25 V (design review, case O10). With the PMOS the pin sits between 0.75 and 1.03 V at every corner and crossing.
+
+## Departures from the plan
+
+The plan left the CMFB's point of action, the preset's circuit and the pin switch open, and its slew expression proved too optimistic. What was built, and why:
+
+- A switched-capacitor CMFB cannot act on the first stage directly, because every current source there reaches the outputs through two inverting stages, which makes the loop positive. It acts through the cmfb device and the top loads' diode, a current mirror that adds the missing inversion, so one loop sets both the first-stage and the output common mode. The refresh reference is nbias, and cmfb is a copy of the bias diode, so ctl = nbias when the currents balance.
+- The preset cuts each load from vdd in its source instead of pulling the loads' gate line to vdd, which collapsed vbp at release (design review, case O1). A hold of o1 at a replica of the second stage, tried first, left the outputs 0.1 to 0.4 V from vcm (case O9).
+- bias_in is a PMOS, because an NMOS pin switch starved the bias at ss, −40 C, 1.62 V (case O10).
+- The slew model adds the kick of the feedback network and takes a fitted share of the bare slew rate (case O5), and Cc is held at the least value that the noise budget allows.
+- The op-amp takes p1b, p2b and presetb from the stage, which gates them with en, rather than inverting its clocks itself.
 
 ## Sizing
 
