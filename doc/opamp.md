@@ -163,7 +163,7 @@ benches/openloop.sp runs the op-amp clocked, with the CMFB running, one period o
 
 The input moves by about a microvolt between the set-points, so the deck sets reltol to 1e-7. On the extracted netlist of commit 0c04dd0 at tt the gain read 114.8 dB at 1e-6 and 112.9 dB at 1e-7, the check fired at 1e-5, and at 1e-8 the run stopped at the preset with a time step too small. At commit 6c7adab, halving the maximum step from 2 ns to 1 ns moved the extracted gain at tt from 111.290 to 111.303 dB, and left the offset of seed 13 at 8.8975 mV (design review DR13).
 
-The signoff run at commit 6c7adab took 20.0 CPU minutes (4.1 minutes of wall time on 8 cores, shared with another simulation for part of the run), against under 4 CPU minutes before the op-amp, and the 33 runs of this bench make most of the difference.
+The signoff run at commit 6c7adab took 20.0 CPU minutes (4.1 minutes of wall time on 8 cores, shared with another simulation for part of the run), and a whole CI run on two cores went from 4.0 to 17.9 core-minutes with this bench (doc/ci_time.md).
 
 ## Layout
 
@@ -175,4 +175,4 @@ Each half is one row of devices in groups from its outer edge inward: the substr
 - The offset stretch row is missed at 2 of 30 seeds (extracted) and 9 of 30 (schematic).
 - vcmx is set at ss_hot and ff_cold only, because the kit's tables hold only the three locked corners (design review, case O4). The openloop bench holds at every crossing on both views.
 - The phase margin at ff_cold is 56.9 degrees after extraction, under the 60 degrees that size.tcl designs for by hand (60.9). The step study at ff_cold settles to 0.0004 % in 195 ns.
-- The openloop bench adds about 16 CPU minutes to each signoff run.
+- The openloop bench adds about 14 core-minutes to each CI run (doc/ci_time.md).
