@@ -6,9 +6,11 @@ namespace eval size {
     variable cmfb_share   4.0       ;# cmfb current over ibias, at ctl = nbias
     variable summing_cap  0.3e-12   ;# F, Cp on each summing node
     variable settle_margin 1.25     ;# on the error at the fall of p2
-    # A step study of the op-amp in its feedback network slewed at 0.54 (tt)
-    # to 0.61 (ss_hot) of the rate below: one output is held back by the
-    # class-A second stage while the CMFB pulls the common mode along.
+    # In a step study of the op-amp in its feedback network the slow output
+    # slewed at 0.54 (tt) to 0.61 (ss_hot) of slew_rate on an earlier sizing
+    # and 0.35 to 0.43 on this one, because the class-A second stage holds
+    # it back while the CMFB pulls the common mode along. The differential
+    # output still settled far inside the error budget (doc/opamp.md).
     variable slew_share   0.5
     variable pole_ratio   2.7       ;# p2 over the loop crossover
     variable headroom     0.1       ;# V, over a current source's saturation voltage

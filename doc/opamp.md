@@ -81,7 +81,7 @@ size/opamp.tcl sizes the op-amp at ss_hot with the capacitors high, from gm/Id t
 - Feedback factor beta = Ci/(Ci + Cs + Cp) = 0.517, with Cs = 3.46 pF from the noise floor, Ci = Cs/a1 and Cp = 0.3 pF.
 - The loop crosses over at omega_c = beta·gm1/Cc, and the second pole p2 = gm2·Cc/(C1·C2 + Cc(C1 + C2)) is held at 2.7·omega_c, which sets gm2.
 - When p2 starts, the input step on Cs first kicks each output the wrong way through the capacitive divider, by k = Ci/(Ci + CL)·Cs/(Cs + Cp + Ci·CL/(Ci + CL)) of the input step (0.70). The output travels (a1 + k) times the step.
-- Each output slews at s·min(I_tail/(2·Cc), I2/(CLeff + Cc)) with s = 0.5, until the error left is SR/omega_c, and then follows the two-pole response. The share s comes from a step study of an earlier sizing, which slewed at 0.54 (tt) to 0.61 (ss_hot) of the bare expression: one output is held back by the class-A second stage while the CMFB pulls the common mode along.
+- Each output slews at s·min(I_tail/(2·Cc), I2/(CLeff + Cc)) with s = 0.5, until the error left is SR/omega_c, and then follows the two-pole response. The share s comes from a step study of an earlier sizing, whose slow output slewed at 0.54 (tt) to 0.61 (ss_hot) of the bare expression, because the class-A second stage holds it back while the CMFB pulls the common mode along. On the final sizes it slews at 0.35 to 0.43 of it (Results).
 - The error at the fall of p2 must be at most 0.08 %, the spec's 0.1 % with a margin of 25 %. For each Cc on a grid of squares from 8 to 25 um, the least tail current that meets it is found by bisection, and the Cc with the least supply current is kept.
 - The op-amp's in-band noise, 2kT·gamma·F·beta·((Cs + Cp)/Cs)²/(Cc·OSR) with F = 1 + (gm_sink + gm_top)/gm_input, may take half of the noise budget as power. This sets the least Cc (547 fF) and with it the chosen Cc.
 - Rz is sized for gm2·Rz = 2.5 at ss_hot. Placing the zero on the second pole (gm2·Rz = 1 + C2/Cc, about 5.6) left a tail of 0.08 % at the fall of p2 at ss_hot in the step study, because the device's overdrive collapses as o1 rises while slewing.
