@@ -318,19 +318,15 @@ proc size::input_cap {kit corner kind size} {
 # SIZING
 # The op-amp at the sizing corner, capacitors high. For each Cc on the grid
 # the least tail current that settles with margin is found, the second stage
-# is sized for the second pole, and the Cc with the least supply current is
-# kept. Returns the design: sizes, currents and the figures behind them.
+# is sized for the second pole, and the Cc with the least current in the
+# two stages is kept (the bias branches do not depend on Cc). Returns the design: sizes, currents and the figures behind them.
 proc size::opamp_design {spec kit} {
     variable sizing_corner
     variable summing_cap
     variable comp_sides
     variable settle_margin
     variable sense_cap
-    variable refresh_share
     variable plate_cap
-    variable ibias
-    variable cmfb_share
-
     set corner $sizing_corner
     set vdd [dict get $kit corner $corner vdd]
     lassign [mim_data $kit $corner] ca dw
@@ -368,8 +364,8 @@ proc size::opamp_design {spec kit} {
             continue
         }
         dict set design comp_side $side
-        set total [dict get $design supply]
-        if {$best eq "" || $total < [dict get $best supply]} {
+        set total [dict get $design core]
+        if {$best eq "" || $total < [dict get $best core]} {
             set best $design
         }
     }
@@ -420,8 +416,6 @@ proc size::stage_at {spec kit tail cc plate sense beta cs ci step travel window}
     variable summing_cap
     variable groups
     variable pole_ratio
-    variable ibias
-    variable cmfb_share
     set corner $sizing_corner
 
     set input [at_gm_id [group_table $kit $corner input] [dict get $groups input gm_id]]
@@ -458,10 +452,9 @@ proc size::stage_at {spec kit tail cc plate sense beta cs ci step travel window}
     set p2 [second_pole $gm2 $cc $c1 $c2]
     set rate [slew_rate $tail $cc $second [expr {$c2}]]
     lassign [settle $travel [effective_slew $rate] $wc $p2 $window] slewing error
-    set bias [expr {$ibias * (5.0 + $cmfb_share)}]
     return [dict create tail $tail cc $cc gm1 $gm1 gm2 $gm2 second $second wc $wc p2 $p2 \
         c1 $c1 c2 $c2 rate $rate slewing $slewing error [expr {$error / $step}] step $step \
-        beta $beta sense $sense supply [expr {2.0 * $tail + 2.0 * $second + $bias}]]
+        beta $beta sense $sense core [expr {2.0 * $tail + 2.0 * $second}]]
 }
 
 # Device sizes from the design: mirrors scaled from the reference diodes by
@@ -604,7 +597,6 @@ proc size::body_shift {kit corner kind vsb} {
 # vcmx: the highest level that leaves the tail its saturation voltage and a
 # headroom at both the slow, hot and the fast, cold corner, on the 10 mV grid.
 proc size::vcmx {kit sizes} {
-    variable groups
     variable headroom
     variable vcmx_least
     set levels {}
@@ -656,14 +648,8 @@ proc size::opamp {spec kit} {
 # Figures of the sized op-amp at one corner, from its currents and the
 # corner's tables.
 proc size::opamp_predict {spec kit sizes corner} {
-    variable groups
-    variable ibias
-    variable cmfb_share
     variable summing_cap
-    variable sense_cap
     variable plate_cap
-    variable settle_margin
-
     set vdd [dict get $kit corner $corner vdd]
     lassign [mim_data $kit $corner] ca dw
     set tail [tail_current $sizes]

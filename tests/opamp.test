@@ -448,7 +448,7 @@ test opamp-8.3 {the stage's figures follow from its tail current and Cc} {
     list [opamp_test::near [dict get $stage gm1] $gm1 1e-6] [opamp_test::near [dict get $stage wc] $wc 1e-6] \
         [opamp_test::near [dict get $stage p2] [expr {$size::pole_ratio * $wc}] 1e-6] \
         [opamp_test::near [dict get $stage second] $second 1e-6] \
-        [opamp_test::near [dict get $stage supply] [expr {2.0 * 5e-6 + 2.0 * $second + (5.0 + $size::cmfb_share) * $size::ibias}] 1e-6] \
+        [opamp_test::near [dict get $stage core] [expr {2.0 * 5e-6 + 2.0 * $second}] 1e-6] \
         [opamp_test::near [dict get $stage rate] [size::slew_rate 5e-6 [dict get $stage cc] $second [dict get $stage c2]] 1e-6]
 } {1 1 1 1 1 1}
 
@@ -459,7 +459,7 @@ test opamp-8.4 {without the noise limit the least supply lies inside the Cc grid
     }
     set side [dict get $design comp_side]
     lassign $size::comp_sides from to
-    list [expr {$side >= $from + 1.0 && $side <= $to - 1.0}] [expr {[dict get $design supply] < [dict get $opamp_design supply]}]
+    list [expr {$side >= $from + 1.0 && $side <= $to - 1.0}] [expr {[dict get $design core] < [dict get $opamp_design core]}]
 } {1 1}
 
 test opamp-8.5 {the Cc with the least supply current is kept, first or last on the grid} {
