@@ -1,5 +1,3 @@
-source [file join [file dirname [file normalize [info script]]] caps.tcl]
-
 namespace eval size {
     # OP-AMP DESIGN CHOICES
     variable ibias        2.5e-6    ;# A, into the ibias pin

@@ -48,6 +48,7 @@ proc size_test::fake_root {name} {
     file copy -force [file join $size_root size dicts.tcl] [file join $fake size dicts.tcl]
     file copy -force [file join $size_root size opamp.tcl] [file join $fake size opamp.tcl]
     file copy -force [file join $size_root size caps.tcl] [file join $fake size caps.tcl]
+    file copy -force [file join $size_root size switch.tcl] [file join $fake size switch.tcl]
     file copy -force [file join $size_root size kits sky130.tcl] [file join $fake size kits sky130.tcl]
     file copy -force [file join $size_root spec sky130.tcl] [file join $fake spec sky130.tcl]
     return $fake
