@@ -4,11 +4,11 @@ BUILD := build/$(KIT)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SIZES := $(BUILD)/sizes.tcl
-NETLISTS := $(BUILD)/netlist/boot_switch.spice $(BUILD)/netlist/opamp.spice
-BENCHES := $(BUILD)/benches/ron.sp $(BUILD)/benches/openloop.sp
-LAYOUTS := $(BUILD)/layout/boot_switch.gds $(BUILD)/layout/opamp.gds
+NETLISTS := $(BUILD)/netlist/boot_switch.spice $(BUILD)/netlist/opamp.spice $(BUILD)/netlist/cap_array.spice
+BENCHES := $(BUILD)/benches/ron.sp $(BUILD)/benches/openloop.sp $(BUILD)/benches/caps.sp
+LAYOUTS := $(BUILD)/layout/boot_switch.gds $(BUILD)/layout/opamp.gds $(BUILD)/layout/cap_array.gds
 
-.PHONY: all sizes netlists layouts kits test unit signoff hand pending clean
+.PHONY: all sizes netlists layouts kits test unit rings signoff hand pending clean
 .DELETE_ON_ERROR:
 
 all: sizes netlists layouts
@@ -37,7 +37,12 @@ LAYOUT_SCRIPTS := layout/paint.tcl layout/stubs.tcl $(wildcard layout/leaf/$(KIT
 
 $(BUILD)/layout/boot_switch.gds: $(SIZES) layout/tile.tcl $(LAYOUT_SCRIPTS)
 	mkdir -p $(BUILD)/layout
-	BOOT_SWITCH_SIZES=$(SIZES) BOOT_SWITCH_OUT=$(BUILD)/layout \
+	TILE_CELL=boot_switch TILE_SIZES=$(SIZES) TILE_OUT=$(BUILD)/layout \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl < /dev/null
+
+$(BUILD)/layout/cap_array.gds: $(SIZES) layout/tile.tcl $(LAYOUT_SCRIPTS)
+	mkdir -p $(BUILD)/layout
+	TILE_CELL=cap_array TILE_SIZES=$(SIZES) TILE_OUT=$(BUILD)/layout \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl < /dev/null
 
 # The op-amp's device list is read from size/netlist.tcl.
@@ -48,11 +53,15 @@ $(BUILD)/layout/opamp.gds $(BUILD)/layout/opamp.lef &: $(SIZES) size/netlist.tcl
 
 # TESTS AND SIGN-OFF
 # The unit tests' count closes the run, after signoff and the pending list.
-test: all unit signoff hand pending
+test: all unit rings signoff hand pending
 	@cat build/unit_summary.txt
 
 unit:
 	$(TCLSH) tests/all.tcl
+
+# Dummy ring round the capacitor array, tap rings round every device.
+rings: layouts
+	python3 checks/rings.py $(KIT) $(BUILD)/layout boot_switch:guard opamp:guard cap_array:dummy
 
 # signoff's last line is the verdict, and only SIGNOFF PASS is signed off.
 # Its exit status is 0 for PASS and OPEN, and not 0 for FAIL and ERROR.
@@ -62,11 +71,13 @@ signoff: all
 	echo "signoff run for $(KIT) took $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-# Hand figures of the switch against the ron bench on the extracted netlist
-# at tt, from the run that signoff has just made.
+# Hand figures of the switch and the capacitor array against the ron and
+# caps benches on the extracted netlists at tt, from the run that signoff
+# has just made.
 hand: signoff
-	$(TCLSH) checks/hand.tcl $(BUILD)/predicted.tcl \
-		build/signoff/sc_integrator_$(KIT)/spec/ron/tt/run.log spec/$(KIT).tcl
+	$(TCLSH) checks/hand.tcl $(BUILD)/predicted.tcl spec/$(KIT).tcl \
+		ron=build/signoff/sc_integrator_$(KIT)/spec/ron/tt/run.log \
+		caps=build/signoff/sc_integrator_$(KIT)/spec/caps/tt/run.log
 
 pending:
 	@echo "signoff/pending, what is not met yet:"

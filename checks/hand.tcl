@@ -1,13 +1,22 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] size dicts.tcl]
 
 namespace eval ::hand {
-    # Measured figure of the ron bench at tt, and the hand figure it is held to.
+    # Each measured figure of a bench at tt, the hand figure it is held to,
+    # and the spec's tolerance that judges the pair. Cs/Ci must agree within
+    # its own window, or the layout's parasitics are not what the ratio
+    # budget allows for.
     variable pairs {
-        ron_0         ron_tt_vin0_ohm       "Ron at vin = 0"           ohm
-        ron_6         ron_tt_vinvdd_ohm     "Ron at vin = VDD"         ohm
-        vgs_low       vgs_boot_tt_vin0_v    "Vgs_boot at vin = 0"      V
-        vgs_high      vgs_boot_tt_vinvdd_v  "Vgs_boot at vin = VDD"    V
-        charge_tau_ns cb_charge_tau_tt_ns   "Cb charge time constant"  ns
+        ron  ron_0         ron_tt_vin0_ohm       "Ron at vin = 0"           ohm hand_tolerance
+        ron  ron_6         ron_tt_vinvdd_ohm     "Ron at vin = VDD"         ohm hand_tolerance
+        ron  vgs_low       vgs_boot_tt_vin0_v    "Vgs_boot at vin = 0"      V   hand_tolerance
+        ron  vgs_high      vgs_boot_tt_vinvdd_v  "Vgs_boot at vin = VDD"    V   hand_tolerance
+        ron  charge_tau_ns cb_charge_tau_tt_ns   "Cb charge time constant"  ns  hand_tolerance
+        caps cs_p_ff       cs_tt_ff              "Cs, p half"               fF  hand_tolerance
+        caps ci_p_ff       ci_tt_ff              "Ci, p half"               fF  hand_tolerance
+        caps cs_n_ff       cs_tt_ff              "Cs, n half"               fF  hand_tolerance
+        caps ci_n_ff       ci_tt_ff              "Ci, n half"               fF  hand_tolerance
+        caps ratio_p       ratio_tt              "Cs/Ci, p half"            {}  ratio_tolerance
+        caps ratio_n       ratio_tt              "Cs/Ci, n half"            {}  ratio_tolerance
     }
 }
 
@@ -37,64 +46,104 @@ proc ::hand::error_pct {hand measured} {
     return [expr {100.0 * abs($hand - $measured) / abs($measured)}]
 }
 
-# One row a pair: {label hand measured error_pct unit}, and the worst error.
-proc ::hand::compare {predicted figures} {
-    variable pairs
+# One row a pair, {label hand measured error_pct limit_pct unit}, from the
+# figures of each bench ({bench figures ...}) and the spec's tolerances.
+proc ::hand::compare {pairs predicted figures tolerances} {
     set rows {}
-    set worst 0.0
-    foreach {measured_name hand_name label unit} $pairs {
-        if {![dict exists $figures $measured_name]} {
-            error "the bench printed no $measured_name"
+    foreach {bench measured_name hand_name label unit tolerance} $pairs {
+        if {![dict exists $figures $bench]} {
+            error "no figures of the $bench bench"
+        }
+        if {![dict exists $figures $bench $measured_name]} {
+            error "the $bench bench printed no $measured_name"
         }
         if {![dict exists $predicted $hand_name]} {
             error "no hand figure $hand_name"
+        }
+        if {![dict exists $tolerances $tolerance]} {
+            error "no tolerance $tolerance"
         }
         set hand [dict get $predicted $hand_name]
         if {![string is double -strict $hand]} {
             error "hand figure $hand_name is '$hand', not a number"
         }
-        set measured [dict get $figures $measured_name]
+        set measured [dict get $figures $bench $measured_name]
         set error [error_pct $hand $measured]
-        lappend rows [list $label $hand $measured $error $unit]
-        if {$error > $worst} {
+        lappend rows [list $label $hand $measured $error [dict get $tolerances $tolerance] $unit]
+    }
+    return $rows
+}
+
+# Largest error among the rows judged by the given limit.
+proc ::hand::worst {rows limit} {
+    set worst 0.0
+    foreach row $rows {
+        lassign $row label hand measured error row_limit
+        if {$row_limit == $limit && $error > $worst} {
             set worst $error
         }
     }
-    return [list $rows $worst]
+    return $worst
 }
 
-proc ::hand::report {rows worst tolerance_pct} {
-    set lines [list [format "%-26s %10s %10s %8s  %s" figure hand ngspice error unit]]
+proc ::hand::agrees {rows} {
     foreach row $rows {
-        lassign $row label hand measured error unit
-        lappend lines [format "%-26s %10.4g %10.4g %7.1f%%  %s" $label $hand $measured $error $unit]
+        lassign $row label hand measured error limit
+        if {$error > $limit} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc ::hand::report {rows worst} {
+    set lines [list [format "%-26s %10s %10s %9s %7s  %s" figure hand ngspice error limit unit]]
+    foreach row $rows {
+        lassign $row label hand measured error limit unit
+        lappend lines [format "%-26s %10.6g %10.6g %8.3f%% %6g%%  %s" $label $hand $measured $error $limit $unit]
     }
     lappend lines [format "max_error_pct = %.2f" $worst]
-    lappend lines [expr {$worst <= $tolerance_pct ? "every figure agrees within $tolerance_pct %" \
-        : "a figure differs by more than $tolerance_pct %"}]
+    lappend lines [expr {[agrees $rows] ? "every figure agrees within its limit" \
+        : "a figure differs by more than its limit"}]
     return [join $lines \n]
 }
 
+# Tolerances in percent, from the spec's fractions.
+proc ::hand::tolerances {spec path} {
+    set result {}
+    foreach key {hand_tolerance ratio_tolerance} {
+        if {![dict exists $spec $key]} {
+            error "$path has no $key"
+        }
+        set value [dict get $spec $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$key '$value' is not a positive number"
+        }
+        dict set result $key [expr {100.0 * $value}]
+    }
+    return $result
+}
 
 proc ::hand::main {arguments} {
-    if {[llength $arguments] != 3} {
-        error "usage: tclsh checks/hand.tcl PREDICTED.tcl BENCH_LOG SPEC.tcl"
+    variable pairs
+    if {[llength $arguments] < 3} {
+        error "usage: tclsh checks/hand.tcl PREDICTED.tcl SPEC.tcl BENCH=LOG ..."
     }
-    lassign $arguments predicted_path log_path spec_path
+    set arguments [lassign $arguments predicted_path spec_path]
     set spec [::dicts::load $spec_path spec]
-    if {![dict exists $spec hand_tolerance]} {
-        error "$spec_path has no hand_tolerance"
-    }
-    set tolerance [dict get $spec hand_tolerance]
-    if {![string is double -strict $tolerance] || $tolerance <= 0} {
-        error "hand_tolerance '$tolerance' is not a positive number"
-    }
-    set tolerance [expr {100.0 * $tolerance}]
+    set tolerances [tolerances $spec $spec_path]
     set predicted [::dicts::load $predicted_path predicted]
+    set figures {}
+    foreach argument $arguments {
+        if {![regexp {^(\w+)=(.+)$} $argument -> bench log_path]} {
+            error "'$argument' is not BENCH=LOG"
+        }
+        dict set figures $bench [read_figures [::dicts::text $log_path]]
+    }
 
-    lassign [compare $predicted [read_figures [::dicts::text $log_path]]] rows worst
-    puts [report $rows $worst [format %g $tolerance]]
-    return [expr {$worst <= $tolerance}]
+    set rows [compare $pairs $predicted $figures $tolerances]
+    puts [report $rows [worst $rows [dict get $tolerances hand_tolerance]]]
+    return [agrees $rows]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

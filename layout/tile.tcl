@@ -13,6 +13,14 @@ namespace eval ::tile {
     }
 
     variable cap_gap    2.2   ;# switch top to the capacitor plates (um)
+
+    # CAPACITOR ARRAY EDGES (um)
+    variable array_spines {left {csp outp vss} right {csn outn vss}}
+    variable spine_gap   0.70   ;# grid edge to the first spine, 1.34 um clear of a capm
+    variable spine_pitch 1.00
+    variable spine_width 0.60
+    variable bus_gap     0.40   ;# grid edge to the summing-node bus
+    variable bus_width   1.00
     variable partial {}
 }
 
@@ -28,15 +36,6 @@ proc ::tile::read_sizes {path} {
     set sizes [::dicts::load $path sizes]
     if {![dict exists $sizes kit] || [dict get $sizes kit] ne "sky130"} {
         error "$path is not a sky130 sizes file"
-    }
-    foreach key {nand_n nand_p inv_n inv_p charge bottom connect gate_up
-                 gate_down gate_hold cascode discharge follow main} {
-        ::switch_leaf::device_size $sizes $key
-    }
-    foreach key {cap_boot cap_hold} {
-        foreach field {w l} {
-            ::cap_leaf::side $sizes $key $field
-        }
     }
     return $sizes
 }
@@ -69,25 +68,18 @@ proc ::tile::pins {switch left right} {
     }
 }
 
-# BUILD
-# BOOT_SWITCH_SIZES and BOOT_SWITCH_OUT override the sizes file and the
-# output folder, relative to the project root.
-proc ::tile::main {} {
-    variable root
+# BOOT_SWITCH
+proc ::tile::boot_switch {sizes} {
     variable cap_gap
-    variable partial
-
-    source [file join $root layout paint.tcl]
-    set sizes_path [::paint::setting $root BOOT_SWITCH_SIZES build/sky130/sizes.tcl]
-    set out_dir [::paint::setting $root BOOT_SWITCH_OUT build/sky130/layout]
-    ::paint::check_magic
-
-    source [file join $root size dicts.tcl]
-    source [file join $root layout stubs.tcl]
-    source [file join $root layout leaf sky130 switch.tcl]
-    source [file join $root layout leaf sky130 boot_cap.tcl]
-    set sizes [read_sizes $sizes_path]
-
+    foreach key {nand_n nand_p inv_n inv_p charge bottom connect gate_up
+                 gate_down gate_hold cascode discharge follow main} {
+        ::switch_leaf::device_size $sizes $key
+    }
+    foreach key {cap_boot cap_hold} {
+        foreach field {w l} {
+            ::cap_leaf::side $sizes $key $field
+        }
+    }
     set switch [::switch_leaf::draw $sizes boot_switch_fets]
     set caps [::cap_leaf::draw $sizes boot_switch_caps]
 
@@ -106,11 +98,148 @@ proc ::tile::main {} {
     pins $switch $left $right
     set top [expr {$caps_y + [dict get $caps height]}]
     property FIXED_BBOX "[units $left] 0 [units $right] [units $top]"
+    return [list [expr {$right - $left}] $top]
+}
 
-    # OUTPUT
+# CAP_ARRAY
+# Unit cells on the pattern's grid, bottom row first. Each row's metal2
+# tracks end on metal3 spines, the p half's on the left and the n half's on
+# the right, vss on both. The summing-node tracks on metal4 end on buses,
+# p at the top and n at the bottom, each track running past the other bus's
+# edge only on its own side.
+proc ::tile::cap_array {sizes} {
+    variable spine_gap
+    variable spine_pitch
+    variable spine_width
+    variable bus_gap
+    variable bus_width
+    variable array_spines
+
+    if {![dict exists $sizes cap_array pattern]} {
+        error "sizes have no cap_array pattern"
+    }
+    set pattern [dict get $sizes cap_array pattern]
+    set columns [string length [lindex $pattern 0]]
+    set rows [llength $pattern]
+    foreach row $pattern {
+        if {[string length $row] != $columns || ![regexp {^[PNpnd]+$} $row]} {
+            error "sizes: cap_array pattern row '$row' is garbled"
+        }
+    }
+    set side [::unit_cap::side $sizes]
+    lassign [::unit_cap::pitch $sizes] pitch_x pitch_y
+    set cells {}
+    foreach letter {P N p n d} {
+        dict set cells $letter [dict get [::unit_cap::draw $sizes $letter] name]
+    }
+
+    # UNITS
+    ::switch_leaf::new_cell cap_array
+    set y 0
+    foreach row $pattern {
+        for {set x 0} {$x < $columns} {incr x} {
+            set cell [dict get $cells [string index $row $x]]
+            getcell $cell child 0 0 parent [units [expr {$x * $pitch_x}]]i [units [expr {$y * $pitch_y}]]i
+        }
+        incr y
+    }
+    set right [expr {$columns * $pitch_x}]
+    set top [expr {$rows * $pitch_y}]
+
+    # BOTTOM-PLATE SPINES
+    set half_track [expr {$::unit_cap::track_width / 2.0}]
+    set half_spine [expr {$spine_width / 2.0}]
+    set spine_x {}
+    foreach {edge nets} $array_spines {
+        set index 0
+        foreach net $nets {
+            set offset [expr {$spine_gap + $half_spine + $index * $spine_pitch}]
+            if {$edge eq "left"} {
+                set x [expr {-$offset}]
+            } else {
+                set x [expr {$right + $offset}]
+            }
+            lappend spine_x $edge $net $x
+            paint_rect m3 [expr {$x - $half_spine}] 0 [expr {$x + $half_spine}] $top
+            for {set row 0} {$row < $rows} {incr row} {
+                set track [expr {$row * $pitch_y + [::unit_cap::track_y $side $net]}]
+                if {$edge eq "left"} {
+                    paint_rect m2 [expr {$x - $half_spine}] [expr {$track - $half_track}] 0 [expr {$track + $half_track}]
+                } else {
+                    paint_rect m2 $right [expr {$track - $half_track}] [expr {$x + $half_spine}] [expr {$track + $half_track}]
+                }
+                square via2 $x $track 0.28
+            }
+            incr index
+        }
+    }
+
+    # SUMMING-NODE BUSES
+    lassign [::unit_cap::origin] x0
+    set x1 [expr {$x0 + $side}]
+    set p_low [expr {$x1 + [lindex $::unit_cap::sum_p 0]}]
+    set n_low [expr {$x0 - $::unit_cap::column_gap + [lindex $::unit_cap::sum_n 0]}]
+    set track_wide [expr {[lindex $::unit_cap::sum_p 1] - [lindex $::unit_cap::sum_p 0]}]
+    set bus_top [expr {$top + $bus_gap + $bus_width}]
+    set bus_bottom [expr {-$bus_gap - $bus_width}]
+    for {set x 0} {$x < $columns} {incr x} {
+        set p_x [expr {$x * $pitch_x + $p_low}]
+        set n_x [expr {$x * $pitch_x + $n_low}]
+        paint_rect m4 $p_x $top [expr {$p_x + $track_wide}] $bus_top
+        paint_rect m4 $n_x $bus_bottom [expr {$n_x + $track_wide}] 0
+    }
+    set last [expr {($columns - 1) * $pitch_x}]
+    paint_rect m4 $p_low [expr {$top + $bus_gap}] [expr {$last + $p_low + $track_wide}] $bus_top
+    paint_rect m4 $n_low $bus_bottom [expr {$last + $n_low + $track_wide}] [expr {-$bus_gap}]
+
+    # PORTS
+    set index 1
+    foreach net {sump sumn csp csn outp outn vss} {
+        set done 0
+        if {$net eq "sump"} {
+            paint_rect m4 $p_low [expr {$top + $bus_gap}] [expr {$p_low + $track_wide}] $bus_top
+            label sump c metal4
+            set done 1
+        } elseif {$net eq "sumn"} {
+            paint_rect m4 $n_low $bus_bottom [expr {$n_low + $track_wide}] [expr {-$bus_gap}]
+            label sumn c metal4
+            set done 1
+        } else {
+            foreach {edge spine x} $spine_x {
+                if {$spine eq $net} {
+                    paint_rect m3 [expr {$x - $half_spine}] 0 [expr {$x + $half_spine}] $top
+                    label $net c metal3
+                    port make $index
+                    port use [expr {$net eq "vss" ? "ground" : "signal"}]
+                    port class inout
+                    incr done
+                }
+            }
+        }
+        if {!$done} {
+            error "cap_array: port $net has no metal"
+        }
+        if {$net in {sump sumn}} {
+            port make $index
+            port use signal
+            port class inout
+        }
+        incr index
+    }
+
+    set left [expr {-($spine_gap + ([llength [dict get $array_spines left]] - 1) * $spine_pitch + $spine_width)}]
+    set far [expr {$right + $spine_gap + ([llength [dict get $array_spines right]] - 1) * $spine_pitch + $spine_width}]
+    set low $bus_bottom
+    set high $bus_top
+    return [list [expr {$far - $left}] [expr {$high - $low}]]
+}
+
+# OUTPUT
+proc ::tile::write {cell out_dir} {
+    variable partial
     file mkdir $out_dir
-    set gds [file join $out_dir boot_switch.gds]
-    set lef [file join $out_dir boot_switch.lef]
+    set gds [file join $out_dir $cell.gds]
+    set lef [file join $out_dir $cell.lef]
     set partial [list $gds.part $lef.part]
     gds nodatestamp yes
     gds write $gds.part
@@ -124,7 +253,43 @@ proc ::tile::main {} {
     file rename -force $gds.part $gds
     file rename -force $lef.part $lef
     set partial {}
-    puts [format "tile: boot_switch is %.3f x %.3f um" [expr {$right - $left}] $top]
+}
+
+# BUILD
+# TILE_CELL names the cell (boot_switch by default); TILE_SIZES and
+# TILE_OUT override the sizes file and the output folder, relative to the
+# project root.
+proc ::tile::main {} {
+    variable root
+    source [file join $root layout paint.tcl]
+    global env
+    set cell boot_switch
+    if {[info exists env(TILE_CELL)]} {
+        set cell $env(TILE_CELL)
+    }
+    set sizes_path [::paint::setting $root TILE_SIZES build/sky130/sizes.tcl]
+    set out_dir [::paint::setting $root TILE_OUT build/sky130/layout]
+    ::paint::check_magic
+
+    source [file join $root size dicts.tcl]
+    source [file join $root layout stubs.tcl]
+    source [file join $root layout leaf sky130 switch.tcl]
+    source [file join $root layout leaf sky130 boot_cap.tcl]
+    source [file join $root layout leaf sky130 unit_cap.tcl]
+    set sizes [read_sizes $sizes_path]
+    switch -- $cell {
+        boot_switch {
+            lassign [boot_switch $sizes] width height
+        }
+        cap_array {
+            lassign [cap_array $sizes] width height
+        }
+        default {
+            error "no cell '$cell' is built here"
+        }
+    }
+    write $cell $out_dir
+    puts [format "tile: %s is %.3f x %.3f um" $cell $width $height]
 }
 
 if {[catch {::tile::main} message]} {

@@ -90,6 +90,15 @@ namespace eval ::netlist {
         {sense_cap_@   sense   ctl       out@}
         {refresh_cap_@ refresh refresh_@ sample_@}
     }
+
+    # The capacitor array's units come from the pattern in the sizes, one
+    # instance each, so that each unit draws its own mismatch. The dummies
+    # have both plates on vss and are left out.
+    dict set cells cap_array ports {sump sumn csp csn outp outn vss}
+    variable unit_nets {P {cs_p sump csp} N {cs_n sumn csn} p {ci_p sump outp} n {ci_n sumn outn}}
+
+    # CAPS BENCH
+    variable caps_frequency 1e6   ;# Hz
 }
 
 proc ::netlist::number {value what} {
@@ -164,6 +173,41 @@ proc ::netlist::entries {cell list} {
     return $result
 }
 
+# Capacitor array units, bottom row first, left to right.
+proc ::netlist::array_units {kit sizes} {
+    variable unit_nets
+    lassign [size_of $sizes cap_array unit {w l}] width length
+    if {![dict exists $sizes cap_array pattern]} {
+        error "garbled sizes: no entry cap_array pattern"
+    }
+    set pattern [dict get $sizes cap_array pattern]
+    if {[llength $pattern] < 3} {
+        error "garbled sizes: the cap_array pattern has fewer than three rows"
+    }
+    set count {}
+    set lines {}
+    foreach row $pattern {
+        if {![regexp {^[PNpnd]+$} $row]
+                || [string length $row] != [string length [lindex $pattern 0]]} {
+            error "garbled sizes: cap_array pattern row '$row'"
+        }
+        foreach letter [split $row ""] {
+            if {$letter eq "d"} {
+                continue
+            }
+            lassign [dict get $unit_nets $letter] group top bottom
+            dict incr count $group
+            lappend lines "X${group}_[dict get $count $group] $top $bottom [model $kit cap] w=[format %.3f $width] l=[format %.3f $length]"
+        }
+    }
+    foreach group {cs_p cs_n ci_p ci_n} {
+        if {![dict exists $count $group]} {
+            error "garbled sizes: the cap_array pattern has no $group unit"
+        }
+    }
+    return $lines
+}
+
 proc ::netlist::subckt {sizes cell} {
     variable cells
     if {![dict exists $cells $cell]} {
@@ -174,6 +218,10 @@ proc ::netlist::subckt {sizes cell} {
     }
     set kit [dict get $sizes kit]
     set lines [list ".subckt $cell [dict get $cells $cell ports]"]
+    if {$cell eq "cap_array"} {
+        lappend lines {*}[array_units $kit $sizes] ".ends $cell"
+        return [join $lines \n]\n
+    }
     foreach device [entries $cell devices] {
         lappend lines [device_line $kit $sizes $cell $device]
     }
@@ -366,6 +414,14 @@ proc ::netlist::openloop_bench {spec sizes} {
     return [string map $map [template openloop.sp]]
 }
 
+# CAPS BENCH
+proc ::netlist::caps_bench {sizes} {
+    variable caps_frequency
+    require $sizes vcmx sizes
+    return [string map [list @FREQ@ [format %.6g $caps_frequency] @VCMX@ [dict get $sizes vcmx]] \
+        [template caps.sp]]
+}
+
 # COMMAND
 proc ::netlist::write_file {path text} {
     file mkdir [file dirname $path]
@@ -397,8 +453,11 @@ proc ::netlist::main {arguments} {
         "* boot_switch, written by size/netlist.tcl\n[subckt $sizes boot_switch]"
     dict set outputs netlist/opamp.spice \
         "* opamp, written by size/netlist.tcl\n[subckt $sizes opamp]"
+    dict set outputs netlist/cap_array.spice \
+        "* cap_array, written by size/netlist.tcl\n[subckt $sizes cap_array]"
     dict set outputs benches/ron.sp [ron_bench $spec]
     dict set outputs benches/openloop.sp [openloop_bench $spec $sizes]
+    dict set outputs benches/caps.sp [caps_bench $sizes]
     dict for {name text} $outputs {
         write_file [file join $outdir $name] $text
     }

@@ -292,6 +292,7 @@ proc size::sizes_text {kit spec cells levels} {
             cmfb top_off ctl_off ctl_preset tail input sink ncas top pcas
             driver load cut null clamp hold_n hold_p out_n out_p vcm_n vcm_p ctl_switch ref_switch
             comp sense refresh}
+        cap_array {unit pitch pattern}
     }
     dict for {cell sizes} $cells {
         foreach key [dict get $order $cell] {
@@ -322,7 +323,7 @@ proc size::report_text {kit spec sizes predicted limits {amplifier {}} {array {}
     set s $sizing_corner
     set t $typical_corner
     set setup [dict get $kit corner $s]
-    set lines [list "boot_switch and op-amp sizing for [dict get $kit name]" "" \
+    set lines [list "boot_switch, op-amp and capacitor array sizing for [dict get $kit name]" "" \
         "Sized at $s ([dict get $setup process], [dict get $setup temp] C, [dict get $setup vdd] V, caps [dict get $setup caps])." \
         "Figures at $t are for comparison with ngspice." ""]
 
@@ -395,6 +396,10 @@ proc size::run {kit_name outdir} {
     set vcmx [vcmx $kit $amplifier]
     set predicted [dict merge $predicted [opamp_predict_all $spec $kit $amplifier]]
     lappend limits {*}[opamp_limits $spec $kit $predicted]
+
+    set array [cap_array $spec $kit]
+    set predicted [dict merge $predicted [caps_predict_all $spec $kit $array]]
+    lappend limits {*}[caps_limits $spec $predicted]
     set missed {}
     foreach row $limits {
         if {![lindex $row end]} {
@@ -406,11 +411,12 @@ proc size::run {kit_name outdir} {
     }
 
     write_files $outdir [list \
-        sizes.tcl [sizes_text $kit $spec [dict create boot_switch $sizes opamp $amplifier] \
+        sizes.tcl [sizes_text $kit $spec [dict create boot_switch $sizes opamp $amplifier cap_array $array] \
             [list vcmx $vcmx ibias $ibias load_cap [bench_load $spec]]] \
         predicted.tcl [predicted_text $predicted] \
         size_report.txt [report_text $kit $spec $sizes $predicted $limits \
-            [opamp_report $kit $amplifier $predicted $design $vcmx]]]
+            [opamp_report $kit $amplifier $predicted $design $vcmx] \
+            [caps_report $kit $array $predicted]]]
 }
 
 proc size::main {arguments} {

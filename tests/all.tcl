@@ -51,6 +51,35 @@ foreach file $files {
     }
 }
 
+# PYTHON TESTS
+# The ring check's tests use Python's own unittest; each case is named
+# FILE.CASE here, for tests/misses.txt.
+set python python3
+if {[info exists env(PYTHON)]} {
+    set python $env(PYTHON)
+}
+foreach file [lsort [glob -nocomplain tests/*_test.py]] {
+    set module [file rootname [file tail $file]]
+    catch {exec $python -m unittest -v $file 2>@1} output
+    puts $output
+    if {![regexp {Ran (\d+) tests?} $output -> total]} {
+        lappend failed "[file tail $file] (no summary: the file crashed)"
+        continue
+    }
+    set seen 0
+    foreach {match name status} [regexp -all -inline -line {^(test\w+) \(.*\) \.\.\. (\w+)} $output] {
+        incr seen
+        if {$status eq "ok"} {
+            incr passed
+        } else {
+            lappend failed $module.$name
+        }
+    }
+    if {$seen != $total} {
+        lappend failed "[file tail $file] ($total run, $seen named)"
+    }
+}
+
 # SUMMARY
 set unexpected {}
 foreach name $failed {

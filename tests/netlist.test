@@ -259,6 +259,99 @@ test openloop-garbled-load {a load that is not a number is an error} -body {
     ::netlist::openloop_bench [spec_case] $sizes
 } -returnCodes error -result {garbled sizes: load_cap is '2p', not a positive number}
 
+# CAPACITOR ARRAY
+proc array_units {sizes} {
+    set counts {}
+    foreach line [split [::netlist::subckt $sizes cap_array] \n] {
+        if {[regexp {^X(cs|ci)_([pn])_\d+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 w=4.940 l=4.940$} $line -> kind half top bottom]} {
+            dict lappend counts ${kind}_$half [list $top $bottom]
+        }
+    }
+    set result {}
+    foreach group {cs_p cs_n ci_p ci_n} {
+        lappend result $group [llength [dict get $counts $group]] [lsort -unique [dict get $counts $group]]
+    }
+    return $result
+}
+
+test array-ports {the array's subcircuit carries its ports in order} -body {
+    lindex [split [::netlist::subckt [sizes_case] cap_array] \n] 0
+} -result {.subckt cap_array sump sumn csp csn outp outn vss}
+
+test array-units {one instance per unit of the pattern, top plate on the summing node} -body {
+    array_units [sizes_case]
+} -result {cs_p 67 {{sump csp}} cs_n 67 {{sumn csn}} ci_p 78 {{sump outp}} ci_n 78 {{sumn outn}}}
+
+test array-unit-less {a Ci unit taken out of the pattern is taken out of the netlist} -body {
+    set sizes [sizes_case]
+    set pattern [dict get $sizes cap_array pattern]
+    set row [lindex $pattern 1]
+    set at [string first p $row]
+    lset pattern 1 [string replace $row $at $at d]
+    dict set sizes cap_array pattern $pattern
+    lrange [array_units $sizes] 6 7
+} -result {ci_p 77}
+
+test array-no-pattern {sizes without a pattern are an error} -body {
+    set sizes [sizes_case]
+    dict unset sizes cap_array pattern
+    ::netlist::subckt $sizes cap_array
+} -returnCodes error -result {garbled sizes: no entry cap_array pattern}
+
+test array-garbled-row {a pattern row with another letter is an error} -body {
+    set sizes [sizes_case]
+    set pattern [dict get $sizes cap_array pattern]
+    lset pattern 2 [string replace [lindex $pattern 2] 3 3 x]
+    dict set sizes cap_array pattern $pattern
+    ::netlist::subckt $sizes cap_array
+} -returnCodes error -match glob -result {garbled sizes: cap_array pattern row *}
+
+test array-group-missing {a pattern without one group is an error} -body {
+    set sizes [sizes_case]
+    dict set sizes cap_array pattern [string map {n d} [dict get $sizes cap_array pattern]]
+    ::netlist::subckt $sizes cap_array
+} -returnCodes error -result {garbled sizes: the cap_array pattern has no ci_n unit}
+
+test array-no-unit {sizes without the unit's width are an error} -body {
+    set sizes [sizes_case]
+    dict set sizes cap_array unit {l 4.94}
+    ::netlist::subckt $sizes cap_array
+} -returnCodes error -result {garbled sizes: cap_array unit has no w}
+
+# CAPS BENCH
+# The deck run on a stand-in array of plain capacitors with known values,
+# with capacitance to ground on every plate and coupling across the halves:
+# each half's Cs/Ci comes out, in the order p then n, and neither the
+# ground parasitics nor the other half enter.
+test caps-stand-in {the caps bench reads Cs/Ci of each half, p first} -body {
+    set deck [::netlist::caps_bench [sizes_case]]
+    set stand_in {
+.subckt cap_array sump sumn csp csn outp outn vss
+Csp sump csp 3p
+Cip sump outp 4p
+Csn sumn csn 2p
+Cin sumn outn 5p
+Cx1 sump csn 0.5p
+Cx2 sumn outp 0.5p
+Cg1 sump vss 7p
+Cg2 csp vss 9p
+Cg3 outn vss 9p
+.ends cap_array
+}
+    set deck [string map [list "Xdut sump" "$stand_in\nXdut sump"] $deck]
+    set deck [string map {"{vdd/2}" 0.9} $deck]
+    set output [run_ngspice $deck]
+    set ratios [regexp -all -inline -line {^ratio = (\S+)$} $output]
+    list [format %.4f [lindex $ratios 1]] [format %.4f [lindex $ratios 3]] \
+        [format %.1f [echoed $output cs_p_ff]] [format %.1f [echoed $output ci_n_ff]]
+} -result {0.7500 0.4000 3000.0 5000.0}
+
+test caps-no-vcmx {sizes without vcmx are an error} -body {
+    set sizes [sizes_case]
+    dict unset sizes vcmx
+    ::netlist::caps_bench $sizes
+} -returnCodes error -result {garbled sizes: no vcmx}
+
 # COMMAND
 test command-writes {the command writes the netlist and the bench} -body {
     set folder [scratch]
