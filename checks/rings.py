@@ -131,7 +131,7 @@ def check_guard(name, layout, cell, layers):
 
     outside = gates.not_inside(holes)
     if outside.is_empty():
-        return True, ["rings: %s: guard ring closed round %d devices" % (name, gates.count())]
+        return True, ["rings: %s: all %d devices lie inside closed tap rings" % (name, gates.count())]
 
     places = sorted((doubled_centre(gate.bbox()) for gate in outside.each()), key=by_place)
     lines = [
@@ -231,7 +231,7 @@ def check_dummy(name, layout, cell, layers):
     if not lacking:
         pitch_text = "%.3f x %.3f um" % (pitch_x * layout.dbu / 2, pitch_y * layout.dbu / 2)
         return True, [
-            "rings: %s: dummy ring complete round %d active units (%d dummies, pitch %s)"
+            "rings: %s: all %d active units have a neighbour on every side (%d dummies, pitch %s)"
             % (name, len(actives), dummies, pitch_text)
         ]
 

@@ -4,6 +4,8 @@ cd $root
 # LISTED MISSES
 # tests/misses.txt names the test cases that are known to fail, one a line,
 # each followed by its reason. They are reported but do not fail the run.
+# A name that starts with "survivor:" is a planted change that the design's
+# checks did not catch; it has no test case and is only reported.
 set misses {}
 if {![file readable tests/misses.txt]} {
     puts stderr "tests: cannot read tests/misses.txt"
@@ -90,6 +92,10 @@ foreach name $failed {
     }
 }
 foreach name [dict keys $misses] {
+    if {[string match survivor:* $name]} {
+        puts "surviving change: [string range $name 9 end]: [dict get $misses $name]"
+        continue
+    }
     if {$name ni $failed} {
         lappend unexpected "$name (listed as a miss but passes: take it off tests/misses.txt)"
     }

@@ -126,7 +126,8 @@ class DummyRingTest(RingsCase):
         self.write("cap_array", cap_array(SKY130))
         status, text = self.run_rings("sky130", "cap_array:dummy")
         self.assertEqual(status, 0, text)
-        self.assertIn("round 9 active units (16 dummies", text)
+        self.assertIn("all 9 active units have a neighbour on every side (16 dummies", text)
+        self.assertNotIn("dummy ring", text)
 
     def test_missing_dummy_named(self):
         self.write("cap_array", cap_array(SKY130, missing={(0, 2)}))
@@ -175,7 +176,7 @@ class GuardRingTest(RingsCase):
         self.write("switch", ring(SKY130["tap"], 0, 0, 10, 6) + mos(SKY130, 1.5, 2) + mos(SKY130, 6, 2))
         status, text = self.run_rings("sky130", "switch:guard")
         self.assertEqual(status, 0, text)
-        self.assertIn("rings: switch: guard ring closed round 2 devices", text)
+        self.assertIn("rings: switch: all 2 devices lie inside closed tap rings", text)
 
     def test_one_grid_gap_fails(self):
         self.write("switch", ring(SKY130["tap"], 0, 0, 10, 6, gap=0.005) + mos(SKY130, 1.5, 2) + mos(SKY130, 6, 2))
@@ -252,12 +253,13 @@ class ArgumentTest(RingsCase):
             capture_output=True, text=True,
         )
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertEqual(result.stdout, "rings: switch: guard ring closed round 1 devices\n")
+        self.assertEqual(result.stdout, "rings: switch: all 1 devices lie inside closed tap rings\n")
+        self.assertNotIn("guard ring", result.stdout)
 
     def test_missing_gds(self):
         status, text = self.run_rings("sky130", "switch:guard", "opamp:guard")
         self.assertEqual(status, 2, text)
-        self.assertIn("guard ring closed round 1 devices", text)
+        self.assertIn("all 1 devices lie inside closed tap rings", text)
         self.assertIn("opamp:guard cannot run: no GDS file", text)
 
     def test_gds_without_cell(self):
@@ -270,7 +272,7 @@ class ArgumentTest(RingsCase):
         status, text = self.run_rings("sky130", "switch:guard", "switch:density")
         self.assertEqual(status, 2, text)
         self.assertIn("unknown check 'density'", text)
-        self.assertNotIn("closed round", text)
+        self.assertNotIn("inside closed tap rings", text)
 
     def test_malformed_argument(self):
         for argument in ("switch", ":guard", "switch:"):

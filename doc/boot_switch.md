@@ -139,4 +139,6 @@ Both planted faults were caught in the same run. boot_cap_quarter raised the wor
 
 The ron bench was run once more on the extracted tt netlist with the maximum time step halved from 0.2 ns to 0.1 ns (ngspice outside signoff, same deck, commit 70ad1f6). Ron moved by 0.008 %, the charge time constant by 0.12 %, the stress figure by 0.009 % and the turn-off charge by 0.07 %.
 
+gate_hold has two roles, and the ron bench exercises only one of them. On the turn-off edge it pulls gate_ctl after the falling bottom plate, which the stress rule and the ron bench's turn-off edge at vin = VDD both see. During the on phase at vin = VDD it is the only device that holds gate_ctl at the bottom plate, because gate_down then has its gate and its source both at VDD and is off. Without it gate_ctl floats there and connect is held on only by the charge on gate_ctl. No bench exercises that holding role yet. The ron bench's on phase is about 190 ns with a steady input, over which a floating gate_ctl does not move, which is why gate_hold drawn at four times its length survived as a planted change (tests/misses.txt). A bench that steps the input while the switch is on at VDD, or holds it on far longer, would exercise it.
+
 The source of charge is p+ at vdd in the n-well on boot_top, so that junction is forward-biased whenever boot_top sits below vdd, by up to 0.41 V in the runs above and 0.42 V at the crossings. For a junction of this size the kit's p+/n-well diode model gives 9 nA at 0.42 V and 85 C (an ngspice operating point run outside the project). The peak lasts only through the edges, and no row is affected. The ron bench prints the figure as well_forward_v so that a change that raises it is seen.
