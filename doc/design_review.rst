@@ -71,7 +71,7 @@ Plan review
      - The ratio mismatch share of 0.15 % is below the 3-sigma spread of 30 seeds for the SKY130 MIM (about 0.23 %).
      - minor
      - Ratio budget 0.05 % integer ratio, 0.1 % parasitics, 0.1 % finite gain, 0.3 % mismatch.
-     - Capacitor array: ratio_mc with 30 seeds and a size.tcl test of the ratio search.
+     - ratio_mc with 30 seeds on the extracted array, 0.858963 to 0.859542 (`signoff run` at commit 4e4fcae), and 0.857592 to 0.860905 with the ngspice library's 2.8 % um MIM mismatch (doc/cap_array.md, Results); tests/caps.test cases caps-2.1 to caps-2.7 on the ratio search and caps-5.2 on the mismatch sigma. The signoff models give the MIM 0.47 % um, six times less than the figure this case was written with.
    * - DR12
      - After power-down the summing nodes are not preset and lie outside the pair's input range.
      - minor

@@ -2,20 +2,20 @@
 
 prasc sizes, draws and signs off a switched-capacitor integrator stage for a burst-powered audio delta-sigma loop (20 kHz band, fclk = 2.56 MHz, OSR 64). The stage is a fully differential SC integrator with coefficient a1 = Cs/Ci = 0.8587, whose input is sampled by clock-bootstrapped switches. It is built on SKY130 at 1.8 V and on SG13G2 at 1.2 V from the same Tcl sources.
 
-size/size.tcl turns the locked specification (spec/KIT.tcl) and a dict of kit parameters (size/kits/KIT.tcl, characterised from the kit's own models by size/characterise.tcl) into device sizes and a report of the predicted figures. The op-amp's equations are in size/opamp.tcl and the capacitors' in size/caps.tcl. size/netlist.tcl writes the schematic netlists and the ngspice testbenches from those sizes. Magic Tcl scripts under layout/ draw every leaf cell from the same sizes, with Magic's own device generators and our own wiring, wells and guard rings, and layout/tile.tcl and layout/opamp.tcl assemble the boot_switch and opamp cells and write GDS.
+size/size.tcl turns the locked specification (spec/KIT.tcl) and a dict of kit parameters (size/kits/KIT.tcl, characterised from the kit's own models by size/characterise.tcl) into device sizes and a report of the predicted figures. The switch's equations are in size/switch.tcl, the op-amp's in size/opamp.tcl and the capacitor array's in size/caps.tcl, and size/size.tcl is the driver that reads the dicts and writes the sizes and the report. size/netlist.tcl writes the schematic netlists and the ngspice testbenches from those sizes. Magic Tcl scripts under layout/ draw every leaf cell from the same sizes, with Magic's own device generators and our own wiring, wells and guard rings, and layout/tile.tcl and layout/opamp.tcl assemble the boot_switch, cap_array and opamp cells and write GDS.
 
-The cells built so far are the bootstrapped sampling switch (doc/boot_switch.md) and the op-amp (doc/opamp.md) on SKY130. The capacitor array, the whole stage and the SG13G2 kit follow. Everything that is not built or not met yet is listed in signoff/pending, which `make test` prints.
+The cells built so far are the bootstrapped sampling switch (doc/boot_switch.md), the op-amp (doc/opamp.md) and the capacitor array (doc/cap_array.md) on SKY130. The whole stage and the SG13G2 kit follow. Everything that is not built or not met yet is listed in signoff/pending, which `make test` prints.
 
 ## Use
 
 On a fresh machine with the tools below:
 
     make          # sizes, netlists, benches and layouts (KIT=sky130, the default for now)
-    make test     # unit tests, then `signoff run` for each configuration, then signoff/pending
+    make test     # unit tests, the ring check, `signoff run` for each configuration, then signoff/pending
 
 Build outputs go to build/KIT/ and are never committed. `make kits` characterises the kit again and rewrites size/kits/KIT.tcl.
 
-The unit tests (tcltest, under tests/) close with a line 'N passed, N failed'. A case that is known to fail stays in and is listed with its reason in tests/misses.txt, and only a failure that is not listed fails the run. After signoff, `make test` holds the hand figures of size.tcl against the ron bench on the extracted netlist at tt (checks/hand.tcl).
+The unit tests (tcltest, and Python's unittest for the ring check, under tests/) close with a line 'N passed, N failed'. A case that is known to fail stays in and is listed with its reason in tests/misses.txt, and only a failure that is not listed fails the run. tests/misses.txt also lists planted changes that no check catches, as survivors. `make rings` runs the ring check (checks/rings.py) on the built GDS: every active unit of the capacitor array needs a neighbouring unit on each side, and every transistor of the switch and the op-amp must lie inside a closed tap ring. After signoff, `make test` holds the hand figures of size.tcl against the ron and caps benches on the extracted netlists at tt (checks/hand.tcl).
 
 ## Documents
 
@@ -23,6 +23,7 @@ The unit tests (tcltest, under tests/) close with a line 'N passed, N failed'. A
 |---|---|
 | doc/boot_switch.md | the bootstrapped switch, its sizing and its signed-off figures |
 | doc/opamp.md | the op-amp, its sizing and its figures |
+| doc/cap_array.md | the capacitor array, its pattern, its figures and the ring check |
 | doc/design_review.rst | the cases found by the design reviews, with their fixes and covers |
 | doc/crossings.md | the shortest benches at the corner crossings, run outside CI |
 | doc/ci_time.md | the time of a CI run on two cores |
@@ -35,10 +36,11 @@ The unit tests (tcltest, under tests/) close with a line 'N passed, N failed'. A
 | ngspice 45 | testbenches and kit characterisation |
 | Magic with the kit's tech files | layout and extraction |
 | Netgen, KLayout | LVS and DRC, run by signoff |
+| python3 with the klayout module | the ring check and its tests |
 | signoff | the project's sign-off |
 | make, patch | the flow, planted faults |
 
-The kits are read from $PDK_ROOT (sky130A and ihp-sg13g2). .ci/run installs the Debian packages (tcl, tcllib, make, patch, git) and stops with an error when one of the EDA tools is missing.
+The kits are read from $PDK_ROOT (sky130A and ihp-sg13g2). .ci/run installs the Debian packages (tcl, tcllib, make, patch, git) and stops with an error when one of the EDA tools, or python3's klayout module, is missing.
 
 ## Sign-off
 

@@ -74,4 +74,18 @@ The openloop bench on opamp, from `signoff sim signoff/crossings_sky130.toml ope
 
 The first run of the op-amp at the crossings (the tree of commit 0c04dd0) failed at ss_cold and ss_cold_caps_high. The transfer was not monotonic, the halves of the swing gave gains of opposite sign at ss_cold_caps_high, and 1.09 to 1.10 VDD lay across the NMOS that then let ibias into the bias diode, because that device could no longer pass ibias and the bench's source drove the pin to 3.25 V. bias_in is now a PMOS (design review, case O10), and both crossings stay in signoff/crossings_sky130.toml for this bench.
 
-The capacitor array and the stage are not built yet, and their crossings stand in signoff/pending.
+## Capacitor array
+
+The caps bench on cap_array, from `signoff sim signoff/crossings_sky130.toml caps` and the same command with `--schematic`, on the tree of commit 4e4fcae with the pattern in doc/cap_array.md. The MIM model has no temperature or supply term, so each figure follows the capacitor corner alone, and Cs/Ci stays within 0.04 % of 67/78 everywhere.
+
+| crossing | Cs/Ci p, extracted | Cs/Ci n, extracted | Cs p, extracted (fF) | Ci p, extracted (fF) | Cs/Ci, schematic |
+|---|---|---|---|---|---|
+| tt, for reference | 0.85917 | 0.85929 | 3640.1 | 4236.8 | 0.85897 |
+| ss_cold | 0.85917 | 0.85929 | 3640.1 | 4236.8 | 0.85897 |
+| ff_hot_low | 0.85917 | 0.85929 | 3640.1 | 4236.8 | 0.85897 |
+| ss_caps_low | 0.85920 | 0.85935 | 3144.0 | 3659.2 | 0.85898 |
+| ss_cold_caps_high | 0.85914 | 0.85925 | 4185.2 | 4871.4 | 0.85897 |
+| ff_caps_high | 0.85914 | 0.85925 | 4185.2 | 4871.4 | 0.85897 |
+| limit | 0.854407 to 0.862993 | 0.854407 to 0.862993 | | | |
+
+The stage is not built yet, and its crossings stand in signoff/pending.
