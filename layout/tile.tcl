@@ -151,9 +151,9 @@ proc ::tile::cap_array {sizes} {
     set half_spine [expr {$spine_width / 2.0}]
     set spine_x {}
     foreach {edge nets} $array_spines {
-        set index 0
+        set place 0
         foreach net $nets {
-            set offset [expr {$spine_gap + $half_spine + $index * $spine_pitch}]
+            set offset [expr {$spine_gap + $half_spine + $place * $spine_pitch}]
             if {$edge eq "left"} {
                 set x [expr {-$offset}]
             } else {
@@ -170,7 +170,7 @@ proc ::tile::cap_array {sizes} {
                 }
                 square via2 $x $track 0.28
             }
-            incr index
+            incr place
         }
     }
 
@@ -193,36 +193,31 @@ proc ::tile::cap_array {sizes} {
     paint_rect m4 $n_low $bus_bottom [expr {$last + $n_low + $track_wide}] [expr {-$bus_gap}]
 
     # PORTS
+    # Each port is labelled on its bus or on each of its spines, in the
+    # order of the schematic's subcircuit.
+    set pieces [list \
+        sump [list metal4 $p_low [expr {$top + $bus_gap}] [expr {$p_low + $track_wide}] $bus_top] \
+        sumn [list metal4 $n_low $bus_bottom [expr {$n_low + $track_wide}] [expr {-$bus_gap}]]]
+    foreach {edge net x} $spine_x {
+        lappend pieces $net [list metal3 [expr {$x - $half_spine}] 0 [expr {$x + $half_spine}] $top]
+    }
     set index 1
     foreach net {sump sumn csp csn outp outn vss} {
-        set done 0
-        if {$net eq "sump"} {
-            paint_rect m4 $p_low [expr {$top + $bus_gap}] [expr {$p_low + $track_wide}] $bus_top
-            label sump c metal4
-            set done 1
-        } elseif {$net eq "sumn"} {
-            paint_rect m4 $n_low $bus_bottom [expr {$n_low + $track_wide}] [expr {-$bus_gap}]
-            label sumn c metal4
-            set done 1
-        } else {
-            foreach {edge spine x} $spine_x {
-                if {$spine eq $net} {
-                    paint_rect m3 [expr {$x - $half_spine}] 0 [expr {$x + $half_spine}] $top
-                    label $net c metal3
-                    port make $index
-                    port use [expr {$net eq "vss" ? "ground" : "signal"}]
-                    port class inout
-                    incr done
-                }
+        set found 0
+        foreach {name piece} $pieces {
+            if {$name ne $net} {
+                continue
             }
-        }
-        if {!$done} {
-            error "cap_array: port $net has no metal"
-        }
-        if {$net in {sump sumn}} {
+            lassign $piece layer x0 y0 x1 y1
+            box values [units $x0]i [units $y0]i [units $x1]i [units $y1]i
+            label $net c $layer
             port make $index
-            port use signal
+            port use [expr {$net eq "vss" ? "ground" : "signal"}]
             port class inout
+            incr found
+        }
+        if {!$found} {
+            error "cap_array: port $net has no metal"
         }
         incr index
     }
