@@ -20,8 +20,10 @@ namespace eval ::hand {
     }
 }
 
-# Figures printed by a bench as lines "name = number". A name printed twice
-# with different values, or with a value that is not a number, is an error.
+# Figures printed by a bench as lines "name = number", each name with the
+# distinct values printed under it. A value that is not a number is an
+# error. A name printed with two values is an error only where a
+# comparison reads it, because a bench may print one name for each half.
 proc ::hand::read_figures {text} {
     set figures {}
     foreach line [split $text \n] {
@@ -31,10 +33,11 @@ proc ::hand::read_figures {text} {
         if {![string is double -strict $value]} {
             error "figure $name is '$value', not a number"
         }
-        if {[dict exists $figures $name] && [dict get $figures $name] != $value} {
-            error "figure $name is printed twice, as [dict get $figures $name] and $value"
+        if {![dict exists $figures $name]} {
+            dict set figures $name [list $value]
+        } elseif {$value ni [dict get $figures $name]} {
+            dict lappend figures $name $value
         }
-        dict set figures $name $value
     }
     return $figures
 }
@@ -67,7 +70,11 @@ proc ::hand::compare {pairs predicted figures tolerances} {
         if {![string is double -strict $hand]} {
             error "hand figure $hand_name is '$hand', not a number"
         }
-        set measured [dict get $figures $bench $measured_name]
+        set values [dict get $figures $bench $measured_name]
+        if {[llength $values] > 1} {
+            error "the $bench bench printed $measured_name twice, as [join $values { and }]"
+        }
+        set measured [lindex $values 0]
         set error [error_pct $hand $measured]
         lappend rows [list $label $hand $measured $error [dict get $tolerances $tolerance] $unit]
     }

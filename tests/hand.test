@@ -70,9 +70,17 @@ test read-garbled-value {a figure that is not a number is an error} -body {
     ::hand::read_figures "ron_0 = fast\n"
 } -returnCodes error -result {figure ron_0 is 'fast', not a number}
 
-test read-conflicting {a figure printed twice with different values is an error} -body {
-    ::hand::read_figures "ron_0 = 90\nron_0 = 91\n"
-} -returnCodes error -match glob -result {*printed twice*}
+test read-twice {a name printed with two values keeps both} -body {
+    ::hand::read_figures "ratio = 0.85\nratio = 0.86\nratio = 0.85\n"
+} -result {ratio {0.85 0.86}}
+
+test compare-conflicting {a compared figure printed twice with different values is an error} -body {
+    compare_worst [figures "$log\nron_0 = 91\n"]
+} -returnCodes error -result {the ron bench printed ron_0 twice, as 100 and 91}
+
+test compare-twice-unread {a name printed twice that no comparison reads is no error} -body {
+    compare_worst [figures $log "$caps_log\nratio = 0.75\nratio = 0.76\n"]
+} -result 0.0
 
 # COMPARING
 test compare-agrees {equal figures have no error} -body {
@@ -85,7 +93,7 @@ test compare-error-sense {the error is taken against the measured figure} -body 
 
 test compare-worst-first {the worst error wins when it comes first} -body {
     set figures [figures]
-    dict set figures ron ron_0 50.0
+    dict set figures ron ron_0 {50.0}
     dict set figures ron charge_tau_ns 2.2
     format %.1f [compare_worst $figures]
 } -result 100.0
