@@ -222,11 +222,22 @@ proc ::tile::cap_array {sizes} {
         incr index
     }
 
+    # EDGES
+    # The sizes predict the array's area from these strips.
     set left [expr {-($spine_gap + ([llength [dict get $array_spines left]] - 1) * $spine_pitch + $spine_width)}]
     set far [expr {$right + $spine_gap + ([llength [dict get $array_spines right]] - 1) * $spine_pitch + $spine_width}]
-    set low $bus_bottom
-    set high $bus_top
-    return [list [expr {$far - $left}] [expr {$high - $low}]]
+    set drawn [dict create left [expr {-$left}] right [expr {$far - $right}] \
+        bottom [expr {-$bus_bottom}] top [expr {$bus_top - $top}]]
+    dict for {edge width} $drawn {
+        if {![dict exists $sizes cap_array edges $edge]} {
+            error "sizes have no cap_array edges $edge"
+        }
+        set given [dict get $sizes cap_array edges $edge]
+        if {![string is double -strict $given] || abs($given - $width) > 1e-6} {
+            error "sizes: cap_array edges $edge is '$given' um, the tile draws [format %.3f $width] um"
+        }
+    }
+    return [list [expr {$far - $left}] [expr {$bus_top - $bus_bottom}]]
 }
 
 # OUTPUT

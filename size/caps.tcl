@@ -9,14 +9,16 @@ namespace eval size {
     variable mismatch_share 3e-3  ;# 3 sigma of Cs/Ci from unit mismatch
 
     # Per kit: the MIM mismatch (sigma of a capacitor times the square root
-    # of its area), and the room the array's wiring takes, as
-    # layout/leaf/KIT/unit_cap.tcl and layout/tile.tcl draw it. SKY130 ships
-    # two model libraries that disagree on the MIM: 2.8% um in the ngspice
-    # one and 0.47% um (sw_mm_cmim) in the combined one, which is what the
-    # sign-off simulations use. The array is sized on the larger.
-    # column and row are the gaps between unit capacitors, the edges the
-    # strips outside the grid of unit cells that hold the bottom-plate spines
-    # (left, right) and the summing-node buses (bottom, top).
+    # of its area) and the room the array's wiring takes. SKY130 ships two
+    # model libraries that disagree on the MIM: 2.8% um in the ngspice one
+    # and 0.47% um (sw_mm_cmim) in the combined one, which the sign-off
+    # simulations use. The array is sized on the larger.
+    #
+    # column and row are the gaps between unit capacitors, as
+    # layout/leaf/KIT/unit_cap.tcl draws them, and left, right, bottom and
+    # top the strips outside the grid of unit cells that hold the
+    # bottom-plate spines and the summing-node buses, as layout/tile.tcl
+    # draws them. Both layout files refuse sizes that disagree.
     variable array_kits {
         sky130 {mismatch 0.028 mismatch_simulated 0.0047 column 2.21 row 1.60 left 3.30 right 3.30 bottom 1.40 top 1.40}
     }
@@ -107,7 +109,7 @@ proc size::array_grid {units pitch_x pitch_y gaps} {
 
 # Width and height of the array with its dummy ring and edge strips, in um.
 proc size::array_size {rows columns pitch_x pitch_y gaps} {
-    foreach key {column row left right bottom top} {
+    foreach key {left right bottom top} {
         if {![dict exists $gaps $key]} {
             error "array gaps have no $key"
         }
@@ -328,6 +330,7 @@ proc size::cap_array {spec kit} {
     return [dict create \
         unit [list w [um $side] l [um $side]] \
         pitch [list x [um $pitch_x] y [um $pitch_y]] \
+        edges [dict filter $gaps key left right bottom top] \
         pattern $pattern]
 }
 
@@ -359,8 +362,7 @@ proc size::caps_predict_all {spec kit array} {
     lassign [dict get $array pitch] - pitch_x - pitch_y
     set rows [expr {[llength $pattern] - 2}]
     set columns [expr {[string length [lindex $pattern 0]] - 2}]
-    lassign [array_size $rows $columns $pitch_x $pitch_y \
-        [dict get [set ::size::array_kits] [dict get $kit name]]] width height
+    lassign [array_size $rows $columns $pitch_x $pitch_y [dict get $array edges]] width height
     set predicted [dict create \
         cs_target_ff [expr {1e15 * [sampling_cap $spec]}] \
         ratio_error_pct [expr {100.0 * [ratio_error $ns $ni [dict get $spec a1]]}] \

@@ -292,7 +292,7 @@ proc size::sizes_text {kit spec cells levels} {
             cmfb top_off ctl_off ctl_preset tail input sink ncas top pcas
             driver load cut null clamp hold_n hold_p out_n out_p vcm_n vcm_p ctl_switch ref_switch
             comp sense refresh}
-        cap_array {unit pitch pattern}
+        cap_array {unit pitch edges pattern}
     }
     dict for {cell sizes} $cells {
         foreach key [dict get $order $cell] {

@@ -64,5 +64,6 @@ dict set sizes opamp comp        {w 15.5 l 15.5}
 dict set sizes opamp sense       {w 6.925 l 6.925}
 dict set sizes opamp refresh     {w 3.39 l 3.39}
 dict set sizes cap_array unit        {w 4.94 l 4.94}
-dict set sizes cap_array pitch       {x 6.96 y 6.54}
+dict set sizes cap_array pitch       {x 7.15 y 6.54}
+dict set sizes cap_array edges       {left 3.30 right 3.30 bottom 1.40 top 1.40}
 dict set sizes cap_array pattern     {ddddddddddddddddddddddddd dnpNPnpNPnpNPnpNPnpNnpPdd dnPNpnpnPNpnPNpnPNpnPNpnd dpNPnpNPnpNPnpNPnpdnpNPnd dpnPNpnPNpnpnPNpnPNpnPNpd dNPnpdNPnpNPnpnpNPnpNPnpd dPNpndPNpnPpPNnNpnPNpnPNd dnpNPnpNPnpNdPpnPNpnPNpnd dNPnpNPnpNnPNpPnpNPdnpNPd dpnPNpnPNpnpnPNpnPNdpnPNd dpNPnpNPnpNPnpnpNPnpNPnpd dnPNpndpnPNpnPNpnPNpnPNpd dnpNPnpNPnpNPnpNPnpnpNPnd ddPpnNpnPNpnPNpnPNpnPNpnd ddddddddddddddddddddddddd}
