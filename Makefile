@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SIZES := $(BUILD)/sizes.tcl
 NETLISTS := $(BUILD)/netlist/boot_switch.spice $(BUILD)/netlist/opamp.spice $(BUILD)/netlist/cap_array.spice
-BENCHES := $(BUILD)/benches/ron.sp $(BUILD)/benches/openloop.sp $(BUILD)/benches/caps.sp
+BENCHES := $(BUILD)/benches/ron.sp $(BUILD)/benches/openloop.sp $(BUILD)/benches/caps.sp $(BUILD)/benches/deadstart.sp
 LAYOUTS := $(BUILD)/layout/boot_switch.gds $(BUILD)/layout/opamp.gds $(BUILD)/layout/cap_array.gds
 
 .PHONY: all sizes netlists layouts kits test unit rings signoff hand pending clean

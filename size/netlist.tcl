@@ -99,11 +99,22 @@ namespace eval ::netlist {
 
     # CAPS BENCH
     variable caps_frequency 1e6   ;# Hz
+
+    # DEADSTART BENCH
+    variable deadstart_cycles 30     ;# clock periods of each run once vdd is up
+    variable supply_ramp      1e-6   ;# s, vdd from 0 V to its value
+    # Each branch that the size report gives a current for, with the key of
+    # that current in the predictions and the device that carries it.
+    variable branches {
+        tail     tail_ua   tail
+        second_p second_ua driver_p
+        second_n second_ua driver_n
+    }
 }
 
-proc ::netlist::number {value what} {
+proc ::netlist::number {value what {source sizes}} {
     if {![string is double -strict $value] || $value <= 0} {
-        error "garbled sizes: $what is '$value', not a positive number"
+        error "garbled $source: $what is '$value', not a positive number"
     }
     return $value
 }
@@ -311,7 +322,7 @@ proc ::netlist::require {values keys what} {
         if {![dict exists $values $key]} {
             error "garbled $what: no $key"
         }
-        number [dict get $values $key] $key
+        number [dict get $values $key] $key $what
     }
 }
 
@@ -422,6 +433,134 @@ proc ::netlist::caps_bench {sizes} {
         [template caps.sp]]
 }
 
+# DEADSTART BENCH
+# The size report's branch currents are mirror ratios of ibias, the same at
+# every corner, so one set serves the deck at all of them.
+proc ::netlist::hand_current {predicted key} {
+    if {![dict exists $predicted opamp_${key}_tt]} {
+        error "garbled predictions: no opamp_${key}_tt"
+    }
+    dict for {name value} $predicted {
+        if {[regexp "^opamp_${key}_\\w+\$" $name]} {
+            number $value $name predictions
+        }
+    }
+    set value [dict get $predicted opamp_${key}_tt]
+    dict for {name other} $predicted {
+        if {[regexp "^opamp_${key}_(\\w+)\$" $name -> corner] && abs($other / $value - 1) > 1e-6} {
+            error "the predicted $key is $other at $corner and $value at tt, and the deadstart bench takes one value"
+        }
+    }
+    return $value
+}
+
+# A branch's current is read by checks/branches.tcl, which finds the
+# devices of the given model, gate and channel nets in the netlist that
+# the run simulates, because an extracted netlist renames them.
+proc ::netlist::branch_token {kit device} {
+    foreach entry [entries opamp devices] {
+        lassign $entry name kind key drain gate source
+        if {$name eq $device} {
+            return "@current([model $kit $kind] $gate $drain $source)@"
+        }
+    }
+    error "the op-amp has no device $device"
+}
+
+# Largest error in percent of NAME_ua against each hand figure, as error_pct.
+proc ::netlist::error_control {names} {
+    set lines {"let error_pct = 0"}
+    foreach {branch value} $names {
+        lappend lines "let probe = 100 * abs(${branch}_ua / [format %.6g $value] - 1)" \
+            "if probe > error_pct" "  let error_pct = probe" "end"
+    }
+    return [join $lines \n]
+}
+
+# The end of the last clock period whose mean supply current was under 90 %
+# of the final mean, supply_mean, or 0 where none was. A period's mean is
+# taken because the current dips below that at every clock edge.
+proc ::netlist::biased_control {run period periods} {
+    set lines {"let biased = 0" "let index = 0"}
+    lappend lines "while index < $periods" \
+        "  let period_from = index * [format %.6e $period]" \
+        "  let period_to = period_from + [format %.6e $period]" \
+        "  meas tran period_mean avg supply from=\$&period_from to=\$&period_to" \
+        "  if period_mean < 0.9 * supply_mean" "    let biased = 1e6 * period_to" "  end" \
+        "  let index = index + 1" "end" "echo \"${run}_biased_us = \$&biased\""
+    return [join $lines \n]
+}
+
+# Branch currents averaged over the last period of a run, each printed
+# under the run's prefix, and their largest error against the hand figures.
+proc ::netlist::branch_control {kit run from to hand pairs} {
+    variable branches
+    set lines {}
+    set names {}
+    foreach {branch key device} $branches {
+        lappend lines "let $branch = [branch_token $kit $device]"
+        lappend names $branch [dict get $hand $key]
+    }
+    lappend lines "let supply = -i(Vdd)"
+    lappend names supply [dict get $hand supply_ua]
+    foreach {branch value} $names {
+        if {$run eq "zero"} {
+            lappend lines "let ${branch}_op = 1e6 * ${branch}\[0\]" \
+                "echo \"op_${branch}_ua = \$&${branch}_op\""
+        }
+        lappend lines "meas tran ${branch}_mean avg $branch from=[format %.6e $from] to=[format %.6e $to]" \
+            "let ${branch}_ua = 1e6 * ${branch}_mean" \
+            "echo \"${run}_${branch}_ua = \$&${branch}_ua\""
+    }
+    set period [expr {$to - $from}]
+    lappend lines [biased_control $run $period [expr {int(floor($to / $period + 1e-9))}]]
+    lappend lines [error_control $names] {echo "branch_error_pct = $&error_pct"} \
+        [stress_control $pairs] "let stress = stress_v / vdd_v" {echo "stress = $&stress"}
+    return [join $lines \n]
+}
+
+proc ::netlist::deadstart_bench {spec sizes predicted} {
+    variable deadstart_cycles
+    variable supply_ramp
+    require $spec {fclk nonoverlap edge cload} spec
+    require $sizes {vcmx ibias summing_cap} sizes
+    require $predicted {cs_tt_ff ci_tt_ff} predictions
+    set kit [dict get $sizes kit]
+    set hand {}
+    foreach key {tail_ua second_ua supply_ua} {
+        dict set hand $key [hand_current $predicted $key]
+    }
+
+    set period [expr {1.0 / [dict get $spec fclk]}]
+    set edge [dict get $spec edge]
+    set width [expr {$period / 2 - [dict get $spec nonoverlap] - $edge}]
+    set start 5e-9
+    set stop [expr {$start + $deadstart_cycles * $period}]
+    set ramp_stop [expr {$supply_ramp + $deadstart_cycles * $period}]
+    set pairs [stress_pairs opamp Xdut {sumn sump outp outn vcm p1 p1b p2 p2b preset presetb en ibias vdd vss}]
+
+    set map [list \
+        @VCMX@ [dict get $sizes vcmx] \
+        @IBIAS@ [dict get $sizes ibias] \
+        @RAMP@ [format %.6e $supply_ramp] \
+        @CS@ [format %.4e [expr {1e-15 * [dict get $predicted cs_tt_ff]}]] \
+        @CI@ [format %.4e [expr {1e-15 * [dict get $predicted ci_tt_ff]}]] \
+        @CP@ [format %.4e [dict get $sizes summing_cap]] \
+        @LOAD@ [format %.4e [dict get $spec cload]] \
+        @PERIOD@ [format %.6e $period] \
+        @WIDTH@ [format %.6e $width] \
+        @EDGE@ [format %.6e $edge] \
+        @START@ [format %.6e $start] \
+        @SECOND@ [format %.6e [expr {$start + $period / 2}]] \
+        @STEP@ 1n \
+        @MAXSTEP@ 2n \
+        @STOP@ [format %.6e $stop] \
+        @RAMP_STOP@ [format %.6e $ramp_stop] \
+        @ZERO@ [branch_control $kit zero [expr {$stop - $period}] $stop $hand $pairs] \
+        @RAMPED@ [branch_control $kit ramp [expr {$ramp_stop - $period}] $ramp_stop $hand $pairs]]
+    return [string map $map [template deadstart.sp]]
+}
+
 # COMMAND
 proc ::netlist::write_file {path text} {
     file mkdir [file dirname $path]
@@ -446,6 +585,7 @@ proc ::netlist::main {arguments} {
     if {[dict get $sizes kit] ne $kit} {
         error "sizes in $outdir are for [dict get $sizes kit], not $kit"
     }
+    set predicted [::dicts::load [file join $outdir predicted.tcl] predicted]
 
     # Build every text before writing any, so bad input leaves nothing behind.
     set outputs {}
@@ -458,6 +598,7 @@ proc ::netlist::main {arguments} {
     dict set outputs benches/ron.sp [ron_bench $spec]
     dict set outputs benches/openloop.sp [openloop_bench $spec $sizes]
     dict set outputs benches/caps.sp [caps_bench $sizes]
+    dict set outputs benches/deadstart.sp [deadstart_bench $spec $sizes $predicted]
     dict for {name text} $outputs {
         write_file [file join $outdir $name] $text
     }

@@ -365,6 +365,7 @@ proc size::write_files {directory files} {
 proc size::run {kit_name outdir} {
     variable root
     variable ibias
+    variable summing_cap
     if {![regexp {^[A-Za-z0-9_]+$} $kit_name]} {
         error "kit name '$kit_name' is not a plain name"
     }
@@ -412,7 +413,7 @@ proc size::run {kit_name outdir} {
 
     write_files $outdir [list \
         sizes.tcl [sizes_text $kit $spec [dict create boot_switch $sizes opamp $amplifier cap_array $array] \
-            [list vcmx $vcmx ibias $ibias load_cap [bench_load $spec]]] \
+            [list vcmx $vcmx ibias $ibias load_cap [bench_load $spec] summing_cap $summing_cap]] \
         predicted.tcl [predicted_text $predicted] \
         size_report.txt [report_text $kit $spec $sizes $predicted $limits \
             [opamp_report $kit $amplifier $predicted $design $vcmx] \

@@ -259,6 +259,129 @@ test openloop-garbled-load {a load that is not a number is an error} -body {
     ::netlist::openloop_bench [spec_case] $sizes
 } -returnCodes error -result {garbled sizes: load_cap is '2p', not a positive number}
 
+# DEADSTART BENCH
+proc predicted_case {} {
+    return [::dicts::load [file join $::root tests cases predicted_opamp.tcl] predicted]
+}
+
+proc deadstart_deck {} {
+    return [::netlist::deadstart_bench [spec_case] [sizes_case] [predicted_case]]
+}
+
+test deadstart-network {Ci of the p half closes the loop from outp onto the op-amp's inn} -body {
+    set deck [deadstart_deck]
+    list [regexp -line {^Cip sump outp } $deck] [regexp -line {^Cin sumn outn } $deck] \
+        [regexp -line {^Xdut sumn sump outp outn vcm p1 p1b p2 p2b preset presetb en ibias vdd vss opamp$} $deck]
+} -result {1 1 1}
+
+test deadstart-no-preset {preset stays low and en follows vdd in both runs} -body {
+    set deck [deadstart_deck]
+    list [regexp -line {^Vpreset preset 0 0$} $deck] [regexp -line {^Vpresetb presetb vdd 0$} $deck] \
+        [regexp -line {^Ven en vdd 0$} $deck]
+} -result {1 1 1}
+
+test deadstart-runs {the first run solves its operating point, the second ramps vdd from every node at 0 V} -body {
+    set deck [deadstart_deck]
+    set lines [split $deck \n]
+    set runs [lsearch -all -inline -regexp $lines {^tran }]
+    list [llength $runs] [regexp { uic$} [lindex $runs 0]] [regexp { uic$} [lindex $runs 1]] \
+        [expr {[lsearch $lines {alterparam ramp = 1}] < [lsearch $lines reset]}] \
+        [regexp -line {^Vdd vdd 0 pwl\(0 \{vdd\*\(1-ramp\)\} 1.000000e-06 \{vdd\}\)$} $deck]
+} -result {2 0 1 1 1}
+
+test deadstart-windows {each run's figures are averaged over its last clock period} -body {
+    set deck [deadstart_deck]
+    regexp {Vphase1 phase1 0 pulse\(0 1 \S+ \S+ \S+ \S+ (\S+)\)} $deck -> period
+    set stops [regexp -all -inline -line {^tran \S+ (\S+)} $deck]
+    set result {}
+    foreach {line stop} $stops run {zero ramp} {
+        regexp -line "^meas tran tail_mean avg tail from=(\\S+) to=(\\S+)\$" \
+            [string range $deck [string first "tran 1n $stop" $deck] end] -> from to
+        lappend result [expr {abs($to - $stop) < 1e-12}] [expr {abs(($to - $from) / $period - 1) < 1e-4}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test deadstart-branches {each branch is read from the device that carries it} -body {
+    regexp -all -inline -line {^let (?:tail|second_p|second_n) = .*$} [deadstart_deck]
+} -result {{let tail = @current(sky130_fd_pr__pfet_01v8 vbp tail vdd)@} {let second_p = @current(sky130_fd_pr__nfet_01v8 o1p outp vss)@} {let second_n = @current(sky130_fd_pr__nfet_01v8 o1n outn vss)@} {let tail = @current(sky130_fd_pr__pfet_01v8 vbp tail vdd)@} {let second_p = @current(sky130_fd_pr__nfet_01v8 o1p outp vss)@} {let second_n = @current(sky130_fd_pr__nfet_01v8 o1n outn vss)@}}
+
+test deadstart-hand {the errors are taken against the size report's currents} -body {
+    regexp -all -inline -line {^let probe = 100 \* abs\(\S+ / \S+ - 1\)$} [deadstart_deck]
+} -result {{let probe = 100 * abs(tail_ua / 11.2294 - 1)} {let probe = 100 * abs(second_p_ua / 41.7582 - 1)} {let probe = 100 * abs(second_n_ua / 41.7582 - 1)} {let probe = 100 * abs(supply_ua / 133.31 - 1)} {let probe = 100 * abs(tail_ua / 11.2294 - 1)} {let probe = 100 * abs(second_p_ua / 41.7582 - 1)} {let probe = 100 * abs(second_n_ua / 41.7582 - 1)} {let probe = 100 * abs(supply_ua / 133.31 - 1)}}
+
+# The largest error is picked whichever branch carries it, and a current
+# above its hand figure counts as much as one below it.
+foreach {name values expected} {
+    tail-low     {9 41.7582 41.7582 133.31}  19.853
+    supply-high  {11.2294 41.7582 41.7582 160} 20.021
+    second-low   {11.2294 41.7582 20 133.31}  52.105
+    all-exact    {11.2294 41.7582 41.7582 133.31} 0.000
+} {
+    test deadstart-error-$name "largest branch error with currents $values" -body {
+        set names {tail 11.2294 second_p 41.7582 second_n 41.7582 supply 133.31}
+        set deck "* errors\nR1 a 0 1\nV1 a 0 1\n.control\nop\n"
+        foreach {branch hand} $names value $values {
+            append deck "let ${branch}_ua = $value\n"
+        }
+        append deck "[::netlist::error_control $names]\necho \"error_pct = \$&error_pct\"\n.endc\n.end\n"
+        format %.3f [echoed [run_ngspice $deck] error_pct]
+    } -result $expected
+}
+
+# A supply current at 50 % of its final value until the rise, then at it.
+# With the rise at 2.5 us the third period's mean is 75 %. With the rise at
+# 1.25 us the second period's mean is 87.5 %, just under 90 %, and at 1.15 us
+# it is 92.5 %, just over, so the answer moves from 2 us to 1 us.
+foreach {name rise expected} {late 2.5u 3 under 1.25u 2 over 1.15u 1} {
+    test deadstart-biased-$name "the supply counts as biased after the last period under 90 % (rise at $rise)" -body {
+        set deck "* biased\nV1 a 0 pwl(0 0.5 $rise 0.5 [expr {[string trimright $rise u] + 0.001}]u 1)\nR1 a 0 1\n.control\ntran 1n 6u\n"
+        append deck "let supply = v(a)\nmeas tran supply_mean avg supply from=5u to=6u\n"
+        append deck "[::netlist::biased_control zero 1e-6 6]\n.endc\n.end\n"
+        format %.3f [echoed [run_ngspice $deck] zero_biased_us]
+    } -result [format %.3f $expected]
+}
+
+test deadstart-biased-never {a supply at its final value from the start is biased at 0} -body {
+    set deck "* biased\nV1 a 0 1\nR1 a 0 1\n.control\ntran 1n 6u\nlet supply = v(a)\nmeas tran supply_mean avg supply from=5u to=6u\n"
+    append deck "[::netlist::biased_control ramp 1e-6 6]\n.endc\n.end\n"
+    format %.3f [echoed [run_ngspice $deck] ramp_biased_us]
+} -result 0.000
+
+test deadstart-hand-corner-apart {a hand current 2e-6 apart at another corner is refused} -body {
+    set predicted [predicted_case]
+    dict set predicted opamp_tail_ua_ss_hot [expr {11.2294 * (1 + 2e-6)}]
+    ::netlist::deadstart_bench [spec_case] [sizes_case] $predicted
+} -returnCodes error -match glob -result {the predicted tail_ua is * at ss_hot and 11.2294 at tt, and the deadstart bench takes one value}
+
+test deadstart-hand-corner-close {a hand current 0.5e-6 apart at another corner is taken} -body {
+    set predicted [predicted_case]
+    dict set predicted opamp_tail_ua_ss_hot [expr {11.2294 * (1 + 0.5e-6)}]
+    regexp -line {abs\(tail_ua / 11.2294 - 1\)} [::netlist::deadstart_bench [spec_case] [sizes_case] $predicted]
+} -result 1
+
+test deadstart-no-hand {predictions without a branch current are an error} -body {
+    set predicted [predicted_case]
+    dict unset predicted opamp_second_ua_tt
+    ::netlist::deadstart_bench [spec_case] [sizes_case] $predicted
+} -returnCodes error -result {garbled predictions: no opamp_second_ua_tt}
+
+test deadstart-garbled-hand {a branch current that is not a number is an error} -body {
+    set predicted [predicted_case]
+    dict set predicted opamp_supply_ua_tt lots
+    ::netlist::deadstart_bench [spec_case] [sizes_case] $predicted
+} -returnCodes error -result {garbled predictions: opamp_supply_ua_tt is 'lots', not a positive number}
+
+test deadstart-no-summing-cap {sizes without the summing-node capacitance are an error} -body {
+    set sizes [sizes_case]
+    dict unset sizes summing_cap
+    ::netlist::deadstart_bench [spec_case] $sizes [predicted_case]
+} -returnCodes error -result {garbled sizes: no summing_cap}
+
+test deadstart-unknown-device {a branch on a device the op-amp lacks is an error} -body {
+    ::netlist::branch_token sky130 driver_q
+} -returnCodes error -result {the op-amp has no device driver_q}
+
 # CAPACITOR ARRAY
 proc array_units {sizes} {
     set counts {}
@@ -356,12 +479,24 @@ test caps-no-vcmx {sizes without vcmx are an error} -body {
 test command-writes {the command writes the netlist and the bench} -body {
     set folder [scratch]
     file copy [file join $::root tests cases sizes_sky130.tcl] [file join $folder sizes.tcl]
+    file copy [file join $::root tests cases predicted_opamp.tcl] [file join $folder predicted.tcl]
     lassign [run_command [list sky130 $folder]] status output
     set result [list $status [file exists $folder/netlist/boot_switch.spice] [file exists $folder/benches/ron.sp] \
-        [file exists $folder/netlist/opamp.spice] [file exists $folder/benches/openloop.sp]]
+        [file exists $folder/netlist/opamp.spice] [file exists $folder/benches/openloop.sp] \
+        [file exists $folder/benches/deadstart.sp]]
     file delete -force $folder
     set result
-} -result {0 1 1 1 1}
+} -result {0 1 1 1 1 1}
+
+test command-missing-predictions {missing predictions fail and write nothing} -body {
+    set folder [scratch]
+    file copy [file join $::root tests cases sizes_sky130.tcl] [file join $folder sizes.tcl]
+    lassign [run_command [list sky130 $folder]] status output
+    set result [list $status [string match {*cannot read*predicted.tcl*} $output] \
+        [lsort [glob -nocomplain -tails -directory $folder *]]]
+    file delete -force $folder
+    set result
+} -result {1 1 sizes.tcl}
 
 test command-nokit {the kit nokit fails and writes nothing} -body {
     set folder [scratch]

@@ -3,6 +3,7 @@ dict set sizes vdd 1.8
 dict set sizes vcmx 0.31
 dict set sizes ibias 2.5e-06
 dict set sizes load_cap 2.44574e-12
+dict set sizes summing_cap 3e-13
 dict set sizes boot_switch nand_n    {w 1.0 l 0.15 nf 1}
 dict set sizes boot_switch nand_p    {w 1.0 l 0.15 nf 1}
 dict set sizes boot_switch inv_n     {w 1.0 l 0.15 nf 1}
