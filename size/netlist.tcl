@@ -503,6 +503,10 @@ proc ::netlist::branch_control {kit run from to hand pairs} {
     }
     lappend lines "let supply = -i(Vdd)"
     lappend names supply [dict get $hand supply_ua]
+    if {$run eq "zero"} {
+        lappend lines "let ctl_op = v(xdut.ctl)\[0\]" {echo "op_ctl_v = $&ctl_op"} \
+            "let output_cm_op = (v(outp)\[0\] + v(outn)\[0\]) / 2" {echo "op_output_cm_v = $&output_cm_op"}
+    }
     foreach {branch value} $names {
         if {$run eq "zero"} {
             lappend lines "let ${branch}_op = 1e6 * ${branch}\[0\]" \

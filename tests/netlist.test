@@ -348,6 +348,14 @@ test deadstart-biased-never {a supply at its final value from the start is biase
     format %.3f [echoed [run_ngspice $deck] ramp_biased_us]
 } -result 0.000
 
+test deadstart-operating-point {only the first run prints its operating point, ctl and the outputs' common mode among it} -body {
+    set deck [deadstart_deck]
+    set ramp [string first "alterparam ramp = 1" $deck]
+    list [regexp -all -line {^echo "op_\S+ = } [string range $deck 0 $ramp]] \
+        [regexp -all -line {^echo "op_\S+ = } [string range $deck $ramp end]] \
+        [regexp -line {^let ctl_op = v\(xdut.ctl\)\[0\]$} $deck]
+} -result {6 0 1}
+
 test deadstart-hand-corner-apart {a hand current 2e-6 apart at another corner is refused} -body {
     set predicted [predicted_case]
     dict set predicted opamp_tail_ua_ss_hot [expr {11.2294 * (1 + 2e-6)}]
