@@ -310,3 +310,23 @@ The op-amp's design departed from the plan in its preset, its CMFB reference, it
      - The stage's enable logic must preset once the bias has settled, in the fourth clock period after en rises, which leaves four periods of the startup_cm row's eight.
      - The startup bench with the stage (its pending row names this case).
 
+
+Review after the op-amp and the array
+-------------------------------------
+
+The op-amp was put through a second bench, written apart from the project, in the stage's integration-phase network with its CMFB made continuous (ctl = nbias + output common mode − vcm). Gain, current and phase margin agreed with doc/opamp.md within 1 %, 2.2 % and 6 %. The case below is the one it found. Figures marked as reproduced come from scratch decks of the project's own netlist, outside the project, and the rest from the deadstart bench (doc/opamp.md, "The deadstart bench").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - Without an initial guess, the operating point of the SKY130 schematic at ss_hot settled with only the bias current flowing and both outputs at 0 V, and a step deck at tighter tolerances found the same state at tt and ff_cold. Every bench of the project started from en rising in a transient from the power-down levels, so none of them looked for such a state.
+     - serious
+     - Not reproduced with the continuous CMFB. Scratch decks of our schematic in the same network, solved from the all-zero guess and stepped from every node at 0 V, at tt, ss_hot, ff_cold and ss, −40 C, at reltol 1e-4 and 1e-6, ended with the tail and both second stages conducting every time. With the op-amp's own switched-capacitor CMFB, the operating point from the all-zero guess does hold a dead second stage: ctl has no DC path and sits at 62 mV or less at every corner and crossing, the cmfb device is off, both outputs are at VDD and 29 to 31 uA flows in all. Once the clocks run, the refresh lifts ctl, and the mean supply current is within 10 % of its final value from the fifth clock period on at tt and ff_cold and from the sixth at ss_hot and ss, −40 C. After a 1 us supply ramp with en high the branches conduct from the fourth period on, the first that starts after the ramp. No start-up path was added. The refresh already leaves the state, and a DC path on ctl would bleed the charge that the CMFB holds.
+     - The deadstart bench with our own row deadstart (tail, second-stage and supply currents within 10 % of the size report after both starts) at tt, ss_hot and ff_cold on the extracted op-amp in every signoff run, once on the schematic, and at the crossings (doc/crossings.md). The cmfb_refresh_stuck fault, which leaves ctl without refresh, holds the op-amp in the dead state and fails the row at 100 %. At ss, −40 C the row misses by 2.7 points with every branch conducting, because the mirrors deliver 8 to 13 % under the size report there. That miss stands in signoff/pending.

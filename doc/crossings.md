@@ -74,6 +74,23 @@ The openloop bench on opamp, from `signoff sim signoff/crossings_sky130.toml ope
 
 The first run of the op-amp at the crossings (the tree of commit 0c04dd0) failed at ss_cold and ss_cold_caps_high. The transfer was not monotonic, the halves of the swing gave gains of opposite sign at ss_cold_caps_high, and 1.09 to 1.10 VDD lay across the NMOS that then let ibias into the bias diode, because that device could no longer pass ibias and the bench's source drove the pin to 3.25 V. bias_in is now a PMOS (design review, case O10), and both crossings stay in signoff/crossings_sky130.toml for this bench.
 
+### Start from an all-off state
+
+The deadstart bench on opamp (doc/opamp.md, "The deadstart bench"), from `signoff sim signoff/crossings_sky130.toml deadstart` and the same command with `--schematic`, at commit d9249f3. Each figure is the worse of the two starts, the all-zero guess and the supply ramp. Every branch conducts at the end of both starts everywhere, and the operating point of the all-zero guess has both second stages off everywhere.
+
+| crossing | tail, extracted (uA) | each second stage, extracted (uA) | vdd and ibias current, extracted (uA) | branch_error_pct, extracted | branch_error_pct, schematic | biased after, guess (us) |
+|---|---|---|---|---|---|---|
+| hand | 11.23 | 41.76 | 133.31 | | | |
+| tt, for reference | 11.30 | 38.83 | 129.22 | 7.00 | 6.93 | 1.56 |
+| ss_cold | 10.27 | 36.45 | 129.29 | 12.70 | 12.31 | 1.95 |
+| ff_hot_low | 11.18 | 38.66 | 125.02 | 7.42 | 7.36 | 1.56 |
+| ss_caps_low | 11.10 | 38.29 | 129.12 | 8.31 | 8.22 | 1.95 |
+| ss_cold_caps_high | 10.26 | 36.55 | 129.36 | 12.48 | 12.48 | 1.95 |
+| ff_caps_high | 11.46 | 39.15 | 128.18 | 6.26 | 6.20 | 1.56 |
+| limit | | | | 10 | 10 | |
+
+Both slow, cold crossings miss our own deadstart row, by up to 2.7 points. The op-amp is not dead there. Its vdd and ibias current is 3 % under the size report, within the 3 to 6 % of the other corners and crossings, and the openloop bench, which starts from a preset, drew 129.14 uA at ss_cold on the extracted netlist at the same commit. The second stages carry 12 % less than the size report, because at −40 C the PMOS mirrors' drain voltages lie far from their diodes' (doc/opamp.md). The miss is listed in signoff/pending. The largest |Vgs| or |Vgd| is 1.027 VDD.
+
 ## Capacitor array
 
 The caps bench on cap_array, from `signoff sim signoff/crossings_sky130.toml caps` and the same command with `--schematic`, on the tree of commit 4e4fcae with the pattern in doc/cap_array.md. The MIM model has no temperature or supply term, so each figure follows the capacitor corner alone, and Cs/Ci stays within 0.04 % of 67/78 everywhere.

@@ -138,7 +138,7 @@ Hand figures come from the size report, and the schematic and extracted figures 
 
 The gain row (60 dB at tt, ss_hot and ff_cold after extraction) holds with more than 45 dB to spare. The DC gain of the hand model is 14 dB low at tt, because it reads gds from the tables at 0.25 V or VDD/2 rather than at each device's own drain voltage. The largest |Vgs| or |Vgd| in the bench is 1.0014 VDD (extracted, ff_cold).
 
-The offset over the 30 fixed seeds at tt (stretch row, at most 5 mV) is printed by the same run: from 0.006 to 8.90 mV on the extracted netlist, with 2 of 30 seeds above 5 mV. The schematic netlist gives 0.45 to 10.85 mV with 9 seeds above. The seeds fall on other devices in the two netlists, so the two sets are two draws of the same spread. An estimate with equal mismatch coefficients for both device kinds puts the largest share on the fold sinks, whose gm is 1.16 times the input pair's and whose area is 8.6 um² each.
+The offset over the 30 fixed seeds at tt (stretch row, at most 5 mV) is printed by the same run: from 0.006 to 8.90 mV on the extracted netlist, with 2 of 30 seeds above 5 mV. The schematic netlist gives 0.45 to 10.85 mV with 9 seeds above. The seeds fall on other devices in the two netlists, so the two sets are two draws of the same spread. Each seed hands its draws to the devices in the order in which the netlist lists them, and the extracted netlist lists them in the order in which Magic finds them in the layout. Any change of the layout therefore draws every seed's offset afresh, even one that leaves every device's size alone, and only the spread carries over from one layout to the next. An estimate with equal mismatch coefficients for both device kinds puts the largest share on the fold sinks, whose gm is 1.16 times the input pair's and whose area is 8.6 um² each.
 
 The hand figures were compared with the schematic openloop transient at tt once, by averaging each group's operating point over the null set-point (commit 6c7adab).
 
@@ -165,6 +165,41 @@ The input moves by about a microvolt between the set-points, so the deck sets re
 
 The signoff run at commit 6c7adab took 20.0 CPU minutes (4.1 minutes of wall time on 8 cores, shared with another simulation for part of the run), and a whole CI run on two cores went from 4.0 to 17.9 core-minutes with this bench (doc/ci_time.md).
 
+## The deadstart bench
+
+The review after the op-amp found an operating point with only the bias current flowing (design review, R3.1). benches/deadstart.sp looks for such a state in the two ways in which a chip can start with en high. In both runs preset stays low, so only the bias and the CMFB's own refresh can bring the branches up.
+
+- The operating point is solved from the all-zero guess, with no nodeset, and the op-amp is then clocked for 30 periods.
+- vdd ramps from 0 V to its value in 1 us with every node at 0 V, en tied to vdd, and the clocks, vcm and vcmx scaled with vdd. The op-amp is then clocked for 30 periods more.
+
+The op-amp sits in the stage's network at zero input. Ci runs from each output to its summing node, Cs is moved by ideal switches of the bench between vcmx (p1) and the summing node (p2), and each summing node has 0.3 pF and each output 0.5 pF to ground. The switched Cs holds the summing nodes near vcmx, as S2 and S4 do in the stage. ibias comes from a source that gives its current only with 0.2 V of headroom, as the reference block's PMOS mirror would, so nothing enters the pin while vdd is low.
+
+Each run prints, averaged over its last period, the tail current, each second stage's current and the vdd and ibias current, and the largest error of these four against the size report as branch_error_pct. It also prints biased_us, the end of the last period whose mean supply current was under 90 % of the final one. The first run prints the same currents, ctl and the outputs' common mode at its operating point. Our own row deadstart in signoff/sc_integrator_sky130.toml holds branch_error_pct to at most 10 % at tt, ss_hot and ff_cold after extraction, so a dead op-amp fails CI.
+
+The extracted netlist numbers its devices and splits each into fingers, so the deck cannot name a device. It names each branch instead by the model, gate and channel nets of its device, and checks/branches.tcl, which signoff runs as the bench's command, finds every matching device in the netlist that the run simulates and sums their drain currents. The tail's five fingers summed on the extracted netlist give 11.296 uA at tt, and the schematic's single device with m = 5 gives 11.294 uA. Each second stage gives 38.834 uA extracted and 38.867 uA on the schematic.
+
+Figures from `signoff sim signoff/sc_integrator_sky130.toml deadstart`, with and without `--schematic`, at commit d9249f3. The hand figures are the size report's.
+
+| corner | netlist | operating point: second stage, supply (uA) | ctl at the operating point (mV) | after the all-zero guess: tail, second stage, supply (uA) | after the ramp: tail, second stage, supply (uA) | branch_error_pct | biased after (us), guess and ramp |
+|---|---|---|---|---|---|---|---|
+| hand | | | | 11.23, 41.76, 133.31 | 11.23, 41.76, 133.31 | | |
+| tt | extracted | 0.00, 30.97 | 12.2 | 11.30, 38.83, 129.22 | 11.30, 38.84, 129.23 | 7.00 | 1.56, 1.17 |
+| tt | schematic | 0.00, 30.97 | 10.7 | 11.29, 38.87, 129.28 | 11.30, 38.86, 129.29 | 6.93 | 1.56, 1.17 |
+| ss_hot | extracted | 0.00, 30.49 | 6.4 | 11.10, 38.30, 129.14 | 11.10, 38.30, 129.15 | 8.29 | 1.95, 1.17 |
+| ss_hot | schematic | 0.00, 30.49 | 27.6 | 11.10, 38.33, 129.19 | 11.10, 38.33, 129.21 | 8.22 | 1.95, 1.17 |
+| ff_cold | extracted | 0.00, 31.35 | 0.7 | 11.46, 39.14, 128.16 | 11.46, 39.14, 128.17 | 6.28 | 1.56, 1.17 |
+| ff_cold | schematic | 0.00, 31.35 | 0.5 | 11.46, 39.17, 128.22 | 11.46, 39.16, 128.23 | 6.22 | 1.56, 1.17 |
+| limit | | | | | | 10 | |
+
+- The operating point from the all-zero guess holds a dead second stage at every corner. ctl has no DC path, so it rests within a few tens of millivolts of vss, the cmfb device is off, the top loads starve, o1 falls and both outputs sit at VDD.
+- The refresh lifts ctl as soon as the clocks run, and every branch conducts from the fifth clock period on (the sixth at ss_hot). After the ramp the branches conduct from the fourth period, the first that starts after vdd is up. Both starts end within 0.1 % of each other.
+- We added no start-up path. The refresh already leaves the state, and a DC path on ctl would bleed the charge that the CMFB holds. The cmfb_refresh_stuck fault shows what the row catches: with the refresh switches to ctl held off, the op-amp stays in the dead state after the all-zero guess and the row reads 100 %.
+- The largest |Vgs| or |Vgd| in the bench is 1.023 VDD at the locked corners and 1.027 VDD at the crossings.
+
+The row's margin is small for a bench that only looks for a dead state. The second stages run 6 to 8 % under the size report at the locked corners and 12 % under it at ss, −40 C, where the row misses (doc/crossings.md). The hand figures are ideal mirror ratios of ibias. In a scratch operating point at ss, −40 C, vbp_sink carries 2.39 uA at 0.32 V on its drain against the bias diode's 2.50 uA at 0.83 V, and each load carries 15.4 times vbp_diode's current, not 16.7, at 0.75 V across it against the diode's 1.30 V. A size report that takes each mirror at its own drain voltage would close that gap.
+
+`signoff sim` of one corner took 11 s on the schematic and 39 s on the extracted netlist, extraction included (tt, commit d9249f3). The fault adds one more extraction and three runs to CI.
+
 ## Layout
 
 Each half is one row of devices in groups from its outer edge inward: the substrate NMOS, the PMOS in the vdd n-well, and the input device in an n-well of its own on tail. A channel of metal2 tracks runs above the row, and the half's three MIM capacitors sit above the channel. The two halves are mirrored about the centre column, which holds every shared device in one row. One p+ ring on vss closes around the whole cell, and the ports are metal2 pins at the track ends. The cell is 338.8 x 50.8 um, 17,300 um² as signoff measures it, with 1,321 fF of extracted wiring (commit 6c7adab). The input devices sit at the inner edge of each half, on either side of the centre column, so a gradient across the cell adds to the offset, which the seeds of the offset row do not show.
@@ -176,3 +211,4 @@ Each half is one row of devices in groups from its outer edge inward: the substr
 - vcmx is set at ss_hot and ff_cold only, because the kit's tables hold only the three locked corners (design review, case O4). The openloop bench holds at every crossing on both views.
 - The phase margin at ff_cold is 56.9 degrees after extraction, under the 60 degrees that size.tcl designs for by hand (60.9). The step study at ff_cold settles to 0.0004 % in 195 ns.
 - The openloop bench adds about 14 core-minutes to each CI run (doc/ci_time.md).
+- The branch currents of the size report are ideal mirror ratios and read 6 to 12 % high (The deadstart bench).
