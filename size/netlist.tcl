@@ -310,6 +310,14 @@ proc ::netlist::forward_control {levels} {
     return [join $lines \n]
 }
 
+# Period, edge and high time of each clock phase.
+proc ::netlist::phase_timing {spec} {
+    require $spec {fclk nonoverlap edge} spec
+    set period [expr {1.0 / [dict get $spec fclk]}]
+    set edge [dict get $spec edge]
+    return [list $period $edge [expr {$period / 2 - [dict get $spec nonoverlap] - $edge}]]
+}
+
 # RON BENCH
 proc ::netlist::template {name} {
     variable root
@@ -327,10 +335,7 @@ proc ::netlist::require {values keys what} {
 }
 
 proc ::netlist::ron_bench {spec} {
-    require $spec {fclk nonoverlap edge} spec
-    set period [expr {1.0 / [dict get $spec fclk]}]
-    set edge [dict get $spec edge]
-    set width [expr {$period / 2 - [dict get $spec nonoverlap] - $edge}]
+    lassign [phase_timing $spec] period edge width
     set start 10e-9
     set cycles 8
     set last [expr {$start + ($cycles - 1) * $period}]
@@ -383,11 +388,8 @@ proc ::netlist::ron_bench {spec} {
 proc ::netlist::openloop_bench {spec sizes} {
     variable hold
     variable average
-    require $spec {fclk nonoverlap edge} spec
     require $sizes {vcmx ibias load_cap} sizes
-    set period [expr {1.0 / [dict get $spec fclk]}]
-    set edge [dict get $spec edge]
-    set width [expr {$period / 2 - [dict get $spec nonoverlap] - $edge}]
+    lassign [phase_timing $spec] period edge width
     set start 5e-9
     set release [expr {$start + $period}]
     set turn [expr {$release + $hold * $period}]
@@ -526,7 +528,7 @@ proc ::netlist::branch_control {kit run from to hand pairs} {
 proc ::netlist::deadstart_bench {spec sizes predicted} {
     variable deadstart_cycles
     variable supply_ramp
-    require $spec {fclk nonoverlap edge cload} spec
+    require $spec cload spec
     require $sizes {vcmx ibias summing_cap} sizes
     require $predicted {cs_tt_ff ci_tt_ff} predictions
     set kit [dict get $sizes kit]
@@ -535,9 +537,7 @@ proc ::netlist::deadstart_bench {spec sizes predicted} {
         dict set hand $key [hand_current $predicted $key]
     }
 
-    set period [expr {1.0 / [dict get $spec fclk]}]
-    set edge [dict get $spec edge]
-    set width [expr {$period / 2 - [dict get $spec nonoverlap] - $edge}]
+    lassign [phase_timing $spec] period edge width
     set start 5e-9
     set stop [expr {$start + $deadstart_cycles * $period}]
     set ramp_stop [expr {$supply_ramp + $deadstart_cycles * $period}]
