@@ -442,14 +442,10 @@ proc ::netlist::hand_current {predicted key} {
     if {![dict exists $predicted opamp_${key}_tt]} {
         error "garbled predictions: no opamp_${key}_tt"
     }
-    dict for {name value} $predicted {
-        if {[regexp "^opamp_${key}_\\w+\$" $name]} {
-            number $value $name predictions
-        }
-    }
-    set value [dict get $predicted opamp_${key}_tt]
+    set value [number [dict get $predicted opamp_${key}_tt] opamp_${key}_tt predictions]
     dict for {name other} $predicted {
-        if {[regexp "^opamp_${key}_(\\w+)\$" $name -> corner] && abs($other / $value - 1) > 1e-6} {
+        if {[regexp "^opamp_${key}_(\\w+)\$" $name -> corner]
+                && abs([number $other $name predictions] / $value - 1) > 1e-6} {
             error "the predicted $key is $other at $corner and $value at tt, and the deadstart bench takes one value"
         }
     }
