@@ -4,9 +4,11 @@ BUILD := build/$(KIT)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SIZES := $(BUILD)/sizes.tcl
-NETLISTS := $(BUILD)/netlist/boot_switch.spice $(BUILD)/netlist/opamp.spice $(BUILD)/netlist/cap_array.spice
-BENCHES := $(BUILD)/benches/ron.sp $(BUILD)/benches/openloop.sp $(BUILD)/benches/caps.sp $(BUILD)/benches/deadstart.sp
-LAYOUTS := $(BUILD)/layout/boot_switch.gds $(BUILD)/layout/opamp.gds $(BUILD)/layout/cap_array.gds
+NETLISTS := $(BUILD)/netlist/boot_switch.spice $(BUILD)/netlist/opamp.spice $(BUILD)/netlist/cap_array.spice $(BUILD)/netlist/sc_integrator.spice
+BENCHES := $(BUILD)/benches/ron.sp $(BUILD)/benches/openloop.sp $(BUILD)/benches/caps.sp $(BUILD)/benches/deadstart.sp \
+	$(BUILD)/benches/settle.sp $(BUILD)/benches/ratio.sp $(BUILD)/benches/standby.sp
+LAYOUTS := $(BUILD)/layout/boot_switch.gds $(BUILD)/layout/opamp.gds $(BUILD)/layout/cap_array.gds \
+	$(BUILD)/layout/sc_integrator.gds
 
 .PHONY: all sizes netlists layouts kits test unit rings signoff hand pending clean
 .DELETE_ON_ERROR:
@@ -51,6 +53,14 @@ $(BUILD)/layout/opamp.gds $(BUILD)/layout/opamp.lef &: $(SIZES) size/netlist.tcl
 	OPAMP_SIZES=$(SIZES) OPAMP_OUT=$(BUILD)/layout \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/opamp.tcl < /dev/null
 
+# The stage reads the other cells' GDS and LEF and draws its own leaves,
+# whose device lists are read from size/netlist.tcl.
+$(BUILD)/layout/sc_integrator.gds $(BUILD)/layout/sc_integrator.lef &: $(SIZES) size/netlist.tcl layout/stage.tcl \
+		$(LAYOUT_SCRIPTS) $(BUILD)/layout/boot_switch.gds $(BUILD)/layout/opamp.gds $(BUILD)/layout/cap_array.gds
+	mkdir -p $(BUILD)/layout
+	STAGE_SIZES=$(SIZES) STAGE_IN=$(BUILD)/layout STAGE_OUT=$(BUILD)/layout \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage.tcl < /dev/null
+
 # TESTS AND SIGN-OFF
 # The unit tests' count closes the run, after signoff and the pending list.
 test: all unit rings signoff hand pending
@@ -59,9 +69,11 @@ test: all unit rings signoff hand pending
 unit:
 	$(TCLSH) tests/all.tcl
 
-# Dummy ring round the capacitor array, tap rings round every device.
+# Dummy ring round the capacitor array, tap rings round every device, the
+# stage's own leaves among them.
 rings: layouts
-	python3 checks/rings.py $(KIT) $(BUILD)/layout boot_switch:guard opamp:guard cap_array:dummy
+	python3 checks/rings.py $(KIT) $(BUILD)/layout boot_switch:guard opamp:guard cap_array:dummy \
+		sc_integrator:guard
 
 # signoff's last line is the verdict, and only SIGNOFF PASS is signed off.
 # Its exit status is 0 for PASS and OPEN, and not 0 for FAIL and ERROR.

@@ -1,19 +1,24 @@
 * caps: Cs/Ci of each half of the capacitor array, from AC currents into the summing nodes
-* Each summing node is held at 0 V by the source whose current is read,
-* so the plates' capacitance to ground does not enter. One bottom plate
-* is driven at a time, and the figures of each run are kept in variables
-* because the next analysis starts a new plot. The plates sit at the
-* stage's operating point, summing nodes at vcmx and the rest at vdd/2.
+* Each summing node and each Cs top plate is held by a source whose
+* current is read, so the plates' capacitance to ground does not enter.
+* S4 joins a half's Cs top plate to its summing node while the charge
+* moves, so each capacitance is the sum of the currents into both. One
+* bottom plate is driven at a time, and the figures of each run are kept
+* in variables because the next analysis starts a new plot. The plates
+* sit at the stage's operating point, summing nodes and Cs top plates at
+* vcmx and the rest at vdd/2.
 .param vcmx = @VCMX@
 
 Vsump sump 0 {vcmx}
 Vsumn sumn 0 {vcmx}
+Vtopp topp 0 {vcmx}
+Vtopn topn 0 {vcmx}
 Vcsp csp 0 {vdd/2} ac 0
 Vcsn csn 0 {vdd/2} ac 0
 Voutp outp 0 {vdd/2} ac 0
 Voutn outn 0 {vdd/2} ac 0
 Vss vss 0 0
-Xdut sump sumn csp csn outp outn vss cap_array
+Xdut sump sumn topp topn csp csn outp outn vss cap_array
 
 .control
 set noaskquit
@@ -23,24 +28,24 @@ set omega_v = "$&omega"
 * P HALF
 alter @vcsp[acmag] = 1
 ac lin 1 @FREQ@ @FREQ@
-let cs = mag(i(vsump)) / $omega_v
+let cs = mag(i(vsump) + i(vtopp)) / $omega_v
 set cs_p = "$&cs"
 alter @vcsp[acmag] = 0
 alter @voutp[acmag] = 1
 ac lin 1 @FREQ@ @FREQ@
-let ci = mag(i(vsump)) / $omega_v
+let ci = mag(i(vsump) + i(vtopp)) / $omega_v
 set ci_p = "$&ci"
 alter @voutp[acmag] = 0
 
 * N HALF
 alter @vcsn[acmag] = 1
 ac lin 1 @FREQ@ @FREQ@
-let cs = mag(i(vsumn)) / $omega_v
+let cs = mag(i(vsumn) + i(vtopn)) / $omega_v
 set cs_n = "$&cs"
 alter @vcsn[acmag] = 0
 alter @voutn[acmag] = 1
 ac lin 1 @FREQ@ @FREQ@
-let ci = mag(i(vsumn)) / $omega_v
+let ci = mag(i(vsumn) + i(vtopn)) / $omega_v
 set ci_n = "$&ci"
 
 * FIGURES

@@ -44,7 +44,7 @@ Cpp sump 0 @CP@
 Cpn sumn 0 @CP@
 Cloadp outp 0 @LOAD@
 Cloadn outn 0 @LOAD@
-Xdut sumn sump outp outn vcm p1 p1b p2 p2b preset presetb en ibias vdd vss opamp
+Xdut sumn sump outp outn vcm p1 p1b p2 p2b preset presetb en ibias ready vdd vss opamp
 
 .control
 set noaskquit

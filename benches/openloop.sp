@@ -34,7 +34,7 @@ Binn inn 0 V = vcmx - v(drive)/2
 
 Cloadp outp 0 @LOAD@
 Cloadn outn 0 @LOAD@
-Xdut inp inn outp outn vcm p1 p1b p2 p2b preset presetb en ibias vdd vss opamp
+Xdut inp inn outp outn vcm p1 p1b p2 p2b preset presetb en ibias ready vdd vss opamp
 
 .control
 set noaskquit

@@ -330,3 +330,64 @@ The op-amp was put through a second bench, written apart from the project, in th
      - serious
      - Not reproduced with the continuous CMFB. Scratch decks of our schematic in the same network, solved from the all-zero guess and stepped from every node at 0 V, at tt, ss_hot, ff_cold and ss, −40 C, at reltol 1e-4 and 1e-6, ended with the tail and both second stages conducting every time. With the op-amp's own switched-capacitor CMFB, the operating point from the all-zero guess does hold a dead second stage: ctl has no DC path and sits at 62 mV or less at every corner and crossing, the cmfb device is off, both outputs are at VDD and 29 to 31 uA flows in all. Once the clocks run, the refresh lifts ctl, and the mean supply current is within 10 % of its final value from the fifth clock period on at tt and ff_cold and from the sixth at ss_hot and ss, −40 C. After a 1 us supply ramp with en high the branches conduct from the fourth period on, the first that starts after the ramp. No start-up path was added. The refresh already leaves the state, and a DC path on ctl would bleed the charge that the CMFB holds.
      - The deadstart bench with our own row deadstart (tail, second-stage and supply currents within 10 % of the size report after both starts) at tt, ss_hot and ff_cold on the extracted op-amp in every signoff run, once on the schematic, and at the crossings (doc/crossings.md). The cmfb_refresh_stuck fault, which leaves ctl without refresh, holds the op-amp in the dead state and fails the row at 100 %. At ss, −40 C the row misses by 2.7 points with every branch conducting, because the mirrors deliver 8 to 13 % under the size report there. That miss stands in signoff/pending.
+
+
+Review of the stage
+-------------------
+
+The stage joins the switch, the op-amp and the array, and adds the plain switches, S3, the enable and preset logic and three benches (doc/stage.md). Cases ST1, ST2 and ST6 to ST9 were found by our own runs while the stage was put together. The changed plan then went to a fresh review with only the requirements and the plan, which built the logic and the switches in scratch decks of its own from the kit's models and found cases ST3 to ST7. Figures marked as schematic or extracted come from `signoff sim` of the stage's benches during this issue, read in scratch copies of the run's deck where a waveform was needed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ST1
+     - The capacitor array carried the top plates of Cs and Ci on the same summing-node tracks, so Cs's top plate could not be switched between vcmx (S2) and the summing node (S4), and the stage would not integrate.
+     - serious
+     - Cs's top plates have nets of their own, topp and topn, on metal5 strips at the row boundaries, joined to a bus at each side (doc/cap_array.md).
+     - LVS of cap_array and the stage; the caps bench (ratio_array, ratio_mc) and the ratio bench.
+   * - ST2
+     - A preset of one clock period in the fourth period left the op-amp running open loop from its power-down state for three periods. On the schematic at tt the floating Cs bottom plate was kicked to 1.97 V through S4 between p1d and p2d, and the CMFB's sample node to −0.23 V, 1.13 VDD across its switches.
+     - serious
+     - The preset is held from en rising until the bias has started (ST3).
+     - stress_settle and stress_ratio at three corners; the startup bench with the start-up issue.
+   * - ST3
+     - The preset was timed by counting clock periods. In a scratch deck of the logic at tt, a 10 us supply ramp with en high ended the preset at vdd 0.85 V, where a bias branch carries 66 nA, so the op-amp started open loop from its unbiased state and the sense capacitors stored vcm − nbias of that moment. With vdd up and en rising 0.2 ns before p1 falls the count gave 3.52 periods (1.374 us) against a bias start of 1.29 us at ff_cold in the size report.
+     - serious
+     - The op-amp raises ready once vbp has come most of the way down: a PMOS replica on vbp for twice ibias against an NMOS on nbias for ibias. The preset is NOR(enb, q3), where three latches carry ready along, so it falls at the second rise of p1 after ready. On the schematic at tt ready rises 390 ns after en and the preset falls at 787 ns. The replica draws ibias in operation.
+     - The settle and ratio benches pass through the preset before their sample; supply ramps with en high, en at both edges of p1 and ff_cold are named in the startup bench's pending row for the start-up issue.
+   * - ST4
+     - S2 and S4 took the raw p1 and p2, also in power-down. Each rising edge then drew 44.6 fC from the clock drivers for the two halves, 0.23 uA at 2.56 MHz, which the standby figure (vdd and ibias only) does not see.
+     - serious
+     - S2 and S4 take p1g and p2g from the logic, driven by 4/8 um inverters on vdd. In power-down the raw clocks reach only the NAND inputs of the logic and of the four bootstrapped switches.
+     - The standby bench prints the clock drivers' sourced current (clock_na) next to idd_na.
+   * - ST5
+     - The text gave the counted preset 3.5 to 4 periods; en rising in p2 or in a gap gave 4.51.
+     - minor
+     - Superseded by ST3.
+     - As ST3.
+   * - ST6
+     - vbnc floats while the bias starts. The first stage's nodes moving under the preset kicked it 0.2 V below vss (0.37 V later on), which put 1.114 VDD across vbnc_source against vbp still at vdd (schematic, tt; 1.117 VDD at ff_cold). An NMOS gate capacitor on vbnc held the dip to 0.04 V on the schematic, but the review measured that such a capacitor gives 57 to 62 fF of its 188 fF near 0 V, where the kick comes.
+     - serious
+     - vbnc_cap is a PMOS gate capacitor to vdd, 8/3 um, inverted while vbnc is near vss.
+     - stress_settle and stress_ratio at three corners.
+   * - ST7
+     - The settle bench must hold p2 and p2d high and p1 and p1d low together, or S3's or S2's charge lands on Ci during the hold.
+     - minor
+     - Holds: the bench holds all four from the middle of p2's high time and judges the differential output.
+     - tests/stage.test, cases 6.1 to 6.3.
+   * - ST8
+     - The latches' storage nodes were kicked 0.23 V below vss by the pass gates' clock edges in the extracted stage, 1.126 VDD against the PMOS pass device at tt.
+     - serious
+     - Pass devices of 0.42 um and reading inverters of 2/4 um. On the schematic the kick fell from 0.146 to 0.055 V.
+     - stress_settle and stress_ratio at three corners.
+   * - ST9
+     - In the extracted stage the error at the fall of p2 was 0.43 % at tt, 0.36 % at ss_hot and 0.15 % at ff_cold, against 0.1 %. The array's metal2 track of each half's Cs bottom plate ran beside its Ci bottom-plate track, 375 fF from voutp to botp: at the start of p2 the bottom plate's jump from vin to vcm kicked the output, and the coupling loaded it. Removing those two capacitors from the extracted netlist took the error at tt to 0.024 %.
+     - serious
+     - Each Cs bottom-plate track is shielded from the Ci tracks by a vss track (doc/cap_array.md).
+     - The settle row at tt, ss_hot and ff_cold after extraction.

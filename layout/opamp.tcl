@@ -18,6 +18,7 @@ namespace eval ::opamp_tile {
         {presetb presetb {left right} signal input}
         {en      en      {left right} signal input}
         {ibias   ibias   {left right} signal input}
+        {ready   ready   left         signal output}
         {vdd     vdd     {left right} power  inout}
         {vss     vss     {left right} ground inout}
     }
@@ -27,13 +28,16 @@ namespace eval ::opamp_tile {
     # sides runs the whole width; the others share a height, each in its
     # own part. The capacitor nets are on top, where the stubs land, those
     # with the most device columns lowest, since a column blocks the stubs
-    # of every track under its own.
+    # of every track under its own. ready runs over them all, where it
+    # blocks no stub because it has no column in the halves. vcm keeps p1b
+    # off p2, whose rising edge otherwise lifts the weakly held p1b over vdd.
     variable slots {
-        {vss vss} {vdd vdd} {en en} {ibias ibias} {vcm vcm}
-        {p1 p1} {p1b p1b} {p2 p2} {p2b p2b} {preset preset} {presetb presetb}
+        {vss vss} {vdd vdd} {en en} {ibias ibias}
+        {p1 p1} {p1b p1b} {vcm vcm} {p2 p2} {p2b p2b} {preset preset} {presetb presetb}
         {nbias nbias} {vbnc vbnc} {vbpc vbpc} {vbt vbt} {vbp vbp} {tail tail}
         {in@ off} {fold_@ on} {o1@ {}} {top_@ {}} {supply_@ {}}
         {out@ {}} {sample_@ {}} {refresh_@ {}} {ctl ctl} {comp_@ {}}
+        {ready ready}
     }
 
     # Groups of the centre column by body net, from the p half.

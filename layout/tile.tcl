@@ -21,6 +21,7 @@ namespace eval ::tile {
     variable spine_width 0.60
     variable bus_gap     0.40   ;# grid edge to the summing-node bus
     variable bus_width   1.00
+    variable plate_bus_gap 1.60  ;# grid edge to a Cs top-plate bus, met5.2 from the other half's strips
     variable partial {}
 }
 
@@ -106,13 +107,16 @@ proc ::tile::boot_switch {sizes} {
 # tracks end on metal3 spines, the p half's on the left and the n half's on
 # the right, vss on both. The summing-node tracks on metal4 end on buses,
 # p at the top and n at the bottom, each track running past the other bus's
-# edge only on its own side.
+# edge only on its own side. The metal5 strips of the Cs top plates run
+# along the row boundaries and end on buses over the spines, topp on the
+# left and topn on the right.
 proc ::tile::cap_array {sizes} {
     variable spine_gap
     variable spine_pitch
     variable spine_width
     variable bus_gap
     variable bus_width
+    variable plate_bus_gap
     variable array_spines
 
     if {![dict exists $sizes cap_array pattern]} {
@@ -146,6 +150,16 @@ proc ::tile::cap_array {sizes} {
     set right [expr {$columns * $pitch_x}]
     set top [expr {$rows * $pitch_y}]
 
+    # Odd rows are turned upside down in place, so that each row boundary
+    # holds the via4 sites of one half. Every unit cell spans its row exactly.
+    for {set row 1} {$row < $rows} {incr row 2} {
+        box values 0 [units [expr {$row * $pitch_y}]]i [units $right]i [units [expr {($row + 1) * $pitch_y}]]i
+        select clear
+        select area
+        upsidedown
+    }
+    select clear
+
     # BOTTOM-PLATE SPINES
     set half_track [expr {$::unit_cap::track_width / 2.0}]
     set half_spine [expr {$spine_width / 2.0}]
@@ -162,13 +176,18 @@ proc ::tile::cap_array {sizes} {
             lappend spine_x $edge $net $x
             paint_rect m3 [expr {$x - $half_spine}] 0 [expr {$x + $half_spine}] $top
             for {set row 0} {$row < $rows} {incr row} {
-                set track [expr {$row * $pitch_y + [::unit_cap::track_y $side $net]}]
-                if {$edge eq "left"} {
-                    paint_rect m2 [expr {$x - $half_spine}] [expr {$track - $half_track}] 0 [expr {$track + $half_track}]
-                } else {
-                    paint_rect m2 $right [expr {$track - $half_track}] [expr {$x + $half_spine}] [expr {$track + $half_track}]
+                foreach track [::unit_cap::track_y $side $net] {
+                    if {$row % 2} {
+                        set track [expr {$pitch_y - $track}]
+                    }
+                    set track [expr {$row * $pitch_y + $track}]
+                    if {$edge eq "left"} {
+                        paint_rect m2 [expr {$x - $half_spine}] [expr {$track - $half_track}] 0 [expr {$track + $half_track}]
+                    } else {
+                        paint_rect m2 $right [expr {$track - $half_track}] [expr {$x + $half_spine}] [expr {$track + $half_track}]
+                    }
+                    ::unit_cap::track_via $x $track
                 }
-                square via2 $x $track 0.28
             }
             incr place
         }
@@ -192,17 +211,55 @@ proc ::tile::cap_array {sizes} {
     paint_rect m4 $p_low [expr {$top + $bus_gap}] [expr {$last + $p_low + $track_wide}] $bus_top
     paint_rect m4 $n_low $bus_bottom [expr {$last + $n_low + $track_wide}] [expr {-$bus_gap}]
 
+    # TOP-PLATE BUSES
+    # Each bus takes the edge strip from the outer spine's edge, so the
+    # array keeps its size. The strips of a half lie on every other row
+    # boundary, p on the even ones, and the outer half of the first and the
+    # last strip is drawn here.
+    set left [expr {-($spine_gap + ([llength [dict get $array_spines left]] - 1) * $spine_pitch + $spine_width)}]
+    set far [expr {$right + $spine_gap + ([llength [dict get $array_spines right]] - 1) * $spine_pitch + $spine_width}]
+    if {$left + $::unit_cap::m5_width > -$plate_bus_gap + 1e-9 \
+            || $far - $::unit_cap::m5_width < $right + $plate_bus_gap - 1e-9} {
+        error "cap_array: the edge strips cannot hold the top-plate buses"
+    }
+    set body [expr {$::unit_cap::m5_width / 2.0}]
+    set strips {topp {} topn {}}
+    for {set boundary 0} {$boundary <= $rows} {incr boundary} {
+        set y [expr {$boundary * $pitch_y}]
+        dict lappend strips [expr {$boundary % 2 ? "topn" : "topp"}] [list [expr {$y - $body}] [expr {$y + $body}]]
+    }
+    paint_rect m5 0 [expr {-$body}] $right 0
+    paint_rect m5 0 $top $right [expr {$top + $body}]
+    set plate_buses {}
+    foreach net {topp topn} bus_x [list [list $left [expr {-$plate_bus_gap}]] [list [expr {$right + $plate_bus_gap}] $far]] {
+        lassign $bus_x bus_x0 bus_x1
+        set pieces [dict get $strips $net]
+        foreach piece $pieces {
+            lassign $piece low high
+            if {$net eq "topp"} {
+                paint_rect m5 $bus_x1 $low 0 $high
+            } else {
+                paint_rect m5 $right $low $bus_x0 $high
+            }
+        }
+        set bus [list $bus_x0 [lindex $pieces 0 0] $bus_x1 [lindex $pieces end 1]]
+        paint_rect m5 {*}$bus
+        dict set plate_buses $net $bus
+    }
+
     # PORTS
     # Each port is labelled on its bus or on each of its spines, in the
     # order of the schematic's subcircuit.
     set pieces [list \
         sump [list metal4 $p_low [expr {$top + $bus_gap}] [expr {$p_low + $track_wide}] $bus_top] \
-        sumn [list metal4 $n_low $bus_bottom [expr {$n_low + $track_wide}] [expr {-$bus_gap}]]]
+        sumn [list metal4 $n_low $bus_bottom [expr {$n_low + $track_wide}] [expr {-$bus_gap}]] \
+        topp [list metal5 {*}[dict get $plate_buses topp]] \
+        topn [list metal5 {*}[dict get $plate_buses topn]]]
     foreach {edge net x} $spine_x {
         lappend pieces $net [list metal3 [expr {$x - $half_spine}] 0 [expr {$x + $half_spine}] $top]
     }
     set index 1
-    foreach net {sump sumn csp csn outp outn vss} {
+    foreach net {sump sumn topp topn csp csn outp outn vss} {
         set found 0
         foreach {name piece} $pieces {
             if {$name ne $net} {
@@ -224,8 +281,6 @@ proc ::tile::cap_array {sizes} {
 
     # EDGES
     # The sizes predict the array's area from these strips.
-    set left [expr {-($spine_gap + ([llength [dict get $array_spines left]] - 1) * $spine_pitch + $spine_width)}]
-    set far [expr {$right + $spine_gap + ([llength [dict get $array_spines right]] - 1) * $spine_pitch + $spine_width}]
     set drawn [dict create left [expr {-$left}] right [expr {$far - $right}] \
         bottom [expr {-$bus_bottom}] top [expr {$bus_top - $top}]]
     dict for {edge width} $drawn {

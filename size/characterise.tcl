@@ -48,6 +48,15 @@ proc characterise::corners {spec} {
         ff_cold [list process ff temp $temp_low  vdd $vdd_high            caps low]]
 }
 
+# The slow cold crossing, where the plain switches at mid-supply are
+# weakest. It is written apart from the corners, so the sizing's loops over
+# the locked corners do not take it in.
+proc characterise::crossings {spec} {
+    lassign [dict get $spec vdd_range] vdd_low vdd_high
+    lassign [dict get $spec temp_range] temp_low temp_high
+    return [list ss_cold [list process ss temp $temp_low vdd $vdd_low caps high]]
+}
+
 proc characterise::tag {width} {
     return [string map {. p} "w$width"]
 }
@@ -541,7 +550,7 @@ proc characterise::extract {spec corner setup result} {
 }
 
 # KIT FILE
-proc characterise::write_kit {kit spec corners data path} {
+proc characterise::write_kit {kit spec corners crossings data path} {
     variable rules
     variable widths
     variable length
@@ -587,6 +596,10 @@ proc characterise::write_kit {kit spec corners data path} {
     foreach {corner setup} $corners {
         lappend lines "dict set kit corner $corner [list $setup]"
     }
+    foreach {corner setup} $crossings {
+        lappend lines "dict set kit crossing $corner [list $setup]"
+    }
+    set corners [concat $corners $crossings]
 
     foreach kind {nmos pmos} {
         lappend lines "" "# [string toupper $kind]"
@@ -682,7 +695,8 @@ proc characterise::run {arguments} {
         }
     }
 
-    set corners [corners $spec]
+    set crossings [crossings $spec]
+    set corners [concat [corners $spec] $crossings]
     set rundir [file join $root build characterise $kit]
     run_all $spec $corners $rundir
 
@@ -699,7 +713,7 @@ proc characterise::run {arguments} {
 
     set path [file join $root size kits $kit.tcl]
     file mkdir [file dirname $path]
-    write_kit $kit $spec $corners $data $path
+    write_kit $kit $spec [corners $spec] $crossings $data $path
     puts "characterise: wrote [file join size kits $kit.tcl]"
 }
 

@@ -41,7 +41,7 @@ namespace eval ::netlist {
 
     # The op-amp's two halves differ only in their nets, so each device of
     # a half is listed once, with @ standing for the half's letter (p or n).
-    dict set cells opamp ports {inp inn outp outn vcm p1 p1b p2 p2b preset presetb en ibias vdd vss}
+    dict set cells opamp ports {inp inn outp outn vcm p1 p1b p2 p2b preset presetb en ibias ready vdd vss}
     dict set cells opamp devices {
         {off_n       nmos off_n       off    en      vss    vss}
         {off_p       pmos off_p       off    en      vdd    vdd}
@@ -56,12 +56,16 @@ namespace eval ::netlist {
         {vbnc_source pmos vbnc_source vbnc   vbp     vdd    vdd}
         {vbnc_diode  nmos vbnc_diode  vbnc   vbnc    vss    vss}
         {vbnc_off    nmos vbnc_off    vbnc   off     vss    vss}
+        {vbnc_cap    pmos vbnc_cap    vdd    vbnc    vdd    vdd}
         {vbpc_sink   nmos vbpc_sink   vbpc   nbias   vss    vss}
         {vbpc_diode  pmos vbpc_diode  vbpc   vbpc    vdd    vdd}
         {vbpc_off    pmos vbpc_off    vbpc   on      vdd    vdd}
         {top_diode   pmos top_diode   vbt    vbt     vdd    vdd}
         {top_sink    nmos top_sink    vbt    nbias   vss    vss}
         {cmfb        nmos cmfb        vbt    ctl     vss    vss}
+        {ready_up    pmos ready_up    ready  vbp     vdd    vdd}
+        {ready_down  nmos ready_down  ready  nbias   vss    vss}
+        {ready_off   nmos ready_off   ready  off     vss    vss}
         {top_off     pmos top_off     vbt    on      vdd    vdd}
         {ctl_off     nmos ctl_off     ctl    off     vss    vss}
         {ctl_preset  nmos ctl_preset  ctl    preset  nbias  vss}
@@ -94,11 +98,112 @@ namespace eval ::netlist {
     # The capacitor array's units come from the pattern in the sizes, one
     # instance each, so that each unit draws its own mismatch. The dummies
     # have both plates on vss and are left out.
-    dict set cells cap_array ports {sump sumn csp csn outp outn vss}
-    variable unit_nets {P {cs_p sump csp} N {cs_n sumn csn} p {ci_p sump outp} n {ci_n sumn outn}}
+    dict set cells cap_array ports {sump sumn topp topn csp csn outp outn vss}
+    variable unit_nets {P {cs_p topp csp} N {cs_n topn csn} p {ci_p sump outp} n {ci_n sumn outn}}
+
+    # S2 and S4: an NMOS on its phase, and a second one that the preset
+    # closes.
+    dict set cells plain_switch ports {a b clk preset vss}
+    dict set cells plain_switch devices {
+        {main   nmos main   a clk    b vss}
+        {preset nmos preset a preset b vss}
+    }
+
+    # Holds the Cs bottom plate at vcm while en is low, when S3 is off.
+    dict set cells keeper ports {a b hold vss}
+    dict set cells keeper devices {
+        {keep nmos keep a hold b vss}
+    }
+
+    # Clock gating and the preset. The op-amp's ready rises once vbp has come
+    # down far enough for a replica PMOS to beat a replica NMOS at nbias,
+    # that is once the bias has started. Three latches, on p1, p2 and p1,
+    # carry it along; each stores on s, with r its inverse and q its
+    # buffered copy, and is cleared while en is low. The preset is high from
+    # en rising until latch 3 takes ready, at the second rise of p1 after
+    # the bias has started, so the stage is held while the bias starts
+    # however slowly the supply comes up.
+    dict set cells logic ports {en ready p1 p2 p1g p1b p2g p2b preset presetb enb vdd vss}
+    set logic {
+        {nand1_a nmos nand_n p1b  p1  nand1_m vss}
+        {nand1_b nmos nand_n nand1_m en vss   vss}
+        {nand1_c pmos nand_p p1b  p1  vdd     vdd}
+        {nand1_d pmos nand_p p1b  en  vdd     vdd}
+        {inv1_n  nmos drive_n p1g p1b vss     vss}
+        {inv1_p  pmos drive_p p1g p1b vdd     vdd}
+        {nand2_a nmos nand_n p2b  p2  nand2_m vss}
+        {nand2_b nmos nand_n nand2_m en vss   vss}
+        {nand2_c pmos nand_p p2b  p2  vdd     vdd}
+        {nand2_d pmos nand_p p2b  en  vdd     vdd}
+        {inv2_n  nmos drive_n p2g p2b vss     vss}
+        {inv2_p  pmos drive_p p2g p2b vdd     vdd}
+        {enb_n   nmos inv_n  enb  en  vss     vss}
+        {enb_p   pmos inv_p  enb  en  vdd     vdd}
+        {readyb_n nmos inv_n readyb ready vss vss}
+        {readyb_p pmos inv_p readyb ready vdd vdd}
+        {ok_n    nmos inv_n  ok   readyb vss  vss}
+        {ok_p    pmos inv_p  ok   readyb vdd  vdd}
+    }
+    set input ok
+    for {set stage 1} {$stage <= 3} {incr stage} {
+        lassign [expr {$stage % 2 ? {p1g p1b} : {p2g p2b}}] clock clockb
+        lappend logic \
+            [list pass${stage}_n  nmos pass_n s$stage $clock  $input  vss] \
+            [list pass${stage}_p  pmos pass_p s$stage $clockb $input  vdd] \
+            [list clear${stage}   nmos clear  s$stage enb     vss     vss] \
+            [list invr${stage}_n  nmos read_n r$stage s$stage vss     vss] \
+            [list invr${stage}_p  pmos read_p r$stage s$stage vdd     vdd] \
+            [list invq${stage}_n  nmos inv_n  q$stage r$stage vss     vss] \
+            [list invq${stage}_p  pmos inv_p  q$stage r$stage vdd     vdd]
+        set input q$stage
+    }
+    lappend logic \
+        {nor_a   nmos nor_n    start enb vss  vss} \
+        {nor_b   nmos nor_n    start q3 vss   vss} \
+        {nor_c   pmos nor_p    nor_m enb vdd  vdd} \
+        {nor_d   pmos nor_p    start q3 nor_m vdd} \
+        {bufb_n  nmos buffer_n presetb start vss vss} \
+        {bufb_p  pmos buffer_p presetb start vdd vdd} \
+        {buf_n   nmos buffer_n preset presetb vss vss} \
+        {buf_p   pmos buffer_p preset presetb vdd vdd}
+    dict set cells logic devices $logic
+    unset logic input stage clock clockb
+
+    # THE STAGE
+    # Each instance is {name cell connections}. S3 is bootstrapped like S1
+    # (the size report's decision), with a keeper that holds the Cs bottom
+    # plate at vcm through power-down. S2 and S4 take the gated clocks, so a
+    # clock that runs in power-down does not charge their gates. The
+    # op-amp's inp takes the n half's summing node, because Ci of the p half
+    # runs from outp to sump.
+    dict set cells sc_integrator ports {vdd vss en p1 p1d p2 p2d vinp vinn voutp voutn vcm vcmx ibias}
+    dict set cells sc_integrator instances {
+        {s1p   boot_switch  {vinp botp p1d en vdd vss}}
+        {s1n   boot_switch  {vinn botn p1d en vdd vss}}
+        {s3p   boot_switch  {vcm botp p2d en vdd vss}}
+        {s3n   boot_switch  {vcm botn p2d en vdd vss}}
+        {keepp keeper       {botp vcm enb vss}}
+        {keepn keeper       {botn vcm enb vss}}
+        {s2p   plain_switch {topp vcmx p1g preset vss}}
+        {s2n   plain_switch {topn vcmx p1g preset vss}}
+        {s4p   plain_switch {topp sump p2g preset vss}}
+        {s4n   plain_switch {topn sumn p2g preset vss}}
+        {array cap_array    {sump sumn topp topn botp botn voutp voutn vss}}
+        {amp   opamp        {sumn sump voutp voutn vcm p1g p1b p2g p2b preset presetb en ibias ready vdd vss}}
+        {gates logic        {en ready p1 p2 p1g p1b p2g p2b preset presetb enb vdd vss}}
+    }
 
     # CAPS BENCH
     variable caps_frequency 1e6   ;# Hz
+
+    # STAGE BENCHES
+    variable settle_cycle    10     ;# the period whose sample is the step
+    variable settle_hold     5e-6   ;# s, p2 held for the settled value
+    variable ratio_slowdown  8      ;# clock period over the stage's
+    variable ratio_cycle     8      ;# the period whose sample is judged
+    variable standby_active  8      ;# periods with en high
+    variable standby_cycles  30
+    variable standby_average 10     ;# last periods averaged
 
     # DEADSTART BENCH
     variable deadstart_cycles 30     ;# clock periods of each run once vdd is up
@@ -233,14 +338,57 @@ proc ::netlist::subckt {sizes cell} {
         lappend lines {*}[array_units $kit $sizes] ".ends $cell"
         return [join $lines \n]\n
     }
+    if {[dict exists $cells $cell instances]} {
+        foreach instance [dict get $cells $cell instances] {
+            lassign $instance name child connections
+            set ports [dict get $cells $child ports]
+            if {[llength $connections] != [llength $ports]} {
+                error "$cell: $name connects [llength $connections] nets to $child, which has [llength $ports] ports"
+            }
+            lappend lines "X$name $connections $child"
+        }
+        lappend lines ".ends $cell"
+        return [join $lines \n]\n
+    }
     foreach device [entries $cell devices] {
         lappend lines [device_line $kit $sizes $cell $device]
     }
-    foreach cap [entries $cell caps] {
-        lappend lines [cap_line $kit $sizes $cell $cap]
+    if {[dict exists $cells $cell caps]} {
+        foreach cap [entries $cell caps] {
+            lappend lines [cap_line $kit $sizes $cell $cap]
+        }
     }
     lappend lines ".ends $cell"
     return [join $lines \n]\n
+}
+
+# Every cell under a cell, each once, the ones it uses before it.
+proc ::netlist::hierarchy {cell} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        error "unknown cell '$cell'"
+    }
+    set order {}
+    if {[dict exists $cells $cell instances]} {
+        foreach instance [dict get $cells $cell instances] {
+            foreach child [hierarchy [lindex $instance 1]] {
+                if {$child ni $order} {
+                    lappend order $child
+                }
+            }
+        }
+    }
+    lappend order $cell
+    return $order
+}
+
+# A cell's netlist file: its own subcircuit after those of every cell it uses.
+proc ::netlist::cell_file {sizes cell} {
+    set text "* $cell, written by size/netlist.tcl\n"
+    foreach child [hierarchy $cell] {
+        append text [subckt $sizes $child]
+    }
+    return $text
 }
 
 # STRESS PROBES
@@ -258,6 +406,24 @@ proc ::netlist::stress_pairs {cell instance connections} {
         dict set map $port $net
     }
     set pairs {}
+    if {[dict exists $cells $cell instances]} {
+        foreach child [dict get $cells $cell instances] {
+            lassign $child name child_cell child_nets
+            set nodes {}
+            foreach net $child_nets {
+                if {[dict exists $map $net]} {
+                    lappend nodes [dict get $map $net]
+                } else {
+                    lappend nodes [string tolower $instance].$net
+                }
+            }
+            lappend pairs {*}[stress_pairs $child_cell $instance.X$name $nodes]
+        }
+        return $pairs
+    }
+    if {![dict exists $cells $cell devices]} {
+        return {}
+    }
     foreach device [entries $cell devices] {
         lassign $device name kind key drain gate source
         set nodes {}
@@ -396,7 +562,7 @@ proc ::netlist::openloop_bench {spec sizes} {
     set null [expr {$turn + $hold * $period}]
     set stop [expr {$null + $hold * $period}]
 
-    set pairs [stress_pairs opamp Xdut {inp inn outp outn vcm p1 p1b p2 p2b preset presetb en ibias vdd vss}]
+    set pairs [stress_pairs opamp Xdut {inp inn outp outn vcm p1 p1b p2 p2b preset presetb en ibias ready vdd vss}]
     set map [list \
         @VCMX@ [dict get $sizes vcmx] \
         @IBIAS@ [dict get $sizes ibias] \
@@ -537,7 +703,7 @@ proc ::netlist::deadstart_bench {spec sizes predicted} {
     set start 5e-9
     set stop [expr {$start + $deadstart_cycles * $period}]
     set ramp_stop [expr {$supply_ramp + $deadstart_cycles * $period}]
-    set pairs [stress_pairs opamp Xdut {sumn sump outp outn vcm p1 p1b p2 p2b preset presetb en ibias vdd vss}]
+    set pairs [stress_pairs opamp Xdut {sumn sump outp outn vcm p1 p1b p2 p2b preset presetb en ibias ready vdd vss}]
 
     set map [list \
         @VCMX@ [dict get $sizes vcmx] \
@@ -559,6 +725,157 @@ proc ::netlist::deadstart_bench {spec sizes predicted} {
         @ZERO@ [branch_control $kit zero [expr {$stop - $period}] $stop $hand $pairs] \
         @RAMPED@ [branch_control $kit ramp [expr {$ramp_stop - $period}] $ramp_stop $hand $pairs]]
     return [string map $map [template deadstart.sp]]
+}
+
+# STAGE BENCHES
+# The stage's ports, in the order of its subcircuit, as every bench wires them.
+proc ::netlist::stage_pairs {} {
+    return [stress_pairs sc_integrator Xdut {vdd vss en p1 p1d p2 p2d vinp vinn voutp voutn vcm vcmx ibias}]
+}
+
+# Lower and upper input level, as fractions of VDD.
+proc ::netlist::swing {spec} {
+    if {![dict exists $spec swing] || [llength [dict get $spec swing]] != 2} {
+        error "garbled spec: swing is not a pair of levels"
+    }
+    lassign [dict get $spec swing] low high
+    foreach level [list $low $high] {
+        if {![string is double -strict $level] || $level < 0 || $level > 1} {
+            error "garbled spec: swing level '$level' is not a fraction of VDD"
+        }
+    }
+    if {$high <= $low} {
+        error "garbled spec: swing [dict get $spec swing] does not rise"
+    }
+    return [list $low $high]
+}
+
+# Clock sources' timing for a period, with p1 rising at start: the period,
+# the edge, the high time, and p1d, p2 and p2d's first rise.
+proc ::netlist::stage_clocks {spec period start} {
+    require $spec {nonoverlap delay edge} spec
+    set edge [dict get $spec edge]
+    set width [expr {$period / 2 - [dict get $spec nonoverlap] - $edge}]
+    set delay [dict get $spec delay]
+    return [list \
+        @PERIOD@ [format %.6e $period] \
+        @EDGE@ [format %.6e $edge] \
+        @WIDTH@ [format %.6e $width] \
+        @START@ [format %.6e $start] \
+        @START_D@ [format %.6e [expr {$start + $delay}]] \
+        @SECOND@ [format %.6e [expr {$start + $period / 2}]] \
+        @SECOND_D@ [format %.6e [expr {$start + $period / 2 + $delay}]]]
+}
+
+# SETTLE BENCH
+proc ::netlist::settle_bench {spec sizes predicted {maxstep 1e-9}} {
+    variable settle_cycle
+    variable settle_hold
+    require $spec cload spec
+    require $sizes {vcmx ibias} sizes
+    require $predicted opamp_handover_fraction_tt predictions
+    lassign [phase_timing $spec] period edge width
+    set start 5e-9
+    set cycle $settle_cycle
+    set sample [expr {$start + ($cycle - 1) * $period}]
+    set rise [expr {$sample + $period / 2}]
+    set fall [expr {$rise + $edge + $width}]
+    set stop [expr {$fall + $settle_hold}]
+    lassign [swing $spec] low high
+    set map [concat [stage_clocks $spec $period $start] [list \
+        @STEP_CYCLE@ $cycle \
+        @HOLD@ [format %.3g $settle_hold] \
+        @VCMX@ [dict get $sizes vcmx] \
+        @IBIAS@ [dict get $sizes ibias] \
+        @LOAD@ [format %.4e [dict get $spec cload]] \
+        @EN@ 1e-9 \
+        @EN_HIGH@ 2e-9 \
+        @HALF_SWING@ [format %.6g [expr {($high - $low) / 2.0}]] \
+        @STEP_ON@ [format %.6e [expr {$rise - $period + 20e-9}]] \
+        @STEP_ON_END@ [format %.6e [expr {$rise - $period + 21e-9}]] \
+        @STEP_OFF@ [format %.6e [expr {$rise + 20e-9}]] \
+        @STEP_OFF_END@ [format %.6e [expr {$rise + 21e-9}]] \
+        @SECOND_STEP@ [format %.6e $rise] \
+        @HOLD_FROM@ [format %.6e [expr {$rise + $edge + $width / 2}]] \
+        @FALL@ [format %.6e $fall] \
+        @BEFORE_FROM@ [format %.6e [expr {$sample + 50e-9}]] \
+        @BEFORE_TO@ [format %.6e [expr {$sample + $width}]] \
+        @SETTLED_FROM@ [format %.6e [expr {$stop - 100e-9}]] \
+        @CYCLE_FROM@ [format %.6e [expr {$sample - $period}]] \
+        @CYCLE_TO@ [format %.6e $sample] \
+        @HANDOVER@ [format %.6g [dict get $predicted opamp_handover_fraction_tt]] \
+        @STEP@ 0.1n \
+        @MAXSTEP@ [format %.3g $maxstep] \
+        @STOP@ [format %.6e $stop] \
+        @STRESS@ [stress_control [stage_pairs]]]]
+    return [string map $map [template settle.sp]]
+}
+
+# RATIO BENCH
+# Clocked ratio_slowdown times slower, so that every integration settles
+# far past the figure's resolution. The zero-input integration before the
+# sample takes out the switches' charge injection.
+proc ::netlist::ratio_bench {spec sizes} {
+    variable ratio_slowdown
+    variable ratio_cycle
+    require $spec cload spec
+    require $sizes {vcmx ibias} sizes
+    lassign [phase_timing $spec] fast edge width
+    set period [expr {$fast * $ratio_slowdown}]
+    set width [expr {$period / 2 - [dict get $spec nonoverlap] - $edge}]
+    set start 5e-9
+    set sample [expr {$start + ($ratio_cycle - 1) * $period}]
+    set reference [expr {$sample - $period}]
+    set next [expr {$sample + $period}]
+    lassign [swing $spec] low high
+    set map [concat [stage_clocks $spec $period $start] [list \
+        @VCMX@ [dict get $sizes vcmx] \
+        @IBIAS@ [dict get $sizes ibias] \
+        @LOAD@ [format %.4e [dict get $spec cload]] \
+        @SLOWDOWN@ $ratio_slowdown \
+        @HALF_SWING@ [format %.6g [expr {($high - $low) / 2.0}]] \
+        @STEP_ON@ [format %.6e [expr {$sample - $period / 2 + 20e-9}]] \
+        @STEP_ON_END@ [format %.6e [expr {$sample - $period / 2 + 21e-9}]] \
+        @STEP_OFF@ [format %.6e [expr {$sample + $period / 2 + 20e-9}]] \
+        @STEP_OFF_END@ [format %.6e [expr {$sample + $period / 2 + 21e-9}]] \
+        @FIRST_FROM@ [format %.6e [expr {$reference + 0.5 * $width}]] \
+        @FIRST_TO@ [format %.6e [expr {$reference + $width}]] \
+        @SECOND_FROM@ [format %.6e [expr {$sample + 0.5 * $width}]] \
+        @SECOND_TO@ [format %.6e [expr {$sample + $width}]] \
+        @THIRD_FROM@ [format %.6e [expr {$next + 0.5 * $width}]] \
+        @THIRD_TO@ [format %.6e [expr {$next + $width}]] \
+        @STEP@ 0.5n \
+        @MAXSTEP@ 5n \
+        @STOP@ [format %.6e [expr {$next + $width + 10e-9}]] \
+        @STRESS@ [stress_control [stage_pairs]]]]
+    return [string map $map [template ratio.sp]]
+}
+
+# STANDBY BENCH
+proc ::netlist::standby_bench {spec sizes} {
+    variable standby_active
+    variable standby_cycles
+    variable standby_average
+    require $spec {cload} spec
+    require $sizes {vcmx ibias} sizes
+    lassign [phase_timing $spec] period edge width
+    set start 5e-9
+    set off [expr {$start + $standby_active * $period + $period / 4}]
+    set stop [expr {$start + $standby_cycles * $period}]
+    set map [concat [stage_clocks $spec $period $start] [list \
+        @VCMX@ [dict get $sizes vcmx] \
+        @IBIAS@ [dict get $sizes ibias] \
+        @LOAD@ [format %.4e [dict get $spec cload]] \
+        @OFF@ [format %.6e $off] \
+        @OFF_END@ [format %.6e [expr {$off + 1e-9}]] \
+        @ACTIVE_FROM@ [format %.6e [expr {$off - $period}]] \
+        @ACTIVE_TO@ [format %.6e $off] \
+        @AVERAGE_FROM@ [format %.6e [expr {$stop - $standby_average * $period}]] \
+        @PMOS@ [model [dict get $sizes kit] pmos] \
+        @STEP@ 0.5n \
+        @MAXSTEP@ 5n \
+        @STOP@ [format %.6e $stop]]]
+    return [string map $map [template standby.sp]]
 }
 
 # COMMAND
@@ -589,16 +906,16 @@ proc ::netlist::main {arguments} {
 
     # Build every text before writing any, so bad input leaves nothing behind.
     set outputs {}
-    dict set outputs netlist/boot_switch.spice \
-        "* boot_switch, written by size/netlist.tcl\n[subckt $sizes boot_switch]"
-    dict set outputs netlist/opamp.spice \
-        "* opamp, written by size/netlist.tcl\n[subckt $sizes opamp]"
-    dict set outputs netlist/cap_array.spice \
-        "* cap_array, written by size/netlist.tcl\n[subckt $sizes cap_array]"
+    foreach cell {boot_switch opamp cap_array sc_integrator} {
+        dict set outputs netlist/$cell.spice [cell_file $sizes $cell]
+    }
     dict set outputs benches/ron.sp [ron_bench $spec]
     dict set outputs benches/openloop.sp [openloop_bench $spec $sizes]
     dict set outputs benches/caps.sp [caps_bench $sizes]
     dict set outputs benches/deadstart.sp [deadstart_bench $spec $sizes $predicted]
+    dict set outputs benches/settle.sp [settle_bench $spec $sizes $predicted]
+    dict set outputs benches/ratio.sp [ratio_bench $spec $sizes]
+    dict set outputs benches/standby.sp [standby_bench $spec $sizes]
     dict for {name text} $outputs {
         write_file [file join $outdir $name] $text
     }

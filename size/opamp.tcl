@@ -2,8 +2,17 @@ namespace eval size {
     # OP-AMP DESIGN CHOICES
     variable ibias        2.5e-6    ;# A, into the ibias pin
     variable cmfb_share   4.0       ;# cmfb current over ibias, at ctl = nbias
-    variable summing_cap  0.3e-12   ;# F, Cp on each summing node
-    variable settle_margin 1.25     ;# on the error at the fall of p2
+    # Parasitics of the extracted stage. Each half's summing node and Cs top
+    # plate carry 0.24 pF to fixed nets and 0.78 pF to the other half's, and
+    # the coupling counts twice for the differential signal. Each output
+    # carries 0.56 pF to vss, 0.12 pF to the driven Cs bottom plates and
+    # 0.07 pF to the other output.
+    variable summing_cap  1.8e-12   ;# F, Cp on each summing node
+    variable output_wiring 0.82e-12 ;# F, on each output besides the spec's load
+    # The hand model has no overshoot after slewing, which the extracted
+    # stage shows (12 % at ss_hot), so the design takes a third of the
+    # spec's error.
+    variable settle_margin 3.0      ;# on the error at the fall of p2
     # In a step study of the op-amp in its feedback network the slow output
     # slewed at 0.54 (tt) to 0.61 (ss_hot) of slew_rate on an earlier sizing
     # and 0.35 to 0.43 on this one, because the class-A second stage holds
@@ -19,7 +28,9 @@ namespace eval size {
     variable refresh_share 0.25     ;# refresh over sense capacitor
     variable opamp_finger 4.0       ;# um, widest finger
     variable comp_sides   {8.0 25.0 0.5}   ;# um, Cc search: from, to, step
-    variable noise_share  0.5       ;# of the in-band noise budget, as power
+    # Cs is seven times its kT/C minimum, so its own noise takes a seventh
+    # of the budget's power and the op-amp may take most of the rest.
+    variable noise_share  0.7       ;# of the in-band noise budget, as power
     variable noise_gamma  0.667     ;# channel thermal noise factor
     variable gain_margin_db 10      ;# dB over the spec's gain
     variable phase_margin_least 60  ;# deg, at every corner
@@ -38,7 +49,11 @@ namespace eval size {
         pref    {kind pmos l 2.0 gm_id 8 column mid}
     }
 
-    # Logic, switches and pulls: fixed, as in the boot_switch.
+    # Logic, switches and pulls: fixed, as in the boot_switch. vbnc floats
+    # while the bias starts, and the first stage's nodes moving under the
+    # preset kicked it 0.2 V below vss, over the stress limit against vbp
+    # at vdd, so it carries a PMOS gate capacitor to vdd, about 200 fF
+    # while vbnc is near vss, where an NMOS one would be depleted.
     variable opamp_fixed {
         off_n       {w 1.0 l 0.15 nf 1}
         off_p       {w 2.0 l 0.15 nf 1}
@@ -48,6 +63,8 @@ namespace eval size {
         bias_off    {w 1.0 l 0.15 nf 1}
         vbp_off     {w 1.0 l 0.15 nf 1}
         vbnc_off    {w 1.0 l 0.15 nf 1}
+        vbnc_cap    {w 8.0 l 3.0 nf 2}
+        ready_off   {w 1.0 l 0.15 nf 1}
         vbpc_off    {w 1.0 l 0.15 nf 1}
         top_off     {w 1.0 l 0.15 nf 1}
         ctl_off     {w 1.0 l 0.15 nf 1}
@@ -235,14 +252,17 @@ proc size::kick {cs cp ci cl} {
 }
 
 # Slewing lasts until the error left is SR/wc; the linear two-pole response
-# takes over from there. Returns {slew time, error at the end of the window}.
-proc size::settle {step rate wc p2 window} {
+# takes over from there. The switches in series with Cs deliver its charge
+# through their RC, which delays the linear response by about that time
+# constant while it is small against 1/wc. Returns {slew time, error at the
+# end of the window}.
+proc size::settle {step rate wc p2 window {delay 0.0}} {
     set handover [expr {$rate / $wc}]
     if {$step <= $handover} {
-        return [list 0.0 [expr {$step * [two_pole_error $window $wc $p2]}]]
+        return [list 0.0 [expr {$step * [two_pole_error [expr {$window - $delay}] $wc $p2]}]]
     }
     set slewing [expr {($step - $handover) / $rate}]
-    return [list $slewing [expr {$handover * [two_pole_error [expr {$window - $slewing}] $wc $p2]}]]
+    return [list $slewing [expr {$handover * [two_pole_error [expr {$window - $slewing - $delay}] $wc $p2]}]]
 }
 
 # Phase margin in degrees with a nulling resistor: its zero is in the left
@@ -318,7 +338,7 @@ proc size::input_cap {kit corner kind size} {
 # the least tail current that settles with margin is found, the second stage
 # is sized for the second pole, and the Cc with the least current in the
 # two stages is kept (the bias branches do not depend on Cc). Returns the design: sizes, currents and the figures behind them.
-proc size::opamp_design {spec kit} {
+proc size::opamp_design {spec kit {delay 0.0}} {
     variable sizing_corner
     variable summing_cap
     variable comp_sides
@@ -357,7 +377,7 @@ proc size::opamp_design {spec kit} {
         set plate [expr {$plate_cap * ($side + 0.28) ** 2}]
         set travel [expr {$step + $input_step * [kick $cs $summing_cap $ci [expr {[dict get $spec cload] + $sense + $plate}]]}]
         try {
-            set design [first_stage_for $spec $kit $cc $plate $sense $beta $cs $ci $step $travel $window $target]
+            set design [first_stage_for $spec $kit $cc $plate $sense $beta $cs $ci $step $travel $window $target $delay]
         } trap {SIZE UNSETTLED} {} {
             continue
         }
@@ -385,16 +405,16 @@ proc size::mim_data {kit corner} {
 # Least tail current for one Cc, by bisection: settling improves with the
 # tail current at a fixed Cc, because gm1, the slew rate and (through the
 # second pole) the second stage all grow with it.
-proc size::first_stage_for {spec kit cc plate sense beta cs ci step travel window target} {
+proc size::first_stage_for {spec kit cc plate sense beta cs ci step travel window target {delay 0.0}} {
     variable tail_search
     lassign $tail_search low high
-    set design [stage_at $spec $kit $high $cc $plate $sense $beta $cs $ci $step $travel $window]
+    set design [stage_at $spec $kit $high $cc $plate $sense $beta $cs $ci $step $travel $window $delay]
     if {[dict get $design error] > $target} {
         return -code error -errorcode {SIZE UNSETTLED} "does not settle at the largest tail current"
     }
     for {set round 0} {$round < 60} {incr round} {
         set middle [expr {sqrt($low * $high)}]
-        set trial [stage_at $spec $kit $middle $cc $plate $sense $beta $cs $ci $step $travel $window]
+        set trial [stage_at $spec $kit $middle $cc $plate $sense $beta $cs $ci $step $travel $window $delay]
         if {[dict get $trial error] <= $target} {
             set high $middle
             set design $trial
@@ -409,9 +429,10 @@ proc size::first_stage_for {spec kit cc plate sense beta cs ci step travel windo
 }
 
 # The whole op-amp for one tail current and Cc, at the sizing corner.
-proc size::stage_at {spec kit tail cc plate sense beta cs ci step travel window} {
+proc size::stage_at {spec kit tail cc plate sense beta cs ci step travel window {delay 0.0}} {
     variable sizing_corner
     variable summing_cap
+    variable output_wiring
     variable groups
     variable pole_ratio
     set corner $sizing_corner
@@ -432,7 +453,7 @@ proc size::stage_at {spec kit tail cc plate sense beta cs ci step travel window}
     set load_cap [expr {[dict get $spec cload] + $sense + $plate}]
     set c1 50e-15
     for {set round 0} {$round < 20} {incr round} {
-        set c2 [effective_load $load_cap 0.0 $ci $cs $summing_cap]
+        set c2 [effective_load $load_cap $output_wiring $ci $cs $summing_cap]
         set gm2 [gm_for_pole $pole $cc $c1 $c2]
         set second [expr {$gm2 / [dict get $driver gm_id]}]
         set driver_size [device_size [expr {$second / [dict get $driver j]}] [dict get $groups driver l]]
@@ -444,15 +465,15 @@ proc size::stage_at {spec kit tail cc plate sense beta cs ci step travel window}
         }
         set c1 $next
     }
-    set c2 [effective_load $load_cap 0.0 $ci $cs $summing_cap]
+    set c2 [effective_load $load_cap $output_wiring $ci $cs $summing_cap]
     set gm2 [gm_for_pole $pole $cc $c1 $c2]
     set second [expr {$gm2 / [dict get $driver gm_id]}]
     set p2 [second_pole $gm2 $cc $c1 $c2]
     set rate [slew_rate $tail $cc $second [expr {$c2}]]
-    lassign [settle $travel [effective_slew $rate] $wc $p2 $window] slewing error
+    lassign [settle $travel [effective_slew $rate] $wc $p2 $window $delay] slewing error
     return [dict create tail $tail cc $cc gm1 $gm1 gm2 $gm2 second $second wc $wc p2 $p2 \
         c1 $c1 c2 $c2 rate $rate slewing $slewing error [expr {$error / $step}] step $step \
-        beta $beta sense $sense core [expr {2.0 * $tail + 2.0 * $second}]]
+        beta $beta sense $sense delay $delay core [expr {2.0 * $tail + 2.0 * $second}]]
 }
 
 # Device sizes from the design: mirrors scaled from the reference diodes by
@@ -485,6 +506,11 @@ proc size::opamp_sizes {spec kit design} {
             cmfb [expr {$cmfb_share * $ibias}] sink $tail] {
         dict set sizes $key [device_size [expr {$nunit * $current}] $nl]
     }
+    # The ready replica: a PMOS on vbp for twice ibias against an NMOS on
+    # nbias for ibias, so ready rises once vbp has come most of the way down.
+    dict set sizes ready_down [device_size [expr {$nunit * $ibias}] $nl]
+    dict set sizes ready_up [device_size [expr {$punit * 2.0 * $ibias}] $pl]
+
     set top_current [expr {(1.0 + $cmfb_share) * $ibias}]
     foreach {key current} [list vbp_diode $ibias vbnc_source $ibias top_diode $top_current \
             tail $tail load $second top [expr {$tail / 2.0}]] {
@@ -618,7 +644,7 @@ proc size::supply_current {sizes} {
     variable ibias
     set pmos [width_of [dict get $sizes vbp_diode]]
     set nmos [width_of [dict get $sizes bias_diode]]
-    set total [expr {2.0 * $ibias}]
+    set total [expr {3.0 * $ibias}]
     foreach key {vbnc_source top_diode} {
         set total [expr {$total + $ibias * [width_of [dict get $sizes $key]] / $pmos}]
     }
@@ -645,8 +671,9 @@ proc size::opamp {spec kit} {
 # PREDICTION
 # Figures of the sized op-amp at one corner, from its currents and the
 # corner's tables.
-proc size::opamp_predict {spec kit sizes corner} {
+proc size::opamp_predict {spec kit sizes corner {delay 0.0}} {
     variable summing_cap
+    variable output_wiring
     variable plate_cap
     set vdd [dict get $kit corner $corner vdd]
     lassign [mim_data $kit $corner] ca dw
@@ -685,7 +712,7 @@ proc size::opamp_predict {spec kit sizes corner} {
     set plate [expr {$plate_cap * ($side + 0.28) ** 2}]
     set c1 [expr {[input_cap $kit $corner nmos [dict get $sizes driver]]
         + [drain_cap $kit $corner nmos [dict get $sizes ncas]] + [drain_cap $kit $corner pmos [dict get $sizes pcas]]}]
-    set c2 [effective_load [expr {[dict get $spec cload] + $sense + $plate}] 0.0 $ci $cs $summing_cap]
+    set c2 [effective_load [expr {[dict get $spec cload] + $sense + $plate}] $output_wiring $ci $cs $summing_cap]
     set wc [expr {$beta * $gm1 / $cc}]
     set p2 [second_pole $gm2 $cc $c1 $c2]
     set rate [slew_rate $tail $cc $second $c2]
@@ -694,8 +721,11 @@ proc size::opamp_predict {spec kit sizes corner} {
     set step [expr {[dict get $spec a1] * $input_step}]
     set jump [kick $cs $summing_cap $ci [expr {[dict get $spec cload] + $sense + $plate}]]
     set travel [expr {$step + $jump * $input_step}]
-    lassign [settle $travel [effective_slew $rate] $wc $p2 [dict get $spec settle_time]] slewing error
+    lassign [settle $travel [effective_slew $rate] $wc $p2 [dict get $spec settle_time] $delay] slewing error
     dict set out kick $jump
+    dict set out switch_delay_ns [expr {$delay * 1e9}]
+    dict set out handover_fraction [expr {[effective_slew $rate] / $wc / $step}]
+    dict set out loop_tau_ns [expr {1e9 / $wc}]
 
     set device [device $kit $corner nmos 3]
     set o1 [dict get $out vgs_driver]
@@ -753,13 +783,15 @@ proc size::bias_start {kit corner sizes figures} {
 # spec's load and Ci in series with Cs and Cp.
 proc size::bench_load {spec} {
     variable summing_cap
-    return [effective_load [dict get $spec cload] 0.0 [integrating_cap $spec] [sampling_cap $spec] $summing_cap]
+    variable output_wiring
+    return [effective_load [dict get $spec cload] $output_wiring [integrating_cap $spec] [sampling_cap $spec] $summing_cap]
 }
 
-proc size::opamp_predict_all {spec kit sizes} {
+proc size::opamp_predict_all {spec kit sizes {delays {}}} {
     set predicted {}
     foreach corner [dict keys [dict get $kit corner]] {
-        dict for {name value} [opamp_predict $spec $kit $sizes $corner] {
+        set delay [expr {[dict exists $delays $corner] ? [dict get $delays $corner] : 0.0}]
+        dict for {name value} [opamp_predict $spec $kit $sizes $corner $delay] {
             dict set predicted opamp_${name}_$corner $value
         }
     }

@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] dicts.tcl]
 source [file join [file dirname [file normalize [info script]]] switch.tcl]
 source [file join [file dirname [file normalize [info script]]] opamp.tcl]
 source [file join [file dirname [file normalize [info script]]] caps.tcl]
+source [file join [file dirname [file normalize [info script]]] stage.tcl]
 
 namespace eval size {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -288,11 +289,15 @@ proc size::sizes_text {kit spec cells levels} {
         boot_switch {nand_n nand_p inv_n inv_p charge bottom connect gate_up gate_down
             gate_hold cascode discharge follow main cap_boot cap_hold}
         opamp {off_n off_p on_n on_p bias_in bias_diode bias_off vbp_sink vbp_diode vbp_off
-            vbnc_source vbnc_diode vbnc_off vbpc_sink vbpc_diode vbpc_off top_diode top_sink
+            vbnc_source vbnc_diode vbnc_off vbnc_cap ready_up ready_down ready_off vbpc_sink vbpc_diode vbpc_off top_diode top_sink
             cmfb top_off ctl_off ctl_preset tail input sink ncas top pcas
             driver load cut null clamp hold_n hold_p out_n out_p vcm_n vcm_p ctl_switch ref_switch
             comp sense refresh}
         cap_array {unit pitch edges pattern}
+        plain_switch {main preset}
+        keeper {keep}
+        logic {nand_n nand_p inv_n inv_p drive_n drive_p pass_n pass_p read_n read_p clear nor_n nor_p buffer_n buffer_p}
+        stage {s3}
     }
     dict for {cell sizes} $cells {
         foreach key [dict get $order $cell] {
@@ -366,6 +371,9 @@ proc size::run {kit_name outdir} {
     variable root
     variable ibias
     variable summing_cap
+    variable sizing_corner
+    variable keeper_fixed
+    variable logic_fixed
     if {![regexp {^[A-Za-z0-9_]+$} $kit_name]} {
         error "kit name '$kit_name' is not a plain name"
     }
@@ -392,14 +400,36 @@ proc size::run {kit_name outdir} {
     set predicted [predict_all $spec $kit $sizes]
     set limits [boot_limits $spec $kit $predicted]
 
-    set design [opamp_design $spec $kit]
+    set array [cap_array $spec $kit]
+    set caps [caps_predict_all $spec $kit $array]
+
+    # The plain switches need vcmx, which the op-amp sets, and the op-amp's
+    # settling needs the switches' delay, so the op-amp is designed twice.
+    set first [opamp_sizes $spec $kit [opamp_design $spec $kit]]
+    set switches [stage_switches $spec $kit [vcmx $kit $first] \
+        [expr {1e-15 * [dict get $caps cs_${sizing_corner}_ff]}] [expr {1.0 / [dict get [opamp_design $spec $kit] wc]}]]
+    if {![dict get $switches bootstrapped]} {
+        error "S3 as a transmission gate meets the settling share, and only the bootstrapped S3 is built"
+    }
+    set plain [dict get $switches plain]
+    set delays {}
+    foreach corner [dict keys [dict get $kit corner]] {
+        dict set delays $corner [lindex [switch_delay $kit $corner $sizes $plain [vcmx $kit $first] \
+            [expr {1e-15 * [dict get $caps cs_${corner}_ff]}]] 0]
+    }
+    set design [opamp_design $spec $kit [dict get $delays $sizing_corner]]
     set amplifier [opamp_sizes $spec $kit $design]
     set vcmx [vcmx $kit $amplifier]
-    set predicted [dict merge $predicted [opamp_predict_all $spec $kit $amplifier]]
+    set stage [stage_predict $spec $kit $sizes $switches $vcmx $caps]
+    foreach corner [dict keys [dict get $kit corner]] {
+        dict set delays $corner [expr {1e-9 * [dict get $stage switch_delay_${corner}_ns]}]
+    }
+    set predicted [dict merge $predicted [opamp_predict_all $spec $kit $amplifier $delays]]
     lappend limits {*}[opamp_limits $spec $kit $predicted]
+    set predicted [dict merge $predicted $stage]
+    lappend limits {*}[stage_limits $switches $stage]
 
-    set array [cap_array $spec $kit]
-    set predicted [dict merge $predicted [caps_predict_all $spec $kit $array]]
+    set predicted [dict merge $predicted $caps]
     lappend limits {*}[caps_limits $spec $predicted]
     set missed {}
     foreach row $limits {
@@ -412,12 +442,13 @@ proc size::run {kit_name outdir} {
     }
 
     write_files $outdir [list \
-        sizes.tcl [sizes_text $kit $spec [dict create boot_switch $sizes opamp $amplifier cap_array $array] \
+        sizes.tcl [sizes_text $kit $spec [dict create boot_switch $sizes opamp $amplifier cap_array $array \
+                plain_switch $plain keeper $keeper_fixed logic $logic_fixed stage [list s3 boot]] \
             [list vcmx $vcmx ibias $ibias load_cap [bench_load $spec] summing_cap $summing_cap]] \
         predicted.tcl [predicted_text $predicted] \
         size_report.txt [report_text $kit $spec $sizes $predicted $limits \
             [opamp_report $kit $amplifier $predicted $design $vcmx] \
-            [caps_report $kit $array $predicted]]]
+            [concat [caps_report $kit $array $predicted] [stage_report $kit $spec $switches $predicted]]]]
 }
 
 proc size::main {arguments} {

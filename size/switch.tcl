@@ -717,3 +717,107 @@ proc size::switch_report {kit sizes predicted} {
 
     return $lines
 }
+
+# PLAIN SWITCHES
+# S2 and S4 work at vcmx and are NMOS. S3 works at vcm, where a
+# transmission gate is weakest; it is bootstrapped like S1 when even a wide
+# gate leaves too large a share of the settling time constant in
+# (R_S3 + R_S4) Cs. Both are judged at the sizing corner and at the slow
+# cold crossing.
+namespace eval size {
+    variable plain_corners {ss_hot ss_cold}
+    variable gate_width    20.0   ;# um, the widest transmission gate tried for S3
+    variable switch_share  0.2    ;# of the settling time constant, for (R_S3 + R_S4) Cs
+    variable plain_fixed {
+        preset {w 1.0 l 0.15 nf 1}
+    }
+    variable keeper_fixed {
+        keep {w 1.0 l 0.15 nf 1}
+    }
+}
+
+# Setup of a locked corner or a characterised crossing.
+proc size::corner_setup {kit corner} {
+    foreach part {corner crossing} {
+        if {[dict exists $kit $part $corner]} {
+            return [dict get $kit $part $corner]
+        }
+    }
+    error "kit has no corner or crossing $corner"
+}
+
+# A switch device's on-resistance with its gate at vgate (NMOS) or at vss
+# (PMOS) and both ends at vnode, the body on its rail.
+proc size::plain_ron {kit corner kind width length vnode} {
+    set vdd [dict get [corner_setup $kit $corner] vdd]
+    set fingers [expr {max(1, int(ceil($width / 3.0 - 1e-9)))}]
+    set device [device $kit $corner $kind [expr {$width / $fingers}]]
+    if {$kind eq "nmos"} {
+        set vgs [expr {$vdd - $vnode}]
+        set vsb $vnode
+    } else {
+        set vgs $vnode
+        set vsb [expr {$vdd - $vnode}]
+    }
+    set vth [threshold [dict get $device vth] [dict get $device gamma] [dict get $device phi] $vsb]
+    return [ron [dict get $device kp] $vth $width $length $vgs]
+}
+
+proc size::gate_ron {kit corner width length vnode} {
+    set nmos [plain_ron $kit $corner nmos $width $length $vnode]
+    set pmos [plain_ron $kit $corner pmos $width $length $vnode]
+    if {$nmos == Inf && $pmos == Inf} {
+        return Inf
+    }
+    if {$nmos == Inf} {
+        return $pmos
+    }
+    if {$pmos == Inf} {
+        return $nmos
+    }
+    return [parallel $nmos $pmos]
+}
+
+# Least NMOS width, on 0.5 um steps in fingers of at most 3 um, whose Ron at
+# vnode meets the limit at every corner given.
+proc size::plain_width {kit corners length vnode limit} {
+    for {set half 2} {$half <= 400} {incr half} {
+        set width [expr {$half / 2.0}]
+        set worst 0.0
+        foreach corner $corners {
+            set worst [expr {max($worst, [plain_ron $kit $corner nmos $width $length $vnode])}]
+        }
+        if {$worst <= $limit} {
+            return [fingers $width 3.0 0.005 0.42 $length]
+        }
+    }
+    error "no NMOS up to 200 um meets $limit ohm at $vnode V"
+}
+
+# S3 is bootstrapped when the product exceeds the share of tau.
+proc size::s3_bootstrapped {product tau} {
+    variable switch_share
+    if {$tau <= 0} {
+        error "the settling time constant is $tau, not positive"
+    }
+    return [expr {$product > $switch_share * $tau}]
+}
+
+# The bootstrapped switch's Ron at one input level.
+proc size::boot_ron_at {kit corner sizes vin} {
+    set nodes [nodes $kit $corner $sizes]
+    dict with nodes {}
+    set main [dict get $sizes main]
+    set device [data $kit $corner nmos $main]
+    set vdd [dict get $kit corner $corner vdd]
+    return [ron [dict get $device kp] [dict get $device vth] [dict get $main w] [dict get $main l] \
+        [vgs_boot $cb $ct $cg $cbody $vdd $vin]]
+}
+
+proc size::plain_switch {kit vcmx limit} {
+    variable plain_corners
+    variable plain_fixed
+    set sizes $plain_fixed
+    dict set sizes main [plain_width $kit $plain_corners 0.15 $vcmx $limit]
+    return $sizes
+}

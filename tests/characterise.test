@@ -388,7 +388,7 @@ test characterise-7.5 {the kit file's SATURATION section reads back as the extra
     set data [characterise::extract $characterise_spec tt [dict get $corners tt] [characterise_test::bench_result]]
     set path [file join $characterise_scratch written kit.tcl]
     file mkdir [file dirname $path]
-    characterise::write_kit sky130 $characterise_spec $corners $data $path
+    characterise::write_kit sky130 $characterise_spec $corners {} $data $path
     set kit [::dicts::load $path kit]
     set wrong {}
     foreach kind {nmos pmos} {

@@ -271,7 +271,7 @@ proc deadstart_deck {} {
 test deadstart-network {Ci of the p half closes the loop from outp onto the op-amp's inn} -body {
     set deck [deadstart_deck]
     list [regexp -line {^Cip sump outp } $deck] [regexp -line {^Cin sumn outn } $deck] \
-        [regexp -line {^Xdut sumn sump outp outn vcm p1 p1b p2 p2b preset presetb en ibias vdd vss opamp$} $deck]
+        [regexp -line {^Xdut sumn sump outp outn vcm p1 p1b p2 p2b preset presetb en ibias ready vdd vss opamp$} $deck]
 } -result {1 1 1}
 
 test deadstart-no-preset {preset stays low and en follows vdd in both runs} -body {
@@ -407,11 +407,11 @@ proc array_units {sizes} {
 
 test array-ports {the array's subcircuit carries its ports in order} -body {
     lindex [split [::netlist::subckt [sizes_case] cap_array] \n] 0
-} -result {.subckt cap_array sump sumn csp csn outp outn vss}
+} -result {.subckt cap_array sump sumn topp topn csp csn outp outn vss}
 
-test array-units {one instance per unit of the pattern, top plate on the summing node} -body {
+test array-units {one instance per unit of the pattern, Cs on its own top-plate net, Ci on the summing node} -body {
     array_units [sizes_case]
-} -result {cs_p 67 {{sump csp}} cs_n 67 {{sumn csn}} ci_p 78 {{sump outp}} ci_n 78 {{sumn outn}}}
+} -result {cs_p 67 {{topp csp}} cs_n 67 {{topn csn}} ci_p 78 {{sump outp}} ci_n 78 {{sumn outn}}}
 
 test array-unit-less {a Ci unit taken out of the pattern is taken out of the netlist} -body {
     set sizes [sizes_case]
@@ -454,15 +454,17 @@ test array-no-unit {sizes without the unit's width are an error} -body {
 # with capacitance to ground on every plate and coupling across the halves:
 # each half's Cs/Ci comes out, in the order p then n, and neither the
 # ground parasitics nor the other half enter.
-test caps-stand-in {the caps bench reads Cs/Ci of each half, p first} -body {
+test caps-stand-in {the caps bench reads Cs/Ci of each half, p first, Cs into its top plate and the summing node} -body {
     set deck [::netlist::caps_bench [sizes_case]]
     set stand_in {
-.subckt cap_array sump sumn csp csn outp outn vss
-Csp sump csp 3p
+.subckt cap_array sump sumn topp topn csp csn outp outn vss
+Csp topp csp 3p
+Cxp sump csp 0.3p
+Ctp topp vss 2p
 Cip sump outp 4p
-Csn sumn csn 2p
+Csn topn csn 2p
 Cin sumn outn 5p
-Cx1 sump csn 0.5p
+Cx1 topp csn 0.5p
 Cx2 sumn outp 0.5p
 Cg1 sump vss 7p
 Cg2 csp vss 9p
@@ -475,7 +477,7 @@ Cg3 outn vss 9p
     set ratios [regexp -all -inline -line {^ratio = (\S+)$} $output]
     list [format %.4f [lindex $ratios 1]] [format %.4f [lindex $ratios 3]] \
         [format %.1f [echoed $output cs_p_ff]] [format %.1f [echoed $output ci_n_ff]]
-} -result {0.7500 0.4000 3000.0 5000.0}
+} -result {0.8250 0.4000 3300.0 5000.0}
 
 test caps-no-vcmx {sizes without vcmx are an error} -body {
     set sizes [sizes_case]

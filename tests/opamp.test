@@ -367,14 +367,15 @@ test opamp-6.5 {body shift from the kit's gamma and phi} {
 } {0.0 1}
 
 test opamp-6.6 {mirror currents and the supply current from the widths} {
-    # tail 2.5 uA x 8/2 = 10 uA, second 2.5 uA x 20/2 = 25 uA; supply 2 x 2.5 pin and nbias,
-    # 2.5 x (4 + 3)/2 vbnc and top, 2.5 x 2/1 vbpc, two tails and two seconds
+    # tail 2.5 uA x 8/2 = 10 uA, second 2.5 uA x 20/2 = 25 uA; supply 3 x 2.5 pin, nbias
+    # and the ready replica, 2.5 x (4 + 3)/2 vbnc and top, 2.5 x 2/1 vbpc, two tails and
+    # two seconds
     set sizes {vbp_diode {w 2.0} bias_diode {w 1.0} vbnc_source {w 4.0} top_diode {w 3.0}
         vbpc_sink {w 2.0} tail {w 8.0} load {w 20.0}}
     set i $size::ibias
     list [opamp_test::near [size::tail_current $sizes] [expr {4.0 * $i}]] \
         [opamp_test::near [size::second_current $sizes] [expr {10.0 * $i}]] \
-        [opamp_test::near [size::supply_current $sizes] [expr {2.0 * $i + 3.5 * $i + 2.0 * $i + 8.0 * $i + 20.0 * $i}]]
+        [opamp_test::near [size::supply_current $sizes] [expr {3.0 * $i + 3.5 * $i + 2.0 * $i + 8.0 * $i + 20.0 * $i}]]
 } {1 1 1}
 
 test opamp-6.9 {the load cut drops cut_drop at the second stage's current} {
@@ -395,12 +396,12 @@ test opamp-6.7 {bias start is the slower line, whichever it is} {
         [opamp_test::near [size::bias_start $kit tt $sizes {vgs_sink 2.0 vgs_tail 0.8}] [expr {6e-15 * 2.0 / $i}]]
 } {1 1}
 
-test opamp-6.8 {the bench load is cload and Ci in series with Cs and Cp} {
+test opamp-6.8 {the bench load is cload, the output wiring and Ci in series with Cs and Cp} {
     set spec {temp_range {-40 26.85} osr 100 noise_budget 1e-5 noise_floor 2 a1 0.5 cload 1e-12}
     set cs 3.3135576e-12
     set ci [expr {2.0 * $cs}]
     set cp $size::summing_cap
-    opamp_test::near [size::bench_load $spec] [expr {1e-12 + $ci * ($cs + $cp) / ($ci + $cs + $cp)}] 1e-6
+    opamp_test::near [size::bench_load $spec] [expr {1e-12 + $size::output_wiring + $ci * ($cs + $cp) / ($ci + $cs + $cp)}] 1e-6
 } 1
 
 # VCMX
@@ -621,14 +622,14 @@ test opamp-9.4 {the predicted noise is the corner's kT with its own noise factor
 } {1 1 1 1}
 
 # LIMITS
-test opamp-10.1 {op-amp limits: gain 10 dB over the spec, 60 deg, 0.08 %, sqrt(0.5) of the noise budget} {
+test opamp-10.1 {op-amp limits: gain 10 dB over the spec, 60 deg, a third of 0.1 %, sqrt(0.7) of the noise budget} {
     set bounds {}
     foreach row [size::opamp_limits $opamp_spec $opamp_kit $opamp_predicted] {
         lassign $row name key value relation bound
         lappend bounds [list $key $relation [format %.6g $bound]]
     }
     set bounds
-} {{opamp_dc_gain_db_tt >= 70} {opamp_phase_margin_deg_tt >= 60} {opamp_dc_gain_db_ss_hot >= 70} {opamp_phase_margin_deg_ss_hot >= 60} {opamp_dc_gain_db_ff_cold >= 70} {opamp_phase_margin_deg_ff_cold >= 60} {opamp_settle_error_pct_ss_hot <= 0.08} {opamp_noise_uv_ss_hot <= 17.6777}}
+} {{opamp_dc_gain_db_tt >= 70} {opamp_phase_margin_deg_tt >= 60} {opamp_dc_gain_db_ss_hot >= 70} {opamp_phase_margin_deg_ss_hot >= 60} {opamp_dc_gain_db_ff_cold >= 70} {opamp_phase_margin_deg_ff_cold >= 60} {opamp_settle_error_pct_ss_hot <= 0.0333333} {opamp_noise_uv_ss_hot <= 20.9165}}
 
 test opamp-10.2 {every op-amp limit row flips just past its bound} {
     set wrong {}

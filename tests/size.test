@@ -44,11 +44,9 @@ proc size_test::fake_root {name} {
     global size_root size_scratch
     set fake [file join $size_scratch $name]
     file mkdir [file join $fake size kits] [file join $fake spec]
-    file copy -force [file join $size_root size size.tcl] [file join $fake size size.tcl]
-    file copy -force [file join $size_root size dicts.tcl] [file join $fake size dicts.tcl]
-    file copy -force [file join $size_root size opamp.tcl] [file join $fake size opamp.tcl]
-    file copy -force [file join $size_root size caps.tcl] [file join $fake size caps.tcl]
-    file copy -force [file join $size_root size switch.tcl] [file join $fake size switch.tcl]
+    foreach path [glob -directory [file join $size_root size] *.tcl] {
+        file copy -force $path [file join $fake size [file tail $path]]
+    }
     file copy -force [file join $size_root size kits sky130.tcl] [file join $fake size kits sky130.tcl]
     file copy -force [file join $size_root spec sky130.tcl] [file join $fake spec sky130.tcl]
     return $fake

@@ -17,6 +17,7 @@ dict set kit fit {vds 0.005 vgs {0.7 1.0}}
 dict set kit corner tt {process tt temp 27 vdd 1.8 caps nom}
 dict set kit corner ss_hot {process ss temp 85 vdd 1.62 caps high}
 dict set kit corner ff_cold {process ff temp -40 vdd 1.98 caps low}
+dict set kit crossing ss_cold {process ss temp -40 vdd 1.62 caps high}
 
 # NMOS
 dict set kit nmos tt      w0.5  kp          0.00010606   ;# A/V^2, triode fit at Vsb 0
@@ -223,6 +224,74 @@ dict set kit nmos ff_cold w3    cja_vdd     6.206e-16    ;# F/um^2, drain juncti
 dict set kit nmos ff_cold w3    cjp_vdd     2.1463e-17   ;# F/um, drain junction perimeter, reversed by VDD
 dict set kit nmos ff_cold w3    cjg_vdd     8.1256e-17   ;# F/um, junction sidewall along the gate, reversed by VDD
 dict set kit nmos ff_cold w3    ioff        6.7574e-13   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit nmos ss_cold w0.5  kp          0.00015753   ;# A/V^2, triode fit at Vsb 0
+dict set kit nmos ss_cold w0.5  vth         0.68138      ;# V, magnitude, triode fit at Vsb 0
+dict set kit nmos ss_cold w0.5  misfit      0.050084     ;# worst relative error of the triode fit
+dict set kit nmos ss_cold w0.5  kp_body     0.00018513   ;# A/V^2, triode fit at Vsb = VDD
+dict set kit nmos ss_cold w0.5  vth_body    0.99499      ;# V, magnitude, triode fit at Vsb = VDD
+dict set kit nmos ss_cold w0.5  gamma       0.29957      ;# V^0.5
+dict set kit nmos ss_cold w0.5  phi         0.05         ;# V, fitted surface potential term
+dict set kit nmos ss_cold w0.5  body_misfit 0.0065334    ;# V, worst threshold error of the body-effect fit
+dict set kit nmos ss_cold w0.5  cox         6.8013e-15   ;# F/um^2, on-state gate area term
+dict set kit nmos ss_cold w0.5  cov         2.3827e-16   ;# F/um, overlap each side
+dict set kit nmos ss_cold w0.5  cja         1.4641e-15   ;# F/um^2, drain junction area, zero bias
+dict set kit nmos ss_cold w0.5  cjp         4.2148e-17   ;# F/um, drain junction perimeter, zero bias
+dict set kit nmos ss_cold w0.5  cjg         2.3138e-16   ;# F/um, junction sidewall along the gate, zero bias
+dict set kit nmos ss_cold w0.5  cja_vdd     9.0451e-16   ;# F/um^2, drain junction area, reversed by VDD
+dict set kit nmos ss_cold w0.5  cjp_vdd     3.9961e-17   ;# F/um, drain junction perimeter, reversed by VDD
+dict set kit nmos ss_cold w0.5  cjg_vdd     1.2375e-16   ;# F/um, junction sidewall along the gate, reversed by VDD
+dict set kit nmos ss_cold w0.5  ioff        3.26e-12     ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit nmos ss_cold w1    kp          0.00019616   ;# A/V^2, triode fit at Vsb 0
+dict set kit nmos ss_cold w1    vth         0.68594      ;# V, magnitude, triode fit at Vsb 0
+dict set kit nmos ss_cold w1    misfit      0.045217     ;# worst relative error of the triode fit
+dict set kit nmos ss_cold w1    kp_body     0.00023589   ;# A/V^2, triode fit at Vsb = VDD
+dict set kit nmos ss_cold w1    vth_body    0.98047      ;# V, magnitude, triode fit at Vsb = VDD
+dict set kit nmos ss_cold w1    gamma       0.29236      ;# V^0.5
+dict set kit nmos ss_cold w1    phi         0.08         ;# V, fitted surface potential term
+dict set kit nmos ss_cold w1    body_misfit 0.0039718    ;# V, worst threshold error of the body-effect fit
+dict set kit nmos ss_cold w1    cox         6.8041e-15   ;# F/um^2, on-state gate area term
+dict set kit nmos ss_cold w1    cov         2.3837e-16   ;# F/um, overlap each side
+dict set kit nmos ss_cold w1    cja         1.4641e-15   ;# F/um^2, drain junction area, zero bias
+dict set kit nmos ss_cold w1    cjp         4.2148e-17   ;# F/um, drain junction perimeter, zero bias
+dict set kit nmos ss_cold w1    cjg         2.3138e-16   ;# F/um, junction sidewall along the gate, zero bias
+dict set kit nmos ss_cold w1    cja_vdd     9.0451e-16   ;# F/um^2, drain junction area, reversed by VDD
+dict set kit nmos ss_cold w1    cjp_vdd     3.7858e-17   ;# F/um, drain junction perimeter, reversed by VDD
+dict set kit nmos ss_cold w1    cjg_vdd     1.2375e-16   ;# F/um, junction sidewall along the gate, reversed by VDD
+dict set kit nmos ss_cold w1    ioff        1.63e-12     ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit nmos ss_cold w2    kp          0.00019913   ;# A/V^2, triode fit at Vsb 0
+dict set kit nmos ss_cold w2    vth         0.63458      ;# V, magnitude, triode fit at Vsb 0
+dict set kit nmos ss_cold w2    misfit      0.041365     ;# worst relative error of the triode fit
+dict set kit nmos ss_cold w2    kp_body     0.00023407   ;# A/V^2, triode fit at Vsb = VDD
+dict set kit nmos ss_cold w2    vth_body    0.94259      ;# V, magnitude, triode fit at Vsb = VDD
+dict set kit nmos ss_cold w2    gamma       0.30975      ;# V^0.5
+dict set kit nmos ss_cold w2    phi         0.09         ;# V, fitted surface potential term
+dict set kit nmos ss_cold w2    body_misfit 0.0041194    ;# V, worst threshold error of the body-effect fit
+dict set kit nmos ss_cold w2    cox         6.7982e-15   ;# F/um^2, on-state gate area term
+dict set kit nmos ss_cold w2    cov         2.3921e-16   ;# F/um, overlap each side
+dict set kit nmos ss_cold w2    cja         1.4641e-15   ;# F/um^2, drain junction area, zero bias
+dict set kit nmos ss_cold w2    cjp         4.2148e-17   ;# F/um, drain junction perimeter, zero bias
+dict set kit nmos ss_cold w2    cjg         2.3138e-16   ;# F/um, junction sidewall along the gate, zero bias
+dict set kit nmos ss_cold w2    cja_vdd     9.0451e-16   ;# F/um^2, drain junction area, reversed by VDD
+dict set kit nmos ss_cold w2    cjp_vdd     3.3652e-17   ;# F/um, drain junction perimeter, reversed by VDD
+dict set kit nmos ss_cold w2    cjg_vdd     1.2375e-16   ;# F/um, junction sidewall along the gate, reversed by VDD
+dict set kit nmos ss_cold w2    ioff        8.1515e-13   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit nmos ss_cold w3    kp          0.00020075   ;# A/V^2, triode fit at Vsb 0
+dict set kit nmos ss_cold w3    vth         0.61945      ;# V, magnitude, triode fit at Vsb 0
+dict set kit nmos ss_cold w3    misfit      0.040466     ;# worst relative error of the triode fit
+dict set kit nmos ss_cold w3    kp_body     0.00023444   ;# A/V^2, triode fit at Vsb = VDD
+dict set kit nmos ss_cold w3    vth_body    0.93217      ;# V, magnitude, triode fit at Vsb = VDD
+dict set kit nmos ss_cold w3    gamma       0.31445      ;# V^0.5
+dict set kit nmos ss_cold w3    phi         0.09         ;# V, fitted surface potential term
+dict set kit nmos ss_cold w3    body_misfit 0.0041347    ;# V, worst threshold error of the body-effect fit
+dict set kit nmos ss_cold w3    cox         6.795e-15    ;# F/um^2, on-state gate area term
+dict set kit nmos ss_cold w3    cov         2.3956e-16   ;# F/um, overlap each side
+dict set kit nmos ss_cold w3    cja         1.4641e-15   ;# F/um^2, drain junction area, zero bias
+dict set kit nmos ss_cold w3    cjp         4.2148e-17   ;# F/um, drain junction perimeter, zero bias
+dict set kit nmos ss_cold w3    cjg         2.3138e-16   ;# F/um, junction sidewall along the gate, zero bias
+dict set kit nmos ss_cold w3    cja_vdd     9.0451e-16   ;# F/um^2, drain junction area, reversed by VDD
+dict set kit nmos ss_cold w3    cjp_vdd     2.9445e-17   ;# F/um, drain junction perimeter, reversed by VDD
+dict set kit nmos ss_cold w3    cjg_vdd     1.2375e-16   ;# F/um, junction sidewall along the gate, reversed by VDD
+dict set kit nmos ss_cold w3    ioff        5.4358e-13   ;# A/um, Vgs 0 and |Vds| = VDD
 
 # PMOS
 dict set kit pmos tt      w0.5  kp          3.0967e-05   ;# A/V^2, triode fit at Vsb 0
@@ -429,6 +498,74 @@ dict set kit pmos ff_cold w3    cja_vdd     4.0885e-16   ;# F/um^2, drain juncti
 dict set kit pmos ff_cold w3    cjp_vdd     4.3751e-17   ;# F/um, drain junction perimeter, reversed by VDD
 dict set kit pmos ff_cold w3    cjg_vdd     9.9855e-17   ;# F/um, junction sidewall along the gate, reversed by VDD
 dict set kit pmos ff_cold w3    ioff        5.1639e-11   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit pmos ss_cold w0.5  kp          3.881e-05    ;# A/V^2, triode fit at Vsb 0
+dict set kit pmos ss_cold w0.5  vth         0.86528      ;# V, magnitude, triode fit at Vsb 0
+dict set kit pmos ss_cold w0.5  misfit      0.047922     ;# worst relative error of the triode fit
+dict set kit pmos ss_cold w0.5  kp_body     4.1658e-05   ;# A/V^2, triode fit at Vsb = VDD
+dict set kit pmos ss_cold w0.5  vth_body    1.0359       ;# V, magnitude, triode fit at Vsb = VDD
+dict set kit pmos ss_cold w0.5  gamma       0.16664      ;# V^0.5
+dict set kit pmos ss_cold w0.5  phi         0.05         ;# V, fitted surface potential term
+dict set kit pmos ss_cold w0.5  body_misfit 0.007441     ;# V, worst threshold error of the body-effect fit
+dict set kit pmos ss_cold w0.5  cox         8.012e-15    ;# F/um^2, on-state gate area term
+dict set kit pmos ss_cold w0.5  cov         7.2214e-17   ;# F/um, overlap each side
+dict set kit pmos ss_cold w0.5  cja         7.2388e-16   ;# F/um^2, drain junction area, zero bias
+dict set kit pmos ss_cold w0.5  cjp         1.0271e-16   ;# F/um, drain junction perimeter, zero bias
+dict set kit pmos ss_cold w0.5  cjg         1.5235e-16   ;# F/um, junction sidewall along the gate, zero bias
+dict set kit pmos ss_cold w0.5  cja_vdd     4.9009e-16   ;# F/um^2, drain junction area, reversed by VDD
+dict set kit pmos ss_cold w0.5  cjp_vdd     7.0669e-17   ;# F/um, drain junction perimeter, reversed by VDD
+dict set kit pmos ss_cold w0.5  cjg_vdd     1.2651e-16   ;# F/um, junction sidewall along the gate, reversed by VDD
+dict set kit pmos ss_cold w0.5  ioff        4.2544e-12   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit pmos ss_cold w1    kp          4.4546e-05   ;# A/V^2, triode fit at Vsb 0
+dict set kit pmos ss_cold w1    vth         0.89672      ;# V, magnitude, triode fit at Vsb 0
+dict set kit pmos ss_cold w1    misfit      0.051854     ;# worst relative error of the triode fit
+dict set kit pmos ss_cold w1    kp_body     4.744e-05    ;# A/V^2, triode fit at Vsb = VDD
+dict set kit pmos ss_cold w1    vth_body    1.0699       ;# V, magnitude, triode fit at Vsb = VDD
+dict set kit pmos ss_cold w1    gamma       0.17451      ;# V^0.5
+dict set kit pmos ss_cold w1    phi         0.05         ;# V, fitted surface potential term
+dict set kit pmos ss_cold w1    body_misfit 0.013339     ;# V, worst threshold error of the body-effect fit
+dict set kit pmos ss_cold w1    cox         8.0551e-15   ;# F/um^2, on-state gate area term
+dict set kit pmos ss_cold w1    cov         7.1608e-17   ;# F/um, overlap each side
+dict set kit pmos ss_cold w1    cja         7.1874e-16   ;# F/um^2, drain junction area, zero bias
+dict set kit pmos ss_cold w1    cjp         1.0271e-16   ;# F/um, drain junction perimeter, zero bias
+dict set kit pmos ss_cold w1    cjg         1.5235e-16   ;# F/um, junction sidewall along the gate, zero bias
+dict set kit pmos ss_cold w1    cja_vdd     4.9009e-16   ;# F/um^2, drain junction area, reversed by VDD
+dict set kit pmos ss_cold w1    cjp_vdd     6.6949e-17   ;# F/um, drain junction perimeter, reversed by VDD
+dict set kit pmos ss_cold w1    cjg_vdd     1.2651e-16   ;# F/um, junction sidewall along the gate, reversed by VDD
+dict set kit pmos ss_cold w1    ioff        1.8831e-12   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit pmos ss_cold w2    kp          4.9623e-05   ;# A/V^2, triode fit at Vsb 0
+dict set kit pmos ss_cold w2    vth         0.92682      ;# V, magnitude, triode fit at Vsb 0
+dict set kit pmos ss_cold w2    misfit      0.060901     ;# worst relative error of the triode fit
+dict set kit pmos ss_cold w2    kp_body     5.1807e-05   ;# A/V^2, triode fit at Vsb = VDD
+dict set kit pmos ss_cold w2    vth_body    1.0919       ;# V, magnitude, triode fit at Vsb = VDD
+dict set kit pmos ss_cold w2    gamma       0.16566      ;# V^0.5
+dict set kit pmos ss_cold w2    phi         0.05         ;# V, fitted surface potential term
+dict set kit pmos ss_cold w2    body_misfit 0.011928     ;# V, worst threshold error of the body-effect fit
+dict set kit pmos ss_cold w2    cox         8.0348e-15   ;# F/um^2, on-state gate area term
+dict set kit pmos ss_cold w2    cov         7.1336e-17   ;# F/um, overlap each side
+dict set kit pmos ss_cold w2    cja         7.1874e-16   ;# F/um^2, drain junction area, zero bias
+dict set kit pmos ss_cold w2    cjp         1.0271e-16   ;# F/um, drain junction perimeter, zero bias
+dict set kit pmos ss_cold w2    cjg         1.5235e-16   ;# F/um, junction sidewall along the gate, zero bias
+dict set kit pmos ss_cold w2    cja_vdd     4.9009e-16   ;# F/um^2, drain junction area, reversed by VDD
+dict set kit pmos ss_cold w2    cjp_vdd     5.9511e-17   ;# F/um, drain junction perimeter, reversed by VDD
+dict set kit pmos ss_cold w2    cjg_vdd     1.2651e-16   ;# F/um, junction sidewall along the gate, reversed by VDD
+dict set kit pmos ss_cold w2    ioff        9.6304e-13   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit pmos ss_cold w3    kp          5.1252e-05   ;# A/V^2, triode fit at Vsb 0
+dict set kit pmos ss_cold w3    vth         0.93764      ;# V, magnitude, triode fit at Vsb 0
+dict set kit pmos ss_cold w3    misfit      0.064051     ;# worst relative error of the triode fit
+dict set kit pmos ss_cold w3    kp_body     5.2986e-05   ;# A/V^2, triode fit at Vsb = VDD
+dict set kit pmos ss_cold w3    vth_body    1.1006       ;# V, magnitude, triode fit at Vsb = VDD
+dict set kit pmos ss_cold w3    gamma       0.163        ;# V^0.5
+dict set kit pmos ss_cold w3    phi         0.05         ;# V, fitted surface potential term
+dict set kit pmos ss_cold w3    body_misfit 0.011271     ;# V, worst threshold error of the body-effect fit
+dict set kit pmos ss_cold w3    cox         8.0272e-15   ;# F/um^2, on-state gate area term
+dict set kit pmos ss_cold w3    cov         7.1265e-17   ;# F/um, overlap each side
+dict set kit pmos ss_cold w3    cja         7.1874e-16   ;# F/um^2, drain junction area, zero bias
+dict set kit pmos ss_cold w3    cjp         1.0271e-16   ;# F/um, drain junction perimeter, zero bias
+dict set kit pmos ss_cold w3    cjg         1.5235e-16   ;# F/um, junction sidewall along the gate, zero bias
+dict set kit pmos ss_cold w3    cja_vdd     4.9009e-16   ;# F/um^2, drain junction area, reversed by VDD
+dict set kit pmos ss_cold w3    cjp_vdd     5.2072e-17   ;# F/um, drain junction perimeter, reversed by VDD
+dict set kit pmos ss_cold w3    cjg_vdd     1.2651e-16   ;# F/um, junction sidewall along the gate, reversed by VDD
+dict set kit pmos ss_cold w3    ioff        6.6219e-13   ;# A/um, Vgs 0 and |Vds| = VDD
 
 # SATURATION
 # Vgs (V), then Id/W (A/um), gm/Id (1/V) and gds/Id (1/V) at |Vds| = 0.25 V
@@ -658,6 +795,81 @@ dict set kit saturation ff_cold nmos 2 {
     {1.350 2.854e-05 1.5054 3.0011 4.6372e-05 2.3849 0.045879}
     {1.400 3.0629e-05 1.3654 3.0828 5.1966e-05 2.2154 0.048891}
 }
+dict set kit saturation ss_cold nmos 0.5 {
+    {0.300 3.1218e-12 34.478 0.41657 3.7085e-12 34.475 0.25805}
+    {0.350 1.7466e-11 34.382 0.41626 2.0744e-11 34.378 0.25774}
+    {0.400 9.6985e-11 34.161 0.41579 1.1516e-10 34.154 0.25727}
+    {0.450 5.2945e-10 33.667 0.41494 6.2837e-10 33.654 0.25641}
+    {0.500 2.7865e-09 32.648 0.41308 3.3036e-09 32.616 0.25453}
+    {0.550 1.3679e-08 30.865 0.40847 1.6174e-08 30.78 0.24981}
+    {0.600 6.0436e-08 28.53 0.39686 7.096e-08 28.322 0.23769}
+    {0.650 2.3696e-07 26.106 0.37427 2.7419e-07 25.741 0.21209}
+    {0.700 8.1026e-07 22.893 0.35077 9.195e-07 22.52 0.17642}
+    {0.750 2.2833e-06 18.53 0.3487 2.5511e-06 18.303 0.14419}
+    {0.800 5.1429e-06 14.209 0.38223 5.704e-06 14.147 0.12218}
+    {0.850 9.5277e-06 10.804 0.45844 1.0569e-05 10.879 0.10897}
+    {0.900 1.526e-05 8.3596 0.58646 1.7035e-05 8.5481 0.10152}
+    {0.950 2.204e-05 6.6178 0.77778 2.4897e-05 6.9142 0.097593}
+    {1.000 2.9548e-05 5.3415 1.0362 3.3961e-05 5.7448 0.095856}
+    {1.050 3.7479e-05 4.3784 1.3433 4.4062e-05 4.8797 0.095563}
+    {1.100 4.5579e-05 3.6408 1.6607 5.5059e-05 4.2183 0.096284}
+    {1.150 5.3663e-05 3.0723 1.9531 6.6828e-05 3.6978 0.097766}
+    {1.200 6.162e-05 2.6298 2.2044 7.9257e-05 3.278 0.09986}
+    {1.250 6.9384e-05 2.28 2.4144 9.2245e-05 2.9329 0.10248}
+    {1.300 7.6918e-05 1.998 2.5893 0.0001057 2.6443 0.10557}
+    {1.350 8.4195e-05 1.7664 2.7363 0.00011955 2.3999 0.10912}
+    {1.400 9.1202e-05 1.5728 2.8613 0.0001337 2.1903 0.11313}
+}
+dict set kit saturation ss_cold nmos 1 {
+    {0.300 3.6595e-12 35.028 0.28585 4.155e-12 35.028 0.19896}
+    {0.350 2.1022e-11 34.88 0.28584 2.3867e-11 34.88 0.19895}
+    {0.400 1.1936e-10 34.539 0.28578 1.3552e-10 34.538 0.1989}
+    {0.450 6.6035e-10 33.794 0.28546 7.4959e-10 33.787 0.19861}
+    {0.500 3.4632e-09 32.359 0.28384 3.9277e-09 32.324 0.19716}
+    {0.550 1.6584e-08 30.205 0.27701 1.8737e-08 30.071 0.19094}
+    {0.600 7.0767e-08 27.832 0.25725 7.9063e-08 27.51 0.17219}
+    {0.650 2.6573e-07 24.9 0.22667 2.9122e-07 24.492 0.13907}
+    {0.700 8.3108e-07 20.553 0.20777 8.9456e-07 20.265 0.10576}
+    {0.750 2.0575e-06 15.854 0.21946 2.1922e-06 15.734 0.082817}
+    {0.800 4.1028e-06 12.031 0.27318 4.3607e-06 12.05 0.069341}
+    {0.850 6.9438e-06 9.2729 0.38925 7.4106e-06 9.4227 0.061751}
+    {0.900 1.0455e-05 7.301 0.60153 1.1282e-05 7.6028 0.057607}
+    {0.950 1.446e-05 5.8349 0.92968 1.591e-05 6.3181 0.05559}
+    {1.000 1.8758e-05 4.7193 1.3281 2.1238e-05 5.3777 0.055012}
+    {1.050 2.3178e-05 3.8785 1.7116 2.7213e-05 4.6631 0.055514}
+    {1.100 2.7615e-05 3.2482 2.0334 3.3784e-05 4.1016 0.056908}
+    {1.150 3.2009e-05 2.769 2.2905 4.0902e-05 3.6483 0.059108}
+    {1.200 3.6328e-05 2.3955 2.4955 4.8514e-05 3.274 0.062093}
+    {1.250 4.0549e-05 2.097 2.6613 5.6569e-05 2.9594 0.065893}
+    {1.300 4.4656e-05 1.8529 2.7978 6.5016e-05 2.6909 0.070582}
+    {1.350 4.8637e-05 1.6491 2.9122 7.3803e-05 2.4588 0.076282}
+    {1.400 5.2483e-05 1.4763 3.0098 8.288e-05 2.2561 0.083162}
+}
+dict set kit saturation ss_cold nmos 2 {
+    {0.300 3.0862e-12 34.589 0.29082 3.5318e-12 34.588 0.21535}
+    {0.350 1.7342e-11 34.437 0.2908 1.9845e-11 34.437 0.21534}
+    {0.400 9.6305e-11 34.094 0.29069 1.102e-10 34.092 0.21524}
+    {0.450 5.212e-10 33.366 0.29011 5.9622e-10 33.354 0.21475}
+    {0.500 2.681e-09 32.037 0.28723 3.0623e-09 31.979 0.21233}
+    {0.550 1.2724e-08 30.21 0.2757 1.4445e-08 30.001 0.20247}
+    {0.600 5.4842e-08 28.15 0.24549 6.1241e-08 27.706 0.1754}
+    {0.650 2.0719e-07 24.659 0.20549 2.2583e-07 24.188 0.13425}
+    {0.700 6.2565e-07 19.446 0.18465 6.6887e-07 19.155 0.098747}
+    {0.750 1.4538e-06 14.51 0.19888 1.5389e-06 14.396 0.076451}
+    {0.800 2.7238e-06 10.878 0.26081 2.8768e-06 10.902 0.063634}
+    {0.850 4.3861e-06 8.3846 0.40116 4.6538e-06 8.5505 0.056227}
+    {0.900 6.3591e-06 6.6158 0.66558 6.8331e-06 6.966 0.051927}
+    {0.950 8.5402e-06 5.2907 1.054 9.3891e-06 5.8578 0.049574}
+    {1.000 1.0825e-05 4.2913 1.4762 1.2304e-05 5.0466 0.048589}
+    {1.050 1.3142e-05 3.5503 1.8465 1.5563e-05 4.4273 0.048685}
+    {1.100 1.5451e-05 2.9986 2.1437 1.9152e-05 3.9374 0.049738}
+    {1.150 1.7734e-05 2.5784 2.378 2.3054e-05 3.539 0.051731}
+    {1.200 1.9981e-05 2.2497 2.5646 2.7252e-05 3.2075 0.054728}
+    {1.250 2.2183e-05 1.9861 2.7159 3.1727e-05 2.9265 0.058874}
+    {1.300 2.4336e-05 1.7699 2.8408 3.646e-05 2.6846 0.064411}
+    {1.350 2.6437e-05 1.5894 2.9457 4.143e-05 2.4734 0.071694}
+    {1.400 2.8482e-05 1.4363 3.035 4.6614e-05 2.2866 0.081238}
+}
 dict set kit saturation tt pmos 0.5 {
     {0.300 1.3098e-14 30.345 0.2532 1.4824e-14 30.344 0.16264}
     {0.350 5.9674e-14 30.307 0.25307 6.7529e-14 30.305 0.16251}
@@ -883,6 +1095,81 @@ dict set kit saturation ff_cold pmos 2 {
     {1.350 1.1301e-06 8.2946 0.3312 1.1668e-06 8.5136 0.01276}
     {1.400 1.6364e-06 6.6253 0.64605 1.7163e-06 7.0489 0.012874}
 }
+dict set kit saturation ss_cold pmos 0.5 {
+    {0.300 1.21e-18 39.112 0.27482 1.3669e-18 39.112 0.19059}
+    {0.350 8.5516e-18 39.109 0.27481 9.6607e-18 39.109 0.19058}
+    {0.400 6.0429e-17 39.103 0.2748 6.8265e-17 39.103 0.19056}
+    {0.450 4.268e-16 39.088 0.27475 4.8213e-16 39.087 0.19051}
+    {0.500 3.0104e-15 39.046 0.27462 3.4005e-15 39.044 0.19038}
+    {0.550 2.116e-14 38.937 0.27428 2.3897e-14 38.931 0.19003}
+    {0.600 1.4737e-13 38.653 0.27339 1.6635e-13 38.637 0.18911}
+    {0.650 1.0026e-12 37.936 0.27116 1.1303e-12 37.898 0.18681}
+    {0.700 6.4438e-12 36.269 0.26596 7.243e-12 36.185 0.18147}
+    {0.750 3.6699e-11 33.025 0.25585 4.1015e-11 32.881 0.17116}
+    {0.800 1.7112e-10 28.454 0.2416 1.8972e-10 28.289 0.15683}
+    {0.850 6.3596e-10 24.281 0.22857 6.9998e-10 24.163 0.1439}
+    {0.900 1.9975e-09 21.798 0.22079 2.189e-09 21.74 0.13616}
+    {0.950 5.7708e-09 20.847 0.21773 6.3123e-09 20.828 0.13282}
+    {1.000 1.6335e-08 20.911 0.21781 1.7861e-08 20.911 0.13192}
+    {1.050 4.7106e-08 21.473 0.21995 5.1507e-08 21.469 0.13145}
+    {1.100 1.3818e-07 21.333 0.22265 1.509e-07 21.282 0.12787}
+    {1.150 3.8302e-07 19.14 0.22669 4.1664e-07 19.048 0.11847}
+    {1.200 9.1132e-07 15.546 0.24153 9.8702e-07 15.482 0.10645}
+    {1.250 1.8089e-06 12.126 0.28598 1.9563e-06 12.144 0.096588}
+    {1.300 3.0828e-06 9.4797 0.39644 3.3458e-06 9.6198 0.090265}
+    {1.350 4.6831e-06 7.489 0.6405 5.1396e-06 7.8204 0.086913}
+    {1.400 6.5154e-06 5.9389 1.0515 7.3143e-06 6.5297 0.085729}
+}
+dict set kit saturation ss_cold pmos 1 {
+    {0.300 1.9935e-19 39.251 0.10174 2.0683e-19 39.251 0.050295}
+    {0.350 1.4188e-18 39.249 0.10174 1.472e-18 39.249 0.050295}
+    {0.400 1.0097e-17 39.246 0.10174 1.0475e-17 39.246 0.050295}
+    {0.450 7.1833e-17 39.238 0.10174 7.4527e-17 39.238 0.050294}
+    {0.500 5.1069e-16 39.215 0.10173 5.2984e-16 39.215 0.050292}
+    {0.550 3.6237e-15 39.155 0.10173 3.7596e-15 39.155 0.050286}
+    {0.600 2.5584e-14 38.998 0.10171 2.6543e-14 38.997 0.050272}
+    {0.650 1.7825e-13 38.589 0.10168 1.8493e-13 38.588 0.050233}
+    {0.700 1.2011e-12 37.579 0.10158 1.2461e-12 37.577 0.050138}
+    {0.750 7.4854e-12 35.346 0.10137 7.7646e-12 35.343 0.049925}
+    {0.800 4.0008e-11 31.437 0.101 4.1491e-11 31.432 0.049548}
+    {0.850 1.7121e-10 26.751 0.10054 1.7751e-10 26.746 0.049071}
+    {0.900 5.9199e-10 23.168 0.10015 6.1363e-10 23.163 0.048619}
+    {0.950 1.7899e-09 21.361 0.099828 1.8549e-09 21.355 0.048138}
+    {1.000 5.1247e-09 20.894 0.099451 5.3085e-09 20.883 0.047321}
+    {1.050 1.4667e-08 21.267 0.098948 1.5181e-08 21.245 0.04567}
+    {1.100 4.3032e-08 21.684 0.099004 4.448e-08 21.655 0.042831}
+    {1.150 1.249e-07 20.588 0.10237 1.2894e-07 20.57 0.039404}
+    {1.200 3.2506e-07 17.468 0.11439 3.3548e-07 17.479 0.036682}
+    {1.250 7.0834e-07 13.797 0.14399 7.3214e-07 13.849 0.035254}
+    {1.300 1.3014e-06 10.75 0.21188 1.3504e-06 10.864 0.034921}
+    {1.350 2.094e-06 8.4695 0.36875 2.1907e-06 8.6994 0.035351}
+    {1.400 3.0494e-06 6.7207 0.68962 3.2426e-06 7.1619 0.036327}
+}
+dict set kit saturation ss_cold pmos 2 {
+    {0.300 4.1587e-20 40.227 0.060133 4.2411e-20 40.227 0.026372}
+    {0.350 3.1079e-19 40.226 0.060133 3.1695e-19 40.226 0.026372}
+    {0.400 2.3225e-18 40.223 0.060133 2.3685e-18 40.223 0.026372}
+    {0.450 1.735e-17 40.215 0.060133 1.7694e-17 40.215 0.026372}
+    {0.500 1.2953e-16 40.192 0.060133 1.3209e-16 40.192 0.026372}
+    {0.550 9.6507e-16 40.131 0.060133 9.8419e-16 40.131 0.026372}
+    {0.600 7.1528e-15 39.964 0.060133 7.2945e-15 39.964 0.026372}
+    {0.650 5.227e-14 39.523 0.060133 5.3306e-14 39.523 0.026372}
+    {0.700 3.6828e-13 38.412 0.060133 3.7558e-13 38.412 0.026372}
+    {0.750 2.38e-12 35.936 0.060133 2.4271e-12 35.936 0.026371}
+    {0.800 1.2985e-11 31.668 0.060131 1.3242e-11 31.668 0.026366}
+    {0.850 5.5865e-11 26.782 0.060122 5.6971e-11 26.782 0.026347}
+    {0.900 1.9364e-10 23.263 0.060094 1.9747e-10 23.262 0.026285}
+    {0.950 5.9002e-10 21.564 0.060018 6.0163e-10 21.562 0.026112}
+    {1.000 1.7078e-09 21.109 0.059836 1.741e-09 21.102 0.025663}
+    {1.050 4.9358e-09 21.45 0.059495 5.0291e-09 21.435 0.024605}
+    {1.100 1.4666e-08 22.075 0.059339 1.4928e-08 22.051 0.022571}
+    {1.150 4.4032e-08 21.567 0.061218 4.477e-08 21.548 0.019823}
+    {1.200 1.2176e-07 18.796 0.069295 1.2374e-07 18.798 0.017432}
+    {1.250 2.831e-07 14.97 0.090285 2.8793e-07 15.003 0.016029}
+    {1.300 5.4804e-07 11.631 0.13823 5.5888e-07 11.709 0.015475}
+    {1.350 9.1726e-07 9.1416 0.24811 9.4074e-07 9.3018 0.015483}
+    {1.400 1.3787e-06 7.2834 0.48806 1.4306e-06 7.606 0.015871}
+}
 
 # MIM AND WELLS
 dict set kit mim tt      ca     2e-15        ;# F/um^2
@@ -891,6 +1178,8 @@ dict set kit mim ss_hot  ca     2.23e-15     ;# F/um^2
 dict set kit mim ss_hot  dw     0.245        ;# um, added to each side
 dict set kit mim ff_cold ca     1.78e-15     ;# F/um^2
 dict set kit mim ff_cold dw     0.055001     ;# um, added to each side
+dict set kit mim ss_cold ca     2.23e-15     ;# F/um^2
+dict set kit mim ss_cold dw     0.245        ;# um, added to each side
 dict set kit nwell tt      ca     9e-17        ;# F/um^2, zero bias
 dict set kit nwell tt      cp     5.822e-16    ;# F/um, zero bias
 dict set kit nwell tt      ca_vdd 4.6306e-17   ;# F/um^2, reversed by VDD
@@ -903,6 +1192,10 @@ dict set kit nwell ff_cold ca     6.9021e-17   ;# F/um^2, zero bias
 dict set kit nwell ff_cold cp     4.7508e-16   ;# F/um, zero bias
 dict set kit nwell ff_cold ca_vdd 3.7425e-17   ;# F/um^2, reversed by VDD
 dict set kit nwell ff_cold cp_vdd 3.3768e-16   ;# F/um, reversed by VDD
+dict set kit nwell ss_cold ca     9.0724e-17   ;# F/um^2, zero bias
+dict set kit nwell ss_cold cp     6.2446e-16   ;# F/um, zero bias
+dict set kit nwell ss_cold ca_vdd 5.2517e-17   ;# F/um^2, reversed by VDD
+dict set kit nwell ss_cold cp_vdd 4.6007e-16   ;# F/um, reversed by VDD
 dict set kit pwell tt      ca     3.824e-16    ;# F/um^2, zero bias
 dict set kit pwell tt      cp     3.743e-16    ;# F/um, zero bias
 dict set kit pwell tt      ca_vdd 2.3747e-16   ;# F/um^2, reversed by VDD
@@ -915,3 +1208,7 @@ dict set kit pwell ff_cold ca     2.6886e-16   ;# F/um^2, zero bias
 dict set kit pwell ff_cold cp     2.793e-16    ;# F/um, zero bias
 dict set kit pwell ff_cold ca_vdd 1.7361e-16   ;# F/um^2, reversed by VDD
 dict set kit pwell ff_cold cp_vdd 2.0134e-16   ;# F/um, reversed by VDD
+dict set kit pwell ss_cold ca     4.1297e-16   ;# F/um^2, zero bias
+dict set kit pwell ss_cold cp     4.2899e-16   ;# F/um, zero bias
+dict set kit pwell ss_cold ca_vdd 2.7977e-16   ;# F/um^2, reversed by VDD
+dict set kit pwell ss_cold cp_vdd 3.2008e-16   ;# F/um, reversed by VDD

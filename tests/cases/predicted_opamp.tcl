@@ -6,3 +6,4 @@ dict set predicted opamp_supply_ua_tt    133.31
 dict set predicted opamp_tail_ua_ss_hot  11.2294
 dict set predicted opamp_second_ua_ss_hot 41.7582
 dict set predicted opamp_supply_ua_ss_hot 133.31
+dict set predicted opamp_handover_fraction_tt 0.0502

@@ -33,6 +33,10 @@ dict set sizes opamp vbp_off     {w 1.0 l 0.15 nf 1}
 dict set sizes opamp vbnc_source {w 10.68 l 2.0 nf 3}
 dict set sizes opamp vbnc_diode  {w 0.42 l 2.0 nf 1}
 dict set sizes opamp vbnc_off    {w 1.0 l 0.15 nf 1}
+dict set sizes opamp vbnc_cap    {w 8.0 l 3.0 nf 2}
+dict set sizes opamp ready_up    {w 7.28 l 2.0 nf 2}
+dict set sizes opamp ready_down  {w 0.96 l 2.0 nf 1}
+dict set sizes opamp ready_off   {w 1.0 l 0.15 nf 1}
 dict set sizes opamp vbpc_sink   {w 0.96 l 2.0 nf 1}
 dict set sizes opamp vbpc_diode  {w 1.13 l 2.0 nf 1}
 dict set sizes opamp vbpc_off    {w 1.0 l 0.15 nf 1}
@@ -68,3 +72,22 @@ dict set sizes cap_array unit        {w 4.94 l 4.94}
 dict set sizes cap_array pitch       {x 7.15 y 6.54}
 dict set sizes cap_array edges       {left 3.30 right 3.30 bottom 1.40 top 1.40}
 dict set sizes cap_array pattern     {ddddddddddddddddddddddddd dnpNPnpNPnpNPnpNPnpNnpPdd dnPNpnpnPNpnPNpnPNpnPNpnd dpNPnpNPnpNPnpNPnpdnpNPnd dpnPNpnPNpnpnPNpnPNpnPNpd dNPnpdNPnpNPnpnpNPnpNPnpd dPNpndPNpnPpPNnNpnPNpnPNd dnpNPnpNPnpNdPpnPNpnPNpnd dNPnpNPnpNnPNpPnpNPdnpNPd dpnPNpnPNpnpnPNpnPNdpnPNd dpNPnpNPnpNPnpnpNPnpNPnpd dnPNpndpnPNpnPNpnPNpnPNpd dnpNPnpNPnpNPnpNPnpnpNPnd ddPpnNpnPNpnPNpnPNpnPNpnd ddddddddddddddddddddddddd}
+dict set sizes plain_switch main        {w 11.0 l 0.15 nf 4}
+dict set sizes plain_switch preset      {w 1.0 l 0.15 nf 1}
+dict set sizes keeper keep        {w 1.0 l 0.15 nf 1}
+dict set sizes logic nand_n      {w 2.0 l 0.15 nf 1}
+dict set sizes logic nand_p      {w 2.0 l 0.15 nf 1}
+dict set sizes logic inv_n       {w 1.0 l 0.15 nf 1}
+dict set sizes logic inv_p       {w 2.0 l 0.15 nf 1}
+dict set sizes logic drive_n     {w 4.0 l 0.15 nf 2}
+dict set sizes logic drive_p     {w 8.0 l 0.15 nf 2}
+dict set sizes logic pass_n      {w 0.42 l 0.15 nf 1}
+dict set sizes logic pass_p      {w 0.42 l 0.15 nf 1}
+dict set sizes logic read_n      {w 2.0 l 0.15 nf 1}
+dict set sizes logic read_p      {w 4.0 l 0.15 nf 1}
+dict set sizes logic clear       {w 1.0 l 0.15 nf 1}
+dict set sizes logic nor_n       {w 1.0 l 0.15 nf 1}
+dict set sizes logic nor_p       {w 2.0 l 0.15 nf 1}
+dict set sizes logic buffer_n    {w 2.0 l 0.15 nf 1}
+dict set sizes logic buffer_p    {w 4.0 l 0.15 nf 1}
+dict set sizes stage s3          {boot}

@@ -521,3 +521,107 @@ proc ::switch_leaf::check_columns {columns} {
         }
     }
 }
+
+# PLAIN SWITCH AND KEEPER
+# Every device of CELL in the schematic on the substrate in one row, its
+# channel over the row with each track in TRACKS (from the bottom up) run
+# out to both sides, and a tap ring round the whole, tied to vss. Each port
+# is pinned on metal2 at both ends of its track.
+proc ::switch_leaf::substrate_cell {sizes cell tracks} {
+    variable tap_width
+    variable column_width
+    variable track_width
+    variable track_pitch
+    variable edge_clear
+
+    # DEVICE CELLS
+    set placed {}
+    set deepest 0
+    foreach device [dict get $::netlist::cells $cell devices] {
+        lassign $device device_name kind key drain gate source body
+        if {$kind ne "nmos" || $body ne "vss"} {
+            error "layout: $cell $device_name is $kind on $body, not NMOS on vss"
+        }
+        lassign [device_size $sizes $key $cell] finger length fingers
+        set geometry [device_cell ${cell}_$device_name $kind $finger $length $fingers]
+        dict set geometry cell ${cell}_$device_name
+        dict set geometry group substrate
+        dict set geometry nets [list $drain $gate $source]
+        dict set placed $device_name $geometry
+        set deepest [expr {max($deepest, [dict get $geometry top] - [dict get $geometry low])}]
+    }
+    set top_line [expr {$tap_width + 0.4 + $deepest}]
+
+    # ROW
+    new_cell $cell
+    set cursor [expr {$tap_width + $edge_clear + 0.2}]
+    lassign [place_group $placed substrate $cursor $top_line] columns lowest slots_right
+    set width [expr {$slots_right + $edge_clear + $tap_width}]
+
+    # CHANNEL
+    set first_track [expr {$top_line + 1.2}]
+    set track_y {}
+    set index 0
+    foreach net $tracks {
+        dict set track_y $net [expr {$first_track + $index * $track_pitch}]
+        incr index
+    }
+    set height [expr {$first_track + ($index - 1) * $track_pitch + \
+        $track_width / 2.0 + 0.5 + $tap_width}]
+
+    # COLUMNS
+    set drawn_columns {}
+    set half [expr {$column_width / 2.0}]
+    foreach column $columns {
+        lassign $column x y net
+        if {![dict exists $track_y $net]} {
+            error "layout: net $net of $cell has no track"
+        }
+        via_to_metal3 $x $y
+        set track [dict get $track_y $net]
+        paint_rect m3 [expr {$x - $half}] [expr {$y - $half}] \
+            [expr {$x + $half}] [expr {$track + $half}]
+        via_to_metal3 $x $track
+        lappend drawn_columns [list $x [expr {$y - $half}] [expr {$track + $half}] $net]
+    }
+    check_columns $drawn_columns
+
+    # TRACKS
+    set half [expr {$track_width / 2.0}]
+    dict for {net y} $track_y {
+        paint_rect m2 0 [expr {$y - $half}] $width [expr {$y + $half}]
+    }
+
+    # SUBSTRATE RING
+    tap_ring 0 0 $width $height psd psc
+    stack_to_metal2 [expr {$tap_width / 2.0}] [dict get $track_y vss] li
+    stack_to_metal2 [expr {$width - $tap_width / 2.0}] [dict get $track_y vss] li
+
+    # PINS
+    set index 1
+    foreach net [dict get $::netlist::cells $cell ports] {
+        set y [dict get $track_y $net]
+        foreach {x0 x1} [list 0 1.0 [expr {$width - 1.0}] $width] {
+            paint_rect m2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+            label $net c metal2
+            port make $index
+            port use [expr {$net eq "vss" ? "ground" : "signal"}]
+            port class inout
+        }
+        incr index
+    }
+    property FIXED_BBOX "0 0 [units $width] [units $height]"
+
+    # FLATTEN
+    box values 0 0 0 0
+    select top cell
+    dict for {device_name geometry} $placed {
+        flatten -doinplace [dict get $geometry cell]_0
+    }
+    select clear
+    dict for {device_name geometry} $placed {
+        cellname delete [dict get $geometry cell]
+    }
+    return [dict create width $width height $height tracks $track_y \
+        track_width $track_width]
+}

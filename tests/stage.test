@@ -1,0 +1,322 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set stage_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $stage_root size size.tcl]
+source [file join $stage_root size netlist.tcl]
+source [file join $stage_root size characterise.tcl]
+
+set stage_spec [::dicts::load [file join $stage_root spec sky130.tcl] spec]
+set stage_kit [::dicts::load [file join $stage_root size kits sky130.tcl] kit]
+
+namespace eval stage_test {}
+
+proc stage_test::near {a b {tolerance 1e-9}} {
+    expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b), 1e-30)}
+}
+
+proc stage_test::sizes {} {
+    return [::dicts::load [file join $::stage_root tests cases sizes_sky130.tcl] sizes]
+}
+
+proc stage_test::predicted {} {
+    return [::dicts::load [file join $::stage_root tests cases predicted_opamp.tcl] predicted]
+}
+
+# PLAIN SWITCH RON
+test stage-1.1 {an NMOS switch's Ron is the triode equation with the body effect at its node} -body {
+    set device [size::device $stage_kit ss_hot nmos 2.75]
+    set vth [size::threshold [dict get $device vth] [dict get $device gamma] [dict get $device phi] 0.31]
+    set hand [expr {1.0 / ([dict get $device kp] * (11.0 / 0.15) * (1.62 - 0.31 - $vth))}]
+    stage_test::near [size::plain_ron $stage_kit ss_hot nmos 11.0 0.15 0.31] $hand 1e-12
+} -result 1
+
+test stage-1.2 {a PMOS switch at its node has the node as its Vgs and vdd less the node as its Vsb} -body {
+    set device [size::device $stage_kit tt pmos 3.0]
+    set vth [size::threshold [dict get $device vth] [dict get $device gamma] [dict get $device phi] 0.6]
+    set hand [expr {1.0 / ([dict get $device kp] * (6.0 / 0.15) * (1.2 - $vth))}]
+    stage_test::near [size::plain_ron $stage_kit tt pmos 6.0 0.15 1.2] $hand 1e-12
+} -result 1
+
+test stage-1.3 {a transmission gate with one device off is the other device} -body {
+    set nmos [size::plain_ron $stage_kit tt nmos 4.0 0.15 1.5]
+    list [expr {[size::plain_ron $stage_kit tt pmos 4.0 0.15 1.5] > 0}] \
+        [size::plain_ron $stage_kit tt nmos 4.0 0.15 1.75] \
+        [stage_test::near [size::gate_ron $stage_kit tt 4.0 0.15 0.05] [size::plain_ron $stage_kit tt nmos 4.0 0.15 0.05]]
+} -result {1 Inf 1}
+
+test stage-1.4 {both devices off leave an open gate} -body {
+    size::gate_ron $stage_kit ss_cold 20.0 0.15 0.81
+} -result Inf
+
+test stage-1.5 {the slow cold crossing is read from the kit's crossings} -body {
+    dict get [size::corner_setup $stage_kit ss_cold] temp
+} -result -40
+
+test stage-1.6 {a kit without the crossing fails with a clear message} -body {
+    size::plain_ron [dict remove $stage_kit crossing] ss_cold nmos 4.0 0.15 0.31
+} -returnCodes error -result {kit has no corner or crossing ss_cold}
+
+test stage-1.7 {a corner that the kit does not hold fails} -body {
+    size::corner_setup $stage_kit nokit
+} -returnCodes error -result {kit has no corner or crossing nokit}
+
+# PLAIN SWITCH WIDTH
+test stage-2.1 {the width found meets the limit and half a micron less does not} -body {
+    set size [size::plain_width $stage_kit {ss_hot ss_cold} 0.15 0.31 160.0]
+    set width [dict get $size w]
+    set worst [expr {max([size::plain_ron $stage_kit ss_hot nmos $width 0.15 0.31], [size::plain_ron $stage_kit ss_cold nmos $width 0.15 0.31])}]
+    set less [expr {max([size::plain_ron $stage_kit ss_hot nmos [expr {$width - 0.5}] 0.15 0.31], [size::plain_ron $stage_kit ss_cold nmos [expr {$width - 0.5}] 0.15 0.31])}]
+    list $width [expr {$worst <= 160.0}] [expr {$less > 160.0}]
+} -result {11.0 1 1}
+
+test stage-2.2 {a limit just under the Ron of a width takes the next width} -body {
+    set ron [size::plain_ron $stage_kit ss_hot nmos 11.0 0.15 0.31]
+    dict get [size::plain_width $stage_kit ss_hot 0.15 0.31 [expr {$ron * (1 - 1e-6)}]] w
+} -result 11.5
+
+test stage-2.3 {the worst of the corners sets the width, in either order} -body {
+    list [dict get [size::plain_width $stage_kit {ss_hot ss_cold} 0.15 0.31 160.0] w] \
+        [dict get [size::plain_width $stage_kit {ss_cold ss_hot} 0.15 0.31 160.0] w] \
+        [dict get [size::plain_width $stage_kit ss_cold 0.15 0.31 160.0] w]
+} -result {11.0 11.0 8.01}
+
+test stage-2.4 {a limit no width reaches fails} -body {
+    size::plain_width $stage_kit ss_hot 0.15 0.31 1.0
+} -returnCodes error -result {no NMOS up to 200 um meets 1.0 ohm at 0.31 V}
+
+test stage-2.5 {a plain-switch Ron just past its limit is reported as missed} -body {
+    set switches [dict create limit 160.0]
+    set predicted [dict create plain_ron_ss_hot_ohm 160.001 plain_ron_ss_cold_ohm 159.999]
+    lmap row [size::stage_limits $switches $predicted] {lindex $row end}
+} -result {0 1}
+
+# S3 DECISION
+test stage-3.1 {S3 is bootstrapped just over a fifth of tau and not just under} -body {
+    set tau 13.5e-9
+    list [size::s3_bootstrapped [expr {0.2 * $tau * (1 + 1e-9)}] $tau] \
+        [size::s3_bootstrapped [expr {0.2 * $tau * (1 - 1e-9)}] $tau]
+} -result {1 0}
+
+test stage-3.2 {an open transmission gate bootstraps S3} -body {
+    size::s3_bootstrapped Inf 13.5e-9
+} -result 1
+
+test stage-3.3 {a time constant that is not positive fails} -body {
+    size::s3_bootstrapped 1e-9 0
+} -returnCodes error -result {the settling time constant is 0, not positive}
+
+test stage-3.4 {the sizing bootstraps S3 on SKY130} -body {
+    set switches [size::stage_switches $stage_spec $stage_kit 0.31 4.0e-12 13.5e-9]
+    list [dict get $switches bootstrapped] [dict get $switches plain main w] [dict get $switches limit]
+} -result {1 11.0 160.0}
+
+# SETTLING BUDGET
+test stage-4.1 {the largest term is found in either order} -body {
+    list [size::largest_term {slewing 100e-9 switches 1e-9 linear 60e-9}] \
+        [size::largest_term {linear 60e-9 switches 1e-9 slewing 100e-9}] \
+        [size::largest_term {switches 1e-9 linear 160e-9 slewing 30e-9}] \
+        [size::largest_term {slewing 30e-9 linear 160e-9 switches 1e-9}]
+} -result {slewing slewing linear linear}
+
+test stage-4.2 {a garbled term fails} -body {
+    size::largest_term {slewing 100e-9 switches abc}
+} -returnCodes error -result {term switches is 'abc', not a number}
+
+test stage-4.3 {no terms fail} -body {
+    size::largest_term {}
+} -returnCodes error -result {no terms to compare}
+
+test stage-4.4 {the budget's terms add up to the window} -body {
+    set budget [size::settling_budget 195e-9 130e-9 1.2e-9 13.5e-9]
+    list [stage_test::near [expr {[dict get $budget slewing] + [dict get $budget switches] + [dict get $budget linear]}] 195e-9] \
+        [format %.4f [dict get $budget time_constants]]
+} -result {1 4.7259}
+
+test stage-4.5 {slewing and switches that fill the window fail} -body {
+    size::settling_budget 195e-9 190e-9 5.001e-9 13.5e-9
+} -returnCodes error -result {slewing and the switches take 195.001 ns of a 195.0 ns window}
+
+test stage-4.6 {the switches' delay moves the linear response later} -body {
+    lassign [size::settle 0.5 10e6 70e6 190e6 195e-9 0.0] slew_a error_a
+    lassign [size::settle 0.5 10e6 70e6 190e6 195e-9 2e-9] slew_b error_b
+    list [expr {$slew_a == $slew_b}] [expr {$error_b > $error_a}] \
+        [stage_test::near $error_b [expr {($slew_a > 0 ? 10e6 / 70e6 : 0.5) * [size::two_pole_error [expr {195e-9 - $slew_a - 2e-9}] 70e6 190e6]}] 1e-12]
+} -result {1 1 1}
+
+# NETLIST OF THE NEW CELLS
+test stage-5.1 {a missing plain-switch entry fails with a clear message} -body {
+    set sizes [stage_test::sizes]
+    dict unset sizes plain_switch main
+    ::netlist::subckt $sizes plain_switch
+} -returnCodes error -result {garbled sizes: no entry plain_switch main}
+
+test stage-5.2 {a missing keeper entry fails with a clear message} -body {
+    set sizes [stage_test::sizes]
+    dict unset sizes keeper keep
+    ::netlist::subckt $sizes keeper
+} -returnCodes error -result {garbled sizes: no entry keeper keep}
+
+test stage-5.3 {a missing logic entry fails with a clear message} -body {
+    set sizes [stage_test::sizes]
+    dict unset sizes logic pass_p
+    ::netlist::subckt $sizes logic
+} -returnCodes error -result {garbled sizes: no entry logic pass_p}
+
+test stage-5.4 {a garbled plain-switch width fails with a clear message} -body {
+    set sizes [stage_test::sizes]
+    dict set sizes plain_switch preset {w x l 0.15 nf 1}
+    ::netlist::subckt $sizes plain_switch
+} -returnCodes error -result {garbled sizes: plain_switch preset w is 'x', not a positive number}
+
+test stage-5.5 {a garbled logic length fails with a clear message} -body {
+    set sizes [stage_test::sizes]
+    dict set sizes logic nor_p {w 2.0 l -1 nf 1}
+    ::netlist::subckt $sizes logic
+} -returnCodes error -result {garbled sizes: logic nor_p l is '-1', not a positive number}
+
+test stage-5.6 {the stage's file holds every cell it uses before the stage} -body {
+    set text [::netlist::cell_file [stage_test::sizes] sc_integrator]
+    lmap line [lsearch -all -inline -regexp [split $text \n] {^\.subckt}] {lindex $line 1}
+} -result {boot_switch keeper plain_switch cap_array opamp logic sc_integrator}
+
+test stage-5.7 {the stage instantiates its cells with their ports in order} -body {
+    set text [::netlist::subckt [stage_test::sizes] sc_integrator]
+    list [regexp -inline -line {^Xs3p .*$} $text] [regexp -inline -line {^Xamp .*$} $text] \
+        [llength [regexp -all -inline -line {^X} $text]]
+} -result {{{Xs3p vcm botp p2d en vdd vss boot_switch}} {{Xamp sumn sump voutp voutn vcm p1g p1b p2g p2b preset presetb en ibias ready vdd vss opamp}} 13}
+
+test stage-5.8 {an instance with the wrong net count fails} -body {
+    set saved [dict get $::netlist::cells sc_integrator instances]
+    dict set ::netlist::cells sc_integrator instances [list {s2p plain_switch {topp vcmx p1 vss}}]
+    set code [catch {::netlist::subckt [stage_test::sizes] sc_integrator} message]
+    dict set ::netlist::cells sc_integrator instances $saved
+    list $code $message
+} -result {1 {sc_integrator: s2p connects 4 nets to plain_switch, which has 5 ports}}
+
+test stage-5.9 {stress pairs reach the devices of nested instances by their hierarchical nets} -body {
+    set pairs [::netlist::stage_pairs]
+    list [lsearch -inline -index 0 $pairs Xdut.Xs1p.main] [lsearch -inline -index 0 $pairs Xdut.Xgates.pass3_p] \
+        [llength [lsearch -all -index 0 $pairs Xdut.Xarray.*]]
+} -result {{Xdut.Xs1p.main gs xdut.xs1p.gate xdut.botp} {Xdut.Xgates.pass3_p gs xdut.p1b xdut.xgates.q2} 0}
+
+test stage-5.10 {the preset is the NOR of enb and the last latch, whose chain starts at ready} -body {
+    set devices [dict get $::netlist::cells logic devices]
+    list [join [lsearch -inline -index 0 $devices nor_a]] [join [lsearch -inline -index 0 $devices nor_b]] \
+        [join [lsearch -inline -index 0 $devices pass1_n]]
+} -result {{nor_a nmos nor_n start enb vss vss} {nor_b nmos nor_n start q3 vss vss} {pass1_n nmos pass_n s1 p1g ok vss}}
+
+# STAGE BENCHES
+test stage-6.1 {the settle bench fills every token and reads the fall of p2 at the end of its high time} -body {
+    set deck [::netlist::settle_bench $stage_spec [stage_test::sizes] [stage_test::predicted]]
+    lassign [::netlist::phase_timing $stage_spec] period edge width
+    set rise [expr {5e-9 + 9 * $period + $period / 2}]
+    regexp -line {^meas tran at_fall find output at=(\S+)$} $deck -> fall
+    list [regexp {@[A-Z_]+@} $deck] [stage_test::near $fall [expr {$rise + $edge + $width}] 1e-6] \
+        [regexp -line {^Xdut vdd vss en p1 p1d p2 p2d vinp vinn voutp voutn vcm vcmx ibias sc_integrator$} $deck]
+} -result {0 1 1}
+
+test stage-6.2 {the settle bench holds p2 from within its high time, never across an edge} -body {
+    set deck [::netlist::settle_bench $stage_spec [stage_test::sizes] [stage_test::predicted]]
+    lassign [::netlist::phase_timing $stage_spec] period edge width
+    set rise [expr {5e-9 + 9 * $period + $period / 2}]
+    regexp -line {^Bp2 p2 0 V = v\(vdd\) \* max\(v\(phase2\), u\(time - (\S+)\)\)$} $deck -> hold
+    list [expr {$hold > $rise + $edge}] [expr {$hold < $rise + $edge + $width}]
+} -result {1 1}
+
+test stage-6.3 {the settle bench's input is full scale for exactly one sample} -body {
+    set deck [::netlist::settle_bench $stage_spec [stage_test::sizes] [stage_test::predicted]]
+    lassign [::netlist::phase_timing $stage_spec] period edge width
+    regexp -line {^Vwindow window 0 pwl\(0 0 (\S+) 0 \S+ 1 (\S+) 1 \S+ 0\)$} $deck -> on off
+    set sample [expr {5e-9 + 9 * $period}]
+    list [expr {$on < $sample && $on > $sample - $period / 2}] [expr {$off > $sample + $width && $off < $sample + $period}] \
+        [regexp -line {^Bvinp vinp 0 V = v\(vdd\) \* \(0.5 \+ 0.3 \* v\(window\)\)$} $deck]
+} -result {1 1 1}
+
+test stage-6.4 {a settle bench without the handover prediction fails} -body {
+    ::netlist::settle_bench $stage_spec [stage_test::sizes] [dict remove [stage_test::predicted] opamp_handover_fraction_tt]
+} -returnCodes error -result {garbled predictions: no opamp_handover_fraction_tt}
+
+test stage-6.5 {a garbled swing fails} -body {
+    ::netlist::settle_bench [dict replace $stage_spec swing {0.8 0.2}] [stage_test::sizes] [stage_test::predicted]
+} -returnCodes error -result {garbled spec: swing 0.8 0.2 does not rise}
+
+test stage-6.6 {the ratio bench reads the output in p1 before and after each integration} -body {
+    set deck [::netlist::ratio_bench $stage_spec [stage_test::sizes]]
+    lassign [::netlist::phase_timing $stage_spec] period edge width
+    set slow [expr {8 * $period}]
+    regexp -line {^meas tran second avg output from=(\S+) to=(\S+)$} $deck -> from to
+    set p1 [expr {5e-9 + 7 * $slow}]
+    list [regexp {@[A-Z_]+@} $deck] [expr {$from > $p1 && $to < $p1 + $slow / 2}] \
+        [regexp -line {^Vphase1 phase1 0 pulse\(0 1 5.000000e-09 \S+ \S+ \S+ 3.125000e-06\)$} $deck]
+} -result {0 1 1}
+
+test stage-6.7 {a ratio bench without vcmx fails} -body {
+    ::netlist::ratio_bench $stage_spec [dict remove [stage_test::sizes] vcmx]
+} -returnCodes error -result {garbled sizes: no vcmx}
+
+test stage-6.8 {the standby bench drops en after the active periods and feeds ibias from the stage's vdd} -body {
+    set deck [::netlist::standby_bench $stage_spec [stage_test::sizes]]
+    list [regexp {@[A-Z_]+@} $deck] [regexp -line {^Xmirror ibias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2$} $deck] \
+        [regexp -line {^Xdiode mirror mirror reference reference } $deck]
+} -result {0 1 1}
+
+test stage-6.9 {a standby bench without ibias fails} -body {
+    ::netlist::standby_bench $stage_spec [dict remove [stage_test::sizes] ibias]
+} -returnCodes error -result {garbled sizes: no ibias}
+
+# KIT CROSSING
+test stage-7.1 {the crossing is slow and cold at the low supply, with capacitors high} -body {
+    characterise::crossings $stage_spec
+} -result {ss_cold {process ss temp -40 vdd 1.62 caps high}}
+
+# HAND RON AGAINST NGSPICE
+# One operating point of the kit's own models at each case: a 10 um device
+# (or gate) with 1 mV across it at the node's level.
+proc stage_test::ngspice_ron {process temp vdd node devices} {
+    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set lines [list "* plain switch ron" ".lib $lib $process" ".temp $temp" \
+        "Vdd vdd 0 $vdd" "Va a 0 $node" "Vb b 0 [expr {$node - 1e-3}]"]
+    if {"nmos" in $devices} {
+        lappend lines "Xn a vdd b 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15"
+    }
+    if {"pmos" in $devices} {
+        lappend lines "Xp a 0 b vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15"
+    }
+    lappend lines ".control" "op" "let ron = 1e-3 / abs(i(Vb))" {echo "ron = $&ron"} ".endc" ".end"
+    set folder [file join [::tcltest::temporaryDirectory] stage_ron_[pid]]
+    file mkdir $folder
+    set path [file join $folder ron.sp]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    set ::env(OMP_NUM_THREADS) 1
+    catch {exec ngspice -b $path 2>@1} output
+    file delete -force $folder
+    if {![regexp -line {^ron = (\S+)$} $output -> ron]} {
+        error "ngspice gave no ron: [string range $output 0 200]"
+    }
+    return $ron
+}
+
+test stage-8.1 {the hand Ron of S2 and S4 at vcmx is within 25 % of ngspice at ss_hot and ss_cold} -body {
+    set errors {}
+    foreach {corner temp} {ss_hot 85 ss_cold -40} {
+        set simulated [stage_test::ngspice_ron ss $temp 1.62 0.31 nmos]
+        set hand [size::plain_ron $stage_kit $corner nmos 10.0 0.15 0.31]
+        lappend errors [expr {abs($hand / $simulated - 1) <= 0.25}]
+    }
+    set errors
+} -result {1 1}
+
+test stage-8.2 {the hand Ron of a transmission gate at vcm is within 25 % of ngspice at tt and ss_hot} -body {
+    set errors {}
+    foreach {corner process temp vdd} {tt tt 27 1.8 ss_hot ss 85 1.62} {
+        set simulated [stage_test::ngspice_ron $process $temp $vdd [expr {$vdd / 2}] {nmos pmos}]
+        set hand [size::gate_ron $stage_kit $corner 10.0 0.15 [expr {$vdd / 2}]]
+        lappend errors [format %.2f [expr {$hand / $simulated}]]
+    }
+    lmap ratio $errors {expr {abs($ratio - 1) <= 0.25}}
+} -result {1 1}
+
+cleanupTests

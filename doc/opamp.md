@@ -10,7 +10,7 @@ The cell is `opamp`. Its schematic is written by size/netlist.tcl from the sizes
 | outp, outn | output | outputs, 0.2 to 0.8 VDD each |
 | vcm | input | output common mode, VDD/2 |
 | p1, p1b, p2, p2b | input | CMFB phases and their complements, gated by en in the stage |
-| preset, presetb | input | preset and its complement, high for one clock period once the bias has settled after en rises |
+| preset, presetb | input | preset and its complement, high from en rising to the end of the fourth clock period, so it falls once the bias has settled |
 | en | input | high: active; low: power-down |
 | ibias | input | 2.5 uA into the pin from a PMOS mirror; the pin is opened in power-down |
 | vdd, vss | supply | 1.8 V on SKY130 |
@@ -44,6 +44,9 @@ Every device of a half appears once for p and once for n. The input pair drains 
 | bias_diode | NMOS diode, L 2 | nbias | reference of every NMOS mirror |
 | vbp_sink, vbp_diode | NMOS, PMOS diode, L 2 | vbp | reference of every PMOS mirror |
 | vbnc_source, vbnc_diode | PMOS, NMOS diode | vbnc | NMOS cascode gate |
+| vbnc_cap | PMOS, 8/3 um | gate on vbnc, the rest on vdd | about 200 fF while vbnc is near vss, which holds it while the bias starts |
+| ready_up, ready_down | PMOS, NMOS, L 2 | ready between them, gates vbp and nbias | replica that raises ready once vbp delivers twice what nbias sinks, for the stage's preset |
+| ready_off | NMOS | ready to vss, gate off | holds ready low in power-down |
 | vbpc_sink, vbpc_diode | NMOS, PMOS diode | vbpc | PMOS cascode gate |
 | clamp | NMOS | o1 to vss, gate preset | turns the driver off in the preset |
 | hold_n, hold_p | transmission gate | out to vcm on preset | holds the outputs during the preset |
@@ -58,7 +61,7 @@ During the integration phase the first stage steers the tail current between the
 
 The CMFB senses the output common mode on ctl through the two sense capacitors. Each refresh capacitor is charged to vcm − nbias during p2 and placed between its output and ctl during p1, so ctl sits at nbias when the outputs are at vcm. The cmfb device on ctl adds to the fixed top_sink current in the top loads' diode, so a rising common mode raises the top loads' current, raises o1 and turns the drivers harder on. The loop runs through both stages and is negative.
 
-The preset takes one clock period, once the bias has settled. The size report puts the bias start at 1.04 us at ss_hot (2.7 periods), so the stage presets in the fourth period after en rises (design review, case O11). ctl is tied to nbias and the outputs to vcm, o1 is pulled to vss and cut opens each load's source, so the output stage carries nothing and the outputs sit at vcm. The sense capacitors then hold vcm − nbias, and Ci is emptied of the charge that the last burst left on it (second review of the plan, case 1). At release the loads' sources return to vdd, which lifts vbp by about 0.2 V for part of the first cycle, and o1 rises with the outputs through Cc until the drivers take the loads' current. Each refresh keeps 0.80 of a stored error, so an error that the preset left behind would take 21 cycles to fall to 1 % (size report).
+The stage holds the preset from en rising to the end of the fourth clock period (doc/stage.md). The size report puts the bias start at 1.04 to 1.29 us (2.7 to 3.3 periods), so the preset falls once the bias has settled (design review, case O11). ctl is tied to nbias and the outputs to vcm, o1 is pulled to vss and cut opens each load's source, so the output stage carries nothing and the outputs sit at vcm. The sense capacitors then hold vcm − nbias, and Ci is emptied of the charge that the last burst left on it (second review of the plan, case 1). At release the loads' sources return to vdd, which lifts vbp by about 0.2 V for part of the first cycle, and o1 rises with the outputs through Cc until the drivers take the loads' current. Each refresh keeps 0.80 of a stored error, so an error that the preset left behind would take 21 cycles to fall to 1 % (size report).
 
 With en low, off is high and on is low. nbias, vbnc and ctl are pulled to vss, vbp, vbpc and vbt are pulled to vdd, and bias_in opens the ibias pin. Every branch hangs off those lines, so no DC path is left. The op-amp's clock and preset inputs are gated with en in the stage, so clocks that keep running draw nothing here.
 
@@ -202,7 +205,7 @@ The row's margin is small for a bench that only looks for a dead state. The seco
 
 ## Layout
 
-Each half is one row of devices in groups from its outer edge inward: the substrate NMOS, the PMOS in the vdd n-well, and the input device in an n-well of its own on tail. A channel of metal2 tracks runs above the row, and the half's three MIM capacitors sit above the channel. The two halves are mirrored about the centre column, which holds every shared device in one row. One p+ ring on vss closes around the whole cell, and the ports are metal2 pins at the track ends. The cell is 338.8 x 50.8 um, 17,300 um² as signoff measures it, with 1,321 fF of extracted wiring (commit 6c7adab). The input devices sit at the inner edge of each half, on either side of the centre column, so a gradient across the cell adds to the offset, which the seeds of the offset row do not show.
+Each half is one row of devices in groups from its outer edge inward: the substrate NMOS, the PMOS in the vdd n-well, and the input device in an n-well of its own on tail. A channel of metal2 tracks runs above the row, and the half's three MIM capacitors sit above the channel. The two halves are mirrored about the centre column, which holds every shared device in one row. One p+ ring on vss closes around the whole cell, and the ports are metal2 pins at the track ends. The cell was 338.8 x 50.8 um, 17,300 um² as signoff measures it, with 1,321 fF of extracted wiring (commit 6c7adab). With vbnc_cap and the ready replica in the centre column and ready's track on top of the channel it is 362.2 x 51.7 um, 18,824 um² (signoff's lvs item during the stage issue); ready is pinned on the left edge only, where the stage takes it. The input devices sit at the inner edge of each half, on either side of the centre column, so a gradient across the cell adds to the offset, which the seeds of the offset row do not show.
 
 ## Open points
 
