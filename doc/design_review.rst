@@ -391,3 +391,13 @@ The stage joins the switch, the op-amp and the array, and adds the plain switche
      - serious
      - Each Cs bottom-plate track is shielded from the Ci tracks by a vss track (doc/cap_array.md).
      - The settle row at tt, ss_hot and ff_cold after extraction.
+   * - ST10
+     - With ST9 fixed and the array's vss tied to the stage's, the extracted stage still missed the settle row at tt (0.158 %) and ss_hot (0.115 %). size/opamp.tcl took 0.3 pF on each summing node and no wiring on the outputs. The extracted stage has 0.24 pF from each summing node and Cs top plate to fixed nets and 0.78 pF to the other half's, which counts twice for the differential signal (beta 0.434, not 0.517), and 0.82 pF of wiring on each output. The hand model also has no overshoot after slewing, which the extracted stage shows (12 % at ss_hot). Sizing for the parasitics alone, with the old target of 0.08 %, left ss_hot at 0.163 %.
+     - serious
+     - The op-amp is sized with those parasitics and for a third of the spec's error, and takes 0.7 of the noise budget's power, since Cs at seven times its kT/C minimum takes a seventh. It grew to 161.8 uA by hand (166.6 uA in the settle bench), so the active-current stretch row is missed. The settle error is 0.0054, 0.0205 and 0.0052 % at tt, ss_hot and ff_cold after extraction.
+     - The settle row at three corners; the active_current stretch row, printed.
+   * - ST11
+     - The first stage layout left the array's vss spines unconnected, so the dummy units and the shield tracks floated on a net of their own in the extraction. LVS passed, because the schematic's array has no device on vss (the dummies are left out of the netlist, and signoff drops shorted dummies).
+     - serious
+     - layout/stage.tcl ties each vss spine to the stage's vss lane beside it, under the array's lowest metal2.
+     - Nothing automatic. The extracted stage of commit 0535617 was read once and has no net that the schematic does not name.

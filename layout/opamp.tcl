@@ -45,7 +45,6 @@ namespace eval ::opamp_tile {
 
     variable inner_margin 0.75   ;# row ends to the half and centre edges (um)
     variable top_clear    0.50   ;# plates to the tap ring
-    variable partial {}
 }
 
 interp alias {} ::opamp_tile::units {} ::paint::units
@@ -117,7 +116,6 @@ proc ::opamp_tile::main {} {
     variable inner_margin
     variable top_clear
     variable ports
-    variable partial
 
     source [file join $root layout paint.tcl]
     set sizes_path [::paint::setting $root OPAMP_SIZES build/sky130/sizes.tcl]
@@ -202,29 +200,14 @@ proc ::opamp_tile::main {} {
     property FIXED_BBOX "0 0 [units $width] [units $height]"
 
     # OUTPUT
-    file mkdir $out_dir
-    set gds [file join $out_dir opamp.gds]
-    set lef [file join $out_dir opamp.lef]
-    set partial [list $gds.part $lef.part]
-    gds nodatestamp yes
-    gds write $gds.part
-    lef write $lef.part -hide
-    foreach path $partial {
-        if {![file exists $path]} {
-            error "Magic wrote no $path"
-        }
-    }
-    ::paint::clear_dates $gds.part
-    file rename -force $gds.part $gds
-    file rename -force $lef.part $lef
-    set partial {}
+    ::paint::write_views opamp $out_dir
     puts [format "opamp: %.3f x %.3f um" $width $height]
 }
 
 if {[catch {::opamp_tile::main} message]} {
     puts stderr "opamp: $message"
-    foreach path $::opamp_tile::partial {
-        file delete $path
+    if {[namespace exists ::paint]} {
+        ::paint::remove_partial
     }
     exit 1
 }

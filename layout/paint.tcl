@@ -1,4 +1,6 @@
-namespace eval ::paint {}
+namespace eval ::paint {
+    variable partial {}   ;# files half written, removed when a build fails
+}
 
 # Magic works on a 0.005 um grid once the sky130A rc file has run, so um
 # become whole internal units.
@@ -69,3 +71,33 @@ proc ::paint::check_magic {} {
     }
 }
 
+
+# GDS and LEF of the cell in Magic's edit window, each written under a
+# temporary name and renamed once both exist.
+proc ::paint::write_views {cell out_dir} {
+    variable partial
+    file mkdir $out_dir
+    set gds [file join $out_dir $cell.gds]
+    set lef [file join $out_dir $cell.lef]
+    set partial [list $gds.part $lef.part]
+    gds nodatestamp yes
+    gds write $gds.part
+    lef write $lef.part -hide
+    foreach path $partial {
+        if {![file exists $path]} {
+            error "Magic wrote no $path"
+        }
+    }
+    clear_dates $gds.part
+    file rename -force $gds.part $gds
+    file rename -force $lef.part $lef
+    set partial {}
+}
+
+proc ::paint::remove_partial {} {
+    variable partial
+    foreach path $partial {
+        file delete $path
+    }
+    set partial {}
+}

@@ -39,7 +39,6 @@ namespace eval ::stage {
     variable channel_gap  1.20   ;# cell edge to the nearest track
     variable inner_gap    6.80   ;# column edge to the array's cell origin
 
-    variable partial {}
     variable side p
     variable centre {0 0}
     variable lane_points {}
@@ -353,7 +352,6 @@ proc ::stage::main {} {
     variable edge_clear
     variable channel_gap
     variable inner_gap
-    variable partial
     variable side
     variable centre
 
@@ -638,29 +636,14 @@ proc ::stage::main {} {
     property FIXED_BBOX "0 0 [units $width] [units $height]"
 
     # OUTPUT
-    file mkdir $out_dir
-    set gds [file join $out_dir sc_integrator.gds]
-    set lef [file join $out_dir sc_integrator.lef]
-    set partial [list $gds.part $lef.part]
-    gds nodatestamp yes
-    gds write $gds.part
-    lef write $lef.part -hide
-    foreach path $partial {
-        if {![file exists $path]} {
-            error "Magic wrote no $path"
-        }
-    }
-    ::paint::clear_dates $gds.part
-    file rename -force $gds.part $gds
-    file rename -force $lef.part $lef
-    set partial {}
+    ::paint::write_views sc_integrator $out_dir
     puts [format "stage: sc_integrator is %.3f x %.3f um" $width $height]
 }
 
 if {[catch {::stage::main} message]} {
     puts stderr "stage: $message"
-    foreach path $::stage::partial {
-        file delete $path
+    if {[namespace exists ::paint]} {
+        ::paint::remove_partial
     }
     exit 1
 }

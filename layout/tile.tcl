@@ -22,7 +22,6 @@ namespace eval ::tile {
     variable bus_gap     0.40   ;# grid edge to the summing-node bus
     variable bus_width   1.00
     variable plate_bus_gap 1.60  ;# grid edge to a Cs top-plate bus, met5.2 from the other half's strips
-    variable partial {}
 }
 
 interp alias {} ::tile::units {} ::paint::units
@@ -30,7 +29,6 @@ interp alias {} ::tile::paint_rect {} ::paint::rect
 interp alias {} ::tile::square {} ::paint::square
 interp alias {} ::tile::snap {} ::paint::snap
 interp alias {} ::tile::stubs {} ::stubs::draw
-interp alias {} ::tile::clear_dates {} ::paint::clear_dates
 
 # INPUT
 proc ::tile::read_sizes {path} {
@@ -295,26 +293,6 @@ proc ::tile::cap_array {sizes} {
     return [list [expr {$far - $left}] [expr {$bus_top - $bus_bottom}]]
 }
 
-# OUTPUT
-proc ::tile::write {cell out_dir} {
-    variable partial
-    file mkdir $out_dir
-    set gds [file join $out_dir $cell.gds]
-    set lef [file join $out_dir $cell.lef]
-    set partial [list $gds.part $lef.part]
-    gds nodatestamp yes
-    gds write $gds.part
-    lef write $lef.part -hide
-    foreach path $partial {
-        if {![file exists $path]} {
-            error "Magic wrote no $path"
-        }
-    }
-    clear_dates $gds.part
-    file rename -force $gds.part $gds
-    file rename -force $lef.part $lef
-    set partial {}
-}
 
 # BUILD
 # TILE_CELL names the cell (boot_switch by default); TILE_SIZES and
@@ -349,14 +327,14 @@ proc ::tile::main {} {
             error "no cell '$cell' is built here"
         }
     }
-    write $cell $out_dir
+    ::paint::write_views $cell $out_dir
     puts [format "tile: %s is %.3f x %.3f um" $cell $width $height]
 }
 
 if {[catch {::tile::main} message]} {
     puts stderr "tile: $message"
-    foreach path $::tile::partial {
-        file delete $path
+    if {[namespace exists ::paint]} {
+        ::paint::remove_partial
     }
     exit 1
 }

@@ -322,15 +322,7 @@ proc ::logic_leaf::draw {sizes name left_nets right_nets} {
     property FIXED_BBOX "0 0 [units $width] [units $height]"
 
     # FLATTEN
-    box values 0 0 0 0
-    select top cell
-    dict for {device_name geometry} $geometries {
-        flatten -doinplace [dict get $geometry cell]_0
-    }
-    select clear
-    dict for {device_name geometry} $geometries {
-        cellname delete [dict get $geometry cell]
-    }
+    ::switch_leaf::flatten_devices $geometries
     return [dict create width $width height $height tracks $track_y \
         track_width $track_width]
 }

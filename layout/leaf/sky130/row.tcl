@@ -201,15 +201,7 @@ proc ::row_leaf::draw {sizes cell name devices options} {
     }
 
     # FLATTEN
-    box values 0 0 0 0
-    select top cell
-    dict for {device_name geometry} $placed {
-        flatten -doinplace [dict get $geometry cell]_0
-    }
-    select clear
-    dict for {device_name geometry} $placed {
-        cellname delete [dict get $geometry cell]
-    }
+    ::switch_leaf::flatten_devices $placed
 
     return [dict create width $width tracks $tracks spans $spans \
         columns $drawn_columns track_width $track_width]

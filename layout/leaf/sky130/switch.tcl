@@ -431,15 +431,7 @@ proc ::switch_leaf::draw {sizes name} {
     }
 
     # CHANNEL
-    set first_track [expr {$deep_top + 0.6}]
-    set track_y {}
-    set index 0
-    foreach net $tracks {
-        dict set track_y $net [expr {$first_track + $index * $track_pitch}]
-        incr index
-    }
-    set height [expr {$first_track + ($index - 1) * $track_pitch + \
-        $track_width / 2.0 + 0.5 + $tap_width}]
+    lassign [channel [expr {$deep_top + 0.6}] $tracks] track_y height
 
     # COLUMNS
     set spans {}
@@ -491,6 +483,34 @@ proc ::switch_leaf::draw {sizes name} {
     stack_to_metal2 [expr {$width - $tap_width / 2.0}] [dict get $track_y vss] li
 
     # FLATTEN
+    flatten_devices $placed
+
+    return [dict create width $width height $height tracks $track_y \
+        spans $spans columns $drawn_columns track_width $track_width]
+}
+
+# Metal3 columns closer than the column pitch must not overlap in height,
+# even on one net, since two such columns do not touch.
+# Heights of the channel's tracks from the first up, and the cell's height
+# over them with the top tap ring.
+proc ::switch_leaf::channel {first_track tracks} {
+    variable track_pitch
+    variable track_width
+    variable tap_width
+    set track_y {}
+    set index 0
+    foreach net $tracks {
+        dict set track_y $net [expr {$first_track + $index * $track_pitch}]
+        incr index
+    }
+    set height [expr {$first_track + ($index - 1) * $track_pitch + \
+        $track_width / 2.0 + 0.5 + $tap_width}]
+    return [list $track_y $height]
+}
+
+# Each placed device's cell is flattened into the leaf and then deleted,
+# so the GDS holds one flat cell.
+proc ::switch_leaf::flatten_devices {placed} {
     box values 0 0 0 0
     select top cell
     dict for {device_name geometry} $placed {
@@ -500,13 +520,8 @@ proc ::switch_leaf::draw {sizes name} {
     dict for {device_name geometry} $placed {
         cellname delete [dict get $geometry cell]
     }
-
-    return [dict create width $width height $height tracks $track_y \
-        spans $spans columns $drawn_columns track_width $track_width]
 }
 
-# Metal3 columns closer than the column pitch must not overlap in height,
-# even on one net, since two such columns do not touch.
 proc ::switch_leaf::check_columns {columns} {
     variable column_pitch
     set count [llength $columns]
@@ -559,15 +574,7 @@ proc ::switch_leaf::substrate_cell {sizes cell tracks} {
     set width [expr {$slots_right + $edge_clear + $tap_width}]
 
     # CHANNEL
-    set first_track [expr {$top_line + 1.2}]
-    set track_y {}
-    set index 0
-    foreach net $tracks {
-        dict set track_y $net [expr {$first_track + $index * $track_pitch}]
-        incr index
-    }
-    set height [expr {$first_track + ($index - 1) * $track_pitch + \
-        $track_width / 2.0 + 0.5 + $tap_width}]
+    lassign [channel [expr {$top_line + 1.2}] $tracks] track_y height
 
     # COLUMNS
     set drawn_columns {}
@@ -613,15 +620,7 @@ proc ::switch_leaf::substrate_cell {sizes cell tracks} {
     property FIXED_BBOX "0 0 [units $width] [units $height]"
 
     # FLATTEN
-    box values 0 0 0 0
-    select top cell
-    dict for {device_name geometry} $placed {
-        flatten -doinplace [dict get $geometry cell]_0
-    }
-    select clear
-    dict for {device_name geometry} $placed {
-        cellname delete [dict get $geometry cell]
-    }
+    flatten_devices $placed
     return [dict create width $width height $height tracks $track_y \
         track_width $track_width]
 }

@@ -15,7 +15,7 @@ On a fresh machine with the tools below:
 
 Build outputs go to build/KIT/ and are never committed, except views/sky130/sc_integrator.lef, a copy of the LEF that `make` writes from layout/stage.tcl, which signoff holds to the one just built. `make kits` characterises the kit again and rewrites size/kits/KIT.tcl.
 
-The unit tests (tcltest, and Python's unittest for the ring check, under tests/) close with a line 'N passed, N failed'. A case that is known to fail stays in and is listed with its reason in tests/misses.txt, and only a failure that is not listed fails the run. tests/misses.txt also lists planted changes that no check catches, as survivors. `make rings` runs the ring check (checks/rings.py) on the built GDS: every active unit of the capacitor array needs a neighbouring unit on each side, and every transistor of the switch and the op-amp must lie inside a closed tap ring. After signoff, `make test` holds the hand figures of size.tcl against the ron and caps benches on the extracted netlists at tt (checks/hand.tcl). The deadstart bench reads the op-amp's branch currents device by device, and an extracted netlist numbers its devices, so signoff runs it through checks/branches.tcl, which finds each branch's devices by their nets before it runs ngspice.
+The unit tests (tcltest, and Python's unittest for the ring check, under tests/) close with a line 'N passed, N failed'. A case that is known to fail stays in and is listed with its reason in tests/misses.txt, and only a failure that is not listed fails the run. tests/misses.txt also lists planted changes that no check catches, as survivors. `make rings` runs the ring check (checks/rings.py) on the built GDS: every active unit of the capacitor array needs a neighbouring unit on each side, and every transistor of the switch, the op-amp and the stage (its plain switches, keepers and logic among them) must lie inside a closed tap ring. After signoff, `make test` holds the hand figures of size.tcl against the ron and caps benches on the extracted netlists at tt (checks/hand.tcl). The deadstart bench reads the op-amp's branch currents device by device, and an extracted netlist numbers its devices, so signoff runs it through checks/branches.tcl, which finds each branch's devices by their nets before it runs ngspice.
 
 ## Documents
 

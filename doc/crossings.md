@@ -91,6 +91,8 @@ The deadstart bench on opamp (doc/opamp.md, "The deadstart bench"), from `signof
 
 Both slow, cold crossings miss our own deadstart row, by up to 2.7 points. The op-amp is not dead there. Its vdd and ibias current is 3 % under the size report, within the 3 to 6 % of the other corners and crossings, and the openloop bench, which starts from a preset, drew 129.14 uA at ss_cold on the extracted netlist at the same commit. The second stages carry 12 % less than the size report, because at −40 C the PMOS mirrors' drain voltages lie far from their diodes' (doc/opamp.md). The miss is listed in signoff/pending. The largest |Vgs| or |Vgd| is 1.027 VDD.
 
+The stage issue resized the op-amp (doc/opamp.md). `signoff sim signoff/crossings_sky130.toml deadstart --corner ss_cold` and `--corner ss_cold_caps_high`, on the circuits of commit 0535617, extracted, give 13.27 % at ss_cold and 13.28 % at ss_cold_caps_high, with every branch conducting at the end of both starts (second stages 45.2 uA against 52.1 uA by hand). The other crossings were not run again.
+
 ## Capacitor array
 
 The caps bench on cap_array, from `signoff sim signoff/crossings_sky130.toml caps` and the same command with `--schematic`, on the tree of commit 4e4fcae with the pattern in doc/cap_array.md. The MIM model has no temperature or supply term, so each figure follows the capacitor corner alone, and Cs/Ci stays within 0.04 % of 67/78 everywhere.
