@@ -31,12 +31,12 @@ Plan review
      - Hand figures that can never agree within 25 %: the end-of-phase error lies far below simulator resolution, a sum of W·Ioff counts both devices of a stack, and start-up cycle counts are small integers.
      - serious
      - Only linear, measurable quantities are compared (Ron at vin = 0 and VDD, the bootstrapped Vgs, the Cb charge time constant, gm, slew time, ln(step/error) at 1 to 5 %, standby per path with stacks solved, kT/C noise). The phase-end error and cycle counts are judged by their rows.
-     - Boot switch: Ron, bootstrapped Vgs and charge time constant against the ron bench at tt (size report). Op-amp: gm of each group, the DC gain and the slew rate against the openloop transient and a step study at tt, once (doc/opamp.md). The hand row comes with the stage.
+     - Boot switch: Ron, bootstrapped Vgs and charge time constant against the ron bench at tt (size report). Op-amp: gm of each group, the DC gain and the slew rate against the openloop transient and a step study at tt, once (doc/opamp.md). Stage: the slew time, ln(step/error) at 2 % and the active current against the extracted settle transient at tt, once (doc/stage.md); the first two disagree by more than 25 %. The hand row comes with the start-up issue.
    * - DR4
      - Four devices each hold the bias off with en low, so removing one leaves standby at a few nA and the bias_gate_removed fault is not caught.
      - serious
      - One enable gate carries en into the bias block and every power-down device hangs off it. The standby bench starts active, drops en and averages later cycles.
-     - Op-amp part: one enable gate (off = NOT en, on = NOT off) drives every power-down device of the op-amp (doc/opamp.md). Stage: the bias_gate_removed fault failing the standby row.
+     - Op-amp part: one enable gate (off = NOT en, on = NOT off) drives every power-down device of the op-amp (doc/opamp.md). Stage: the bias_gate_removed fault, which ties that gate's input to vdd, fails the standby row in every signoff run (10.1 nA without it, at tt).
    * - DR5
      - Body switches that lag the gate. At vin = VDD the gate reaches about 1.9 VDD as soon as the bottom plate lifts, while a body-to-source device of a few kOhm lags 3 to 10 times, so its Vgd peaks at 1.3 to 1.6 VDD.
      - serious
@@ -56,7 +56,7 @@ Plan review
      - S3 and the CMFB switches at vcm are too weak at the slow corner (a 5 um transmission gate measured 3.1 to 5.2 kOhm), adding 10 ns or more to the settling time constant.
      - serious
      - Transmission gates sized at ss_hot and at the ss, −40 C crossing, (R_S3 + R_S4)·Cs in the settling budget, and a bootstrapped S3 where that product exceeds a fifth of tau.
-     - Stage: the settle and ratio rows at ss_hot, and the ss, −40 C crossing run.
+     - S3 is bootstrapped (doc/stage.md): a 20 um gate gives 3.0 ns at ss_hot against a fifth of 1/wc, 3.16 ns, and is open by hand at ss, −40 C, where ngspice gives 10.3 kOhm for 10 um. The settle and ratio rows at ss_hot and the ss, −40 C crossing run of settle (doc/crossings.md), which misses at 0.30 % for another reason (case ST12) and stands in signoff/pending.
    * - DR9
      - CI did not fit a machine of 2 cores: about 160 minutes.
      - serious
@@ -81,12 +81,12 @@ Plan review
      - 0.1 % of a 0.28 V step and THD of −80 dB lie below default simulator tolerances.
      - minor
      - Tight tolerances in [spice], and each bench shows once that its figures stay put when the maximum step is halved.
-     - Boot switch: the halved-step run of the ron bench (doc/boot_switch.md). Op-amp: the openloop deck tightens reltol to 1e-7, and halving its step moved the gain by 0.013 dB (doc/opamp.md). The other benches come with their parts.
+     - Boot switch: the halved-step run of the ron bench (doc/boot_switch.md). Op-amp: the openloop deck tightens reltol to 1e-7, and halving its step moved the gain by 0.013 dB (doc/opamp.md). Stage: halving the settle transient's step at tt moved error_pct from 0.00541 to 0.00512 % (doc/stage.md). The other benches come with their parts.
    * - DR14
      - ibias sunk in power-down lets microamps flow while the vdd figure still passes.
      - minor
      - The ibias pin is opened in power-down and the standby figure counts vdd and ibias.
-     - Op-amp part: bias_in, a PMOS on off, opens the ibias pin in power-down. Stage: the standby row.
+     - Op-amp part: bias_in, a PMOS on off, opens the ibias pin in power-down. Stage: the standby row, with ibias fed from a PMOS mirror output on the stage's vdd, 10.1 nA at tt.
    * - DR15
      - A figure that meets a lone maximum only by being negative fails signoff.
      - minor
@@ -401,3 +401,8 @@ The stage joins the switch, the op-amp and the array, and adds the plain switche
      - serious
      - layout/stage.tcl ties each vss spine to the stage's vss lane beside it, under the array's lowest metal2.
      - Nothing automatic. The extracted stage of commit 0535617 was read once and has no net that the schematic does not name.
+   * - ST12
+     - The settle bench at the slow, cold crossings misses the row after extraction: 0.30 % at ss, −40 C and 0.65 % with the capacitors high. The nulling device, an NMOS in triode with its gate at vdd, has gm2·Rz of 8.6 there by hand, against 2.5 at ss_hot where it is sized and 0.64 at ff_cold, and the pole-zero doublet leaves a slow tail after a 20 % overshoot.
+     - serious
+     - Open. A device three times wider settled to 0.0093 % there in a scratch run and left ff_cold at 0.0067 %, but takes the hand phase margin at ff_cold under 60 degrees. The device needs a gate bias that tracks gm2.
+     - The crossing runs in doc/crossings.md; signoff/pending names the miss.

@@ -108,3 +108,17 @@ The caps bench on cap_array, from `signoff sim signoff/crossings_sky130.toml cap
 | limit | 0.854407 to 0.862993 | 0.854407 to 0.862993 | | | |
 
 The stage is not built yet, and its crossings stand in signoff/pending.
+
+## Stage
+
+The settle bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml settle --corner NAME` for each crossing, on the circuits of commit 0535617. The schematic view was not run at the crossings.
+
+| crossing | error at the fall of p2 (%) | step (V) | active current (uA) | output common mode (V) | stress (x VDD) |
+|---|---|---|---|---|---|
+| ss_cold | 0.301 | 0.838 | 167.5 | 0.863 | 1.092 |
+| ff_hot_low | 0.0038 | 0.838 | 161.0 | 0.817 | 1.088 |
+| ss_caps_low | 0.0045 | 0.839 | 166.1 | 0.859 | 1.087 |
+| ss_cold_caps_high | 0.650 | 0.838 | 167.5 | 0.857 | 1.092 |
+| ff_caps_high | 0.0175 | 1.024 | 166.2 | 0.985 | 1.085 |
+
+Both slow, cold crossings miss the settle row (0.1 %). The output overshoots by about 20 % after slewing and then settles with a slow tail. The nulling device is an NMOS in triode with its gate at vdd, and by hand gm2·Rz is 8.6 at ss, −40 C against 2.5 at ss_hot, where it is sized, and 0.64 at ff_cold. In scratch copies of the ss_cold_caps_high deck, a null device of twice, three and four times the width gave 0.141, 0.0093 and 0.019 %, and the same three-times device left ff_cold at 0.0067 %. More bias current does not mend it: ibias 15 and 30 % higher gave 0.40 and 0.33 %, and 2 pF on vbp 0.45 %. Sizing the device at the cold crossing takes the hand phase margin at ff_cold under the 60 degrees that size.tcl holds, so the miss is listed in signoff/pending until the device gets a gate bias that tracks gm2. The startup and ratio benches were not run at the crossings.

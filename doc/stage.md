@@ -120,5 +120,6 @@ The hand active current is the op-amp's 161.8 uA and 0.29 uA for each of the fou
 
 - Active current and area miss their stretch rows: 166.6 uA against 150 and 76,616 um² against 50,000. The op-amp grew when it was sized with the extracted parasitics (doc/opamp.md).
 - The hand slew time and ln(step/error) disagree with the settle transient by more than 25 % (Results).
-- The stage's shortest benches have not been run at the corner crossings; they come with the start-up issue, as do the startup, thd, noise and hand benches (signoff/pending).
+- The settle row misses at the slow, cold crossings, 0.30 % at ss, −40 C and 0.65 % with the capacitors high, because the op-amp's nulling device is far too resistive there (doc/crossings.md, design review case ST12). It stands in signoff/pending.
+- The startup, thd, noise and hand benches come with the start-up issue (signoff/pending).
 - The summing nodes of the two halves couple by 0.78 pF in the array, which lowers the feedback factor from 0.517 to 0.434 and raised the op-amp's Cc for noise.
