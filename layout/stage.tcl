@@ -221,9 +221,10 @@ proc ::stage::band_half {geometry half} {
     lane_point vss $shield_lane [expr {$band_top - 0.5}]
 
     # ARRAY VSS
-    # The array's dummies and shield tracks hang on its vss spine, which no
-    # device of the schematic's array reaches, so LVS cannot miss it. It is
-    # tied to the shield lane under the array's lowest metal2.
+    # The array's dummies and shield tracks hang on its vss spine. No
+    # device of the schematic's array reaches vss, so LVS would pass with the
+    # spine floating. It is tied to the shield lane under the array's lowest
+    # metal2.
     set vss_x [expr {$array_x + [dict get $array_edges vss_x]}]
     set vss_y [expr {$array_y + 0.3}]
     stub vss $shield_lane $vss_y $vss_x
