@@ -359,7 +359,7 @@ The stage joins the switch, the op-amp and the array, and adds the plain switche
    * - ST3
      - The preset was timed by counting clock periods. In a scratch deck of the logic at tt, a 10 us supply ramp with en high ended the preset at vdd 0.85 V, where a bias branch carries 66 nA, so the op-amp started open loop from its unbiased state and the sense capacitors stored vcm − nbias of that moment. With vdd up and en rising 0.2 ns before p1 falls the count gave 3.52 periods (1.374 us) against a bias start of 1.29 us at ff_cold in the size report.
      - serious
-     - The op-amp raises ready once vbp has come most of the way down: a PMOS replica on vbp for twice ibias against an NMOS on nbias for ibias. The preset is NOR(enb, q3), where three latches carry ready along, so it falls at the second rise of p1 after ready. On the schematic at tt ready rises 390 ns after en and the preset falls at 787 ns. The replica draws ibias in operation.
+     - The op-amp raises ready once vbp has come most of the way down: a PMOS replica on vbp for twice ibias against an NMOS on nbias for ibias. The preset is NOR(enb, q3), where three latches carry ready along, so it falls at the second rise of p1 after ready. On the schematic at tt ready rises 458 ns after en, with vbp 46 mV from its final value, and the preset falls at 787 ns. The replica draws ibias in operation.
      - The settle and ratio benches pass through the preset before their sample; supply ramps with en high, en at both edges of p1 and ff_cold are named in the startup bench's pending row for the start-up issue.
    * - ST4
      - S2 and S4 took the raw p1 and p2, also in power-down. Each rising edge then drew 44.6 fC from the clock drivers for the two halves, 0.23 uA at 2.56 MHz, which the standby figure (vdd and ibias only) does not see.

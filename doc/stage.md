@@ -47,7 +47,7 @@ S2 opens on the fall of p1, 2 ns before S1 opens on p1d, so the sampled charge i
 
 S2, S4, the op-amp's CMFB switches and the latches run on p1g, p1b, p2g and p2b, which the logic gates with en ahead of their inverters. With en low those lines are static and the bootstrapped switches hold themselves off, so a clock that keeps running moves only the NAND inputs of the logic and of the four bootstrapped switches. The keepers hold both Cs bottom plates at vcm through power-down, because S3 is off then, so the first sample after en sees a plate at vcm (review of the turn-off order, case T8).
 
-The preset is high from en rising until the third latch takes ready, at the second rise of p1 after ready. ready is a replica inside the op-amp's bias block: a PMOS on vbp sized for twice ibias against an NMOS on nbias sized for ibias, so it rises once vbp has come most of the way down from vdd, however slowly the supply or the bias comes up. While the preset is high, S2 and S4 both conduct so the summing nodes sit at vcmx, the op-amp holds both outputs at vcm with its output stage cut off and ties ctl to nbias, so Ci is emptied of the last burst's charge and the CMFB's sense capacitors follow the bias as it starts. Its fall stores vcm − nbias on the sense capacitors. On the schematic at tt (settle deck of this issue, scratch copy with the waveforms read) ready rises 390 ns after en, when vbp has 15 mV left to go, and the preset falls at 787 ns. The first integration after the preset carries the sample taken in the p1 that the preset's fall starts.
+The preset is high from en rising until the third latch takes ready, at the second rise of p1 after ready. ready is a replica inside the op-amp's bias block: a PMOS on vbp sized for twice ibias against an NMOS on nbias sized for ibias, so it rises once vbp has come most of the way down from vdd, however slowly the supply or the bias comes up. While the preset is high, S2 and S4 both conduct so the summing nodes sit at vcmx, the op-amp holds both outputs at vcm with its output stage cut off and ties ctl to nbias, so Ci is emptied of the last burst's charge and the CMFB's sense capacitors follow the bias as it starts. Its fall stores vcm − nbias on the sense capacitors. On the schematic at tt (the settle deck of commit 9ad206d, run by hand with the two instants measured) ready rises 458 ns after en, when vbp is 46 mV from its final 0.598 V, and the preset falls at 787 ns, the second rise of p1 after it. The first integration after the preset carries the sample taken in the p1 that the preset's fall starts.
 
 ## Departures from the plan
 
