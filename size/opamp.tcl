@@ -28,9 +28,7 @@ namespace eval size {
     variable refresh_share 0.25     ;# refresh over sense capacitor
     variable opamp_finger 4.0       ;# um, widest finger
     variable comp_sides   {8.0 25.0 0.5}   ;# um, Cc search: from, to, step
-    # Cs is seven times its kT/C minimum, so its own noise takes a seventh
-    # of the budget's power and the op-amp may take most of the rest.
-    variable noise_share  0.7       ;# of the in-band noise budget, as power
+    variable noise_share  0.5       ;# of the in-band noise budget, as power
     variable noise_gamma  0.667     ;# channel thermal noise factor
     variable gain_margin_db 10      ;# dB over the spec's gain
     variable phase_margin_least 60  ;# deg, at every corner

@@ -405,22 +405,20 @@ proc size::run {kit_name outdir} {
 
     # The plain switches need vcmx, which the op-amp sets, and the op-amp's
     # settling needs the switches' delay, so the op-amp is designed twice.
-    set first [opamp_sizes $spec $kit [opamp_design $spec $kit]]
-    set switches [stage_switches $spec $kit [vcmx $kit $first] \
-        [expr {1e-15 * [dict get $caps cs_${sizing_corner}_ff]}] [expr {1.0 / [dict get [opamp_design $spec $kit] wc]}]]
+    set first_design [opamp_design $spec $kit]
+    set first_vcmx [vcmx $kit [opamp_sizes $spec $kit $first_design]]
+    set cs [expr {1e-15 * [dict get $caps cs_${sizing_corner}_ff]}]
+    set switches [stage_switches $spec $kit $first_vcmx $cs [expr {1.0 / [dict get $first_design wc]}]]
     if {![dict get $switches bootstrapped]} {
         error "S3 as a transmission gate meets the settling share, and only the bootstrapped S3 is built"
     }
     set plain [dict get $switches plain]
-    set delays {}
-    foreach corner [dict keys [dict get $kit corner]] {
-        dict set delays $corner [lindex [switch_delay $kit $corner $sizes $plain [vcmx $kit $first] \
-            [expr {1e-15 * [dict get $caps cs_${corner}_ff]}]] 0]
-    }
-    set design [opamp_design $spec $kit [dict get $delays $sizing_corner]]
+    set delay [lindex [switch_delay $kit $sizing_corner $sizes $plain $first_vcmx $cs] 0]
+    set design [opamp_design $spec $kit $delay]
     set amplifier [opamp_sizes $spec $kit $design]
     set vcmx [vcmx $kit $amplifier]
     set stage [stage_predict $spec $kit $sizes $switches $vcmx $caps]
+    set delays {}
     foreach corner [dict keys [dict get $kit corner]] {
         dict set delays $corner [expr {1e-9 * [dict get $stage switch_delay_${corner}_ns]}]
     }

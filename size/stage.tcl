@@ -72,7 +72,7 @@ proc size::stage_switches {spec kit vcmx cs tau} {
         set s4 [plain_ron $kit $corner nmos [dict get $main w] [dict get $main l] $vcmx]
         dict set products $corner [expr {($gate + $s4) * $cs}]
     }
-    set worst [dict get $products [largest_term $products]]
+    set worst [greatest [dict values $products]]
     return [dict create plain $plain products $products bootstrapped [s3_bootstrapped $worst $tau] limit $limit]
 }
 
@@ -162,14 +162,13 @@ proc size::stage_report {kit spec switches predicted} {
 
     lappend lines "" "Transmission gate for S3, $gate_width um each device, with S4"
     foreach corner $plain_corners {
-        set vdd [dict get [corner_setup $kit $corner] vdd]
         lappend lines [format "%-38s %10.4g ns against %.4g ns (%s of 1/wc at %s)" \
             "(R_gate + R_S4) Cs at $corner" [dict get $predicted gate_product_${corner}_ns] \
             [expr {$switch_share * [dict get $predicted opamp_loop_tau_ns_$sizing_corner]}] $switch_share $sizing_corner]
     }
 
     set s $sizing_corner
-    set budget [settling_budget [expr {1e-9 * [dict get $spec settle_time] * 1e9}] \
+    set budget [settling_budget [dict get $spec settle_time] \
         [expr {1e-9 * [dict get $predicted opamp_slew_ns_$s]}] \
         [expr {1e-9 * [dict get $predicted switch_delay_${s}_ns]}] \
         [expr {1e-9 * [dict get $predicted opamp_loop_tau_ns_$s]}]]

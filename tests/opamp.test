@@ -622,14 +622,14 @@ test opamp-9.4 {the predicted noise is the corner's kT with its own noise factor
 } {1 1 1 1}
 
 # LIMITS
-test opamp-10.1 {op-amp limits: gain 10 dB over the spec, 60 deg, a third of 0.1 %, sqrt(0.7) of the noise budget} {
+test opamp-10.1 {op-amp limits: gain 10 dB over the spec, 60 deg, a third of 0.1 %, sqrt(0.5) of the noise budget} {
     set bounds {}
     foreach row [size::opamp_limits $opamp_spec $opamp_kit $opamp_predicted] {
         lassign $row name key value relation bound
         lappend bounds [list $key $relation [format %.6g $bound]]
     }
     set bounds
-} {{opamp_dc_gain_db_tt >= 70} {opamp_phase_margin_deg_tt >= 60} {opamp_dc_gain_db_ss_hot >= 70} {opamp_phase_margin_deg_ss_hot >= 60} {opamp_dc_gain_db_ff_cold >= 70} {opamp_phase_margin_deg_ff_cold >= 60} {opamp_settle_error_pct_ss_hot <= 0.0333333} {opamp_noise_uv_ss_hot <= 20.9165}}
+} {{opamp_dc_gain_db_tt >= 70} {opamp_phase_margin_deg_tt >= 60} {opamp_dc_gain_db_ss_hot >= 70} {opamp_phase_margin_deg_ss_hot >= 60} {opamp_dc_gain_db_ff_cold >= 70} {opamp_phase_margin_deg_ff_cold >= 60} {opamp_settle_error_pct_ss_hot <= 0.0333333} {opamp_noise_uv_ss_hot <= 17.6777}}
 
 test opamp-10.2 {every op-amp limit row flips just past its bound} {
     set wrong {}
