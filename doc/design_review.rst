@@ -56,7 +56,7 @@ Plan review
      - S3 and the CMFB switches at vcm are too weak at the slow corner (a 5 um transmission gate measured 3.1 to 5.2 kOhm), adding 10 ns or more to the settling time constant.
      - serious
      - Transmission gates sized at ss_hot and at the ss, −40 C crossing, (R_S3 + R_S4)·Cs in the settling budget, and a bootstrapped S3 where that product exceeds a fifth of tau.
-     - S3 is bootstrapped (doc/stage.md): a 20 um gate gives 3.0 ns at ss_hot against a fifth of 1/wc, 3.16 ns, and is open by hand at ss, −40 C, where ngspice gives 10.3 kOhm for 10 um. The settle and ratio rows at ss_hot and the ss, −40 C crossing run of settle (doc/crossings.md), which misses at 0.30 % for another reason (case ST12) and stands in signoff/pending.
+     - S3 is bootstrapped (doc/stage.md): a 20 um gate gives 3.0 ns at ss_hot against a fifth of 1/wc, 3.16 ns, and is open by hand at ss, −40 C, where ngspice gives 10.3 kOhm for 10 um. The settle and ratio rows at ss_hot and the ss, −40 C crossing run of settle (doc/crossings.md), which misses at 1.10 % for another reason (case ST12) and stands in signoff/pending.
    * - DR9
      - CI did not fit a machine of 2 cores: about 160 minutes.
      - serious
@@ -394,7 +394,7 @@ The stage joins the switch, the op-amp and the array, and adds the plain switche
    * - ST10
      - With ST9 fixed and the array's vss tied to the stage's, the extracted stage still missed the settle row at tt (0.158 %) and ss_hot (0.115 %). size/opamp.tcl took 0.3 pF on each summing node and no wiring on the outputs. The extracted stage has 0.24 pF from each summing node and Cs top plate to fixed nets and 0.78 pF to the other half's, which counts twice for the differential signal (beta 0.434, not 0.517), and 0.82 pF of wiring on each output. The hand model also has no overshoot after slewing, which the extracted stage shows (12 % at ss_hot). Sizing for the parasitics alone, with the old target of 0.08 %, left ss_hot at 0.163 %.
      - serious
-     - The op-amp is sized with those parasitics and for a third of the spec's error, and takes 0.7 of the noise budget's power, since Cs at seven times its kT/C minimum takes a seventh. It grew to 161.8 uA by hand (166.6 uA in the settle bench), so the active-current stretch row is missed. The settle error is 0.0054, 0.0205 and 0.0052 % at tt, ss_hot and ff_cold after extraction.
+     - The op-amp is sized with those parasitics and for a third of the spec's error. The larger Cp raises the least Cc that the op-amp's half of the noise budget allows to 897 fF. It grew to 169.5 uA by hand (180.1 uA in the settle bench), so the active-current stretch row is missed. The settle error is 0.0059, 0.0439 and 0.0003 % at tt, ss_hot and ff_cold after extraction.
      - The settle row at three corners; the active_current stretch row, printed.
    * - ST11
      - The first stage layout left the array's vss spines unconnected, so the dummy units and the shield tracks floated on a net of their own in the extraction. LVS passed, because the schematic's array has no device on vss (the dummies are left out of the netlist, and signoff drops shorted dummies).
@@ -402,7 +402,7 @@ The stage joins the switch, the op-amp and the array, and adds the plain switche
      - layout/stage.tcl ties each vss spine to the stage's vss lane beside it, under the array's lowest metal2.
      - Nothing automatic. The extracted stage of commit 0535617 was read once and has no net that the schematic does not name.
    * - ST12
-     - The settle bench at the slow, cold crossings misses the row after extraction: 0.30 % at ss, −40 C and 0.65 % with the capacitors high. The nulling device, an NMOS in triode with its gate at vdd, has gm2·Rz of 8.6 there by hand, against 2.5 at ss_hot where it is sized and 0.64 at ff_cold, and the pole-zero doublet leaves a slow tail after a 20 % overshoot.
+     - The settle bench at the slow, cold crossings misses the row after extraction: 1.10 % at ss, −40 C and 2.08 % with the capacitors high (0.30 and 0.65 % on the intermediate sizing of commit 0535617). The nulling device, an NMOS in triode with its gate at vdd, has gm2·Rz of 8.6 there by hand, against 2.5 at ss_hot where it is sized and 0.64 at ff_cold, and the pole-zero doublet leaves a slow tail after a 20 % overshoot.
      - serious
-     - Open. A device three times wider settled to 0.0093 % there in a scratch run and left ff_cold at 0.0067 %, but takes the hand phase margin at ff_cold under 60 degrees. The device needs a gate bias that tracks gm2.
+     - Open. On the intermediate sizing, a device three times wider settled to 0.0093 % there in a scratch run and left ff_cold at 0.0067 %, but takes the hand phase margin at ff_cold under 60 degrees. The device needs a gate bias that tracks gm2.
      - The crossing runs in doc/crossings.md; signoff/pending names the miss.

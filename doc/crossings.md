@@ -91,7 +91,7 @@ The deadstart bench on opamp (doc/opamp.md, "The deadstart bench"), from `signof
 
 Both slow, cold crossings miss our own deadstart row, by up to 2.7 points. The op-amp is not dead there. Its vdd and ibias current is 3 % under the size report, within the 3 to 6 % of the other corners and crossings, and the openloop bench, which starts from a preset, drew 129.14 uA at ss_cold on the extracted netlist at the same commit. The second stages carry 12 % less than the size report, because at −40 C the PMOS mirrors' drain voltages lie far from their diodes' (doc/opamp.md). The miss is listed in signoff/pending. The largest |Vgs| or |Vgd| is 1.027 VDD.
 
-The stage issue resized the op-amp (doc/opamp.md). `signoff sim signoff/crossings_sky130.toml deadstart --corner ss_cold` and `--corner ss_cold_caps_high`, on the circuits of commit 0535617, extracted, give 13.27 % at ss_cold and 13.28 % at ss_cold_caps_high, with every branch conducting at the end of both starts (second stages 45.2 uA against 52.1 uA by hand). The other crossings were not run again.
+The stage issue resized the op-amp (doc/opamp.md). `signoff sim signoff/crossings_sky130.toml deadstart --corner ss_cold` and `--corner ss_cold_caps_high` at commit 10be2c7, extracted, give 15.49 % at ss_cold and 14.97 % at ss_cold_caps_high, with every branch conducting at the end of both starts (second stages 44.1 and 44.0 uA against 50.8 uA by hand). The other crossings were not run again.
 
 ## Capacitor array
 
@@ -111,14 +111,14 @@ The stage is not built yet, and its crossings stand in signoff/pending.
 
 ## Stage
 
-The settle bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml settle --corner NAME` for each crossing, on the circuits of commit 0535617. The schematic view was not run at the crossings.
+The settle bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml settle --corner NAME` for each crossing, at commit 10be2c7. The schematic view was not run at the crossings.
 
 | crossing | error at the fall of p2 (%) | step (V) | active current (uA) | output common mode (V) | stress (x VDD) |
 |---|---|---|---|---|---|
-| ss_cold | 0.301 | 0.838 | 167.5 | 0.863 | 1.092 |
-| ff_hot_low | 0.0038 | 0.838 | 161.0 | 0.817 | 1.088 |
-| ss_caps_low | 0.0045 | 0.839 | 166.1 | 0.859 | 1.087 |
-| ss_cold_caps_high | 0.650 | 0.838 | 167.5 | 0.857 | 1.092 |
-| ff_caps_high | 0.0175 | 1.024 | 166.2 | 0.985 | 1.085 |
+| ss_cold | 1.104 | 0.839 | 184.6 | 0.907 | 1.094 |
+| ff_hot_low | 0.0149 | 0.838 | 172.2 | 0.847 | 1.089 |
+| ss_caps_low | 0.0063 | 0.839 | 179.6 | 0.893 | 1.089 |
+| ss_cold_caps_high | 2.077 | 0.838 | 184.4 | 0.893 | 1.094 |
+| ff_caps_high | 0.0996 | 1.024 | 179.6 | 1.014 | 1.086 |
 
-Both slow, cold crossings miss the settle row (0.1 %). The output overshoots by about 20 % after slewing and then settles with a slow tail. The nulling device is an NMOS in triode with its gate at vdd, and by hand gm2·Rz is 8.6 at ss, −40 C against 2.5 at ss_hot, where it is sized, and 0.64 at ff_cold. In scratch copies of the ss_cold_caps_high deck, a null device of twice, three and four times the width gave 0.141, 0.0093 and 0.019 %, and the same three-times device left ff_cold at 0.0067 %. More bias current does not mend it: ibias 15 and 30 % higher gave 0.40 and 0.33 %, and 2 pF on vbp 0.45 %. Sizing the device at the cold crossing takes the hand phase margin at ff_cold under the 60 degrees that size.tcl holds, so the miss is listed in signoff/pending until the device gets a gate bias that tracks gm2. The startup and ratio benches were not run at the crossings.
+Both slow, cold crossings miss the settle row (0.1 %), and ff_caps_high meets it with 0.4 % of the limit to spare. At the cold crossings the output overshoots by about 20 % after slewing and then settles with a slow tail. The nulling device is an NMOS in triode with its gate at vdd, and by hand gm2·Rz is 8.6 at ss, −40 C against 2.5 at ss_hot, where it is sized, and 0.64 at ff_cold. On the intermediate sizing of commit 0535617 (0.30 and 0.65 % at the two cold crossings), scratch copies of the ss_cold_caps_high deck with a null device of twice, three and four times the width gave 0.141, 0.0093 and 0.019 %, and the same three-times device left ff_cold at 0.0067 %. More bias current did not mend it there: ibias 15 and 30 % higher gave 0.40 and 0.33 %, and 2 pF on vbp 0.45 %. Sizing the device at the cold crossing takes the hand phase margin at ff_cold under the 60 degrees that size.tcl holds, so the miss is listed in signoff/pending until the device gets a gate bias that tracks gm2. The startup and ratio benches were not run at the crossings.

@@ -92,30 +92,30 @@ size/opamp.tcl sizes the op-amp at ss_hot with the capacitors high, from gm/Id t
 - The cascode gates put the fold node 0.1 V over the sink's saturation voltage and the top load's drain 0.1 V under vdd less its own. A bias diode that would fall under 0.42 um runs at more current instead (vbnc: 2.9·ibias).
 - cut drops at most 5 mV at the second stage's current at ss_hot.
 
-The stage issue changed four of these inputs, after the extracted stage missed the settle row at 0.43 % (design review, cases ST9 and ST10):
+The stage issue changed three of these inputs, after the extracted stage missed the settle row at 0.43 % (design review, cases ST9 and ST10):
 
 - Cp is 1.8 pF, the extracted stage's 0.24 pF from each summing node and Cs top plate to fixed nets plus twice the 0.78 pF that couples them to the other half's. beta falls to 0.434.
 - Each output carries 0.82 pF of extracted wiring besides the spec's load: 0.56 pF to vss, 0.12 pF to the driven Cs bottom plates and twice the 0.07 pF to the other output.
 - The error target is a third of the spec's 0.1 %, not 0.08 %, because the hand model has no overshoot after slewing and the extracted stage overshoots by 12 % at ss_hot.
-- The op-amp's noise share is 0.7 of the budget's power, because Cs, at seven times its kT/C minimum, takes a seventh. This sets the least Cc at 641 fF.
+- The noise share stays at half of the budget's power, but with the larger Cp it sets the least Cc at 897 fF.
 - The op-amp is designed with the stage's switches in series with Cs, (R_S3 + R_S4)·Cs = 1.18 ns at ss_hot, taken from the linear settling window.
 
-With these the tail carries 13.8 uA, each second stage 52.1 uA and the op-amp 161.8 uA in all (make at commit 0535617, build/sky130/size_report.txt):
+With these the tail carries 19.1 uA, each second stage 50.8 uA and the op-amp 169.5 uA in all (make at commit 10be2c7, build/sky130/size_report.txt):
 
 | device | W (um) | L (um) | fingers |
 |---|---|---|---|
-| input | 39.05 | 1.0 | 10 |
-| tail | 20.13 | 2.0 | 6 |
-| sink | 5.3 | 2.0 | 2 |
-| ncas | 2.65 | 0.5 | 1 |
-| top | 10.065 | 2.0 | 3 |
-| pcas | 20.19 | 0.5 | 6 |
-| driver | 20.0 | 0.5 | 5 |
-| load | 75.905 | 2.0 | 19 |
-| null | 1.5 | 0.15 | 1 |
-| comp_cap | 17.0 x 17.0 | | 588 fF at tt |
+| input | 53.83 | 1.0 | 14 |
+| tail | 27.755 | 2.0 | 7 |
+| sink | 7.31 | 2.0 | 2 |
+| ncas | 3.655 | 0.5 | 1 |
+| top | 13.88 | 2.0 | 4 |
+| pcas | 27.825 | 0.5 | 7 |
+| driver | 19.475 | 0.5 | 5 |
+| load | 73.91 | 2.0 | 19 |
+| null | 1.46 | 0.15 | 1 |
+| comp_cap | 20.0 x 20.0 | | 812 fF at tt |
 
-The Results below are from the earlier sizing. The signoff run of commit 0535617 gives a gain of 93.4, 93.3 and 92.1 dB at tt, ss_hot and ff_cold after extraction, 156.7 uA into vdd and ibias at tt in the openloop bench, the offset at 30 seeds from 0.03 to 4.07 mV (every seed within the stretch row's 5 mV), and the deadstart row at 8.4, 9.5 and 7.7 %.
+The Results below are from the earlier sizing. The signoff run of commit 10be2c7 gives a gain of 91.2, 91.1 and 89.7 dB at tt, ss_hot and ff_cold after extraction, 170.1 uA into vdd and ibias at tt in the openloop bench, an output common mode 75 mV over vcm at tt, and the deadstart row at 7.8, 9.0 and 7.2 %. The offset runs from 0.0013 to 5.09 mV over 29 seeds, one over the stretch row's 5 mV, and seed 8 stops with a time step too small on the −setpoint ramp, so that row is not measured there (signoff/pending). An intermediate sizing that gave the op-amp 0.7 of the noise budget's power (commit 0535617) needed 161.8 uA by hand, settled better at every crossing and ran every seed, but it loosened the sizer's own noise target from 17.7 to 20.9 uV, and was not kept.
 
 Sizes of the earlier sizing (make at commit 6c7adab, build/sky130/size_report.txt):
 
@@ -230,7 +230,7 @@ The row's margin is small for a bench that only looks for a dead state. The seco
 
 ## Layout
 
-Each half is one row of devices in groups from its outer edge inward: the substrate NMOS, the PMOS in the vdd n-well, and the input device in an n-well of its own on tail. A channel of metal2 tracks runs above the row, and the half's three MIM capacitors sit above the channel. The two halves are mirrored about the centre column, which holds every shared device in one row. One p+ ring on vss closes around the whole cell, and the ports are metal2 pins at the track ends. The cell was 338.8 x 50.8 um, 17,300 um² as signoff measures it, with 1,321 fF of extracted wiring (commit 6c7adab). With vbnc_cap and the ready replica in the centre column and ready's track on top of the channel it is 362.2 x 51.7 um, 18,824 um² (signoff's lvs item during the stage issue); ready is pinned on the left edge only, where the stage takes it. Resized for the stage (Sizing) it is 387.9 x 53.2 um (make at commit 0535617). The input devices sit at the inner edge of each half, on either side of the centre column, so a gradient across the cell adds to the offset, which the seeds of the offset row do not show.
+Each half is one row of devices in groups from its outer edge inward: the substrate NMOS, the PMOS in the vdd n-well, and the input device in an n-well of its own on tail. A channel of metal2 tracks runs above the row, and the half's three MIM capacitors sit above the channel. The two halves are mirrored about the centre column, which holds every shared device in one row. One p+ ring on vss closes around the whole cell, and the ports are metal2 pins at the track ends. The cell was 338.8 x 50.8 um, 17,300 um² as signoff measures it, with 1,321 fF of extracted wiring (commit 6c7adab). With vbnc_cap and the ready replica in the centre column and ready's track on top of the channel it is 362.2 x 51.7 um, 18,824 um² (signoff's lvs item during the stage issue); ready is pinned on the left edge only, where the stage takes it. Resized for the stage (Sizing) it is 405.7 x 56.2 um (make at commit 10be2c7). The input devices sit at the inner edge of each half, on either side of the centre column, so a gradient across the cell adds to the offset, which the seeds of the offset row do not show.
 
 ## Open points
 

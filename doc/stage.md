@@ -63,7 +63,7 @@ The preset is high from en rising until the third latch takes ready, at the seco
 
 size/switch.tcl sizes S2 and S4 for the ron_max target of the sampling switch (200 ohm over the margin of 1.25) at ss_hot and at the slow cold crossing (ss, −40 C, 1.62 V), each at vcmx with its body at vss. The kit's characterisation (size/characterise.tcl) holds that crossing apart from the locked corners for this. size/stage.tcl then decides S3, adds the switches' delay to the op-amp's settling, and prints the budget.
 
-Figures from build/sky130/size_report.txt (make at commit 0535617):
+Figures from build/sky130/size_report.txt (make at commit 10be2c7):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -71,55 +71,55 @@ Figures from build/sky130/size_report.txt (make at commit 0535617):
 | S2, S4 Ron at vcmx (ohm) | 97.5 | 159.9 | 60.6 |
 | (R_S3 + R_S4)·Cs (ns) | 0.66 | 1.18 | 0.36 |
 | loop time constant 1/wc (ns) | 12.3 | 15.8 | 8.8 |
-| slew time (ns) | 114.4 | 112.5 | 123.8 |
-| error at the fall of p2 (%) | 0.012 | 0.033 | 0.007 |
+| slew time (ns) | 120.3 | 112.5 | 133.7 |
+| error at the fall of p2 (%) | 0.020 | 0.033 | 0.017 |
 
-S2 and S4 reach 115.9 ohm at the slow cold crossing. A 20 um transmission gate for S3 gives (R_gate + R_S4)·Cs = 3.0 ns at ss_hot, just under a fifth of 1/wc there (3.16 ns), and is open in the hand model at the crossing, so S3 is bootstrapped. The settling budget at ss_hot, 195 ns from the rise of p2 to its fall, is 112.6 ns of slewing, 1.18 ns for the switches and 81.3 ns of linear settling, 5.15 loop time constants. Slewing is the largest term.
+S2 and S4 reach 115.9 ohm at the slow cold crossing. A 20 um transmission gate for S3 gives (R_gate + R_S4)·Cs = 3.0 ns at ss_hot, just under a fifth of 1/wc there (3.157 ns), and is open in the hand model at the crossing, so S3 is bootstrapped. The settling budget at ss_hot, 195 ns from the rise of p2 to its fall, is 112.5 ns of slewing, 1.18 ns for the switches and 81.3 ns of linear settling, 5.15 loop time constants. Slewing is the largest term.
 
-The op-amp is sized with the parasitics of the extracted stage (doc/opamp.md): 1.8 pF on each summing node for the differential signal, 0.24 pF of it to fixed nets and the rest the coupling of 0.78 pF between the halves' summing nodes and Cs top plates counted twice, and 0.82 pF on each output besides the 0.5 pF load. Its error target is a third of the specification's 0.1 %, because the hand model has no overshoot after slewing and the extracted stage overshoots by 12 % at ss_hot. The op-amp's share of the noise budget is 0.7 of its power, because Cs, at seven times its kT/C minimum, takes a seventh.
+The op-amp is sized with the parasitics of the extracted stage (doc/opamp.md): 1.8 pF on each summing node for the differential signal, 0.24 pF of it to fixed nets and the rest the coupling of 0.78 pF between the halves' summing nodes and Cs top plates counted twice, and 0.82 pF on each output besides the 0.5 pF load. Its error target is a third of the specification's 0.1 %, because the hand model has no overshoot after slewing and the extracted stage overshoots by 12 % at ss_hot. With the larger Cp the op-amp's half of the noise budget needs a Cc of at least 897 fF.
 
 The hand Ron of a 10 um NMOS at vcmx is 15 to 19 % over ngspice (109 against 95 ohm at tt, 182 against 153 at ss_hot, 132 against 111 at the crossing; tests/stage.test, case 8.1). The hand Ron of a transmission gate at vcm is 0.47 (tt) and 0.68 (ss_hot) of ngspice's, because the kit's triode fit is extrapolated below its Vgs range. That case stands as a listed miss; it errs towards the gate, so the decision to bootstrap S3 holds with ngspice's figures.
 
 ## Results
 
-Figures from `signoff run signoff/sc_integrator_sky130.toml` on the extracted stage, at the circuits of commit 0535617, except where a row says otherwise.
+Figures from `signoff run signoff/sc_integrator_sky130.toml` on the extracted stage, at commit 10be2c7, except where a row says otherwise.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| settle: error at the fall of p2 (%) | 0.0054 | 0.0205 | 0.0052 | at most 0.1 |
-| settle: step, differential (V) | 0.9313 | 0.8378 | 1.0251 | |
-| settle: stress (x VDD) | 1.0853 | 1.0873 | 1.0847 | at most 1.1 |
-| active current, vdd and ibias (uA) | 166.6 | 166.4 | 166.1 | at most 150 (stretch) |
-| output common mode before the step (V) | 0.918 | 0.848 | 0.987 | vcm 0.90, 0.81, 0.99 |
-| ratio: Cs/Ci by charge transfer | 0.859547 | 0.859468 | 0.859639 | 0.854407 to 0.862993 |
-| ratio: output change of the zero-input integration (uV) | 100 | 5 | 279 | |
-| ratio: stress (x VDD) | 1.0853 | 1.0874 | 1.0847 | at most 1.1 |
-| standby: vdd and ibias with en low (nA) | 10.14 | | | at most 100 |
-| standby: clock drivers' sourced current (nA) | 1799 | | | printed |
-| area (um²) | 76,616 | | | at most 50,000 (stretch) |
+| settle: error at the fall of p2 (%) | 0.0059 | 0.0439 | 0.0003 | at most 0.1 |
+| settle: step, differential (V) | 0.9314 | 0.8379 | 1.0252 | |
+| settle: stress (x VDD) | 1.0868 | 1.0886 | 1.0855 | at most 1.1 |
+| active current, vdd and ibias (uA) | 180.1 | 180.0 | 179.5 | at most 150 (stretch) |
+| output common mode before the step (V) | 0.950 | 0.884 | 1.019 | vcm 0.90, 0.81, 0.99 |
+| ratio: Cs/Ci by charge transfer | 0.859557 | 0.859474 | 0.859649 | 0.854407 to 0.862993 |
+| ratio: output change of the zero-input integration (uV) | 106 | 16 | 279 | |
+| ratio: stress (x VDD) | 1.0868 | 1.0887 | 1.0856 | at most 1.1 |
+| standby: vdd and ibias with en low (nA) | 9.97 | | | at most 100 |
+| standby: clock drivers' sourced current (nA) | 1800 | | | printed |
+| area (um²) | 81,229 | | | at most 50,000 (stretch) |
 
-- The standby run draws 165.5 uA with en high in the period before en falls. bias_gate_removed, which ties the bias block's enable gate active, fails the standby row in every signoff run.
+- The standby run draws 178.8 uA with en high in the period before en falls. bias_gate_removed, which ties the bias block's enable gate active, fails the standby row in every signoff run.
 - The clock drivers' figure is the charge that the four clock sources put into the stage's clock pins in power-down, mostly into the wiring of the long clock lanes and the NAND inputs of the logic and of the four bootstrapped switches. The specification's row counts vdd and ibias only, and the figure is printed so that the loop's clock driver can be sized for it.
-- The largest stress in settle at ss_hot, 1.087 VDD, is the preset line, which overshoots vdd by 0.14 V, against the sources of the devices that it drives from vss (the run's deck at ss_hot with every pair over 1.74 V printed, outside signoff). The latches' storage nodes and ready come next, at 1.08 VDD.
-- The area is the bounding box, 409.7 x 186.8 um. The op-amp (387.9 x 53.2 um after its resize) sets the width, and the array and the four bootstrapped switches set the height of the band. The stretch row is missed.
-- The output common mode sits 17 to 38 mV above vcm, the op-amp's static common-mode offset (doc/opamp.md, open points), which the swing to 0.8 VDD loses.
+- On the intermediate sizing of commit 0535617, the largest stress in settle at ss_hot, 1.087 VDD, was the preset line, which overshoots vdd by 0.14 V, against the sources of the devices that it drives from vss (that run's deck at ss_hot with every pair over 1.74 V printed, outside signoff). The latches' storage nodes and ready came next, at 1.08 VDD. This was not read again on the final sizing.
+- The area is the bounding box of the cell, 427.5 x 189.8 um in its LEF. The op-amp (405.7 x 56.2 um after its resize) sets the width, and the array and the four bootstrapped switches set the height of the band. The stretch row is missed.
+- The output common mode sits 29 to 74 mV above vcm, the op-amp's static common-mode offset (doc/opamp.md, open points), which the swing to 0.8 VDD loses.
 
-Halving the maximum step of the settle transient at tt (0.5 ns instead of 1 ns, the same deck run by hand on the extracted netlist) gave 0.00512 % against 0.00541 % and the same stress, 1.0853 VDD (design review DR13).
+Halving the maximum step of the settle transient at tt (0.5 ns instead of 1 ns, the same deck run by hand on the extracted netlist of the intermediate sizing, commit 0535617) gave 0.00512 % against 0.00541 % and the same stress, 1.0853 VDD (design review DR13). It was not run again on the final sizing.
 
 The hand figures were set against the settle transient once, at tt on the extracted stage (design review DR3):
 
 | figure | hand | ngspice | hand over ngspice |
 |---|---|---|---|
-| slew time: p2 rising to the error falling to the handover, 15.6 % of the step (ns) | 114.4 | 70.2 | 1.63 |
-| ln(step/error) at 121.1 ns after p2 rises, where ngspice's error is 2 % | 1.99 | 3.91 | 0.51 |
-| active current (uA) | 162.9 | 166.6 | 0.98 |
+| slew time: p2 rising to the error falling to the handover, 14.9 % of the step (ns) | 120.3 | 70.8 | 1.70 |
+| ln(step/error) at 130.4 ns after p2 rises, where ngspice's error is 2 % | 2.36 | 3.91 | 0.60 |
+| active current (uA) | 170.6 | 180.1 | 0.95 |
 
-The hand active current is the op-amp's 161.8 uA and 0.29 uA for each of the four bootstrapped switches' boosted nodes. The hand model slews at half the bare slew rate (doc/opamp.md, Sizing), which the step study of the op-amp alone supported, and the extracted stage slews faster than that. Its slewing therefore ends 44 ns late, and at 121.1 ns it still carries 14 % of the step where ngspice has 2 %. The hand bench of the start-up issue judges these rows within 25 %, which the slew time and ln(step/error) miss today.
+The hand active current is the op-amp's 169.5 uA and 0.29 uA for each of the four bootstrapped switches' boosted nodes. The hand model slews at half the bare slew rate (doc/opamp.md, Sizing), which the step study of the op-amp alone supported, and the extracted stage slews faster than that. Its slewing therefore ends 49 ns late, and at 130.4 ns it still carries 9.4 % of the step where ngspice has 2 %. The hand bench of the start-up issue judges these rows within 25 %, which the slew time and ln(step/error) miss today.
 
 ## Open points
 
-- Active current and area miss their stretch rows: 166.6 uA against 150 and 76,616 um² against 50,000. The op-amp grew when it was sized with the extracted parasitics (doc/opamp.md).
+- Active current and area miss their stretch rows: 180.1 uA against 150 and 81,229 um² against 50,000. The op-amp grew when it was sized with the extracted parasitics (doc/opamp.md).
 - The hand slew time and ln(step/error) disagree with the settle transient by more than 25 % (Results).
-- The settle row misses at the slow, cold crossings, 0.30 % at ss, −40 C and 0.65 % with the capacitors high, because the op-amp's nulling device is far too resistive there (doc/crossings.md, design review case ST12). It stands in signoff/pending.
+- The settle row misses at the slow, cold crossings, 1.10 % at ss, −40 C and 2.08 % with the capacitors high, because the op-amp's nulling device is far too resistive there (doc/crossings.md, design review case ST12). It stands in signoff/pending.
 - The startup, thd, noise and hand benches come with the start-up issue (signoff/pending).
 - The summing nodes of the two halves couple by 0.78 pF in the array, which lowers the feedback factor from 0.517 to 0.434 and raised the op-amp's Cc for noise.
