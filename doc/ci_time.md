@@ -4,15 +4,15 @@ CI must end within 60 minutes on a machine of two cores. We measure the whole `.
 
 ## Measurement
 
-One run of `rm -rf build && bash .ci/run` in a clean clone of commit 0535617, the first with the whole stage, timed by farm-bench, placed beside the shared folder so that signoff compared the lock, pinned to cores 0 and 1 by CPU affinity, with an empty HOME. It ended with exit status 0, LOCK PASS and SIGNOFF OPEN. Within it, `signoff run signoff/sc_integrator_sky130.toml` took 1599 s: spec 1357 s and the faults 241 s.
+One run of `rm -rf build && bash .ci/run` in a clean clone of commit 9eee6c3, with the stage as finally sized, timed by farm-bench, placed beside the shared folder so that signoff compared the lock, pinned to cores 0 and 1 by CPU affinity, with an empty HOME. Every check ran to its end. The run ended with exit status 1, because the lock check refused a row of signoff/pending that is not on the locked list; the row was taken out, and the clean-clone run of the final commit on all cores passed. `signoff run signoff/sc_integrator_sky130.toml` took 1373 s, spec 1096 s and the faults 275 s.
 
 | figure | value |
 |---|---|
-| wall time (s) | 1670.7 |
-| CPU time, user and system (s) | 3215.1 |
-| peak memory of one process (MiB) | 539 |
+| wall time (s) | 1424.5 |
+| CPU time, user and system (s) | 2721.7 |
+| peak memory of one process (MiB) | 524 |
 
-The CPU time is 53.6 core-minutes against the CI budget of 90 core-minutes (design review DR9), and the wall time 27.8 minutes against 60. The stage added 33.7 core-minutes to the 19.9 of commit 6cd4b90: three settle and three ratio runs of the extracted stage, each a transient of about 9 us (settle) or 28 us (ratio) over some 2,400 lines of extracted netlist, one standby run, the stage's extraction and DRC, and the bias_gate_removed fault, which rebuilds the layouts and runs standby once more. The op-amp grew in the same issue, which lengthens its 33 openloop runs. Only one run was made, so no spread is given. The SG13G2 kit is not built yet.
+The CPU time is 45.4 core-minutes against the CI budget of 90 core-minutes (design review DR9), and the wall time 23.7 minutes against 60. A run of the intermediate sizing, commit 0535617, took 1670.7 s and 53.6 core-minutes the same way, with exit status 0. The stage added three settle and three ratio runs of the extracted stage, each a transient of about 9 us (settle) or 28 us (ratio) over some 2,400 lines of extracted netlist, one standby run, the stage's extraction and DRC, and the bias_gate_removed fault, which rebuilds the layouts and runs standby once more. Only one run of each commit was made, so no spread is given. The SG13G2 kit is not built yet.
 
 ## Earlier measurement
 

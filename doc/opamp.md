@@ -115,7 +115,7 @@ With these the tail carries 19.1 uA, each second stage 50.8 uA and the op-amp 16
 | null | 1.46 | 0.15 | 1 |
 | comp_cap | 20.0 x 20.0 | | 812 fF at tt |
 
-The Results below are from the earlier sizing. The signoff run of commit 10be2c7 gives a gain of 91.2, 91.1 and 89.7 dB at tt, ss_hot and ff_cold after extraction, 170.1 uA into vdd and ibias at tt in the openloop bench, an output common mode 75 mV over vcm at tt, and the deadstart row at 7.8, 9.0 and 7.2 %. The offset runs from 0.0013 to 5.09 mV over 29 seeds, one over the stretch row's 5 mV, and seed 8 stops with a time step too small on the −setpoint ramp, so that row is not measured there (signoff/pending). An intermediate sizing that gave the op-amp 0.7 of the noise budget's power (commit 0535617) needed 161.8 uA by hand, settled better at every crossing and ran every seed, but it loosened the sizer's own noise target from 17.7 to 20.9 uV, and was not kept.
+The Results below are from the earlier sizing. The signoff run of commit 10be2c7 gives a gain of 91.2, 91.1 and 89.7 dB at tt, ss_hot and ff_cold after extraction, 170.1 uA into vdd and ibias at tt in the openloop bench, an output common mode 75 mV over vcm at tt, and the deadstart row at 7.8, 9.0 and 7.2 %. The offset runs from 0.0013 to 5.09 mV over 29 seeds, one over the stretch row's 5 mV, and seed 8 stops with a time step too small on the −setpoint ramp, so signoff prints that row as not measured. signoff/pending cannot hold it, because its lock takes only the locked rows. An intermediate sizing that gave the op-amp 0.7 of the noise budget's power (commit 0535617) needed 161.8 uA by hand, settled better at every crossing and ran every seed, but it loosened the sizer's own noise target from 17.7 to 20.9 uV, and was not kept.
 
 Sizes of the earlier sizing (make at commit 6c7adab, build/sky130/size_report.txt):
 
