@@ -6,11 +6,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES := $(BUILD)/sizes.tcl
 NETLISTS := $(BUILD)/netlist/boot_switch.spice $(BUILD)/netlist/opamp.spice $(BUILD)/netlist/cap_array.spice $(BUILD)/netlist/sc_integrator.spice
 BENCHES := $(BUILD)/benches/ron.sp $(BUILD)/benches/openloop.sp $(BUILD)/benches/caps.sp $(BUILD)/benches/deadstart.sp \
-	$(BUILD)/benches/settle.sp $(BUILD)/benches/ratio.sp $(BUILD)/benches/standby.sp
+	$(BUILD)/benches/settle.sp $(BUILD)/benches/ratio.sp $(BUILD)/benches/standby.sp $(BUILD)/benches/startup.sp
 LAYOUTS := $(BUILD)/layout/boot_switch.gds $(BUILD)/layout/opamp.gds $(BUILD)/layout/cap_array.gds \
 	$(BUILD)/layout/sc_integrator.gds
 
-.PHONY: all sizes netlists layouts kits test unit rings signoff hand pending clean
+.PHONY: all sizes netlists layouts kits test unit rings signoff pending clean
 .DELETE_ON_ERROR:
 
 all: sizes netlists layouts
@@ -63,7 +63,7 @@ $(BUILD)/layout/sc_integrator.gds $(BUILD)/layout/sc_integrator.lef &: $(SIZES) 
 
 # TESTS AND SIGN-OFF
 # The unit tests' count closes the run, after signoff and the pending list.
-test: all unit rings signoff hand pending
+test: all unit rings signoff pending
 	@cat build/unit_summary.txt
 
 unit:
@@ -82,14 +82,6 @@ signoff: all
 	signoff run signoff/sc_integrator_$(KIT).toml; status=$$?; \
 	echo "signoff run for $(KIT) took $$(( $$(date +%s) - start )) s"; \
 	exit $$status
-
-# Hand figures of the switch and the capacitor array against the ron and
-# caps benches on the extracted netlists at tt, from the run that signoff
-# has just made.
-hand: signoff
-	$(TCLSH) checks/hand.tcl $(BUILD)/predicted.tcl spec/$(KIT).tcl \
-		ron=build/signoff/sc_integrator_$(KIT)/spec/ron/tt/run.log \
-		caps=build/signoff/sc_integrator_$(KIT)/spec/caps/tt/run.log
 
 pending:
 	@echo "signoff/pending, what is not met yet:"

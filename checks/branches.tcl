@@ -147,7 +147,11 @@ proc ::branches::fill {deck netlist} {
     if {[llength $saved] == 0} {
         error "garbled deck: no @current(...)@ to read"
     }
-    set save "save all [join [lsort -unique $saved] { }]"
+    return [with_saves $text $saved]
+}
+
+proc ::branches::with_saves {text vectors} {
+    set save "save all [join [lsort -unique $vectors] { }]"
     set lines {}
     set runs 0
     foreach line [split $text \n] {
@@ -189,7 +193,20 @@ proc ::branches::main {arguments} {
     }
     set deck [::dicts::text [lindex $arguments 0]]
     set netlist [::dicts::text $env(SIGNOFF_NETLIST)]
-    set filled [split [fill $deck $netlist] \n]
+    puts [simulate [fill $deck $netlist]]
+}
+
+# The deck run in signoff's folder for this run, with signoff's header and
+# netlist, and ngspice's output returned. ngspice runs in that folder, so
+# the files a deck writes stay there.
+proc ::branches::simulate {deck} {
+    global env
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set; signoff runs this command"
+        }
+    }
+    set filled [split $deck \n]
 
     # The title line stays first, as ngspice reads it.
     set path [file join $env(SIGNOFF_DIR) deck.sp]
@@ -201,16 +218,20 @@ proc ::branches::main {arguments} {
     close $channel
 
     set env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $env(SIGNOFF_DIR)
     set status [catch {exec ngspice -b $path 2>@1} output options]
+    cd $here
     if {$status != 0} {
         set code [lindex [dict get $options -errorcode] end]
         set status [expr {[string is integer -strict $code] ? $code : 1}]
     }
-    puts $output
     set reason [failed $status $output]
     if {$reason ne ""} {
+        puts $output
         error $reason
     }
+    return $output
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

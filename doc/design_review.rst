@@ -406,3 +406,98 @@ The stage joins the switch, the op-amp and the array, and adds the plain switche
      - serious
      - Open. On the intermediate sizing, a device three times wider settled to 0.0093 % there in a scratch run and left ff_cold at 0.0067 %, but takes the hand phase margin at ff_cold under 60 degrees. The device needs a gate bias that tracks gm2.
      - The crossing runs in doc/crossings.md; signoff/pending names the miss.
+
+Review of the start-up work
+---------------------------
+
+The start-up issue added the startup and hand benches and changed the op-amp's step model, its gain model, its CMFB refresh capacitor and the start-up prediction (doc/stage.md, doc/opamp.md). Cases SU1 to SU9 were found by our own runs: the startup bench on the schematic and the extracted stage, a study of the extracted settle transient, and the hand bench's first runs. The changed plan then went to a fresh review with only the requirements and the changed plan, which worked the changes by hand and in scratch decks of its own and found cases SU10 to SU16. Figures marked as scratch come from copies of a signoff run's deck and netlist changed and run by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SU1
+     - After the preset the output common mode crept to its settled value at 0.78 a cycle and was within 1 % only in cycle 14 (power-up) and 15 (after the burst) on the extracted stage at tt, 12 and 13 at ss_hot (startup bench of the sizing before this change). The refresh settles the sense capacitors 105 mV of output common mode away from the level the preset stores, the charge that the refresh switches and the clock wiring put on them each cycle (p1g couples 1.35 fF into ctl and p2g 0.86 fF into each refresh node in the extraction), and a refresh capacitor of a quarter of the sense capacitor removes 0.2 of that a cycle. On the schematic the offset is 28 mV and the row held at 4 and 3.
+     - serious
+     - The refresh capacitor is twice the sense capacitor, which keeps 0.33 of the error a cycle. Scratch runs of the extracted stage with it enlarged gave 8 cycles at tt for an equal capacitor and 7 for a double one. The size report counts the refresh switches' injection in its start-up prediction, but not the wiring's coupling.
+     - startup_cm at three corners after extraction, both runs.
+   * - SU2
+     - A burst that held a full-scale input for six samples, with no loop around the stage, drove the outputs into the rails. The CMFB's sample node then fell to −0.29 V and the first stage's o1n rose to 2.07 V when en fell, 1.16 VDD (schematic, tt).
+     - minor
+     - Outside the specified swing of 0.2 to 0.8 VDD. The burst is one full-scale sample and one of the remainder, which leaves the outputs at the ends of their swing, as in case R2.1.
+     - stress_startup at three corners.
+   * - SU3
+     - With en falling in the middle of p2, the small inverters that drive ok, q2 and q3 in the preset logic push their outputs 0.22 V over vdd through their own gate-drain capacitance as the clearing edge reaches their inputs, 1.12 VDD across the 0.42 um pass devices on the schematic at tt. In the extracted stage the wiring loads these nodes and the run stays at 1.087 VDD.
+     - minor
+     - Open on the schematic view, which no row judges. Slower edges on the latches' clearing path or a larger load on those nodes would mend it.
+     - stress_startup after extraction; the schematic run is named in doc/stage.md.
+   * - SU4
+     - The step model of the op-amp predicted 120.3 ns of slewing where the extracted stage took 70.8 ns at tt, and ln(step/error) of 2.36 where ngspice had 3.91, outside the hand row's 25 %. Its kick left out the output wiring (0.52 of the input step against 0.28 seen), it slewed at 0.5 of the bare rate against 0.65 to 0.69 seen, started the linear loop from rest, and had no overshoot where the stage showed 10 to 11 %.
+     - serious
+     - The revised model of doc/opamp.md. The op-amp grows from 169.5 to 175.4 uA by hand.
+     - The hand bench's slew time and ln(step/error) rows at tt; tests opamp-4.1 to opamp-4.18.
+   * - SU5
+     - nbias sags 50 to 60 mV on every p2, a p2 with zero input included, and the fold sinks drop from 18.9 to 11.4 uA while the op-amp slews (extracted settle at tt, scratch).
+     - minor
+     - Open. The step model takes the slew share that the sag leaves (0.65). A bias line for the refresh apart from the fold sinks' would save current.
+     - The hand bench's slew time row.
+   * - SU6
+     - The hand DC gain read every mirror's gds at 0.25 V. The output loads sit at vcm in the stage, where ngspice gives 0.85 uS against 14.4 uS by hand, so the hand gain was 97.6 dB against 109 dB.
+     - minor
+     - Each mirror's gds is read at its own drain voltage, between the tables' two columns.
+     - The hand bench's DC gain row; tests opamp-11.1 and opamp-11.2.
+   * - SU7
+     - The DC gain measured in the settle transient rests on about 4 uV at the op-amp's input, under the resolution of reltol 1e-4.
+     - minor
+     - The hand bench measures the gain at DC operating points of the extracted stage, the summing nodes driven by the bench and the common mode held through ctl. Set-points of ±0.1 and ±0.05 V agree within 0.05 %.
+     - The hand bench's DC gain row.
+   * - SU8
+     - 1/gds of S1's main device at Vds near zero reads about 15 % under the ron bench's 10 mV over its current, so the Ron rows judged the method as much as the hand model.
+     - minor
+     - The hand bench draws 100 uA through S1 late in p1d and divides the drop by it. 50 uA gives the same within 0.5 %.
+     - The hand bench's Ron rows.
+   * - SU9
+     - The standby paths through 4 um PMOS fingers read 1.6 times ngspice by hand, because the kit held off currents only at 0.5 to 3 um fingers, and the preset NOR's stack 2.5 times, because the stack model had no drain-induced barrier lowering. The bias start by hand, the whole gate capacitance of every device on vbp over its whole swing, was 1475 ns against about 450 ns to ready in simulation (tt).
+     - minor
+     - An off-current table at 0.5 to 4 um with its slope in the drain voltage, apart from the tables the sizer reads, and barrier lowering in the stack model. The bias start loads the line with the overlap alone until it passes the devices' threshold (780 ns at tt).
+     - The hand bench's standby rows; tests/standby.test; test opamp-6.10.
+   * - SU10
+     - With the clocks running in power-down, every node that a clock moves and vdd refills counts in the standby row: 100 nA at 2.56 MHz allows 21.7 fF swung over 1.8 V each period. A bootstrapped switch of the review's own whose inverters run from vdd drew 91.6 nA.
+     - serious
+     - Holds for the stage: the bootstrapped switches, S2, S4 and the CMFB switches take clocks that the logic gates with en ahead of their inverters, so in power-down the raw clocks move only NAND inputs, whose charge comes from the clock drivers (design review, case ST4).
+     - The standby row with the clocks running: 9.97 nA at tt after extraction (signoff run of commit 10be2c7); the standby bench prints the clock drivers' current apart.
+   * - SU11
+     - ln(step/error) at the 1 % instant is 4.61 by definition in ngspice, so 25 % accepts a hand error that is off by up to a factor of 3.2, and a factor of 2 shows as 15 %.
+     - minor
+     - None: the plan compares ln(step/error), because the error itself at one instant cannot be held within 25 % (case DR3). The hand bench prints the instant and both errors' logarithms.
+     - The hand bench's ln(step/error) row.
+   * - SU12
+     - Two rows compare figures near 1. Doubling or halving the refresh capacitor moved a contraction of 0.8 by 17 and 11 %, inside 25 %. Halving Cb moves the bootstrapped Vgs by about 12 %.
+     - minor
+     - The contraction is now 0.33, where doubling the refresh capacitor moves it by 40 %. Vgs is compared as the plan names it. A small Cb shows in the Ron rows, which divide by Vgs less the threshold, and boot_cap_quarter fails ron_max.
+     - The hand bench's rows; the boot_cap_quarter fault.
+   * - SU13
+     - The start-up prediction has no row in the hand bench, and its bias start was 70 to 95 % slow against simulation.
+     - minor
+     - The bias start model of SU9. Start-up cycle counts are judged by their rows, not by the hand bench (case DR3).
+     - startup_boot and startup_cm at three corners.
+   * - SU14
+     - The power-up run counts its cycles from the start of the supply ramp, and the size report from en rising with the supply up, so the first lands one to three cycles later.
+     - minor
+     - The size report says what it counts. The ramp takes 1 us, 2.6 periods.
+     - startup_boot and startup_cm at three corners, power-up run.
+   * - SU15
+     - en rises in the second run 4 ns before a rise of p1, so ready reaches the first latch while it is open. ready arriving just after p1 falls would add half a period.
+     - minor
+     - The size report's preset timing takes any instant of ready. A run with en shifted by half a period is not in the bench.
+     - Not run.
+   * - SU16
+     - A 5 mV offset integrates 4.3 mV a cycle, 172 mV over 40 cycles, which takes outputs left at the ends of their swing past them.
+     - minor
+     - Holds: the preset holds both outputs at vcm with the output stage off, which empties Ci, so the second run starts at vcm and drifts 155 mV at most.
+     - stress_startup and startup_cm, run after the burst.

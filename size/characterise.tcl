@@ -15,6 +15,14 @@ namespace eval characterise {
     variable mim_sides  {10 20}              ;# um, square
     variable well_shapes {{100 40} {400 80}} ;# um2 and um
 
+    # OFF CURRENT
+    # The logic's fingers at minimum length reach 4 um, past the widths
+    # above, which the sizer's nearest-width lookup must keep. Off current
+    # is read at two drain voltages for the barrier lowering of a device
+    # that sits high in a stack.
+    variable leak_widths {0.5 1 2 3 4}       ;# um, single finger
+    variable leak_drains {1.0 0.5}           ;# fraction of VDD
+
     # OP-AMP DEVICES
     # Saturation tables for gm/Id sizing, at the op-amp's lengths and at two
     # drain voltages: a current source near the edge of saturation and a
@@ -59,6 +67,10 @@ proc characterise::crossings {spec} {
 
 proc characterise::tag {width} {
     return [string map {. p} "w$width"]
+}
+
+proc characterise::drain_tag {fraction} {
+    return [expr {int(round($fraction * 100))}]
 }
 
 proc characterise::ltag {length} {
@@ -175,6 +187,23 @@ proc characterise::deck {spec corner setup} {
             }
         }
         incr index
+    }
+
+    # off current at the logic's finger widths and two drain voltages
+    variable leak_widths
+    variable leak_drains
+    foreach kind {nmos pmos} sign {1 -1} {
+        set model [model $spec $kind]
+        set prefix [string index $kind 0]
+        foreach width $leak_widths {
+            foreach fraction $leak_drains {
+                set name ${prefix}_[tag $width]_off[drain_tag $fraction]
+                lappend lines \
+                    "vd_$name d_$name 0 [expr {$sign * $fraction * $vdd}]" \
+                    "x_$name d_$name 0 0 0 $model w=$width l=$length nf=1"
+                lappend prints "${name}_id abs(i(vd_$name))"
+            }
+        }
     }
 
     # saturation sweep of the op-amp devices
@@ -527,6 +556,25 @@ proc characterise::extract {spec corner setup result} {
         }
     }
 
+    # off current at VDD and at half of it, and the slope of its logarithm
+    # against the drain voltage between the two
+    variable leak_widths
+    variable leak_drains
+    lassign $leak_drains high low
+    foreach kind {nmos pmos} {
+        set prefix [string index $kind 0]
+        foreach width $leak_widths {
+            set full [get $values ${prefix}_[tag $width]_off[drain_tag $high]_id]
+            set part [get $values ${prefix}_[tag $width]_off[drain_tag $low]_id]
+            if {$full <= 0 || $part <= 0} {
+                fail "$corner $kind w$width carries no off current"
+            }
+            dict set out leak $corner $kind w$width ioff [expr {$full / $width}]
+            dict set out leak $corner $kind w$width ioff_half [expr {$part / $width}]
+            dict set out leak $corner $kind w$width dibl [expr {log($full / $part) / (($high - $low) * $vdd)}]
+        }
+    }
+
     # MIM: sqrt(C) = sqrt(ca) * (side + dw)
     lassign $mim_sides small large
     set root_small [expr {sqrt([get $values mim_${small}_c])}]
@@ -639,6 +687,24 @@ proc characterise::write_kit {kit spec corners crossings data path} {
             dict for {name value} [dict get $data $part $corner] {
                 lappend lines [format "dict set kit %s %-7s %-6s %-12.5g ;# %s" \
                     $part $corner $name $value [dict get $part_units $part $name]]
+            }
+        }
+    }
+
+    variable leak_widths
+    lappend lines "" "# OFF CURRENT" "dict set kit leak_widths [list $leak_widths]"
+    set leak_units {
+        ioff      {A/um, Vgs 0 and |Vds| = VDD}
+        ioff_half {A/um, Vgs 0 and |Vds| = VDD/2}
+        dibl      {1/V, slope of ln(ioff) against |Vds| between the two}
+    }
+    foreach kind {nmos pmos} {
+        foreach {corner setup} $corners {
+            foreach width $leak_widths {
+                dict for {name value} [dict get $data leak $corner $kind w$width] {
+                    lappend lines [format "dict set kit leak %-7s %s %-5s %-9s %-12.5g ;# %s" \
+                        $corner $kind w$width $name $value [dict get $leak_units $name]]
+                }
             }
         }
     }

@@ -204,6 +204,11 @@ namespace eval ::netlist {
     variable standby_active  8      ;# periods with en high
     variable standby_cycles  30
     variable standby_average 10     ;# last periods averaged
+    variable startup_cycles  40     ;# periods judged in each run
+    variable burst_cycles    3      ;# periods from the burst's first sample to en falling
+    variable off_cycles      4      ;# periods with en low
+    variable startup_offset  5e-3   ;# V, op-amp input offset of the second run
+    variable boot_switches   {s1p s1n s3p s3n}
 
     # DEADSTART BENCH
     variable deadstart_cycles 30     ;# clock periods of each run once vdd is up
@@ -879,6 +884,99 @@ proc ::netlist::standby_bench {spec sizes} {
 }
 
 # COMMAND
+# Largest |Vgs| or |Vgd| over one window of the transient.
+proc ::netlist::stress_window_control {pairs from to} {
+    set lines {"let stress_v = 0"}
+    foreach pair $pairs {
+        lassign $pair label kind plus minus
+        lappend lines "let probe_v = abs(v($plus) - v($minus))" \
+            "meas tran probe max probe_v from=$from to=$to" \
+            "if probe > stress_v" \
+            "  let stress_v = probe" \
+            "end"
+    }
+    return [join $lines \n]
+}
+
+# STARTUP BENCH
+# The first run is judged from the start of the supply ramp, the second
+# from the rise of en after the burst. The burst is one full-scale sample
+# and one of the remainder that leaves the outputs 0.6 VDD apart, at the
+# ends of their swing. A longer full-scale input drives them into the rails,
+# outside the swing. en falls in the middle of the p2 that follows.
+proc ::netlist::startup_bench {spec sizes predicted} {
+    variable startup_cycles
+    variable burst_cycles
+    variable off_cycles
+    variable startup_offset
+    variable supply_ramp
+    variable boot_switches
+    require $spec {cload delay a1} spec
+    require $sizes {vcmx ibias} sizes
+    set gm {}
+    foreach corner {tt ss_hot ff_cold} {
+        require $predicted opamp_gm_input_$corner predictions
+        lappend gm [dict get $predicted opamp_gm_input_$corner]
+    }
+    lassign [phase_timing $spec] period edge width
+    lassign [swing $spec] low high
+    set start 5e-9
+    set second [expr {$start + $period / 2}]
+    set run1_to [expr {$start + $startup_cycles * $period}]
+    set burst_on [expr {$second + $startup_cycles * $period + 20e-9}]
+    set en_off [expr {$second + ($startup_cycles + $burst_cycles) * $period + $width / 2}]
+    set en_on [expr {$start + ($startup_cycles + $burst_cycles + $off_cycles + 1) * $period - 4e-9}]
+    set stop [expr {$en_on + ($startup_cycles + 0.1) * $period}]
+
+    set waveforms {"let supply = v(vdd)" "let en_v = v(en)" "let preset_v = v(xdut.preset)" "let ready_v = v(xdut.ready)"}
+    set vectors {supply en_v preset_v ready_v common ci_p ci_n}
+    foreach switch $boot_switches {
+        set top xdut.x$switch.boot_top
+        set bottom xdut.x$switch.boot_bottom
+        lappend waveforms "let cb_$switch = v($top) - v($bottom)" \
+            "let hold_$switch = v($bottom)" \
+            "let forward_$switch = v(vdd) - v($top)" \
+            "let junction_$switch = @junction(xdut.x$switch vdd boot_top)@"
+        lappend vectors cb_$switch hold_$switch forward_$switch junction_$switch
+    }
+    lappend waveforms "let common = (v(voutp) + v(voutn)) / 2" \
+        "let ci_p = v(voutp) - v(xdut.sump)" \
+        "let ci_n = v(voutn) - v(xdut.sumn)"
+    set pairs [stage_pairs]
+
+    set map [concat [stage_clocks $spec $period $start] [list \
+        @VCMX@ [dict get $sizes vcmx] \
+        @IBIAS@ [dict get $sizes ibias] \
+        @LOAD@ [format %.4e [dict get $spec cload]] \
+        @RAMP@ [format %.6e $supply_ramp] \
+        @CYCLES@ $startup_cycles \
+        @OFF_PERIODS@ $off_cycles \
+        @OFFSET_MV@ [format %.3g [expr {1e3 * $startup_offset}]] \
+        @OFFSET_CURRENT@ [format %.4e [expr {[::tcl::mathfunc::max {*}$gm] * $startup_offset / 2}]] \
+        @HALF_SWING@ [format %.6g [expr {($high - $low) / 2.0}]] \
+        @REMAINDER@ [format %.6g [expr {1.0 / [dict get $spec a1] - 1.0}]] \
+        @REMAINDER_ON@ [format %.6e [expr {$burst_on + $period}]] \
+        @REMAINDER_ON_END@ [format %.6e [expr {$burst_on + $period + 1e-9}]] \
+        @ZERO_ON@ [format %.6e [expr {$burst_on + 2 * $period}]] \
+        @ZERO_ON_END@ [format %.6e [expr {$burst_on + 2 * $period + 1e-9}]] \
+        @P2_FALL@ [format %.6e [expr {$second + $edge + $width}]] \
+        @BURST_ON@ [format %.6e $burst_on] \
+        @BURST_ON_END@ [format %.6e [expr {$burst_on + 1e-9}]] \
+        @EN_OFF@ [format %.6e $en_off] \
+        @EN_OFF_END@ [format %.6e [expr {$en_off + $edge}]] \
+        @EN_ON@ [format %.6e $en_on] \
+        @EN_ON_END@ [format %.6e [expr {$en_on + $edge}]] \
+        @RUN1_TO@ [format %.6e $run1_to] \
+        @STEP@ 0.1n \
+        @MAXSTEP@ 2n \
+        @STOP@ [format %.6e $stop] \
+        @WAVEFORMS@ [join $waveforms \n] \
+        @VECTORS@ [join $vectors] \
+        @STRESS_RUN1@ [stress_window_control $pairs 0 [format %.6e $run1_to]] \
+        @STRESS_RUN2@ [stress_window_control $pairs [format %.6e $run1_to] [format %.6e $stop]]]]
+    return [string map $map [template startup.sp]]
+}
+
 proc ::netlist::write_file {path text} {
     file mkdir [file dirname $path]
     set channel [open $path.part w]
@@ -916,6 +1014,7 @@ proc ::netlist::main {arguments} {
     dict set outputs benches/settle.sp [settle_bench $spec $sizes $predicted]
     dict set outputs benches/ratio.sp [ratio_bench $spec $sizes]
     dict set outputs benches/standby.sp [standby_bench $spec $sizes]
+    dict set outputs benches/startup.sp [startup_bench $spec $sizes $predicted]
     dict for {name text} $outputs {
         write_file [file join $outdir $name] $text
     }

@@ -9,23 +9,31 @@ namespace eval size {
     # 0.07 pF to the other output.
     variable summing_cap  1.8e-12   ;# F, Cp on each summing node
     variable output_wiring 0.82e-12 ;# F, on each output besides the spec's load
-    # The hand model has no overshoot after slewing, which the extracted
-    # stage shows (12 % at ss_hot), so the design takes a third of the
-    # spec's error.
+    # The design takes a third of the spec's error. The factor came in when
+    # the hand model had no overshoot after slewing, and is kept as margin.
     variable settle_margin 3.0      ;# on the error at the fall of p2
-    # In a step study of the op-amp in its feedback network the slow output
-    # slewed at 0.54 (tt) to 0.61 (ss_hot) of slew_rate on an earlier sizing
-    # and 0.35 to 0.43 on this one, because the class-A second stage holds
-    # it back while the CMFB pulls the common mode along. The differential
-    # output still settled far inside the error budget (doc/opamp.md).
-    variable slew_share   0.5
+    # The extracted stage slews at 0.65 (ss_hot), 0.66 (tt) and 0.69
+    # (ff_cold) of slew_rate between the kick and the handover. On every
+    # p2 the fold sinks' bias line sags by 50 to 60 mV and the CMFB cuts
+    # the top loads as the output common mode dips, so each o1 gets about
+    # two thirds of I_tail/2 (doc/opamp.md).
+    variable slew_share   0.65
+    # The rising output's driver is cut off at the end of a full-scale
+    # slew, its current two decades under the operating point (0.6 to 1 uA
+    # of 45 to 49 uA in the extracted stage at every corner).
+    variable cutoff_decades 2.0
     variable pole_ratio   2.7       ;# p2 over the loop crossover
     variable headroom     0.1       ;# V, over a current source's saturation voltage
     variable null_factor  2.5       ;# gm2 Rz at the sizing corner
     variable cut_drop     5e-3      ;# V, across the preset's load switch in operation
     variable vcmx_least   0.15      ;# V, summing nodes kept off the substrate junctions
     variable sense_cap    0.1e-12   ;# F, CMFB sense capacitor
-    variable refresh_share 0.25     ;# refresh over sense capacitor
+    # The refresh removes what its own switches and the clock wiring inject
+    # into the sense capacitors each cycle, 105 mV of output common mode in
+    # the extracted stage at tt, and after the preset it must do so within
+    # the start-up row's cycles. A quarter of the sense capacitor kept 0.8
+    # of that error a cycle and took 14 cycles.
+    variable refresh_share 2.0      ;# refresh over sense capacitor
     variable opamp_finger 4.0       ;# um, widest finger
     variable comp_sides   {8.0 25.0 0.5}   ;# um, Cc search: from, to, step
     variable noise_share  0.5       ;# of the in-band noise budget, as power
@@ -114,6 +122,17 @@ proc size::table {kit corner kind length column} {
         error "kit $kind saturation table at $corner, l $length has under two rows"
     }
     return $rows
+}
+
+# gds/Id of a group's device at a drain voltage, between the tables'
+# 0.25 V and VDD/2 columns at its current density.
+proc size::gds_at {kit corner group density vds} {
+    variable groups
+    set setup [dict get $groups $group]
+    set low [at_density [table $kit $corner [dict get $setup kind] [dict get $setup l] low] $density]
+    set mid [at_density [table $kit $corner [dict get $setup kind] [dict get $setup l] mid] $density]
+    set fraction [expr {($vds - 0.25) / ([dict get $kit corner $corner vdd] / 2.0 - 0.25)}]
+    return [expr {[dict get $low gds_id] + $fraction * ([dict get $mid gds_id] - [dict get $low gds_id])}]
 }
 
 proc size::group_table {kit corner group} {
@@ -240,27 +259,146 @@ proc size::two_pole_error {time wc p2} {
     return [expr {exp(-$sigma * $time) * sqrt(1.0 + ($sigma / $damped) ** 2)}]
 }
 
-# When p2 starts, the input step on Cs first kicks the output the wrong way
-# through the capacitive divider, before the op-amp can answer: the output
-# jumps by this fraction of the input step and then travels back past its
-# start to a1 times the step.
+# When S3 moves the Cs bottom plate, the input step first kicks the output
+# the wrong way through the capacitive divider, before the op-amp can
+# answer: the output jumps by this fraction of the input step. cl is every
+# capacitance on the output besides Ci, its wiring included.
 proc size::kick {cs cp ci cl} {
     set series [expr {$ci * $cl / ($ci + $cl)}]
     return [expr {$ci / ($ci + $cl) * $cs / ($cs + $cp + $series)}]
 }
 
-# Slewing lasts until the error left is SR/wc; the linear two-pole response
-# takes over from there. The switches in series with Cs deliver its charge
-# through their RC, which delays the linear response by about that time
-# constant while it is small against 1/wc. Returns {slew time, error at the
-# end of the window}.
-proc size::settle {step rate wc p2 window {delay 0.0}} {
-    set handover [expr {$rate / $wc}]
-    if {$step <= $handover} {
-        return [list 0.0 [expr {$step * [two_pole_error [expr {$window - $delay}] $wc $p2]}]]
+# Signed error of the same loop started from an error e0 that moves at v0
+# (both normalised), as slewing leaves it.
+proc size::two_pole_moving {time e0 v0 wc p2} {
+    set discriminant [expr {$p2 * $p2 - 4.0 * $wc * $p2}]
+    if {abs($discriminant) <= 1e-9 * $p2 * $p2} {
+        set sigma [expr {$p2 / 2.0}]
+        return [expr {($e0 + ($v0 + $sigma * $e0) * $time) * exp(-$sigma * $time)}]
     }
-    set slewing [expr {($step - $handover) / $rate}]
-    return [list $slewing [expr {$handover * [two_pole_error [expr {$window - $slewing - $delay}] $wc $p2]}]]
+    if {$discriminant > 0} {
+        set root [expr {sqrt($discriminant)}]
+        set s1 [expr {(-$p2 + $root) / 2.0}]
+        set s2 [expr {(-$p2 - $root) / 2.0}]
+        set b [expr {($v0 - $s1 * $e0) / ($s2 - $s1)}]
+        return [expr {($e0 - $b) * exp($s1 * $time) + $b * exp($s2 * $time)}]
+    }
+    set sigma [expr {$p2 / 2.0}]
+    set damped [expr {sqrt(-$discriminant) / 2.0}]
+    set b [expr {($v0 + $sigma * $e0) / $damped}]
+    return [expr {exp(-$sigma * $time) * ($e0 * cos($damped * $time) + $b * sin($damped * $time))}]
+}
+
+# First time after the start at which that error crosses zero, Inf if it
+# never does.
+proc size::two_pole_zero {e0 v0 wc p2} {
+    set pi [expr {acos(-1.0)}]
+    set discriminant [expr {$p2 * $p2 - 4.0 * $wc * $p2}]
+    if {abs($discriminant) <= 1e-9 * $p2 * $p2} {
+        set sigma [expr {$p2 / 2.0}]
+        set slope [expr {$v0 + $sigma * $e0}]
+        if {$slope == 0 || -$e0 / $slope <= 0} {
+            return Inf
+        }
+        return [expr {-$e0 / $slope}]
+    }
+    if {$discriminant > 0} {
+        set root [expr {sqrt($discriminant)}]
+        set s1 [expr {(-$p2 + $root) / 2.0}]
+        set s2 [expr {(-$p2 - $root) / 2.0}]
+        set b [expr {($v0 - $s1 * $e0) / ($s2 - $s1)}]
+        set a [expr {$e0 - $b}]
+        if {$a == 0 || -$b / $a <= 1.0} {
+            return Inf
+        }
+        return [expr {log(-$b / $a) / $root}]
+    }
+    set sigma [expr {$p2 / 2.0}]
+    set damped [expr {sqrt(-$discriminant) / 2.0}]
+    set angle [expr {atan2(($v0 + $sigma * $e0) / $damped, $e0) + $pi / 2.0}]
+    if {$angle <= 0} {
+        set angle [expr {$angle + $pi}]
+    }
+    return [expr {$angle / $damped}]
+}
+
+# Gate swing that takes a device from its operating density to cut-off,
+# cutoff_decades under it, read from its table.
+proc size::cutoff_swing {rows density} {
+    variable cutoff_decades
+    set point [at_density $rows $density]
+    set off [at_density $rows [expr {$density / 10.0 ** $cutoff_decades}]]
+    return [expr {[dict get $point vgs] - [dict get $off vgs]}]
+}
+
+# The stage's step response, as its instants from the rise of p2 and the
+# errors that shape it. lead is the time before S3 moves the bottom plate
+# (p2d's delay and the switches' RC), jump the kick in volts, rate the bare
+# slew_rate and swing the cutoff_swing of the second stage's driver.
+#
+# The side kicked upward is pulled back by its own driver at once and the
+# other at the bare rate, so the kick costs jump/(2 rate). Both outputs
+# then slew at slew_share of the rate until the error is that rate over
+# wc. The linear loop takes over with the slewing velocity and crosses
+# zero. The rising output's driver was cut off, and its gate climbs back
+# its swing on a first-stage current that grows with the error after the
+# crossing, which takes sqrt(2 swing/(wc v)) at a velocity v. That output
+# keeps rising meanwhile and slows to rest, which puts v t/2 on one side,
+# a quarter of v t on the difference. From that peak the loop settles as
+# from a step.
+proc size::step_response {step jump rate wc p2 swing {lead 0.0}} {
+    set slew [effective_slew $rate]
+    set handover [expr {$slew / $wc}]
+    set response [dict create step $step jump $jump lead $lead wc $wc p2 $p2 slew $slew]
+    if {$step <= $handover} {
+        return [dict merge $response [dict create slewing 0 start $lead slewed $lead \
+            handover $step zero Inf peak Inf overshoot 0.0 recovery 0.0]]
+    }
+    set start [expr {$lead + $jump / (2.0 * $rate)}]
+    set slewed [expr {$start + ($step - $handover) / $slew}]
+    set crossing [two_pole_zero [expr {$handover / $step}] [expr {-$slew / $step}] $wc $p2]
+    set zero [expr {$slewed + $crossing}]
+    if {$crossing == Inf} {
+        set recovery 0.0
+        set overshoot 0.0
+    } else {
+        set recovery [expr {sqrt(2.0 * $swing / ($wc * $slew))}]
+        set overshoot [expr {$slew * $recovery / (4.0 * $step)}]
+    }
+    return [dict merge $response [dict create slewing 1 start $start slewed $slewed handover $handover \
+        zero $zero peak [expr {$zero + $recovery}] overshoot $overshoot recovery $recovery]]
+}
+
+# Normalised error of a step_response at a time from the rise of p2.
+proc size::step_error {response time} {
+    dict with response {}
+    if {$time <= $lead} {
+        return 1.0
+    }
+    if {!$slewing} {
+        return [two_pole_error [expr {$time - $lead}] $wc $p2]
+    }
+    if {$time < $start} {
+        return [expr {1.0 + $jump / $step * ($start - $time) / ($start - $lead)}]
+    }
+    if {$time < $slewed} {
+        return [expr {1.0 - $slew * ($time - $start) / $step}]
+    }
+    if {$time < $zero} {
+        return [expr {abs([two_pole_moving [expr {$time - $slewed}] [expr {$handover / $step}] \
+            [expr {-$slew / $step}] $wc $p2])}]
+    }
+    if {$time < $peak} {
+        set rest [expr {1.0 - ($time - $zero) / $recovery}]
+        return [expr {$overshoot * (1.0 - $rest * $rest)}]
+    }
+    return [expr {$overshoot * [two_pole_error [expr {$time - $peak}] $wc $p2]}]
+}
+
+# Slew time from the rise of p2 to the handover and the error in volts at
+# the end of the window.
+proc size::settle {response window} {
+    return [list [dict get $response slewed] [expr {[dict get $response step] * [step_error $response $window]}]]
 }
 
 # Phase margin in degrees with a nulling resistor: its zero is in the left
@@ -339,6 +477,7 @@ proc size::input_cap {kit corner kind size} {
 proc size::opamp_design {spec kit {delay 0.0}} {
     variable sizing_corner
     variable summing_cap
+    variable output_wiring
     variable comp_sides
     variable settle_margin
     variable sense_cap
@@ -373,9 +512,10 @@ proc size::opamp_design {spec kit {delay 0.0}} {
             continue
         }
         set plate [expr {$plate_cap * ($side + 0.28) ** 2}]
-        set travel [expr {$step + $input_step * [kick $cs $summing_cap $ci [expr {[dict get $spec cload] + $sense + $plate}]]}]
+        set load [expr {[dict get $spec cload] + $output_wiring + $sense + $plate}]
+        set jump [expr {$input_step * [kick $cs $summing_cap $ci $load]}]
         try {
-            set design [first_stage_for $spec $kit $cc $plate $sense $beta $cs $ci $step $travel $window $target $delay]
+            set design [first_stage_for $spec $kit $cc $plate $sense $beta $cs $ci $step $jump $window $target $delay]
         } trap {SIZE UNSETTLED} {} {
             continue
         }
@@ -403,16 +543,16 @@ proc size::mim_data {kit corner} {
 # Least tail current for one Cc, by bisection: settling improves with the
 # tail current at a fixed Cc, because gm1, the slew rate and (through the
 # second pole) the second stage all grow with it.
-proc size::first_stage_for {spec kit cc plate sense beta cs ci step travel window target {delay 0.0}} {
+proc size::first_stage_for {spec kit cc plate sense beta cs ci step jump window target {delay 0.0}} {
     variable tail_search
     lassign $tail_search low high
-    set design [stage_at $spec $kit $high $cc $plate $sense $beta $cs $ci $step $travel $window $delay]
+    set design [stage_at $spec $kit $high $cc $plate $sense $beta $cs $ci $step $jump $window $delay]
     if {[dict get $design error] > $target} {
         return -code error -errorcode {SIZE UNSETTLED} "does not settle at the largest tail current"
     }
     for {set round 0} {$round < 60} {incr round} {
         set middle [expr {sqrt($low * $high)}]
-        set trial [stage_at $spec $kit $middle $cc $plate $sense $beta $cs $ci $step $travel $window $delay]
+        set trial [stage_at $spec $kit $middle $cc $plate $sense $beta $cs $ci $step $jump $window $delay]
         if {[dict get $trial error] <= $target} {
             set high $middle
             set design $trial
@@ -427,7 +567,7 @@ proc size::first_stage_for {spec kit cc plate sense beta cs ci step travel windo
 }
 
 # The whole op-amp for one tail current and Cc, at the sizing corner.
-proc size::stage_at {spec kit tail cc plate sense beta cs ci step travel window {delay 0.0}} {
+proc size::stage_at {spec kit tail cc plate sense beta cs ci step jump window {delay 0.0}} {
     variable sizing_corner
     variable summing_cap
     variable output_wiring
@@ -467,10 +607,13 @@ proc size::stage_at {spec kit tail cc plate sense beta cs ci step travel window 
     set gm2 [gm_for_pole $pole $cc $c1 $c2]
     set second [expr {$gm2 / [dict get $driver gm_id]}]
     set p2 [second_pole $gm2 $cc $c1 $c2]
-    set rate [slew_rate $tail $cc $second [expr {$c2}]]
-    lassign [settle $travel [effective_slew $rate] $wc $p2 $window $delay] slewing error
+    set rate [slew_rate $tail $cc $second $c2]
+    set swing [cutoff_swing [group_table $kit $corner driver] [dict get $driver j]]
+    set response [step_response $step $jump $rate $wc $p2 $swing [expr {[dict get $spec delay] + $delay}]]
+    lassign [settle $response $window] slewing error
     return [dict create tail $tail cc $cc gm1 $gm1 gm2 $gm2 second $second wc $wc p2 $p2 \
         c1 $c1 c2 $c2 rate $rate slewing $slewing error [expr {$error / $step}] step $step \
+        swing $swing overshoot [dict get $response overshoot] \
         beta $beta sense $sense delay $delay core [expr {2.0 * $tail + 2.0 * $second}]]
 }
 
@@ -673,6 +816,7 @@ proc size::opamp_predict {spec kit sizes corner {delay 0.0}} {
     variable summing_cap
     variable output_wiring
     variable plate_cap
+    variable headroom
     set vdd [dict get $kit corner $corner vdd]
     lassign [mim_data $kit $corner] ca dw
     set tail [tail_current $sizes]
@@ -681,11 +825,25 @@ proc size::opamp_predict {spec kit sizes corner {delay 0.0}} {
     set out {}
 
     # gm and gds of each group at its current
+    # Each mirror's gds is read at its own drain voltage: the fold sinks and
+    # the top loads a saturation voltage and the headroom from their rail,
+    # the tail under the input pair's source and the output loads at vcm.
+    set level [vcmx $kit $sizes]
     foreach {group key current} [list input input $half ncas ncas $half pcas pcas $half \
             driver driver $second nmirror sink $tail pmirror top $half pmirror load $second pmirror tail $tail] {
-        set point [at_density [group_table $kit $corner $group] [expr {$current / [width_of [dict get $sizes $key]]}]]
+        set density [expr {$current / [width_of [dict get $sizes $key]]}]
+        set point [at_density [group_table $kit $corner $group] $density]
+        set gds_id [dict get $point gds_id]
+        if {$group in {nmirror pmirror}} {
+            set vds [dict get [list \
+                sink [expr {[saturation_voltage [dict get $point gm_id]] + $headroom}] \
+                top [expr {[saturation_voltage [dict get $point gm_id]] + $headroom}] \
+                tail [expr {$vdd - $level - [dict get $out vgs_input]}] \
+                load [expr {$vdd / 2.0}]] $key]
+            set gds_id [gds_at $kit $corner $group $density $vds]
+        }
         dict set out gm_$key [expr {[dict get $point gm_id] * $current}]
-        dict set out gds_$key [expr {[dict get $point gds_id] * $current}]
+        dict set out gds_$key [expr {$gds_id * $current}]
         dict set out vgs_$key [dict get $point vgs]
     }
     set gm1 [dict get $out gm_input]
@@ -717,10 +875,18 @@ proc size::opamp_predict {spec kit sizes corner {delay 0.0}} {
     lassign [dict get $spec swing] low high
     set input_step [expr {($high - $low) / 2.0 * $vdd}]
     set step [expr {[dict get $spec a1] * $input_step}]
-    set jump [kick $cs $summing_cap $ci [expr {[dict get $spec cload] + $sense + $plate}]]
-    set travel [expr {$step + $jump * $input_step}]
-    lassign [settle $travel [effective_slew $rate] $wc $p2 [dict get $spec settle_time] $delay] slewing error
+    set jump [kick $cs $summing_cap $ci [expr {[dict get $spec cload] + $output_wiring + $sense + $plate}]]
+    set swing [cutoff_swing [group_table $kit $corner driver] [expr {$second / [width_of [dict get $sizes driver]]}]]
+    set lead [expr {[dict get $spec delay] + $delay}]
+    set response [step_response $step [expr {$jump * $input_step}] $rate $wc $p2 $swing $lead]
+    lassign [settle $response [dict get $spec settle_time]] slewing error
     dict set out kick $jump
+    dict set out step_v $step
+    dict set out jump_v [expr {$jump * $input_step}]
+    dict set out lead_ns [expr {$lead * 1e9}]
+    dict set out cutoff_swing_v $swing
+    dict set out overshoot_pct [expr {100.0 * [dict get $response overshoot]}]
+    dict set out overshoot_peak_ns [expr {1e9 * [dict get $response peak]}]
     dict set out switch_delay_ns [expr {$delay * 1e9}]
     dict set out handover_fraction [expr {[effective_slew $rate] / $wc / $step}]
     dict set out loop_tau_ns [expr {1e9 / $wc}]
@@ -740,7 +906,8 @@ proc size::opamp_predict {spec kit sizes corner {delay 0.0}} {
     dict set out null_ohm $rz
     dict set out phase_margin_deg [phase_margin $wc $p2 $gm2 $rz $cc]
     dict set out slew_v_us [expr {$rate / 1e6}]
-    dict set out slew_ns [expr {$slewing * 1e9}]
+    dict set out handover_ns [expr {$slewing * 1e9}]
+    dict set out slew_ns [expr {($slewing - $delay) * 1e9}]
     dict set out settle_error_pct [expr {100.0 * $error / $step}]
     dict set out tail_ua [expr {$tail * 1e6}]
     dict set out second_ua [expr {$second * 1e6}]
@@ -756,8 +923,9 @@ proc size::opamp_predict {spec kit sizes corner {delay 0.0}} {
     return $out
 }
 
-# The slowest bias line to charge from its power-down level: the gate
-# capacitance on the line times its swing, over the current that drives it.
+# The slowest bias line to charge from its power-down level, by the current
+# that drives it. Until the line passes the threshold of the devices on it
+# they are off and only their overlap loads it; past it, their whole gate.
 proc size::bias_start {kit corner sizes figures} {
     variable ibias
     set lines {
@@ -767,12 +935,20 @@ proc size::bias_start {kit corner sizes figures} {
     set longest 0.0
     foreach {line members} $lines {
         lassign $members kind keys
-        set cap 0.0
+        set gate 0.0
+        set overlap 0.0
+        set threshold 0.0
         foreach key $keys {
-            set cap [expr {$cap + [input_cap $kit $corner $kind [dict get $sizes $key]]}]
+            set size [dict get $sizes $key]
+            set device [data $kit $corner $kind $size]
+            set gate [expr {$gate + [gate_cap $device $size]}]
+            set overlap [expr {$overlap + 2.0 * [overlap_cap $device $size]}]
+            set threshold [expr {max($threshold, [dict get $device vth])}]
         }
         set swing [expr {$line eq "nbias" ? [dict get $figures vgs_sink] : [dict get $figures vgs_tail]}]
-        set longest [expr {max($longest, $cap * $swing / $ibias)}]
+        set below [expr {min($swing, $threshold)}]
+        set charge [expr {$overlap * $below + $gate * ($swing - $below)}]
+        set longest [expr {max($longest, $charge / $ibias)}]
     }
     return $longest
 }
@@ -866,6 +1042,8 @@ proc size::opamp_report {kit sizes predicted design vcmx} {
         {slew_v_us           "slew rate, each output"           V/us 1}
         {kick                "output kick over the input step"  {} 1}
         {slew_ns             "slew time, full-scale step"       ns 1}
+        {handover_ns         "handover, from the rise of p2"    ns 1}
+        {overshoot_pct       "overshoot after slewing"          % 1}
         {settle_error_pct    "error at the fall of p2"          % 1}
         {noise_uv            "in-band noise, input-referred"    uV 1}
         {tail_ua             "tail current"                     uA 1}

@@ -5,6 +5,8 @@ source [file join [file dirname [file normalize [info script]]] switch.tcl]
 source [file join [file dirname [file normalize [info script]]] opamp.tcl]
 source [file join [file dirname [file normalize [info script]]] caps.tcl]
 source [file join [file dirname [file normalize [info script]]] stage.tcl]
+source [file join [file dirname [file normalize [info script]]] startup.tcl]
+source [file join [file dirname [file normalize [info script]]] standby.tcl]
 
 namespace eval size {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -425,7 +427,10 @@ proc size::run {kit_name outdir} {
     set predicted [dict merge $predicted [opamp_predict_all $spec $kit $amplifier $delays]]
     lappend limits {*}[opamp_limits $spec $kit $predicted]
     set predicted [dict merge $predicted $stage]
+    set predicted [dict merge $predicted [standby_predict $kit [dict create boot_switch $sizes opamp $amplifier logic $logic_fixed]]]
     lappend limits {*}[stage_limits $switches $stage]
+    set predicted [dict merge $predicted [startup_predict $spec $kit $amplifier $predicted]]
+    lappend limits {*}[startup_limits $spec $kit $predicted]
 
     set predicted [dict merge $predicted $caps]
     lappend limits {*}[caps_limits $spec $predicted]
@@ -446,7 +451,8 @@ proc size::run {kit_name outdir} {
         predicted.tcl [predicted_text $predicted] \
         size_report.txt [report_text $kit $spec $sizes $predicted $limits \
             [opamp_report $kit $amplifier $predicted $design $vcmx] \
-            [concat [caps_report $kit $array $predicted] [stage_report $kit $spec $switches $predicted]]]]
+            [concat [caps_report $kit $array $predicted] [stage_report $kit $spec $switches $predicted] \
+                [startup_report $kit $predicted]]]]
 }
 
 proc size::main {arguments} {

@@ -188,6 +188,23 @@ test characterise-4.2 {the kit holds every figure at every corner, device and wi
     set missing
 } {}
 
+test characterise-4.6 {the off-current table holds every corner, device and width, and the sizer's widths stay apart} {
+    set missing {}
+    foreach corner {tt ss_hot ff_cold ss_cold} {
+        foreach kind {nmos pmos} {
+            foreach width [dict get $characterise_kit leak_widths] {
+                foreach key {ioff ioff_half dibl} {
+                    if {![dict exists $characterise_kit leak $corner $kind w$width $key]
+                            || ![string is double -strict [dict get $characterise_kit leak $corner $kind w$width $key]]} {
+                        lappend missing "leak $corner $kind w$width $key"
+                    }
+                }
+            }
+        }
+    }
+    list $missing [dict get $characterise_kit widths] [dict get $characterise_kit leak_widths]
+} {{} {0.5 1 2 3} {0.5 1 2 3 4}}
+
 test characterise-4.3 {MIM figures match the kit's own area and edge parameters at each cap corner} {
     set result {}
     foreach corner {tt ss_hot ff_cold} ca {2.0e-15 2.23e-15 1.78e-15} dw {0.15 0.245 0.055} {
@@ -315,6 +332,12 @@ proc characterise_test::bench_result {} {
             }
         }
     }
+    foreach prefix {n p} scale {1.0 10.0} {
+        foreach tag {w0p5 w1 w2 w3 w4} width {0.5 1 2 3 4} {
+            dict set values ${prefix}_${tag}_off100_id [expr {2e-12 * $scale * $width}]
+            dict set values ${prefix}_${tag}_off50_id [expr {0.5e-12 * $scale * $width}]
+        }
+    }
     dict set values mim_10_c [expr {2e-15 * 10.15 ** 2}]
     dict set values mim_20_c [expr {2e-15 * 20.15 ** 2}]
     foreach well {nwell pwell} {
@@ -382,6 +405,39 @@ test characterise-7.4 {a saturation sweep without a column fails} -body {
     dict unset result saturation a_p_l0p5_low_gds
     characterise::extract $characterise_spec tt [dict get $characterise_corners tt] $result
 } -returnCodes error -result {tt saturation sweep lacks a_p_l0p5_low_gds}
+
+test characterise-7.6 {off current per width at VDD and half of it, and the slope of its logarithm between} {
+    set data [characterise::extract $characterise_spec tt [dict get $characterise_corners tt] [characterise_test::bench_result]]
+    set figures [dict get $data leak tt pmos w4]
+    list [characterise_test::near [dict get $figures ioff] 20e-12] [characterise_test::near [dict get $figures ioff_half] 5e-12] \
+        [characterise_test::near [dict get $figures dibl] [expr {log(4.0) / 0.9}]] \
+        [lsort [dict keys [dict get $data leak tt]]] [dict keys [dict get $data leak tt nmos]]
+} {1 1 1 {nmos pmos} {w0.5 w1 w2 w3 w4}}
+
+test characterise-7.7 {a device without off current fails} -body {
+    set result [characterise_test::bench_result]
+    dict set result values n_w4_off50_id 0.0
+    characterise::extract $characterise_spec tt [dict get $characterise_corners tt] $result
+} -returnCodes error -result {tt nmos w4 carries no off current}
+
+test characterise-7.8 {an off current the bench did not print fails} -body {
+    set result [characterise_test::bench_result]
+    dict unset result values p_w0p5_off100_id
+    characterise::extract $characterise_spec tt [dict get $characterise_corners tt] $result
+} -returnCodes error -result {the bench printed no value for p_w0p5_off100_id}
+
+test characterise-7.9 {the deck holds each off-current device at both drain voltages} {
+    set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    set ::env(PDK_ROOT) kit_root
+    set deck [characterise::deck $characterise_spec tt [dict get $characterise_corners tt]]
+    if {$saved eq ""} {
+        unset ::env(PDK_ROOT)
+    } else {
+        set ::env(PDK_ROOT) $saved
+    }
+    list [regexp -line {^vd_p_w4_off100 d_p_w4_off100 0 -1\.8$} $deck] [regexp -line {^vd_p_w4_off50 d_p_w4_off50 0 -0\.9$} $deck] \
+        [regexp -line {^x_n_w4_off50 d_n_w4_off50 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0\.15 nf=1$} $deck]
+} {1 1 1}
 
 test characterise-7.5 {the kit file's SATURATION section reads back as the extracted rows} {
     set corners [list tt [dict get $characterise_corners tt]]

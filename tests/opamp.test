@@ -60,7 +60,7 @@ proc opamp_test::vcmx_sizes {} {
 }
 
 # The whole op-amp at one tail current, at the sized design's Cc, with
-# the output's travel from its kick to a1 times the input step.
+# the output's kick over its load and wiring.
 proc opamp_test::stage {tail} {
     global opamp_spec opamp_kit opamp_design
     set side [dict get $opamp_design comp_side]
@@ -68,10 +68,10 @@ proc opamp_test::stage {tail} {
     set cs [size::sampling_cap $opamp_spec]
     set ci [size::integrating_cap $opamp_spec]
     set step [dict get $opamp_design step]
-    set load [expr {[dict get $opamp_spec cload] + [dict get $opamp_design sense] + $plate}]
-    set travel [expr {$step + $step / [dict get $opamp_spec a1] * [size::kick $cs $::size::summing_cap $ci $load]}]
+    set load [expr {[dict get $opamp_spec cload] + $::size::output_wiring + [dict get $opamp_design sense] + $plate}]
+    set jump [expr {$step / [dict get $opamp_spec a1] * [size::kick $cs $::size::summing_cap $ci $load]}]
     size::stage_at $opamp_spec $opamp_kit $tail [dict get $opamp_design cc] $plate [dict get $opamp_design sense] \
-        [dict get $opamp_design beta] $cs $ci $step $travel [dict get $opamp_spec settle_time]
+        [dict get $opamp_design beta] $cs $ci $step $jump [dict get $opamp_spec settle_time]
 }
 
 proc opamp_test::limit_value {rows name} {
@@ -300,23 +300,121 @@ test opamp-4.5 {two-pole error is 1 at and before the step} {
     list [size::two_pole_error 0.0 1.0 2.0] [size::two_pole_error -1e-9 1.0 2.0] [size::two_pole_error 0 0.8 5.0]
 } {1.0 1.0 1.0}
 
-test opamp-4.6 {settling without slewing: a step under SR/wc} {
-    # roots -1e7 and -4e7 (wc 8e6, p2 5e7), SR 4 V/us hands over at 0.5 V;
-    # 0.3 V left to the linear response over 200 ns
-    lassign [size::settle 0.3 4e6 8e6 5e7 200e-9] slewing error
-    list $slewing [opamp_test::near $error [expr {0.3 * (4.0 * exp(-2.0) - exp(-8.0)) / 3.0}]]
-} {0.0 1}
-
-test opamp-4.7 {settling with slewing: a step over SR/wc} {
-    # 0.9 V slews 0.4 V in 100 ns, then 0.5 V settles for the other 100 ns
-    lassign [size::settle 0.9 4e6 8e6 5e7 200e-9] slewing error
-    list [opamp_test::near $slewing 100e-9] [opamp_test::near $error [expr {0.5 * (4.0 * exp(-1.0) - exp(-4.0)) / 3.0}]]
+test opamp-4.6 {moving two-pole error, underdamped: exp(-t) cos t from 1 at velocity -1} {
+    # s^2 + 2 s + 2: wc 1, p2 2
+    list [opamp_test::near [size::two_pole_moving 1.0 1.0 -1.0 1.0 2.0] [expr {exp(-1.0) * cos(1.0)}]] \
+        [opamp_test::near [size::two_pole_moving 0.0 0.3 -1.0 1.0 2.0] 0.3]
 } {1 1}
 
-test opamp-4.8 {a window spent slewing leaves SR/wc} {
-    lassign [size::settle 2.0 4e6 8e6 5e7 200e-9] slewing error
-    list [opamp_test::near $slewing 375e-9] [opamp_test::near $error 0.5]
+test opamp-4.7 {moving two-pole error from rest is the step response} {
+    # roots -1 and -4 (wc 0.8, p2 5), and the double root at -2 (wc 1, p2 4)
+    list [opamp_test::near [size::two_pole_moving 1.0 1.0 0.0 0.8 5.0] [size::two_pole_error 1.0 0.8 5.0]] \
+        [opamp_test::near [size::two_pole_moving 0.5 1.0 0.0 1.0 4.0] [size::two_pole_error 0.5 1.0 4.0]]
 } {1 1}
+
+test opamp-4.8 {the zero crossing, underdamped, overdamped and critically damped} {
+    # exp(-t) cos t crosses at pi/2; roots -1, -4 from 1 at -8 cross at
+    # ln(7/4)/3; (1 - 2 t) exp(-2 t) crosses at 0.5
+    list [opamp_test::near [size::two_pole_zero 1.0 -1.0 1.0 2.0] [expr {acos(-1.0) / 2.0}]] \
+        [opamp_test::near [size::two_pole_zero 1.0 -8.0 0.8 5.0] [expr {log(7.0 / 4.0) / 3.0}]] \
+        [opamp_test::near [size::two_pole_zero 1.0 -4.0 1.0 4.0] 0.5] \
+        [expr {abs([size::two_pole_moving [size::two_pole_zero 1.0 -1.4 1.0 2.0] 1.0 -1.4 1.0 2.0]) < 1e-12}]
+} {1 1 1 1}
+
+test opamp-4.9 {an overdamped or critical loop that leaves slewing slowly never crosses} {
+    # from rest the roots -1, -4 and the double root stay positive
+    list [size::two_pole_zero 1.0 0.0 0.8 5.0] [size::two_pole_zero 1.0 -2.0 1.0 4.0] \
+        [opamp_test::near [size::two_pole_zero 1.0 -2.1 1.0 4.0] 10.0 1e-6]
+} {Inf Inf 1}
+
+test opamp-4.10 {the cut-off swing spans cutoff_decades of density in the table} {
+    set rows {{0.3 1e-9 26 0.1} {0.5 1e-7 20 0.1} {0.7 1e-5 10 0.1}}
+    set two [size::cutoff_swing $rows 1e-5]
+    opamp_test::with_choice cutoff_decades 1.0 {
+        set one [size::cutoff_swing $rows 1e-5]
+    }
+    list [opamp_test::near $two 0.2] [opamp_test::near $one 0.1]
+} {1 1}
+
+test opamp-4.11 {a cut-off under the table fails} -body {
+    size::cutoff_swing {{0.3 1e-9 26 0.1} {0.5 1e-7 20 0.1} {0.7 1e-5 10 0.1}} 0.99e-7
+} -returnCodes error -match glob -result {current density * A/um is outside the characterised table}
+
+test opamp-4.12 {a step just under SR/wc settles linearly from the lead, just over it slews} {
+    # share 0.5 of 4 V/us over wc 8e6 hands over at 0.25 V
+    opamp_test::with_choice slew_share 0.5 {
+        set under [size::step_response 0.2499 0.1 4e6 8e6 5e7 0.2 1e-9]
+        set over [size::step_response 0.2501 0.1 4e6 8e6 5e7 0.2 1e-9]
+    }
+    lassign [size::settle $under 201e-9] slewing error
+    list [dict get $under slewing] [opamp_test::near $slewing 1e-9] \
+        [opamp_test::near $error [expr {0.2499 * (4.0 * exp(-2.0) - exp(-8.0)) / 3.0}]] \
+        [dict get $over slewing] [opamp_test::near [dict get $over slewed] [expr {1e-9 + 0.1 / 8e6 + 0.0001 / 2e6}]]
+} {0 1 1 1 1}
+
+# A step of 0.75 V with a kick of 0.2 V at 4 V/us, share 0.5, wc 8e6 and
+# p2 1.6e7 (sigma and the damped frequency both 8e6), a lead of 2 ns and
+# a cut-off swing of 0.2 V.
+proc opamp_test::response {} {
+    opamp_test::with_choice slew_share 0.5 {
+        set response [size::step_response 0.75 0.2 4e6 8e6 1.6e7 0.2 2e-9]
+    }
+    return $response
+}
+
+test opamp-4.13 {the kick costs jump over twice the rate, then the step slews at the share} {
+    set response [opamp_test::response]
+    # 2 ns + 0.2 V / 8 V/us, then 0.5 V at 2 V/us
+    list [opamp_test::near [dict get $response start] 27e-9] [opamp_test::near [dict get $response slewed] 277e-9] \
+        [opamp_test::near [dict get $response handover] 0.25]
+} {1 1 1}
+
+test opamp-4.14 {the overshoot: the loop crosses zero, the driver climbs back its swing} {
+    set response [opamp_test::response]
+    # leaving at 1/3 with velocity -wc/3 gives exp(-s t) cos(s t), which
+    # crosses at pi/2 over 8e6; sqrt(2 x 0.2 / (8e6 x 2e6)) = 158.1 ns, and
+    # 2 V/us over that time, over four times the step
+    set recovery [expr {sqrt(0.4 / 1.6e13)}]
+    list [opamp_test::near [dict get $response zero] [expr {277e-9 + acos(-1.0) / 2.0 / 8e6}]] \
+        [opamp_test::near [dict get $response recovery] $recovery] \
+        [opamp_test::near [dict get $response overshoot] [expr {2e6 * $recovery / 3.0}]] \
+        [opamp_test::near [dict get $response peak] [expr {[dict get $response zero] + $recovery}]]
+} {1 1 1 1}
+
+test opamp-4.15 {the error through the response, each piece and its joins} {
+    set r [opamp_test::response]
+    set peak [dict get $r peak]
+    list [size::step_error $r 1e-9] \
+        [opamp_test::near [size::step_error $r 14.5e-9] [expr {1.0 + 0.2 / 0.75 / 2.0}]] \
+        [opamp_test::near [size::step_error $r 127e-9] [expr {1.0 - 2e6 * 100e-9 / 0.75}]] \
+        [opamp_test::near [size::step_error $r [expr {277e-9 - 1e-15}]] [expr {1.0 / 3.0}] 1e-6] \
+        [opamp_test::near [size::step_error $r [expr {277e-9 + 1e-15}]] [expr {1.0 / 3.0}] 1e-6] \
+        [expr {[size::step_error $r [dict get $r zero]] < 1e-9}] \
+        [opamp_test::near [size::step_error $r $peak] [dict get $r overshoot]] \
+        [opamp_test::near [size::step_error $r [expr {$peak + 100e-9}]] \
+            [expr {[dict get $r overshoot] * [size::two_pole_error 100e-9 8e6 1.6e7]}]]
+} {1.0 1 1 1 1 1 1 1}
+
+test opamp-4.16 {an overdamped loop that never crosses leaves no overshoot} {
+    # p2 at 8 wc: the slewing velocity is too slow to cross zero
+    opamp_test::with_choice slew_share 0.5 {
+        set response [size::step_response 0.75 0.2 4e6 8e6 6.4e7 0.2 2e-9]
+    }
+    list [dict get $response zero] [dict get $response overshoot] \
+        [opamp_test::near [size::step_error $response 400e-9] \
+            [size::two_pole_moving 123e-9 [expr {1.0 / 3.0}] [expr {-2e6 / 0.75}] 8e6 6.4e7]]
+} {Inf 0.0 1}
+
+test opamp-4.17 {settle gives the handover instant and the error in volts at the window} {
+    set response [opamp_test::response]
+    set window 600e-9
+    lassign [size::settle $response $window] slewing error
+    list [opamp_test::near $slewing 277e-9] [opamp_test::near $error [expr {0.75 * [size::step_error $response $window]}]]
+} {1 1}
+
+test opamp-4.18 {the step study's share: 0.65 of the rate} {
+    opamp_test::near [size::effective_slew 4e6] 2.6e6
+} 1
 
 # NOISE
 test opamp-5.1 {op-amp noise from 2 kT gamma F beta / Cc} {
@@ -386,7 +484,7 @@ test opamp-6.9 {the load cut drops cut_drop at the second stage's current} {
 
 test opamp-6.7 {bias start is the slower line, whichever it is} {
     # nbias: six NMOS gates of 1 fF; vbp: five PMOS gates of 2 fF
-    set kit {widths {1} nmos {tt {w1 {cox 1e-15 cov 0}}} pmos {tt {w1 {cox 2e-15 cov 0}}}}
+    set kit {widths {1} nmos {tt {w1 {cox 1e-15 cov 0 vth 0}}} pmos {tt {w1 {cox 2e-15 cov 0 vth 0}}}}
     set sizes {}
     foreach key {bias_diode vbp_sink vbpc_sink top_sink sink vbp_diode vbnc_source tail load} {
         dict set sizes $key {w 1.0 l 1.0 nf 1}
@@ -395,6 +493,19 @@ test opamp-6.7 {bias start is the slower line, whichever it is} {
     list [opamp_test::near [size::bias_start $kit tt $sizes {vgs_sink 0.5 vgs_tail 0.8}] [expr {10e-15 * 0.8 / $i}]] \
         [opamp_test::near [size::bias_start $kit tt $sizes {vgs_sink 2.0 vgs_tail 0.8}] [expr {6e-15 * 2.0 / $i}]]
 } {1 1}
+
+test opamp-6.10 {below the threshold a bias line carries only the overlap of its gates} {
+    # vbp: five PMOS gates of 2 fF with 0.1 fF overlap each side, threshold
+    # 0.5 V of a 0.8 V swing; nbias carries nothing
+    set kit {widths {1} nmos {tt {w1 {cox 0 cov 0 vth 0}}} pmos {tt {w1 {cox 1.8e-15 cov 0.1e-15 vth 0.5}}}}
+    set sizes {}
+    foreach key {bias_diode vbp_sink vbpc_sink top_sink sink vbp_diode vbnc_source tail load} {
+        dict set sizes $key {w 1.0 l 1.0 nf 1}
+    }
+    set i $size::ibias
+    opamp_test::near [size::bias_start $kit tt $sizes {vgs_sink 0.5 vgs_tail 0.8}] \
+        [expr {(5 * 0.2e-15 * 0.5 + 5 * 2e-15 * 0.3) / $i}]
+} 1
 
 test opamp-6.8 {the bench load is cload, the output wiring and Ci in series with Cs and Cp} {
     set spec {temp_range {-40 26.85} osr 100 noise_budget 1e-5 noise_floor 2 a1 0.5 cload 1e-12}
@@ -702,5 +813,20 @@ test opamp-11.7 {a kit without MIM data at tt fails the design with the kit's me
     dict unset kit mim tt
     size::opamp_design $opamp_spec $kit
 } -returnCodes error -result {kit has no MIM data at tt}
+
+test opamp-11.1 {a mirror's gds is read between the 0.25 V and VDD/2 columns at its own drain voltage} {
+    # gds/Id 0.2 at 0.25 V and 0.05 at 0.9 V; at 0.575 V it is halfway, 0.125
+    set kit [opamp_test::table_kit tt nmos 2.0 {{0.5 1e-7 10 0.2 1e-7 10 0.05} {0.8 1e-5 5 0.2 1e-5 5 0.05}}]
+    dict set kit corner tt vdd 1.8
+    list [opamp_test::near [size::gds_at $kit tt nmirror 1e-6 0.575] 0.125] \
+        [opamp_test::near [size::gds_at $kit tt nmirror 1e-6 0.25] 0.2] \
+        [opamp_test::near [size::gds_at $kit tt nmirror 1e-6 0.9] 0.05]
+} {1 1 1}
+
+test opamp-11.2 {a density outside the tables fails rather than reading a column's end} -body {
+    set kit [opamp_test::table_kit tt nmos 2.0 {{0.5 1e-7 10 0.2 1e-7 10 0.05} {0.8 1e-5 5 0.2 1e-5 5 0.05}}]
+    dict set kit corner tt vdd 1.8
+    size::gds_at $kit tt nmirror 1e-3 0.5
+} -returnCodes error -result {current density 1e-3 A/um is outside the characterised table}
 
 cleanupTests

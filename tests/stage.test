@@ -137,11 +137,13 @@ test stage-4.5 {slewing and switches that fill the window fail} -body {
     size::settling_budget 195e-9 190e-9 5.001e-9 13.5e-9
 } -returnCodes error -result {slewing and the switches take 195.001 ns of a 195.0 ns window}
 
-test stage-4.6 {the switches' delay moves the linear response later} -body {
-    lassign [size::settle 0.5 10e6 70e6 190e6 195e-9 0.0] slew_a error_a
-    lassign [size::settle 0.5 10e6 70e6 190e6 195e-9 2e-9] slew_b error_b
-    list [expr {$slew_a == $slew_b}] [expr {$error_b > $error_a}] \
-        [stage_test::near $error_b [expr {($slew_a > 0 ? 10e6 / 70e6 : 0.5) * [size::two_pole_error [expr {195e-9 - $slew_a - 2e-9}] 70e6 190e6]}] 1e-12]
+test stage-4.6 {the switches' delay moves the whole response later} -body {
+    set early [size::step_response 0.5 0.0 10e6 70e6 190e6 0.2 0.0]
+    set late [size::step_response 0.5 0.0 10e6 70e6 190e6 0.2 2e-9]
+    lassign [size::settle $early 195e-9] slew_a error_a
+    lassign [size::settle $late 195e-9] slew_b error_b
+    list [stage_test::near [expr {$slew_b - $slew_a}] 2e-9 1e-6] [expr {$error_b > $error_a}] \
+        [stage_test::near [size::step_error $late 150e-9] [size::step_error $early 148e-9] 1e-9]
 } -result {1 1 1}
 
 # NETLIST OF THE NEW CELLS

@@ -1212,3 +1212,126 @@ dict set kit pwell ss_cold ca     4.1297e-16   ;# F/um^2, zero bias
 dict set kit pwell ss_cold cp     4.2899e-16   ;# F/um, zero bias
 dict set kit pwell ss_cold ca_vdd 2.7977e-16   ;# F/um^2, reversed by VDD
 dict set kit pwell ss_cold cp_vdd 3.2008e-16   ;# F/um, reversed by VDD
+
+# OFF CURRENT
+dict set kit leak_widths {0.5 1 2 3 4}
+dict set kit leak tt      nmos w0.5  ioff      3.7562e-12   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak tt      nmos w0.5  ioff_half 1.8723e-12   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak tt      nmos w0.5  dibl      0.77358      ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak tt      nmos w1    ioff      2.0462e-12   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak tt      nmos w1    ioff_half 1.0033e-12   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak tt      nmos w1    dibl      0.79193      ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak tt      nmos w2    ioff      1.41e-12     ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak tt      nmos w2    ioff_half 6.591e-13    ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak tt      nmos w2    dibl      0.84495      ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak tt      nmos w3    ioff      1.2377e-12   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak tt      nmos w3    ioff_half 5.6149e-13   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak tt      nmos w3    dibl      0.87822      ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak tt      nmos w4    ioff      1.3971e-12   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak tt      nmos w4    ioff_half 5.6727e-13   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak tt      nmos w4    dibl      1.0015       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_hot  nmos w0.5  ioff      3.8753e-12   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_hot  nmos w0.5  ioff_half 1.9183e-12   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_hot  nmos w0.5  dibl      0.8681       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_hot  nmos w1    ioff      2.5328e-12   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_hot  nmos w1    ioff_half 1.2474e-12   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_hot  nmos w1    dibl      0.87441      ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_hot  nmos w2    ioff      4.0885e-12   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_hot  nmos w2    ioff_half 1.9512e-12   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_hot  nmos w2    dibl      0.91323      ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_hot  nmos w3    ioff      5.1871e-12   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_hot  nmos w3    ioff_half 2.4626e-12   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_hot  nmos w3    dibl      0.91969      ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_hot  nmos w4    ioff      7.4767e-12   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_hot  nmos w4    ioff_half 3.3979e-12   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_hot  nmos w4    dibl      0.97363      ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ff_cold nmos w0.5  ioff      3.9815e-12   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ff_cold nmos w0.5  ioff_half 2.0005e-12   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ff_cold nmos w0.5  dibl      0.69524      ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ff_cold nmos w1    ioff      2.0025e-12   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ff_cold nmos w1    ioff_half 1.0038e-12   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ff_cold nmos w1    dibl      0.69754      ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ff_cold nmos w2    ioff      1.0073e-12   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ff_cold nmos w2    ioff_half 5.0413e-13   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ff_cold nmos w2    dibl      0.69919      ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ff_cold nmos w3    ioff      6.7574e-13   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ff_cold nmos w3    ioff_half 3.3757e-13   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ff_cold nmos w3    dibl      0.70104      ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ff_cold nmos w4    ioff      5.22e-13     ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ff_cold nmos w4    ioff_half 2.5632e-13   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ff_cold nmos w4    dibl      0.71844      ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_cold nmos w0.5  ioff      3.26e-12     ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_cold nmos w0.5  ioff_half 1.64e-12     ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_cold nmos w0.5  dibl      0.84819      ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_cold nmos w1    ioff      1.63e-12     ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_cold nmos w1    ioff_half 8.2001e-13   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_cold nmos w1    dibl      0.84819      ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_cold nmos w2    ioff      8.1515e-13   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_cold nmos w2    ioff_half 4.1005e-13   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_cold nmos w2    dibl      0.84826      ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_cold nmos w3    ioff      5.4358e-13   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_cold nmos w3    ioff_half 2.7342e-13   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_cold nmos w3    dibl      0.84834      ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_cold nmos w4    ioff      4.0805e-13   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_cold nmos w4    ioff_half 2.0518e-13   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_cold nmos w4    dibl      0.84877      ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak tt      pmos w0.5  ioff      9.0821e-11   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak tt      pmos w0.5  ioff_half 2.3849e-11   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak tt      pmos w0.5  dibl      1.4857       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak tt      pmos w1    ioff      3.1992e-10   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak tt      pmos w1    ioff_half 3.3859e-11   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak tt      pmos w1    dibl      2.4954       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak tt      pmos w2    ioff      2.1231e-10   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak tt      pmos w2    ioff_half 1.9049e-11   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak tt      pmos w2    dibl      2.6789       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak tt      pmos w3    ioff      1.8161e-10   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak tt      pmos w3    ioff_half 1.5364e-11   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak tt      pmos w3    dibl      2.7442       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak tt      pmos w4    ioff      1.1394e-10   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak tt      pmos w4    ioff_half 1.0184e-11   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak tt      pmos w4    dibl      2.6832       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_hot  pmos w0.5  ioff      3.3681e-10   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_hot  pmos w0.5  ioff_half 1.4929e-10   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_hot  pmos w0.5  dibl      1.0044       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_hot  pmos w1    ioff      8.6301e-10   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_hot  pmos w1    ioff_half 2.2092e-10   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_hot  pmos w1    dibl      1.6823       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_hot  pmos w2    ioff      4.546e-10    ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_hot  pmos w2    ioff_half 1.0623e-10   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_hot  pmos w2    dibl      1.7948       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_hot  pmos w3    ioff      3.6506e-10   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_hot  pmos w3    ioff_half 8.2695e-11   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_hot  pmos w3    dibl      1.8332       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_hot  pmos w4    ioff      2.289e-10    ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_hot  pmos w4    ioff_half 5.6765e-11   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_hot  pmos w4    dibl      1.7214       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ff_cold pmos w0.5  ioff      1.7465e-11   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ff_cold pmos w0.5  ioff_half 2.601e-12    ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ff_cold pmos w0.5  dibl      1.9235       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ff_cold pmos w1    ioff      6.6316e-11   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ff_cold pmos w1    ioff_half 2.2126e-12   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ff_cold pmos w1    dibl      3.4346       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ff_cold pmos w2    ioff      5.636e-11    ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ff_cold pmos w2    ioff_half 1.3992e-12   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ff_cold pmos w2    dibl      3.7332       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ff_cold pmos w3    ioff      5.1639e-11   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ff_cold pmos w3    ioff_half 1.1184e-12   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ff_cold pmos w3    dibl      3.8711       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ff_cold pmos w4    ioff      3.2711e-11   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ff_cold pmos w4    ioff_half 7.3903e-13   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ff_cold pmos w4    dibl      3.8284       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_cold pmos w0.5  ioff      4.2544e-12   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_cold pmos w0.5  ioff_half 1.6411e-12   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_cold pmos w0.5  dibl      1.176        ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_cold pmos w1    ioff      1.8831e-12   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_cold pmos w1    ioff_half 8.2099e-13   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_cold pmos w1    dibl      1.0249       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_cold pmos w2    ioff      9.6304e-13   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_cold pmos w2    ioff_half 4.1029e-13   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_cold pmos w2    dibl      1.0534       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_cold pmos w3    ioff      6.6219e-13   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_cold pmos w3    ioff_half 2.7353e-13   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_cold pmos w3    dibl      1.0915       ;# 1/V, slope of ln(ioff) against |Vds| between the two
+dict set kit leak ss_cold pmos w4    ioff      4.6991e-13   ;# A/um, Vgs 0 and |Vds| = VDD
+dict set kit leak ss_cold pmos w4    ioff_half 2.0511e-13   ;# A/um, Vgs 0 and |Vds| = VDD/2
+dict set kit leak ss_cold pmos w4    dibl      1.0235       ;# 1/V, slope of ln(ioff) against |Vds| between the two

@@ -7,3 +7,6 @@ dict set predicted opamp_tail_ua_ss_hot  11.2294
 dict set predicted opamp_second_ua_ss_hot 41.7582
 dict set predicted opamp_supply_ua_ss_hot 133.31
 dict set predicted opamp_handover_fraction_tt 0.0502
+dict set predicted opamp_gm_input_tt     0.000157971
+dict set predicted opamp_gm_input_ss_hot 0.000138649
+dict set predicted opamp_gm_input_ff_cold 0.000194879

@@ -14,7 +14,9 @@ The schematic netlist is a crossing of its own, transistors against no routing a
 
 ## Bootstrapped switch
 
-The ron bench on boot_switch, from `signoff sim signoff/crossings_sky130.toml ron` and the same command with `--schematic`, on the tree of commit 70ad1f6 with the sizes in doc/boot_switch.md. Every figure meets its row.
+The ron bench on boot_switch, from `signoff sim signoff/crossings_sky130.toml ron` and the same command with `--schematic`, on a clean tree of commit 0851db2 after `make`, with the sizes of the switch note (Bootstrapped sampling switch, "Sizing"). Every figure meets its row.
+
+The tables were first made at commit 70ad1f6. The boot_switch netlist, its GDS and the ron deck that `make` writes at 0851db2 are byte for byte those of 70ad1f6, and every figure below is the one printed then.
 
 Extracted netlist:
 
@@ -40,7 +42,7 @@ Schematic netlist:
 | ff_caps_high | 59.4 | 0.53 | 1.036 | 0.15 | 0.137 |
 | limit | 200 | 15 | 1.1 | | |
 
-The slow, cold crossings give the highest stress, 1.069 VDD extracted and 1.068 on the schematic, on the turn-on edge at vin = 0, with a margin of 3 % to the limit.
+The slow, cold crossings give the highest stress, 1.069 VDD extracted and 1.068 on the schematic, on the turn-on edge at vin = 0, with a margin of 3 % to the limit. The highest Ron is at ss_caps_low, 147.8 ohm extracted against 200.
 
 ### Routing against transistors
 
@@ -57,6 +59,8 @@ The first cell (commit 5f2ab55) met every row on its extracted netlist but not o
 | ss_cold_caps_high | 1.215 | 1.068 | 1.069 |
 | ff_caps_high | 1.347 | 1.036 | 1.043 |
 | limit | 1.1 | 1.1 | 1.1 |
+
+At 0851db2 tt and the five crossings gave the same stress as at 70ad1f6 on both views. ss_hot and ff_cold are not in the crossings file and were not run again.
 
 ## Op-amp
 
@@ -95,19 +99,21 @@ The stage issue resized the op-amp (doc/opamp.md). `signoff sim signoff/crossing
 
 ## Capacitor array
 
-The caps bench on cap_array, from `signoff sim signoff/crossings_sky130.toml caps` and the same command with `--schematic`, on the tree of commit 4e4fcae with the pattern in doc/cap_array.md. The MIM model has no temperature or supply term, so each figure follows the capacitor corner alone, and Cs/Ci stays within 0.04 % of 67/78 everywhere.
+The caps bench on cap_array, from `signoff sim signoff/crossings_sky130.toml caps` and the same command with `--schematic`, on a clean tree of commit 0851db2 after `make`. The array has the pattern, the separate Cs top plates (topp, topn) and the shielded tracks of the capacitor array note (Capacitor array, "Layout"). The bench holds the top plates at vcmx with the summing nodes and takes each capacitance from the currents into both nets of its half. Every figure meets its row.
 
-| crossing | Cs/Ci p, extracted | Cs/Ci n, extracted | Cs p, extracted (fF) | Ci p, extracted (fF) | Cs/Ci, schematic |
-|---|---|---|---|---|---|
-| tt, for reference | 0.85917 | 0.85929 | 3640.1 | 4236.8 | 0.85897 |
-| ss_cold | 0.85917 | 0.85929 | 3640.1 | 4236.8 | 0.85897 |
-| ff_hot_low | 0.85917 | 0.85929 | 3640.1 | 4236.8 | 0.85897 |
-| ss_caps_low | 0.85920 | 0.85935 | 3144.0 | 3659.2 | 0.85898 |
-| ss_cold_caps_high | 0.85914 | 0.85925 | 4185.2 | 4871.4 | 0.85897 |
-| ff_caps_high | 0.85914 | 0.85925 | 4185.2 | 4871.4 | 0.85897 |
-| limit | 0.854407 to 0.862993 | 0.854407 to 0.862993 | | | |
+| crossing | Cs/Ci p, extracted | Cs/Ci n, extracted | Cs p, extracted (fF) | Ci p, extracted (fF) | Cs n, extracted (fF) | Ci n, extracted (fF) | Cs/Ci, schematic |
+|---|---|---|---|---|---|---|---|
+| tt, for reference | 0.85912 | 0.85861 | 3655.7 | 4255.1 | 3660.2 | 4262.9 | 0.85897 |
+| ss_cold | 0.85912 | 0.85861 | 3655.7 | 4255.1 | 3660.2 | 4262.9 | 0.85897 |
+| ff_hot_low | 0.85912 | 0.85861 | 3655.7 | 4255.1 | 3660.2 | 4262.9 | 0.85897 |
+| ss_caps_low | 0.85914 | 0.85855 | 3159.5 | 3677.5 | 3164.1 | 3685.3 | 0.85898 |
+| ss_cold_caps_high | 0.85910 | 0.85866 | 4200.7 | 4889.7 | 4205.3 | 4897.5 | 0.85897 |
+| ff_caps_high | 0.85910 | 0.85866 | 4200.7 | 4889.7 | 4205.3 | 4897.5 | 0.85897 |
+| limit | 0.854407 to 0.862993 | 0.854407 to 0.862993 | | | | | |
 
-The stage is not built yet, and its crossings stand in signoff/pending.
+The MIM model has no temperature or supply term, so each figure follows the capacitor corner alone. ss_caps_low repeats the ff_cold figures of the capacitor array note (Capacitor array, "Results") and the two high crossings those of ss_hot. The schematic halves are equal and stay at 67/78.
+
+The two halves have moved apart since commit 4e4fcae, when both plates of every unit sat on the summing node and both halves lay 0.019 to 0.044 % above 67/78. The p half now lies 0.014 to 0.019 % above it and the n half 0.037 to 0.049 % below it. The n half has no Cs stub to match its Ci stub, the likely cause named in the same note. The n half at ss_caps_low is furthest from 67/78 (0.85855, −0.049 %), and the p half at ss_caps_low is nearest a limit, 0.0039 under 0.862993. Cs and Ci of the p half at tt are 16 and 18 fF above the figures of 4e4fcae, and those of the n half are about 5 and 8 fF above the p half.
 
 ## Stage
 

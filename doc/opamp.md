@@ -115,6 +115,31 @@ With these the tail carries 19.1 uA, each second stage 50.8 uA and the op-amp 16
 | null | 1.46 | 0.15 | 1 |
 | comp_cap | 20.0 x 20.0 | | 812 fF at tt |
 
+### Step response, gain and refresh, revised with the start-up work
+
+The hand bench holds every hand figure to ngspice within 25 % at tt (doc/stage.md, "Hand bench"). Its first run, on the sizing above, read the slew time 70 % and ln(step/error) 40 % off, and the DC gain 66 % off. A study of the extracted settle transient at tt, ss_hot and ff_cold (scratch copies of the settle deck with the outputs, o1 and the branch currents written out) showed where the step model departed:
+
+| part of the model | model before | extracted stage |
+|---|---|---|
+| kick | 0.52 of the input step, the output wiring left out of the divider, recovered at half the slew rate | about 0.28, and the side kicked upward is pulled back by its own driver at once |
+| slewing | 0.5 of slew_rate | 0.66, 0.65 and 0.69 of slew_rate at tt, ss_hot and ff_cold |
+| handover | the loop starts from rest at SR/wc | the output keeps its velocity and crosses zero |
+| after the crossing | no overshoot | 9.8, 11.0 and 10.6 %, peaking 103 to 110 ns after p2 rises |
+
+The slewing is slower than slew_rate because nbias sags by 50 to 60 mV on every p2, a p2 with zero input included, so the fold sinks drop from 18.9 to 11.4 uA, and the CMFB cuts the top loads from 11.8 to 6.0 uA as the output common mode dips. The overshoot comes from the rising output's driver, which is cut off at the end of the slew (49 to 0.6 uA at tt) and takes time to come back while that output keeps rising.
+
+size/opamp.tcl now models the step as follows:
+
+- The kick comes when S3 moves the Cs bottom plate, p2d's delay and the switches' RC after p2, with the output wiring in the divider (0.405 of the input step at tt), and costs jump/(2·SR).
+- Both outputs slew at slew_share = 0.65 of slew_rate, the share measured at the sizing corner, until the error is the slew rate over wc.
+- The two-pole loop takes over with the slewing velocity and crosses zero. The driver's gate climbs back its swing from two decades under its operating density (read from the kit's table) on a first-stage current that grows with the error, which takes t = sqrt(2·swing/(wc·v)), and the overshoot on the difference is v·t/4. From that peak the loop settles as from a step.
+
+The target stays a third of the specification's 0.1 %, now as margin. With the model the op-amp grows from 169.5 to 175.4 uA by hand (tail 19.8 uA, each second stage 53.0 uA), and Cc stays at 20 x 20 um, which the noise budget sets. Against the extracted settle transient on this sizing (the same scratch decks) the slew time is 61.0 against 64.2 ns at tt, 56.3 against 60.4 ns at ss_hot and 69.3 against 68.2 ns at ff_cold, and ln(step/error) where ngspice's error is 1 % is 3.67 against 4.61, 3.65 against 4.61 and 3.93 against 4.61. At the fall of p2 the model is about 8 times pessimistic at ss_hot (0.033 against 0.0040 %).
+
+The DC gain of the hand model read every mirror's gds at |Vds| = 0.25 V. In the stage the output loads sit at vcm, where ngspice gives 0.85 uS against 14.4 uS by hand. Each mirror's gds is now read at its own drain voltage, between the tables' 0.25 V and VDD/2 columns: the fold sinks and top loads a saturation voltage and the headroom from their rail, the tail under the input pair's source and the output loads at vcm. The hand gain at tt rises from 97.6 to 107.5 dB, and no size moves.
+
+The CMFB refresh capacitor was a quarter of the sense capacitor. The refresh keeps Csense/(Csense + Crefresh) of the common mode's error each cycle, and after the preset it must remove what its switches and the clock wiring inject into the sense capacitors, which put the settled output common mode 105 mV above vcm in the extracted stage at tt. At 0.8 a cycle that took the startup_cm row to 14 and 15 cycles (design review, case SU1). The refresh capacitor is now twice the sense capacitor, 9.86 x 9.86 um, and keeps 0.33 of the error a cycle.
+
 The Results below are from the earlier sizing. The signoff run of commit 10be2c7 gives a gain of 91.2, 91.1 and 89.7 dB at tt, ss_hot and ff_cold after extraction, 170.1 uA into vdd and ibias at tt in the openloop bench, an output common mode 75 mV over vcm at tt, and the deadstart row at 7.8, 9.0 and 7.2 %. The offset runs from 0.0013 to 5.09 mV over 29 seeds, one over the stretch row's 5 mV, and seed 8 stops with a time step too small on the −setpoint ramp, so signoff prints that row as not measured. signoff/pending cannot hold it, because its lock takes only the locked rows. An intermediate sizing that gave the op-amp 0.7 of the noise budget's power (commit 0535617) needed 161.8 uA by hand, settled better at every crossing and ran every seed, but it loosened the sizer's own noise target from 17.7 to 20.9 uV, and was not kept.
 
 Sizes of the earlier sizing (make at commit 6c7adab, build/sky130/size_report.txt):

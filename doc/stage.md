@@ -123,3 +123,67 @@ The hand active current is the op-amp's 169.5 uA and 0.29 uA for each of the fou
 - The settle row misses at the slow, cold crossings, 1.10 % at ss, −40 C and 2.08 % with the capacitors high, because the op-amp's nulling device is far too resistive there (doc/crossings.md, design review case ST12). It stands in signoff/pending.
 - The startup, thd, noise and hand benches come with the start-up issue (signoff/pending).
 - The summing nodes of the two halves couple by 0.78 pF in the array, which lowers the feedback factor from 0.517 to 0.434 and raised the op-amp's Cc for noise.
+
+## Hand bench
+
+The hand bench sets every hand figure of the size report against ngspice on the extracted stage at tt (design review DR3). signoff runs checks/hand.tcl as the bench's command. It reads the hand figures from build/sky130/predicted.tcl, runs three transients and one DC sweep, and prints for each row its error against ngspice in percent, 100·|hand − ngspice|/|ngspice|, and the largest as max_error_pct. A figure that ngspice does not print, or prints as no finite number, stops the command with an error, and so does any ngspice error. The extracted netlist renumbers its devices, so each device is found by its model, gate and channel nets, as in the deadstart bench. Inner nets are reached by their flat names (xdut.sump, xdut.xamp_ctl).
+
+| run | deck | rows |
+|---|---|---|
+| settle | the settle bench | gm of each op-amp group, slew time, ln(step/error), active current |
+| clocked | its own: vcm steps by 50 mV in period 8, then one sample with vinp at VDD and vinn at 0 | CMFB refresh contraction, Ron, Vgs_boot and the Cb charge time constant of S1 |
+| gain | its own: operating points with p2 and p2d high and p1 and p1d low | DC gain |
+| standby | the standby bench | current of every standby path |
+
+The choices made in the comparison:
+
+- A group's gm is the mean of its devices, each summed over its fingers and averaged over the clock period before the step.
+- The DC gain is compared as a ratio, not in dB as the gain row reads it, because 25 % of a figure in dB would pass a gain 13 times off. The gain run drives the summing nodes, which are the op-amp's inputs, from the bench at vcmx plus and minus half of a differential drive, and a servo sets that drive so that the differential output meets its set-point. A second servo holds the output common mode at vcm through the CMFB's control node, as ctl = nbias + 10·(output common mode − vcm). The last preset latch is held at vdd, because static clocks leave the latches floating, and the solver starts from outputs at vcm, because the op-amp also has an operating point with every branch off (review after the op-amp, case R3.1). The gain is the change of the output over the change of the input between the set-points of ±0.1 V, and the run also prints it between ±0.05 V. The settle transient cannot give this figure, because the op-amp's input moves by about 4 uV there, under its resolution at reltol 1e-4.
+- The slew time runs from the rise of p2 to the first fall of ngspice's error to the size report's handover fraction (19.5 % of the step). It is held to the size report's handover instant, which counts p2d's delay, the switches' RC and the kick. The first fall is taken, because an overshoot that climbs past the fraction would fall through it again after the slewing has ended.
+- ln(step/error) is taken where the settle deck's error last falls to 1 % of the step, so ngspice's figure is ln 100. That instant lies furthest from the slewing and from the overshoot's peak and still carries 9 mV of differential output. The hand error there is size::step_error on the size report's step response, rebuilt by size::step_response from the report's figures at tt (step, kick, slew rate, 1/wc, p2, the driver's cut-off swing and the lead), so the bench and the sizer use one model.
+- The refresh contraction is the ratio of successive changes of the output common mode, read at the end of p2, so it does not depend on the level that the common mode settles to.
+- Ron is the drop across S1 over a current of 100 uA drawn through it late in the sample's p1d, about 10 mV as in the ron bench. The current is drawn out of botp, whose input is at VDD, and pushed into botn, whose input is at 0, so both plates stay between the rails. The bench first read 1/gds of main's fingers at Vds near zero, which came out about 15 % under the drop over the current (a 3 um finger at tt, in a scratch operating point), so that row judged the method as much as the hand model, and it was dropped.
+- The hand active current is the op-amp's supply and the refill of the four bootstrapped switches' boosted nodes.
+- Standby paths under 10 pA in both the hand model and ngspice are printed and not judged. This is a hundred times ngspice's abstol, and the hand model takes the clocks low.
+
+The standby hand model is size/standby.tcl. With en low every bias line, clock gate and latch sits at a rail, so each path from vdd or ibias to vss runs through devices that are off. The model lists these paths by device and solves each stack in weak inversion, with the body effect of each device's source and the drain-induced barrier lowering of each device's drain. Minimum-length devices take the kit's off-current table at the nearest of its finger widths, 0.5 to 4 um. The table holds the off current at |Vds| = VDD and VDD/2 and the slope of its logarithm between the two, 2.5 to 2.7 /V for PMOS fingers of 1 to 4 um at tt and 0.8 to 1.0 /V for NMOS. size/characterise.tcl writes it apart from the device tables, whose widths of 0.5 to 3 um the sizer's nearest-width lookup keeps, so the sizes do not move. Longer devices take the saturation tables. Without barrier lowering two equal devices in series draw half of what one alone draws (tests/standby.test), where summing both would count the current four times over. With it the lower device sees only the middle node across it, and the stack draws far less.
+
+Figures from `taskset -c 5-7 signoff sim` of the bench at tt on the extracted stage, on the working tree of commit 0851db2 and the layout of that tree's `make`, with the predictions of `tclsh size/size.tcl sky130` in a scratch folder, because build/sky130/predicted.tcl was made before the kit's off-current table and the step response's figures. That sizes.tcl is the same as build/sky130's.
+
+| row | hand | ngspice | error (%) |
+|---|---|---|---|
+| gm, input (uS) | 158.0 | 156.3 | 1.1 |
+| gm, ncas (uS) | 156.7 | 178.0 | 11.9 |
+| gm, pcas (uS) | 158.8 | 196.6 | 19.2 |
+| gm, driver (uS) | 837.9 | 763.6 | 9.7 |
+| gm, sink (uS) | 184.8 | 195.0 | 5.2 |
+| gm, top (uS) | 89.5 | 98.7 | 9.2 |
+| gm, load (uS) | 478.7 | 468.7 | 2.1 |
+| gm, tail (uS) | 179.1 | 179.6 | 0.3 |
+| DC gain (V/V) | 76,056 | 285,240 | 73.3 |
+| Ron at vin = 0 (ohm) | 88.2 | 93.1 | 5.2 |
+| Ron at vin = VDD (ohm) | 94.3 | 96.4 | 2.3 |
+| Vgs_boot at vin = 0 (V) | 1.737 | 1.662 | 4.5 |
+| Vgs_boot at vin = VDD (V) | 1.648 | 1.597 | 3.2 |
+| Cb charge time constant (ns) | 2.835 | 2.848 | 0.5 |
+| slew time to the handover (ns) | 61.0 | 64.2 | 4.9 |
+| ln(step/error) at 127.1 ns | 3.67 | 4.61 | 20.3 |
+| CMFB refresh contraction | 0.800 | 0.771 | 3.7 |
+| standby, boot switches' inverters (nA) | 1.699 | 1.687 | 0.7 |
+| standby, boot switches' connect devices (nA) | 1.699 | 1.686 | 0.7 |
+| standby, clock drivers (nA) | 1.823 | 1.811 | 0.7 |
+| standby, ready inverters (nA) | 0.427 | 0.422 | 1.2 |
+| standby, latch outputs (nA) | 1.274 | 1.265 | 0.7 |
+| standby, preset NOR (nA) | 0.183 | 0.170 | 7.5 |
+| standby, preset buffers (nA) | 0.459 | 0.454 | 1.0 |
+| standby, op-amp enable inverters (nA) | 0.427 | 0.422 | 1.2 |
+| standby, ibias pin switch (nA) | 0.912 | 0.905 | 0.8 |
+| active current (uA) | 176.5 | 186.3 | 5.3 |
+| max_error_pct | | | 73.3 |
+
+The bench took 388 s, extraction included, with one ngspice run at a time. Each figure was checked once against a change of method:
+
+- The gain between the set-points of ±0.05 V is 285,369 against 285,237 between ±0.1 V. The same deck run outside signoff at reltol 1e-4 gives 285,281, and between ±0.36 V 283,095.
+- Ron with a probe of 50 uA is 92.7 and 96.4 ohm against 93.1 and 96.4 ohm (the clocked deck of this run, changed and run by hand).
+
+The hand row is missed by the DC gain alone. The gain deck run by hand with the gds of each group printed shows why. The output load's gds is 0.85 uS in ngspice and 14.4 uS in the size report, and the fold sinks' 3.1 against 7.8 uS. The size report reads every mirror's gds from the saturation table's column at |Vds| = 0.25 V, while the load sits near 0.9 V in the stage. With ngspice's gm and gds the second stage's gain is 124, where the hand model has 40. The row is not eased, and the op-amp's gain model is left to its own note.
