@@ -66,6 +66,7 @@ namespace eval ::netlist {
         {ready_up    pmos ready_up    ready  vbp     vdd    vdd}
         {ready_down  nmos ready_down  ready  nbias   vss    vss}
         {ready_off   nmos ready_off   ready  off     vss    vss}
+        {ready_cap   pmos ready_cap   vdd    ready   vdd    vdd}
         {top_off     pmos top_off     vbt    on      vdd    vdd}
         {ctl_off     nmos ctl_off     ctl    off     vss    vss}
         {ctl_preset  nmos ctl_preset  ctl    preset  nbias  vss}

@@ -59,7 +59,10 @@ namespace eval size {
     # while the bias starts, and the first stage's nodes moving under the
     # preset kicked it 0.2 V below vss, over the stress limit against vbp
     # at vdd, so it carries a PMOS gate capacitor to vdd, about 200 fF
-    # while vbnc is near vss, where an NMOS one would be depleted.
+    # while vbnc is near vss, where an NMOS one would be depleted. ready is
+    # left to its weak replica as en rises, when enb, presetb and off fall
+    # beside its track and took it 0.175 V below vss in the extracted stage,
+    # 1.105 VDD against vbp at vdd, so it carries one too.
     variable opamp_fixed {
         off_n       {w 1.0 l 0.15 nf 1}
         off_p       {w 2.0 l 0.15 nf 1}
@@ -71,6 +74,7 @@ namespace eval size {
         vbnc_off    {w 1.0 l 0.15 nf 1}
         vbnc_cap    {w 8.0 l 3.0 nf 2}
         ready_off   {w 1.0 l 0.15 nf 1}
+        ready_cap   {w 4.0 l 3.0 nf 1}
         vbpc_off    {w 1.0 l 0.15 nf 1}
         top_off     {w 1.0 l 0.15 nf 1}
         ctl_off     {w 1.0 l 0.15 nf 1}

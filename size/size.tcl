@@ -291,7 +291,7 @@ proc size::sizes_text {kit spec cells levels} {
         boot_switch {nand_n nand_p inv_n inv_p charge bottom connect gate_up gate_down
             gate_hold cascode discharge follow main cap_boot cap_hold}
         opamp {off_n off_p on_n on_p bias_in bias_diode bias_off vbp_sink vbp_diode vbp_off
-            vbnc_source vbnc_diode vbnc_off vbnc_cap ready_up ready_down ready_off vbpc_sink vbpc_diode vbpc_off top_diode top_sink
+            vbnc_source vbnc_diode vbnc_off vbnc_cap ready_up ready_down ready_off ready_cap vbpc_sink vbpc_diode vbpc_off top_diode top_sink
             cmfb top_off ctl_off ctl_preset tail input sink ncas top pcas
             driver load cut null clamp hold_n hold_p out_n out_p vcm_n vcm_p ctl_switch ref_switch
             comp sense refresh}

@@ -37,6 +37,7 @@ dict set sizes opamp vbnc_cap    {w 8.0 l 3.0 nf 2}
 dict set sizes opamp ready_up    {w 7.28 l 2.0 nf 2}
 dict set sizes opamp ready_down  {w 0.96 l 2.0 nf 1}
 dict set sizes opamp ready_off   {w 1.0 l 0.15 nf 1}
+dict set sizes opamp ready_cap   {w 4.0 l 3.0 nf 1}
 dict set sizes opamp vbpc_sink   {w 0.96 l 2.0 nf 1}
 dict set sizes opamp vbpc_diode  {w 1.13 l 2.0 nf 1}
 dict set sizes opamp vbpc_off    {w 1.0 l 0.15 nf 1}
