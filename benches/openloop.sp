@@ -5,6 +5,7 @@
 .options reltol=1e-7
 .param vcmx = @VCMX@
 .param servo = @SERVO@
+.param source_resistance = 100
 .param setpoint = {@SETPOINT@*vdd}
 .csparam vdd_v = {vdd}
 
@@ -27,10 +28,16 @@ Vp2b p2b 0 pulse({vdd} 0 @SECOND@ @EDGE@ @EDGE@ @WIDTH@ @PERIOD@)
 * pair against the held outputs, and then the output is held at +setpoint,
 * at zero for the offset, and at -setpoint. The target ramps between them,
 * because a step at this tolerance stalls the time step.
+* Each input is a current into 100 ohm to ground, not a voltage source.
+* A voltage source's current into the input pair's gates is C/h times what
+* the outputs move between Newton iterations, so after a clock edge's
+* breakpoint it missed abstol at every cut of the time step.
 Vtarget target 0 pwl(0 0 @RELEASED@ 0 @RISEN@ {setpoint} @TURN@ {setpoint} @TURNED@ 0 @NULL@ 0 @NULLED@ {-setpoint})
 Bdrive drive 0 V = servo*(v(target) - v(outp) + v(outn))
-Binp inp 0 V = vcmx + v(drive)/2
-Binn inn 0 V = vcmx - v(drive)/2
+Binp 0 inp I = (vcmx + v(drive)/2)/source_resistance
+Binn 0 inn I = (vcmx - v(drive)/2)/source_resistance
+Rinp inp 0 {source_resistance}
+Rinn inn 0 {source_resistance}
 
 Cloadp outp 0 @LOAD@
 Cloadn outn 0 @LOAD@

@@ -224,10 +224,12 @@ test openloop-inputs-at-vcmx {both inputs sit at vcmx, apart by the servo's driv
     set deck [openloop_deck]
     regexp -line {^\.param vcmx = (\S+)$} $deck -> vcmx
     list [expr {$vcmx == [dict get [sizes_case] vcmx]}] \
-        [regexp -line {^Binp inp 0 V = vcmx \+ v\(drive\)/2$} $deck] \
-        [regexp -line {^Binn inn 0 V = vcmx - v\(drive\)/2$} $deck] \
+        [regexp -line {^Binp 0 inp I = \(vcmx \+ v\(drive\)/2\)/source_resistance$} $deck] \
+        [regexp -line {^Binn 0 inn I = \(vcmx - v\(drive\)/2\)/source_resistance$} $deck] \
+        [regexp -line {^Rinp inp 0 \{source_resistance\}$} $deck] \
+        [regexp -line {^Rinn inn 0 \{source_resistance\}$} $deck] \
         [regexp -line {^Xdut inp inn outp outn } $deck]
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test openloop-servo-sense {the drive grows as the output falls short of the target} -body {
     regexp -inline -line {^Bdrive .*$} [openloop_deck]

@@ -216,6 +216,8 @@ benches/openloop.sp runs the op-amp clocked, with the CMFB running, one period o
 
 The input moves by about a microvolt between the set-points, so the deck sets reltol to 1e-7. On the extracted netlist of commit 0c04dd0 at tt the gain read 114.8 dB at 1e-6 and 112.9 dB at 1e-7, the check fired at 1e-5, and at 1e-8 the run stopped at the preset with a time step too small. At commit 6c7adab, halving the maximum step from 2 ns to 1 ns moved the extracted gain at tt from 111.290 to 111.303 dB, and left the offset of seed 13 at 8.8975 mV (design review DR13).
 
+The servo now drives each input as a current into 100 Ω to ground, where it had a voltage source on each input. After the refresh capacitor grew to twice the sense capacitor (commit 4baf68f), the extracted run stopped with a time step too small on binn#branch at ss_hot and at seeds 2, 15, 21, 25 and 27 at tt. It always stopped at the end of a clock edge, where ngspice sets a breakpoint and takes a short first step. A voltage source on the input pair's gates (about 0.9 pF) carries C/h times what the outputs move between Newton iterations, passed on by the servo, and that current must converge to abstol (1e-13 A), so it failed at every cut of the step down to 2.5e-21 s. With a current source no source current is solved for, and the pole of 100 Ω with the gates, near 1.8 GHz, is far above the servo's loop. Tolerances, set-points and windows are unchanged. On the netlists of that signoff run, the gain at tt moved from 80.867 to 80.891 dB and the offset stayed at 2 nV. ss_hot (87.55 dB), ff_cold (78.55 dB) and the five seeds ran. A 1 kΩ source moved the gain at tt by 0.24 dB, because the resistance filters the servo's answer to the clock kicks, so it is kept at 100 Ω. On the netlists of the current layout, where the old bench also stopped at ff_cold and at 6 of its first 17 seeds, ss_hot with 15 seeds and ff_cold ran, and seeds 1 and 3 at ff_cold kept their offsets to 0.01 µV and their gains to 0.03 dB.
+
 The signoff run at commit 6c7adab took 20.0 CPU minutes (4.1 minutes of wall time on 8 cores, shared with another simulation for part of the run), and a whole CI run on two cores went from 4.0 to 17.9 core-minutes with this bench (doc/ci_time.md).
 
 ## The deadstart bench

@@ -106,15 +106,20 @@ Figures from `signoff run signoff/sc_integrator_sky130.toml` on the extracted st
 
 Halving the maximum step of the settle transient at tt (0.5 ns instead of 1 ns, the same deck run by hand on the extracted netlist of the intermediate sizing, commit 0535617) gave 0.00512 % against 0.00541 % and the same stress, 1.0853 VDD (design review DR13). It was not run again on the final sizing.
 
-The hand figures were set against the settle transient once, at tt on the extracted stage (design review DR3):
+The hand figures are held to ngspice by the hand bench ("Hand bench" below).
 
-| figure | hand | ngspice | hand over ngspice |
-|---|---|---|---|
-| slew time: p2 rising to the error falling to the handover, 14.9 % of the step (ns) | 120.3 | 70.8 | 1.70 |
-| ln(step/error) at 130.4 ns after p2 rises, where ngspice's error is 2 % | 2.36 | 3.91 | 0.60 |
-| active current (uA) | 170.6 | 180.1 | 0.95 |
+## Start-up
 
-The hand active current is the op-amp's 169.5 uA and 0.29 uA for each of the four bootstrapped switches' boosted nodes. The hand model slews at half the bare slew rate (doc/opamp.md, Sizing), which the step study of the op-amp alone supported, and the extracted stage slews faster than that. Its slewing therefore ends 49 ns late, and at 130.4 ns it still carries 9.4 % of the step where ngspice has 2 %. The hand bench of the start-up issue judges these rows within 25 %, which the slew time and ln(step/error) miss today.
+The startup bench (benches/startup.sp, with checks/startup.tcl as signoff's command) runs the stage through two starts in one transient of 91 clock periods.
+
+| run | from | then |
+|---|---|---|
+| power-up | every node at 0 V; vdd ramps from 0 to VDD in 1 us with en tied to it and the clocks running | 40 periods, counted from the start of the ramp |
+| after a burst | one full-scale sample and one of the remainder (1/a1 − 1 of full scale), which leave the outputs 0.6 VDD apart, at the ends of their swing; en falls in the middle of the next p2 and rises again 4.2 periods later, 4 ns before a rise of p1 | 40 periods, counted from en rising |
+
+A current of gm·Vos/2 between the op-amp's two folding nodes stands for 5 mV of input offset from the burst on, with the largest gm of the input pair over the corners, so the offset is at least 5 mV at every corner. The ibias source gives its current only with 0.2 V of headroom, as a PMOS mirror would.
+
+checks/startup.tcl finds the four charge devices in the extracted netlist by their nets, adds their source-junction currents to the deck, runs it and samples the waveforms that it writes. Each bootstrap capacitor is read 2 ns before its switch closes (p1d for S1, p2d for S3), and the output common mode 2 ns before each fall of p2. boot_cycles is the cycle from which every capacitor stays within 1 % of its value in the run's 40th cycle, and cm_cycles the same for the common mode. Each run prints both, its stress, the peak forward bias of the charge devices' source junctions and the charge through them, the voltages of Cb, the hold capacitor and Ci when en rises, and the instant the preset falls.
 
 ## Open points
 
