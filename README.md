@@ -2,7 +2,7 @@
 
 prasc sizes, draws and signs off a switched-capacitor integrator stage for a burst-powered audio delta-sigma loop (20 kHz band, fclk = 2.56 MHz, OSR 64). The stage is a fully differential SC integrator with coefficient a1 = Cs/Ci = 0.8587, whose input is sampled by clock-bootstrapped switches. It is built on SKY130 at 1.8 V and on SG13G2 at 1.2 V from the same Tcl sources.
 
-size/size.tcl turns the locked specification (spec/KIT.tcl) and a dict of kit parameters (size/kits/KIT.tcl, characterised from the kit's own models by size/characterise.tcl) into device sizes and a report of the predicted figures. The switches' equations are in size/switch.tcl, the op-amp's in size/opamp.tcl, the capacitor array's in size/caps.tcl and the stage's (S3, the logic, the settling budget) in size/stage.tcl, and size/size.tcl is the driver that reads the dicts and writes the sizes and the report. size/netlist.tcl writes the schematic netlists and the ngspice testbenches from those sizes. Magic Tcl scripts under layout/ draw every leaf cell from the same sizes, with Magic's own device generators and our own wiring, wells and guard rings, layout/tile.tcl and layout/opamp.tcl assemble the boot_switch, cap_array and opamp cells, and layout/stage.tcl places and routes the whole stage, sc_integrator, from them. Each writes GDS and LEF.
+size/size.tcl turns the locked specification (spec/KIT.tcl) and a dict of kit parameters (size/kits/KIT.tcl, characterised from the kit's own models by size/characterise.tcl) into device sizes and a report of the predicted figures. The switches' equations are in size/switch.tcl, the op-amp's in size/opamp.tcl, the capacitor array's in size/caps.tcl and the stage's (S3, the logic, the settling budget) in size/stage.tcl, the start-up prediction in size/startup.tcl, the standby leakage path by path in size/standby.tcl, and size/size.tcl is the driver that reads the dicts and writes the sizes and the report. size/netlist.tcl writes the schematic netlists and the ngspice testbenches from those sizes. Magic Tcl scripts under layout/ draw every leaf cell from the same sizes, with Magic's own device generators and our own wiring, wells and guard rings, layout/tile.tcl and layout/opamp.tcl assemble the boot_switch, cap_array and opamp cells, and layout/stage.tcl places and routes the whole stage, sc_integrator, from them. Each writes GDS and LEF.
 
 On SKY130 the bootstrapped sampling switch (doc/boot_switch.md), the op-amp (doc/opamp.md), the capacitor array (doc/cap_array.md) and the whole stage (doc/stage.md) are built. The SG13G2 kit follows. Everything that is not built or not met yet is listed in signoff/pending, which `make test` prints.
 
@@ -15,7 +15,7 @@ On a fresh machine with the tools below:
 
 Build outputs go to build/KIT/ and are never committed, except views/sky130/sc_integrator.lef, a copy of the LEF that `make` writes from layout/stage.tcl, which signoff holds to the one just built. `make kits` characterises the kit again and rewrites size/kits/KIT.tcl.
 
-The unit tests (tcltest, and Python's unittest for the ring check, under tests/) close with a line 'N passed, N failed'. A case that is known to fail stays in and is listed with its reason in tests/misses.txt, and only a failure that is not listed fails the run. tests/misses.txt also lists planted changes that no check catches, as survivors. `make rings` runs the ring check (checks/rings.py) on the built GDS: every active unit of the capacitor array needs a neighbouring unit on each side, and every transistor of the switch, the op-amp and the stage (its plain switches, keepers and logic among them) must lie inside a closed tap ring. After signoff, `make test` holds the hand figures of size.tcl against the ron and caps benches on the extracted netlists at tt (checks/hand.tcl). The deadstart bench reads the op-amp's branch currents device by device, and an extracted netlist numbers its devices, so signoff runs it through checks/branches.tcl, which finds each branch's devices by their nets before it runs ngspice.
+The unit tests (tcltest, and Python's unittest for the ring check, under tests/) close with a line 'N passed, N failed'. A case that is known to fail stays in and is listed with its reason in tests/misses.txt, and only a failure that is not listed fails the run. tests/misses.txt also lists planted changes that no check catches, as survivors. `make rings` runs the ring check (checks/rings.py) on the built GDS: every active unit of the capacitor array needs a neighbouring unit on each side, and every transistor of the switch, the op-amp and the stage (its plain switches, keepers and logic among them) must lie inside a closed tap ring. Three benches are commands of our own that signoff runs on its netlists, because an extracted netlist numbers its devices and they read devices or waveforms: the deadstart bench (checks/branches.tcl) finds each branch of the op-amp by its nets before it runs ngspice, the startup bench (checks/startup.tcl) finds the charge devices' junctions and counts the start-up cycles from the waveforms, and the hand bench (checks/hand.tcl) holds each hand figure of the size report against ngspice on the extracted stage at tt.
 
 ## Documents
 

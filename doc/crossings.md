@@ -117,14 +117,32 @@ The two halves have moved apart since commit 4e4fcae, when both plates of every 
 
 ## Stage
 
-The settle bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml settle --corner NAME` for each crossing, at commit 10be2c7. The schematic view was not run at the crossings.
+The settle bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml settle`, on a clean clone of commit 2a274d3 after `make` (the op-amp as revised in the start-up issue, doc/opamp.md). The schematic view was not run at the crossings.
 
-| crossing | error at the fall of p2 (%) | step (V) | active current (uA) | output common mode (V) | stress (x VDD) |
+| crossing | error at the fall of p2 (%) | step (V) | slew time to the handover (ns) | active current (uA) | output common mode (V) | stress (x VDD) |
+|---|---|---|---|---|---|---|
+| tt, for reference | 0.0035 | 0.931 | 59.7 | 186.1 | 0.924 | 1.087 |
+| ss_cold | 0.769 | 0.839 | 122.3 | 191.3 | 0.893 | 1.095 |
+| ff_hot_low | 0.0016 | 0.838 | 59.0 | 178.0 | 0.820 | 1.090 |
+| ss_caps_low | 0.0016 | 0.839 | 50.8 | 185.8 | 0.851 | 1.088 |
+| ss_cold_caps_high | 1.433 | 0.838 | 134.8 | 191.1 | 0.882 | 1.094 |
+| ff_caps_high | 0.0148 | 1.024 | 75.9 | 185.6 | 1.003 | 1.086 |
+| limit | 0.1 | | | | | 1.1 |
+
+Both slow, cold crossings still miss the settle row, at 0.77 and 1.43 % (1.10 and 2.08 % on the op-amp of commit 10be2c7), and ff_caps_high now meets it with a wide margin (0.0148 % against 0.0996 %). At the cold crossings the output overshoots after slewing and then settles with a slow tail. The nulling device is an NMOS in triode with its gate at vdd, and by hand gm2·Rz is 8.6 at ss, −40 C against 2.5 at ss_hot, where it is sized, and 0.64 at ff_cold. On the intermediate sizing of commit 0535617 (0.30 and 0.65 % at the two cold crossings), scratch copies of the ss_cold_caps_high deck with a null device of twice, three and four times the width gave 0.141, 0.0093 and 0.019 %, and the same three-times device left ff_cold at 0.0067 %. More bias current did not mend it there: ibias 15 and 30 % higher gave 0.40 and 0.33 %, and 2 pF on vbp 0.45 %. Sizing the device at the cold crossing takes the hand phase margin at ff_cold under the 60 degrees that size.tcl holds, so the miss is listed in signoff/pending until the device gets a gate bias that tracks gm2.
+
+The deadstart bench on the extracted op-amp at the crossings, from `signoff sim signoff/crossings_sky130.toml deadstart` on the same clone. Each figure is the worse of the two starts.
+
+| crossing | tail (uA) | each second stage (uA) | vdd and ibias current (uA) | branch_error_pct | biased after, guess (us) |
 |---|---|---|---|---|---|
-| ss_cold | 1.104 | 0.839 | 184.6 | 0.907 | 1.094 |
-| ff_hot_low | 0.0149 | 0.838 | 172.2 | 0.847 | 1.089 |
-| ss_caps_low | 0.0063 | 0.839 | 179.6 | 0.893 | 1.089 |
-| ss_cold_caps_high | 2.077 | 0.838 | 184.4 | 0.893 | 1.094 |
-| ff_caps_high | 0.0996 | 1.024 | 179.6 | 1.014 | 1.086 |
+| tt, for reference | 19.34 | 49.02 | 176.3 | 7.43 | 1.17 |
+| ss_cold | 16.83 | 46.22 | 180.9 | 15.02 | 2.73 |
+| ff_hot_low | 19.14 | 48.80 | 168.2 | 7.85 | 1.17 |
+| ss_caps_low | 19.06 | 48.35 | 176.3 | 8.69 | 1.17 |
+| ss_cold_caps_high | 17.02 | 46.14 | 180.7 | 14.06 | 3.13 |
+| ff_caps_high | 19.51 | 49.36 | 175.4 | 6.80 | 1.17 |
+| limit | | | | 10 | |
 
-Both slow, cold crossings miss the settle row (0.1 %), and ff_caps_high meets it with 0.4 % of the limit to spare. At the cold crossings the output overshoots by about 20 % after slewing and then settles with a slow tail. The nulling device is an NMOS in triode with its gate at vdd, and by hand gm2·Rz is 8.6 at ss, −40 C against 2.5 at ss_hot, where it is sized, and 0.64 at ff_cold. On the intermediate sizing of commit 0535617 (0.30 and 0.65 % at the two cold crossings), scratch copies of the ss_cold_caps_high deck with a null device of twice, three and four times the width gave 0.141, 0.0093 and 0.019 %, and the same three-times device left ff_cold at 0.0067 %. More bias current did not mend it there: ibias 15 and 30 % higher gave 0.40 and 0.33 %, and 2 pF on vbp 0.45 %. Sizing the device at the cold crossing takes the hand phase margin at ff_cold under the 60 degrees that size.tcl holds, so the miss is listed in signoff/pending until the device gets a gate bias that tracks gm2. The startup and ratio benches were not run at the crossings.
+Every branch conducts at the end of both starts everywhere. Both slow, cold crossings miss our own deadstart row as before, because the second stages carry 12 to 13 % under the size report's ideal mirror ratio at −40 C (doc/opamp.md, "The deadstart bench").
+
+STARTUP_CROSSINGS

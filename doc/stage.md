@@ -63,20 +63,21 @@ The preset is high from en rising until the third latch takes ready, at the seco
 
 size/switch.tcl sizes S2 and S4 for the ron_max target of the sampling switch (200 ohm over the margin of 1.25) at ss_hot and at the slow cold crossing (ss, −40 C, 1.62 V), each at vcmx with its body at vss. The kit's characterisation (size/characterise.tcl) holds that crossing apart from the locked corners for this. size/stage.tcl then decides S3, adds the switches' delay to the op-amp's settling, and prints the budget.
 
-Figures from build/sky130/size_report.txt (make at commit 10be2c7):
+Figures from build/sky130/size_report.txt (make at commit 3cd4971):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | S3 Ron, bootstrapped at vcm (ohm) | 91.1 | 133.6 | 61.4 |
 | S2, S4 Ron at vcmx (ohm) | 97.5 | 159.9 | 60.6 |
 | (R_S3 + R_S4)·Cs (ns) | 0.66 | 1.18 | 0.36 |
-| loop time constant 1/wc (ns) | 12.3 | 15.8 | 8.8 |
-| slew time (ns) | 120.3 | 112.5 | 133.7 |
-| error at the fall of p2 (%) | 0.020 | 0.033 | 0.017 |
+| loop time constant 1/wc (ns) | 11.9 | 15.2 | 8.5 |
+| slew time, kick included (ns) | 60.4 | 55.1 | 68.9 |
+| overshoot after slewing (%) | 10.7 | 13.9 | 7.7 |
+| error at the fall of p2 (%) | 0.0030 | 0.033 | 0.0003 |
 
-S2 and S4 reach 115.9 ohm at the slow cold crossing. A 20 um transmission gate for S3 gives (R_gate + R_S4)·Cs = 3.0 ns at ss_hot, just under a fifth of 1/wc there (3.157 ns), and is open in the hand model at the crossing, so S3 is bootstrapped. The settling budget at ss_hot, 195 ns from the rise of p2 to its fall, is 112.5 ns of slewing, 1.18 ns for the switches and 81.3 ns of linear settling, 5.15 loop time constants. Slewing is the largest term.
+S2 and S4 reach 115.9 ohm at the slow cold crossing. A 20 um transmission gate for S3 gives (R_gate + R_S4)·Cs = 3.0 ns at ss_hot, just under a fifth of 1/wc there (3.04 ns), and is open in the hand model at the crossing, so S3 is bootstrapped. The settling budget at ss_hot, 195 ns from the rise of p2 to its fall, is 55.1 ns of slewing, 1.18 ns for the switches and 138.7 ns of linear settling, 9.1 loop time constants, in which the step model of doc/opamp.md also places the overshoot.
 
-The op-amp is sized with the parasitics of the extracted stage (doc/opamp.md): 1.8 pF on each summing node for the differential signal, 0.24 pF of it to fixed nets and the rest the coupling of 0.78 pF between the halves' summing nodes and Cs top plates counted twice, and 0.82 pF on each output besides the 0.5 pF load. Its error target is a third of the specification's 0.1 %, because the hand model has no overshoot after slewing and the extracted stage overshoots by 12 % at ss_hot. With the larger Cp the op-amp's half of the noise budget needs a Cc of at least 897 fF.
+The op-amp is sized with the parasitics of the extracted stage (doc/opamp.md): 1.8 pF on each summing node for the differential signal, 0.24 pF of it to fixed nets and the rest the coupling of 0.78 pF between the halves' summing nodes and Cs top plates counted twice, and 0.82 pF on each output besides the 0.5 pF load. Its error target is a third of the specification's 0.1 %, a margin kept from before the step model had its overshoot. With the larger Cp the op-amp's half of the noise budget needs a Cc of at least 897 fF.
 
 The hand Ron of a 10 um NMOS at vcmx is 15 to 19 % over ngspice (109 against 95 ohm at tt, 182 against 153 at ss_hot, 132 against 111 at the crossing; tests/stage.test, case 8.1). The hand Ron of a transmission gate at vcm is 0.47 (tt) and 0.68 (ss_hot) of ngspice's, because the kit's triode fit is extrapolated below its Vgs range. That case stands as a listed miss; it errs towards the gate, so the decision to bootstrap S3 holds with ngspice's figures.
 
