@@ -11,7 +11,7 @@ namespace eval ::stage {
     # lifted the weakly held p1b 0.18 V over vdd when they ran side by side,
     # and ready, which only a replica's current holds, runs between the two
     # references, because a clock lane beside it kicked it 0.31 V under vss.
-    variable lanes {vinp ibias vcmx ready vcm p1d p2d p1 p2 enb preset presetb
+    variable lanes {vinp ibias vcmx ready vcm p1d p2d p1 p2 hold run preset presetb
                     p1g p1b en p2g p2b vss sumn vdd voutp}
     variable lane_widths {vss 1.0 vdd 1.0}
 
@@ -27,9 +27,11 @@ namespace eval ::stage {
     # Metal2 tracks over the band, from the bottom up, the summing node
     # beside vcmx only. The n half's tracks under the band are those up to
     # vcmx turned about the band's centre, on metal4 over the logic, and
-    # under them run the nets that join the two sides.
+    # under them run the nets that join the two sides. run lies between the
+    # supplies, because beside p1d it was kicked 0.19 V over vdd, where only
+    # its NOR's series PMOS hold it.
     variable top_tracks {bot p2g preset p1g voutp vcmx sumn}
-    variable bottom_tracks {vss vdd en p1d p2d vcm enb}
+    variable bottom_tracks {vss run vdd p1d p2d vcm hold}
 
     # PITCHES (um)
     variable pitch        0.90   ;# metal2 tracks
@@ -206,11 +208,11 @@ proc ::stage::band_half {geometry half} {
     set column_right [expr {$column_left + $boot_width}]
 
     # BOOTSTRAPPED SWITCHES
-    # s3 takes vcm and p2d, s1 the input and p1d.
+    # s3 takes vcm and p2d, s1 the input and p1d, both enabled by run.
     set s1_y [expr {$band_bottom + $boot_height + $row_gap}]
     foreach {boot_y input clock} [list $band_bottom vcm p2d $s1_y vin$half p1d] {
         place boot_switch $column_left $boot_y
-        foreach {pin net} [list vin $input clk $clock en en vdd vdd vss vss] {
+        foreach {pin net} [list vin $input clk $clock en run vdd vdd vss vss] {
             set lane [dict get $lane_x [string map {vinn vinp} $net]]
             stub $net $lane [expr {$boot_y + [pin_y $boot $pin]}] [expr {$column_left + 0.5}]
         }
@@ -273,7 +275,7 @@ proc ::stage::band_half {geometry half} {
     place plain_switch $s4_x $row_y
 
     # KEEPER
-    foreach {pin net} {b vcm hold enb vss vss} {
+    foreach {pin net} {b vcm hold hold vss vss} {
         stub $net [dict get $lane_x $net] [expr {$row_y + [dict get $keeper_tracks $pin]}] \
             [expr {$column_left + 0.5}]
     }
@@ -386,7 +388,7 @@ proc ::stage::main {} {
     set plain [::switch_leaf::substrate_cell $sizes plain_switch {vss a b clk preset}]
     set keeper [::switch_leaf::substrate_cell $sizes keeper {vss a b hold}]
     set logic [::logic_leaf::draw $sizes logic \
-        {en ready p1 p2 p1g p1b p2g p2b preset presetb enb vdd vss} {preset enb}]
+        {en ready p1 p2 p1g p1b p2g p2b preset presetb run hold vdd vss} {preset hold}]
     gds readonly true
     foreach cell {boot_switch opamp cap_array} {
         gds read [file join $in_dir $cell.gds]
@@ -524,13 +526,13 @@ proc ::stage::main {} {
         }
     }
     set x [expr {$column_left + $logic_width + 0.6}]
-    foreach net {preset enb} {
+    foreach net {preset hold} {
         set y [expr {$logic_height - [dict get $logic tracks $net]}]
         stub $net $x $y [expr {$column_left + $logic_width - 0.5}]
         if {$net eq "preset"} {
             set y [expr {2 * $centre_y - [dict get $level_y preset]}]
         } else {
-            set y [dict get $bottom_y enb]
+            set y [dict get $bottom_y hold]
         }
         connect $net $x $y m4
         set x [expr {$x + 0.8}]

@@ -123,8 +123,12 @@ namespace eval ::netlist {
     # buffered copy, and is cleared while en is low. The preset is high from
     # en rising until latch 3 takes ready, at the second rise of p1 after
     # the bias has started, so the stage is held while the bias starts
-    # however slowly the supply comes up.
-    dict set cells logic ports {en ready p1 p2 p1g p1b p2g p2b preset presetb enb vdd vss}
+    # however slowly the supply comes up. run enables the bootstrapped
+    # switches only once the preset has fallen, because a switch that turns
+    # off before its Cb is full drops boot_top under vdd and forward-biases
+    # the charge device's source junction. hold, its inverse, drives the
+    # keepers.
+    dict set cells logic ports {en ready p1 p2 p1g p1b p2g p2b preset presetb run hold vdd vss}
     set logic {
         {nand1_a nmos nand_n p1b  p1  nand1_m vss}
         {nand1_b nmos nand_n nand1_m en vss   vss}
@@ -166,32 +170,39 @@ namespace eval ::netlist {
         {bufb_n  nmos buffer_n presetb start vss vss} \
         {bufb_p  pmos buffer_p presetb start vdd vdd} \
         {buf_n   nmos buffer_n preset presetb vss vss} \
-        {buf_p   pmos buffer_p preset presetb vdd vdd}
+        {buf_p   pmos buffer_p preset presetb vdd vdd} \
+        {run_a   nmos run_n    run   enb    vss   vss} \
+        {run_b   nmos run_n    run   preset vss   vss} \
+        {run_c   pmos run_p    run_m enb    vdd   vdd} \
+        {run_d   pmos run_p    run   preset run_m vdd} \
+        {hold_n  nmos inv_n    hold  run    vss   vss} \
+        {hold_p  pmos inv_p    hold  run    vdd   vdd}
     dict set cells logic devices $logic
     unset logic input stage clock clockb
 
     # THE STAGE
     # Each instance is {name cell connections}. S3 is bootstrapped like S1
     # (the size report's decision), with a keeper that holds the Cs bottom
-    # plate at vcm through power-down. S2 and S4 take the gated clocks, so a
+    # plate at vcm through power-down and the preset. S1 and S3 are enabled
+    # by run, after the preset. S2 and S4 take the gated clocks, so a
     # clock that runs in power-down does not charge their gates. The
     # op-amp's inp takes the n half's summing node, because Ci of the p half
     # runs from outp to sump.
     dict set cells sc_integrator ports {vdd vss en p1 p1d p2 p2d vinp vinn voutp voutn vcm vcmx ibias}
     dict set cells sc_integrator instances {
-        {s1p   boot_switch  {vinp botp p1d en vdd vss}}
-        {s1n   boot_switch  {vinn botn p1d en vdd vss}}
-        {s3p   boot_switch  {vcm botp p2d en vdd vss}}
-        {s3n   boot_switch  {vcm botn p2d en vdd vss}}
-        {keepp keeper       {botp vcm enb vss}}
-        {keepn keeper       {botn vcm enb vss}}
+        {s1p   boot_switch  {vinp botp p1d run vdd vss}}
+        {s1n   boot_switch  {vinn botn p1d run vdd vss}}
+        {s3p   boot_switch  {vcm botp p2d run vdd vss}}
+        {s3n   boot_switch  {vcm botn p2d run vdd vss}}
+        {keepp keeper       {botp vcm hold vss}}
+        {keepn keeper       {botn vcm hold vss}}
         {s2p   plain_switch {topp vcmx p1g preset vss}}
         {s2n   plain_switch {topn vcmx p1g preset vss}}
         {s4p   plain_switch {topp sump p2g preset vss}}
         {s4n   plain_switch {topn sumn p2g preset vss}}
         {array cap_array    {sump sumn topp topn botp botn voutp voutn vss}}
         {amp   opamp        {sumn sump voutp voutn vcm p1g p1b p2g p2b preset presetb en ibias ready vdd vss}}
-        {gates logic        {en ready p1 p2 p1g p1b p2g p2b preset presetb enb vdd vss}}
+        {gates logic        {en ready p1 p2 p1g p1b p2g p2b preset presetb run hold vdd vss}}
     }
 
     # CAPS BENCH
@@ -929,8 +940,9 @@ proc ::netlist::startup_bench {spec sizes predicted} {
     set en_on [expr {$start + ($startup_cycles + $burst_cycles + $off_cycles + 1) * $period - 4e-9}]
     set stop [expr {$en_on + ($startup_cycles + 0.1) * $period}]
 
-    set waveforms {"let supply = v(vdd)" "let en_v = v(en)" "let preset_v = v(xdut.preset)" "let ready_v = v(xdut.ready)"}
-    set vectors {supply en_v preset_v ready_v common ci_p ci_n}
+    set waveforms {"let supply = v(vdd)" "let en_v = v(en)" "let preset_v = v(xdut.preset)" "let ready_v = v(xdut.ready)"
+        "let run_v = v(xdut.run)"}
+    set vectors {supply en_v preset_v ready_v run_v common ci_p ci_n}
     foreach switch $boot_switches {
         set top xdut.x$switch.boot_top
         set bottom xdut.x$switch.boot_bottom

@@ -298,7 +298,8 @@ proc size::sizes_text {kit spec cells levels} {
         cap_array {unit pitch edges pattern}
         plain_switch {main preset}
         keeper {keep}
-        logic {nand_n nand_p inv_n inv_p drive_n drive_p pass_n pass_p read_n read_p clear nor_n nor_p buffer_n buffer_p}
+        logic {nand_n nand_p inv_n inv_p drive_n drive_p pass_n pass_p read_n read_p clear nor_n nor_p buffer_n buffer_p
+            run_n run_p}
         stage {s3}
     }
     dict for {cell sizes} $cells {

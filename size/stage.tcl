@@ -4,6 +4,8 @@ namespace eval size {
     # with 1 um pass devices and a 1/2 um inverter the extracted stage took
     # it 0.23 V below vss, 1.13 VDD against the PMOS pass gate. Narrow pass
     # devices and a wider reading inverter hold the kick to about 0.06 V.
+    # The run NOR is sized like the preset buffers, because it drives the
+    # enables of the four bootstrapped switches across the stage.
     variable logic_fixed {
         nand_n   {w 2.0 l 0.15 nf 1}
         nand_p   {w 2.0 l 0.15 nf 1}
@@ -20,6 +22,8 @@ namespace eval size {
         nor_p    {w 2.0 l 0.15 nf 1}
         buffer_n {w 2.0 l 0.15 nf 1}
         buffer_p {w 4.0 l 0.15 nf 1}
+        run_n    {w 2.0 l 0.15 nf 1}
+        run_p    {w 4.0 l 0.15 nf 1}
     }
 }
 

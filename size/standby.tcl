@@ -29,6 +29,8 @@ namespace eval size {
         latch_output    {{gates.invq1_p off} {gates.invq2_p off} {gates.invq3_p off}}
         preset_nor      {{gates.nor_c off gates.nor_d on}}
         preset_buffer   {{gates.bufb_n off} {gates.buf_p off}}
+        run_nor         {{gates.run_c off gates.run_d on}}
+        hold_inverter   {{gates.hold_n off}}
         amp_enable      {{amp.off_n off} {amp.on_p off}}
         amp_bias_pin    {{amp.bias_in off}}
         amp_long        {{amp.vbp_sink off} {amp.vbpc_sink off} {amp.top_sink off} {amp.cmfb off}

@@ -186,7 +186,7 @@ test stage-5.7 {the stage instantiates its cells with their ports in order} -bod
     set text [::netlist::subckt [stage_test::sizes] sc_integrator]
     list [regexp -inline -line {^Xs3p .*$} $text] [regexp -inline -line {^Xamp .*$} $text] \
         [llength [regexp -all -inline -line {^X} $text]]
-} -result {{{Xs3p vcm botp p2d en vdd vss boot_switch}} {{Xamp sumn sump voutp voutn vcm p1g p1b p2g p2b preset presetb en ibias ready vdd vss opamp}} 13}
+} -result {{{Xs3p vcm botp p2d run vdd vss boot_switch}} {{Xamp sumn sump voutp voutn vcm p1g p1b p2g p2b preset presetb en ibias ready vdd vss opamp}} 13}
 
 test stage-5.8 {an instance with the wrong net count fails} -body {
     set saved [dict get $::netlist::cells sc_integrator instances]
@@ -207,6 +207,17 @@ test stage-5.10 {the preset is the NOR of enb and the last latch, whose chain st
     list [join [lsearch -inline -index 0 $devices nor_a]] [join [lsearch -inline -index 0 $devices nor_b]] \
         [join [lsearch -inline -index 0 $devices pass1_n]]
 } -result {{nor_a nmos nor_n start enb vss vss} {nor_b nmos nor_n start q3 vss vss} {pass1_n nmos pass_n s1 p1g ok vss}}
+
+test stage-5.11 {run is the NOR of enb and the preset, and hold its inverse} -body {
+    set devices [dict get $::netlist::cells logic devices]
+    lmap name {run_a run_b hold_n} {join [lsearch -inline -index 0 $devices $name]}
+} -result {{run_a nmos run_n run enb vss vss} {run_b nmos run_n run preset vss vss} {hold_n nmos inv_n hold run vss vss}}
+
+test stage-5.12 {the bootstrapped switches take run and the keepers hold} -body {
+    set text [::netlist::subckt [stage_test::sizes] sc_integrator]
+    list [llength [regexp -all -inline -line {^Xs[13][pn] \S+ \S+ \S+ run vdd vss boot_switch$} $text]] \
+        [regexp -all -inline -line {^Xkeep.*$} $text]
+} -result {4 {{Xkeepp botp vcm hold vss keeper} {Xkeepn botn vcm hold vss keeper}}}
 
 # STAGE BENCHES
 test stage-6.1 {the settle bench fills every token and reads the fall of p2 at the end of its high time} -body {

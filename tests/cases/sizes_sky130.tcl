@@ -91,4 +91,6 @@ dict set sizes logic nor_n       {w 1.0 l 0.15 nf 1}
 dict set sizes logic nor_p       {w 2.0 l 0.15 nf 1}
 dict set sizes logic buffer_n    {w 2.0 l 0.15 nf 1}
 dict set sizes logic buffer_p    {w 4.0 l 0.15 nf 1}
+dict set sizes logic run_n       {w 2.0 l 0.15 nf 1}
+dict set sizes logic run_p       {w 4.0 l 0.15 nf 1}
 dict set sizes stage s3          {boot}

@@ -11,7 +11,8 @@ namespace eval ::logic_leaf {
         lappend slots [list pass${stage}_n pass${stage}_p] [list clear$stage {}] \
             [list invr${stage}_n invr${stage}_p] [list invq${stage}_n invq${stage}_p]
     }
-    lappend slots {nor_a nor_c} {nor_b nor_d} {bufb_n bufb_p} {buf_n buf_p}
+    lappend slots {nor_a nor_c} {nor_b nor_d} {bufb_n bufb_p} {buf_n buf_p} \
+        {run_a run_c} {run_b run_d} {hold_n hold_p}
     unset stage
 
     # PITCHES (um)

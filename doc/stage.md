@@ -19,11 +19,11 @@ The cell is `sc_integrator`. size/netlist.tcl writes its schematic from the size
 
 | instance | cell | connection | phase |
 |---|---|---|---|
-| s1p, s1n | boot_switch | vinp, vinn to the Cs bottom plate (botp, botn) | p1d |
-| s3p, s3n | boot_switch | vcm to the Cs bottom plate | p2d |
+| s1p, s1n | boot_switch | vinp, vinn to the Cs bottom plate (botp, botn) | p1d, with run high |
+| s3p, s3n | boot_switch | vcm to the Cs bottom plate | p2d, with run high |
 | s2p, s2n | plain_switch | Cs top plate (topp, topn) to vcmx | p1g, and the preset |
 | s4p, s4n | plain_switch | Cs top plate to the summing node (sump, sumn) | p2g, and the preset |
-| keepp, keepn | keeper | Cs bottom plate to vcm | while en is low |
+| keepp, keepn | keeper | Cs bottom plate to vcm | hold, while en is low or the preset is high |
 | array | cap_array | Cs from top to bottom plate, Ci from summing node to output | |
 | amp | opamp | inp on sumn, inn on sump, outputs on voutp and voutn, ready to the logic | |
 | gates | logic | clock gating and preset | |
@@ -34,25 +34,30 @@ The op-amp's inp takes the n half's summing node because Ci of the p half runs f
 |---|---|---|---|
 | main | plain_switch | 11.0 / 0.15, 4 fingers | S2 or S4 on its phase |
 | preset | plain_switch | 1.0 / 0.15 | closes S2 and S4 during the preset |
-| keep | keeper | 1.0 / 0.15 | holds the Cs bottom plate at vcm in power-down |
+| keep | keeper | 1.0 / 0.15 | holds the Cs bottom plate at vcm in power-down and through the preset |
 | ready_up, ready_down | opamp | 7.28 / 2 PMOS on vbp, 0.96 / 2 NMOS on nbias | ready rises once vbp delivers twice what the NMOS sinks at nbias |
 | ready_off | opamp | 1.0 / 0.15 | holds ready low while en is low |
 | nand, drive | logic | 2.0 / 0.15; 4.0 and 8.0 / 0.15 | p1b = NAND(p1, en), p1g its inverse, and the same for p2; p1g and p2g drive S2 and S4 |
 | pass, read, clear | logic | 0.42, 2.0 and 4.0, 1.0 / 0.15 | three transmission-gate latches on p1g, p2g and p1g, cleared while en is low |
 | nor, buffers | logic | 1.0 to 4.0 / 0.15 | preset = NOR(enb, q3), then presetb and preset |
+| run, hold | logic | 2.0 and 4.0 / 0.15; 1.0 and 2.0 / 0.15 | run = NOR(enb, preset) enables S1 and S3, hold = NOT run drives the keepers |
 
 ## Operation
 
 S2 opens on the fall of p1, 2 ns before S1 opens on p1d, so the sampled charge is set by the top plate and S1's injection does not depend on the signal. In p2, S3 returns the bottom plate to vcm and S4 joins the top plate to the summing node, and the op-amp moves the charge onto Ci. A full-scale differential input (each input 0.3 VDD from vcm) moves each output by a1·0.3·VDD, 0.46 V at 1.8 V.
 
-S2, S4, the op-amp's CMFB switches and the latches run on p1g, p1b, p2g and p2b, which the logic gates with en ahead of their inverters. With en low those lines are static and the bootstrapped switches hold themselves off, so a clock that keeps running moves only the NAND inputs of the logic and of the four bootstrapped switches. The keepers hold both Cs bottom plates at vcm through power-down, because S3 is off then, so the first sample after en sees a plate at vcm (review of the turn-off order, case T8).
+S2, S4, the op-amp's CMFB switches and the latches run on p1g, p1b, p2g and p2b, which the logic gates with en ahead of their inverters. With en low those lines are static and the bootstrapped switches hold themselves off, so a clock that keeps running moves only the NAND inputs of the logic and of the four bootstrapped switches. The keepers hold both Cs bottom plates at vcm through power-down and the preset, because S3 is off then, so the first sample after the preset sees a plate at vcm (review of the turn-off order, case T8).
 
 The preset is high from en rising until the third latch takes ready, at the second rise of p1 after ready. ready is a replica inside the op-amp's bias block: a PMOS on vbp sized for twice ibias against an NMOS on nbias sized for ibias, so it rises once vbp has come most of the way down from vdd, however slowly the supply or the bias comes up. While the preset is high, S2 and S4 both conduct so the summing nodes sit at vcmx, the op-amp holds both outputs at vcm with its output stage cut off and ties ctl to nbias, so Ci is emptied of the last burst's charge and the CMFB's sense capacitors follow the bias as it starts. Its fall stores vcm − nbias on the sense capacitors. On the schematic at tt (the settle deck of commit 9ad206d, run by hand with the two instants measured) ready rises 458 ns after en, when vbp is 46 mV from its final 0.598 V, and the preset falls at 787 ns, the second rise of p1 after it. The first integration after the preset carries the sample taken in the p1 that the preset's fall starts.
+
+S1 and S3 take run = NOR(enb, preset) on their enables, so they stay off through the preset. With a switch disabled its charge device is on, so every Cb is full before its switch first closes. A switch that turns off while its Cb is partly charged drops boot_top to about Cb's voltage, and the p+ source of the charge device, at vdd, is then forward-biased by vdd less that voltage. In the power-up of the startup bench this reached 0.84 V at ff_cold after extraction, past the 0.6 V at which the junction injects into the substrate. hold, the inverse of run, drives the keepers, so the Cs bottom plates also stay at vcm until S1 first closes.
+
+Two limits remain. While vdd is under about 0.9 V the logic has not resolved and run sits near half of vdd, so the switches still toggle partly while Cb fills. The power-up's forward bias now peaks there, at 0.60 V (ff_cold), 0.56 V (tt) and 0.50 V (ss_hot) in the startup bench after extraction. The preset also falls about as late as p1d rises (0.1 ns before the middle of its edge at tt, 0.7 ns after it at ss_hot), and run follows 0.6 to 1.2 ns later, so S1's first sample after the preset starts on run's edge rather than on p1d's. It closes 0.7 ns late at tt and 1.9 ns late at ss_hot, out of a p1d of 190.8 ns.
 
 ## Departures from the plan
 
 - S3 is bootstrapped, with the same cell as S1. The plan makes it a transmission gate unless (R_S3 + R_S4)·Cs exceeds a fifth of the settling time constant at a reasonable width. A 20 um gate gives 3.0 ns at ss_hot against 2.7 ns (a fifth of 1/wc), and at the slow cold crossing the hand model has both devices off (ngspice: 10.3 kOhm for a 10 um gate). The size report gives the figures.
-- A keeper per half holds the Cs bottom plate at vcm while en is low, because the bootstrapped S3 is gated off in power-down like S1.
+- A keeper per half holds the Cs bottom plate at vcm while en is low or the preset is high, because the bootstrapped S3 is gated off then like S1.
 - The preset holds from en rising until the bias has started, not for one clock period in the fourth (design review, case O11). In the stage's first runs a one-period preset left the op-amp running open loop from its power-down state through three periods of bias start: the Cs bottom plate was kicked to 1.97 V through S4 while it floated between p1d and p2d, and the CMFB's sample node to −0.23 V, 1.13 VDD on its switches (settle bench on the schematic at tt). A preset held from en for four counted periods removed both, but the review of this stage showed that counting clocks cannot follow a slow supply ramp (design review, case ST3), so the count now starts from the op-amp's ready.
 - S2 and S4 take the gated clocks. On the raw clocks their gates drew 0.23 uA from the clock drivers in power-down (design review, case ST4).
 - The capacitor array carried Cs's top plates on the summing-node tracks, which leaves no place for S2 and S4. Cs's top plates now run on nets of their own, topp and topn (doc/cap_array.md).
