@@ -501,3 +501,18 @@ The start-up issue added the startup and hand benches and changed the op-amp's s
      - minor
      - Holds: the preset holds both outputs at vcm with the output stage off, which empties Ci, so the second run starts at vcm and drifts 155 mV at most.
      - stress_startup and startup_cm, run after the burst.
+   * - SU17
+     - In the power-up run, a bootstrapped switch that turns off while its Cb is partly charged drops boot_top to about Cb's voltage, and the charge device's p+ source at vdd is forward-biased by vdd less that voltage: 0.84 V at ff_cold (vdd 1.17 V, Cb 0.31 V, 591 ns into the ramp), 0.57 V at tt and 0.52 V at ss_hot after extraction, 0.75 V at the slow cold crossings (startup bench of commit 4baf68f and of 2a274d3). Past 0.6 V the junction injects into the substrate, although the charge through it stayed at 0.1 fC.
+     - serious
+     - S1 and S3 take run = NOR(enb, preset) and stay off through the preset, and the keepers take hold = NOT run. The forward bias now peaks while vdd is under about 0.9 V and the logic has not resolved: 0.596 V at ff_cold. A supply-level detector holding run low until vdd is up would give margin; it was not built. run also pulses for about 1 ns as en rises, and S1's first sample after the preset starts on run's edge, up to 1.9 ns late (doc/stage.md, Operation).
+     - The startup bench's junction_forward_v, printed in every signoff run; doc/boot_switch.md, "Power-up".
+   * - SU18
+     - As en rises, enb, presetb and off fall beside ready's track (2.9, 2.4 and 2.9 fF) while only its weak replica holds ready, which went 0.175 V below vss against vbp at vdd, 1.105 VDD in the settle and ratio benches at tt after extraction (signoff run of commit 4baf68f, with the refresh capacitor enlarged).
+     - serious
+     - A PMOS gate capacitor to vdd on ready, 4/3 um, inverted while ready is low. Settle stress at tt fell to 1.087 VDD.
+     - stress_settle and stress_ratio at three corners.
+   * - SU19
+     - At the slow cold crossings the output common mode drifts for the whole run, 0.91 of its error kept each cycle: startup_cm is 22 and 29 cycles at ss, −40 C and 24 and 31 with the capacitors high (crossing runs of commit 2a274d3). The refresh switches, NMOS of 1 um between nbias or ctl and the refresh capacitors, are barely on at −40 C and 1.62 V, and the refresh capacitor, now twice the sense capacitor, does not settle in a phase. Widened to 4 um in a scratch copy of the extracted ss_cold deck, they took the drift to 0.65 a cycle and cm_cycles to 10.
+     - serious
+     - Open. The miss stands in the crossings row of signoff/pending with its figures; the refresh switches need more drive at the cold crossings, and their injection grows with their width.
+     - The crossing runs in doc/crossings.md.

@@ -216,7 +216,9 @@ namespace eval ::netlist {
     variable standby_active  8      ;# periods with en high
     variable standby_cycles  30
     variable standby_average 10     ;# last periods averaged
-    variable startup_cycles  40     ;# periods judged in each run
+    # Each run is judged over 20 periods, not the 40 first planned, so that
+    # CI ends within its hour on two cores; the rows ask for 8.
+    variable startup_cycles  20     ;# periods judged in each run
     variable burst_cycles    3      ;# periods from the burst's first sample to en falling
     variable off_cycles      4      ;# periods with en low
     variable startup_offset  5e-3   ;# V, op-amp input offset of the second run

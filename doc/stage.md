@@ -37,6 +37,7 @@ The op-amp's inp takes the n half's summing node because Ci of the p half runs f
 | keep | keeper | 1.0 / 0.15 | holds the Cs bottom plate at vcm in power-down and through the preset |
 | ready_up, ready_down | opamp | 7.28 / 2 PMOS on vbp, 0.96 / 2 NMOS on nbias | ready rises once vbp delivers twice what the NMOS sinks at nbias |
 | ready_off | opamp | 1.0 / 0.15 | holds ready low while en is low |
+| ready_cap | opamp | 4.0 / 3.0 PMOS, gate on ready | holds ready against the enable edges' coupling |
 | nand, drive | logic | 2.0 / 0.15; 4.0 and 8.0 / 0.15 | p1b = NAND(p1, en), p1g its inverse, and the same for p2; p1g and p2g drive S2 and S4 |
 | pass, read, clear | logic | 0.42, 2.0 and 4.0, 1.0 / 0.15 | three transmission-gate latches on p1g, p2g and p1g, cleared while en is low |
 | nor, buffers | logic | 1.0 to 4.0 / 0.15 | preset = NOR(enb, q3), then presetb and preset |
@@ -52,7 +53,7 @@ The preset is high from en rising until the third latch takes ready, at the seco
 
 S1 and S3 take run = NOR(enb, preset) on their enables, so they stay off through the preset. With a switch disabled its charge device is on, so every Cb is full before its switch first closes. A switch that turns off while its Cb is partly charged drops boot_top to about Cb's voltage, and the p+ source of the charge device, at vdd, is then forward-biased by vdd less that voltage. In the power-up of the startup bench this reached 0.84 V at ff_cold after extraction, past the 0.6 V at which the junction injects into the substrate. hold, the inverse of run, drives the keepers, so the Cs bottom plates also stay at vcm until S1 first closes.
 
-Two limits remain. While vdd is under about 0.9 V the logic has not resolved and run sits near half of vdd, so the switches still toggle partly while Cb fills. The power-up's forward bias now peaks there, at 0.60 V (ff_cold), 0.56 V (tt) and 0.50 V (ss_hot) in the startup bench after extraction. The preset also falls about as late as p1d rises (0.1 ns before the middle of its edge at tt, 0.7 ns after it at ss_hot), and run follows 0.6 to 1.2 ns later, so S1's first sample after the preset starts on run's edge rather than on p1d's. It closes 0.7 ns late at tt and 1.9 ns late at ss_hot, out of a p1d of 190.8 ns.
+Three limits remain. While vdd is under about 0.9 V the logic has not resolved and run sits near half of vdd, so the switches still toggle partly while Cb fills. The power-up's forward bias now peaks there, at 0.60 V (ff_cold), 0.56 V (tt) and 0.50 V (ss_hot) in the startup bench after extraction. The preset also falls about as late as p1d rises (0.1 ns before the middle of its edge at tt, 0.7 ns after it at ss_hot), and run follows 0.6 to 1.2 ns later, so S1's first sample after the preset starts on run's edge rather than on p1d's. It closes 0.7 ns late at tt and 1.9 ns late at ss_hot, out of a p1d of 190.8 ns. And as en rises, enb falls about 1 ns before the preset rises, so run pulses to 1.21 V at tt (1.28 V at ff_cold) for about 1 ns while p2d may be high, and S3 closes partly for that time. Its Cb is full then, and the run after the burst shows no forward bias over 0.39 V and no stress over the row. Taking run from the third latch, NOR(enb, r3), would remove the pulse; it was not built.
 
 ## Departures from the plan
 
@@ -60,6 +61,8 @@ Two limits remain. While vdd is under about 0.9 V the logic has not resolved and
 - A keeper per half holds the Cs bottom plate at vcm while en is low or the preset is high, because the bootstrapped S3 is gated off then like S1.
 - The preset holds from en rising until the bias has started, not for one clock period in the fourth (design review, case O11). In the stage's first runs a one-period preset left the op-amp running open loop from its power-down state through three periods of bias start: the Cs bottom plate was kicked to 1.97 V through S4 while it floated between p1d and p2d, and the CMFB's sample node to −0.23 V, 1.13 VDD on its switches (settle bench on the schematic at tt). A preset held from en for four counted periods removed both, but the review of this stage showed that counting clocks cannot follow a slow supply ramp (design review, case ST3), so the count now starts from the op-amp's ready.
 - S2 and S4 take the gated clocks. On the raw clocks their gates drew 0.23 uA from the clock drivers in power-down (design review, case ST4).
+- S1 and S3 stay disabled through the preset (run), and the keepers hold the Cs bottom plates until then (hold), so no switch turns off on a part-charged Cb at power-up (design review, case SU17).
+- ready carries a PMOS gate capacitor to vdd, 4/3 um. As en rises, enb, presetb and off fall beside ready's track while only its weak replica holds it, and it was kicked 0.175 V below vss in the extracted stage, 1.105 VDD against vbp at vdd (design review, case SU18).
 - The capacitor array carried Cs's top plates on the summing-node tracks, which leaves no place for S2 and S4. Cs's top plates now run on nets of their own, topp and topn (doc/cap_array.md).
 - vbnc, the NMOS cascodes' gate line, floats while the bias starts and was kicked 0.2 V below vss (0.37 V later on) by the first stage's nodes as the preset pulled them about, which put 1.114 VDD across vbnc_source against vbp still at vdd. A PMOS gate capacitor to vdd (8/3 um) on vbnc, about 200 fF while vbnc is near vss, holds the dip to a few tens of mV. An NMOS one to vss was tried first and held it to 0.05 V on the schematic, but it is depleted near 0 V, where the kick comes, and gives about a third of its area's capacitance there (design review, case ST6).
 - The op-amp is sized with the switches' delay, (R_S3 + R_S4)·Cs, taken out of the linear settling window. Its first stage grew by 0.6 %.
