@@ -31,7 +31,7 @@ Plan review
      - Hand figures that can never agree within 25 %: the end-of-phase error lies far below simulator resolution, a sum of W·Ioff counts both devices of a stack, and start-up cycle counts are small integers.
      - serious
      - Only linear, measurable quantities are compared (Ron at vin = 0 and VDD, the bootstrapped Vgs, the Cb charge time constant, gm, slew time, ln(step/error) at 1 to 5 %, standby per path with stacks solved, kT/C noise). The phase-end error and cycle counts are judged by their rows.
-     - The hand bench in every signoff run, on the extracted stage at tt (doc/stage.md, "Hand bench"): gm of each group, DC gain, Ron and bootstrapped Vgs at vin = 0 and VDD, the Cb charge time constant, the slew time, ln(step/error) at the 1 % instant, the refresh contraction, the standby current of each path with its stacks solved, and the active current. In the signoff run of FINALRUN every row agrees within 20 % but ln(step/error), which misses at HANDLN, so the hand row stands in signoff/pending. Tests of the comparison in tests/hand.test and of the stack model in tests/standby.test.
+     - The hand bench in every signoff run, on the extracted stage at tt (doc/stage.md, "Hand bench"): gm of each group, DC gain, Ron and bootstrapped Vgs at vin = 0 and VDD, the Cb charge time constant, the slew time, ln(step/error) at the 1 % instant, the refresh contraction, the standby current of each path with its stacks solved, and the active current. In the signoff run of commit a2a2697 every row agrees within 20 % but ln(step/error), which misses at 39.6 % (2.78 by hand against 4.61), so the hand row stands in signoff/pending. Tests of the comparison in tests/hand.test and of the stack model in tests/standby.test.
    * - DR4
      - Four devices each hold the bias off with en low, so removing one leaves standby at a few nA and the bias_gate_removed fault is not caught.
      - serious
@@ -51,7 +51,7 @@ Plan review
      - A CMFB preset at en rising stores the bias lines' power-down levels, an error of 0.45 to 0.6 V that the refresh removes only in about 19 cycles.
      - serious
      - The preset happens at the first full clock cycle after en, once the bias has settled.
-     - The startup bench in every signoff run: startup_cm at tt, ss_hot and ff_cold after extraction, for the power-up run and the run after a burst (FINALCM cycles in the signoff run of FINALRUN, at most 8). The size report's start-up prediction (bias start, preset timing, refresh after the preset), tests startup-7.1 to startup-7.11 and opamp-6.7, opamp-6.10. Case SU1 covers the refresh's own offset.
+     - The startup bench in every signoff run: startup_cm at tt, ss_hot and ff_cold after extraction, for the power-up run and the run after a burst (7 and 6 at every corner cycles in the signoff run of commit a2a2697, at most 8). The size report's start-up prediction (bias start, preset timing, refresh after the preset), tests startup-7.1 to startup-7.11 and opamp-6.7, opamp-6.10. Case SU1 covers the refresh's own offset.
    * - DR8
      - S3 and the CMFB switches at vcm are too weak at the slow corner (a 5 um transmission gate measured 3.1 to 5.2 kOhm), adding 10 ns or more to the settling time constant.
      - serious
@@ -126,12 +126,12 @@ These cases were found by reading the plan and the specification. Each is entere
      - A burst ends with the outputs at 0.96 V and 0.24 V (SG13G2) and nothing discharges Ci. At the next enable the preset ties both summing nodes to vcmx while the amplifier runs open loop, so a 5 mV offset moves each output a further 0.12 V in one cycle and the first full-scale sample drives the outputs into the rails.
      - serious
      - During the preset both outputs are held at vcm with the output stage disabled, so Ci is reset. The startup bench gains a run after a full-scale burst, with 5 mV offset.
-     - The startup bench's second run in every signoff run: one full-scale sample and one of the remainder leave the outputs at the ends of their swing, en falls and rises again, with 5 mV of op-amp offset from the burst on. Ci holds FINALCI V when en rises, and startup_cm and stress_startup hold at three corners after extraction (signoff run of FINALRUN).
+     - The startup bench's second run in every signoff run: one full-scale sample and one of the remainder leave the outputs at the ends of their swing, en falls and rises again, with 5 mV of op-amp offset from the burst on. Ci holds 1.0 to 1.3 V when en rises, and startup_cm and stress_startup hold at three corners after extraction (signoff run of commit a2a2697).
    * - R2.2
      - The startup bench starts from a DC solution in which the bootstrap and pump capacitors can sit near VDD through leakage, while in the first burst after power-up they are near 0 V. A circuit that needs 12 cycles from empty could report one or two.
      - serious
      - The startup bench starts with every bootstrap capacitor at 0 V and prints their voltages when en rises. The charge pump is gone from the switch (see below), so Cb is the only capacitor to charge.
-     - The startup bench's first run in every signoff run: every node starts at 0 V and vdd ramps with en tied to it, and the bench prints Cb, the hold capacitor and Ci at en rising (at most FINALCB V). startup_boot holds at three corners after extraction (FINALBOOT cycles, signoff run of FINALRUN).
+     - The startup bench's first run in every signoff run: every node starts at 0 V and vdd ramps with en tied to it, and the bench prints Cb, the hold capacitor and Ci at en rising (at most 1e-8 V). startup_boot holds at three corners after extraction (4 and 1 at every corner cycles, signoff run of commit a2a2697).
 
 Review of the bootstrapped switch change
 ----------------------------------------

@@ -142,3 +142,17 @@ The ron bench was run once more on the extracted tt netlist with the maximum tim
 gate_hold has two roles, and the ron bench exercises only one of them. On the turn-off edge it pulls gate_ctl after the falling bottom plate, which the stress rule and the ron bench's turn-off edge at vin = VDD both see. During the on phase at vin = VDD it is the only device that holds gate_ctl at the bottom plate, because gate_down then has its gate and its source both at VDD and is off. Without it gate_ctl floats there and connect is held on only by the charge on gate_ctl. No bench exercises that holding role yet. The ron bench's on phase is about 190 ns with a steady input, over which a floating gate_ctl does not move, which is why gate_hold drawn at four times its length survived as a planted change (tests/misses.txt). A bench that steps the input while the switch is on at VDD, or holds it on far longer, would exercise it.
 
 The source of charge is p+ at vdd in the n-well on boot_top, so that junction is forward-biased whenever boot_top sits below vdd, by up to 0.41 V in the runs above and 0.42 V at the crossings. For a junction of this size the kit's p+/n-well diode model gives 9 nA at 0.42 V and 85 C (an ngspice operating point run outside the project). The peak lasts only through the edges, and no row is affected. The ron bench prints the figure as well_forward_v so that a change that raises it is seen.
+
+## Power-up
+
+The stage's startup bench powers the stage up from every node at 0 V with vdd ramping over 1 us and en tied to it (doc/stage.md, "Start-up"), and prints the peak forward bias of the four charge devices' source junctions and the charge through them. In normal operation the junction is forward-biased by up to 0.42 V on the turn-off edges (Results above). At power-up a switch that turns off while its Cb is partly charged drops boot_top to about Cb's voltage, and the junction then sees vdd less that voltage. With the switches enabled from en, that reached 0.84 V at ff_cold (vdd 1.17 V, Cb 0.31 V, 591 ns into the ramp), 0.57 V at tt and 0.52 V at ss_hot after extraction, and 0.75 V at the slow cold crossings (signoff run of commit 4baf68f and crossing runs of commit 2a274d3). Past about 0.6 V the junction injects into the substrate, although the charge through it stayed at 0.1 fC in the whole run.
+
+The stage now keeps S1 and S3 disabled until the preset falls (run = NOR(enb, preset)), so each Cb is full, from its charge device, before its switch first closes. The peak then comes while vdd is still under about 0.9 V, where the logic has not resolved and the switches toggle partly:
+
+| corner | power-up, before (V) | power-up, with run (V) | charge, with run (fC) | after a burst (V) |
+|---|---|---|---|---|
+| tt | 0.571 | 0.564 | 0.15 | 0.380 |
+| ss_hot | 0.516 | 0.499 | 2.68 | 0.384 |
+| ff_cold | 0.837 | 0.596 | −0.004 | 0.394 |
+
+Figures from the signoff runs of commits 4baf68f (before) and a2a2697 (with run), extracted. ff_cold meets 0.6 V with no margin. A supply-level detector that holds run low until vdd is up would give a margin, and it was not built (design review, case SU17).

@@ -134,13 +134,13 @@ size/opamp.tcl now models the step as follows:
 - Both outputs slew at slew_share = 0.65 of slew_rate, the share measured at the sizing corner, until the error is the slew rate over wc.
 - The two-pole loop takes over with the slewing velocity and crosses zero. The driver's gate climbs back its swing from two decades under its operating density (read from the kit's table) on a first-stage current that grows with the error, which takes t = sqrt(2·swing/(wc·v)), and the overshoot on the difference is v·t/4. From that peak the loop settles as from a step.
 
-The target stays a third of the specification's 0.1 %, now as margin. With the model the op-amp grows from 169.5 to 175.4 uA by hand (tail 19.8 uA, each second stage 53.0 uA), and Cc stays at 20 x 20 um, which the noise budget sets. Against the extracted settle transient on this sizing (the same scratch decks) the slew time is 61.0 against 64.2 ns at tt, 56.3 against 60.4 ns at ss_hot and 69.3 against 68.2 ns at ff_cold, and ln(step/error) where ngspice's error is 1 % is 3.67 against 4.61, 3.65 against 4.61 and 3.93 against 4.61. At the fall of p2 the model is about 8 times pessimistic at ss_hot (0.033 against 0.0040 %).
+The target stays a third of the specification's 0.1 %, now as margin. With the model the op-amp grows from 169.5 to 175.4 uA by hand (tail 19.8 uA, each second stage 53.0 uA), and Cc stays at 20 x 20 um, which the noise budget sets. Against the extracted settle transient on this sizing, before the refresh capacitor grew (the same scratch decks), the slew time is 61.0 against 64.2 ns at tt, 56.3 against 60.4 ns at ss_hot and 69.3 against 68.2 ns at ff_cold, and ln(step/error) where ngspice's error is 1 % is 3.67 against 4.61, 3.65 against 4.61 and 3.93 against 4.61. At the fall of p2 the model is about 8 times pessimistic at ss_hot (0.033 against 0.0040 %). With the refresh capacitor at twice the sense capacitor the stage peaks earlier, 10.2 % at 91 ns after p2 rises against the model's 10.7 % at 108 ns, and the hand bench of the signoff run of commit a2a2697 gives the slew time within 2.2 % but ln(step/error) 39.6 % off (2.78 against 4.61), which misses the hand row. The model's time for the cut-off driver to come back, 26 ns at tt against about 16 ns seen, sets the late peak.
 
 The DC gain of the hand model read every mirror's gds at |Vds| = 0.25 V. In the stage the output loads sit at vcm, where ngspice gives 0.85 uS against 14.4 uS by hand. Each mirror's gds is now read at its own drain voltage, between the tables' 0.25 V and VDD/2 columns: the fold sinks and top loads a saturation voltage and the headroom from their rail, the tail under the input pair's source and the output loads at vcm. The hand gain at tt rises from 97.6 to 107.5 dB, and no size moves.
 
 The CMFB refresh capacitor was a quarter of the sense capacitor. The refresh keeps Csense/(Csense + Crefresh) of the common mode's error each cycle, and after the preset it must remove what its switches and the clock wiring inject into the sense capacitors, which put the settled output common mode 105 mV above vcm in the extracted stage at tt. At 0.8 a cycle that took the startup_cm row to 14 and 15 cycles (design review, case SU1). The refresh capacitor is now twice the sense capacitor, 9.86 x 9.86 um, and keeps 0.33 of the error a cycle.
 
-The Results below are from the earlier sizing. The signoff run of commit 10be2c7 gives a gain of 91.2, 91.1 and 89.7 dB at tt, ss_hot and ff_cold after extraction, 170.1 uA into vdd and ibias at tt in the openloop bench, an output common mode 75 mV over vcm at tt, and the deadstart row at 7.8, 9.0 and 7.2 %. The offset runs from 0.0013 to 5.09 mV over 29 seeds, one over the stretch row's 5 mV, and seed 8 stops with a time step too small on the −setpoint ramp, so signoff prints that row as not measured. signoff/pending cannot hold it, because its lock takes only the locked rows. An intermediate sizing that gave the op-amp 0.7 of the noise budget's power (commit 0535617) needed 161.8 uA by hand, settled better at every crossing and ran every seed, but it loosened the sizer's own noise target from 17.7 to 20.9 uV, and was not kept.
+The signoff run of commit a2a2697, on the op-amp revised with the start-up work, gives a gain of 80.6, 87.3 and 78.2 dB at tt, ss_hot and ff_cold after extraction and the deadstart row at 7.4, 8.7 and 6.8 %. Every one of the 30 offset seeds runs, from 0.043 to 5.16 mV, one over the stretch row's 5 mV. The DC gain that the hand bench measures at DC operating points of the extracted stage is 285,000 (109 dB) at tt, and the openloop bench's transient reads 80.6 dB there; the openloop deck's input moves by microvolts between its set-points, and the two figures were not reconciled. The Results below are from the earlier sizing. The signoff run of commit 10be2c7 gives a gain of 91.2, 91.1 and 89.7 dB at tt, ss_hot and ff_cold after extraction, 170.1 uA into vdd and ibias at tt in the openloop bench, an output common mode 75 mV over vcm at tt, and the deadstart row at 7.8, 9.0 and 7.2 %. The offset runs from 0.0013 to 5.09 mV over 29 seeds, one over the stretch row's 5 mV, and seed 8 stops with a time step too small on the −setpoint ramp, so signoff prints that row as not measured. signoff/pending cannot hold it, because its lock takes only the locked rows. An intermediate sizing that gave the op-amp 0.7 of the noise budget's power (commit 0535617) needed 161.8 uA by hand, settled better at every crossing and ran every seed, but it loosened the sizer's own noise target from 17.7 to 20.9 uV, and was not kept.
 
 Sizes of the earlier sizing (make at commit 6c7adab, build/sky130/size_report.txt):
 
@@ -216,7 +216,7 @@ benches/openloop.sp runs the op-amp clocked, with the CMFB running, one period o
 
 The input moves by about a microvolt between the set-points, so the deck sets reltol to 1e-7. On the extracted netlist of commit 0c04dd0 at tt the gain read 114.8 dB at 1e-6 and 112.9 dB at 1e-7, the check fired at 1e-5, and at 1e-8 the run stopped at the preset with a time step too small. At commit 6c7adab, halving the maximum step from 2 ns to 1 ns moved the extracted gain at tt from 111.290 to 111.303 dB, and left the offset of seed 13 at 8.8975 mV (design review DR13).
 
-The servo now drives each input as a current into 100 Ω to ground, where it had a voltage source on each input. After the refresh capacitor grew to twice the sense capacitor (commit 4baf68f), the extracted run stopped with a time step too small on binn#branch at ss_hot and at seeds 2, 15, 21, 25 and 27 at tt. It always stopped at the end of a clock edge, where ngspice sets a breakpoint and takes a short first step. A voltage source on the input pair's gates (about 0.9 pF) carries C/h times what the outputs move between Newton iterations, passed on by the servo, and that current must converge to abstol (1e-13 A), so it failed at every cut of the step down to 2.5e-21 s. With a current source no source current is solved for, and the pole of 100 Ω with the gates, near 1.8 GHz, is far above the servo's loop. Tolerances, set-points and windows are unchanged. On the netlists of that signoff run, the gain at tt moved from 80.867 to 80.891 dB and the offset stayed at 2 nV. ss_hot (87.55 dB), ff_cold (78.55 dB) and the five seeds ran. A 1 kΩ source moved the gain at tt by 0.24 dB, because the resistance filters the servo's answer to the clock kicks, so it is kept at 100 Ω. On the netlists of the current layout, where the old bench also stopped at ff_cold and at 6 of its first 17 seeds, ss_hot with 15 seeds and ff_cold ran, and seeds 1 and 3 at ff_cold kept their offsets to 0.01 µV and their gains to 0.03 dB.
+The servo now drives each input as a current into 100 Ω to ground, where it had a voltage source on each input. After the refresh capacitor grew to twice the sense capacitor (commit 4baf68f), the extracted run stopped with a time step too small on binn#branch at ss_hot and at seeds 2, 15, 21, 25 and 27 at tt. It always stopped at the end of a clock edge, where ngspice sets a breakpoint and takes a short first step. A voltage source on the input pair's gates (about 0.9 pF) carries C/h times what the outputs move between Newton iterations, passed on by the servo, and that current must converge to abstol (1e-13 A), so it failed at every cut of the step down to 2.5e-21 s. With a current source no source current is solved for, and the pole of 100 Ω with the gates, near 1.8 GHz, is far above the servo's loop. Tolerances, set-points and windows are unchanged. On the netlists of that signoff run, the gain at tt moved from 80.867 to 80.891 dB and the offset stayed at 2 nV. ss_hot (87.55 dB), ff_cold (78.55 dB) and the five seeds ran. A 1 kΩ source moved the gain at tt by 0.24 dB, because the resistance filters the servo's answer to the clock kicks, so it is kept at 100 Ω. On the netlists of the current layout, where the old bench also stopped at ff_cold and at 6 of its first 17 seeds, ss_hot with 15 seeds and ff_cold ran, and seeds 1 and 3 at ff_cold kept their offsets to 0.01 µV and their gains to 0.03 dB. In the signoff run of commit a2a2697 every corner and all 30 seeds at tt ran.
 
 The signoff run at commit 6c7adab took 20.0 CPU minutes (4.1 minutes of wall time on 8 cores, shared with another simulation for part of the run), and a whole CI run on two cores went from 4.0 to 17.9 core-minutes with this bench (doc/ci_time.md).
 

@@ -91,51 +91,76 @@ The hand Ron of a 10 um NMOS at vcmx is 15 to 19 % over ngspice (109 against 95 
 
 ## Results
 
-Figures from `signoff run signoff/sc_integrator_sky130.toml` on the extracted stage, at commit 10be2c7, except where a row says otherwise.
+Figures from `signoff run signoff/sc_integrator_sky130.toml` on the extracted stage, at commit a2a2697 (SIGNOFF OPEN, 20.8 minutes on 8 cores), except where a row says otherwise.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| settle: error at the fall of p2 (%) | 0.0059 | 0.0439 | 0.0003 | at most 0.1 |
-| settle: step, differential (V) | 0.9314 | 0.8379 | 1.0252 | |
-| settle: stress (x VDD) | 1.0868 | 1.0886 | 1.0855 | at most 1.1 |
-| active current, vdd and ibias (uA) | 180.1 | 180.0 | 179.5 | at most 150 (stretch) |
-| output common mode before the step (V) | 0.950 | 0.884 | 1.019 | vcm 0.90, 0.81, 0.99 |
-| ratio: Cs/Ci by charge transfer | 0.859557 | 0.859474 | 0.859649 | 0.854407 to 0.862993 |
-| ratio: output change of the zero-input integration (uV) | 106 | 16 | 279 | |
-| ratio: stress (x VDD) | 1.0868 | 1.0887 | 1.0856 | at most 1.1 |
-| standby: vdd and ibias with en low (nA) | 9.97 | | | at most 100 |
-| standby: clock drivers' sourced current (nA) | 1800 | | | printed |
-| area (um²) | 81,229 | | | at most 50,000 (stretch) |
+| settle: error at the fall of p2 (%) | 0.0035 | 0.0032 | 0.0046 | at most 0.1 |
+| settle: step, differential (V) | 0.9312 | 0.8378 | 1.0249 | |
+| settle: stress (x VDD) | 1.0854 | 1.0866 | 1.0845 | at most 1.1 |
+| active current, vdd and ibias (uA) | 186.1 | 186.2 | 185.5 | at most 150 (stretch) |
+| output common mode after the step's hold (V) | 0.924 | 0.853 | 1.005 | vcm 0.90, 0.81, 0.99 |
+| ratio: Cs/Ci by charge transfer | 0.859575 | 0.859495 | 0.859666 | 0.854407 to 0.862993 |
+| ratio: output change of the zero-input integration (uV) | 36 | −30 | 173 | |
+| ratio: stress (x VDD) | 1.0852 | 1.0871 | 1.0846 | at most 1.1 |
+| standby: vdd and ibias with en low (nA) | 10.36 | | | at most 100 |
+| standby: clock drivers' sourced current (nA) | 1821 | | | printed |
+| area (um²) | 84,875 | | | at most 50,000 (stretch) |
 
-- The standby run draws 178.8 uA with en high in the period before en falls. bias_gate_removed, which ties the bias block's enable gate active, fails the standby row in every signoff run.
+- bias_gate_removed, which ties the bias block's enable gate active, fails the standby row in every signoff run, and the other six faults are caught as well (faults 7 of 7 in the same run).
 - The clock drivers' figure is the charge that the four clock sources put into the stage's clock pins in power-down, mostly into the wiring of the long clock lanes and the NAND inputs of the logic and of the four bootstrapped switches. The specification's row counts vdd and ibias only, and the figure is printed so that the loop's clock driver can be sized for it.
-- On the intermediate sizing of commit 0535617, the largest stress in settle at ss_hot, 1.087 VDD, was the preset line, which overshoots vdd by 0.14 V, against the sources of the devices that it drives from vss (that run's deck at ss_hot with every pair over 1.74 V printed, outside signoff). The latches' storage nodes and ready came next, at 1.08 VDD. This was not read again on the final sizing.
-- The area is the bounding box of the cell, 427.5 x 189.8 um in its LEF. The op-amp (405.7 x 56.2 um after its resize) sets the width, and the array and the four bootstrapped switches set the height of the band. The stretch row is missed.
-- The output common mode sits 29 to 74 mV above vcm, the op-amp's static common-mode offset (doc/opamp.md, open points), which the swing to 0.8 VDD loses.
+- The standby figure rose from 9.97 nA with the run and hold gates of the preset logic, whose leakage the hand bench counts as a path of its own.
+- The area is the bounding box of the cell, 444.6 x 190.7 um in its LEF. The op-amp sets the width, and the array and the four bootstrapped switches set the height of the band. The stretch row is missed.
+- The output common mode sits 14 to 43 mV above vcm, the op-amp's static common-mode offset with the refresh's own injection (doc/opamp.md), which the swing to 0.8 VDD loses.
 
-Halving the maximum step of the settle transient at tt (0.5 ns instead of 1 ns, the same deck run by hand on the extracted netlist of the intermediate sizing, commit 0535617) gave 0.00512 % against 0.00541 % and the same stress, 1.0853 VDD (design review DR13). It was not run again on the final sizing.
+Halving the maximum step of the settle transient at tt (0.5 ns instead of 1 ns, the same deck run by hand on the extracted netlist of the intermediate sizing, commit 0535617) gave 0.00512 % against 0.00541 % and the same stress, 1.0853 VDD (design review DR13). It was not run again on the sizings since.
 
 The hand figures are held to ngspice by the hand bench ("Hand bench" below).
 
 ## Start-up
 
-The startup bench (benches/startup.sp, with checks/startup.tcl as signoff's command) runs the stage through two starts in one transient of 91 clock periods.
+The startup bench (benches/startup.sp, with checks/startup.tcl as signoff's command) runs the stage through two starts in one transient of 51 clock periods.
 
 | run | from | then |
 |---|---|---|
-| power-up | every node at 0 V; vdd ramps from 0 to VDD in 1 us with en tied to it and the clocks running | 40 periods, counted from the start of the ramp |
-| after a burst | one full-scale sample and one of the remainder (1/a1 − 1 of full scale), which leave the outputs 0.6 VDD apart, at the ends of their swing; en falls in the middle of the next p2 and rises again 4.2 periods later, 4 ns before a rise of p1 | 40 periods, counted from en rising |
+| power-up | every node at 0 V; vdd ramps from 0 to VDD in 1 us with en tied to it and the clocks running | 20 periods, counted from the start of the ramp |
+| after a burst | one full-scale sample and one of the remainder (1/a1 − 1 of full scale), which leave the outputs 0.6 VDD apart, at the ends of their swing; en falls in the middle of the next p2 and rises again 4.2 periods later, 4 ns before a rise of p1 | 20 periods, counted from en rising |
 
 A current of gm·Vos/2 between the op-amp's two folding nodes stands for 5 mV of input offset from the burst on, with the largest gm of the input pair over the corners, so the offset is at least 5 mV at every corner. The ibias source gives its current only with 0.2 V of headroom, as a PMOS mirror would.
 
-checks/startup.tcl finds the four charge devices in the extracted netlist by their nets, adds their source-junction currents to the deck, runs it and samples the waveforms that it writes. Each bootstrap capacitor is read 2 ns before its switch closes (p1d for S1, p2d for S3), and the output common mode 2 ns before each fall of p2. boot_cycles is the cycle from which every capacitor stays within 1 % of its value in the run's 40th cycle, and cm_cycles the same for the common mode. Each run prints both, its stress, the peak forward bias of the charge devices' source junctions and the charge through them, the voltages of Cb, the hold capacitor and Ci when en rises, and the instant the preset falls.
+checks/startup.tcl finds the four charge devices in the extracted netlist by their nets, adds their source-junction currents to the deck, runs it and samples the waveforms that it writes. Each bootstrap capacitor is read 2 ns before its switch closes (p1d for S1, p2d for S3), and the output common mode 2 ns before each fall of p2. boot_cycles is the cycle from which every capacitor stays within 1 % of its value in the run's last cycle, and cm_cycles the same for the common mode. Each run prints both, its stress, the peak forward bias of the charge devices' source junctions and the charge through them, the voltages of Cb, the hold capacitor and Ci when en rises, and the instant the preset falls.
+
+Each run was judged over 40 periods at first. On two cores that made CI overrun its hour (the signoff run of commit a2a2697 took 120 core-minutes on 8 cores), so each run is now judged over 20, more than twice the rows' 8 cycles.
+
+Figures from the signoff run of commit a2a2697, extracted, with 40 periods a run (power-up / after the burst):
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| boot_cycles | 4 / 1 | 4 / 1 | 4 / 1 | at most 8 |
+| cm_cycles | 7 / 6 | 7 / 6 | 7 / 6 | at most 8 |
+| stress (x VDD) | 1.0851 / 1.0854 | 1.0867 / 1.0865 | 1.0846 / 1.0845 | at most 1.1 |
+| preset falls, after the run's start (ns) | 1570 / 1178 | 1570 / 1179 | 1569 / 1178 | |
+| junction forward bias, peak (V) | 0.564 / 0.380 | 0.499 / 0.384 | 0.596 / 0.394 | 0.6, see doc/boot_switch.md |
+| charge through the junction (fC) | 0.15 / −0.004 | 2.68 / 0.17 | −0.004 / −0.005 | |
+| Cb when en rises (V) | 7e-9 / 1.80 | 6e-9 / 1.62 | 8e-9 / 1.98 | |
+| Ci when en rises (V) | 2e-9 / 1.13 | 1e-9 / 0.99 | 3e-9 / 1.28 | |
+
+STARTUP20
+
+- The power-up run starts every capacitor empty, and the bench prints them so at the instant en starts to rise (design review, case R2.2). Its cycles are counted from the start of the ramp, 2.6 periods before vdd is up.
+- The run after the burst starts with Ci holding 1.0 to 1.3 V of the burst, which the preset empties (case R2.1). Its bootstrap capacitors are full, because the charge devices keep them full in power-down.
+- In both runs the common mode is within 1 % two to three cycles after the preset falls. The size report predicts the preset in cycle 4 and the common mode in cycle 4 at tt; the bench has the preset a cycle later in the power-up run, whose bias starts on a rising supply, and the refresh takes two cycles more, because the size report does not count what the clock wiring couples into the refresh nodes (design review, case SU1).
+- checks/startup.tcl's cycle counts were set once against a second reading of the same waveforms, interpolated with NumPy outside the project (the tt deck of commit 4baf68f, run by hand): 4 and 1 cycles for the bootstrap capacitors, 7 and 6 for the common mode, as the bench printed. An earlier reading that took a phantom edge before the first fall of p2 gave 8, and showed that the first sample must be the first real edge.
+- On the schematic at tt (`signoff sim ... startup --schematic` at commit 4baf68f) the runs give 4 and 1, and 4 and 3 cycles, and a stress of 1.0833 and 1.1225 VDD. The second is over the row: as en falls in the middle of p2 the latches' small inverters push ok, q2 and q3 0.22 V over vdd through their own gate-drain capacitance (design review, case SU3). The extracted stage, which the row judges, holds at 1.087.
 
 ## Open points
 
-- Active current and area miss their stretch rows: 180.1 uA against 150 and 81,229 um² against 50,000. The op-amp grew when it was sized with the extracted parasitics (doc/opamp.md).
-- The hand slew time and ln(step/error) disagree with the settle transient by more than 25 % (Results).
-- The settle row misses at the slow, cold crossings, 1.10 % at ss, −40 C and 2.08 % with the capacitors high, because the op-amp's nulling device is far too resistive there (doc/crossings.md, design review case ST12). It stands in signoff/pending.
-- The startup, thd, noise and hand benches come with the start-up issue (signoff/pending).
+- The hand row misses at 39.6 % on ln(step/error) alone (Hand bench). It stands in signoff/pending.
+- Active current and area miss their stretch rows: 186.1 uA against 150 and 84,875 um² against 50,000.
+- At the slow, cold crossings the settle row misses (0.77 and 1.43 %, the nulling device, design review case ST12), startup_cm misses (22 to 31 cycles, the refresh switches, case SU19) and our own deadstart row misses (doc/crossings.md). signoff/pending names them.
+- The power-up run's junction forward bias peaks at 0.596 V at ff_cold, while vdd is under 0.9 V and the logic has not resolved (case SU17).
+- The schematic view of the startup bench overstresses as en falls in the middle of p2 (case SU3).
+- The thd and noise benches are not built (signoff/pending).
 - The summing nodes of the two halves couple by 0.78 pF in the array, which lowers the feedback factor from 0.517 to 0.434 and raised the op-amp's Cc for noise.
 
 ## Hand bench
@@ -162,42 +187,45 @@ The choices made in the comparison:
 
 The standby hand model is size/standby.tcl. With en low every bias line, clock gate and latch sits at a rail, so each path from vdd or ibias to vss runs through devices that are off. The model lists these paths by device and solves each stack in weak inversion, with the body effect of each device's source and the drain-induced barrier lowering of each device's drain. Minimum-length devices take the kit's off-current table at the nearest of its finger widths, 0.5 to 4 um. The table holds the off current at |Vds| = VDD and VDD/2 and the slope of its logarithm between the two, 2.5 to 2.7 /V for PMOS fingers of 1 to 4 um at tt and 0.8 to 1.0 /V for NMOS. size/characterise.tcl writes it apart from the device tables, whose widths of 0.5 to 3 um the sizer's nearest-width lookup keeps, so the sizes do not move. Longer devices take the saturation tables. Without barrier lowering two equal devices in series draw half of what one alone draws (tests/standby.test), where summing both would count the current four times over. With it the lower device sees only the middle node across it, and the stack draws far less.
 
-Figures from `taskset -c 5-7 signoff sim` of the bench at tt on the extracted stage, on the working tree of commit 0851db2 and the layout of that tree's `make`, with the predictions of `tclsh size/size.tcl sky130` in a scratch folder, because build/sky130/predicted.tcl was made before the kit's off-current table and the step response's figures. That sizes.tcl is the same as build/sky130's.
+Figures from the signoff run of commit a2a2697, extracted, at tt:
 
 | row | hand | ngspice | error (%) |
 |---|---|---|---|
-| gm, input (uS) | 158.0 | 156.3 | 1.1 |
-| gm, ncas (uS) | 156.7 | 178.0 | 11.9 |
-| gm, pcas (uS) | 158.8 | 196.6 | 19.2 |
-| gm, driver (uS) | 837.9 | 763.6 | 9.7 |
-| gm, sink (uS) | 184.8 | 195.0 | 5.2 |
-| gm, top (uS) | 89.5 | 98.7 | 9.2 |
-| gm, load (uS) | 478.7 | 468.7 | 2.1 |
+| gm, input (uS) | 158.0 | 156.2 | 1.2 |
+| gm, ncas (uS) | 156.7 | 178.4 | 12.2 |
+| gm, pcas (uS) | 158.8 | 196.5 | 19.2 |
+| gm, driver (uS) | 837.9 | 767.1 | 9.2 |
+| gm, sink (uS) | 184.8 | 195.0 | 5.3 |
+| gm, top (uS) | 89.5 | 98.8 | 9.4 |
+| gm, load (uS) | 478.7 | 468.4 | 2.2 |
 | gm, tail (uS) | 179.1 | 179.6 | 0.3 |
-| DC gain (V/V) | 76,056 | 285,240 | 73.3 |
+| DC gain (V/V) | 236,780 | 285,240 | 17.0 |
 | Ron at vin = 0 (ohm) | 88.2 | 93.1 | 5.2 |
 | Ron at vin = VDD (ohm) | 94.3 | 96.4 | 2.3 |
 | Vgs_boot at vin = 0 (V) | 1.737 | 1.662 | 4.5 |
 | Vgs_boot at vin = VDD (V) | 1.648 | 1.597 | 3.2 |
-| Cb charge time constant (ns) | 2.835 | 2.848 | 0.5 |
-| slew time to the handover (ns) | 61.0 | 64.2 | 4.9 |
-| ln(step/error) at 127.1 ns | 3.67 | 4.61 | 20.3 |
-| CMFB refresh contraction | 0.800 | 0.771 | 3.7 |
+| Cb charge time constant (ns) | 2.835 | 2.849 | 0.5 |
+| slew time to the handover (ns) | 61.0 | 59.7 | 2.2 |
+| ln(step/error) at 118.2 ns | 2.78 | 4.61 | 39.6 |
+| CMFB refresh contraction | 0.333 | 0.330 | 1.1 |
 | standby, boot switches' inverters (nA) | 1.699 | 1.687 | 0.7 |
 | standby, boot switches' connect devices (nA) | 1.699 | 1.686 | 0.7 |
 | standby, clock drivers (nA) | 1.823 | 1.811 | 0.7 |
 | standby, ready inverters (nA) | 0.427 | 0.422 | 1.2 |
 | standby, latch outputs (nA) | 1.274 | 1.265 | 0.7 |
-| standby, preset NOR (nA) | 0.183 | 0.170 | 7.5 |
-| standby, preset buffers (nA) | 0.459 | 0.454 | 1.0 |
+| standby, preset NOR (nA) | 0.183 | 0.171 | 7.3 |
+| standby, preset buffers (nA) | 0.459 | 0.454 | 1.1 |
+| standby, run NOR (nA) | 0.195 | 0.186 | 5.0 |
 | standby, op-amp enable inverters (nA) | 0.427 | 0.422 | 1.2 |
 | standby, ibias pin switch (nA) | 0.912 | 0.905 | 0.8 |
-| active current (uA) | 176.5 | 186.3 | 5.3 |
-| max_error_pct | | | 73.3 |
+| active current (uA) | 176.5 | 186.1 | 5.2 |
+| max_error_pct | | | 39.6 |
+
+The eight standby paths under 10 pA are printed and not judged. The first runs of the bench, on the working tree of commit 0851db2 with predictions from a scratch folder, gave 73.3 % from the DC gain, before the gain model read each mirror's gds at its own drain voltage (doc/opamp.md), and 20.3 % for ln(step/error), before the refresh capacitor grew.
 
 The bench took 388 s, extraction included, with one ngspice run at a time. Each figure was checked once against a change of method:
 
 - The gain between the set-points of ±0.05 V is 285,369 against 285,237 between ±0.1 V. The same deck run outside signoff at reltol 1e-4 gives 285,281, and between ±0.36 V 283,095.
 - Ron with a probe of 50 uA is 92.7 and 96.4 ohm against 93.1 and 96.4 ohm (the clocked deck of this run, changed and run by hand).
 
-The hand row is missed by the DC gain alone. The gain deck run by hand with the gds of each group printed shows why. The output load's gds is 0.85 uS in ngspice and 14.4 uS in the size report, and the fold sinks' 3.1 against 7.8 uS. The size report reads every mirror's gds from the saturation table's column at |Vds| = 0.25 V, while the load sits near 0.9 V in the stage. With ngspice's gm and gds the second stage's gain is 124, where the hand model has 40. The row is not eased, and the op-amp's gain model is left to its own note.
+The hand row is missed by ln(step/error) alone. In the extracted settle transient at tt (the hand bench's settle deck of commit 4baf68f, run by hand with the error written out) the output crosses zero 75 ns after p2 rises and overshoots by 10.2 % at 91 ns, then falls to 0.75 % by 120 ns. The step model crosses at 82 ns and peaks at 10.7 % only at 108 ns, so at the 1 % instant it still holds 6.2 % of the step. The later peak comes from the time that the model gives the cut-off driver's gate to climb back, 26 ns against about 16 ns seen. With the refresh capacitor at a quarter of the sense capacitor the stage peaked later, and the same model met the row at 20.3 %. The row is not eased, and the model's recovery time is left to the op-amp's note.
