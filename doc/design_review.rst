@@ -505,7 +505,7 @@ The start-up issue added the startup and hand benches and changed the op-amp's s
      - In the power-up run, a bootstrapped switch that turns off while its Cb is partly charged drops boot_top to about Cb's voltage, and the charge device's p+ source at vdd is forward-biased by vdd less that voltage: 0.84 V at ff_cold (vdd 1.17 V, Cb 0.31 V, 591 ns into the ramp), 0.57 V at tt and 0.52 V at ss_hot after extraction, 0.75 V at the slow cold crossings (startup bench of commit 4baf68f and of 2a274d3). Past 0.6 V the junction injects into the substrate, although the charge through it stayed at 0.1 fC.
      - serious
      - S1 and S3 take run = NOR(enb, preset) and stay off through the preset, and the keepers take hold = NOT run. The forward bias now peaks while vdd is under about 0.9 V and the logic has not resolved: 0.596 V at ff_cold. A supply-level detector holding run low until vdd is up would give margin; it was not built. run also pulses for about 1 ns as en rises, and S1's first sample after the preset starts on run's edge, up to 1.9 ns late (doc/stage.md, Operation).
-     - The startup bench's junction_forward_v, printed in every signoff run; doc/boot_switch.md, "Power-up".
+     - The startup bench's junction_forward_v, printed in every signoff run; doc/boot_switch.md, "Power-up". At the crossings it still passes 0.6 V: 0.76 and 0.77 V at the slow cold crossings and 0.61 V at ff_caps_high (doc/crossings.md), listed in signoff/pending.
    * - SU18
      - As en rises, enb, presetb and off fall beside ready's track (2.9, 2.4 and 2.9 fF) while only its weak replica holds ready, which went 0.175 V below vss against vbp at vdd, 1.105 VDD in the settle and ratio benches at tt after extraction (signoff run of commit 4baf68f, with the refresh capacitor enlarged).
      - serious

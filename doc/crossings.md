@@ -64,7 +64,21 @@ At 0851db2 tt and the five crossings gave the same stress as at 70ad1f6 on both 
 
 ## Op-amp
 
-The openloop bench on opamp, from `signoff sim signoff/crossings_sky130.toml openloop` and the same command with `--schematic`, on the tree of commit 6c7adab with the sizes in doc/opamp.md. The gain row holds everywhere, and no device sees more than 1.002 VDD.
+The openloop bench on opamp, from `signoff sim signoff/crossings_sky130.toml openloop` and the same command with `--schematic`, on a clean clone of commit bd213b2 after `make`, with the op-amp as revised in the start-up work (doc/opamp.md). The gain row holds everywhere, and no device sees more than 1.015 VDD.
+
+| crossing | gain, schematic (dB) | gain, extracted (dB) | output common mode − vcm, schematic (mV) | extracted (mV) | ibias pin, extracted (V) | vdd and ibias current, extracted (uA) |
+|---|---|---|---|---|---|---|
+| tt, for reference | 108.7 | 80.6 | +27 | +34 | 0.86 | 176.3 |
+| ss_cold | 106.3 | 88.5 | +156 | +184 | 1.01 | 180.1 |
+| ff_hot_low | 106.8 | 82.6 | +12 | +17 | 0.75 | 168.1 |
+| ss_caps_low | 103.7 | 86.7 | +39 | +57 | 0.82 | 176.2 |
+| ss_cold_caps_high | 101.6 | 88.4 | +158 | +184 | 1.01 | 180.1 |
+| ff_caps_high | 111.2 | 77.3 | +18 | +23 | 0.93 | 175.3 |
+| limit | 60 | 60 | | | | |
+
+The extracted gain is 20 to 34 dB under the schematic's, where the op-amp's of commit 6c7adab lost at most 15 dB. The extracted deck's input moves by 12 to 54 uV between the set-points against 1 to 3 uV on the schematic. The hand bench's DC operating points of the extracted stage give 109 dB at tt (doc/stage.md, "Hand bench"), so the clocked deck's figure carries something that the DC figure does not, likely the clock edges coupled into the first stage; it was not traced. At the slow cold crossings the output common mode sits 0.18 V over vcm, the refresh that does not settle there (design review, case SU19).
+
+The same table on the tree of commit 6c7adab, with the op-amp before the stage's resize:
 
 | crossing | gain, schematic (dB) | gain, extracted (dB) | output common mode − vcm, schematic (mV) | extracted (mV) | ibias pin (V) | vdd and ibias current, extracted (uA) |
 |---|---|---|---|---|---|---|
@@ -74,7 +88,6 @@ The openloop bench on opamp, from `signoff sim signoff/crossings_sky130.toml ope
 | ss_caps_low | 105.9 | 106.0 | +3 | +46 | 0.82 | 129.2 |
 | ss_cold_caps_high | 120.4 | 105.4 | +20 | +63 | 1.03 | 129.1 |
 | ff_caps_high | 113.8 | 113.2 | −15 | +19 | 0.95 | 128.2 |
-| limit | 60 | 60 | | | | |
 
 The first run of the op-amp at the crossings (the tree of commit 0c04dd0) failed at ss_cold and ss_cold_caps_high. The transfer was not monotonic, the halves of the swing gave gains of opposite sign at ss_cold_caps_high, and 1.09 to 1.10 VDD lay across the NMOS that then let ibias into the bias diode, because that device could no longer pass ibias and the bench's source drove the pin to 3.25 V. bias_in is now a PMOS (design review, case O10), and both crossings stay in signoff/crossings_sky130.toml for this bench.
 
@@ -145,4 +158,19 @@ The deadstart bench on the extracted op-amp at the crossings, from `signoff sim 
 
 Every branch conducts at the end of both starts everywhere. Both slow, cold crossings miss our own deadstart row as before, because the second stages carry 12 to 13 % under the size report's ideal mirror ratio at −40 C (doc/opamp.md, "The deadstart bench").
 
-STARTUP_CROSSINGS
+The startup bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml startup --corner NAME` for each crossing, on a clean clone of commit bd213b2 after `make` (20 periods a run; the entry allows 90 minutes, because several crossings run at once). Each cell gives the power-up run and then the run after the burst.
+
+| crossing | boot_cycles | cm_cycles | junction forward bias (V) | stress (x VDD) |
+|---|---|---|---|---|
+| tt, for reference | 4 / 1 | 7 / 6 | 0.564 / 0.380 | 1.0851 / 1.0852 |
+| ss_cold | 4 / 1 | 16 / 14 | 0.762 / 0.354 | 1.0916 / 1.0919 |
+| ff_hot_low | 4 / 1 | 7 / 6 | 0.363 / 0.340 | 1.0887 / 1.0876 |
+| ss_caps_low | 4 / 1 | 7 / 6 | 0.494 / 0.420 | 1.0862 / 1.0871 |
+| ss_cold_caps_high | 4 / 1 | 16 / 13 | 0.767 / 0.333 | 1.0907 / 1.0919 |
+| ff_caps_high | 4 / 1 | 7 / 6 | 0.611 / 0.340 | 1.0845 / 1.0845 |
+| limit | 8 | 8 | 0.6 (issue's mend) | 1.1 |
+
+Both slow, cold crossings miss startup_cm. The output common mode still drifts at the end of the run, keeping 0.91 of its error each cycle, so the count also depends on the run's length: the same crossings gave 22 to 31 cycles over 40 periods a run (commit 2a274d3). The refresh switches, 1 um NMOS between nbias or ctl and the refresh capacitors, barely conduct at −40 C and 1.62 V, and the refresh capacitor, twice the sense capacitor since the start-up work, does not settle in a phase. In a scratch copy of the extracted ss_cold deck with the four switches widened to 4 um, the common mode kept 0.65 of its error a cycle and was within 1 % in cycle 10 of the power-up run (design review, case SU19). The miss is listed in signoff/pending.
+
+The power-up run's junction forward bias passes 0.6 V at ss_cold (0.76 V), ss_cold_caps_high (0.77 V) and ff_caps_high (0.61 V), where the locked corners stay at or under 0.596 V. The peak comes while vdd is under about 0.9 V and the logic has not resolved, which holding the switches off through the preset does not reach (doc/boot_switch.md, "Power-up"). Every run after a burst stays at 0.42 V or under, as in normal operation.
+
