@@ -145,7 +145,7 @@ Figures from the signoff run of commit a2a2697, extracted, with 40 periods a run
 | Cb when en rises (V) | 7e-9 / 1.80 | 6e-9 / 1.62 | 8e-9 / 1.98 | |
 | Ci when en rises (V) | 2e-9 / 1.13 | 1e-9 / 0.99 | 3e-9 / 1.28 | |
 
-STARTUP20
+With 20 periods a run (the CI run of commit bd213b2, extracted) every corner gives the same cycles, 4 and 1 for the bootstrap capacitors and 7 and 6 for the common mode, the same junction peaks and a stress of at most 1.0870 VDD (ss_hot, after the burst). Each extracted startup run took 279 to 322 s of one core there.
 
 - The power-up run starts every capacitor empty, and the bench prints them so at the instant en starts to rise (design review, case R2.2). Its cycles are counted from the start of the ramp, 2.6 periods before vdd is up.
 - The run after the burst starts with Ci holding 1.0 to 1.3 V of the burst, which the preset empties (case R2.1). Its bootstrap capacitors are full, because the charge devices keep them full in power-down.
