@@ -4,15 +4,19 @@ CI must end within 60 minutes on a machine of two cores. We measure the whole `.
 
 ## Measurement
 
-One run of `rm -rf build && bash .ci/run` in a clean clone of commit 9eee6c3, with the stage as finally sized, timed by farm-bench, placed beside the shared folder so that signoff compared the lock, pinned to cores 0 and 1 by CPU affinity, with an empty HOME. Every check ran to its end. The run ended with exit status 1, because the lock check refused a row of signoff/pending that is not on the locked list; the row was taken out, and the clean-clone run of the final commit on all cores passed. `signoff run signoff/sc_integrator_sky130.toml` took 1373 s, spec 1096 s and the faults 275 s.
+One run of `rm -rf build && bash .ci/run` in a clean clone of commit bd213b2, after the start-up work, timed by farm-bench, placed beside the shared folder so that signoff compared the lock, pinned to cores 0 and 1 by CPU affinity, with an empty HOME. It ended with exit status 0 and SIGNOFF OPEN, and the unit tests closed with 513 passed and 3 failed, the three listed misses. `signoff run signoff/sc_integrator_sky130.toml` took 2271 s, spec 2014 s and the faults 255 s.
 
 | figure | value |
 |---|---|
-| wall time (s) | 1424.5 |
-| CPU time, user and system (s) | 2721.7 |
-| peak memory of one process (MiB) | 524 |
+| wall time (s) | 2348.8 |
+| CPU time, user and system (s) | 4540.7 |
+| peak memory of one process (MiB) | 572 |
 
-The CPU time is 45.4 core-minutes against the CI budget of 90 core-minutes (design review DR9), and the wall time 23.7 minutes against 60. A run of the intermediate sizing, commit 0535617, took 1670.7 s and 53.6 core-minutes the same way, with exit status 0. The stage added three settle and three ratio runs of the extracted stage, each a transient of about 9 us (settle) or 28 us (ratio) over some 2,400 lines of extracted netlist, one standby run, the stage's extraction and DRC, and the bias_gate_removed fault, which rebuilds the layouts and runs standby once more. Only one run of each commit was made, so no spread is given. The SG13G2 kit is not built yet.
+The CPU time is 75.7 core-minutes against the CI budget of 90 core-minutes (design review DR9), and the wall time 39.1 minutes against 60. The start-up work added the startup bench at three corners, 279 to 322 s each of one core with 20 periods a run, the hand bench at tt, 281 s, and openloop runs that now all finish. With 40 periods a run the 8-core signoff run of commit a2a2697 took 120 core-minutes of user time, which on two cores would have left no margin on the hour. Only one run was made, so no spread is given. The SG13G2 kit is not built yet.
+
+## Measurement of the stage
+
+One run of commit 9eee6c3, with the stage as finally sized in its own issue, measured the same way, took 1424.5 s of wall time and 2721.7 s of CPU time (45.4 core-minutes), and ended with exit status 1, because the lock check refused a row of signoff/pending that is not on the locked list; the row was taken out, and the clean-clone run of that issue's final commit on all cores passed. A run of the intermediate sizing, commit 0535617, took 1670.7 s and 53.6 core-minutes the same way, with exit status 0.
 
 ## Earlier measurement
 
