@@ -12,7 +12,7 @@ One run of `rm -rf build && bash .ci/run` in a clean clone of commit bd213b2, af
 | CPU time, user and system (s) | 4540.7 |
 | peak memory of one process (MiB) | 572 |
 
-The CPU time is 75.7 core-minutes against the CI budget of 90 core-minutes (design review DR9), and the wall time 39.1 minutes against 60. The start-up work added the startup bench at three corners, 279 to 322 s each of one core with 20 periods a run, the hand bench at tt, 281 s, and openloop runs that now all finish. With 40 periods a run the 8-core signoff run of commit a2a2697 took 120 core-minutes of user time, which on two cores would have left no margin on the hour. Only one run was made, so no spread is given. The SG13G2 kit is not built yet.
+The CPU time is 75.7 core-minutes against the CI budget of 90 core-minutes (design review DR9), and the wall time 39.1 minutes against 60. The start-up work added the startup bench at three corners, 279 to 322 s each of one core with 20 periods a run, the hand bench at tt, 281 s, and openloop runs that now all finish. With 40 periods a run the 8-core signoff run of commit a2a2697 took 120 core-minutes of user time; that was not run on two cores, and we estimated it too close to the hour. Only one run was made, so no spread is given. The SG13G2 kit is not built yet.
 
 ## Measurement of the stage
 
