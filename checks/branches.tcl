@@ -10,6 +10,14 @@ namespace eval ::branches {
     }
 }
 
+# A finite number; Tcl reads nan and inf as doubles too.
+proc ::branches::finite {value} {
+    if {![string is double -strict $value] || [catch {expr {double($value)}} number]} {
+        return 0
+    }
+    return [expr {abs($number) < Inf}]
+}
+
 # SPICE READING
 # Continuation lines joined onto the line they continue, comments dropped.
 proc ::branches::logical_lines {text} {

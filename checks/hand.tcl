@@ -68,7 +68,7 @@ proc ::hand::read_figures {text} {
         if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
-        if {![finite $value]} {
+        if {![::branches::finite $value]} {
             error "figure $name is '$value', not a number"
         }
         if {![dict exists $figures $name]} {
@@ -78,13 +78,6 @@ proc ::hand::read_figures {text} {
         }
     }
     return $figures
-}
-
-proc ::hand::finite {value} {
-    if {![string is double -strict $value] || [catch {expr {double($value)}} number]} {
-        return 0
-    }
-    return [expr {abs($number) < Inf}]
 }
 
 # One figure of a run, which must be printed once.
@@ -107,7 +100,7 @@ proc ::hand::predicted {predicted name} {
         error "no hand figure $name"
     }
     set value [dict get $predicted $name]
-    if {![finite $value]} {
+    if {![::branches::finite $value]} {
         error "hand figure $name is '$value', not a number"
     }
     return $value
@@ -321,14 +314,14 @@ proc ::hand::extend {deck lines} {
 
 # A time that the deck's own measure line gives, from=, to= or at=.
 proc ::hand::deck_time {deck measure key} {
-    if {![regexp -line "^meas tran $measure .*\\y$key=(\\S+)" $deck -> value] || ![finite $value]} {
+    if {![regexp -line "^meas tran $measure .*\\y$key=(\\S+)" $deck -> value] || ![::branches::finite $value]} {
         error "garbled deck: no $key= in its $measure measure"
     }
     return $value
 }
 
 proc ::hand::period {deck} {
-    if {![regexp -line {^Vphase1 .*pulse\(0 1 \S+ \S+ \S+ \S+ (\S+)\)} $deck -> value] || ![finite $value]} {
+    if {![regexp -line {^Vphase1 .*pulse\(0 1 \S+ \S+ \S+ \S+ (\S+)\)} $deck -> value] || ![::branches::finite $value]} {
         error "garbled deck: no clock period"
     }
     return $value
@@ -644,7 +637,7 @@ proc ::hand::main {arguments} {
     set predicted [::dicts::load $predicted_path predicted]
     set sizes [::dicts::load $sizes_path sizes]
     set spec [::dicts::load $spec_path spec]
-    if {![dict exists $spec hand_tolerance] || ![finite [dict get $spec hand_tolerance]]
+    if {![dict exists $spec hand_tolerance] || ![::branches::finite [dict get $spec hand_tolerance]]
             || [dict get $spec hand_tolerance] <= 0} {
         error "$spec_path has no positive hand_tolerance"
     }

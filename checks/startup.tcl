@@ -140,7 +140,7 @@ proc ::startup::schedule {deck} {
             error "garbled deck: no .param $name"
         }
         set value [dict get $values $name]
-        if {![finite $value]} {
+        if {![::branches::finite $value]} {
             error "garbled deck: $name is '$value', not a number"
         }
         dict set result $name $value
@@ -167,11 +167,6 @@ proc ::startup::instants {first period from count guard} {
     return $times
 }
 
-# A finite number; Tcl reads nan and inf as doubles too.
-proc ::startup::finite {value} {
-    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
-}
-
 # WAVEFORMS
 # wrdata's file with one time column and a header of vector names.
 proc ::startup::read_waves {path} {
@@ -194,7 +189,7 @@ proc ::startup::read_waves {path} {
             error "$path line $row has [llength $values] values, not $columns"
         }
         foreach name $names value $values {
-            if {![finite $value]} {
+            if {![::branches::finite $value]} {
                 error "$path line $row: $name is '$value', not a number"
             }
             dict lappend data $name $value
@@ -358,7 +353,7 @@ proc ::startup::echoed {output name} {
     set values {}
     foreach line [split $output \n] {
         if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
-            if {![finite $value]} {
+            if {![::branches::finite $value]} {
                 error "ngspice printed $name = $value, not a number"
             }
             lappend values $value

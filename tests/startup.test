@@ -60,7 +60,7 @@ test startup-1.2 {a sample just past 1 % of the last one does not} -body {
 } -result 5
 
 test startup-1.5 {a plain nan in the waveforms is no number} -body {
-    list [::startup::finite nan] [::startup::finite -inf] [::startup::finite 1e-3]
+    list [::branches::finite nan] [::branches::finite -inf] [::branches::finite 1e-3]
 } -result {0 0 1}
 
 test startup-1.3 {a late excursion restarts the count, since the value must stay} -body {

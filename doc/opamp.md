@@ -261,6 +261,7 @@ Each half is one row of devices in groups from its outer edge inward: the substr
 
 ## Open points
 
+- size::step_error decays from the overshoot peak with two_pole_error, which gives the envelope of an underdamped loop, sqrt(1 + (sigma/omega_d)^2) times the decay. That factor is 1.55 at tt, so the hand error jumps from 10.7 to about 16 % just after the peak. The jump is pessimistic for the sizing and adds to the late peak in the hand bench's ln(step/error) row (doc/stage.md, "Hand bench"). It was found in a last reading and not changed, because a change moves the sizing.
 - The static output common mode sits where the top loads' current balances the folds, whatever the CMFB's gain (design review, case O2). It is within 20 mV of vcm on the schematic at every corner and crossing, but 29 to 35 mV above it after extraction at the locked corners and up to 66 mV above it at ss, −40 C (doc/crossings.md). The startup_cm row judges the common mode against its own settled value, so it is not at stake, but the upper end of the 0.2 to 0.8 VDD swing loses that much.
 - The offset stretch row is missed at 2 of 30 seeds (extracted) and 9 of 30 (schematic).
 - vcmx is set at ss_hot and ff_cold only, because the kit's tables hold only the three locked corners (design review, case O4). The openloop bench holds at every crossing on both views.
