@@ -4,7 +4,10 @@
 * network and Ci start empty. The second run follows a full-scale burst:
 * en falls while the outputs sit at the ends of their swing and rises again
 * @OFF_PERIODS@ periods later, with @OFFSET_MV@ mV of op-amp input offset from the
-* burst on. checks/startup.tcl samples the waveforms written here.
+* burst on. The third run is a transient of its own from the operating point
+* with vdd up and en low, where the outputs have drifted from the CMFB's
+* sample nodes; en rises inside the first p1 and the run lasts @DOWN_CYCLES@ periods.
+* checks/startup.tcl samples the waveforms written here.
 .param vcmx = @VCMX@
 .csparam vdd_v = {vdd}
 
@@ -16,8 +19,10 @@
 .param cm_p2_fall_first = @P2_FALL@
 .param run1_from = 0
 .param run2_from = @EN_ON@
+.param run3_from = @DOWN_ON@
 .param run1_to = @RUN1_TO@
 .param run2_to = @STOP@
+.param run3_to = @DOWN_STOP@
 
 * SUPPLY AND REFERENCES
 Vdd vdd 0 pwl(0 0 @RAMP@ {vdd})
@@ -72,6 +77,20 @@ wrdata startup.txt @VECTORS@
 let stress = stress_v / vdd_v
 echo "stress = $&stress"
 @STRESS_RUN2@
+let stress = stress_v / vdd_v
+echo "stress = $&stress"
+
+* FROM POWER-DOWN
+* vdd is up and en low at the operating point, the input at vcm and the
+* offset off.
+alter @vdd[pwl] = [ 0 $&vdd_v 1 $&vdd_v ]
+alter @venable[pwl] = [ 0 0 @DOWN_ON@ 0 @DOWN_ON_END@ 1 ]
+alter @vwindow[pwl] = [ 0 0 1 0 ]
+alter @ioffset[pwl] = [ 0 0 1 0 ]
+tran @STEP@ @DOWN_STOP@ 0 @MAXSTEP@
+@WAVEFORMS@
+wrdata powerdown.txt @VECTORS@
+@STRESS_RUN3@
 let stress = stress_v / vdd_v
 echo "stress = $&stress"
 .endc

@@ -6,7 +6,7 @@ namespace eval ::startup {
     variable boot_p1d {s1p s1n}     ;# bootstrapped switches that close on p1d
     variable boot_p2d {s3p s3n}
     variable schedule {sample_period sample_cycles boot_p1d_first boot_p2d_first cm_p2_fall_first
-        run1_from run1_to run2_from run2_to}
+        run1_from run1_to run2_from run2_to run3_from run3_to}
 }
 
 # NETS OF THE DEVICE UNDER TEST
@@ -293,6 +293,29 @@ proc ::startup::first_fall {times values level from} {
 }
 
 # FIGURES OF ONE RUN
+# The charge devices' peak forward bias and the charge through their
+# junctions between two instants.
+proc ::startup::junction_figures {waves from to} {
+    variable boot_p1d
+    variable boot_p2d
+    set times [column $waves time]
+    set forward {}
+    set charge {}
+    foreach switch [concat $boot_p1d $boot_p2d] {
+        lappend forward [peak $times [column $waves forward_$switch] $from $to]
+        lappend charge [integral $times [column $waves junction_$switch] $from $to]
+    }
+    return [dict create \
+        junction_forward_v [::tcl::mathfunc::max {*}$forward] \
+        junction_charge_fc [expr {1e15 * [::tcl::mathfunc::max {*}$charge]}]]
+}
+
+proc ::startup::preset_fall {waves from to} {
+    set times [column $waves time]
+    set vdd [peak $times [column $waves supply] $from $to]
+    return [first_fall $times [column $waves preset_v] [expr {$vdd / 2}] $from]
+}
+
 proc ::startup::run_figures {waves timing run} {
     variable band
     variable guard
@@ -318,14 +341,10 @@ proc ::startup::run_figures {waves timing run} {
     }
     set common [settled_cycle [sample $times [column $waves common] $instants] $band]
 
-    set forward {}
-    set charge {}
     set at_en {boot 0.0 hold 0.0 ci 0.0}
     # wrdata starts at the first step after 0, not at 0 itself.
     set first [expr {max($from, [lindex $times 0])}]
     foreach switch [concat $boot_p1d $boot_p2d] {
-        lappend forward [peak $times [column $waves forward_$switch] $from $to]
-        lappend charge [integral $times [column $waves junction_$switch] $from $to]
         set cb [sample $times [column $waves cb_$switch] [list $first]]
         set hold [sample $times [column $waves hold_$switch] [list $first]]
         dict set at_en boot [expr {max([dict get $at_en boot], abs($cb))}]
@@ -335,17 +354,29 @@ proc ::startup::run_figures {waves timing run} {
         set ci [sample $times [column $waves $half] [list $first]]
         dict set at_en ci [expr {max([dict get $at_en ci], abs($ci))}]
     }
-    set vdd [peak $times [column $waves supply] $from $to]
-    set fall [first_fall $times [column $waves preset_v] [expr {$vdd / 2}] $from]
-    return [dict create \
-        boot_cycles $boot \
-        cm_cycles $common \
-        junction_forward_v [::tcl::mathfunc::max {*}$forward] \
-        junction_charge_fc [expr {1e15 * [::tcl::mathfunc::max {*}$charge]}] \
-        boot_cap_at_en_v [dict get $at_en boot] \
-        hold_cap_at_en_v [dict get $at_en hold] \
-        ci_at_en_v [dict get $at_en ci] \
-        preset_fall_ns [expr {$fall eq "" ? "none" : 1e9 * ($fall - $from)}]]
+    set fall [preset_fall $waves $from $to]
+    return [dict merge [dict create boot_cycles $boot cm_cycles $common] \
+        [junction_figures $waves $from $to] \
+        [dict create \
+            boot_cap_at_en_v [dict get $at_en boot] \
+            hold_cap_at_en_v [dict get $at_en hold] \
+            ci_at_en_v [dict get $at_en ci] \
+            preset_fall_ns [expr {$fall eq "" ? "none" : 1e9 * ($fall - $from)}]]]
+}
+
+# The run from power-down counts no cycles. Its stress must take in a whole
+# p1 after the preset, when the CMFB first joins its sample nodes to the
+# outputs, so the preset must fall a period and a half before the run ends.
+proc ::startup::down_figures {waves timing} {
+    set from [dict get $timing run3_from]
+    set to [dict get $timing run3_to]
+    set period [dict get $timing sample_period]
+    set fall [preset_fall $waves $from $to]
+    if {$fall eq "" || $fall > $to - 1.5 * $period} {
+        error "the preset does not fall a period and a half before run 3 ends"
+    }
+    return [dict merge [junction_figures $waves $from $to] \
+        [dict create preset_fall_ns [expr {1e9 * ($fall - $from)}]]]
 }
 
 # The deck's own figure lines, in the order printed.
@@ -397,11 +428,12 @@ proc ::startup::main {arguments} {
     close $log
 
     set stresses [echoed $output stress]
-    if {[llength $stresses] != 2} {
+    if {[llength $stresses] != 3} {
         error "ngspice printed [llength $stresses] stress figures, not one a run"
     }
     set waves [read_waves [file join $env(SIGNOFF_DIR) startup.txt]]
-    set runs [list [run_figures $waves $timing 1] [run_figures $waves $timing 2]]
+    set down [read_waves [file join $env(SIGNOFF_DIR) powerdown.txt]]
+    set runs [list [run_figures $waves $timing 1] [run_figures $waves $timing 2] [down_figures $down $timing]]
     puts [report $runs $stresses]
 }
 

@@ -222,6 +222,8 @@ namespace eval ::netlist {
     variable burst_cycles    3      ;# periods from the burst's first sample to en falling
     variable off_cycles      4      ;# periods with en low
     variable startup_offset  5e-3   ;# V, op-amp input offset of the second run
+    variable down_cycles     8      ;# periods of the third run, from power-down
+    variable down_delay      5e-9   ;# s, from the rise of p1 to en rising in the third run
     variable boot_switches   {s1p s1n s3p s3n}
 
     # DEADSTART BENCH
@@ -917,12 +919,16 @@ proc ::netlist::stress_window_control {pairs from to} {
 # from the rise of en after the burst. The burst is one full-scale sample
 # and one of the remainder that leaves the outputs 0.6 VDD apart, at the
 # ends of their swing. A longer full-scale input drives them into the rails,
-# outside the swing. en falls in the middle of the p2 that follows.
+# outside the swing. en falls in the middle of the p2 that follows. The
+# third run is a transient of its own from the operating point with en low,
+# and en rises inside the first p1.
 proc ::netlist::startup_bench {spec sizes predicted} {
     variable startup_cycles
     variable burst_cycles
     variable off_cycles
     variable startup_offset
+    variable down_cycles
+    variable down_delay
     variable supply_ramp
     variable boot_switches
     require $spec {cload delay a1} spec
@@ -941,6 +947,11 @@ proc ::netlist::startup_bench {spec sizes predicted} {
     set en_off [expr {$second + ($startup_cycles + $burst_cycles) * $period + $width / 2}]
     set en_on [expr {$start + ($startup_cycles + $burst_cycles + $off_cycles + 1) * $period - 4e-9}]
     set stop [expr {$en_on + ($startup_cycles + 0.1) * $period}]
+    set down_on [expr {$start + $down_delay}]
+    set down_stop [expr {$down_on + $down_cycles * $period}]
+    if {$down_delay < $edge || $down_delay > $width} {
+        error "the third run's en does not rise inside p1"
+    }
 
     set waveforms {"let supply = v(vdd)" "let en_v = v(en)" "let preset_v = v(xdut.preset)" "let ready_v = v(xdut.ready)"
         "let run_v = v(xdut.run)"}
@@ -982,13 +993,18 @@ proc ::netlist::startup_bench {spec sizes predicted} {
         @EN_ON@ [format %.6e $en_on] \
         @EN_ON_END@ [format %.6e [expr {$en_on + $edge}]] \
         @RUN1_TO@ [format %.6e $run1_to] \
+        @DOWN_CYCLES@ $down_cycles \
+        @DOWN_ON@ [format %.6e $down_on] \
+        @DOWN_ON_END@ [format %.6e [expr {$down_on + $edge}]] \
+        @DOWN_STOP@ [format %.6e $down_stop] \
         @STEP@ 0.1n \
         @MAXSTEP@ 2n \
         @STOP@ [format %.6e $stop] \
         @WAVEFORMS@ [join $waveforms \n] \
         @VECTORS@ [join $vectors] \
         @STRESS_RUN1@ [stress_window_control $pairs 0 [format %.6e $run1_to]] \
-        @STRESS_RUN2@ [stress_window_control $pairs [format %.6e $run1_to] [format %.6e $stop]]]]
+        @STRESS_RUN2@ [stress_window_control $pairs [format %.6e $run1_to] [format %.6e $stop]] \
+        @STRESS_RUN3@ [stress_window_control $pairs 0 [format %.6e $down_stop]]]]
     return [string map $map [template startup.sp]]
 }
 

@@ -47,7 +47,7 @@ proc startup_test::waves {boot_cycles cm_cycle} {
 
 proc startup_test::timing {} {
     return {sample_period 10.0 sample_cycles 20 boot_p1d_first 5.0 boot_p2d_first 9.0
-        cm_p2_fall_first 8.0 run1_from 0 run1_to 240 run2_from 260 run2_to 500}
+        cm_p2_fall_first 8.0 run1_from 0 run1_to 240 run2_from 260 run2_to 500 run3_from 0 run3_to 40}
 }
 
 # SETTLING
@@ -99,6 +99,24 @@ test startup-2.6 {a run shorter than its cycles fails} -body {
     dict set timing run2_to 300
     ::startup::run_figures [startup_test::waves {1 1 1 1} 2] $timing 2
 } -returnCodes error -result {run 2 ends before its cycle 20}
+
+test startup-2.8 {the run from power-down gives the junction's peak and the preset's fall, no cycles} -body {
+    set figures [::startup::down_figures [startup_test::waves {1 1 1 1} 2] [startup_test::timing]]
+    list [lsort [dict keys $figures]] [dict get $figures junction_forward_v] \
+        [format %.4g [dict get $figures preset_fall_ns]]
+} -result {{junction_charge_fc junction_forward_v preset_fall_ns} 0.7 2.5e+10}
+
+test startup-2.9 {a preset that falls just under a period and a half before run 3 ends fails} -body {
+    set timing [startup_test::timing]
+    dict set timing run3_to 39.9
+    ::startup::down_figures [startup_test::waves {1 1 1 1} 2] $timing
+} -returnCodes error -result {the preset does not fall a period and a half before run 3 ends}
+
+test startup-2.10 {a preset that never falls in run 3 fails} -body {
+    set waves [startup_test::waves {1 1 1 1} 2]
+    dict set waves preset_v [lrepeat [llength [dict get $waves time]] 1.0]
+    ::startup::down_figures $waves [startup_test::timing]
+} -returnCodes error -result {the preset does not fall a period and a half before run 3 ends}
 
 test startup-2.7 {a waveform missing from the file fails} -body {
     set waves [startup_test::waves {1 1 1 1} 2]
@@ -159,9 +177,14 @@ test startup-4.4 {a missing waveform file fails} -body {
 } -returnCodes error -match glob -result {*}
 
 test startup-4.5 {the schedule is read from the deck's .param lines} -body {
+    set deck ".param sample_period = 10\n.param sample_cycles = 40\n.param boot_p1d_first = 1\n.param boot_p2d_first = 2\n.param cm_p2_fall_first = 3\n.param run1_from = 0\n.param run1_to = 5\n.param run2_from = 6\n.param run2_to = 9\n.param run3_from = 1\n.param run3_to = 4\n"
+    list [dict get [::startup::schedule $deck] run2_from] [dict get [::startup::schedule $deck] run3_to]
+} -result {6 4}
+
+test startup-4.8 {a schedule without the run from power-down fails} -body {
     set deck ".param sample_period = 10\n.param sample_cycles = 40\n.param boot_p1d_first = 1\n.param boot_p2d_first = 2\n.param cm_p2_fall_first = 3\n.param run1_from = 0\n.param run1_to = 5\n.param run2_from = 6\n.param run2_to = 9\n"
-    dict get [::startup::schedule $deck] run2_from
-} -result 6
+    ::startup::schedule $deck
+} -returnCodes error -result {garbled deck: no .param run3_from}
 
 test startup-4.6 {a schedule missing a value fails} -body {
     ::startup::schedule ".param sample_period = 10\n"
