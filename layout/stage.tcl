@@ -7,18 +7,19 @@ namespace eval ::stage {
     # LEFT CHANNEL
     # Metal3 lanes from the outer edge in. The summing node and the output
     # only rise from the channel over the band to the op-amp, the summing
-    # node between the supplies. en keeps p1b off p2g, whose rising edge
-    # lifted the weakly held p1b 0.18 V over vdd when they ran side by side,
-    # and ready, which only a replica's current holds, runs between the two
-    # references, because a clock lane beside it kicked it 0.31 V under vss.
+    # node between the supplies. en keeps p1cmb off p2g, because p2g's
+    # rising edge lifted the NAND output beside it 0.18 V over vdd when they
+    # ran side by side, and ready, which only a replica's current holds, runs
+    # between the two references, because a clock lane beside it kicked it
+    # 0.31 V under vss.
     variable lanes {vinp ibias vcmx ready vcm p1d p2d p1 p2 hold run preset presetb
-                    p1g p1b en p2g p2b vss sumn vdd voutp}
+                    p1g p1cm p1cmb en p2g p2b vss sumn vdd voutp}
     variable lane_widths {vss 1.0 vdd 1.0}
 
     # The op-amp's ports on the stage's nets, all taken at its left edge but
     # inn and outn.
     variable amp_nets {
-        inp sumn inn sump outp voutp outn voutn vcm vcm p1 p1g p1b p1b
+        inp sumn inn sump outp voutp outn voutn vcm vcm p1 p1cm p1b p1cmb
         p2 p2g p2b p2b preset preset presetb presetb en en ibias ibias
         ready ready vdd vdd vss vss
     }
@@ -388,7 +389,7 @@ proc ::stage::main {} {
     set plain [::switch_leaf::substrate_cell $sizes plain_switch {vss a b clk preset}]
     set keeper [::switch_leaf::substrate_cell $sizes keeper {vss a b hold}]
     set logic [::logic_leaf::draw $sizes logic \
-        {en ready p1 p2 p1g p1b p2g p2b preset presetb run hold vdd vss} {preset hold}]
+        {en ready p1 p2 p1g p1cm p1cmb p2g p2b preset presetb run hold vdd vss} {preset hold}]
     gds readonly true
     foreach cell {boot_switch opamp cap_array} {
         gds read [file join $in_dir $cell.gds]

@@ -127,8 +127,11 @@ namespace eval ::netlist {
     # switches only once the preset has fallen, because a switch that turns
     # off before its Cb is full drops boot_top under vdd and forward-biases
     # the charge device's source junction. hold, its inverse, drives the
-    # keepers.
-    dict set cells logic ports {en ready p1 p2 p1g p1b p2g p2b preset presetb run hold vdd vss}
+    # keepers. The CMFB's p1 switches take p1cm = AND(p1, q3), so they stay
+    # open until the preset falls: in power-down the outputs drift to vss
+    # while the CMFB's sample nodes keep vcm, and a p1 that joined the two as
+    # en rose would kick the refresh nodes under vss.
+    dict set cells logic ports {en ready p1 p2 p1g p1cm p1cmb p2g p2b preset presetb run hold vdd vss}
     set logic {
         {nand1_a nmos nand_n p1b  p1  nand1_m vss}
         {nand1_b nmos nand_n nand1_m en vss   vss}
@@ -176,7 +179,13 @@ namespace eval ::netlist {
         {run_c   pmos run_p    run_m enb    vdd   vdd} \
         {run_d   pmos run_p    run   preset run_m vdd} \
         {hold_n  nmos inv_n    hold  run    vss   vss} \
-        {hold_p  pmos inv_p    hold  run    vdd   vdd}
+        {hold_p  pmos inv_p    hold  run    vdd   vdd} \
+        {cm_a    nmos nand_n   p1cmb p1     cm_m  vss} \
+        {cm_b    nmos nand_n   cm_m  q3     vss   vss} \
+        {cm_c    pmos nand_p   p1cmb p1     vdd   vdd} \
+        {cm_d    pmos nand_p   p1cmb q3     vdd   vdd} \
+        {cm_n    nmos inv_n    p1cm  p1cmb  vss   vss} \
+        {cm_p    pmos inv_p    p1cm  p1cmb  vdd   vdd}
     dict set cells logic devices $logic
     unset logic input stage clock clockb
 
@@ -185,9 +194,9 @@ namespace eval ::netlist {
     # (the size report's decision), with a keeper that holds the Cs bottom
     # plate at vcm through power-down and the preset. S1 and S3 are enabled
     # by run, after the preset. S2 and S4 take the gated clocks, so a
-    # clock that runs in power-down does not charge their gates. The
-    # op-amp's inp takes the n half's summing node, because Ci of the p half
-    # runs from outp to sump.
+    # clock that runs in power-down does not charge their gates, and the
+    # op-amp's CMFB takes p1cm in place of p1. The op-amp's inp takes the n
+    # half's summing node, because Ci of the p half runs from outp to sump.
     dict set cells sc_integrator ports {vdd vss en p1 p1d p2 p2d vinp vinn voutp voutn vcm vcmx ibias}
     dict set cells sc_integrator instances {
         {s1p   boot_switch  {vinp botp p1d run vdd vss}}
@@ -201,8 +210,8 @@ namespace eval ::netlist {
         {s4p   plain_switch {topp sump p2g preset vss}}
         {s4n   plain_switch {topn sumn p2g preset vss}}
         {array cap_array    {sump sumn topp topn botp botn voutp voutn vss}}
-        {amp   opamp        {sumn sump voutp voutn vcm p1g p1b p2g p2b preset presetb en ibias ready vdd vss}}
-        {gates logic        {en ready p1 p2 p1g p1b p2g p2b preset presetb run hold vdd vss}}
+        {amp   opamp        {sumn sump voutp voutn vcm p1cm p1cmb p2g p2b preset presetb en ibias ready vdd vss}}
+        {gates logic        {en ready p1 p2 p1g p1cm p1cmb p2g p2b preset presetb run hold vdd vss}}
     }
 
     # CAPS BENCH

@@ -31,6 +31,7 @@ namespace eval size {
         preset_buffer   {{gates.bufb_n off} {gates.buf_p off}}
         run_nor         {{gates.run_c off gates.run_d on}}
         hold_inverter   {{gates.hold_n off}}
+        cmfb_clock      {{gates.cm_b off gates.cm_a off} {gates.cm_p off}}
         amp_enable      {{amp.off_n off} {amp.on_p off}}
         amp_bias_pin    {{amp.bias_in off}}
         amp_long        {{amp.vbp_sink off} {amp.vbpc_sink off} {amp.top_sink off} {amp.cmfb off}

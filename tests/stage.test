@@ -186,7 +186,7 @@ test stage-5.7 {the stage instantiates its cells with their ports in order} -bod
     set text [::netlist::subckt [stage_test::sizes] sc_integrator]
     list [regexp -inline -line {^Xs3p .*$} $text] [regexp -inline -line {^Xamp .*$} $text] \
         [llength [regexp -all -inline -line {^X} $text]]
-} -result {{{Xs3p vcm botp p2d run vdd vss boot_switch}} {{Xamp sumn sump voutp voutn vcm p1g p1b p2g p2b preset presetb en ibias ready vdd vss opamp}} 13}
+} -result {{{Xs3p vcm botp p2d run vdd vss boot_switch}} {{Xamp sumn sump voutp voutn vcm p1cm p1cmb p2g p2b preset presetb en ibias ready vdd vss opamp}} 13}
 
 test stage-5.8 {an instance with the wrong net count fails} -body {
     set saved [dict get $::netlist::cells sc_integrator instances]
@@ -200,7 +200,7 @@ test stage-5.9 {stress pairs reach the devices of nested instances by their hier
     set pairs [::netlist::stage_pairs]
     list [lsearch -inline -index 0 $pairs Xdut.Xs1p.main] [lsearch -inline -index 0 $pairs Xdut.Xgates.pass3_p] \
         [llength [lsearch -all -index 0 $pairs Xdut.Xarray.*]]
-} -result {{Xdut.Xs1p.main gs xdut.xs1p.gate xdut.botp} {Xdut.Xgates.pass3_p gs xdut.p1b xdut.xgates.q2} 0}
+} -result {{Xdut.Xs1p.main gs xdut.xs1p.gate xdut.botp} {Xdut.Xgates.pass3_p gs xdut.xgates.p1b xdut.xgates.q2} 0}
 
 test stage-5.10 {the preset is the NOR of enb and the last latch, whose chain starts at ready} -body {
     set devices [dict get $::netlist::cells logic devices]
@@ -218,6 +218,11 @@ test stage-5.12 {the bootstrapped switches take run and the keepers hold} -body 
     list [llength [regexp -all -inline -line {^Xs[13][pn] \S+ \S+ \S+ run vdd vss boot_switch$} $text]] \
         [regexp -all -inline -line {^Xkeep.*$} $text]
 } -result {4 {{Xkeepp botp vcm hold vss keeper} {Xkeepn botn vcm hold vss keeper}}}
+
+test stage-5.13 {the CMFB's p1 is the AND of p1 and the last latch, so it stays low through the preset} -body {
+    set devices [dict get $::netlist::cells logic devices]
+    lmap name {cm_a cm_b cm_n} {join [lsearch -inline -index 0 $devices $name]}
+} -result {{cm_a nmos nand_n p1cmb p1 cm_m vss} {cm_b nmos nand_n cm_m q3 vss vss} {cm_n nmos inv_n p1cm p1cmb vss vss}}
 
 # STAGE BENCHES
 test stage-6.1 {the settle bench fills every token and reads the fall of p2 at the end of its high time} -body {

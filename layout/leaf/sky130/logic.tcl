@@ -12,7 +12,7 @@ namespace eval ::logic_leaf {
             [list invr${stage}_n invr${stage}_p] [list invq${stage}_n invq${stage}_p]
     }
     lappend slots {nor_a nor_c} {nor_b nor_d} {bufb_n bufb_p} {buf_n buf_p} \
-        {run_a run_c} {run_b run_d} {hold_n hold_p}
+        {run_a run_c} {run_b run_d} {hold_n hold_p} {cm_b cm_d} {cm_a cm_c} {cm_n cm_p}
     unset stage
 
     # PITCHES (um)
