@@ -516,3 +516,8 @@ The start-up issue added the startup and hand benches and changed the op-amp's s
      - serious
      - Open. The miss stands in the crossings row of signoff/pending with its figures; the refresh switches need more drive at the cold crossings, and their injection grows with their width.
      - The crossing runs in doc/crossings.md.
+   * - SU20
+     - en rising in p1 after power-down joined each CMFB sample node (vcm) to its output (near vss): 1.23 VDD extracted at tt.
+     - serious
+     - CMFB p1 switches take AND(p1, q3), closing after the preset.
+     - stress_startup, run from power-down.

@@ -158,17 +158,19 @@ The deadstart bench on the extracted op-amp at the crossings, from `signoff sim 
 
 Every branch conducts at the end of both starts everywhere. Both slow, cold crossings miss our own deadstart row as before, because the second stages carry 12 to 13 % under the size report's ideal mirror ratio at −40 C (doc/opamp.md, "The deadstart bench").
 
-The startup bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml startup --corner NAME` for each crossing, on a clean clone of commit bd213b2 after `make` (20 periods a run; the entry allows 90 minutes, because several crossings run at once). Each cell gives the power-up run and then the run after the burst.
+The startup bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml startup`, on the tree of commit cd06c83 after `make` (20 periods in each of the first two runs and 8 in the run from power-down; the entry allows 90 minutes, because the crossings run at once). Each cell gives the power-up run, the run after the burst and, for the junction and the stress, the run from power-down.
 
 | crossing | boot_cycles | cm_cycles | junction forward bias (V) | stress (x VDD) |
 |---|---|---|---|---|
-| tt, for reference | 4 / 1 | 7 / 6 | 0.564 / 0.380 | 1.0851 / 1.0852 |
-| ss_cold | 4 / 1 | 16 / 14 | 0.762 / 0.354 | 1.0916 / 1.0919 |
-| ff_hot_low | 4 / 1 | 7 / 6 | 0.363 / 0.340 | 1.0887 / 1.0876 |
-| ss_caps_low | 4 / 1 | 7 / 6 | 0.494 / 0.420 | 1.0862 / 1.0871 |
-| ss_cold_caps_high | 4 / 1 | 16 / 13 | 0.767 / 0.333 | 1.0907 / 1.0919 |
-| ff_caps_high | 4 / 1 | 7 / 6 | 0.611 / 0.340 | 1.0845 / 1.0845 |
-| limit | 8 | 8 | 0.6 (issue's mend) | 1.1 |
+| tt, for reference | 4 / 1 | 7 / 6 | 0.564 / 0.380 / 0.380 | 1.0734 / 1.0737 / 1.0735 |
+| ss_cold | 4 / 1 | 15 / 14 | 0.763 / 0.354 / 0.354 | 1.0812 / 1.0935 / 1.0837 |
+| ff_hot_low | 4 / 1 | 7 / 6 | 0.363 / 0.340 / 0.340 | 1.0755 / 1.0764 / 1.0753 |
+| ss_caps_low | 4 / 1 | 7 / 6 | 0.493 / 0.420 / 0.420 | 1.0770 / 1.0823 / 1.0771 |
+| ss_cold_caps_high | 4 / 1 | 16 / 13 | 0.769 / 0.332 / 0.333 | 1.0812 / 1.0865 / 1.0838 |
+| ff_caps_high | 4 / 1 | 7 / 5 | 0.611 / 0.340 / 0.340 | 1.0710 / 1.0734 / 1.0707 |
+| limit | 8 | 8 | 0.6, see doc/boot_switch.md | 1.1 |
+
+The whole command took 15.4 minutes on 8 cores. The run from power-down stays at 1.084 VDD or under at every crossing, where p1g on the CMFB's p1 switches gave 1.253 VDD at ss_cold (design review, case SU20).
 
 Both slow, cold crossings miss startup_cm. The output common mode still drifts at the end of the run, keeping 0.91 of its error each cycle, so the count also depends on the run's length: the same crossings gave 22 to 31 cycles over 40 periods a run (commit 2a274d3). The refresh switches, 1 um NMOS between nbias or ctl and the refresh capacitors, barely conduct at −40 C and 1.62 V, and the refresh capacitor, twice the sense capacitor since the start-up work, does not settle in a phase. In a scratch copy of the extracted ss_cold deck with the four switches widened to 4 um, the common mode kept 0.65 of its error a cycle and was within 1 % in cycle 10 of the power-up run (design review, case SU19). The miss is listed in signoff/pending.
 

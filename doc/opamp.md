@@ -9,7 +9,7 @@ The cell is `opamp`. Its schematic is written by size/netlist.tcl from the sizes
 | inp, inn | input | summing nodes, held near vcmx |
 | outp, outn | output | outputs, 0.2 to 0.8 VDD each |
 | vcm | input | output common mode, VDD/2 |
-| p1, p1b, p2, p2b | input | CMFB phases and their complements, gated by en in the stage |
+| p1, p1b, p2, p2b | input | CMFB phases and their complements; the stage gates p2 with en and p1 with the end of its preset |
 | preset, presetb | input | preset and its complement, high from en rising to the end of the fourth clock period, so it falls once the bias has settled |
 | en | input | high: active; low: power-down |
 | ibias | input | 2.5 uA into the pin from a PMOS mirror; the pin is opened in power-down |
@@ -75,7 +75,7 @@ The plan left the CMFB's point of action, the preset's circuit and the pin switc
 - The preset cuts each load from vdd in its source instead of pulling the loads' gate line to vdd, which collapsed vbp at release (design review, case O1). A hold of o1 at a replica of the second stage, tried first, left the outputs 0.1 to 0.4 V from vcm (case O9).
 - bias_in is a PMOS, because an NMOS pin switch starved the bias at ss, −40 C, 1.62 V (case O10).
 - The slew model adds the kick of the feedback network and takes a fitted share of the bare slew rate (case O5), and Cc is held at the least value that the noise budget allows.
-- The op-amp takes p1b, p2b and presetb from the stage, which gates them with en, rather than inverting its clocks itself.
+- The op-amp takes p1b, p2b and presetb from the stage, which makes them in its logic, rather than inverting its clocks itself.
 
 ## Sizing
 

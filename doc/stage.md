@@ -25,7 +25,7 @@ The cell is `sc_integrator`. size/netlist.tcl writes its schematic from the size
 | s4p, s4n | plain_switch | Cs top plate to the summing node (sump, sumn) | p2g, and the preset |
 | keepp, keepn | keeper | Cs bottom plate to vcm | hold, while en is low or the preset is high |
 | array | cap_array | Cs from top to bottom plate, Ci from summing node to output | |
-| amp | opamp | inp on sumn, inn on sump, outputs on voutp and voutn, ready to the logic | |
+| amp | opamp | inp on sumn, inn on sump, outputs on voutp and voutn, ready to the logic | CMFB on p1cm and p2g |
 | gates | logic | clock gating and preset | |
 
 The op-amp's inp takes the n half's summing node because Ci of the p half runs from voutp to sump, and the op-amp is non-inverting from inp to outp. The MIM top plates of Cs face the switched top-plate net and those of Ci face the summing node, so the larger bottom-plate parasitics always hang on driven nets.
@@ -42,12 +42,13 @@ The op-amp's inp takes the n half's summing node because Ci of the p half runs f
 | pass, read, clear | logic | 0.42, 2.0 and 4.0, 1.0 / 0.15 | three transmission-gate latches on p1g, p2g and p1g, cleared while en is low |
 | nor, buffers | logic | 1.0 to 4.0 / 0.15 | preset = NOR(enb, q3), then presetb and preset |
 | run, hold | logic | 2.0 and 4.0 / 0.15; 1.0 and 2.0 / 0.15 | run = NOR(enb, preset) enables S1 and S3, hold = NOT run drives the keepers |
+| cm | logic | 2.0 / 0.15; 1.0 and 2.0 / 0.15 | p1cmb = NAND(p1, q3), p1cm its inverse, drive the op-amp's CMFB switches of p1 |
 
 ## Operation
 
 S2 opens on the fall of p1, 2 ns before S1 opens on p1d, so the sampled charge is set by the top plate and S1's injection does not depend on the signal. In p2, S3 returns the bottom plate to vcm and S4 joins the top plate to the summing node, and the op-amp moves the charge onto Ci. A full-scale differential input (each input 0.3 VDD from vcm) moves each output by a1·0.3·VDD, 0.46 V at 1.8 V.
 
-S2, S4, the op-amp's CMFB switches and the latches run on p1g, p1b, p2g and p2b, which the logic gates with en ahead of their inverters. With en low those lines are static and the bootstrapped switches hold themselves off, so a clock that keeps running moves only the NAND inputs of the logic and of the four bootstrapped switches. The keepers hold both Cs bottom plates at vcm through power-down and the preset, because S3 is off then, so the first sample after the preset sees a plate at vcm (review of the turn-off order, case T8).
+S2, S4, the latches and the op-amp's CMFB switches of p2 run on p1g, p1b, p2g and p2b, which the logic gates with en ahead of their inverters. The CMFB switches of p1, which join each output to its refresh capacitor and the refresh node to ctl, run on p1cm and p1cmb, gated by the last latch, so they stay open until the preset falls. In power-down the outputs float down to vss while each CMFB sample node keeps the vcm of its last p2, and a p1 that joined them as en rose would take the refresh nodes and ctl about 0.5 V under vss. With en low those lines are static and the bootstrapped switches hold themselves off, so a clock that keeps running moves only the NAND inputs of the logic and of the four bootstrapped switches. The keepers hold both Cs bottom plates at vcm through power-down and the preset, because S3 is off then, so the first sample after the preset sees a plate at vcm (review of the turn-off order, case T8).
 
 The preset is high from en rising until the third latch takes ready, at the second rise of p1 after ready. ready is a replica inside the op-amp's bias block: a PMOS on vbp sized for twice ibias against an NMOS on nbias sized for ibias, so it rises once vbp has come most of the way down from vdd, however slowly the supply or the bias comes up. While the preset is high, S2 and S4 both conduct so the summing nodes sit at vcmx, the op-amp holds both outputs at vcm with its output stage cut off and ties ctl to nbias, so Ci is emptied of the last burst's charge and the CMFB's sense capacitors follow the bias as it starts. Its fall stores vcm − nbias on the sense capacitors. On the schematic at tt (the settle deck of commit 9ad206d, run by hand with the two instants measured) ready rises 458 ns after en, when vbp is 46 mV from its final 0.598 V, and the preset falls at 787 ns, the second rise of p1 after it. The first integration after the preset carries the sample taken in the p1 that the preset's fall starts.
 
@@ -62,6 +63,7 @@ Three limits remain. While vdd is under about 0.9 V the logic has not resolved a
 - The preset holds from en rising until the bias has started, not for one clock period in the fourth (design review, case O11). In the stage's first runs a one-period preset left the op-amp running open loop from its power-down state through three periods of bias start: the Cs bottom plate was kicked to 1.97 V through S4 while it floated between p1d and p2d, and the CMFB's sample node to −0.23 V, 1.13 VDD on its switches (settle bench on the schematic at tt). A preset held from en for four counted periods removed both, but the review of this stage showed that counting clocks cannot follow a slow supply ramp (design review, case ST3), so the count now starts from the op-amp's ready.
 - S2 and S4 take the gated clocks. On the raw clocks their gates drew 0.23 uA from the clock drivers in power-down (design review, case ST4).
 - S1 and S3 stay disabled through the preset (run), and the keepers hold the Cs bottom plates until then (hold), so no switch turns off on a part-charged Cb at power-up (design review, case SU17).
+- The op-amp's CMFB switches of p1 take p1cm = AND(p1, q3) from the logic, so they stay open until the preset falls. On p1g, an en rising inside p1 after power-down took ctl_sw to 1.23 VDD at tt after extraction (design review, case SU20).
 - ready carries a PMOS gate capacitor to vdd, 4/3 um. As en rises, enb, presetb and off fall beside ready's track while only its weak replica holds it, and it was kicked 0.175 V below vss in the extracted stage, 1.105 VDD against vbp at vdd (design review, case SU18).
 - The capacitor array carried Cs's top plates on the summing-node tracks, which leaves no place for S2 and S4. Cs's top plates now run on nets of their own, topp and topn (doc/cap_array.md).
 - vbnc, the NMOS cascodes' gate line, floats while the bias starts and was kicked 0.2 V below vss (0.37 V later on) by the first stage's nodes as the preset pulled them about, which put 1.114 VDD across vbnc_source against vbp still at vdd. A PMOS gate capacitor to vdd (8/3 um) on vbnc, about 200 fF while vbnc is near vss, holds the dip to a few tens of mV. An NMOS one to vss was tried first and held it to 0.05 V on the schematic, but it is depleted near 0 V, where the kick comes, and gives about a third of its area's capacitance there (design review, case ST6).
@@ -91,26 +93,26 @@ The hand Ron of a 10 um NMOS at vcmx is 15 to 19 % over ngspice (109 against 95 
 
 ## Results
 
-Figures from `signoff run signoff/sc_integrator_sky130.toml` on the extracted stage, at commit a2a2697 (SIGNOFF OPEN, 20.8 minutes on 8 cores), except where a row says otherwise.
+Figures from `signoff run signoff/sc_integrator_sky130.toml` on the extracted stage, on the tree of commit cd06c83 (23.7 minutes on 8 cores), except where a row says otherwise.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| settle: error at the fall of p2 (%) | 0.0035 | 0.0032 | 0.0046 | at most 0.1 |
-| settle: step, differential (V) | 0.9312 | 0.8378 | 1.0249 | |
-| settle: stress (x VDD) | 1.0854 | 1.0866 | 1.0845 | at most 1.1 |
-| active current, vdd and ibias (uA) | 186.1 | 186.2 | 185.5 | at most 150 (stretch) |
-| output common mode after the step's hold (V) | 0.924 | 0.853 | 1.005 | vcm 0.90, 0.81, 0.99 |
-| ratio: Cs/Ci by charge transfer | 0.859575 | 0.859495 | 0.859666 | 0.854407 to 0.862993 |
-| ratio: output change of the zero-input integration (uV) | 36 | −30 | 173 | |
-| ratio: stress (x VDD) | 1.0852 | 1.0871 | 1.0846 | at most 1.1 |
-| standby: vdd and ibias with en low (nA) | 10.36 | | | at most 100 |
-| standby: clock drivers' sourced current (nA) | 1821 | | | printed |
-| area (um²) | 84,875 | | | at most 50,000 (stretch) |
+| settle: error at the fall of p2 (%) | 0.0032 | 0.0011 | 0.0045 | at most 0.1 |
+| settle: step, differential (V) | 0.9312 | 0.8379 | 1.0249 | |
+| settle: stress (x VDD) | 1.0736 | 1.0772 | 1.0721 | at most 1.1 |
+| active current, vdd and ibias (uA) | 186.6 | 186.5 | 185.9 | at most 150 (stretch) |
+| output common mode after the step's hold (V) | 0.924 | 0.852 | 1.006 | vcm 0.90, 0.81, 0.99 |
+| ratio: Cs/Ci by charge transfer | 0.859579 | 0.859496 | 0.859673 | 0.854407 to 0.862993 |
+| ratio: output change of the zero-input integration (uV) | 31 | −31 | 161 | |
+| ratio: stress (x VDD) | 1.0734 | 1.0772 | 1.0721 | at most 1.1 |
+| standby: vdd and ibias with en low (nA) | 9.68 | | | at most 100 |
+| standby: clock drivers' sourced current (nA) | 1960 | | | printed |
+| area (um²) | 85,829 | | | at most 50,000 (stretch) |
 
 - bias_gate_removed, which ties the bias block's enable gate active, fails the standby row in every signoff run, and the other six faults are caught as well (faults 7 of 7 in the same run).
 - The clock drivers' figure is the charge that the four clock sources put into the stage's clock pins in power-down, mostly into the wiring of the long clock lanes and the NAND inputs of the logic and of the four bootstrapped switches. The specification's row counts vdd and ibias only, and the figure is printed so that the loop's clock driver can be sized for it.
-- The standby figure rose from 9.97 nA with the run and hold gates of the preset logic, whose leakage the hand bench counts as a path of its own.
-- The area is the bounding box of the cell, 444.6 x 190.7 um in its LEF. The op-amp sets the width, and the array and the four bootstrapped switches set the height of the band. The stretch row is missed.
+- The hand bench counts the leakage of every gate of the preset logic as a path of its own ("Hand bench").
+- The area is the bounding box of the cell, 445.4 x 192.5 um in its LEF. The op-amp sets the width, and the array and the four bootstrapped switches set the height of the band. The stretch row is missed.
 - The output common mode sits 14 to 43 mV above vcm, the op-amp's static common-mode offset with the refresh's own injection (doc/opamp.md), which the swing to 0.8 VDD loses.
 
 Halving the maximum step of the settle transient at tt (0.5 ns instead of 1 ns, the same deck run by hand on the extracted netlist of the intermediate sizing, commit 0535617) gave 0.00512 % against 0.00541 % and the same stress, 1.0853 VDD (design review DR13). It was not run again on the sizings since.
@@ -119,45 +121,48 @@ The hand figures are held to ngspice by the hand bench ("Hand bench" below).
 
 ## Start-up
 
-The startup bench (benches/startup.sp, with checks/startup.tcl as signoff's command) runs the stage through two starts in one transient of 51 clock periods.
+The startup bench (benches/startup.sp, with checks/startup.tcl as signoff's command) runs the stage through three starts: two in one transient of 51 clock periods, and a third in a transient of its own from the power-down operating point.
 
 | run | from | then |
 |---|---|---|
 | power-up | every node at 0 V; vdd ramps from 0 to VDD in 1 us with en tied to it and the clocks running | 20 periods, counted from the start of the ramp |
 | after a burst | one full-scale sample and one of the remainder (1/a1 − 1 of full scale), which leave the outputs 0.6 VDD apart, at the ends of their swing; en falls in the middle of the next p2 and rises again 4.2 periods later, 4 ns before a rise of p1 | 20 periods, counted from en rising |
+| from power-down | the operating point with vdd up and en low, where the outputs have drifted to vss and each CMFB sample node holds vcm; en rises 5 ns after the first rise of p1 | 8 periods; stress, junction and the preset's fall only |
 
-A current of gm·Vos/2 between the op-amp's two folding nodes stands for 5 mV of input offset from the burst on, with the largest gm of the input pair over the corners, so the offset is at least 5 mV at every corner. The ibias source gives its current only with 0.2 V of headroom, as a PMOS mirror would.
+A current of gm·Vos/2 between the op-amp's two folding nodes stands for 5 mV of input offset from the burst on, with the largest gm of the input pair over the corners, so the offset is at least 5 mV at every corner. The run from power-down has no offset and its input at vcm. The ibias source gives its current only with 0.2 V of headroom, as a PMOS mirror would.
 
-checks/startup.tcl finds the four charge devices in the extracted netlist by their nets, adds their source-junction currents to the deck, runs it and samples the waveforms that it writes. Each bootstrap capacitor is read 2 ns before its switch closes (p1d for S1, p2d for S3), and the output common mode 2 ns before each fall of p2. boot_cycles is the cycle from which every capacitor stays within 1 % of its value in the run's last cycle, and cm_cycles the same for the common mode. Each run prints both, its stress, the peak forward bias of the charge devices' source junctions and the charge through them, the voltages of Cb, the hold capacitor and Ci when en rises, and the instant the preset falls.
+checks/startup.tcl finds the four charge devices in the extracted netlist by their nets, adds their source-junction currents to the deck, runs it and samples the waveforms that it writes. Each bootstrap capacitor is read 2 ns before its switch closes (p1d for S1, p2d for S3), and the output common mode 2 ns before each fall of p2. boot_cycles is the cycle from which every capacitor stays within 1 % of its value in the run's last cycle, and cm_cycles the same for the common mode. The first two runs print both, their stress, the peak forward bias of the charge devices' source junctions and the charge through them, the voltages of Cb, the hold capacitor and Ci when en rises, and the instant the preset falls. The run from power-down prints its stress, the junction figures and the preset's fall, and the command fails unless the preset falls a period and a half before that run ends, so that its stress covers the first p1 in which the CMFB joins its sample nodes to the outputs.
 
-Each run was judged over 40 periods at first. On two cores that made CI overrun its hour (the signoff run of commit a2a2697 took 120 core-minutes on 8 cores), so each run is now judged over 20, more than twice the rows' 8 cycles.
+Each of the first two runs is judged over 20 periods, more than twice the rows' 8 cycles. With 40 periods CI overran its hour on two cores.
 
-Figures from the signoff run of commit a2a2697, extracted, with 40 periods a run (power-up / after the burst):
+Figures from the signoff run on the tree of commit cd06c83, extracted (power-up / after the burst / from power-down):
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
 | boot_cycles | 4 / 1 | 4 / 1 | 4 / 1 | at most 8 |
 | cm_cycles | 7 / 6 | 7 / 6 | 7 / 6 | at most 8 |
-| stress (x VDD) | 1.0851 / 1.0854 | 1.0867 / 1.0865 | 1.0846 / 1.0845 | at most 1.1 |
-| preset falls, after the run's start (ns) | 1570 / 1178 | 1570 / 1179 | 1569 / 1178 | |
-| junction forward bias, peak (V) | 0.564 / 0.380 | 0.499 / 0.384 | 0.596 / 0.394 | 0.6, see doc/boot_switch.md |
-| charge through the junction (fC) | 0.15 / −0.004 | 2.68 / 0.17 | −0.004 / −0.005 | |
+| stress (x VDD) | 1.0734 / 1.0737 / 1.0735 | 1.0771 / 1.0823 / 1.0772 | 1.0710 / 1.0735 / 1.0709 | at most 1.1 |
+| preset falls, after the run's start or en (ns) | 1569 / 1178 / 1169 | 1570 / 1178 / 1169 | 1569 / 1177 / 1168 | |
+| junction forward bias, peak (V) | 0.564 / 0.380 / 0.380 | 0.499 / 0.384 / 0.384 | 0.596 / 0.394 / 0.394 | 0.6, see doc/boot_switch.md |
+| charge through the junction (fC) | 0.15 / −0.002 / −0.001 | 2.59 / 0.08 / 0.03 | −0.001 / −0.003 / −0.001 | |
 | Cb when en rises (V) | 7e-9 / 1.80 | 6e-9 / 1.62 | 8e-9 / 1.98 | |
 | Ci when en rises (V) | 2e-9 / 1.13 | 1e-9 / 0.99 | 3e-9 / 1.28 | |
 
-With 20 periods a run (the CI run of commit bd213b2, extracted) every corner gives the same cycles, 4 and 1 for the bootstrap capacitors and 7 and 6 for the common mode, the same junction peaks and a stress of at most 1.0870 VDD (ss_hot, after the burst). Each extracted startup run took 279 to 322 s of one core there.
+The Cb and Ci rows are printed by the first two runs only.
+
+Each extracted startup command took 12.4 to 14.5 minutes of one core in that run, with every bench of the run sharing 8 cores, of which the run from power-down took 1.9 to 2.3 minutes.
 
 - The power-up run starts every capacitor empty, and the bench prints them so at the instant en starts to rise (design review, case R2.2). Its cycles are counted from the start of the ramp, 2.6 periods before vdd is up.
 - The run after the burst starts with Ci holding 1.0 to 1.3 V of the burst, which the preset empties (case R2.1). Its bootstrap capacitors are full, because the charge devices keep them full in power-down.
 - In both runs the common mode is within 1 % two to three cycles after the preset falls. The size report predicts the preset in cycle 4 and the common mode in cycle 4 at tt; the bench has the preset a cycle later in the power-up run, whose bias starts on a rising supply, and the refresh takes two cycles more, because the size report does not count what the clock wiring couples into the refresh nodes (design review, case SU1).
 - checks/startup.tcl's cycle counts were set once against a second reading of the same waveforms, interpolated with NumPy outside the project (the tt deck of commit 4baf68f, run by hand): 4 and 1 cycles for the bootstrap capacitors, 7 and 6 for the common mode, as the bench printed. An earlier reading that took a phantom edge before the first fall of p2 gave 8, and showed that the first sample must be the first real edge.
-- On the schematic at tt (`signoff sim ... startup --schematic` at commit 4baf68f) the runs give 4 and 1, and 4 and 3 cycles, and a stress of 1.0833 and 1.1225 VDD. The second is over the row: as en falls in the middle of p2 the latches' small inverters push ok, q2 and q3 0.22 V over vdd through their own gate-drain capacitance (design review, case SU3). The extracted stage, which the row judges, holds at 1.087.
+- On the schematic at tt (`signoff sim ... startup --corner tt --schematic` on the tree of commit cd06c83) the first two runs give 4 and 1, and 5 and 3 cycles, and the three runs a stress of 1.0731, 1.1259 and 1.0730 VDD. The second is over the row: as en falls in the middle of p2 the latches' small inverters push ok, q2 and q3 over vdd through their own gate-drain capacitance (design review, case SU3). The extracted stage, which the row judges, holds at 1.074.
 
 ## Open points
 
-- The hand row misses at 39.6 % on ln(step/error) alone (Hand bench). It stands in signoff/pending.
-- Active current and area miss their stretch rows: 186.1 uA against 150 and 84,875 um² against 50,000.
-- At the slow, cold crossings the settle row misses (0.77 and 1.43 %, the nulling device, design review case ST12), startup_cm misses (22 to 31 cycles, the refresh switches, case SU19) and our own deadstart row misses (doc/crossings.md). signoff/pending names them.
+- The hand row misses at 41.5 % on ln(step/error) alone (Hand bench). It stands in signoff/pending.
+- Active current and area miss their stretch rows: 186.6 uA against 150 and 85,829 um² against 50,000.
+- At the slow, cold crossings the settle row misses (0.77 and 1.43 %, the nulling device, design review case ST12), startup_cm misses (13 to 16 cycles, the refresh switches, case SU19) and our own deadstart row misses (doc/crossings.md). signoff/pending names them.
 - The power-up run's junction forward bias peaks at 0.596 V at ff_cold, while vdd is under 0.9 V and the logic has not resolved (case SU17).
 - The schematic view of the startup bench overstresses as en falls in the middle of p2 (case SU3).
 - The thd and noise benches are not built (signoff/pending).
@@ -187,7 +192,7 @@ The choices made in the comparison:
 
 The standby hand model is size/standby.tcl. With en low every bias line, clock gate and latch sits at a rail, so each path from vdd or ibias to vss runs through devices that are off. The model lists these paths by device and solves each stack in weak inversion, with the body effect of each device's source and the drain-induced barrier lowering of each device's drain. Minimum-length devices take the kit's off-current table at the nearest of its finger widths, 0.5 to 4 um. The table holds the off current at |Vds| = VDD and VDD/2 and the slope of its logarithm between the two, 2.5 to 2.7 /V for PMOS fingers of 1 to 4 um at tt and 0.8 to 1.0 /V for NMOS. size/characterise.tcl writes it apart from the device tables, whose widths of 0.5 to 3 um the sizer's nearest-width lookup keeps, so the sizes do not move. Longer devices take the saturation tables. Without barrier lowering two equal devices in series draw half of what one alone draws (tests/standby.test), where summing both would count the current four times over. With it the lower device sees only the middle node across it, and the stack draws far less.
 
-Figures from the signoff run of commit a2a2697, extracted, at tt:
+Figures from the signoff run on the tree of commit cd06c83, extracted, at tt:
 
 | row | hand | ngspice | error (%) |
 |---|---|---|---|
@@ -204,28 +209,29 @@ Figures from the signoff run of commit a2a2697, extracted, at tt:
 | Ron at vin = VDD (ohm) | 94.3 | 96.4 | 2.3 |
 | Vgs_boot at vin = 0 (V) | 1.737 | 1.662 | 4.5 |
 | Vgs_boot at vin = VDD (V) | 1.648 | 1.597 | 3.2 |
-| Cb charge time constant (ns) | 2.835 | 2.849 | 0.5 |
-| slew time to the handover (ns) | 61.0 | 59.7 | 2.2 |
-| ln(step/error) at 118.2 ns | 2.78 | 4.61 | 39.6 |
-| CMFB refresh contraction | 0.333 | 0.330 | 1.1 |
+| Cb charge time constant (ns) | 2.835 | 2.846 | 0.4 |
+| slew time to the handover (ns) | 61.0 | 59.5 | 2.5 |
+| ln(step/error) at 117.3 ns | 2.70 | 4.61 | 41.5 |
+| CMFB refresh contraction | 0.333 | 0.324 | 2.9 |
 | standby, boot switches' inverters (nA) | 1.699 | 1.687 | 0.7 |
 | standby, boot switches' connect devices (nA) | 1.699 | 1.686 | 0.7 |
 | standby, clock drivers (nA) | 1.823 | 1.811 | 0.7 |
 | standby, ready inverters (nA) | 0.427 | 0.422 | 1.2 |
 | standby, latch outputs (nA) | 1.274 | 1.265 | 0.7 |
-| standby, preset NOR (nA) | 0.183 | 0.171 | 7.3 |
-| standby, preset buffers (nA) | 0.459 | 0.454 | 1.1 |
-| standby, run NOR (nA) | 0.195 | 0.186 | 5.0 |
+| standby, preset NOR (nA) | 0.183 | 0.170 | 7.6 |
+| standby, preset buffers (nA) | 0.459 | 0.454 | 1.0 |
+| standby, run NOR (nA) | 0.195 | 0.185 | 5.0 |
+| standby, CMFB clock gate (nA) | 0.425 | 0.422 | 0.7 |
 | standby, op-amp enable inverters (nA) | 0.427 | 0.422 | 1.2 |
 | standby, ibias pin switch (nA) | 0.912 | 0.905 | 0.8 |
-| active current (uA) | 176.5 | 186.1 | 5.2 |
-| max_error_pct | | | 39.6 |
+| active current (uA) | 176.5 | 186.6 | 5.4 |
+| max_error_pct | | | 41.5 |
 
 The eight standby paths under 10 pA are printed and not judged. The first runs of the bench, on the working tree of commit 0851db2 with predictions from a scratch folder, gave 73.3 % from the DC gain, before the gain model read each mirror's gds at its own drain voltage (doc/opamp.md), and 20.3 % for ln(step/error), before the refresh capacitor grew.
 
-The bench took 388 s, extraction included, with one ngspice run at a time. Each figure was checked once against a change of method:
+The bench took 12.8 minutes in that run, extraction included, with one ngspice run at a time and every bench of the run sharing 8 cores. Each figure was checked once against a change of method:
 
-- The gain between the set-points of ±0.05 V is 285,369 against 285,237 between ±0.1 V. The same deck run outside signoff at reltol 1e-4 gives 285,281, and between ±0.36 V 283,095.
-- Ron with a probe of 50 uA is 92.7 and 96.4 ohm against 93.1 and 96.4 ohm (the clocked deck of this run, changed and run by hand).
+- The gain between the set-points of ±0.05 V is 285,367 against 285,237 between ±0.1 V. The same deck of the signoff run of commit a2a2697, run outside signoff at reltol 1e-4, gave 285,281, and between ±0.36 V 283,095.
+- Ron with a probe of 50 uA is 92.7 and 96.4 ohm against 93.1 and 96.4 ohm (the clocked deck of the signoff run of commit a2a2697, changed and run by hand).
 
 The hand row is missed by ln(step/error) alone. In the extracted settle transient at tt (the hand bench's settle deck of commit 4baf68f, run by hand with the error written out) the output crosses zero 75 ns after p2 rises and overshoots by 10.2 % at 91 ns, then falls to 0.75 % by 120 ns. The step model crosses at 82 ns and peaks at 10.7 % only at 108 ns, so at the 1 % instant it still holds 6.2 % of the step. The later peak comes from the time that the model gives the cut-off driver's gate to climb back, 26 ns against about 16 ns seen. With the refresh capacitor at a quarter of the sense capacitor the stage peaked later, and the same model met the row at 20.3 %. The row is not eased, and the model's recovery time is left to the op-amp's note.
