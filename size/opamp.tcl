@@ -429,7 +429,7 @@ proc size::refresh_cycles {sense refresh band} {
     return [startup_cycles [expr {$refresh / ($sense + $refresh)}] $band]
 }
 
-# In-band input-referred noise of the op-amp, as a variance. The summing
+# In-band input-referred thermal noise of the op-amp, as a variance. The summing
 # node carries the input noise over the loop's noise bandwidth wc/4, which
 # gives 2 kT gamma F beta / Cc differentially, F the noise factor of the
 # first stage. Ci keeps (Cs + Cp)/Cs of it, referred to the stage's input.
@@ -446,7 +446,7 @@ proc size::noise_factor {gm_input gm_sink gm_top} {
     return [expr {1.0 + ($gm_sink + $gm_top) / $gm_input}]
 }
 
-# Least Cc that keeps the op-amp's in-band noise within its share.
+# Least Cc that keeps the op-amp's in-band thermal noise within its share.
 proc size::noise_cc {kelvin factor beta cs cp osr budget} {
     variable noise_share
     set unit [opamp_noise $kelvin $factor $beta $cs $cp 1.0 $osr]
@@ -995,7 +995,7 @@ proc size::opamp_limits {spec kit predicted} {
     lappend rows \
         [list "settling error at the fall of p2" opamp_settle_error_pct_$c <= \
             [expr {100.0 * [dict get $spec settle_error] / $settle_margin}] %] \
-        [list "op-amp in-band noise" opamp_noise_uv_$c <= \
+        [list "op-amp in-band thermal noise" opamp_noise_uv_$c <= \
             [expr {1e6 * sqrt($noise_share) * [dict get $spec noise_budget]}] uV]
     set result {}
     foreach row $rows {
@@ -1049,7 +1049,7 @@ proc size::opamp_report {kit sizes predicted design vcmx} {
         {handover_ns         "handover, from the rise of p2"    ns 1}
         {overshoot_pct       "overshoot after slewing"          % 1}
         {settle_error_pct    "error at the fall of p2"          % 1}
-        {noise_uv            "in-band noise, input-referred"    uV 1}
+        {noise_uv            "in-band thermal noise, input-referred" uV 1}
         {tail_ua             "tail current"                     uA 1}
         {second_ua           "second stage, each"               uA 1}
         {supply_ua           "vdd and ibias current"            uA 1}
@@ -1057,14 +1057,14 @@ proc size::opamp_report {kit sizes predicted design vcmx} {
         {refresh_contraction "CMFB error kept per refresh"      {} 1}
         {refresh_cycles      "CMFB refresh, cycles to 1 %"       cycles 1}
     }
-    lappend lines "" [format "%-36s %10s %10s %10s  %s" figure {*}$corners unit]
+    lappend lines "" [format "%-38s %10s %10s %10s  %s" figure {*}$corners unit]
     foreach row $rows {
         lassign $row name label unit scale
         set values {}
         foreach corner $corners {
             lappend values [number [expr {[dict get $predicted opamp_${name}_$corner] * $scale}]]
         }
-        lappend lines [format "%-36s %10s %10s %10s  %s" $label {*}$values $unit]
+        lappend lines [format "%-38s %10s %10s %10s  %s" $label {*}$values $unit]
     }
     return $lines
 }

@@ -10,7 +10,7 @@ The cell is `opamp`. Its schematic is written by size/netlist.tcl from the sizes
 | outp, outn | output | outputs, 0.2 to 0.8 VDD each |
 | vcm | input | output common mode, VDD/2 |
 | p1, p1b, p2, p2b | input | CMFB phases and their complements; the stage gates p2 with en and p1 with the end of its preset |
-| preset, presetb | input | preset and its complement, high from en rising to the end of the fourth clock period, so it falls once the bias has settled |
+| preset, presetb | input | preset and its complement, high from en rising until the stage's last latch takes ready, so it falls once the bias has started |
 | en | input | high: active; low: power-down |
 | ibias | input | 2.5 uA into the pin from a PMOS mirror; the pin is opened in power-down |
 | vdd, vss | supply | 1.8 V on SKY130 |
@@ -61,7 +61,7 @@ During the integration phase the first stage steers the tail current between the
 
 The CMFB senses the output common mode on ctl through the two sense capacitors. Each refresh capacitor is charged to vcm − nbias during p2 and placed between its output and ctl during p1, so ctl sits at nbias when the outputs are at vcm. The cmfb device on ctl adds to the fixed top_sink current in the top loads' diode, so a rising common mode raises the top loads' current, raises o1 and turns the drivers harder on. The loop runs through both stages and is negative.
 
-The stage holds the preset from en rising to the end of the fourth clock period (doc/stage.md). The size report puts the bias start at 1.04 to 1.29 us (2.7 to 3.3 periods), so the preset falls once the bias has settled (design review, case O11). ctl is tied to nbias and the outputs to vcm, o1 is pulled to vss and cut opens each load's source, so the output stage carries nothing and the outputs sit at vcm. The sense capacitors then hold vcm − nbias, and Ci is emptied of the charge that the last burst left on it (second review of the plan, case 1). At release the loads' sources return to vdd, which lifts vbp by about 0.2 V for part of the first cycle, and o1 rises with the outputs through Cc until the drivers take the loads' current. Each refresh keeps 0.80 of a stored error, so an error that the preset left behind would take 21 cycles to fall to 1 % (size report).
+The stage holds the preset from en rising until its last latch takes ready (doc/stage.md), so the preset falls once the bias has started (design review, case O11). The size report of `make` at commit cd06c83 puts the slowest bias line's start at 625 to 1032 ns and the preset's fall in cycle 4 or 5. ctl is tied to nbias and the outputs to vcm, o1 is pulled to vss and cut opens each load's source, so the output stage carries nothing and the outputs sit at vcm. The sense capacitors then hold vcm − nbias, and Ci is emptied of the charge that the last burst left on it (second review of the plan, case 1). At release the loads' sources return to vdd, which lifts vbp by about 0.2 V for part of the first cycle, and o1 rises with the outputs through Cc until the drivers take the loads' current. Each refresh keeps 0.33 of a stored error (the same report).
 
 With en low, off is high and on is low. nbias, vbnc and ctl are pulled to vss, vbp, vbpc and vbt are pulled to vdd, and bias_in opens the ibias pin. Every branch hangs off those lines, so no DC path is left. The op-amp's clock and preset inputs are gated with en in the stage, so clocks that keep running draw nothing here.
 
@@ -86,7 +86,7 @@ size/opamp.tcl sizes the op-amp at ss_hot with the capacitors high, from gm/Id t
 - When p2 starts, the input step on Cs first kicks each output the wrong way through the capacitive divider, by k = Ci/(Ci + CL)·Cs/(Cs + Cp + Ci·CL/(Ci + CL)) of the input step (0.70). The output travels (a1 + k) times the step.
 - Each output slews at s·min(I_tail/(2·Cc), I2/(CLeff + Cc)) with s = 0.5, until the error left is SR/omega_c, and then follows the two-pole response. The share s comes from a step study of an earlier sizing, whose slow output slewed at 0.54 (tt) to 0.61 (ss_hot) of the bare expression, because the class-A second stage holds it back while the CMFB pulls the common mode along. On the final sizes it slews at 0.35 to 0.43 of it (Results).
 - The error at the fall of p2 must be at most 0.08 %, the spec's 0.1 % with a margin of 25 %. For each Cc on a grid of squares from 8 to 25 um, the least tail current that meets it is found by bisection, and the Cc with the least supply current is kept.
-- The op-amp's in-band noise, 2kT·gamma·F·beta·((Cs + Cp)/Cs)²/(Cc·OSR) with F = 1 + (gm_sink + gm_top)/gm_input, may take half of the noise budget as power. This sets the least Cc (547 fF) and with it the chosen Cc.
+- The op-amp's in-band thermal noise, 2kT·gamma·F·beta·((Cs + Cp)/Cs)²/(Cc·OSR) with F = 1 + (gm_sink + gm_top)/gm_input, may take half of the noise budget as power. This sets the least Cc (547 fF) and with it the chosen Cc. Flicker noise is not counted. The input pair's flicker noise reaches the stage's input as an offset does, because this integrator does not cancel it, and only the noise bench, not built yet, will measure it.
 - Rz is sized for gm2·Rz = 2.5 at ss_hot. Placing the zero on the second pole (gm2·Rz = 1 + C2/Cc, about 5.6) left a tail of 0.08 % at the fall of p2 at ss_hot in the step study, because the device's overdrive collapses as o1 rises while slewing.
 - vcmx is the highest level on a 10 mV grid that leaves the tail its saturation voltage, 2/(gm/Id), and 0.1 V at both ss_hot and ff_cold: 0.31 V.
 - The cascode gates put the fold node 0.1 V over the sink's saturation voltage and the top load's drain 0.1 V under vdd less its own. A bias diode that would fall under 0.42 um runs at more current instead (vbnc: 2.9·ibias).

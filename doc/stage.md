@@ -50,7 +50,7 @@ S2 opens on the fall of p1, 2 ns before S1 opens on p1d, so the sampled charge i
 
 S2, S4, the latches and the op-amp's CMFB switches of p2 run on p1g, p1b, p2g and p2b, which the logic gates with en ahead of their inverters. The CMFB switches of p1, which join each output to its refresh capacitor and the refresh node to ctl, run on p1cm and p1cmb, gated by the last latch, so they stay open until the preset falls. In power-down the outputs float down to vss while each CMFB sample node keeps the vcm of its last p2, and a p1 that joined them as en rose would take the refresh nodes and ctl about 0.5 V under vss. With en low those lines are static and the bootstrapped switches hold themselves off, so a clock that keeps running moves only the NAND inputs of the logic and of the four bootstrapped switches. The keepers hold both Cs bottom plates at vcm through power-down and the preset, because S3 is off then, so the first sample after the preset sees a plate at vcm (review of the turn-off order, case T8).
 
-The preset is high from en rising until the third latch takes ready, at the second rise of p1 after ready. ready is a replica inside the op-amp's bias block: a PMOS on vbp sized for twice ibias against an NMOS on nbias sized for ibias, so it rises once vbp has come most of the way down from vdd, however slowly the supply or the bias comes up. While the preset is high, S2 and S4 both conduct so the summing nodes sit at vcmx, the op-amp holds both outputs at vcm with its output stage cut off and ties ctl to nbias, so Ci is emptied of the last burst's charge and the CMFB's sense capacitors follow the bias as it starts. Its fall stores vcm − nbias on the sense capacitors. On the schematic at tt (the settle deck of commit 9ad206d, run by hand with the two instants measured) ready rises 458 ns after en, when vbp is 46 mV from its final 0.598 V, and the preset falls at 787 ns, the second rise of p1 after it. The first integration after the preset carries the sample taken in the p1 that the preset's fall starts.
+The preset is high from en rising until the third latch takes ready, at the second rise of p1 after ready. ready is a replica inside the op-amp's bias block: a PMOS on vbp sized for twice ibias against an NMOS on nbias sized for ibias, so it rises once vbp has come most of the way down from vdd, however slowly the supply or the bias comes up. While the preset is high, S2 and S4 both conduct so the summing nodes sit at vcmx, the op-amp holds both outputs at vcm with its output stage cut off and ties ctl to nbias, so Ci is emptied of the last burst's charge and the CMFB's sense capacitors follow the bias as it starts. Its fall stores vcm − nbias on the sense capacitors. After a long power-down, with en rising 5 ns after a rise of p1, the preset falls 1169 ns after en at tt on the extracted stage, three periods (the startup bench's run from power-down, "Start-up" below, which gives the fall for every run and corner). The first integration after the preset carries the sample taken in the p1 that the preset's fall starts.
 
 S1 and S3 take run = NOR(enb, preset) on their enables, so they stay off through the preset. With a switch disabled its charge device is on, so every Cb is full before its switch first closes. A switch that turns off while its Cb is partly charged drops boot_top to about Cb's voltage, and the p+ source of the charge device, at vdd, is then forward-biased by vdd less that voltage. In the power-up of the startup bench this reached 0.84 V at ff_cold after extraction, past the 0.6 V at which the junction injects into the substrate. hold, the inverse of run, drives the keepers, so the Cs bottom plates also stay at vcm until S1 first closes.
 
