@@ -64,6 +64,19 @@ let two_pct_ns = 1e9 * (two_pct_at - @SECOND_STEP@)
 echo "slew_ns = $&slew_ns"
 echo "two_pct_ns = $&two_pct_ns"
 
+* HOLD
+* The stage holds its output through p1. The last @HOLD_WINDOW@ ns of the p1 of
+* periods @HOLD_CYCLES@, after the preset and before the step's sample, are read
+* at zero input, and the largest peak-to-peak swing of the differential
+* output is given over the step.
+let half_v = vdd_v / 2
+let common_mode = (v(voutp) + v(voutn)) / 2
+@HOLD_READ@
+let hold_pct = 100 * abs(hold_v / step_v)
+let hold_cm_mv = 1e3 * hold_cm_v
+echo "hold_pct = $&hold_pct"
+echo "hold_cm_mv = $&hold_cm_mv"
+
 * ACTIVE CURRENT
 * vdd also feeds ibias, so its current is the stage's vdd and ibias pins.
 meas tran supply avg i(Vdd) from=@CYCLE_FROM@ to=@CYCLE_TO@

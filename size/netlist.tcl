@@ -220,6 +220,8 @@ namespace eval ::netlist {
     # STAGE BENCHES
     variable settle_cycle    10     ;# the period whose sample is the step
     variable settle_hold     5e-6   ;# s, p2 held for the settled value
+    variable hold_cycles     {6 7 8 9 10}   ;# periods whose p1 ends are read for the hold
+    variable hold_window     60e-9  ;# s, read at the end of each of those p1
     variable ratio_slowdown  8      ;# clock period over the stage's
     variable ratio_cycle     8      ;# the period whose sample is judged
     variable standby_active  8      ;# periods with en high
@@ -798,9 +800,37 @@ proc ::netlist::stage_clocks {spec period start} {
 }
 
 # SETTLE BENCH
+# Peak-to-peak differential and common-mode output over the last part of
+# each p1 in the list, the largest of each. The first window must begin
+# after the preset's fall, or the preset_fall measure fails and voids the
+# run.
+proc ::netlist::hold_control {spec period start cycles window} {
+    lassign [phase_timing $spec] - edge width
+    set ends {}
+    foreach cycle $cycles {
+        lappend ends [expr {$start + ($cycle - 1) * $period + $edge + $width}]
+    }
+    set first [expr {[lindex $ends 0] - $window}]
+    set lines [list "meas tran preset_fall when v(xdut.preset)=\$&half_v fall=1 to=[format %.6e $first]" \
+        "let preset_fall_ns = 1e9 * preset_fall" \
+        "echo \"preset_fall_ns = \$&preset_fall_ns\"" \
+        "let hold_v = 0" "let hold_cm_v = 0"]
+    foreach end $ends {
+        set from [format %.6e [expr {$end - $window}]]
+        set to [format %.6e $end]
+        lappend lines "meas tran probe pp output from=$from to=$to" \
+            "if probe > hold_v" "  let hold_v = probe" "end" \
+            "meas tran probe pp common_mode from=$from to=$to" \
+            "if probe > hold_cm_v" "  let hold_cm_v = probe" "end"
+    }
+    return [join $lines \n]
+}
+
 proc ::netlist::settle_bench {spec sizes predicted {maxstep 1e-9}} {
     variable settle_cycle
     variable settle_hold
+    variable hold_cycles
+    variable hold_window
     require $spec cload spec
     require $sizes {vcmx ibias} sizes
     require $predicted opamp_handover_fraction_tt predictions
@@ -812,8 +842,14 @@ proc ::netlist::settle_bench {spec sizes predicted {maxstep 1e-9}} {
     set fall [expr {$rise + $edge + $width}]
     set stop [expr {$fall + $settle_hold}]
     lassign [swing $spec] low high
+    if {[lindex $hold_cycles end] > $cycle} {
+        error "the hold is read after the step's sample"
+    }
     set map [concat [stage_clocks $spec $period $start] [list \
         @STEP_CYCLE@ $cycle \
+        @HOLD_CYCLES@ "[lindex $hold_cycles 0] to [lindex $hold_cycles end]" \
+        @HOLD_WINDOW@ [format %.3g [expr {$hold_window * 1e9}]] \
+        @HOLD_READ@ [hold_control $spec $period $start $hold_cycles $hold_window] \
         @HOLD@ [format %.3g $settle_hold] \
         @VCMX@ [dict get $sizes vcmx] \
         @IBIAS@ [dict get $sizes ibias] \

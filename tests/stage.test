@@ -259,6 +259,28 @@ test stage-6.5 {a garbled swing fails} -body {
     ::netlist::settle_bench [dict replace $stage_spec swing {0.8 0.2}] [stage_test::sizes] [stage_test::predicted]
 } -returnCodes error -result {garbled spec: swing 0.8 0.2 does not rise}
 
+test stage-6.7 {the hold is read over the last 60 ns of p1 in periods 6 to 10, after the preset's guard} -body {
+    set deck [::netlist::settle_bench $stage_spec [stage_test::sizes] [stage_test::predicted]]
+    lassign [::netlist::phase_timing $stage_spec] period edge width
+    set windows [regexp -all -inline -line {^meas tran probe pp output from=(\S+) to=(\S+)$} $deck]
+    set ends {}
+    foreach {line from to} $windows {
+        lappend ends [format %.3f [expr {($to - 5e-9 - $edge - $width) / $period}]]
+        set length [expr {round(($to - $from) * 1e9)}]
+    }
+    regexp -line {^meas tran preset_fall when v\(xdut.preset\)=\$&half_v fall=1 to=(\S+)$} $deck -> guard
+    list $ends $length [stage_test::near $guard [lindex $windows 1] 1e-6] \
+        [llength [regexp -all -inline -line {^meas tran probe pp common_mode } $deck]]
+} -result {{5.000 6.000 7.000 8.000 9.000} 60 1 5}
+
+test stage-6.8 {a hold read after the step's sample fails} -body {
+    set saved $::netlist::hold_cycles
+    set ::netlist::hold_cycles {6 11}
+    set code [catch {::netlist::settle_bench $stage_spec [stage_test::sizes] [stage_test::predicted]} message]
+    set ::netlist::hold_cycles $saved
+    list $code $message
+} -result {1 {the hold is read after the step's sample}}
+
 test stage-6.6 {the ratio bench reads the output in p1 before and after each integration} -body {
     set deck [::netlist::ratio_bench $stage_spec [stage_test::sizes]]
     lassign [::netlist::phase_timing $stage_spec] period edge width
