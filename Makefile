@@ -6,7 +6,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES := $(BUILD)/sizes.tcl
 NETLISTS := $(BUILD)/netlist/boot_switch.spice $(BUILD)/netlist/opamp.spice $(BUILD)/netlist/cap_array.spice $(BUILD)/netlist/sc_integrator.spice
 BENCHES := $(BUILD)/benches/ron.sp $(BUILD)/benches/openloop.sp $(BUILD)/benches/caps.sp $(BUILD)/benches/deadstart.sp \
-	$(BUILD)/benches/settle.sp $(BUILD)/benches/ratio.sp $(BUILD)/benches/standby.sp $(BUILD)/benches/startup.sp
+	$(BUILD)/benches/settle.sp $(BUILD)/benches/ratio.sp $(BUILD)/benches/standby.sp $(BUILD)/benches/startup.sp \
+	$(BUILD)/benches/loop.sp
 LAYOUTS := $(BUILD)/layout/boot_switch.gds $(BUILD)/layout/opamp.gds $(BUILD)/layout/cap_array.gds \
 	$(BUILD)/layout/sc_integrator.gds
 

@@ -205,14 +205,17 @@ proc ::branches::main {arguments} {
 }
 
 # The deck run in signoff's folder for this run, with signoff's header and
-# netlist, and ngspice's output returned. ngspice runs in that folder, so
-# the files a deck writes stay there.
-proc ::branches::simulate {deck} {
+# netlist, or the netlist given, and ngspice's output returned. ngspice
+# runs in that folder, so the files a deck writes stay there.
+proc ::branches::simulate {deck {netlist ""}} {
     global env
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists env($name)] || $env($name) eq ""} {
             error "$name is not set; signoff runs this command"
         }
+    }
+    if {$netlist eq ""} {
+        set netlist $env(SIGNOFF_NETLIST)
     }
     set filled [split $deck \n]
 
@@ -221,7 +224,7 @@ proc ::branches::simulate {deck} {
     set channel [open $path w]
     puts $channel [lindex $filled 0]
     puts $channel ".include $env(SIGNOFF_HEADER)"
-    puts $channel ".include $env(SIGNOFF_NETLIST)"
+    puts $channel ".include $netlist"
     puts $channel [join [lrange $filled 1 end] \n]
     close $channel
 

@@ -34,8 +34,8 @@ namespace eval ::opamp_tile {
     variable slots {
         {vss vss} {vdd vdd} {en en} {ibias ibias}
         {p1 p1} {p1b p1b} {vcm vcm} {p2 p2} {p2b p2b} {preset preset} {presetb presetb}
-        {nbias nbias} {vbnc vbnc} {vbpc vbpc} {vbt vbt} {vbp vbp} {tail tail}
-        {in@ off} {fold_@ on} {o1@ {}} {top_@ {}} {supply_@ {}}
+        {nbias nbias} {vbnc vbnc} {vbpc vbpc} {vbt vbt} {vbp vbp} {vbnull vbnull} {tail tail}
+        {in@ off} {fold_@ on} {o1@ {}} {top_@ null_mid} {supply_@ {}}
         {out@ {}} {sample_@ {}} {refresh_@ {}} {ctl ctl} {comp_@ {}}
         {ready ready}
     }

@@ -67,6 +67,10 @@ namespace eval ::netlist {
         {ready_down  nmos ready_down  ready  nbias   vss    vss}
         {ready_off   nmos ready_off   ready  off     vss    vss}
         {ready_cap   pmos ready_cap   vdd    ready   vdd    vdd}
+        {null_source pmos null_source vbnull vbp     vdd    vdd}
+        {null_diode  nmos null_diode  vbnull vbnull  null_mid vss}
+        {null_level  nmos null_level  null_mid null_mid vss vss}
+        {null_off    nmos null_off    vbnull off     vss    vss}
         {top_off     pmos top_off     vbt    on      vdd    vdd}
         {ctl_off     nmos ctl_off     ctl    off     vss    vss}
         {ctl_preset  nmos ctl_preset  ctl    preset  nbias  vss}
@@ -79,7 +83,7 @@ namespace eval ::netlist {
         {driver_@    nmos driver      out@   o1@     vss    vss}
         {load_@      pmos load        out@   vbp     supply_@ vdd}
         {cut_@       pmos cut         supply_@ preset vdd    vdd}
-        {null_@      nmos null        o1@    vdd     comp_@ vss}
+        {null_@      nmos null        o1@    vbnull  comp_@ vss}
         {clamp_@     nmos clamp       o1@    preset  vss    vss}
         {hold_n_@    nmos hold_n      out@   preset  vcm    vss}
         {hold_p_@    pmos hold_p      out@   presetb vcm    vdd}
@@ -236,6 +240,23 @@ namespace eval ::netlist {
     variable down_cycles     8      ;# periods of the third run, from power-down
     variable down_delay      5e-9   ;# s, from the rise of p1 to en rising in the third run
     variable boot_switches   {s1p s1n s3p s3n}
+
+    # LOOP BENCH
+    variable loop_servo    0.5       ;# differential input per volt of output error
+    variable loop_cm_servo 10.0      ;# control volts per volt of common-mode error
+    variable loop_sweep    {40 1e3 2e9}   ;# points a decade, from, to (Hz)
+    # Each p2 shares the summing nodes' charge with Cs from vcmx, which
+    # keeps (Ci + Cp)/(Ci + Cp + Cs) of their common-mode error, about 0.6,
+    # so the error falls by e in about two periods.
+    variable loop_restore_cycles 2.0
+    # Each loop as {name phase differential common-mode}, the sources' AC
+    # magnitudes, and the loop gain's network and amplifier sides.
+    variable loops {
+        dm_integrate 2 0.5 0 {v(sumn) - v(sump)} {v(inp) - v(inn)}
+        cm_integrate 2 0   1 {v(ctl)}            {v(cmfb_gate)}
+        dm_hold      1 0.5 0 {v(sumn) - v(sump)} {v(inp) - v(inn)}
+        cm_hold      1 0   1 {v(ctl)}            {v(cmfb_gate)}
+    }
 
     # DEADSTART BENCH
     variable deadstart_cycles 30     ;# clock periods of each run once vdd is up
@@ -759,6 +780,74 @@ proc ::netlist::deadstart_bench {spec sizes predicted} {
     return [string map $map [template deadstart.sp]]
 }
 
+# LOOP BENCH
+# Each loop's gain, its crossover and the margin of its phase there, taken
+# between -180 and 180 deg. A phase over 0 at the crossover leaves no
+# margin and gives a negative one. At the slow cold corners the common-mode
+# path through Ci and the input pair's tail gives the open common-mode loop
+# a slow pole in the right half plane, which turns its phase at the low
+# end of the sweep, so only the crossover is read.
+proc ::netlist::loop_control {} {
+    variable loops
+    variable loop_sweep
+    lassign $loop_sweep points from to
+    set lines {}
+    set phase ""
+    foreach {name loop_phase differential common network amplifier} $loops {
+        if {$loop_phase ne $phase} {
+            lappend lines "" "* [expr {$loop_phase == 1 ? {HOLD PHASE} : {INTEGRATION PHASE}}]" \
+                "alterparam phase = $loop_phase" "reset"
+            set phase $loop_phase
+        }
+        lappend lines "alter @vinjn\[acmag\] = $differential" "alter @vinjp\[acmag\] = $differential" \
+            "alter @vinjc\[acmag\] = $common" \
+            "ac dec $points $from $to" \
+            "let loop = -($network) / ($amplifier)" \
+            "let loop_gain = abs(loop)" \
+            "let loop_phase = ph(loop) * 180 / pi" \
+            "meas ac ${name}_crossover when loop_gain=1 fall=1" \
+            "meas ac ${name}_phase find loop_phase at=\$&${name}_crossover" \
+            "let ${name}_margin = 180 + ${name}_phase" \
+            "if ${name}_phase > 0" \
+            "  let ${name}_margin = ${name}_phase - 180" \
+            "end" \
+            "let ${name}_mhz = ${name}_crossover / 1e6" \
+            "let ${name}_low_phase = loop_phase\[0\]" \
+            "let ${name}_low_db = db(loop_gain\[0\])" \
+            "echo \"${name}_margin_deg = \$&${name}_margin\"" \
+            "echo \"${name}_crossover_mhz = \$&${name}_mhz\"" \
+            "echo \"${name}_low_phase_deg = \$&${name}_low_phase\"" \
+            "echo \"${name}_low_gain_db = \$&${name}_low_db\""
+    }
+    return [join $lines \n]
+}
+
+proc ::netlist::loop_bench {spec sizes predicted} {
+    variable loop_servo
+    variable loop_cm_servo
+    variable loop_restore_cycles
+    require $spec cload spec
+    require $sizes {vcmx ibias summing_cap hold_summing_cap output_wiring} sizes
+    require $predicted {cs_tt_ff ci_tt_ff} predictions
+    lassign [phase_timing $spec] period
+    set total [expr {1e-15 * ([dict get $predicted cs_tt_ff] + [dict get $predicted ci_tt_ff])
+        + [dict get $sizes summing_cap]}]
+    set map [list \
+        @RESTORE_CYCLES@ [format %.3g $loop_restore_cycles] \
+        @RESTORE@ [format %.4e [expr {$loop_restore_cycles * $period / $total}]] \
+        @VCMX@ [dict get $sizes vcmx] \
+        @IBIAS@ [dict get $sizes ibias] \
+        @CS@ [format %.4e [expr {1e-15 * [dict get $predicted cs_tt_ff]}]] \
+        @CI@ [format %.4e [expr {1e-15 * [dict get $predicted ci_tt_ff]}]] \
+        @CP@ [format %.4e [dict get $sizes summing_cap]] \
+        @CP_HOLD@ [format %.4e [dict get $sizes hold_summing_cap]] \
+        @LOAD@ [format %.4e [expr {[dict get $spec cload] + [dict get $sizes output_wiring]}]] \
+        @SERVO@ $loop_servo \
+        @CM_SERVO@ $loop_cm_servo \
+        @RUNS@ [loop_control]]
+    return [string map $map [template loop.sp]]
+}
+
 # STAGE BENCHES
 # The stage's ports, in the order of its subcircuit, as every bench wires them.
 proc ::netlist::stage_pairs {} {
@@ -1087,6 +1176,7 @@ proc ::netlist::main {arguments} {
     dict set outputs benches/openloop.sp [openloop_bench $spec $sizes]
     dict set outputs benches/caps.sp [caps_bench $sizes]
     dict set outputs benches/deadstart.sp [deadstart_bench $spec $sizes $predicted]
+    dict set outputs benches/loop.sp [loop_bench $spec $sizes $predicted]
     dict set outputs benches/settle.sp [settle_bench $spec $sizes $predicted]
     dict set outputs benches/ratio.sp [ratio_bench $spec $sizes]
     dict set outputs benches/standby.sp [standby_bench $spec $sizes]

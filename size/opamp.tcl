@@ -8,6 +8,9 @@ namespace eval size {
     # carries 0.56 pF to vss, 0.12 pF to the driven Cs bottom plates and
     # 0.07 pF to the other output.
     variable summing_cap  1.8e-12   ;# F, Cp on each summing node
+    # In p1 the other half's Cs top plate sits at vcmx, so its coupling to
+    # the summing node counts once.
+    variable hold_summing_cap 1.02e-12 ;# F, Cp on each summing node in p1
     variable output_wiring 0.82e-12 ;# F, on each output besides the spec's load
     # The design takes a third of the spec's error. The factor came in when
     # the hand model had no overshoot after slewing, and is kept as margin.
@@ -24,7 +27,12 @@ namespace eval size {
     variable cutoff_decades 2.0
     variable pole_ratio   2.7       ;# p2 over the loop crossover
     variable headroom     0.1       ;# V, over a current source's saturation voltage
-    variable null_factor  2.5       ;# gm2 Rz at the sizing corner
+    # The nulling device's gate follows a replica of its own Vgs on top of
+    # the driver's, so gm2 Rz tracks over the corners. At 1 the zero lies
+    # at infinity; the device is sized for it at the sizing corner.
+    variable null_factor  1.0       ;# gm2 Rz at the sizing corner
+    variable null_share   0.5       ;# replica current over ibias
+    variable null_length  0.15      ;# um, nulling device and its replica
     variable cut_drop     5e-3      ;# V, across the preset's load switch in operation
     variable vcmx_least   0.15      ;# V, summing nodes kept off the substrate junctions
     variable sense_cap    0.1e-12   ;# F, CMFB sense capacitor
@@ -40,6 +48,10 @@ namespace eval size {
     variable noise_gamma  0.667     ;# channel thermal noise factor
     variable gain_margin_db 10      ;# dB over the spec's gain
     variable phase_margin_least 60  ;# deg, at every corner
+    # The hold phase only holds the output, with no settling budget, so its
+    # loop needs the usual stability margin rather than the integration
+    # phase's.
+    variable hold_margin_least 45   ;# deg, at every corner
     variable tail_search  {0.5e-6 200e-6}  ;# A
 
     # Length, gm/Id at the sizing corner and the drain voltage column of the
@@ -75,6 +87,7 @@ namespace eval size {
         vbnc_cap    {w 8.0 l 3.0 nf 2}
         ready_off   {w 1.0 l 0.15 nf 1}
         ready_cap   {w 4.0 l 3.0 nf 1}
+        null_off    {w 1.0 l 0.15 nf 1}
         vbpc_off    {w 1.0 l 0.15 nf 1}
         top_off     {w 1.0 l 0.15 nf 1}
         ctl_off     {w 1.0 l 0.15 nf 1}
@@ -406,10 +419,14 @@ proc size::settle {response window} {
 }
 
 # Phase margin in degrees with a nulling resistor: its zero is in the left
-# half plane once rz exceeds 1/gm2.
-proc size::phase_margin {wc p2 gm2 rz cc} {
+# half plane once rz exceeds 1/gm2, and rz with the first stage's output
+# capacitance c1 adds a third pole. A c1 of 0 leaves that pole out.
+proc size::phase_margin {wc p2 gm2 rz cc {c1 0.0}} {
     set pi [expr {acos(-1.0)}]
     set margin [expr {90.0 - atan($wc / $p2) * 180.0 / $pi}]
+    if {$c1 > 0 && $rz > 0} {
+        set margin [expr {$margin - atan($wc * $rz * $c1) * 180.0 / $pi}]
+    }
     set offset [expr {1.0 / $gm2 - $rz}]
     if {abs($offset) > 1e-12} {
         set zero [expr {1.0 / ($cc * abs($offset))}]
@@ -556,7 +573,11 @@ proc size::first_stage_for {spec kit cc plate sense beta cs ci step jump window 
     }
     for {set round 0} {$round < 60} {incr round} {
         set middle [expr {sqrt($low * $high)}]
-        set trial [stage_at $spec $kit $middle $cc $plate $sense $beta $cs $ci $step $jump $window $delay]
+        try {
+            set trial [stage_at $spec $kit $middle $cc $plate $sense $beta $cs $ci $step $jump $window $delay]
+        } trap {SIZE UNSETTLED} {} {
+            set trial {error Inf}
+        }
         if {[dict get $trial error] <= $target} {
             set high $middle
             set design $trial
@@ -591,21 +612,30 @@ proc size::stage_at {spec kit tail cc plate sense beta cs ci step jump window {d
     set ncas_size [device_size [expr {$tail / 2.0 / [dict get $cascode j]}] [dict get $groups ncas l]]
     set pcas_size [device_size [expr {$tail / 2.0 / [dict get $pcascode j]}] [dict get $groups pcas l]]
 
-    # C1 needs the driver, and the driver needs C1.
+    # C1 needs the driver and the nulling device, and both need C1. Where
+    # the second pole asks more than their loading allows, C1 grows without
+    # end and the tail current does not settle.
     set load_cap [expr {[dict get $spec cload] + $sense + $plate}]
     set c1 50e-15
-    for {set round 0} {$round < 20} {incr round} {
+    set settled 0
+    for {set round 0} {$round < 50} {incr round} {
         set c2 [effective_load $load_cap $output_wiring $ci $cs $summing_cap]
         set gm2 [gm_for_pole $pole $cc $c1 $c2]
         set second [expr {$gm2 / [dict get $driver gm_id]}]
         set driver_size [device_size [expr {$second / [dict get $driver j]}] [dict get $groups driver l]]
+        set null [null_device $kit $corner $gm2]
         set next [expr {[input_cap $kit $corner nmos $driver_size]
-            + [drain_cap $kit $corner nmos $ncas_size] + [drain_cap $kit $corner pmos $pcas_size]}]
+            + [drain_cap $kit $corner nmos $ncas_size] + [drain_cap $kit $corner pmos $pcas_size]
+            + [null_cap $kit $corner $null]}]
         if {abs($next - $c1) < 1e-18} {
             set c1 $next
+            set settled 1
             break
         }
         set c1 $next
+    }
+    if {!$settled} {
+        return -code error -errorcode {SIZE UNSETTLED} "the first stage's load does not converge"
     }
     set c2 [effective_load $load_cap $output_wiring $ci $cs $summing_cap]
     set gm2 [gm_for_pole $pole $cc $c1 $c2]
@@ -692,20 +722,20 @@ proc size::opamp_sizes {spec kit design} {
     dict set sizes vbpc_diode [device_size $width [dict get $groups pref l]]
     dict set sizes vbpc_sink [device_size [expr {$nunit * $current}] $nl]
 
-    # Nulling device in triode between o1 and Cc, its gate at vdd, sized
-    # for Rz = null_factor/gm2 at the sizing corner. Placing the zero on
-    # the second pole there (gm2 Rz = 1 + C2/Cc, about 5.6) left a slow tail
-    # in a step study (0.08 % at the fall of p2 at ss_hot, against 0.001 %
-    # at 2.5), because the device's overdrive collapses as o1 rises while
-    # slewing. The phase margin rows hold it at every corner.
-    set length 0.15
-    lassign [null_point $kit $corner $sizes $second] gm2 conductance
-    set ratio [expr {$gm2 / ($conductance * $null_factor)}]
-    if {$ratio * $length >= 0.42} {
-        dict set sizes null [device_size [expr {$ratio * $length}] $length]
-    } else {
-        dict set sizes null [device_size 0.42 [snap_up [expr {0.42 / $ratio}] 0.01]]
-    }
+    # Nulling device in triode between o1 and Cc, and the stack that sets
+    # its gate: null_source mirrors null_share of ibias from vbp into
+    # null_diode, a diode of the nulling device's length, over null_level,
+    # a diode at the driver's current density, so vbnull sits at the
+    # driver's gate voltage plus the replica's own Vgs. The device is sized
+    # for Rz = null_factor/gm2 at the sizing corner.
+    variable null_share
+    set current [expr {$null_share * $ibias}]
+    dict set sizes null_source [device_size [expr {$punit * $current}] $pl]
+    dict set sizes null_level [device_size [expr {[width_of [dict get $sizes driver]] * $current / $second}] \
+        [dict get $groups driver l]]
+    dict set sizes null_diode [null_diode_size]
+    set driver [at_density [group_table $kit $corner driver] [expr {$second / [width_of [dict get $sizes driver]]}]]
+    dict set sizes null [null_device $kit $corner [expr {[dict get $driver gm_id] * $second}]]
 
     # MIM sides at the typical MIM data, as drawn.
     lassign [mim_data $kit tt] ca dw
@@ -728,18 +758,58 @@ proc size::cut_size {kit corner current} {
     return [device_size $width 0.15]
 }
 
-# gm2 at a corner, and the nulling device's conductance per square there,
-# its source at the driver's gate voltage and its gate at vdd.
-proc size::null_point {kit corner sizes second} {
-    set point [at_density [group_table $kit $corner driver] [expr {$second / [width_of [dict get $sizes driver]]}]]
-    set o1 [dict get $point vgs]
-    set device [device $kit $corner nmos 3]
-    set vth [threshold [dict get $device vth] [dict get $device gamma] [dict get $device phi] $o1]
-    set overdrive [expr {[dict get $kit corner $corner vdd] - $o1 - $vth}]
-    if {$overdrive <= 0} {
-        error "the nulling device does not conduct at $corner"
-    }
-    return [list [expr {[dict get $point gm_id] * $second}] [expr {[dict get $device kp] * $overdrive}]]
+# NULLING DEVICE
+# The replica diode runs at the inversion level of a device of the
+# driver's length with the same current per square, which the driver's
+# table gives. Returns its gm/Id and the slope factor.
+proc size::null_replica {kit corner diode current} {
+    variable groups
+    variable boltzmann
+    variable electron_charge
+    set density [expr {$current * [dict get $diode l] / ([width_of $diode] * [dict get $groups driver l])}]
+    set vt [expr {$boltzmann * ([dict get $kit corner $corner temp] + 273.15) / $electron_charge}]
+    return [dict create gm_id [dict get [at_density [group_table $kit $corner driver] $density] gm_id] \
+        slope [slope_factor $kit $corner nmos $vt]]
+}
+
+# Channel resistance of one square of the nulling device at Vds = 0. It
+# sees the replica's Vgs, and at one gate voltage the channel conductance is
+# n times the saturated gm, whatever the inversion level, so each square
+# conducts n gm_r over the replica's squares.
+proc size::null_sheet {kit corner diode current} {
+    set replica [null_replica $kit $corner $diode $current]
+    set gm [expr {[dict get $replica gm_id] * $current}]
+    return [expr {([width_of $diode] / [dict get $diode l]) / ([dict get $replica slope] * $gm)}]
+}
+
+# The replica diode, of the least width, and the nulling device for Rz =
+# null_factor/gm2 at the corner, both at null_length.
+proc size::null_diode_size {} {
+    variable null_length
+    return [device_size 0.42 $null_length]
+}
+
+proc size::null_device {kit corner gm2} {
+    variable null_factor
+    variable null_share
+    variable null_length
+    variable ibias
+    set sheet [null_sheet $kit $corner [null_diode_size] [expr {$null_share * $ibias}]]
+    return [device_size [expr {$sheet * $gm2 / $null_factor * $null_length}] $null_length]
+}
+
+# What the nulling device adds to o1: half its gate, the channel being on,
+# and a junction.
+proc size::null_cap {kit corner null} {
+    return [expr {0.5 * [gate_cap [data $kit $corner nmos $null] $null] + [drain_cap $kit $corner nmos $null]}]
+}
+
+proc size::null_resistance {kit corner sizes} {
+    variable ibias
+    set current [expr {$ibias * [width_of [dict get $sizes null_source]] / [width_of [dict get $sizes vbp_diode]]}]
+    set null [dict get $sizes null]
+    set sheet [null_sheet $kit $corner [dict get $sizes null_diode] $current]
+    return [expr {$sheet / ([width_of $null] / [dict get $null l])}]
 }
 
 # A bias diode of the least width runs at the density its gate voltage
@@ -794,6 +864,7 @@ proc size::supply_current {sizes} {
         set total [expr {$total + $ibias * [width_of [dict get $sizes $key]] / $pmos}]
     }
     set total [expr {$total + $ibias * [width_of [dict get $sizes vbpc_sink]] / $nmos}]
+    set total [expr {$total + $ibias * [width_of [dict get $sizes null_source]] / $pmos}]
     return [expr {$total + 2.0 * [tail_current $sizes] + 2.0 * [second_current $sizes]}]
 }
 
@@ -818,6 +889,7 @@ proc size::opamp {spec kit} {
 # corner's tables.
 proc size::opamp_predict {spec kit sizes corner {delay 0.0}} {
     variable summing_cap
+    variable hold_summing_cap
     variable output_wiring
     variable plate_cap
     variable headroom
@@ -870,8 +942,12 @@ proc size::opamp_predict {spec kit sizes corner {delay 0.0}} {
     set cc [mim_cap $side $ca $dw]
     set sense [mim_cap [dict get $sizes sense w] $ca $dw]
     set plate [expr {$plate_cap * ($side + 0.28) ** 2}]
+    # The nulling device adds half its gate and a junction to o1.
+    set null [dict get $sizes null]
+    set rz [null_resistance $kit $corner $sizes]
     set c1 [expr {[input_cap $kit $corner nmos [dict get $sizes driver]]
-        + [drain_cap $kit $corner nmos [dict get $sizes ncas]] + [drain_cap $kit $corner pmos [dict get $sizes pcas]]}]
+        + [drain_cap $kit $corner nmos [dict get $sizes ncas]] + [drain_cap $kit $corner pmos [dict get $sizes pcas]]
+        + [null_cap $kit $corner $null]}]
     set c2 [effective_load [expr {[dict get $spec cload] + $sense + $plate}] $output_wiring $ci $cs $summing_cap]
     set wc [expr {$beta * $gm1 / $cc}]
     set p2 [second_pole $gm2 $cc $c1 $c2]
@@ -895,12 +971,6 @@ proc size::opamp_predict {spec kit sizes corner {delay 0.0}} {
     dict set out handover_fraction [expr {[effective_slew $rate] / $wc / $step}]
     dict set out loop_tau_ns [expr {1e9 / $wc}]
 
-    set device [device $kit $corner nmos 3]
-    set o1 [dict get $out vgs_driver]
-    set vth [threshold [dict get $device vth] [dict get $device gamma] [dict get $device phi] $o1]
-    set null [dict get $sizes null]
-    set rz [ron [dict get $device kp] $vth [dict get $null w] [dict get $null l] [expr {$vdd - $o1}]]
-
     dict set out beta $beta
     dict set out cc_ff [expr {$cc * 1e15}]
     dict set out c1_ff [expr {$c1 * 1e15}]
@@ -908,7 +978,20 @@ proc size::opamp_predict {spec kit sizes corner {delay 0.0}} {
     dict set out crossover_mhz [expr {$wc / (2.0 * acos(-1.0)) / 1e6}]
     dict set out second_pole_mhz [expr {$p2 / (2.0 * acos(-1.0)) / 1e6}]
     dict set out null_ohm $rz
-    dict set out phase_margin_deg [phase_margin $wc $p2 $gm2 $rz $cc]
+    dict set out null_product [expr {$gm2 * $rz}]
+    dict set out phase_margin_deg [phase_margin $wc $p2 $gm2 $rz $cc $c1]
+
+    # Hold phase: Ci alone feeds back, over the summing node's own Cp, and
+    # each output also carries the refresh capacitor, joined to ctl.
+    set refresh_cap [mim_cap [dict get $sizes refresh w] $ca $dw]
+    set hold_beta [feedback_factor $ci 0.0 $hold_summing_cap]
+    set hold_c2 [expr {[dict get $spec cload] + $output_wiring + $sense + $refresh_cap + $plate
+        + $ci * $hold_summing_cap / ($ci + $hold_summing_cap)}]
+    set hold_wc [expr {$hold_beta * $gm1 / $cc}]
+    set hold_p2 [second_pole $gm2 $cc $c1 $hold_c2]
+    dict set out hold_beta $hold_beta
+    dict set out hold_crossover_mhz [expr {$hold_wc / (2.0 * acos(-1.0)) / 1e6}]
+    dict set out hold_margin_deg [phase_margin $hold_wc $hold_p2 $gm2 $rz $cc $c1]
     dict set out slew_v_us [expr {$rate / 1e6}]
     dict set out handover_ns [expr {$slewing * 1e9}]
     dict set out slew_ns [expr {($slewing - $delay) * 1e9}]
@@ -934,7 +1017,7 @@ proc size::bias_start {kit corner sizes figures} {
     variable ibias
     set lines {
         nbias {nmos {bias_diode vbp_sink vbpc_sink top_sink sink sink}}
-        vbp   {pmos {vbp_diode vbnc_source tail load load}}
+        vbp   {pmos {vbp_diode vbnc_source null_source tail load load}}
     }
     set longest 0.0
     foreach {line members} $lines {
@@ -984,12 +1067,14 @@ proc size::opamp_limits {spec kit predicted} {
     variable settle_margin
     variable gain_margin_db
     variable phase_margin_least
+    variable hold_margin_least
     variable noise_share
     set rows {}
     foreach corner [dict keys [dict get $kit corner]] {
         lappend rows [list "op-amp DC gain at $corner" opamp_dc_gain_db_$corner >= \
             [expr {[dict get $spec gain_min] + $gain_margin_db}] dB]
         lappend rows [list "phase margin at $corner" opamp_phase_margin_deg_$corner >= $phase_margin_least deg]
+        lappend rows [list "hold-phase margin at $corner" opamp_hold_margin_deg_$corner >= $hold_margin_least deg]
     }
     set c $sizing_corner
     lappend rows \
@@ -1042,7 +1127,10 @@ proc size::opamp_report {kit sizes predicted design vcmx} {
         {crossover_mhz       "loop crossover, beta gm1/Cc"      MHz 1}
         {second_pole_mhz     "second pole"                      MHz 1}
         {null_ohm            "nulling resistance"               ohm 1}
+        {null_product        "gm2 Rz"                           {} 1}
         {phase_margin_deg    "phase margin"                     deg 1}
+        {hold_crossover_mhz  "hold-phase crossover"             MHz 1}
+        {hold_margin_deg     "hold-phase margin"                deg 1}
         {slew_v_us           "slew rate, each output"           V/us 1}
         {kick                "output kick over the input step"  {} 1}
         {slew_ns             "slew time, full-scale step"       ns 1}

@@ -291,7 +291,8 @@ proc size::sizes_text {kit spec cells levels} {
         boot_switch {nand_n nand_p inv_n inv_p charge bottom connect gate_up gate_down
             gate_hold cascode discharge follow main cap_boot cap_hold}
         opamp {off_n off_p on_n on_p bias_in bias_diode bias_off vbp_sink vbp_diode vbp_off
-            vbnc_source vbnc_diode vbnc_off vbnc_cap ready_up ready_down ready_off ready_cap vbpc_sink vbpc_diode vbpc_off top_diode top_sink
+            vbnc_source vbnc_diode vbnc_off vbnc_cap ready_up ready_down ready_off ready_cap null_source null_diode
+            null_level null_off vbpc_sink vbpc_diode vbpc_off top_diode top_sink
             cmfb top_off ctl_off ctl_preset tail input sink ncas top pcas
             driver load cut null clamp hold_n hold_p out_n out_p vcm_n vcm_p ctl_switch ref_switch
             comp sense refresh}
@@ -374,6 +375,8 @@ proc size::run {kit_name outdir} {
     variable root
     variable ibias
     variable summing_cap
+    variable hold_summing_cap
+    variable output_wiring
     variable sizing_corner
     variable keeper_fixed
     variable logic_fixed
@@ -448,7 +451,8 @@ proc size::run {kit_name outdir} {
     write_files $outdir [list \
         sizes.tcl [sizes_text $kit $spec [dict create boot_switch $sizes opamp $amplifier cap_array $array \
                 plain_switch $plain keeper $keeper_fixed logic $logic_fixed stage [list s3 boot]] \
-            [list vcmx $vcmx ibias $ibias load_cap [bench_load $spec] summing_cap $summing_cap]] \
+            [list vcmx $vcmx ibias $ibias load_cap [bench_load $spec] summing_cap $summing_cap \
+                hold_summing_cap $hold_summing_cap output_wiring $output_wiring]] \
         predicted.tcl [predicted_text $predicted] \
         size_report.txt [report_text $kit $spec $sizes $predicted $limits \
             [opamp_report $kit $amplifier $predicted $design $vcmx] \

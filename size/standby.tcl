@@ -35,7 +35,7 @@ namespace eval size {
         amp_enable      {{amp.off_n off} {amp.on_p off}}
         amp_bias_pin    {{amp.bias_in off}}
         amp_long        {{amp.vbp_sink off} {amp.vbpc_sink off} {amp.top_sink off} {amp.cmfb off}
-                         {amp.vbnc_source off} {amp.ready_up off} {amp.tail off} {amp.top_p off}
+                         {amp.vbnc_source off} {amp.null_source off} {amp.ready_up off} {amp.tail off} {amp.top_p off}
                          {amp.top_n off} {amp.load_p off} {amp.load_n off}}
     }
 }

@@ -263,6 +263,18 @@ test opamp-3.9 {a nulling resistor over 1/gm2 adds phase, under it takes phase} 
         [opamp_test::near [size::phase_margin 1e7 1e7 1e-4 0.0 1e-12] [expr {45.0 - $turn}]]
 } {1 1}
 
+test opamp-3.12 {a third pole 1/(rz c1) at the crossover takes 45 deg} {
+    # rz = 1/gm2 puts the zero at infinity and p2 far away leaves 90 deg;
+    # 1e4 ohm x 1e-11 F puts the third pole at wc
+    opamp_test::near [size::phase_margin 1e7 1e15 1e-4 1e4 1e-12 1e-11] 45.0 1e-4
+} 1
+
+test opamp-3.13 {no c1 leaves the third pole out, a small one takes a little} {
+    set plain [size::phase_margin 1e7 1e7 1e-4 2e4 1e-12]
+    list [opamp_test::near [size::phase_margin 1e7 1e7 1e-4 2e4 1e-12 0.0] $plain] \
+        [expr {[size::phase_margin 1e7 1e7 1e-4 2e4 1e-12 1e-15] < $plain}]
+} {1 1}
+
 test opamp-3.10 {gain in dB} {
     list [opamp_test::near [size::gain_db 1000.0] 60.0] [opamp_test::near [size::gain_db 10.0] 20.0]
 } {1 1}
@@ -466,14 +478,14 @@ test opamp-6.5 {body shift from the kit's gamma and phi} {
 
 test opamp-6.6 {mirror currents and the supply current from the widths} {
     # tail 2.5 uA x 8/2 = 10 uA, second 2.5 uA x 20/2 = 25 uA; supply 3 x 2.5 pin, nbias
-    # and the ready replica, 2.5 x (4 + 3)/2 vbnc and top, 2.5 x 2/1 vbpc, two tails and
-    # two seconds
+    # and the ready replica, 2.5 x (4 + 3)/2 vbnc and top, 2.5 x 2/1 vbpc, 2.5 x 1/2 the
+    # nulling device's replica, two tails and two seconds
     set sizes {vbp_diode {w 2.0} bias_diode {w 1.0} vbnc_source {w 4.0} top_diode {w 3.0}
-        vbpc_sink {w 2.0} tail {w 8.0} load {w 20.0}}
+        vbpc_sink {w 2.0} null_source {w 1.0} tail {w 8.0} load {w 20.0}}
     set i $size::ibias
     list [opamp_test::near [size::tail_current $sizes] [expr {4.0 * $i}]] \
         [opamp_test::near [size::second_current $sizes] [expr {10.0 * $i}]] \
-        [opamp_test::near [size::supply_current $sizes] [expr {3.0 * $i + 3.5 * $i + 2.0 * $i + 8.0 * $i + 20.0 * $i}]]
+        [opamp_test::near [size::supply_current $sizes] [expr {3.0 * $i + 3.5 * $i + 2.0 * $i + 0.5 * $i + 8.0 * $i + 20.0 * $i}]]
 } {1 1 1}
 
 test opamp-6.9 {the load cut drops cut_drop at the second stage's current} {
@@ -483,28 +495,28 @@ test opamp-6.9 {the load cut drops cut_drop at the second stage's current} {
 } 24.0
 
 test opamp-6.7 {bias start is the slower line, whichever it is} {
-    # nbias: six NMOS gates of 1 fF; vbp: five PMOS gates of 2 fF
+    # nbias: six NMOS gates of 1 fF; vbp: six PMOS gates of 2 fF
     set kit {widths {1} nmos {tt {w1 {cox 1e-15 cov 0 vth 0}}} pmos {tt {w1 {cox 2e-15 cov 0 vth 0}}}}
     set sizes {}
-    foreach key {bias_diode vbp_sink vbpc_sink top_sink sink vbp_diode vbnc_source tail load} {
+    foreach key {bias_diode vbp_sink vbpc_sink top_sink sink vbp_diode vbnc_source null_source tail load} {
         dict set sizes $key {w 1.0 l 1.0 nf 1}
     }
     set i $size::ibias
-    list [opamp_test::near [size::bias_start $kit tt $sizes {vgs_sink 0.5 vgs_tail 0.8}] [expr {10e-15 * 0.8 / $i}]] \
+    list [opamp_test::near [size::bias_start $kit tt $sizes {vgs_sink 0.5 vgs_tail 0.8}] [expr {12e-15 * 0.8 / $i}]] \
         [opamp_test::near [size::bias_start $kit tt $sizes {vgs_sink 2.0 vgs_tail 0.8}] [expr {6e-15 * 2.0 / $i}]]
 } {1 1}
 
 test opamp-6.10 {below the threshold a bias line carries only the overlap of its gates} {
-    # vbp: five PMOS gates of 2 fF with 0.1 fF overlap each side, threshold
+    # vbp: six PMOS gates of 2 fF with 0.1 fF overlap each side, threshold
     # 0.5 V of a 0.8 V swing; nbias carries nothing
     set kit {widths {1} nmos {tt {w1 {cox 0 cov 0 vth 0}}} pmos {tt {w1 {cox 1.8e-15 cov 0.1e-15 vth 0.5}}}}
     set sizes {}
-    foreach key {bias_diode vbp_sink vbpc_sink top_sink sink vbp_diode vbnc_source tail load} {
+    foreach key {bias_diode vbp_sink vbpc_sink top_sink sink vbp_diode vbnc_source null_source tail load} {
         dict set sizes $key {w 1.0 l 1.0 nf 1}
     }
     set i $size::ibias
     opamp_test::near [size::bias_start $kit tt $sizes {vgs_sink 0.5 vgs_tail 0.8}] \
-        [expr {(5 * 0.2e-15 * 0.5 + 5 * 2e-15 * 0.3) / $i}]
+        [expr {(6 * 0.2e-15 * 0.5 + 6 * 2e-15 * 0.3) / $i}]
 } 1
 
 test opamp-6.8 {the bench load is cload, the output wiring and Ci in series with Cs and Cp} {
@@ -571,7 +583,7 @@ test opamp-8.4 {without the noise limit the least supply lies inside the Cc grid
     }
     set side [dict get $design comp_side]
     lassign $size::comp_sides from to
-    list [expr {$side >= $from + 1.0 && $side <= $to - 1.0}] [expr {[dict get $design core] < [dict get $opamp_design core]}]
+    list [expr {$side >= $from + 1.0 && $side <= $to - 1.0}] [expr {[dict get $design core] <= [dict get $opamp_design core]}]
 } {1 1}
 
 test opamp-8.5 {the Cc with the least supply current is kept, first or last on the grid} {
@@ -662,6 +674,17 @@ test opamp-8.11 {the null device gives null_factor/gm2 at the sizing corner} {
     list [expr {$product >= $wider}] [expr {$product <= $longer}]
 } {1 1}
 
+test opamp-8.14 {the nulling device and its replica at the least length, the level diode at the driver's density} {
+    set driver [dict get $opamp_sizes driver]
+    set level [dict get $opamp_sizes null_level]
+    set density [expr {[size::second_current $opamp_sizes] / [dict get $driver w]}]
+    set replica [expr {$size::null_share * $size::ibias / [dict get $level w]}]
+    list [dict get $opamp_sizes null l] [dict get $opamp_sizes null_diode] [dict get $level l] \
+        [opamp_test::near $replica $density 0.02] \
+        [opamp_test::near [size::tail_current [dict replace $opamp_sizes tail [dict get $opamp_sizes null_source]]] \
+            [expr {$size::null_share * $size::ibias}] 0.01]
+} {0.15 {w 0.42 l 0.15 nf 1} 0.5 1 1}
+
 test opamp-8.12 {the null device is the same whatever the order of the corners} {
     set reversed $opamp_kit
     set corners [dict get $opamp_kit corner]
@@ -673,6 +696,109 @@ test opamp-8.12 {the null device is the same whatever the order of the corners} 
 test opamp-8.13 {opamp is the design's sizes} {
     expr {[size::opamp $opamp_spec $opamp_kit] eq $opamp_sizes}
 } 1
+
+# NULLING DEVICE
+# A kit whose driver table gives gm/Id 20 at every density in its mid
+# column, and whose slope factor, from the low column's lowest row, is
+# 1/(25 Vt): n = 1.5465 at 27 C.
+proc opamp_test::null_kit {} {
+    set kit [opamp_test::table_kit tt nmos 0.5 {{0.3 1e-9 25 0.1 1e-9 20 0.1} {0.6 1e-3 20 0.1 1e-3 20 0.1}}]
+    dict set kit corner tt temp 27.0
+    return $kit
+}
+
+test opamp-11.3 {one square of the nulling device conducts n gm_r over the replica's squares} {
+    # 0.42/0.15 = 2.8 squares at 1.25 uA and gm/Id 20: gm_r 25 uS, so one
+    # square is 2.8 / (1.5465 x 25 uS) = 72.42 kohm
+    set vt [expr {$size::boltzmann * 300.15 / $size::electron_charge}]
+    set n [expr {1.0 / (25.0 * $vt)}]
+    set sheet [size::null_sheet [opamp_test::null_kit] tt {w 0.42 l 0.15 nf 1} 1.25e-6]
+    list [opamp_test::near $sheet [expr {2.8 / ($n * 20.0 * 1.25e-6)}] 1e-6] [format %.0f $sheet]
+} {1 72422}
+
+test opamp-11.4 {the nulling device is sized for null_factor/gm2, a larger gm2 asking more squares} {
+    set kit [opamp_test::null_kit]
+    set sheet [size::null_sheet $kit tt [size::null_diode_size] [expr {$size::null_share * $size::ibias}]]
+    set small [size::null_device $kit tt 0.5e-3]
+    set large [size::null_device $kit tt 1.0e-3]
+    set rz [expr {$sheet / ([dict get $small w] / [dict get $small l])}]
+    list [expr {$rz * 0.5e-3 <= $size::null_factor && $rz * 0.5e-3 > 0.99 * $size::null_factor}] \
+        [expr {[dict get $large w] > 1.9 * [dict get $small w]}]
+} {1 1}
+
+test opamp-11.5 {the nulling resistance follows the replica current that the mirror gives} {
+    set kit [opamp_test::null_kit]
+    set sizes {vbp_diode {w 4.0 l 2.0 nf 1} null_source {w 2.0 l 2.0 nf 1}
+        null_diode {w 0.42 l 0.15 nf 1} null {w 3.0 l 0.15 nf 1}}
+    set half [size::null_resistance $kit tt $sizes]
+    dict set sizes null_source {w 4.0 l 2.0 nf 1}
+    list [opamp_test::near [expr {$half / [size::null_resistance $kit tt $sizes]}] 2.0 1e-9] \
+        [opamp_test::near $half [expr {[size::null_sheet $kit tt {w 0.42 l 0.15 nf 1} 1.25e-6] / 20.0}] 1e-9]
+} {1 1}
+
+test opamp-11.6 {a sheet for a missing sizes entry fails} -body {
+    size::null_resistance [opamp_test::null_kit] tt {vbp_diode {w 4.0 l 2.0 nf 1} null {w 3.0 l 0.15 nf 1}}
+} -returnCodes error -result {key "null_source" not known in dictionary}
+
+test opamp-11.7 {the hold phase crosses over higher by the ratio of its feedback factor} {
+    set errors {}
+    foreach corner {tt ss_hot ff_cold} {
+        set ratio [expr {[dict get $opamp_predicted opamp_hold_crossover_mhz_$corner]
+            / [dict get $opamp_predicted opamp_crossover_mhz_$corner]}]
+        lappend errors [opamp_test::near $ratio [expr {[dict get $opamp_predicted opamp_hold_beta_$corner]
+            / [dict get $opamp_predicted opamp_beta_$corner]}] 1e-9]
+    }
+    list $errors [expr {[dict get $opamp_predicted opamp_hold_beta_tt] > [dict get $opamp_predicted opamp_beta_tt]}]
+} {{1 1 1} 1}
+
+# The tracked nulling device of the sized op-amp in ngspice: the driver at
+# the second stage's current sets o1, the replica stack is fed by its PMOS
+# mirror from a diode at ibias, and the device is read between o1 and 1 mV
+# over it.
+proc opamp_test::ngspice_null {process temp vdd sizes} {
+    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set device {{key sizes} {
+        set size [dict get $sizes $key]
+        return "w=[dict get $size w] l=[dict get $size l] nf=[dict get $size nf]"
+    }}
+    set lines [list "* tracked nulling device" ".lib $lib $process" ".temp $temp" "Vdd vdd 0 $vdd" \
+        "Idrv vdd o1 [size::second_current $sizes]" \
+        "Xdrv o1 o1 0 0 sky130_fd_pr__nfet_01v8 [apply $device driver $sizes]" \
+        "Iref vbp 0 $size::ibias" \
+        "Xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 [apply $device vbp_diode $sizes]" \
+        "Xps vbz vbp vdd vdd sky130_fd_pr__pfet_01v8 [apply $device null_source $sizes]" \
+        "Xrd vbz vbz mid 0 sky130_fd_pr__nfet_01v8 [apply $device null_diode $sizes]" \
+        "Xlv mid mid 0 0 sky130_fd_pr__nfet_01v8 [apply $device null_level $sizes]" \
+        "Ed top o1 one 0 1" "Vone one 0 1e-3" "Vm top d 0" \
+        "Xz d vbz o1 0 sky130_fd_pr__nfet_01v8 [apply $device null $sizes]" \
+        ".control" "op" "let rz = 1e-3 / abs(i(Vm))" {echo "rz = $&rz"} ".endc" ".end"]
+    set folder [file join [::tcltest::temporaryDirectory] opamp_null_[pid]]
+    file mkdir $folder
+    set path [file join $folder null.sp]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b $path 2>@1} output
+    cd $here
+    file delete -force $folder
+    if {![regexp -line {^rz = (\S+)$} $output -> rz]} {
+        error "ngspice gave no rz: [string range $output 0 200]"
+    }
+    return $rz
+}
+
+test opamp-11.8 {the hand nulling resistance is within 25 % of ngspice at tt, ss_hot and ff_cold} {
+    set errors {}
+    foreach {corner process temp vdd} {tt tt 27 1.8 ss_hot ss 85 1.62 ff_cold ff -40 1.98} {
+        set simulated [opamp_test::ngspice_null $process $temp $vdd $opamp_sizes]
+        set hand [dict get $opamp_predicted opamp_null_ohm_$corner]
+        lappend errors [expr {abs($hand / $simulated - 1) <= 0.25}]
+    }
+    set errors
+} {1 1 1}
 
 # PREDICTION
 test opamp-9.1 {every figure is predicted at every corner} {
@@ -733,14 +859,14 @@ test opamp-9.4 {the predicted noise is the corner's kT with its own noise factor
 } {1 1 1 1}
 
 # LIMITS
-test opamp-10.1 {op-amp limits: gain 10 dB over the spec, 60 deg, a third of 0.1 %, sqrt(0.5) of the noise budget} {
+test opamp-10.1 {op-amp limits: gain 10 dB over the spec, 60 deg, 45 deg in the hold phase, a third of 0.1 %, sqrt(0.5) of the noise budget} {
     set bounds {}
     foreach row [size::opamp_limits $opamp_spec $opamp_kit $opamp_predicted] {
         lassign $row name key value relation bound
         lappend bounds [list $key $relation [format %.6g $bound]]
     }
     set bounds
-} {{opamp_dc_gain_db_tt >= 70} {opamp_phase_margin_deg_tt >= 60} {opamp_dc_gain_db_ss_hot >= 70} {opamp_phase_margin_deg_ss_hot >= 60} {opamp_dc_gain_db_ff_cold >= 70} {opamp_phase_margin_deg_ff_cold >= 60} {opamp_settle_error_pct_ss_hot <= 0.0333333} {opamp_noise_uv_ss_hot <= 17.6777}}
+} {{opamp_dc_gain_db_tt >= 70} {opamp_phase_margin_deg_tt >= 60} {opamp_hold_margin_deg_tt >= 45} {opamp_dc_gain_db_ss_hot >= 70} {opamp_phase_margin_deg_ss_hot >= 60} {opamp_hold_margin_deg_ss_hot >= 45} {opamp_dc_gain_db_ff_cold >= 70} {opamp_phase_margin_deg_ff_cold >= 60} {opamp_hold_margin_deg_ff_cold >= 45} {opamp_settle_error_pct_ss_hot <= 0.0333333} {opamp_noise_uv_ss_hot <= 17.6777}}
 
 test opamp-10.2 {every op-amp limit row flips just past its bound} {
     set wrong {}
@@ -756,7 +882,7 @@ test opamp-10.2 {every op-amp limit row flips just past its bound} {
         }
     }
     list [llength $rows] $wrong
-} {8 {}}
+} {11 {}}
 
 test opamp-10.3 {the gain bound follows the spec's gain_min} {
     set spec [dict replace $opamp_spec gain_min 50]

@@ -4,6 +4,8 @@ dict set sizes vcmx 0.31
 dict set sizes ibias 2.5e-06
 dict set sizes load_cap 2.44574e-12
 dict set sizes summing_cap 3e-13
+dict set sizes hold_summing_cap 1.7e-13
+dict set sizes output_wiring 8.2e-13
 dict set sizes boot_switch nand_n    {w 1.0 l 0.15 nf 1}
 dict set sizes boot_switch nand_p    {w 1.0 l 0.15 nf 1}
 dict set sizes boot_switch inv_n     {w 1.0 l 0.15 nf 1}
@@ -38,6 +40,10 @@ dict set sizes opamp ready_up    {w 7.28 l 2.0 nf 2}
 dict set sizes opamp ready_down  {w 0.96 l 2.0 nf 1}
 dict set sizes opamp ready_off   {w 1.0 l 0.15 nf 1}
 dict set sizes opamp ready_cap   {w 4.0 l 3.0 nf 1}
+dict set sizes opamp null_source {w 1.82 l 2.0 nf 1}
+dict set sizes opamp null_diode  {w 0.42 l 0.15 nf 1}
+dict set sizes opamp null_level  {w 0.48 l 0.5 nf 1}
+dict set sizes opamp null_off    {w 1.0 l 0.15 nf 1}
 dict set sizes opamp vbpc_sink   {w 0.96 l 2.0 nf 1}
 dict set sizes opamp vbpc_diode  {w 1.13 l 2.0 nf 1}
 dict set sizes opamp vbpc_off    {w 1.0 l 0.15 nf 1}
@@ -56,7 +62,7 @@ dict set sizes opamp pcas        {w 16.4 l 0.5 nf 5}
 dict set sizes opamp driver      {w 16.0 l 0.5 nf 4}
 dict set sizes opamp load        {w 60.8 l 2.0 nf 16}
 dict set sizes opamp cut         {w 35.685 l 0.15 nf 9}
-dict set sizes opamp null        {w 1.2 l 0.15 nf 1}
+dict set sizes opamp null        {w 9.0 l 0.15 nf 3}
 dict set sizes opamp clamp       {w 1.0 l 0.15 nf 1}
 dict set sizes opamp hold_n      {w 1.0 l 0.15 nf 1}
 dict set sizes opamp hold_p      {w 2.0 l 0.15 nf 1}
