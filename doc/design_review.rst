@@ -56,7 +56,7 @@ Plan review
      - S3 and the CMFB switches at vcm are too weak at the slow corner (a 5 um transmission gate measured 3.1 to 5.2 kOhm), adding 10 ns or more to the settling time constant.
      - serious
      - Transmission gates sized at ss_hot and at the ss, −40 C crossing, (R_S3 + R_S4)·Cs in the settling budget, and a bootstrapped S3 where that product exceeds a fifth of tau.
-     - S3 is bootstrapped (doc/stage.md): a 20 um gate gives 3.0 ns at ss_hot against a fifth of 1/wc, 3.16 ns, and is open by hand at ss, −40 C, where ngspice gives 10.3 kOhm for 10 um. The settle and ratio rows at ss_hot and the ss, −40 C crossing run of settle (doc/crossings.md), which misses at 1.10 % for another reason (case ST12) and stands in signoff/pending.
+     - S3 is bootstrapped (doc/stage.md): a 20 um gate gives 3.0 ns at ss_hot against a fifth of 1/wc, 3.16 ns, and is open by hand at ss, −40 C, where ngspice gives 10.3 kOhm for 10 um. The settle and ratio rows at ss_hot and the ss, −40 C crossing run of settle (doc/crossings.md).
    * - DR9
      - CI did not fit a machine of 2 cores: about 160 minutes.
      - serious
@@ -404,7 +404,7 @@ The stage joins the switch, the op-amp and the array, and adds the plain switche
    * - ST12
      - The settle bench at the slow, cold crossings misses the row after extraction: 1.10 % at ss, −40 C and 2.08 % with the capacitors high (0.30 and 0.65 % on the intermediate sizing of commit 0535617). The nulling device, an NMOS in triode with its gate at vdd, has gm2·Rz of 8.6 there by hand, against 2.5 at ss_hot where it is sized and 0.64 at ff_cold, and the pole-zero doublet leaves a slow tail after a 20 % overshoot.
      - serious
-     - Open. On the intermediate sizing, a device three times wider settled to 0.0093 % there in a scratch run and left ff_cold at 0.0067 %, but takes the hand phase margin at ff_cold under 60 degrees. The device needs a gate bias that tracks gm2.
+     - The device's gate bias now tracks gm2 (case SU21).
      - The crossing runs in doc/crossings.md; signoff/pending names the miss.
 
 Review of the start-up work
@@ -521,3 +521,8 @@ The start-up issue added the startup and hand benches and changed the op-amp's s
      - serious
      - CMFB p1 switches take AND(p1, q3), closing after the preset.
      - stress_startup, run from power-down.
+   * - SU21
+     - At ss, −40 C the nulling device, gate at vdd, barely conducted: the op-amp oscillated in p1 (hold 1.00 %, loop margins −7 and −24 deg).
+     - serious
+     - Gate on a replica bias that tracks gm2.
+     - Rows hold, loop_margin.

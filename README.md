@@ -15,7 +15,7 @@ On a fresh machine with the tools below:
 
 Build outputs go to build/KIT/ and are never committed, except views/sky130/sc_integrator.lef, a copy of the LEF that `make` writes from layout/stage.tcl, which signoff holds to the one just built. `make kits` characterises the kit again and rewrites size/kits/KIT.tcl.
 
-The unit tests (tcltest, and Python's unittest for the ring check, under tests/) close with a line 'N passed, N failed'. A case that is known to fail stays in and is listed with its reason in tests/misses.txt, and only a failure that is not listed fails the run. tests/misses.txt also lists planted changes that no check catches, as survivors. `make rings` runs the ring check (checks/rings.py) on the built GDS: every active unit of the capacitor array needs a neighbouring unit on each side, and every transistor of the switch, the op-amp and the stage (its plain switches, keepers and logic among them) must lie inside a closed tap ring. Three benches are commands of our own that signoff runs on its netlists, because an extracted netlist numbers its devices and they read devices or waveforms: the deadstart bench (checks/branches.tcl) finds each branch of the op-amp by its nets before it runs ngspice, the startup bench (checks/startup.tcl) finds the charge devices' junctions and counts the start-up cycles from the waveforms, and the hand bench (checks/hand.tcl) holds each hand figure of the size report against ngspice on the extracted stage at tt.
+The unit tests (tcltest, and Python's unittest for the ring check, under tests/) close with a line 'N passed, N failed'. A case that is known to fail stays in and is listed with its reason in tests/misses.txt, and only a failure that is not listed fails the run. tests/misses.txt also lists planted changes that no check catches, as survivors. `make rings` runs the ring check (checks/rings.py) on the built GDS: every active unit of the capacitor array needs a neighbouring unit on each side, and every transistor of the switch, the op-amp and the stage (its plain switches, keepers and logic among them) must lie inside a closed tap ring. Four benches are commands of our own that signoff runs on its netlists, because an extracted netlist numbers its devices and they read devices or waveforms: the deadstart bench (checks/branches.tcl) finds each branch of the op-amp by its nets before it runs ngspice, the startup bench (checks/startup.tcl) finds the charge devices' junctions and counts the start-up cycles from the waveforms, the loop bench (checks/loop.tcl) moves the gate of the op-amp's CMFB device onto a port of its own to break the common-mode loop, and the hand bench (checks/hand.tcl) holds each hand figure of the size report against ngspice on the extracted stage at tt.
 
 ## Documents
 

@@ -130,47 +130,49 @@ The two halves have moved apart since commit 4e4fcae, when both plates of every 
 
 ## Stage
 
-The settle bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml settle`, on a clean clone of commit 2a274d3 after `make` (the op-amp as revised in the start-up issue, doc/opamp.md). The schematic view was not run at the crossings.
+The settle bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml settle`, on the tree of commit 519583a after `make` (4.7 minutes on 8 cores). The bench also reads the hold through p1, which our own row holds to 0.1 % of a full-scale step (doc/stage.md, "Results"). The schematic view was not run at the crossings.
 
-| crossing | error at the fall of p2 (%) | step (V) | slew time to the handover (ns) | active current (uA) | output common mode (V) | stress (x VDD) |
+| crossing | error at the fall of p2 (%) | slew time to the handover (ns) | hold in p1 (%) | output common mode in p1, peak to peak (mV) | output common mode (V) | stress (x VDD) |
 |---|---|---|---|---|---|---|
-| tt, for reference | 0.0035 | 0.931 | 59.7 | 186.1 | 0.924 | 1.087 |
-| ss_cold | 0.769 | 0.839 | 122.3 | 191.3 | 0.893 | 1.095 |
-| ff_hot_low | 0.0016 | 0.838 | 59.0 | 178.0 | 0.820 | 1.090 |
-| ss_caps_low | 0.0016 | 0.839 | 50.8 | 185.8 | 0.851 | 1.088 |
-| ss_cold_caps_high | 1.433 | 0.838 | 134.8 | 191.1 | 0.882 | 1.094 |
-| ff_caps_high | 0.0148 | 1.024 | 75.9 | 185.6 | 1.003 | 1.086 |
-| limit | 0.1 | | | | | 1.1 |
+| tt, for reference | 0.0058 | 61.5 | 0.0070 | 4.7 | 0.918 | 1.075 |
+| ss_cold | 0.0022 | 61.8 | 0.0127 | 10.9 | 0.872 | 1.082 |
+| ff_hot_low | 0.0001 | 60.9 | 0.0058 | 3.9 | 0.818 | 1.077 |
+| ss_caps_low | 0.0054 | 52.3 | 0.0059 | 3.5 | 0.841 | 1.078 |
+| ss_cold_caps_high | 0.0930 | 115.4 | 0.0104 | 8.9 | 0.865 | 1.083 |
+| ff_caps_high | 0.0039 | 76.6 | 0.0053 | 4.5 | 0.998 | 1.074 |
+| limit | 0.1 | | 0.1 | | | 1.1 |
 
-Both slow, cold crossings still miss the settle row, at 0.77 and 1.43 % (1.10 and 2.08 % on the op-amp of commit 10be2c7), and ff_caps_high now meets it with a wide margin (0.0148 % against 0.0996 %). At the cold crossings the output overshoots after slewing and then settles with a slow tail. The nulling device is an NMOS in triode with its gate at vdd, and by hand gm2·Rz is 8.6 at ss, −40 C against 2.5 at ss_hot, where it is sized, and 0.64 at ff_cold. On the intermediate sizing of commit 0535617 (0.30 and 0.65 % at the two cold crossings), scratch copies of the ss_cold_caps_high deck with a null device of twice, three and four times the width gave 0.141, 0.0093 and 0.019 %, and the same three-times device left ff_cold at 0.0067 %. More bias current did not mend it there: ibias 15 and 30 % higher gave 0.40 and 0.33 %, and 2 pF on vbp 0.45 %. Sizing the device at the cold crossing takes the hand phase margin at ff_cold under the 60 degrees that size.tcl holds, so the miss is listed in signoff/pending until the device gets a gate bias that tracks gm2.
+Every crossing meets the settle and hold rows. ss_cold_caps_high meets the settle row with 7 % to spare: the output slews for 115 ns there, twice as long as at ss_cold, while the driver of the rising output comes back from cut-off, and overshoots by about 19 % before it settles (a scratch copy of the deck with o1 and the outputs written out, on an intermediate sizing of this op-amp).
 
-The deadstart bench on the extracted op-amp at the crossings, from `signoff sim signoff/crossings_sky130.toml deadstart` on the same clone. Each figure is the worse of the two starts.
+With the nulling device's gate at vdd (the same bench at commit b0d2f01) the op-amp oscillated in p1 at the slow, cold crossings, 0.49 and 1.00 % of a full-scale step peak to peak where every other crossing read under 0.008 %, and the settle row missed at 0.71 and 1.41 %. The loop bench's margins at every crossing, before and after, are in doc/opamp.md ("The loop bench").
+
+The deadstart bench on the extracted op-amp at the crossings, from `signoff sim signoff/crossings_sky130.toml deadstart` on the same tree (2.2 minutes on 8 cores). Each figure is the worse of the two starts.
 
 | crossing | tail (uA) | each second stage (uA) | vdd and ibias current (uA) | branch_error_pct | biased after, guess (us) |
 |---|---|---|---|---|---|
-| tt, for reference | 19.34 | 49.02 | 176.3 | 7.43 | 1.17 |
-| ss_cold | 16.83 | 46.22 | 180.9 | 15.02 | 2.73 |
-| ff_hot_low | 19.14 | 48.80 | 168.2 | 7.85 | 1.17 |
-| ss_caps_low | 19.06 | 48.35 | 176.3 | 8.69 | 1.17 |
-| ss_cold_caps_high | 17.02 | 46.14 | 180.7 | 14.06 | 3.13 |
-| ff_caps_high | 19.51 | 49.36 | 175.4 | 6.80 | 1.17 |
+| tt, for reference | 20.73 | 49.27 | 179.8 | 7.68 | 1.17 |
+| ss_cold | 18.38 | 46.65 | 181.6 | 15.73 | 1.95 |
+| ff_hot_low | 20.52 | 49.08 | 172.4 | 8.03 | 1.17 |
+| ss_caps_low | 20.48 | 48.65 | 179.1 | 8.84 | 1.17 |
+| ss_cold_caps_high | 18.49 | 46.62 | 181.4 | 15.21 | 2.34 |
+| ff_caps_high | 20.85 | 49.66 | 178.8 | 6.94 | 1.17 |
 | limit | | | | 10 | |
 
-Every branch conducts at the end of both starts everywhere. Both slow, cold crossings miss our own deadstart row as before, because the second stages carry 12 to 13 % under the size report's ideal mirror ratio at −40 C (doc/opamp.md, "The deadstart bench").
+Every branch conducts at the end of both starts everywhere. Both slow, cold crossings miss our own deadstart row as before, because the tail and the second stages carry 13 to 16 % under the size report's ideal mirror ratios at −40 C (doc/opamp.md, "The deadstart bench").
 
-The startup bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml startup`, on the tree of commit cd06c83 after `make` (20 periods in each of the first two runs and 8 in the run from power-down; the entry allows 90 minutes, because the crossings run at once). Each cell gives the power-up run, the run after the burst and, for the junction and the stress, the run from power-down.
+The startup bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml startup`, on the tree of commit 519583a after `make` (20 periods in each of the first two runs and 8 in the run from power-down; the entry allows 90 minutes, because the crossings run at once; 13.7 minutes on 8 cores). Each cell gives the power-up run, the run after the burst and, for the junction and the stress, the run from power-down.
 
 | crossing | boot_cycles | cm_cycles | junction forward bias (V) | stress (x VDD) |
 |---|---|---|---|---|
-| tt, for reference | 4 / 1 | 7 / 6 | 0.564 / 0.380 / 0.380 | 1.0734 / 1.0737 / 1.0735 |
-| ss_cold | 4 / 1 | 15 / 14 | 0.763 / 0.354 / 0.354 | 1.0812 / 1.0935 / 1.0837 |
-| ff_hot_low | 4 / 1 | 7 / 6 | 0.363 / 0.340 / 0.340 | 1.0755 / 1.0764 / 1.0753 |
-| ss_caps_low | 4 / 1 | 7 / 6 | 0.493 / 0.420 / 0.420 | 1.0770 / 1.0823 / 1.0771 |
-| ss_cold_caps_high | 4 / 1 | 16 / 13 | 0.769 / 0.332 / 0.333 | 1.0812 / 1.0865 / 1.0838 |
-| ff_caps_high | 4 / 1 | 7 / 5 | 0.611 / 0.340 / 0.340 | 1.0710 / 1.0734 / 1.0707 |
+| tt, for reference | 4 / 1 | 7 / 6 | 0.565 / 0.380 / 0.380 | 1.0740 / 1.0754 / 1.0747 |
+| ss_cold | 4 / 1 | 12 / 16 | 0.763 / 0.354 / 0.354 | 1.0822 / 1.0995 / 1.0844 |
+| ff_hot_low | 4 / 1 | 7 / 6 | 0.363 / 0.340 / 0.340 | 1.0762 / 1.0767 / 1.0771 |
+| ss_caps_low | 4 / 1 | 7 / 6 | 0.493 / 0.420 / 0.420 | 1.0779 / 1.0844 / 1.0783 |
+| ss_cold_caps_high | 4 / 1 | 13 / 16 | 0.768 / 0.332 / 0.333 | 1.0818 / 1.0956 / 1.0843 |
+| ff_caps_high | 4 / 1 | 7 / 6 | 0.611 / 0.340 / 0.340 | 1.0718 / 1.0754 / 1.0717 |
 | limit | 8 | 8 | 0.6, see doc/boot_switch.md | 1.1 |
 
-The whole command took 15.4 minutes on 8 cores. The run from power-down stays at 1.084 VDD or under at every crossing, where p1g on the CMFB's p1 switches gave 1.253 VDD at ss_cold (design review, case SU20).
+The run from power-down stays at 1.085 VDD or under at every crossing. The run after the burst comes to 1.0995 VDD at ss_cold, and a rerun of the same transient that printed every pair over 1.74 V (the deck of this run, cut after the first transient and run by hand) gave 1.1010 VDD, past the limit. The pair is p1cm against voutp, the gate and drain of the CMFB's out_n switch, at the rise of p1 after the burst's second sample (8.99 us), where voutp, at the low end of its swing, dips 0.16 V under vss as the phase starts. The miss is listed in signoff/pending. With the nulling device's gate at vdd it read 1.0935 there and 1.0865 at ss_cold_caps_high (the same bench at commit cd06c83, 15.4 minutes on 8 cores).
 
 Both slow, cold crossings miss startup_cm. The output common mode still drifts at the end of the run, keeping 0.91 of its error each cycle, so the count also depends on the run's length: the same crossings gave 22 to 31 cycles over 40 periods a run (commit 2a274d3). The refresh switches, 1 um NMOS between nbias or ctl and the refresh capacitors, barely conduct at −40 C and 1.62 V, and the refresh capacitor, twice the sense capacitor since the start-up work, does not settle in a phase. In a scratch copy of the extracted ss_cold deck with the four switches widened to 4 um, the common mode kept 0.65 of its error a cycle and was within 1 % in cycle 10 of the power-up run (design review, case SU19). The miss is listed in signoff/pending.
 

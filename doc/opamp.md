@@ -30,7 +30,11 @@ Every device of a half appears once for p and once for n. The input pair drains 
 | driver | NMOS, L 0.5 | out to vss, gate o1 | second stage |
 | load | PMOS, L 2 | supply to out, gate vbp | second-stage load |
 | cut | PMOS, L 0.15 | vdd to supply, gate preset | cuts the load in the preset |
-| null | NMOS, L 0.15 | o1 to comp, gate vdd | nulling resistor in triode |
+| null | NMOS, L 0.15 | o1 to comp, gate vbnull | nulling resistor in triode |
+| null_source | PMOS, L 2 | vdd to vbnull, gate vbp | half of ibias into the replica stack |
+| null_diode | NMOS diode, L 0.15 | vbnull over null_mid | replica of the nulling device |
+| null_level | NMOS diode, L 0.5 | null_mid | at the driver's current density, so null_mid sits at o1's level |
+| null_off | NMOS | vbnull to vss, gate off | power-down of vbnull |
 | comp_cap | MIM | comp (top plate) to out | Cc |
 | sense_cap | MIM | ctl (top plate) to out | CMFB sense |
 | refresh_cap | MIM | refresh (top plate) to sample | CMFB refresh |
@@ -57,13 +61,13 @@ Every device of a half appears once for p and once for n. The input pair drains 
 
 ## Operation
 
-During the integration phase the first stage steers the tail current between the folds, and the folded branches drive o1p and o1n, which the NMOS drivers follow with gain. Each Cc closes the Miller loop from its output back to o1 through the nulling device, which sits on the o1 side so that its channel stays near the driver's gate voltage.
+During the integration phase the first stage steers the tail current between the folds, and the folded branches drive o1p and o1n, which the NMOS drivers follow with gain. Each Cc closes the Miller loop from its output back to o1 through the nulling device, which sits on the o1 side so that its channel stays near the driver's gate voltage. Its gate is on vbnull, which the replica stack sets to the driver's gate voltage plus the replica's own Vgs, so the device sees the replica's overdrive and its resistance follows 1/gm2 over the corners. At ss, −40 C and 1.62 V the stack would need more than the supply, so null_source leaves saturation and vbnull rises to within 20 mV of vdd, the most that the device can get there.
 
 The CMFB senses the output common mode on ctl through the two sense capacitors. Each refresh capacitor is charged to vcm − nbias during p2 and placed between its output and ctl during p1, so ctl sits at nbias when the outputs are at vcm. The cmfb device on ctl adds to the fixed top_sink current in the top loads' diode, so a rising common mode raises the top loads' current, raises o1 and turns the drivers harder on. The loop runs through both stages and is negative.
 
 The stage holds the preset from en rising until its last latch takes ready (doc/stage.md), so the preset falls once the bias has started (design review, case O11). The size report of `make` at commit cd06c83 puts the slowest bias line's start at 625 to 1032 ns and the preset's fall in cycle 4 or 5. ctl is tied to nbias and the outputs to vcm, o1 is pulled to vss and cut opens each load's source, so the output stage carries nothing and the outputs sit at vcm. The sense capacitors then hold vcm − nbias, and Ci is emptied of the charge that the last burst left on it (second review of the plan, case 1). At release the loads' sources return to vdd, which lifts vbp by about 0.2 V for part of the first cycle, and o1 rises with the outputs through Cc until the drivers take the loads' current. Each refresh keeps 0.33 of a stored error (the same report).
 
-With en low, off is high and on is low. nbias, vbnc and ctl are pulled to vss, vbp, vbpc and vbt are pulled to vdd, and bias_in opens the ibias pin. Every branch hangs off those lines, so no DC path is left. The op-amp's clock and preset inputs are gated with en in the stage, so clocks that keep running draw nothing here.
+With en low, off is high and on is low. nbias, vbnc, vbnull and ctl are pulled to vss, vbp, vbpc and vbt are pulled to vdd, and bias_in opens the ibias pin. Every branch hangs off those lines, so no DC path is left. The op-amp's clock and preset inputs are gated with en in the stage, so clocks that keep running draw nothing here.
 
 bias_in is a PMOS because the pin must pass ibias at every corner. An NMOS with its gate at on, as first drawn, has its source at nbias (0.83 V at ss, −40 C, 1.62 V), where its threshold with body effect is about as large as its gate drive, and at that crossing the bench's current source drove the pin to 3.25 V (design review, case O10). With the PMOS the pin sits between 0.75 and 1.03 V at every corner and crossing.
 
@@ -86,8 +90,8 @@ size/opamp.tcl sizes the op-amp at ss_hot with the capacitors high, from gm/Id t
 - When p2 starts, the input step on Cs first kicks each output the wrong way through the capacitive divider, by k = Ci/(Ci + CL)·Cs/(Cs + Cp + Ci·CL/(Ci + CL)) of the input step (0.70). The output travels (a1 + k) times the step.
 - Each output slews at s·min(I_tail/(2·Cc), I2/(CLeff + Cc)) with s = 0.5, until the error left is SR/omega_c, and then follows the two-pole response. The share s comes from a step study of an earlier sizing, whose slow output slewed at 0.54 (tt) to 0.61 (ss_hot) of the bare expression, because the class-A second stage holds it back while the CMFB pulls the common mode along. On the final sizes it slews at 0.35 to 0.43 of it (Results).
 - The error at the fall of p2 must be at most 0.08 %, the spec's 0.1 % with a margin of 25 %. For each Cc on a grid of squares from 8 to 25 um, the least tail current that meets it is found by bisection, and the Cc with the least supply current is kept.
-- The op-amp's in-band thermal noise, 2kT·gamma·F·beta·((Cs + Cp)/Cs)²/(Cc·OSR) with F = 1 + (gm_sink + gm_top)/gm_input, may take half of the noise budget as power. This sets the least Cc (547 fF) and with it the chosen Cc. Flicker noise is not counted. The input pair's flicker noise reaches the stage's input as an offset does, because this integrator does not cancel it, and only the noise bench, not built yet, will measure it.
-- Rz is sized for gm2·Rz = 2.5 at ss_hot. Placing the zero on the second pole (gm2·Rz = 1 + C2/Cc, about 5.6) left a tail of 0.08 % at the fall of p2 at ss_hot in the step study, because the device's overdrive collapses as o1 rises while slewing.
+- The op-amp's in-band thermal noise, 2kT·gamma·F·beta·((Cs + Cp)/Cs)²/(Cc·OSR) with F = 1 + (gm_sink + gm_top)/gm_input, may take half of the noise budget as power, which sets the least Cc on the grid. Flicker noise is not counted. The input pair's flicker noise reaches the stage's input as an offset does, because this integrator does not cancel it, and only the noise bench, not built yet, will measure it.
+- Rz is sized for gm2·Rz = 1 at ss_hot, which puts the zero at infinity (The nulling device).
 - vcmx is the highest level on a 10 mV grid that leaves the tail its saturation voltage, 2/(gm/Id), and 0.1 V at both ss_hot and ff_cold: 0.31 V.
 - The cascode gates put the fold node 0.1 V over the sink's saturation voltage and the top load's drain 0.1 V under vdd less its own. A bias diode that would fall under 0.42 um runs at more current instead (vbnc: 2.9·ibias).
 - cut drops at most 5 mV at the second stage's current at ss_hot.
@@ -134,7 +138,7 @@ size/opamp.tcl now models the step as follows:
 - Both outputs slew at slew_share = 0.65 of slew_rate, the share measured at the sizing corner, until the error is the slew rate over wc.
 - The two-pole loop takes over with the slewing velocity and crosses zero. The driver's gate climbs back its swing from two decades under its operating density (read from the kit's table) on a first-stage current that grows with the error, which takes t = sqrt(2·swing/(wc·v)), and the overshoot on the difference is v·t/4. From that peak the loop settles as from a step.
 
-The target stays a third of the specification's 0.1 %, now as margin. With the model the op-amp grows from 169.5 to 175.4 uA by hand (tail 19.8 uA, each second stage 53.0 uA), and Cc stays at 20 x 20 um, which the noise budget sets. Against the extracted settle transient on this sizing, before the refresh capacitor grew (the same scratch decks), the slew time is 61.0 against 64.2 ns at tt, 56.3 against 60.4 ns at ss_hot and 69.3 against 68.2 ns at ff_cold, and ln(step/error) where ngspice's error is 1 % is 3.67 against 4.61, 3.65 against 4.61 and 3.93 against 4.61. At the fall of p2 the model is about 8 times pessimistic at ss_hot (0.033 against 0.0040 %). With the refresh capacitor at twice the sense capacitor the stage peaks earlier, 10.2 % at 91 ns after p2 rises against the model's 10.7 % at 108 ns, and the hand bench of the signoff run of commit a2a2697 gives the slew time within 2.2 % but ln(step/error) 39.6 % off (2.78 against 4.61), which misses the hand row. The model's time for the cut-off driver to come back, 26 ns at tt against about 16 ns seen, sets the late peak.
+The target stays a third of the specification's 0.1 %, now as margin. With the model the op-amp grows from 169.5 to 175.4 uA by hand (tail 19.8 uA, each second stage 53.0 uA), and Cc stayed at 20 x 20 um, which the noise budget set then. Against the extracted settle transient on this sizing, before the refresh capacitor grew (the same scratch decks), the slew time is 61.0 against 64.2 ns at tt, 56.3 against 60.4 ns at ss_hot and 69.3 against 68.2 ns at ff_cold, and ln(step/error) where ngspice's error is 1 % is 3.67 against 4.61, 3.65 against 4.61 and 3.93 against 4.61. At the fall of p2 the model is about 8 times pessimistic at ss_hot (0.033 against 0.0040 %). With the refresh capacitor at twice the sense capacitor the stage peaks earlier, 10.2 % at 91 ns after p2 rises against the model's 10.7 % at 108 ns, and the hand bench of the signoff run of commit a2a2697 gives the slew time within 2.2 % but ln(step/error) 39.6 % off (2.78 against 4.61), which misses the hand row. The model's time for the cut-off driver to come back, 26 ns at tt against about 16 ns seen, sets the late peak.
 
 The DC gain of the hand model read every mirror's gds at |Vds| = 0.25 V. In the stage the output loads sit at vcm, where ngspice gives 0.85 uS against 14.4 uS by hand. Each mirror's gds is now read at its own drain voltage, between the tables' 0.25 V and VDD/2 columns: the fold sinks and top loads a saturation voltage and the headroom from their rail, the tail under the input pair's source and the output loads at vcm. The hand gain at tt rises from 97.6 to 107.5 dB, and no size moves.
 
@@ -163,6 +167,34 @@ Sizes of the earlier sizing (make at commit 6c7adab, build/sky130/size_report.tx
 | refresh_cap | 3.39 x 3.39 | | |
 
 The currents follow from the mirrors: ibias 2.5 uA, tail 11.2 uA, each second stage 41.8 uA, and 133.3 uA into vdd and ibias in all.
+
+## The nulling device
+
+With its gate at vdd the nulling device did not follow gm2. By hand it had gm2·Rz of 0.65 at ff_cold and 2.5 at ss_hot, and at ss, −40 C and 1.62 V it hardly conducted: its source sits at o1, one driver threshold up, and its own threshold with the body effect is another 0.81 V, which left it 55 mV of overdrive by hand. ngspice gives 35 kΩ there for the 1.52/0.15 um device, a gm2·Rz of about 34. Cc was all but cut off, the loops crossed over at 50 to 110 MHz with no margin, and the stage oscillated in p1 (The loop bench, and doc/crossings.md).
+
+The gate now takes vbnull from a replica stack. null_level, a diode at the driver's current density, holds null_mid at the driver's gate voltage, and null_diode, a diode of the nulling device's length and the least width, carries half of ibias on top of it. The nulling device, its source at o1, sees the replica's Vgs with the same body effect. In the EKV model the channel conductance at Vds = 0 is n times the saturated gm at the same gate voltage, at any inversion level, so
+
+    Rz = (W/L)_replica / ((W/L)_null · n · gm_replica)
+
+with gm_replica read from the driver's table at the replica's current per square and n the slope factor. The device is sized for gm2·Rz = 1 at ss_hot, which puts the zero at infinity: 9.96/0.15 um in three fingers. It adds half its gate and a junction, about 11 fF, to C1, which the sizer now counts. The stack draws 1.25 uA.
+
+No bias takes the gate above vdd. At ss, −40 C and 1.62 V the stack would need more, null_source leaves saturation and vbnull sits within 20 mV of vdd, so there the device's width sets Rz. Elsewhere the stack stays under 1.56 V.
+
+Figures of the device alone, with its replica stack fed from a PMOS diode at ibias and the driver at its current (a scratch deck of the sizes of commit 519583a, run by hand; the hand figures are the size report's):
+
+| corner or crossing | vbnull (V) | Rz, hand (ohm) | Rz, ngspice (ohm) | gm2·Rz, ngspice |
+|---|---|---|---|---|
+| tt | 1.558 | 1189 | 1001 | 0.84 |
+| ss_hot | 1.536 | 1338 | 1355 | 1.01 |
+| ff_cold | 1.543 | 1033 | 1510 | 1.49 |
+| ss_cold | 1.601 | | 4296 | 4.15 |
+| ff_hot_low | 1.380 | | 2605 | 1.98 |
+
+The hand Rz is 32 % low at ff_cold, a listed miss of the tests (opamp-11.8), and within 25 % at tt and ss_hot. At ss_hot the stack's source already leaves saturation and carries 0.82 of its 1.25 uA.
+
+With the device's capacitance on o1 the least supply current comes at a larger Cc, 21 x 21 um, above the 897 fF that the noise budget asks, so the noise budget no longer sets it. The tail carries 21.8 uA, each second stage 53.4 uA and the op-amp 181.4 uA by hand (make at commit 519583a).
+
+The size report also gives the hold phase's margin. In p1 Ci alone feeds back, over 1.02 pF on the summing node: its 0.24 pF to fixed nets and the 0.78 pF that couples it to the other half's Cs top plate, which S2 holds at vcmx, counted once. The feedback factor rises to 0.81 and the crossover to 24.7 MHz at tt, and each output also carries its refresh capacitor, joined to ctl. The hand margin is 61.4, 64.4 and 56.8 degrees at tt, ss_hot and ff_cold. size.tcl holds it to at least 45 degrees, the usual margin of a loop, because the hold phase has no settling budget.
 
 ## Results
 
@@ -249,11 +281,36 @@ Figures from `signoff sim signoff/sc_integrator_sky130.toml deadstart`, with and
 - The operating point from the all-zero guess holds a dead second stage at every corner. ctl has no DC path, so it rests within a few tens of millivolts of vss, the cmfb device is off, the top loads starve, o1 falls and both outputs sit at VDD.
 - The refresh lifts ctl as soon as the clocks run, and every branch conducts from the fifth clock period on (the sixth at ss_hot). After the ramp the branches conduct from the fourth period, the first that starts after vdd is up. Both starts end within 0.1 % of each other.
 - We added no start-up path. The refresh already leaves the state, and a DC path on ctl would bleed the charge that the CMFB holds. The cmfb_refresh_stuck fault shows what the row catches: with the refresh switches to ctl held off, the op-amp stays in the dead state after the all-zero guess and the row reads 100 %.
-- The largest |Vgs| or |Vgd| in the bench is 1.023 VDD at the locked corners and 1.027 VDD at the crossings.
+- The largest |Vgs| or |Vgd| in the bench is 1.0997 VDD, at ss_hot after the all-zero guess (signoff run of commit 519583a), where nbias dips about 0.16 V under vss and p2 is against it on the refresh switches (a rerun of that deck with every pair over 1.75 V printed). On the op-amp of commit 3a4cbff the same run read 1.1138 VDD. No row judges the bench's stress, and the crossings stay at 1.07 VDD or under.
 
 The row's margin is small for a bench that only looks for a dead state. The second stages run 6 to 8 % under the size report at the locked corners and 12 % under it at ss, −40 C, where the row misses (doc/crossings.md). The hand figures are ideal mirror ratios of ibias. In a scratch operating point at ss, −40 C, vbp_sink carries 2.39 uA at 0.32 V on its drain against the bias diode's 2.50 uA at 0.83 V, and each load carries 15.4 times vbp_diode's current, not 16.7, at 0.75 V across it against the diode's 1.30 V. A size report that takes each mirror at its own drain voltage would close that gap.
 
 `signoff sim` of one corner took 11 s on the schematic and 39 s on the extracted netlist, extraction included (tt, commit d9249f3). The fault adds one more extraction and three runs to CI.
+
+## The loop bench
+
+benches/loop.sp puts the op-amp in the stage's networks with its clocks static and reads four loop gains by AC analysis: the differential loop and the common-mode loop, each in p2 (Ci, Cs to vcm and 1.8 pF on each summing node) and in p1 (Ci and 1.02 pF). Each output carries the spec's 0.5 pF and the stage's 0.82 pF of wiring. The differential loop is broken at the op-amp's inputs by a series source on each, and the common-mode loop at the gate of the CMFB's device, which checks/loop.tcl, signoff's command for the bench, moves onto a port of its own in the netlist that the run simulates. Each loop gain is −v(network side)/v(amplifier side), and its margin is 180 degrees plus its phase at the crossover, taken between −180 and 180. A phase over 0 there gives a negative margin. The servos that set the operating point reach the circuit through inductors of 1 TH, which leave every loop open across the sweep from 1 kHz to 2 GHz, and the CMFB's control servo is held between the rails, because from the all-off operating point it drove ctl volts under vss.
+
+In the stage Cs comes back from vcmx in every p2 and pulls the summing nodes' common mode towards it. A common-mode conductance of two periods over the summing node's capacitance (95 kΩ) stands for that in the bench. Without it the path from the output common mode through Ci to the input pair's tail turns the open common-mode loop over below about 100 kHz, where the stage's own return acts. At the slow cold crossings that path still gives the open common-mode loop a slow pole in the right half plane, and its phase at 1 kHz reads about +86 degrees. The margin at the crossover, near 11 MHz, moved by less than 1.3 degrees when the conductance was made ten or a hundred times stronger (ss_cold, scratch runs of the deck). The command fails where a loop has less than 20 dB at 1 kHz, which an op-amp left off would show.
+
+Our own row loop_margin holds every margin to at least 45 degrees at tt, ss_hot and ff_cold after extraction, and the crossings' file holds it there too. Figures from `signoff sim signoff/crossings_sky130.toml loop` and `signoff sim signoff/sc_integrator_sky130.toml loop` on the tree of commit 519583a, extracted (margin in degrees / crossover in MHz):
+
+| corner or crossing | differential, p2 | common mode, p2 | differential, p1 | common mode, p1 |
+|---|---|---|---|---|
+| tt | 66.5 / 11.0 | 56.1 / 9.3 | 62.2 / 18.8 | 49.3 / 11.5 |
+| ss_hot | 70.4 / 8.6 | 59.5 / 7.8 | 68.2 / 15.0 | 53.2 / 9.1 |
+| ff_cold | 66.2 / 15.0 | 56.4 / 11.4 | 63.6 / 25.7 | 49.4 / 14.6 |
+| ss_cold | 88.3 / 14.0 | 72.8 / 11.6 | 97.0 / 32.4 | 77.6 / 12.5 |
+| ff_hot_low | 72.1 / 9.6 | 61.9 / 7.9 | 71.1 / 16.7 | 56.3 / 9.8 |
+| ss_caps_low | 65.3 / 10.5 | 55.1 / 8.8 | 62.5 / 18.1 | 46.2 / 10.6 |
+| ss_cold_caps_high | 91.4 / 12.8 | 75.8 / 11.1 | 101.1 / 30.5 | 80.7 / 11.9 |
+| ff_caps_high | 71.6 / 12.3 | 61.0 / 10.1 | 69.7 / 21.3 | 56.4 / 12.5 |
+
+The same deck on the op-amp with its nulling device's gate at vdd (the netlists of commit cd06c83, run with this bench's deck and command) gave at ss_cold −6.7 degrees at 108 MHz for the differential loop in p1, −23.5 degrees at 50 MHz for the common-mode loop in p1 and 26.6 degrees at 62 MHz for the differential loop in p2, and the same at ss_cold_caps_high. At ff_cold the common-mode loop in p1 had 44.9 degrees. At tt the margins were within 2 degrees of those above.
+
+The common-mode loop in p1 has the least margin, 46.2 degrees at ss_caps_low. The hand margins of the differential loop are within 1 degree of the bench's at tt and within 7 degrees at ff_cold (Sizing), where the bench reads more, and the hand crossover is 22 % over the bench's at tt.
+
+Each run of the bench takes about 10 s of one core, extraction included.
 
 ## Layout
 
@@ -265,6 +322,7 @@ Each half is one row of devices in groups from its outer edge inward: the substr
 - The static output common mode sits where the top loads' current balances the folds, whatever the CMFB's gain (design review, case O2). It is within 20 mV of vcm on the schematic at every corner and crossing, but 29 to 35 mV above it after extraction at the locked corners and up to 66 mV above it at ss, −40 C (doc/crossings.md). The startup_cm row judges the common mode against its own settled value, so it is not at stake, but the upper end of the 0.2 to 0.8 VDD swing loses that much.
 - The offset stretch row is missed at 2 of 30 seeds (extracted) and 9 of 30 (schematic).
 - vcmx is set at ss_hot and ff_cold only, because the kit's tables hold only the three locked corners (design review, case O4). The openloop bench holds at every crossing on both views.
-- The phase margin at ff_cold is 56.9 degrees after extraction, under the 60 degrees that size.tcl designs for by hand (60.9). The step study at ff_cold settles to 0.0004 % in 195 ns.
+- The loop bench gives 66.2 degrees to the differential loop at ff_cold in p2 after extraction, over the 62.1 that size.tcl computes by hand. The common-mode loop is not modelled by hand, and in p1 it keeps 46 to 81 degrees over the corners and crossings.
+- The hand nulling resistance is 32 % under ngspice at ff_cold (The nulling device).
 - The openloop bench adds about 14 core-minutes to each CI run (doc/ci_time.md).
 - The branch currents of the size report are ideal mirror ratios and read 6 to 12 % high (The deadstart bench).
