@@ -189,16 +189,22 @@ proc ::branches::failed {status output} {
     return ""
 }
 
+# signoff's environment for a command, every name set.
+proc ::branches::require_env {names} {
+    global env
+    foreach name $names {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set; signoff runs this command"
+        }
+    }
+}
+
 proc ::branches::main {arguments} {
     global env
     if {[llength $arguments] != 1} {
         error "usage: tclsh checks/branches.tcl DECK"
     }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set; signoff runs this command"
-        }
-    }
+    require_env {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
     set deck [::dicts::text [lindex $arguments 0]]
     set netlist [::dicts::text $env(SIGNOFF_NETLIST)]
     puts [simulate [fill $deck $netlist]]
@@ -209,11 +215,7 @@ proc ::branches::main {arguments} {
 # runs in that folder, so the files a deck writes stay there.
 proc ::branches::simulate {deck {netlist ""}} {
     global env
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set; signoff runs this command"
-        }
-    }
+    require_env {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
     if {$netlist eq ""} {
         set netlist $env(SIGNOFF_NETLIST)
     }

@@ -100,11 +100,7 @@ proc ::loop::main {arguments} {
     if {[llength $arguments] != 1} {
         error "usage: tclsh checks/loop.tcl DECK"
     }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set; signoff runs this command"
-        }
-    }
+    ::branches::require_env {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
     set deck [::dicts::text [lindex $arguments 0]]
     set netlist [::dicts::text $env(SIGNOFF_NETLIST)]
     lassign [::branches::device_under_test $deck [::branches::subcircuits $netlist]] instance cell

@@ -415,11 +415,7 @@ proc ::startup::main {arguments} {
     if {[llength $arguments] != 1} {
         error "usage: tclsh checks/startup.tcl DECK"
     }
-    foreach name {SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set; signoff runs this command"
-        }
-    }
+    ::branches::require_env {SIGNOFF_NETLIST SIGNOFF_DIR}
     set deck [::dicts::text [lindex $arguments 0]]
     set timing [schedule $deck]
     set output [::branches::simulate [fill $deck [::dicts::text $env(SIGNOFF_NETLIST)]]]
