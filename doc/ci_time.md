@@ -4,7 +4,21 @@ CI must end within 60 minutes on a machine of two cores. We measure the whole `.
 
 ## Measurement
 
-One run of `rm -rf build && bash .ci/run` in a clean clone of commit bd213b2, after the start-up work, timed by farm-bench, placed beside the shared folder so that signoff compared the lock, pinned to cores 0 and 1 by CPU affinity, with an empty HOME. It ended with exit status 0 and SIGNOFF OPEN, and the unit tests closed with 513 passed and 3 failed, the three listed misses. `signoff run signoff/sc_integrator_sky130.toml` took 2271 s, spec 2014 s and the faults 255 s.
+One run of `bash .ci/run` in a clean clone of commit 58753f6, after the CMFB's clock gate, the startup bench's run from power-down, the hold row, the nulling device's tracking bias and the loop bench, timed by farm-bench, placed beside the shared folder so that signoff compared the lock, pinned to cores 0 and 1 by CPU affinity, with an empty HOME. It ended with exit status 0 and SIGNOFF OPEN, and the unit tests closed with 543 passed and 4 failed, the four listed misses. `signoff run signoff/sc_integrator_sky130.toml` took 3138 s, spec 2810 s and the faults 326 s.
+
+| figure | value |
+|---|---|
+| wall time (s) | 3245.5 |
+| CPU time, user and system (s) | 6304.2 |
+| peak memory of one process (MiB) | 662 |
+
+The wall time is 54.1 minutes against 60, and the CPU time 105.1 core-minutes, over the CI budget of 90 core-minutes (design review DR9). The extracted startup bench took 473 s at tt, 465 s at ss_hot and 624 s at ff_cold, the hand bench about 470 s. Only one run was made, so no spread is given. The SG13G2 kit is not built yet.
+
+The run of commit bd213b2 below took 2348.8 s and 75.7 core-minutes the same way, with the startup bench at 279 to 322 s a corner. On the machine of this measurement one extracted startup run at tt, alone on one pinned core (`signoff sim`, extraction included), took 440.9 s at commit 3a4cbff and 600.2 s at commit 852bba8, of which 488 s for the first transient and 96 s for the run from power-down. The same bench of commit 3a4cbff is thus about 1.4 times slower here than in the measurement of bd213b2, and this work adds about a third to it: an eighth from the resized op-amp and the rest from the run from power-down.
+
+## Earlier measurement after the start-up work
+
+One run of `rm -rf build && bash .ci/run` in a clean clone of commit bd213b2, after the start-up work, measured the same way. It ended with exit status 0 and SIGNOFF OPEN, and the unit tests closed with 513 passed and 3 failed, the three listed misses. `signoff run signoff/sc_integrator_sky130.toml` took 2271 s, spec 2014 s and the faults 255 s.
 
 | figure | value |
 |---|---|
@@ -12,7 +26,7 @@ One run of `rm -rf build && bash .ci/run` in a clean clone of commit bd213b2, af
 | CPU time, user and system (s) | 4540.7 |
 | peak memory of one process (MiB) | 572 |
 
-The CPU time is 75.7 core-minutes against the CI budget of 90 core-minutes (design review DR9), and the wall time 39.1 minutes against 60. The start-up work added the startup bench at three corners, 279 to 322 s each of one core with 20 periods a run, the hand bench at tt, 281 s, and openloop runs that now all finish. With 40 periods a run the 8-core signoff run of commit a2a2697 took 120 core-minutes of user time; that was not run on two cores, and we estimated it too close to the hour. Only one run was made, so no spread is given. The SG13G2 kit is not built yet.
+The CPU time was 75.7 core-minutes and the wall time 39.1 minutes. The start-up work added the startup bench at three corners, 279 to 322 s each of one core with 20 periods a run, the hand bench at tt, 281 s, and openloop runs that now all finish. With 40 periods a run the 8-core signoff run of commit a2a2697 took 120 core-minutes of user time; that was not run on two cores, and we estimated it too close to the hour.
 
 ## Measurement of the stage
 
