@@ -170,7 +170,7 @@ The currents follow from the mirrors: ibias 2.5 uA, tail 11.2 uA, each second st
 
 ## The nulling device
 
-With its gate at vdd the nulling device did not follow gm2. By hand it had gm2·Rz of 0.65 at ff_cold and 2.5 at ss_hot, and at ss, −40 C and 1.62 V it hardly conducted: its source sits at o1, one driver threshold up, and its own threshold with the body effect is another 0.81 V, which left it 55 mV of overdrive by hand. ngspice gives 35 kΩ there for the 1.52/0.15 um device, a gm2·Rz of about 34. Cc was all but cut off, the loops crossed over at 50 to 110 MHz with no margin, and the stage oscillated in p1 (The loop bench, and doc/crossings.md).
+With its gate at vdd the nulling device did not follow gm2. By hand it had gm2·Rz of 0.65 at ff_cold and 2.5 at ss_hot, and at ss, −40 C and 1.62 V it hardly conducted: its source sits at o1, one driver threshold up, and its own threshold with the body effect is another 0.81 V, which left it 55 mV of overdrive by hand. ngspice gives 35 kΩ there for the 1.52/0.15 um device, a gm2·Rz of about 34. Cc was all but cut off, the loops crossed over at 50 to 110 MHz, both loops of p1 with no margin, and the stage oscillated in p1 (The loop bench, and doc/crossings.md).
 
 The gate now takes vbnull from a replica stack. null_level, a diode at the driver's current density, holds null_mid at the driver's gate voltage, and null_diode, a diode of the nulling device's length and the least width, carries half of ibias on top of it. The nulling device, its source at o1, sees the replica's Vgs with the same body effect. In the EKV model the channel conductance at Vds = 0 is n times the saturated gm at the same gate voltage, at any inversion level, so
 
@@ -190,11 +190,11 @@ Figures of the device alone, with its replica stack fed from a PMOS diode at ibi
 | ss_cold | 1.601 | | 4296 | 4.15 |
 | ff_hot_low | 1.380 | | 2605 | 1.98 |
 
-The hand Rz is 32 % low at ff_cold, a listed miss of the tests (opamp-11.8), and within 25 % at tt and ss_hot. At ss_hot the stack's source already leaves saturation and carries 0.82 of its 1.25 uA.
+The hand Rz is 32 % low at ff_cold, a listed miss of the tests (opamp-11.8), and within 25 % at tt and ss_hot. At ss_hot the stack's source already leaves saturation and carries 0.82 uA of its 1.25 uA.
 
 With the device's capacitance on o1 the least supply current comes at a larger Cc, 21 x 21 um, above the 897 fF that the noise budget asks, so the noise budget no longer sets it. The tail carries 21.8 uA, each second stage 53.4 uA and the op-amp 181.4 uA by hand (make at commit 519583a).
 
-The size report also gives the hold phase's margin. In p1 Ci alone feeds back, over 1.02 pF on the summing node: its 0.24 pF to fixed nets and the 0.78 pF that couples it to the other half's Cs top plate, which S2 holds at vcmx, counted once. The feedback factor rises to 0.81 and the crossover to 24.7 MHz at tt, and each output also carries its refresh capacitor, joined to ctl. The hand margin is 61.4, 64.4 and 56.8 degrees at tt, ss_hot and ff_cold. size.tcl holds it to at least 45 degrees, the usual margin of a loop, because the hold phase has no settling budget.
+The size report also gives the hold phase's margin. In p1 Ci alone feeds back, over 1.02 pF on the summing node: its 0.24 pF to fixed nets and the 0.78 pF that couples it to the other half's Cs top plate, which S2 holds at vcmx, counted once. The feedback factor rises to 0.80 and the crossover to 24.7 MHz at tt, and each output also carries its refresh capacitor, joined to ctl. The hand margin is 61.4, 64.4 and 56.8 degrees at tt, ss_hot and ff_cold. size.tcl holds it to at least 45 degrees, the usual margin of a loop, because the hold phase has no settling budget.
 
 ## Results
 
@@ -291,7 +291,7 @@ The row's margin is small for a bench that only looks for a dead state. The seco
 
 benches/loop.sp puts the op-amp in the stage's networks with its clocks static and reads four loop gains by AC analysis: the differential loop and the common-mode loop, each in p2 (Ci, Cs to vcm and 1.8 pF on each summing node) and in p1 (Ci and 1.02 pF). Each output carries the spec's 0.5 pF and the stage's 0.82 pF of wiring. The differential loop is broken at the op-amp's inputs by a series source on each, and the common-mode loop at the gate of the CMFB's device, which checks/loop.tcl, signoff's command for the bench, moves onto a port of its own in the netlist that the run simulates. Each loop gain is −v(network side)/v(amplifier side), and its margin is 180 degrees plus its phase at the crossover, taken between −180 and 180. A phase over 0 there gives a negative margin. The servos that set the operating point reach the circuit through inductors of 1 TH, which leave every loop open across the sweep from 1 kHz to 2 GHz, and the CMFB's control servo is held between the rails, because from the all-off operating point it drove ctl volts under vss.
 
-In the stage Cs comes back from vcmx in every p2 and pulls the summing nodes' common mode towards it. A common-mode conductance of two periods over the summing node's capacitance (95 kΩ) stands for that in the bench. Without it the path from the output common mode through Ci to the input pair's tail turns the open common-mode loop over below about 100 kHz, where the stage's own return acts. At the slow cold crossings that path still gives the open common-mode loop a slow pole in the right half plane, and its phase at 1 kHz reads about +86 degrees. The margin at the crossover, near 11 MHz, moved by less than 1.3 degrees when the conductance was made ten or a hundred times stronger (ss_cold, scratch runs of the deck). The command fails where a loop has less than 20 dB at 1 kHz, which an op-amp left off would show.
+In the stage Cs comes back from vcmx in every p2 and pulls the summing nodes' common mode towards it. A common-mode conductance of two periods over the summing node's capacitance (84 kΩ) stands for that in the bench. Without it the path from the output common mode through Ci to the input pair's tail turns the open common-mode loop over below about 100 kHz, where the stage's own return acts. At the slow cold crossings that path still gives the open common-mode loop a slow pole in the right half plane, and its phase at 1 kHz reads about +86 degrees. The margin at the crossover, near 11 MHz, moved by less than 1.3 degrees when the conductance was made ten or a hundred times stronger (ss_cold, scratch runs of the deck). The command fails where a loop has less than 20 dB at 1 kHz, which an op-amp left off would show.
 
 Our own row loop_margin holds every margin to at least 45 degrees at tt, ss_hot and ff_cold after extraction, and the crossings' file holds it there too. Figures from `signoff sim signoff/crossings_sky130.toml loop` and `signoff sim signoff/sc_integrator_sky130.toml loop` on the tree of commit 519583a, extracted (margin in degrees / crossover in MHz):
 

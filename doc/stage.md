@@ -136,7 +136,7 @@ A current of gm·Vos/2 between the op-amp's two folding nodes stands for 5 mV of
 
 checks/startup.tcl finds the four charge devices in the extracted netlist by their nets, adds their source-junction currents to the deck, runs it and samples the waveforms that it writes. Each bootstrap capacitor is read 2 ns before its switch closes (p1d for S1, p2d for S3), and the output common mode 2 ns before each fall of p2. boot_cycles is the cycle from which every capacitor stays within 1 % of its value in the run's last cycle, and cm_cycles the same for the common mode. The first two runs print both, their stress, the peak forward bias of the charge devices' source junctions and the charge through them, the voltages of Cb, the hold capacitor and Ci when en rises, and the instant the preset falls. The run from power-down prints its stress, the junction figures and the preset's fall, and the command fails unless the preset falls a period and a half before that run ends, so that its stress covers the first p1 in which the CMFB joins its sample nodes to the outputs.
 
-Each of the first two runs is judged over 20 periods, more than twice the rows' 8 cycles. With 40 periods CI overran its hour on two cores.
+Each of the first two runs is judged over 20 periods, more than twice the rows' 8 cycles. With 40 periods a run the 8-core signoff run of commit a2a2697 took 120 core-minutes, which we estimated too close to CI's hour on two cores; it was not run on two cores.
 
 Figures from the signoff run on the tree of commit 519583a, extracted (power-up / after the burst / from power-down):
 
@@ -163,7 +163,7 @@ Each extracted startup command took 15.2 to 17.2 minutes of one core in that run
 
 ## Open points
 
-- The hand row misses at 45.2 % on ln(step/error) alone (Hand bench). It stands in signoff/pending. The DC gain row is within it at 24.8 %.
+- The hand row misses at 45.2 % on ln(step/error) alone (Hand bench). It stands in signoff/pending. Of the other rows the DC gain comes nearest to the 25 %, at 24.8 %.
 - Active current and area miss their stretch rows: 190.1 uA against 150 and 91,595 um² against 50,000.
 - At the slow, cold crossings startup_cm misses (12 to 16 cycles, the refresh switches, case SU19) and our own deadstart row misses (doc/crossings.md). signoff/pending names them. The settle row holds there since the nulling device's bias tracks gm2, at 0.093 % with the capacitors high, and the run after the burst of the startup bench reads 1.0995 VDD at ss, −40 C, 1.1010 in a rerun (doc/crossings.md), which is listed.
 - The power-up run's junction forward bias peaks at 0.596 V at ff_cold, while vdd is under 0.9 V and the logic has not resolved (case SU17).
