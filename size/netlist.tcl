@@ -240,6 +240,10 @@ namespace eval ::netlist {
     variable down_cycles     8      ;# periods of the third run, from power-down
     variable down_delay      5e-9   ;# s, from the rise of p1 to en rising in the third run
     variable boot_switches   {s1p s1n s3p s3n}
+    variable burst_first     16     ;# the period of the burst's first sample
+    variable burst_samples   12
+    variable burst_settle    8      ;# least periods from the preset's fall to the burst
+    variable burst_en_delay  5e-9   ;# s, from the rise of p1 to en rising
 
     # LOOP BENCH
     variable loop_servo    0.5       ;# differential input per volt of output error
@@ -966,6 +970,93 @@ proc ::netlist::settle_bench {spec sizes predicted {maxstep 1e-9}} {
     return [string map $map [template settle.sp]]
 }
 
+# BURST BENCH
+# The output at the nominal fall of p2 of the period before the burst and of
+# each of its samples, the largest error of a sample's change against
+# a1 times its input, of the output against the ideal integrator, and of
+# the common mode against vcm.
+proc ::netlist::samples_control {falls signs} {
+    set lines {}
+    set index 0
+    foreach fall $falls {
+        lappend lines "meas tran sample_out_$index find output at=[format %.6e $fall]" \
+            "meas tran sample_cm_$index find common_mode at=[format %.6e $fall]" \
+            "let probe = abs(sample_cm_$index - half_v)" \
+            "if probe > common_v" "  let common_v = probe" "end"
+        incr index
+    }
+    set total 0
+    set index 1
+    foreach sign $signs {
+        set total [expr {$total + $sign}]
+        set previous [expr {$index - 1}]
+        lappend lines "let probe = abs(sample_out_$index - sample_out_$previous - ($sign) * step_v)" \
+            "if probe > error_v" "  let error_v = probe" "end" \
+            "let probe = abs(sample_out_$index - sample_out_0 - ($total) * step_v)" \
+            "if probe > drift_v" "  let drift_v = probe" "end"
+        incr index
+    }
+    return [join $lines \n]
+}
+
+# The burst alternates -FS and +FS, each sample's input set 20 ns into the
+# p2 before it, and returns to vcm after the last.
+proc ::netlist::burst_bench {spec sizes} {
+    variable burst_first
+    variable burst_samples
+    variable burst_settle
+    variable burst_en_delay
+    require $spec {cload a1} spec
+    require $sizes {vcmx ibias} sizes
+    lassign [phase_timing $spec] period edge width
+    lassign [swing $spec] low high
+    if {$burst_en_delay < $edge || $burst_en_delay > $width} {
+        error "the burst bench's en does not rise inside p1"
+    }
+    if {$burst_settle >= $burst_first - 1} {
+        error "the burst bench leaves no periods for the preset"
+    }
+    set start 5e-9
+    set en [expr {$start + $burst_en_delay}]
+    set first [expr {$start + ($burst_first - 1) * $period}]
+    set points {0 0}
+    set signs {}
+    set falls [list [expr {$first - $period / 2 + $edge + $width}]]
+    for {set index 0} {$index < $burst_samples} {incr index} {
+        set sign [expr {$index % 2 == 0 ? -1 : 1}]
+        set change [expr {$first + ($index - 1) * $period + $period / 2 + 20e-9}]
+        set previous [lindex $points end]
+        lappend points [format %.6e $change] $previous [format %.6e [expr {$change + 1e-9}]] $sign
+        lappend signs $sign
+        lappend falls [expr {$first + $index * $period + $period / 2 + $edge + $width}]
+    }
+    set change [expr {$first + ($burst_samples - 1) * $period + $period / 2 + 20e-9}]
+    lappend points [format %.6e $change] [lindex $points end] [format %.6e [expr {$change + 1e-9}]] 0
+    set stop [expr {[lindex $falls end] + 10e-9}]
+    set map [concat [stage_clocks $spec $period $start] [list \
+        @EN_DELAY_NS@ [format %.3g [expr {$burst_en_delay * 1e9}]] \
+        @FIRST@ $burst_first \
+        @SAMPLES@ $burst_samples \
+        @SETTLE_PERIODS@ $burst_settle \
+        @VCMX@ [dict get $sizes vcmx] \
+        @IBIAS@ [dict get $sizes ibias] \
+        @PMOS@ [model [dict get $sizes kit] pmos] \
+        @LOAD@ [format %.4e [dict get $spec cload]] \
+        @EN@ [format %.6e $en] \
+        @EN_HIGH@ [format %.6e [expr {$en + $edge}]] \
+        @SIGNS@ [join $points] \
+        @HALF_SWING@ [format %.6g [expr {($high - $low) / 2.0}]] \
+        @A1@ [dict get $spec a1] \
+        @PRESET_BY@ [format %.6e [expr {$first - $burst_settle * $period}]] \
+        @SAMPLES_READ@ [samples_control $falls $signs] \
+        @FIRST_FROM@ [format %.6e $first] \
+        @STEP@ 0.1n \
+        @MAXSTEP@ 1n \
+        @STOP@ [format %.6e $stop] \
+        @STRESS@ [stress_control [stage_pairs]]]]
+    return [string map $map [template burst.sp]]
+}
+
 # RATIO BENCH
 # Clocked ratio_slowdown times slower, so that every integration settles
 # far past the figure's resolution. The zero-input integration before the
@@ -1178,6 +1269,7 @@ proc ::netlist::main {arguments} {
     dict set outputs benches/deadstart.sp [deadstart_bench $spec $sizes $predicted]
     dict set outputs benches/loop.sp [loop_bench $spec $sizes $predicted]
     dict set outputs benches/settle.sp [settle_bench $spec $sizes $predicted]
+    dict set outputs benches/burst.sp [burst_bench $spec $sizes]
     dict set outputs benches/ratio.sp [ratio_bench $spec $sizes]
     dict set outputs benches/standby.sp [standby_bench $spec $sizes]
     dict set outputs benches/startup.sp [startup_bench $spec $sizes $predicted]

@@ -305,6 +305,150 @@ test stage-6.9 {a standby bench without ibias fails} -body {
     ::netlist::standby_bench $stage_spec [dict remove [stage_test::sizes] ibias]
 } -returnCodes error -result {garbled sizes: no ibias}
 
+# BURST BENCH
+test stage-9.1 {the burst bench fills every token, raises en 5 ns into p1 and drives every pin through its resistor} -body {
+    set deck [::netlist::burst_bench $stage_spec [stage_test::sizes]]
+    regexp -line {^Ven en_drive 0 pwl\(0 0 (\S+) 0 } $deck -> en
+    set resistors {}
+    foreach pin {p1 p1d p2 p2d en vinp vinn vcm vcmx} {
+        regexp -line "^R\\S+ ${pin}_drive $pin (\\S+)$" $deck -> ohm
+        lappend resistors $ohm
+    }
+    list [regexp {@[A-Z_]+@} $deck] [stage_test::near $en 10e-9 1e-6] $resistors \
+        [regexp -line {^Xdut vdd vss en p1 p1d p2 p2d vinp vinn voutp voutn vcm vcmx ibias sc_integrator$} $deck]
+} -result {0 1 {300 300 300 300 300 100 100 50 50} 1}
+
+test stage-9.2 {the burst alternates -FS and +FS from period 16, each sign set 20 ns into the p2 before its sample} -body {
+    set deck [::netlist::burst_bench $stage_spec [stage_test::sizes]]
+    lassign [::netlist::phase_timing $stage_spec] period edge width
+    regexp -line {^Vsign sign 0 pwl\(([^)]*)\)$} $deck -> points
+    set signs {}
+    set offsets {}
+    foreach {time value} [lrange $points 2 end] {
+        if {[llength $signs] == 0 || $value != [lindex $signs end]} {
+            lappend signs [expr {int($value)}]
+            lappend offsets [format %.1f [expr {1e9 * fmod($time - 5e-9 - $period / 2, $period)}]]
+        }
+    }
+    set first [lindex $points 4]
+    list $signs [lsort -unique $offsets] [expr {round(($first - 5e-9 - $period / 2 - 20e-9) / $period)}]
+} -result {{0 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 0} {20.0 21.0} 14}
+
+test stage-9.3 {the burst is read at the nominal fall of 13 p2, the first before the burst's first sample} -body {
+    set deck [::netlist::burst_bench $stage_spec [stage_test::sizes]]
+    lassign [::netlist::phase_timing $stage_spec] period edge width
+    set periods {}
+    foreach {line fall} [regexp -all -inline -line {^meas tran sample_out_\d+ find output at=(\S+)$} $deck] {
+        lappend periods [format %.4f [expr {($fall - 5e-9 - $period / 2 - $edge - $width) / $period + 1}]]
+    }
+    regexp -line {^meas tran preset_fall when v\(xdut.preset\)=\$&half_v fall=1 to=(\S+)$} $deck -> guard
+    list [llength $periods] [lindex $periods 0] [lindex $periods end] \
+        [format %.3f [expr {($guard - 5e-9) / $period + 1}]]
+} -result {13 15.0000 27.0000 8.000}
+
+test stage-9.4 {an en outside p1 or a burst that leaves the preset no periods fails} -body {
+    set results {}
+    foreach {name value} {burst_en_delay 0.2e-9 burst_settle 15} {
+        set saved [set ::netlist::$name]
+        set ::netlist::$name $value
+        lappend results [catch {::netlist::burst_bench $stage_spec [stage_test::sizes]} message] $message
+        set ::netlist::$name $saved
+    }
+    set results
+} -result {1 {the burst bench's en does not rise inside p1} 1 {the burst bench leaves no periods for the preset}}
+
+test stage-9.5 {a burst bench without a1, or with a garbled one, fails} -body {
+    list [catch {::netlist::burst_bench [dict remove $stage_spec a1] [stage_test::sizes]} message] $message \
+        [catch {::netlist::burst_bench [dict replace $stage_spec a1 high] [stage_test::sizes]} message] $message
+} -result {1 {garbled spec: no a1} 1 {garbled spec: a1 is 'high', not a positive number}}
+
+# The burst deck's reading, run in ngspice on outputs that a stub drives:
+# the ideal integrator at each fall, plus the errors given as
+# {sample volts}, and the common mode moved at one fall.
+proc stage_test::burst_reading {errors {common_shift 0} {preset_falls 1}} {
+    set deck [::netlist::burst_bench $::stage_spec [stage_test::sizes]]
+    set falls {}
+    foreach {line fall} [regexp -all -inline -line {^meas tran sample_out_\d+ find output at=(\S+)$} $deck] {
+        lappend falls $fall
+    }
+    if {![regexp {\nlet half_v.*?echo "cm_pct = \$&cm_pct"} $deck control]} {
+        error "the burst deck has no reading"
+    }
+    set vdd 1.8
+    set step [expr {0.8587 * 0.6 * $vdd}]
+    set output 0.0
+    set points_p {0 0.9}
+    set points_n {0 0.9}
+    set index 0
+    foreach fall $falls {
+        if {$index > 0} {
+            set output [expr {$output + ($index % 2 == 1 ? -$step : $step)}]
+        }
+        set value $output
+        if {[dict exists $errors $index]} {
+            set value [expr {$value + [dict get $errors $index]}]
+        }
+        set common [expr {$vdd / 2 + ($index == 6 ? $common_shift : 0)}]
+        foreach edge {-20e-9 20e-9} {
+            lappend points_p [format %.9e [expr {$fall + $edge}]] [expr {$common + $value / 2}]
+            lappend points_n [format %.9e [expr {$fall + $edge}]] [expr {$common - $value / 2}]
+        }
+        incr index
+    }
+    set preset_at [expr {$preset_falls ? 1e-6 : 20e-6}]
+    set lines [list "* burst reading" ".param vdd = 1.8" ".csparam vdd_v = {vdd}" \
+        ".subckt stub voutp voutn" \
+        "Vpreset preset 0 pwl(0 1.8 $preset_at 1.8 [expr {$preset_at + 1e-9}] 0)" \
+        "Vp voutp 0 pwl($points_p)" "Vn voutn 0 pwl($points_n)" ".ends" \
+        "Xdut voutp voutn stub" ".control" \
+        "tran 1n [format %.6e [expr {[lindex $falls end] + 30e-9}]]" $control ".endc" ".end"]
+    set folder [file join [::tcltest::temporaryDirectory] stage_burst_[pid]]
+    file mkdir $folder
+    set path [file join $folder burst.sp]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    set ::env(OMP_NUM_THREADS) 1
+    catch {exec ngspice -b $path 2>@1} output
+    file delete -force $folder
+    set figures {}
+    foreach name {sample_error_pct drift_pct cm_pct} {
+        if {[regexp -line "^$name = (\\S+)$" $output -> value] && [string is double -strict $value]} {
+            lappend figures [format %.3f $value]
+        } else {
+            lappend figures none
+        }
+    }
+    return $figures
+}
+
+test stage-9.6 {an ideal integrator reads no error, drift or common-mode shift} -body {
+    stage_test::burst_reading {}
+} -result {0.000 0.000 0.000}
+
+test stage-9.7 {the largest sample error is taken in either order, over a full-scale step} -body {
+    set step [expr {0.8587 * 0.6 * 1.8}]
+    list [stage_test::burst_reading [list 3 [expr {0.001 * $step}] 8 [expr {0.003 * $step}]]] \
+        [stage_test::burst_reading [list 3 [expr {0.003 * $step}] 8 [expr {0.001 * $step}]]]
+} -result {{0.300 0.300 0.000} {0.300 0.300 0.000}}
+
+test stage-9.8 {a drift that grows by a small error each sample reads its sum as drift} -body {
+    set step [expr {0.8587 * 0.6 * 1.8}]
+    set errors {}
+    for {set index 1} {$index <= 12} {incr index} {
+        lappend errors $index [expr {-0.0005 * $index * $step}]
+    }
+    stage_test::burst_reading $errors
+} -result {0.050 0.600 0.000}
+
+test stage-9.9 {a common mode 90 mV off at one fall reads 5 % of VDD} -body {
+    stage_test::burst_reading {} 0.09
+} -result {0.000 0.000 5.000}
+
+test stage-9.10 {a preset that has not fallen by the guard voids the sample error} -body {
+    lindex [stage_test::burst_reading {} 0 0] 0
+} -result none
+
 # KIT CROSSING
 test stage-7.1 {the crossing is slow and cold at the low supply, with capacitors high} -body {
     characterise::crossings $stage_spec
