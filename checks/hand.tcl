@@ -571,12 +571,14 @@ Vlatch @LATCH@ 0 {vdd}
 * The summing nodes stay at vcmx in common mode and move apart until the
 * differential output meets the target. The output common mode is held at
 * vcm through the CMFB's control node, around the bias that the refresh
-* stores on it.
+* stores on it. The control is held between the rails, where the stage's
+* own ctl stays, because an unbounded one gave the solver an operating
+* point with ctl near -10 V.
 Vtarget target 0 0
 Bdrive drive 0 V = @SERVO@ * (v(target) - v(voutp) + v(voutn))
 Bsumn @SUMN@ 0 V = vcmx + v(drive) / 2
 Bsump @SUMP@ 0 V = vcmx - v(drive) / 2
-Bctl @CTL@ 0 V = v(@NBIAS@) + @CM_SERVO@ * ((v(voutp) + v(voutn)) / 2 - v(vcm))
+Bctl @CTL@ 0 V = max(0, min(v(vdd), v(@NBIAS@) + @CM_SERVO@ * ((v(voutp) + v(voutn)) / 2 - v(vcm))))
 
 * The op-amp also has an operating point with every branch off (design
 * review, case R3.1), which the servos would hold, so the solver starts

@@ -92,6 +92,7 @@ namespace eval ::netlist {
         {vcm_n_@     nmos vcm_n       vcm    p2      sample_@ vss}
         {vcm_p_@     pmos vcm_p       vcm    p2b     sample_@ vdd}
         {ctl_sw_@    nmos ctl_switch  ctl    p1      refresh_@ vss}
+        {ctl_swp_@   pmos ctl_switch_p ctl   p1b     refresh_@ vdd}
         {ref_sw_@    nmos ref_switch  nbias  p2      refresh_@ vss}
     }
     dict set cells opamp caps {

@@ -100,6 +100,7 @@ namespace eval size {
         vcm_n       {w 1.0 l 0.15 nf 1}
         vcm_p       {w 2.0 l 0.15 nf 1}
         ctl_switch  {w 1.0 l 0.15 nf 1}
+        ctl_switch_p {w 2.0 l 0.15 nf 1}
         ref_switch  {w 1.0 l 0.15 nf 1}
     }
 }

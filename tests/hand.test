@@ -335,7 +335,7 @@ test gain-deck-setpoints {the sweep takes five set-points, the inner pair half a
 
 test gain-deck-inner-nets {the servo and the latch reach the extracted stage's inner nets} -body {
     set deck [gain_deck]
-    list [regexp -line {^Bctl xdut\.xamp_ctl 0 V = v\(xdut\.xamp_nbias\) \+ } $deck] \
+    list [regexp -line {^Bctl xdut\.xamp_ctl 0 V = max\(0, min\(v\(vdd\), v\(xdut\.xamp_nbias\) \+ } $deck] \
         [regexp -line {^Vlatch xdut\.xgates_s3 0 \{vdd\}$} $deck] \
         [regexp -line {^Vp2 p2 0 \{vdd\}$} $deck] [regexp -line {^Vp1 p1 0 0$} $deck]
 } -result {1 1 1 1}

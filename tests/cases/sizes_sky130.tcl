@@ -71,6 +71,7 @@ dict set sizes opamp out_p       {w 2.0 l 0.15 nf 1}
 dict set sizes opamp vcm_n       {w 1.0 l 0.15 nf 1}
 dict set sizes opamp vcm_p       {w 2.0 l 0.15 nf 1}
 dict set sizes opamp ctl_switch  {w 1.0 l 0.15 nf 1}
+dict set sizes opamp ctl_switch_p {w 2.0 l 0.15 nf 1}
 dict set sizes opamp ref_switch  {w 1.0 l 0.15 nf 1}
 dict set sizes opamp comp        {w 15.5 l 15.5}
 dict set sizes opamp sense       {w 6.925 l 6.925}
