@@ -526,3 +526,8 @@ The start-up issue added the startup and hand benches and changed the op-amp's s
      - serious
      - Gate on a replica bias that tracks gm2.
      - Rows hold, loop_margin.
+   * - SU22
+     - Alternating full-scale samples at ss, −40 C: the NMOS ctl switches stopped conducting on the high output's side, the common mode rose 0.25 VDD and samples missed by 5.9 %.
+     - serious
+     - A PMOS beside each ctl switch.
+     - Row burst, at the crossings.

@@ -130,51 +130,65 @@ The two halves have moved apart since commit 4e4fcae, when both plates of every 
 
 ## Stage
 
-The settle bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml settle`, on the tree of commit 519583a after `make` (4.7 minutes on 8 cores). The bench also reads the hold through p1, which our own row holds to 0.1 % of a full-scale step (doc/stage.md, "Results"). The schematic view was not run at the crossings.
+The settle bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml settle`, on the tree of commit 5f7c97d after `make`. The bench also reads the hold through p1, which our own row holds to 0.1 % of a full-scale step (doc/stage.md, "Results"). The schematic view was not run at the crossings.
 
 | crossing | error at the fall of p2 (%) | slew time to the handover (ns) | hold in p1 (%) | output common mode in p1, peak to peak (mV) | output common mode (V) | stress (x VDD) |
 |---|---|---|---|---|---|---|
-| tt, for reference | 0.0058 | 61.5 | 0.0070 | 4.7 | 0.918 | 1.075 |
-| ss_cold | 0.0022 | 61.8 | 0.0127 | 10.9 | 0.872 | 1.082 |
-| ff_hot_low | 0.0001 | 60.9 | 0.0058 | 3.9 | 0.818 | 1.077 |
-| ss_caps_low | 0.0054 | 52.3 | 0.0059 | 3.5 | 0.841 | 1.078 |
-| ss_cold_caps_high | 0.0930 | 115.4 | 0.0104 | 8.9 | 0.865 | 1.083 |
-| ff_caps_high | 0.0039 | 76.6 | 0.0053 | 4.5 | 0.998 | 1.074 |
+| tt, for reference | 0.0046 | 60.7 | 0.0071 | 4.8 | 0.919 | 1.075 |
+| ss_cold | 0.0030 | 59.2 | 0.0479 | 33.5 | 0.844 | 1.082 |
+| ff_hot_low | 0.0003 | 60.3 | 0.0059 | 4.0 | 0.820 | 1.077 |
+| ss_caps_low | 0.0043 | 51.5 | 0.0067 | 4.0 | 0.843 | 1.078 |
+| ss_cold_caps_high | 0.0548 | 70.8 | 0.0280 | 23.9 | 0.844 | 1.082 |
+| ff_caps_high | 0.0013 | 74.9 | 0.0054 | 4.6 | 1.000 | 1.075 |
 | limit | 0.1 | | 0.1 | | | 1.1 |
 
-Every crossing meets the settle and hold rows. ss_cold_caps_high meets the settle row with 7 % to spare: the output slews for 115 ns there, twice as long as at ss_cold, while the driver of the rising output comes back from cut-off, and overshoots by about 19 % before it settles (a scratch copy of the deck with o1 and the outputs written out, on an intermediate sizing of this op-amp).
+Every crossing meets the settle and hold rows. ss_cold_caps_high comes nearest the settle row, at 0.055 %, and ss_cold nearest the hold row, at 0.048 %. At both slow, cold crossings the output common mode still moves by 24 to 34 mV over the last 60 ns of p1, where the other crossings read 4 to 5 mV.
 
 With the nulling device's gate at vdd (the same bench at commit b0d2f01) the op-amp oscillated in p1 at the slow, cold crossings, 0.49 and 1.00 % of a full-scale step peak to peak where every other crossing read under 0.008 %, and the settle row missed at 0.71 and 1.41 %. The loop bench's margins at every crossing, before and after, are in doc/opamp.md ("The loop bench").
 
-The deadstart bench on the extracted op-amp at the crossings, from `signoff sim signoff/crossings_sky130.toml deadstart` on the same tree (2.2 minutes on 8 cores). Each figure is the worse of the two starts.
+The burst bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml burst`, on the same tree. en rises 5 ns after a rise of p1, and after the preset and 12 periods at vcm the differential input alternates between −FS and +FS for 12 samples, each input 0.3 VDD from vcm, with the clocks running as in the loop. The clocks and en come from 300 ohm, the inputs from 100 ohm, vcm and vcmx from 50 ohm, and ibias from a PMOS mirror. benches/burst.sp reads the differential output and its common mode at the nominal fall of each p2. Our own row burst holds each sample's change of the output within 0.6 % of a full-scale step of a1 times its input, the ratio row's 0.5 % of a1 and the settle row's 0.1 % together.
+
+| crossing | sample error (%) | drift from the ideal integrator (%) | common mode from vcm, largest (% of VDD) | highest output (x VDD) | lowest output (x VDD) | stress (x VDD) |
+|---|---|---|---|---|---|---|
+| tt, for reference | 0.137 | 0.219 | 2.25 | 0.908 | 0.143 | 1.074 |
+| ss_cold | 0.148 | 0.320 | 3.22 | 0.944 | 0.104 | 1.083 |
+| ff_hot_low | 0.130 | 0.252 | 1.44 | 0.884 | 0.126 | 1.076 |
+| ss_caps_low | 0.158 | 0.327 | 3.17 | 0.916 | 0.156 | 1.078 |
+| ss_cold_caps_high | 0.266 | 0.535 | 3.08 | 0.932 | 0.089 | 1.083 |
+| ff_caps_high | 0.103 | 0.097 | 1.64 | 0.881 | 0.128 | 1.072 |
+| limit | 0.6 | | | | | |
+
+Every crossing meets the burst row. The sample error includes the realised ratio's own offset from a1, 0.1 % at tt (ratio row). The common mode is read at the falls of p2 and the highest and lowest outputs over the whole burst, the transients of each phase included. Each run takes about 2 minutes of one core. At tt, ss_hot and ff_cold it would add about 6 core-minutes to a CI run that takes 54 of its 60 minutes on two cores (doc/ci_time.md), so the bench runs at the crossings only (design review, case SU22).
+
+The deadstart bench on the extracted op-amp at the crossings, from `signoff sim signoff/crossings_sky130.toml deadstart` on the same tree. Each figure is the worse of the two starts.
 
 | crossing | tail (uA) | each second stage (uA) | vdd and ibias current (uA) | branch_error_pct | biased after, guess (us) |
 |---|---|---|---|---|---|
-| tt, for reference | 20.73 | 49.27 | 179.8 | 7.68 | 1.17 |
-| ss_cold | 18.38 | 46.65 | 181.6 | 15.73 | 1.95 |
-| ff_hot_low | 20.52 | 49.08 | 172.4 | 8.03 | 1.17 |
-| ss_caps_low | 20.48 | 48.65 | 179.1 | 8.84 | 1.17 |
-| ss_cold_caps_high | 18.49 | 46.62 | 181.4 | 15.21 | 2.34 |
-| ff_caps_high | 20.85 | 49.66 | 178.8 | 6.94 | 1.17 |
+| tt, for reference | 20.72 | 49.24 | 179.8 | 7.74 | 0.78 |
+| ss_cold | 18.30 | 46.66 | 181.8 | 16.11 | 0.39 |
+| ff_hot_low | 20.51 | 49.08 | 172.3 | 8.04 | 1.17 |
+| ss_caps_low | 20.48 | 48.64 | 179.1 | 8.85 | 0.78 |
+| ss_cold_caps_high | 18.38 | 46.67 | 181.6 | 15.75 | 0.39 |
+| ff_caps_high | 20.84 | 49.66 | 178.8 | 6.94 | 0.78 |
 | limit | | | | 10 | |
 
-Every branch conducts at the end of both starts everywhere. Both slow, cold crossings miss our own deadstart row as before, because the tail and the second stages carry 13 to 16 % under the size report's ideal mirror ratios at −40 C (doc/opamp.md, "The deadstart bench").
+Every branch conducts at the end of both starts everywhere. Both slow, cold crossings miss our own deadstart row, because the tail and the second stages carry 13 to 16 % under the size report's ideal mirror ratios at −40 C (doc/opamp.md, "The deadstart bench").
 
-The startup bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml startup`, on the tree of commit 519583a after `make` (20 periods in each of the first two runs and 8 in the run from power-down; the entry allows 90 minutes, because the crossings run at once; 13.7 minutes on 8 cores). Each cell gives the power-up run, the run after the burst and, for the junction and the stress, the run from power-down.
+The startup bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml startup`, on the tree of commit 5f7c97d after `make` (20 periods in each of the first two runs and 8 in the run from power-down; the entry allows 90 minutes, because the crossings run at once; 10.0 minutes on 8 cores). Each cell gives the power-up run, the run after the burst and, for the junction and the stress, the run from power-down.
 
 | crossing | boot_cycles | cm_cycles | junction forward bias (V) | stress (x VDD) |
 |---|---|---|---|---|
-| tt, for reference | 4 / 1 | 7 / 6 | 0.565 / 0.380 / 0.380 | 1.0740 / 1.0754 / 1.0747 |
-| ss_cold | 4 / 1 | 12 / 16 | 0.763 / 0.354 / 0.354 | 1.0822 / 1.0995 / 1.0844 |
-| ff_hot_low | 4 / 1 | 7 / 6 | 0.363 / 0.340 / 0.340 | 1.0762 / 1.0767 / 1.0771 |
-| ss_caps_low | 4 / 1 | 7 / 6 | 0.493 / 0.420 / 0.420 | 1.0779 / 1.0844 / 1.0783 |
-| ss_cold_caps_high | 4 / 1 | 13 / 16 | 0.768 / 0.332 / 0.333 | 1.0818 / 1.0956 / 1.0843 |
-| ff_caps_high | 4 / 1 | 7 / 6 | 0.611 / 0.340 / 0.340 | 1.0718 / 1.0754 / 1.0717 |
+| tt, for reference | 4 / 1 | 7 / 6 | 0.565 / 0.380 / 0.380 | 1.0741 / 1.0758 / 1.0742 |
+| ss_cold | 4 / 1 | 9 / 10 | 0.763 / 0.354 / 0.354 | 1.0820 / 1.0835 / 1.0844 |
+| ff_hot_low | 4 / 1 | 7 / 6 | 0.363 / 0.340 / 0.340 | 1.0765 / 1.0768 / 1.0765 |
+| ss_caps_low | 4 / 1 | 7 / 6 | 0.493 / 0.420 / 0.420 | 1.0784 / 1.0849 / 1.0784 |
+| ss_cold_caps_high | 4 / 1 | 10 / 11 | 0.768 / 0.333 / 0.333 | 1.0820 / 1.0868 / 1.0845 |
+| ff_caps_high | 4 / 1 | 7 / 5 | 0.611 / 0.340 / 0.340 | 1.0719 / 1.0759 / 1.0715 |
 | limit | 8 | 8 | 0.6, see doc/boot_switch.md | 1.1 |
 
-The run from power-down stays at 1.085 VDD or under at every crossing. The run after the burst comes to 1.0995 VDD at ss_cold, and a rerun of the same transient that printed every pair over 1.74 V (the deck of this run, cut after the first transient and run by hand) gave 1.1010 VDD, past the limit. The pair is p1cm against voutp, the gate and drain of the CMFB's out_n switch, at the rise of p1 after the burst's second sample (8.99 us), where voutp, at the low end of its swing, dips 0.16 V under vss as the phase starts. The miss is listed in signoff/pending. With the nulling device's gate at vdd it read 1.0935 there and 1.0865 at ss_cold_caps_high (the same bench at commit cd06c83, 15.4 minutes on 8 cores).
+Every run stays at 1.087 VDD or under at every crossing, the run after the burst at 1.0835 VDD at ss_cold.
 
-Both slow, cold crossings miss startup_cm. The output common mode still drifts at the end of the run, keeping 0.91 of its error each cycle, so the count also depends on the run's length: the same crossings gave 22 to 31 cycles over 40 periods a run (commit 2a274d3). The refresh switches, 1 um NMOS between nbias or ctl and the refresh capacitors, barely conduct at −40 C and 1.62 V, and the refresh capacitor, twice the sense capacitor since the start-up work, does not settle in a phase. In a scratch copy of the extracted ss_cold deck with the four switches widened to 4 um, the common mode kept 0.65 of its error a cycle and was within 1 % in cycle 10 of the power-up run (design review, case SU19). The miss is listed in signoff/pending.
+Both slow, cold crossings miss startup_cm, by one to three cycles. The switch from each refresh node to nbias, a 1 um NMOS, barely conducts at −40 C and 1.62 V, and the refresh capacitor, twice the sense capacitor since the start-up work, does not settle in a phase. In a scratch copy of the extracted ss_cold deck of commit 2a274d3 with the four refresh switches widened to 4 um, the common mode kept 0.65 of its error a cycle and was within 1 % in cycle 10 of the power-up run (design review, case SU19). The miss is listed in signoff/pending.
 
 The power-up run's junction forward bias passes 0.6 V at ss_cold (0.76 V), ss_cold_caps_high (0.77 V) and ff_caps_high (0.61 V), where the locked corners stay at or under 0.596 V. The peak comes while vdd is under about 0.9 V and the logic has not resolved, which holding the switches off through the preset does not reach (doc/boot_switch.md, "Power-up"). Every run after a burst stays at 0.42 V or under, as in normal operation.
 

@@ -40,7 +40,8 @@ Every device of a half appears once for p and once for n. The input pair drains 
 | refresh_cap | MIM | refresh (top plate) to sample | CMFB refresh |
 | out_n, out_p | transmission gate | out to sample on p1 | refresh capacitor on the output |
 | vcm_n, vcm_p | transmission gate | vcm to sample on p2 | refresh capacitor on vcm |
-| ctl_sw, ref_sw | NMOS | refresh to ctl on p1, to nbias on p2 | |
+| ctl_sw, ctl_swp | transmission gate, NMOS 1/0.15 and PMOS 2/0.15 | refresh to ctl on p1 | |
+| ref_sw | NMOS | refresh to nbias on p2 | |
 | cmfb | NMOS, L 2 | vbt to vss, gate ctl | CMFB current, 4·ibias at ctl = nbias |
 | top_sink | NMOS, L 2 | vbt to vss, gate nbias | fixed part of the top loads' current |
 | top_diode | PMOS diode, L 2 | vbt | sets the top loads |
@@ -63,7 +64,7 @@ Every device of a half appears once for p and once for n. The input pair drains 
 
 During the integration phase the first stage steers the tail current between the folds, and the folded branches drive o1p and o1n, which the NMOS drivers follow with gain. Each Cc closes the Miller loop from its output back to o1 through the nulling device, which sits on the o1 side so that its channel stays near the driver's gate voltage. Its gate is on vbnull, which the replica stack sets to the driver's gate voltage plus the replica's own Vgs, so the device sees the replica's overdrive and its resistance follows 1/gm2 over the corners. At ss, −40 C and 1.62 V the stack would need more than the supply, so null_source leaves saturation and vbnull rises to within 20 mV of vdd, the most that the device can get there.
 
-The CMFB senses the output common mode on ctl through the two sense capacitors. Each refresh capacitor is charged to vcm − nbias during p2 and placed between its output and ctl during p1, so ctl sits at nbias when the outputs are at vcm. The cmfb device on ctl adds to the fixed top_sink current in the top loads' diode, so a rising common mode raises the top loads' current, raises o1 and turns the drivers harder on. The loop runs through both stages and is negative.
+The CMFB senses the output common mode on ctl through the two sense capacitors. Each refresh capacitor is charged to vcm − nbias during p2 and placed between its output and ctl during p1, so ctl sits at nbias when the outputs are at vcm. The switch from each refresh node to ctl is a transmission gate, because after a full-scale sample the high output's refresh node sits about 0.5 V over ctl, where an NMOS alone does not conduct at ss, −40 C and 1.62 V (design review, case SU22). The cmfb device on ctl adds to the fixed top_sink current in the top loads' diode, so a rising common mode raises the top loads' current, raises o1 and turns the drivers harder on. The loop runs through both stages and is negative.
 
 The stage holds the preset from en rising until its last latch takes ready (doc/stage.md), so the preset falls once the bias has started (design review, case O11). The size report of `make` at commit cd06c83 puts the slowest bias line's start at 625 to 1032 ns and the preset's fall in cycle 4 or 5. ctl is tied to nbias and the outputs to vcm, o1 is pulled to vss and cut opens each load's source, so the output stage carries nothing and the outputs sit at vcm. The sense capacitors then hold vcm − nbias, and Ci is emptied of the charge that the last burst left on it (second review of the plan, case 1). At release the loads' sources return to vdd, which lifts vbp by about 0.2 V for part of the first cycle, and o1 rises with the outputs through Cc until the drivers take the loads' current. Each refresh keeps 0.33 of a stored error (the same report).
 
@@ -293,22 +294,22 @@ benches/loop.sp puts the op-amp in the stage's networks with its clocks static a
 
 In the stage Cs comes back from vcmx in every p2 and pulls the summing nodes' common mode towards it. A common-mode conductance of two periods over the summing node's capacitance (84 kΩ) stands for that in the bench. Without it the path from the output common mode through Ci to the input pair's tail turns the open common-mode loop over below about 100 kHz, where the stage's own return acts. At the slow cold crossings that path still gives the open common-mode loop a slow pole in the right half plane, and its phase at 1 kHz reads about +86 degrees. The margin at the crossover, near 11 MHz, moved by less than 1.3 degrees when the conductance was made ten or a hundred times stronger (ss_cold, scratch runs of the deck). The command fails where a loop has less than 20 dB at 1 kHz, which an op-amp left off would show.
 
-Our own row loop_margin holds every margin to at least 45 degrees at tt, ss_hot and ff_cold after extraction, and the crossings' file holds it there too. Figures from `signoff sim signoff/crossings_sky130.toml loop` and `signoff sim signoff/sc_integrator_sky130.toml loop` on the tree of commit 519583a, extracted (margin in degrees / crossover in MHz):
+Our own row loop_margin holds every margin to at least 45 degrees at tt, ss_hot and ff_cold after extraction, and the crossings' file holds it there too. Figures from `signoff sim signoff/crossings_sky130.toml loop` and `signoff run signoff/sc_integrator_sky130.toml` on the tree of commit 5f7c97d, extracted (margin in degrees / crossover in MHz):
 
 | corner or crossing | differential, p2 | common mode, p2 | differential, p1 | common mode, p1 |
 |---|---|---|---|---|
-| tt | 66.5 / 11.0 | 56.1 / 9.3 | 62.2 / 18.8 | 49.3 / 11.5 |
-| ss_hot | 70.4 / 8.6 | 59.5 / 7.8 | 68.2 / 15.0 | 53.2 / 9.1 |
-| ff_cold | 66.2 / 15.0 | 56.4 / 11.4 | 63.6 / 25.7 | 49.4 / 14.6 |
-| ss_cold | 88.3 / 14.0 | 72.8 / 11.6 | 97.0 / 32.4 | 77.6 / 12.5 |
-| ff_hot_low | 72.1 / 9.6 | 61.9 / 7.9 | 71.1 / 16.7 | 56.3 / 9.8 |
-| ss_caps_low | 65.3 / 10.5 | 55.1 / 8.8 | 62.5 / 18.1 | 46.2 / 10.6 |
-| ss_cold_caps_high | 91.4 / 12.8 | 75.8 / 11.1 | 101.1 / 30.5 | 80.7 / 11.9 |
-| ff_caps_high | 71.6 / 12.3 | 61.0 / 10.1 | 69.7 / 21.3 | 56.4 / 12.5 |
+| tt | 66.5 / 11.0 | 55.8 / 8.9 | 62.1 / 18.8 | 49.6 / 11.3 |
+| ss_hot | 70.4 / 8.6 | 59.3 / 7.5 | 68.1 / 14.9 | 53.2 / 9.0 |
+| ff_cold | 66.2 / 15.0 | 56.0 / 10.9 | 63.6 / 25.7 | 49.8 / 14.4 |
+| ss_cold | 88.3 / 14.0 | 73.0 / 11.1 | 97.0 / 32.4 | 77.4 / 11.9 |
+| ff_hot_low | 72.1 / 9.6 | 61.4 / 7.6 | 71.1 / 16.7 | 56.6 / 9.6 |
+| ss_caps_low | 65.3 / 10.5 | 55.0 / 8.4 | 62.4 / 18.1 | 46.4 / 10.6 |
+| ss_cold_caps_high | 91.4 / 12.8 | 75.9 / 10.7 | 101.1 / 30.5 | 80.5 / 11.4 |
+| ff_caps_high | 71.6 / 12.3 | 60.5 / 9.8 | 69.7 / 21.3 | 56.6 / 12.3 |
 
 The same deck on the op-amp with its nulling device's gate at vdd (the netlists of commit cd06c83, run with this bench's deck and command) gave at ss_cold −6.7 degrees at 108 MHz for the differential loop in p1, −23.5 degrees at 50 MHz for the common-mode loop in p1 and 26.6 degrees at 62 MHz for the differential loop in p2, and the same at ss_cold_caps_high. At ff_cold the common-mode loop in p1 had 44.9 degrees. At tt the margins were within 2 degrees of those above.
 
-The common-mode loop in p1 has the least margin, 46.2 degrees at ss_caps_low. The hand margins of the differential loop are within 1 degree of the bench's at tt and within 7 degrees at ff_cold (Sizing), where the bench reads more, and the hand crossover is 22 % over the bench's at tt.
+The common-mode loop in p1 has the least margin, 46.4 degrees at ss_caps_low. The hand margins of the differential loop are within 1 degree of the bench's at tt and within 7 degrees at ff_cold (Sizing), where the bench reads more, and the hand crossover is 22 % over the bench's at tt.
 
 Each run of the bench takes about 10 s of one core, extraction included.
 

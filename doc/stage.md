@@ -93,29 +93,29 @@ The hand Ron of a 10 um NMOS at vcmx is 15 to 19 % over ngspice (109 against 95 
 
 ## Results
 
-Figures from `signoff run signoff/sc_integrator_sky130.toml` on the extracted stage, on the tree of commit 519583a (SIGNOFF OPEN, 27.0 minutes on 8 cores), except where a row says otherwise.
+Figures from `signoff run signoff/sc_integrator_sky130.toml` on the extracted stage, on the tree of commit 5f7c97d (SIGNOFF OPEN, 7.1 minutes on 8 cores), except where a row says otherwise.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| settle: error at the fall of p2 (%) | 0.0058 | 0.0271 | 0.0030 | at most 0.1 |
-| settle: step, differential (V) | 0.9313 | 0.8379 | 1.0250 | |
-| settle: stress (x VDD) | 1.0747 | 1.0782 | 1.0742 | at most 1.1 |
-| hold: output in p1, peak to peak over the step (%) | 0.0070 | 0.0033 | 0.0067 | at most 0.1 (our own row) |
-| hold: output common mode in p1, peak to peak (mV) | 4.7 | 3.0 | 4.6 | printed |
-| active current, vdd and ibias (uA) | 190.1 | 189.4 | 189.5 | at most 150 (stretch) |
-| output common mode after the step's hold (V) | 0.918 | 0.842 | 1.000 | vcm 0.90, 0.81, 0.99 |
-| ratio: Cs/Ci by charge transfer | 0.859610 | 0.859524 | 0.859714 | 0.854407 to 0.862993 |
-| ratio: output change of the zero-input integration (uV) | 30 | −33 | 162 | |
-| ratio: stress (x VDD) | 1.0742 | 1.0781 | 1.0741 | at most 1.1 |
-| standby: vdd and ibias with en low (nA) | 9.10 | | | at most 100 |
-| standby: clock drivers' sourced current (nA) | 1960 | | | printed |
-| area (um²) | 91,595 | | | at most 50,000 (stretch) |
+| settle: error at the fall of p2 (%) | 0.0046 | 0.0184 | 0.0027 | at most 0.1 |
+| settle: step, differential (V) | 0.9314 | 0.8380 | 1.0252 | |
+| settle: stress (x VDD) | 1.0748 | 1.0783 | 1.0746 | at most 1.1 |
+| hold: output in p1, peak to peak over the step (%) | 0.0071 | 0.0036 | 0.0067 | at most 0.1 (our own row) |
+| hold: output common mode in p1, peak to peak (mV) | 4.8 | 3.2 | 4.7 | printed |
+| active current, vdd and ibias (uA) | 190.2 | 189.5 | 189.6 | at most 150 (stretch) |
+| output common mode after the step's hold (V) | 0.919 | 0.843 | 1.002 | vcm 0.90, 0.81, 0.99 |
+| ratio: Cs/Ci by charge transfer | 0.859614 | 0.859525 | 0.859716 | 0.854407 to 0.862993 |
+| ratio: output change of the zero-input integration (uV) | 22 | −38 | 155 | |
+| ratio: stress (x VDD) | 1.0744 | 1.0783 | 1.0746 | at most 1.1 |
+| standby: vdd and ibias with en low (nA) | 8.93 | | | at most 100 |
+| standby: clock drivers' sourced current (nA) | 1959 | | | printed |
+| area (um²) | 92,545 | | | at most 50,000 (stretch) |
 
 - bias_gate_removed, which ties the bias block's enable gate active, fails the standby row in every signoff run, and the other six faults are caught as well (faults 7 of 7 in the same run).
 - The clock drivers' figure is the charge that the four clock sources put into the stage's clock pins in power-down, mostly into the wiring of the long clock lanes and the NAND inputs of the logic and of the four bootstrapped switches. The specification's row counts vdd and ibias only, and the figure is printed so that the loop's clock driver can be sized for it.
 - The hand bench counts the leakage of every gate of the preset logic as a path of its own ("Hand bench").
-- The area is the bounding box of the cell, 470.7 x 194.4 um in its LEF. The op-amp sets the width, and the array and the four bootstrapped switches set the height of the band. The stretch row is missed.
-- The output common mode sits 10 to 32 mV above vcm, the op-amp's static common-mode offset with the refresh's own injection (doc/opamp.md), which the swing to 0.8 VDD loses.
+- The area is the bounding box of the cell, 475.5 x 194.4 um in its LEF. The op-amp sets the width, and the array and the four bootstrapped switches set the height of the band. The stretch row is missed.
+- The output common mode sits 12 to 33 mV above vcm, the op-amp's static common-mode offset with the refresh's own injection (doc/opamp.md), which the swing to 0.8 VDD loses.
 - The settle deck reads the hold over the last 60 ns of the p1 of periods 6 to 10, at zero input after the preset, and holds the largest differential swing to the settle row's 0.1 % of a full-scale step, because the next stage samples the output at the end of p1. On the symmetric schematic at zero input the differential figure is about 1e-11 % and shows nothing, so the row is read after extraction. In scratch copies of the extracted settle deck with the output common mode written out (the stage of commit 3a4cbff at tt, and an intermediate sizing of this op-amp at tt and at ss, −40 C), the output common mode is kicked about 0.2 V at the start of each phase and is back within about 40 ns at tt and 120 ns at ss, −40 C. The schematic of commit 3a4cbff and of this stage shows no such kick at tt. No row judges it.
 
 Halving the maximum step of the settle transient at tt (0.5 ns instead of 1 ns, the same deck run by hand on the extracted netlist of the intermediate sizing, commit 0535617) gave 0.00512 % against 0.00541 % and the same stress, 1.0853 VDD (design review DR13). It was not run again on the sizings since.
@@ -138,22 +138,20 @@ checks/startup.tcl finds the four charge devices in the extracted netlist by the
 
 Each of the first two runs is judged over 20 periods, more than twice the rows' 8 cycles. With 40 periods a run the 8-core signoff run of commit a2a2697 took 120 core-minutes, which we estimated too close to CI's hour on two cores; it was not run on two cores.
 
-Figures from the signoff run on the tree of commit 519583a, extracted (power-up / after the burst / from power-down):
+Figures from the signoff run on the tree of commit 5f7c97d, extracted (power-up / after the burst / from power-down):
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
 | boot_cycles | 4 / 1 | 4 / 1 | 4 / 1 | at most 8 |
 | cm_cycles | 7 / 6 | 7 / 6 | 7 / 6 | at most 8 |
-| stress (x VDD) | 1.0740 / 1.0754 / 1.0747 | 1.0781 / 1.0843 / 1.0782 | 1.0718 / 1.0755 / 1.0715 | at most 1.1 |
+| stress (x VDD) | 1.0741 / 1.0758 / 1.0742 | 1.0783 / 1.0848 / 1.0783 | 1.0719 / 1.0759 / 1.0718 | at most 1.1 |
 | preset falls, after the run's start or en (ns) | 1569 / 1178 / 1169 | 1570 / 1178 / 1169 | 1569 / 1177 / 1168 | |
 | junction forward bias, peak (V) | 0.565 / 0.380 / 0.380 | 0.499 / 0.384 / 0.384 | 0.596 / 0.394 / 0.394 | 0.6, see doc/boot_switch.md |
 | charge through the junction (fC) | 0.15 / −0.002 / −0.001 | 2.59 / 0.08 / 0.03 | −0.001 / −0.003 / −0.001 | |
 | Cb when en rises (V) | 7e-9 / 1.80 | 6e-9 / 1.62 | 8e-9 / 1.98 | |
-| Ci when en rises (V) | 1e-9 / 0.80 | 6e-10 / 0.68 | 2e-9 / 0.93 | |
+| Ci when en rises (V) | 1e-9 / 0.79 | 4e-10 / 0.67 | 2e-9 / 0.92 | |
 
 The Cb and Ci rows are printed by the first two runs only.
-
-Each extracted startup command took 15.2 to 17.2 minutes of one core in that run, with every bench of the run sharing 8 cores, of which the run from power-down took 2.1 to 2.3 minutes.
 
 - The power-up run starts every capacitor empty, and the bench prints them so at the instant en starts to rise (design review, case R2.2). Its cycles are counted from the start of the ramp, 2.6 periods before vdd is up.
 - The run after the burst starts with Ci holding 1.0 to 1.3 V of the burst, which the preset empties (case R2.1). Its bootstrap capacitors are full, because the charge devices keep them full in power-down.
@@ -163,9 +161,9 @@ Each extracted startup command took 15.2 to 17.2 minutes of one core in that run
 
 ## Open points
 
-- The hand row misses at 45.2 % on ln(step/error) alone (Hand bench). It stands in signoff/pending. Of the other rows the DC gain comes nearest to the 25 %, at 24.8 %.
-- Active current and area miss their stretch rows: 190.1 uA against 150 and 91,595 um² against 50,000.
-- At the slow, cold crossings startup_cm misses (12 to 16 cycles, the refresh switches, case SU19) and our own deadstart row misses (doc/crossings.md). signoff/pending names them. The settle row holds there since the nulling device's bias tracks gm2, at 0.093 % with the capacitors high, and the run after the burst of the startup bench reads 1.0995 VDD at ss, −40 C, 1.1010 in a rerun (doc/crossings.md), which is listed.
+- The hand row misses at 50.0 % on ln(step/error) alone (Hand bench). It stands in signoff/pending. Of the other rows the DC gain comes nearest to the 25 %, at 24.8 %.
+- Active current and area miss their stretch rows: 190.2 uA against 150 and 92,545 um² against 50,000.
+- At the slow, cold crossings startup_cm misses (9 to 11 cycles, the refresh switches, case SU19) and our own deadstart row misses (doc/crossings.md). signoff/pending names them. The settle row holds there, at 0.055 % with the capacitors high, and so does our own burst row, which runs twelve alternating full-scale samples with the clocks as in the loop (doc/crossings.md).
 - The power-up run's junction forward bias peaks at 0.596 V at ff_cold, while vdd is under 0.9 V and the logic has not resolved (case SU17).
 - The schematic view of the startup bench overstresses as en falls in the middle of p2 (case SU3).
 - The thd and noise benches are not built (signoff/pending).
@@ -185,7 +183,7 @@ The hand bench sets every hand figure of the size report against ngspice on the 
 The choices made in the comparison:
 
 - A group's gm is the mean of its devices, each summed over its fingers and averaged over the clock period before the step.
-- The DC gain is compared as a ratio, not in dB as the gain row reads it, because 25 % of a figure in dB would pass a gain 13 times off. The gain run drives the summing nodes, which are the op-amp's inputs, from the bench at vcmx plus and minus half of a differential drive, and a servo sets that drive so that the differential output meets its set-point. A second servo holds the output common mode at vcm through the CMFB's control node, as ctl = nbias + 10·(output common mode − vcm). The last preset latch is held at vdd, because static clocks leave the latches floating, and the solver starts from outputs at vcm, because the op-amp also has an operating point with every branch off (review after the op-amp, case R3.1). The gain is the change of the output over the change of the input between the set-points of ±0.1 V, and the run also prints it between ±0.05 V. The settle transient cannot give this figure, because the op-amp's input moves by about 4 uV there, under its resolution at reltol 1e-4.
+- The DC gain is compared as a ratio, not in dB as the gain row reads it, because 25 % of a figure in dB would pass a gain 13 times off. The gain run drives the summing nodes, which are the op-amp's inputs, from the bench at vcmx plus and minus half of a differential drive, and a servo sets that drive so that the differential output meets its set-point. A second servo holds the output common mode at vcm through the CMFB's control node, as ctl = nbias + 10·(output common mode − vcm), held between the rails, since an unbounded servo gave the solver an operating point with ctl near −10 V. The last preset latch is held at vdd, because static clocks leave the latches floating, and the solver starts from outputs at vcm, because the op-amp also has an operating point with every branch off (review after the op-amp, case R3.1). The gain is the change of the output over the change of the input between the set-points of ±0.1 V, and the run also prints it between ±0.05 V. The settle transient cannot give this figure, because the op-amp's input moves by about 4 uV there, under its resolution at reltol 1e-4.
 - The slew time runs from the rise of p2 to the first fall of ngspice's error to the size report's handover fraction (19.5 % of the step). It is held to the size report's handover instant, which counts p2d's delay, the switches' RC and the kick. The first fall is taken, because an overshoot that climbs past the fraction would fall through it again after the slewing has ended.
 - ln(step/error) is taken where the settle deck's error last falls to 1 % of the step, so ngspice's figure is ln 100. That instant lies furthest from the slewing and from the overshoot's peak and still carries 9 mV of differential output. The hand error there is size::step_error on the size report's step response, rebuilt by size::step_response from the report's figures at tt (step, kick, slew rate, 1/wc, p2, the driver's cut-off swing and the lead), so the bench and the sizer use one model.
 - The refresh contraction is the ratio of successive changes of the output common mode, read at the end of p2, so it does not depend on the level that the common mode settles to.
@@ -195,27 +193,27 @@ The choices made in the comparison:
 
 The standby hand model is size/standby.tcl. With en low every bias line, clock gate and latch sits at a rail, so each path from vdd or ibias to vss runs through devices that are off. The model lists these paths by device and solves each stack in weak inversion, with the body effect of each device's source and the drain-induced barrier lowering of each device's drain. Minimum-length devices take the kit's off-current table at the nearest of its finger widths, 0.5 to 4 um. The table holds the off current at |Vds| = VDD and VDD/2 and the slope of its logarithm between the two, 2.5 to 2.7 /V for PMOS fingers of 1 to 4 um at tt and 0.8 to 1.0 /V for NMOS. size/characterise.tcl writes it apart from the device tables, whose widths of 0.5 to 3 um the sizer's nearest-width lookup keeps, so the sizes do not move. Longer devices take the saturation tables. Without barrier lowering two equal devices in series draw half of what one alone draws (tests/standby.test), where summing both would count the current four times over. With it the lower device sees only the middle node across it, and the stack draws far less.
 
-Figures from the signoff run on the tree of commit 519583a, extracted, at tt:
+Figures from the signoff run on the tree of commit 5f7c97d, extracted, at tt:
 
 | row | hand | ngspice | error (%) |
 |---|---|---|---|
 | gm, input (uS) | 174.0 | 168.0 | 3.5 |
 | gm, ncas (uS) | 172.6 | 185.4 | 6.9 |
-| gm, pcas (uS) | 174.8 | 204.4 | 14.5 |
-| gm, driver (uS) | 844.6 | 771.9 | 9.4 |
+| gm, pcas (uS) | 174.8 | 204.5 | 14.5 |
+| gm, driver (uS) | 844.6 | 771.3 | 9.5 |
 | gm, sink (uS) | 203.7 | 205.6 | 1.0 |
 | gm, top (uS) | 98.6 | 105.3 | 6.4 |
-| gm, load (uS) | 482.4 | 471.5 | 2.3 |
-| gm, tail (uS) | 197.2 | 194.8 | 1.2 |
+| gm, load (uS) | 482.4 | 471.6 | 2.3 |
+| gm, tail (uS) | 197.2 | 194.8 | 1.3 |
 | DC gain (V/V) | 237,110 | 315,110 | 24.8 |
 | Ron at vin = 0 (ohm) | 88.2 | 93.1 | 5.2 |
 | Ron at vin = VDD (ohm) | 94.3 | 96.4 | 2.3 |
 | Vgs_boot at vin = 0 (V) | 1.737 | 1.662 | 4.5 |
 | Vgs_boot at vin = VDD (V) | 1.648 | 1.597 | 3.2 |
-| Cb charge time constant (ns) | 2.835 | 2.844 | 0.3 |
-| slew time to the handover (ns) | 61.8 | 61.5 | 0.4 |
-| ln(step/error) at 116.4 ns | 2.53 | 4.61 | 45.2 |
-| CMFB refresh contraction | 0.333 | 0.325 | 2.6 |
+| Cb charge time constant (ns) | 2.835 | 2.851 | 0.6 |
+| slew time to the handover (ns) | 61.8 | 60.7 | 1.8 |
+| ln(step/error) at 114.2 ns | 2.30 | 4.61 | 50.0 |
+| CMFB refresh contraction | 0.333 | 0.311 | 7.1 |
 | standby, boot switches' inverters (nA) | 1.699 | 1.687 | 0.7 |
 | standby, boot switches' connect devices (nA) | 1.699 | 1.686 | 0.7 |
 | standby, clock drivers (nA) | 1.823 | 1.811 | 0.7 |
@@ -227,14 +225,14 @@ Figures from the signoff run on the tree of commit 519583a, extracted, at tt:
 | standby, CMFB clock gate (nA) | 0.425 | 0.422 | 0.7 |
 | standby, op-amp enable inverters (nA) | 0.427 | 0.422 | 1.2 |
 | standby, ibias pin switch (nA) | 0.912 | 0.905 | 0.8 |
-| active current (uA) | 182.6 | 190.1 | 4.0 |
-| max_error_pct | | | 45.2 |
+| active current (uA) | 182.6 | 190.2 | 4.0 |
+| max_error_pct | | | 50.0 |
 
 The eight standby paths under 10 pA are printed and not judged. The first runs of the bench, on the working tree of commit 0851db2 with predictions from a scratch folder, gave 73.3 % from the DC gain, before the gain model read each mirror's gds at its own drain voltage (doc/opamp.md), and 20.3 % for ln(step/error), before the refresh capacitor grew.
 
-The bench took 14.0 minutes in that run, extraction included, with one ngspice run at a time and every bench of the run sharing 8 cores. Each figure was checked once against a change of method:
+The bench took 3.4 minutes in that run, extraction included, with one ngspice run at a time and every bench of the run sharing 8 cores. Each figure was checked once against a change of method:
 
-- The gain between the set-points of ±0.05 V is 315,252 against 315,107 between ±0.1 V. The same deck of the signoff run of commit a2a2697, run outside signoff at reltol 1e-4, gave 285,281 for that op-amp against 285,237 in signoff, and between ±0.36 V 283,095.
+- The gain between the set-points of ±0.05 V is 315,252 against 315,106 between ±0.1 V. The same deck of the signoff run of commit a2a2697, run outside signoff at reltol 1e-4, gave 285,281 for that op-amp against 285,237 in signoff, and between ±0.36 V 283,095.
 - Ron with a probe of 50 uA is 92.7 and 96.4 ohm against 93.1 and 96.4 ohm (the clocked deck of the signoff run of commit a2a2697, changed and run by hand).
 
 The hand row is missed by ln(step/error) alone. In the extracted settle transient at tt (the hand bench's settle deck of commit 4baf68f, run by hand with the error written out) the output crosses zero 75 ns after p2 rises and overshoots by 10.2 % at 91 ns, then falls to 0.75 % by 120 ns. The step model crosses at 82 ns and peaks at 10.7 % only at 108 ns, so at the 1 % instant it still holds 6.2 % of the step. The later peak comes from the time that the model gives the cut-off driver's gate to climb back, 26 ns against about 16 ns seen. With the refresh capacitor at a quarter of the sense capacitor the stage peaked later, and the same model met the row at 20.3 %. The row is not eased, and the model's recovery time is left to the op-amp's note.
