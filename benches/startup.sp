@@ -7,6 +7,9 @@
 * burst on. The third run is a transient of its own from the operating point
 * with vdd up and en low, where the outputs have drifted from the CMFB's
 * sample nodes; en rises inside the first p1 and the run lasts @DOWN_CYCLES@ periods.
+* The fourth run follows in the same transient: one full-scale sample, then
+* en falls inside the next p2 and rises inside the p2 a period later, and
+* the run lasts @RESTART_CYCLES@ periods from there.
 * checks/startup.tcl samples the waveforms written here.
 .param vcmx = @VCMX@
 .csparam vdd_v = {vdd}
@@ -23,6 +26,9 @@
 .param run1_to = @RUN1_TO@
 .param run2_to = @STOP@
 .param run3_to = @DOWN_STOP@
+.param run4_from = @RESTART_OFF@
+.param run4_on = @RESTART_ON@
+.param run4_to = @RESTART_STOP@
 
 * SUPPLY AND REFERENCES
 Vdd vdd 0 pwl(0 0 @RAMP@ {vdd})
@@ -80,17 +86,20 @@ echo "stress = $&stress"
 let stress = stress_v / vdd_v
 echo "stress = $&stress"
 
-* FROM POWER-DOWN
+* FROM POWER-DOWN, AND A RESTART AFTER A SAMPLE
 * vdd is up and en low at the operating point, the input at vcm and the
 * offset off.
 alter @vdd[pwl] = [ 0 $&vdd_v 1 $&vdd_v ]
-alter @venable[pwl] = [ 0 0 @DOWN_ON@ 0 @DOWN_ON_END@ 1 ]
-alter @vwindow[pwl] = [ 0 0 1 0 ]
+alter @venable[pwl] = [ 0 0 @DOWN_ON@ 0 @DOWN_ON_END@ 1 @RESTART_OFF@ 1 @RESTART_OFF_END@ 0 @RESTART_ON@ 0 @RESTART_ON_END@ 1 ]
+alter @vwindow[pwl] = [ 0 0 @RESTART_IN@ 0 @RESTART_IN_END@ 1 @RESTART_OUT@ 1 @RESTART_OUT_END@ 0 ]
 alter @ioffset[pwl] = [ 0 0 1 0 ]
-tran @STEP@ @DOWN_STOP@ 0 @MAXSTEP@
+tran @STEP@ @RESTART_STOP@ 0 @MAXSTEP@
 @WAVEFORMS@
 wrdata powerdown.txt @VECTORS@
 @STRESS_RUN3@
+let stress = stress_v / vdd_v
+echo "stress = $&stress"
+@STRESS_RUN4@
 let stress = stress_v / vdd_v
 echo "stress = $&stress"
 .endc

@@ -6,7 +6,7 @@ namespace eval ::startup {
     variable boot_p1d {s1p s1n}     ;# bootstrapped switches that close on p1d
     variable boot_p2d {s3p s3n}
     variable schedule {sample_period sample_cycles boot_p1d_first boot_p2d_first cm_p2_fall_first
-        run1_from run1_to run2_from run2_to run3_from run3_to}
+        run1_from run1_to run2_from run2_to run3_from run3_to run4_from run4_on run4_to}
 }
 
 # NETS OF THE DEVICE UNDER TEST
@@ -364,19 +364,22 @@ proc ::startup::run_figures {waves timing run} {
             preset_fall_ns [expr {$fall eq "" ? "none" : 1e9 * ($fall - $from)}]]]
 }
 
-# The run from power-down counts no cycles. Its stress must take in a whole
-# p1 after the preset, when the CMFB first joins its sample nodes to the
-# outputs, so the preset must fall a period and a half before the run ends.
-proc ::startup::down_figures {waves timing} {
-    set from [dict get $timing run3_from]
-    set to [dict get $timing run3_to]
+# The runs from power-down count no cycles. Their stress must take in a
+# whole p1 after the preset, when the CMFB first joins its sample nodes to
+# the outputs, so the preset must fall a period and a half before the run
+# ends. A run that starts with en falling gives the preset's fall from en
+# rising, run<N>_on.
+proc ::startup::down_figures {waves timing run} {
+    set from [dict get $timing run${run}_from]
+    set to [dict get $timing run${run}_to]
+    set rise [expr {[dict exists $timing run${run}_on] ? [dict get $timing run${run}_on] : $from}]
     set period [dict get $timing sample_period]
-    set fall [preset_fall $waves $from $to]
+    set fall [preset_fall $waves $rise $to]
     if {$fall eq "" || $fall > $to - 1.5 * $period} {
-        error "the preset does not fall a period and a half before run 3 ends"
+        error "the preset does not fall a period and a half before run $run ends"
     }
     return [dict merge [junction_figures $waves $from $to] \
-        [dict create preset_fall_ns [expr {1e9 * ($fall - $from)}]]]
+        [dict create preset_fall_ns [expr {1e9 * ($fall - $rise)}]]]
 }
 
 # The deck's own figure lines, in the order printed.
@@ -424,12 +427,13 @@ proc ::startup::main {arguments} {
     close $log
 
     set stresses [echoed $output stress]
-    if {[llength $stresses] != 3} {
+    if {[llength $stresses] != 4} {
         error "ngspice printed [llength $stresses] stress figures, not one a run"
     }
     set waves [read_waves [file join $env(SIGNOFF_DIR) startup.txt]]
     set down [read_waves [file join $env(SIGNOFF_DIR) powerdown.txt]]
-    set runs [list [run_figures $waves $timing 1] [run_figures $waves $timing 2] [down_figures $down $timing]]
+    set runs [list [run_figures $waves $timing 1] [run_figures $waves $timing 2] [down_figures $down $timing 3] \
+        [down_figures $down $timing 4]]
     puts [report $runs $stresses]
 }
 

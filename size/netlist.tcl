@@ -240,6 +240,10 @@ namespace eval ::netlist {
     variable startup_offset  5e-3   ;# V, op-amp input offset of the second run
     variable down_cycles     8      ;# periods of the third run, from power-down
     variable down_delay      5e-9   ;# s, from the rise of p1 to en rising in the third run
+    variable restart_sample  10     ;# period of the fourth run's full-scale sample, after the third
+    variable restart_off     100e-9 ;# s, into the next p2, en falling
+    variable restart_on      50e-9  ;# s, into the p2 a period later, en rising
+    variable restart_cycles  5      ;# periods judged after en rises
     variable boot_switches   {s1p s1n s3p s3n}
     variable burst_first     16     ;# the period of the burst's first sample
     variable burst_samples   12
@@ -1147,7 +1151,9 @@ proc ::netlist::stress_window_control {pairs from to} {
 # ends of their swing. A longer full-scale input drives them into the rails,
 # outside the swing. en falls in the middle of the p2 that follows. The
 # third run is a transient of its own from the operating point with en low,
-# and en rises inside the first p1.
+# and en rises inside the first p1. The fourth run follows in the same
+# transient: one full-scale sample, then en low for a period, from inside
+# one p2 to inside the next.
 proc ::netlist::startup_bench {spec sizes predicted} {
     variable startup_cycles
     variable burst_cycles
@@ -1155,6 +1161,10 @@ proc ::netlist::startup_bench {spec sizes predicted} {
     variable startup_offset
     variable down_cycles
     variable down_delay
+    variable restart_sample
+    variable restart_off
+    variable restart_on
+    variable restart_cycles
     variable supply_ramp
     variable boot_switches
     require $spec {cload delay a1} spec
@@ -1178,6 +1188,19 @@ proc ::netlist::startup_bench {spec sizes predicted} {
     if {$down_delay < $edge || $down_delay > $width} {
         error "the third run's en does not rise inside p1"
     }
+    if {$restart_sample < $down_cycles + 2} {
+        error "the fourth run's sample comes before the third run ends"
+    }
+    foreach delay [list $restart_off $restart_on] {
+        if {$delay < $edge || $delay > $width} {
+            error "the fourth run's en does not fall and rise inside p2"
+        }
+    }
+    set restart_in [expr {$start + ($restart_sample - 2) * $period + $period / 2 + 20e-9}]
+    set restart_out [expr {$restart_in + $period}]
+    set restart_fall [expr {$start + $restart_sample * $period + $period / 2 + $restart_off}]
+    set restart_rise [expr {$start + ($restart_sample + 1) * $period + $period / 2 + $restart_on}]
+    set restart_stop [expr {$restart_rise + $restart_cycles * $period}]
 
     set waveforms {"let supply = v(vdd)" "let en_v = v(en)" "let preset_v = v(xdut.preset)" "let ready_v = v(xdut.ready)"
         "let run_v = v(xdut.run)"}
@@ -1223,6 +1246,16 @@ proc ::netlist::startup_bench {spec sizes predicted} {
         @DOWN_ON@ [format %.6e $down_on] \
         @DOWN_ON_END@ [format %.6e [expr {$down_on + $edge}]] \
         @DOWN_STOP@ [format %.6e $down_stop] \
+        @RESTART_IN@ [format %.6e $restart_in] \
+        @RESTART_IN_END@ [format %.6e [expr {$restart_in + 1e-9}]] \
+        @RESTART_OUT@ [format %.6e $restart_out] \
+        @RESTART_OUT_END@ [format %.6e [expr {$restart_out + 1e-9}]] \
+        @RESTART_OFF@ [format %.6e $restart_fall] \
+        @RESTART_OFF_END@ [format %.6e [expr {$restart_fall + $edge}]] \
+        @RESTART_ON@ [format %.6e $restart_rise] \
+        @RESTART_ON_END@ [format %.6e [expr {$restart_rise + $edge}]] \
+        @RESTART_STOP@ [format %.6e $restart_stop] \
+        @RESTART_CYCLES@ $restart_cycles \
         @STEP@ 0.1n \
         @MAXSTEP@ 2n \
         @STOP@ [format %.6e $stop] \
@@ -1230,7 +1263,8 @@ proc ::netlist::startup_bench {spec sizes predicted} {
         @VECTORS@ [join $vectors] \
         @STRESS_RUN1@ [stress_window_control $pairs 0 [format %.6e $run1_to]] \
         @STRESS_RUN2@ [stress_window_control $pairs [format %.6e $run1_to] [format %.6e $stop]] \
-        @STRESS_RUN3@ [stress_window_control $pairs 0 [format %.6e $down_stop]]]]
+        @STRESS_RUN3@ [stress_window_control $pairs 0 [format %.6e $down_stop]] \
+        @STRESS_RUN4@ [stress_window_control $pairs [format %.6e $restart_fall] [format %.6e $restart_stop]]]]
     return [string map $map [template startup.sp]]
 }
 

@@ -449,6 +449,33 @@ test stage-9.10 {a preset that has not fallen by the guard voids the sample erro
     lindex [stage_test::burst_reading {} 0 0] 0
 } -result none
 
+# STARTUP BENCH
+test stage-10.1 {the fourth run samples full scale in period 10, drops en 100 ns into the next p2 and raises it 50 ns into the p2 after} -body {
+    set deck [::netlist::startup_bench $stage_spec [stage_test::sizes] [stage_test::predicted]]
+    lassign [::netlist::phase_timing $stage_spec] period edge width
+    regexp -line {^alter @venable\[pwl\] = \[ 0 0 \S+ 0 \S+ 1 (\S+) 1 \S+ 0 (\S+) 0 \S+ 1 \]$} $deck -> fall rise
+    regexp -line {^alter @vwindow\[pwl\] = \[ 0 0 (\S+) 0 \S+ 1 (\S+) 1 \S+ 0 \]$} $deck -> on off
+    regexp -line {^\.param run4_to = (\S+)$} $deck -> stop
+    set in_period [list]
+    foreach time [list $on $off $fall $rise] {
+        set offset [expr {$time - 5e-9}]
+        lappend in_period [expr {int(floor($offset / $period)) + 1}] \
+            [format %.1f [expr {1e9 * (fmod($offset, $period) - $period / 2)}]]
+    }
+    list $in_period [format %.2f [expr {($stop - $rise) / $period}]] [regexp {@[A-Z_0-9]+@} $deck]
+} -result {{9 20.0 10 20.0 11 100.0 12 50.0} 5.00 0}
+
+test stage-10.2 {a fourth run whose sample falls inside the third run, or whose en leaves p2, fails} -body {
+    set results {}
+    foreach {name value} {restart_sample 9 restart_on 0.2e-9} {
+        set saved [set ::netlist::$name]
+        set ::netlist::$name $value
+        lappend results [catch {::netlist::startup_bench $stage_spec [stage_test::sizes] [stage_test::predicted]} message] $message
+        set ::netlist::$name $saved
+    }
+    set results
+} -result {1 {the fourth run's sample comes before the third run ends} 1 {the fourth run's en does not fall and rise inside p2}}
+
 # KIT CROSSING
 test stage-7.1 {the crossing is slow and cold at the low supply, with capacitors high} -body {
     characterise::crossings $stage_spec

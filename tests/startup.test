@@ -47,7 +47,8 @@ proc startup_test::waves {boot_cycles cm_cycle} {
 
 proc startup_test::timing {} {
     return {sample_period 10.0 sample_cycles 20 boot_p1d_first 5.0 boot_p2d_first 9.0
-        cm_p2_fall_first 8.0 run1_from 0 run1_to 240 run2_from 260 run2_to 500 run3_from 0 run3_to 40}
+        cm_p2_fall_first 8.0 run1_from 0 run1_to 240 run2_from 260 run2_to 500 run3_from 0 run3_to 40
+        run4_from 0 run4_on 5.0 run4_to 40}
 }
 
 # SETTLING
@@ -101,7 +102,7 @@ test startup-2.6 {a run shorter than its cycles fails} -body {
 } -returnCodes error -result {run 2 ends before its cycle 20}
 
 test startup-2.8 {the run from power-down gives the junction's peak and the preset's fall, no cycles} -body {
-    set figures [::startup::down_figures [startup_test::waves {1 1 1 1} 2] [startup_test::timing]]
+    set figures [::startup::down_figures [startup_test::waves {1 1 1 1} 2] [startup_test::timing] 3]
     list [lsort [dict keys $figures]] [dict get $figures junction_forward_v] \
         [format %.4g [dict get $figures preset_fall_ns]]
 } -result {{junction_charge_fc junction_forward_v preset_fall_ns} 0.7 2.5e+10}
@@ -109,14 +110,35 @@ test startup-2.8 {the run from power-down gives the junction's peak and the pres
 test startup-2.9 {a preset that falls just under a period and a half before run 3 ends fails} -body {
     set timing [startup_test::timing]
     dict set timing run3_to 39.9
-    ::startup::down_figures [startup_test::waves {1 1 1 1} 2] $timing
+    ::startup::down_figures [startup_test::waves {1 1 1 1} 2] $timing 3
 } -returnCodes error -result {the preset does not fall a period and a half before run 3 ends}
 
 test startup-2.10 {a preset that never falls in run 3 fails} -body {
     set waves [startup_test::waves {1 1 1 1} 2]
     dict set waves preset_v [lrepeat [llength [dict get $waves time]] 1.0]
-    ::startup::down_figures $waves [startup_test::timing]
+    ::startup::down_figures $waves [startup_test::timing] 3
 } -returnCodes error -result {the preset does not fall a period and a half before run 3 ends}
+
+test startup-2.11 {the restart gives the preset's fall from en rising and the junction's peak from en falling} -body {
+    set figures [::startup::down_figures [startup_test::waves {1 1 1 1} 2] [startup_test::timing] 4]
+    list [dict get $figures junction_forward_v] [format %.4g [dict get $figures preset_fall_ns]]
+} -result {0.7 2e+10}
+
+test startup-2.12 {a restart whose preset falls exactly a period and a half before its end passes, and just later fails} -body {
+    set timing [startup_test::timing]
+    dict set timing run4_to 40.0
+    set passed [dict exists [::startup::down_figures [startup_test::waves {1 1 1 1} 2] $timing 4] preset_fall_ns]
+    dict set timing run4_to 39.9
+    list $passed [catch {::startup::down_figures [startup_test::waves {1 1 1 1} 2] $timing 4} message] $message
+} -result {1 1 {the preset does not fall a period and a half before run 4 ends}}
+
+test startup-2.13 {a preset that fell before the restart's en rose is not its fall} -body {
+    set timing [startup_test::timing]
+    dict set timing run4_on 27.0
+    dict set timing run4_to 60.0
+    catch {::startup::down_figures [startup_test::waves {1 1 1 1} 2] $timing 4} message
+    set message
+} -result {the preset does not fall a period and a half before run 4 ends}
 
 test startup-2.7 {a waveform missing from the file fails} -body {
     set waves [startup_test::waves {1 1 1 1} 2]
@@ -177,14 +199,20 @@ test startup-4.4 {a missing waveform file fails} -body {
 } -returnCodes error -match glob -result {*}
 
 test startup-4.5 {the schedule is read from the deck's .param lines} -body {
-    set deck ".param sample_period = 10\n.param sample_cycles = 40\n.param boot_p1d_first = 1\n.param boot_p2d_first = 2\n.param cm_p2_fall_first = 3\n.param run1_from = 0\n.param run1_to = 5\n.param run2_from = 6\n.param run2_to = 9\n.param run3_from = 1\n.param run3_to = 4\n"
-    list [dict get [::startup::schedule $deck] run2_from] [dict get [::startup::schedule $deck] run3_to]
-} -result {6 4}
+    set deck ".param sample_period = 10\n.param sample_cycles = 40\n.param boot_p1d_first = 1\n.param boot_p2d_first = 2\n.param cm_p2_fall_first = 3\n.param run1_from = 0\n.param run1_to = 5\n.param run2_from = 6\n.param run2_to = 9\n.param run3_from = 1\n.param run3_to = 4\n.param run4_from = 5\n.param run4_on = 6\n.param run4_to = 8\n"
+    list [dict get [::startup::schedule $deck] run2_from] [dict get [::startup::schedule $deck] run3_to] \
+        [dict get [::startup::schedule $deck] run4_on]
+} -result {6 4 6}
 
 test startup-4.8 {a schedule without the run from power-down fails} -body {
     set deck ".param sample_period = 10\n.param sample_cycles = 40\n.param boot_p1d_first = 1\n.param boot_p2d_first = 2\n.param cm_p2_fall_first = 3\n.param run1_from = 0\n.param run1_to = 5\n.param run2_from = 6\n.param run2_to = 9\n"
     ::startup::schedule $deck
 } -returnCodes error -result {garbled deck: no .param run3_from}
+
+test startup-4.9 {a schedule without the restart's en rising fails} -body {
+    set deck ".param sample_period = 10\n.param sample_cycles = 40\n.param boot_p1d_first = 1\n.param boot_p2d_first = 2\n.param cm_p2_fall_first = 3\n.param run1_from = 0\n.param run1_to = 5\n.param run2_from = 6\n.param run2_to = 9\n.param run3_from = 1\n.param run3_to = 4\n.param run4_from = 5\n.param run4_to = 8\n"
+    ::startup::schedule $deck
+} -returnCodes error -result {garbled deck: no .param run4_on}
 
 test startup-4.6 {a schedule missing a value fails} -body {
     ::startup::schedule ".param sample_period = 10\n"
