@@ -31,11 +31,13 @@ namespace eval ::opamp_tile {
     # of every track under its own. ready runs over them all, where it
     # blocks no stub because it has no column in the halves. vcm keeps p1b
     # off p2, whose rising edge otherwise lifts the weakly held p1b over vdd.
+    # off runs between the supplies for the same reason: beside en, its
+    # full-width track was lifted 0.18 V over vdd as en rose.
     variable slots {
-        {vss vss} {vdd vdd} {en en} {ibias ibias}
+        {vss vss} {off off} {vdd vdd} {en en} {ibias ibias}
         {p1 p1} {p1b p1b} {vcm vcm} {p2 p2} {p2b p2b} {preset preset} {presetb presetb}
         {nbias nbias} {vbnc vbnc} {vbpc vbpc} {vbt vbt} {vbp vbp} {vbnull vbnull} {tail tail}
-        {in@ off} {fold_@ on} {o1@ {}} {top_@ null_mid} {supply_@ {}}
+        {in@ {}} {fold_@ on} {o1@ {}} {top_@ null_mid} {supply_@ {}}
         {out@ {}} {sample_@ {}} {refresh_@ {}} {ctl ctl} {comp_@ {}}
         {ready ready}
     }

@@ -85,6 +85,7 @@ namespace eval ::netlist {
         {cut_@       pmos cut         supply_@ preset vdd    vdd}
         {null_@      nmos null        o1@    vbnull  comp_@ vss}
         {clamp_@     nmos clamp       o1@    preset  vss    vss}
+        {o1_off_@    nmos o1_off      o1@    off     vss    vss}
         {hold_n_@    nmos hold_n      out@   preset  vcm    vss}
         {hold_p_@    pmos hold_p      out@   presetb vcm    vdd}
         {out_n_@     nmos out_n       out@   p1      sample_@ vss}

@@ -93,6 +93,7 @@ namespace eval size {
         ctl_off     {w 1.0 l 0.15 nf 1}
         ctl_preset  {w 1.0 l 0.15 nf 1}
         clamp       {w 1.0 l 0.15 nf 1}
+        o1_off      {w 1.0 l 0.15 nf 1}
         hold_n      {w 1.0 l 0.15 nf 1}
         hold_p      {w 2.0 l 0.15 nf 1}
         out_n       {w 1.0 l 0.15 nf 1}

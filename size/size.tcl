@@ -294,7 +294,7 @@ proc size::sizes_text {kit spec cells levels} {
             vbnc_source vbnc_diode vbnc_off vbnc_cap ready_up ready_down ready_off ready_cap null_source null_diode
             null_level null_off vbpc_sink vbpc_diode vbpc_off top_diode top_sink
             cmfb top_off ctl_off ctl_preset tail input sink ncas top pcas
-            driver load cut null clamp hold_n hold_p out_n out_p vcm_n vcm_p ctl_switch ctl_switch_p ref_switch
+            driver load cut null clamp o1_off hold_n hold_p out_n out_p vcm_n vcm_p ctl_switch ctl_switch_p ref_switch
             comp sense refresh}
         cap_array {unit pitch edges pattern}
         plain_switch {main preset}

@@ -63,6 +63,7 @@ dict set sizes opamp driver      {w 16.0 l 0.5 nf 4}
 dict set sizes opamp load        {w 60.8 l 2.0 nf 16}
 dict set sizes opamp cut         {w 35.685 l 0.15 nf 9}
 dict set sizes opamp null        {w 9.0 l 0.15 nf 3}
+dict set sizes opamp o1_off      {w 1.0 l 0.15 nf 1}
 dict set sizes opamp clamp       {w 1.0 l 0.15 nf 1}
 dict set sizes opamp hold_n      {w 1.0 l 0.15 nf 1}
 dict set sizes opamp hold_p      {w 2.0 l 0.15 nf 1}
