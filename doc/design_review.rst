@@ -531,3 +531,8 @@ The start-up issue added the startup and hand benches and changed the op-amp's s
      - serious
      - A PMOS beside each ctl switch.
      - Row burst, at the crossings.
+   * - SU23
+     - After a full-scale sample, en low one period, rising in p2: o1 floated, the driver pulled sump under vss, 1.126 VDD across S4.
+     - serious
+     - o1 pulled to vss with en low.
+     - stress_startup, restart run.

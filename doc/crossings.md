@@ -130,19 +130,19 @@ The two halves have moved apart since commit 4e4fcae, when both plates of every 
 
 ## Stage
 
-The settle bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml settle`, on the tree of commit 5f7c97d after `make`. The bench also reads the hold through p1, which our own row holds to 0.1 % of a full-scale step (doc/stage.md, "Results"). The schematic view was not run at the crossings.
+The settle bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml settle`, on the tree of commit eb747bf after `make`. The bench also reads the hold through p1, which our own row holds to 0.1 % of a full-scale step (doc/stage.md, "Results"). The schematic view was not run at the crossings.
 
 | crossing | error at the fall of p2 (%) | slew time to the handover (ns) | hold in p1 (%) | output common mode in p1, peak to peak (mV) | output common mode (V) | stress (x VDD) |
 |---|---|---|---|---|---|---|
-| tt, for reference | 0.0046 | 60.7 | 0.0071 | 4.8 | 0.919 | 1.075 |
-| ss_cold | 0.0030 | 59.2 | 0.0479 | 33.5 | 0.844 | 1.082 |
-| ff_hot_low | 0.0003 | 60.3 | 0.0059 | 4.0 | 0.820 | 1.077 |
-| ss_caps_low | 0.0043 | 51.5 | 0.0067 | 4.0 | 0.843 | 1.078 |
-| ss_cold_caps_high | 0.0548 | 70.8 | 0.0280 | 23.9 | 0.844 | 1.082 |
-| ff_caps_high | 0.0013 | 74.9 | 0.0054 | 4.6 | 1.000 | 1.075 |
+| tt, for reference | 0.0048 | 60.7 | 0.0072 | 4.9 | 0.920 | 1.075 |
+| ss_cold | 0.0038 | 58.5 | 0.0465 | 32.0 | 0.843 | 1.083 |
+| ff_hot_low | 0.0004 | 60.4 | 0.0058 | 4.0 | 0.821 | 1.077 |
+| ss_caps_low | 0.0045 | 51.5 | 0.0067 | 4.0 | 0.844 | 1.079 |
+| ss_cold_caps_high | 0.0404 | 69.8 | 0.0271 | 22.6 | 0.845 | 1.082 |
+| ff_caps_high | 0.0017 | 74.9 | 0.0054 | 4.7 | 1.001 | 1.076 |
 | limit | 0.1 | | 0.1 | | | 1.1 |
 
-Every crossing meets the settle and hold rows. ss_cold_caps_high comes nearest the settle row, at 0.055 %, and ss_cold nearest the hold row, at 0.048 %. At both slow, cold crossings the output common mode still moves by 24 to 34 mV over the last 60 ns of p1, where the other crossings read 4 to 5 mV.
+Every crossing meets the settle and hold rows. ss_cold_caps_high comes nearest the settle row, at 0.040 %, and ss_cold nearest the hold row, at 0.047 %. At both slow, cold crossings the output common mode still moves by 23 to 32 mV over the last 60 ns of p1, where the other crossings read 4 to 5 mV.
 
 With the nulling device's gate at vdd (the same bench at commit b0d2f01) the op-amp oscillated in p1 at the slow, cold crossings, 0.49 and 1.00 % of a full-scale step peak to peak where every other crossing read under 0.008 %, and the settle row missed at 0.71 and 1.41 %. The loop bench's margins at every crossing, before and after, are in doc/opamp.md ("The loop bench").
 
@@ -150,12 +150,12 @@ The burst bench on the extracted sc_integrator, from `signoff sim signoff/crossi
 
 | crossing | sample error (%) | drift from the ideal integrator (%) | common mode from vcm, largest (% of VDD) | highest output (x VDD) | lowest output (x VDD) | stress (x VDD) |
 |---|---|---|---|---|---|---|
-| tt, for reference | 0.137 | 0.219 | 2.25 | 0.908 | 0.143 | 1.074 |
-| ss_cold | 0.148 | 0.320 | 3.22 | 0.944 | 0.104 | 1.083 |
-| ff_hot_low | 0.130 | 0.252 | 1.44 | 0.884 | 0.126 | 1.076 |
-| ss_caps_low | 0.158 | 0.327 | 3.17 | 0.916 | 0.156 | 1.078 |
-| ss_cold_caps_high | 0.266 | 0.535 | 3.08 | 0.932 | 0.089 | 1.083 |
-| ff_caps_high | 0.103 | 0.097 | 1.64 | 0.881 | 0.128 | 1.072 |
+| tt, for reference | 0.138 | 0.223 | 2.31 | 0.909 | 0.144 | 1.075 |
+| ss_cold | 0.149 | 0.322 | 3.27 | 0.946 | 0.105 | 1.082 |
+| ff_hot_low | 0.131 | 0.257 | 1.49 | 0.885 | 0.126 | 1.078 |
+| ss_caps_low | 0.159 | 0.332 | 3.24 | 0.917 | 0.157 | 1.079 |
+| ss_cold_caps_high | 0.260 | 0.518 | 3.12 | 0.934 | 0.089 | 1.082 |
+| ff_caps_high | 0.103 | 0.099 | 1.70 | 0.882 | 0.129 | 1.072 |
 | limit | 0.6 | | | | | |
 
 Every crossing meets the burst row. The sample error includes the realised ratio's own offset from a1, 0.1 % at tt (ratio row). The common mode is read at the falls of p2 and the highest and lowest outputs over the whole burst, the transients of each phase included. Each run takes about 2 minutes of one core. At tt, ss_hot and ff_cold it would add about 6 core-minutes to a CI run that takes 54 of its 60 minutes on two cores (doc/ci_time.md), so the bench runs at the crossings only (design review, case SU22).
@@ -164,31 +164,31 @@ The deadstart bench on the extracted op-amp at the crossings, from `signoff sim 
 
 | crossing | tail (uA) | each second stage (uA) | vdd and ibias current (uA) | branch_error_pct | biased after, guess (us) |
 |---|---|---|---|---|---|
-| tt, for reference | 20.72 | 49.24 | 179.8 | 7.74 | 0.78 |
-| ss_cold | 18.30 | 46.66 | 181.8 | 16.11 | 0.39 |
+| tt, for reference | 20.72 | 49.29 | 179.8 | 7.65 | 0.78 |
+| ss_cold | 18.28 | 46.68 | 181.7 | 16.19 | 0.39 |
 | ff_hot_low | 20.51 | 49.08 | 172.3 | 8.04 | 1.17 |
-| ss_caps_low | 20.48 | 48.64 | 179.1 | 8.85 | 0.78 |
-| ss_cold_caps_high | 18.38 | 46.67 | 181.6 | 15.75 | 0.39 |
-| ff_caps_high | 20.84 | 49.66 | 178.8 | 6.94 | 0.78 |
+| ss_caps_low | 20.48 | 48.60 | 179.1 | 8.93 | 0.78 |
+| ss_cold_caps_high | 18.36 | 46.65 | 181.7 | 15.83 | 0.39 |
+| ff_caps_high | 20.84 | 49.61 | 178.7 | 7.04 | 0.78 |
 | limit | | | | 10 | |
 
 Every branch conducts at the end of both starts everywhere. Both slow, cold crossings miss our own deadstart row, because the tail and the second stages carry 13 to 16 % under the size report's ideal mirror ratios at −40 C (doc/opamp.md, "The deadstart bench").
 
-The startup bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml startup`, on the tree of commit 5f7c97d after `make` (20 periods in each of the first two runs and 8 in the run from power-down; the entry allows 90 minutes, because the crossings run at once; 10.0 minutes on 8 cores). Each cell gives the power-up run, the run after the burst and, for the junction and the stress, the run from power-down.
+The startup bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml startup`, on the tree of commit eb747bf after `make` (20 periods in each of the first two runs, 8 in the run from power-down and 5 in the restart after it; the entry allows 90 minutes, because the crossings run at once). Each cell gives the power-up run, the run after the burst and, for the junction and the stress, the run from power-down and the restart.
 
 | crossing | boot_cycles | cm_cycles | junction forward bias (V) | stress (x VDD) |
 |---|---|---|---|---|
-| tt, for reference | 4 / 1 | 7 / 6 | 0.565 / 0.380 / 0.380 | 1.0741 / 1.0758 / 1.0742 |
-| ss_cold | 4 / 1 | 9 / 10 | 0.763 / 0.354 / 0.354 | 1.0820 / 1.0835 / 1.0844 |
-| ff_hot_low | 4 / 1 | 7 / 6 | 0.363 / 0.340 / 0.340 | 1.0765 / 1.0768 / 1.0765 |
-| ss_caps_low | 4 / 1 | 7 / 6 | 0.493 / 0.420 / 0.420 | 1.0784 / 1.0849 / 1.0784 |
-| ss_cold_caps_high | 4 / 1 | 10 / 11 | 0.768 / 0.333 / 0.333 | 1.0820 / 1.0868 / 1.0845 |
-| ff_caps_high | 4 / 1 | 7 / 5 | 0.611 / 0.340 / 0.340 | 1.0719 / 1.0759 / 1.0715 |
+| tt, for reference | 4 / 1 | 7 / 6 | 0.565 / 0.380 / 0.380 / 0.380 | 1.0750 / 1.0765 / 1.0750 / 1.0746 |
+| ss_cold | 4 / 1 | 9 / 9 | 0.763 / 0.354 / 0.354 / 0.354 | 1.0825 / 1.0826 / 1.0819 / 1.0821 |
+| ff_hot_low | 4 / 1 | 7 / 6 | 0.363 / 0.340 / 0.340 / 0.340 | 1.0765 / 1.0775 / 1.0766 / 1.0776 |
+| ss_caps_low | 4 / 1 | 7 / 6 | 0.493 / 0.420 / 0.420 / 0.420 | 1.0787 / 1.0855 / 1.0786 / 1.0785 |
+| ss_cold_caps_high | 4 / 1 | 10 / 11 | 0.769 / 0.332 / 0.332 / 0.332 | 1.0825 / 1.0822 / 1.0820 / 1.0824 |
+| ff_caps_high | 4 / 1 | 7 / 5 | 0.611 / 0.340 / 0.340 / 0.340 | 1.0721 / 1.0768 / 1.0716 / 1.0717 |
 | limit | 8 | 8 | 0.6, see doc/boot_switch.md | 1.1 |
 
-Every run stays at 1.087 VDD or under at every crossing, the run after the burst at 1.0835 VDD at ss_cold.
+Every run stays at 1.086 VDD or under at every crossing.
 
-Both slow, cold crossings miss startup_cm, by one to three cycles. The switch from each refresh node to nbias, a 1 um NMOS, barely conducts at −40 C and 1.62 V, and the refresh capacitor, twice the sense capacitor since the start-up work, does not settle in a phase. In a scratch copy of the extracted ss_cold deck of commit 2a274d3 with the four refresh switches widened to 4 um, the common mode kept 0.65 of its error a cycle and was within 1 % in cycle 10 of the power-up run (design review, case SU19). The miss is listed in signoff/pending.
+Both slow, cold crossings miss startup_cm, by one to three cycles (9 and 9 cycles at ss_cold, 10 and 11 at ss_cold_caps_high). The switch from each refresh node to nbias, a 1 um NMOS, barely conducts at −40 C and 1.62 V, and the refresh capacitor, twice the sense capacitor since the start-up work, does not settle in a phase. In a scratch copy of the extracted ss_cold deck of commit 2a274d3 with the four refresh switches widened to 4 um, the common mode kept 0.65 of its error a cycle and was within 1 % in cycle 10 of the power-up run (design review, case SU19). The miss is listed in signoff/pending.
 
 The power-up run's junction forward bias passes 0.6 V at ss_cold (0.76 V), ss_cold_caps_high (0.77 V) and ff_caps_high (0.61 V), where the locked corners stay at or under 0.596 V. The peak comes while vdd is under about 0.9 V and the logic has not resolved, which holding the switches off through the preset does not reach (doc/boot_switch.md, "Power-up"). Every run after a burst stays at 0.42 V or under, as in normal operation.
 

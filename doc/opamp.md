@@ -54,6 +54,7 @@ Every device of a half appears once for p and once for n. The input pair drains 
 | ready_off | NMOS | ready to vss, gate off | holds ready low in power-down |
 | vbpc_sink, vbpc_diode | NMOS, PMOS diode | vbpc | PMOS cascode gate |
 | clamp | NMOS | o1 to vss, gate preset | turns the driver off in the preset |
+| o1_off | NMOS | o1 to vss, gate off | turns the driver off in power-down |
 | hold_n, hold_p | transmission gate | out to vcm on preset | holds the outputs during the preset |
 | ctl_preset | NMOS | ctl to nbias, gate preset | presets the CMFB |
 | off_n, off_p, on_n, on_p | inverters | off = NOT en, on = NOT off | the enable gate |
@@ -68,7 +69,7 @@ The CMFB senses the output common mode on ctl through the two sense capacitors. 
 
 The stage holds the preset from en rising until its last latch takes ready (doc/stage.md), so the preset falls once the bias has started (design review, case O11). The size report of `make` at commit cd06c83 puts the slowest bias line's start at 625 to 1032 ns and the preset's fall in cycle 4 or 5. ctl is tied to nbias and the outputs to vcm, o1 is pulled to vss and cut opens each load's source, so the output stage carries nothing and the outputs sit at vcm. The sense capacitors then hold vcm − nbias, and Ci is emptied of the charge that the last burst left on it (second review of the plan, case 1). At release the loads' sources return to vdd, which lifts vbp by about 0.2 V for part of the first cycle, and o1 rises with the outputs through Cc until the drivers take the loads' current. Each refresh keeps 0.33 of a stored error (the same report).
 
-With en low, off is high and on is low. nbias, vbnc, vbnull and ctl are pulled to vss, vbp, vbpc and vbt are pulled to vdd, and bias_in opens the ibias pin. Every branch hangs off those lines, so no DC path is left. The op-amp's clock and preset inputs are gated with en in the stage, so clocks that keep running draw nothing here.
+With en low, off is high and on is low. nbias, vbnc, vbnull, ctl and both o1 nodes are pulled to vss, vbp, vbpc and vbt are pulled to vdd, and bias_in opens the ibias pin. Every branch hangs off those lines, so no DC path is left. o1 is pulled down because vbnull at vss leaves the nulling device off, and a floating o1 would keep its driver on after en falls, pulling the high output and, through Ci, the summing node under vss (design review, case SU23). With o1 at vss the outputs keep their last level until leakage moves them. The op-amp's clock and preset inputs are gated with en in the stage, so clocks that keep running draw nothing here.
 
 bias_in is a PMOS because the pin must pass ibias at every corner. An NMOS with its gate at on, as first drawn, has its source at nbias (0.83 V at ss, −40 C, 1.62 V), where its threshold with body effect is about as large as its gate drive, and at that crossing the bench's current source drove the pin to 3.25 V (design review, case O10). With the PMOS the pin sits between 0.75 and 1.03 V at every corner and crossing.
 
@@ -294,28 +295,28 @@ benches/loop.sp puts the op-amp in the stage's networks with its clocks static a
 
 In the stage Cs comes back from vcmx in every p2 and pulls the summing nodes' common mode towards it. A common-mode conductance of two periods over the summing node's capacitance (84 kΩ) stands for that in the bench. Without it the path from the output common mode through Ci to the input pair's tail turns the open common-mode loop over below about 100 kHz, where the stage's own return acts. At the slow cold crossings that path still gives the open common-mode loop a slow pole in the right half plane, and its phase at 1 kHz reads about +86 degrees. The margin at the crossover, near 11 MHz, moved by less than 1.3 degrees when the conductance was made ten or a hundred times stronger (ss_cold, scratch runs of the deck). The command fails where a loop has less than 20 dB at 1 kHz, which an op-amp left off would show.
 
-Our own row loop_margin holds every margin to at least 45 degrees at tt, ss_hot and ff_cold after extraction, and the crossings' file holds it there too. Figures from `signoff sim signoff/crossings_sky130.toml loop` and `signoff run signoff/sc_integrator_sky130.toml` on the tree of commit 5f7c97d, extracted (margin in degrees / crossover in MHz):
+Our own row loop_margin holds every margin to at least 45 degrees at tt, ss_hot and ff_cold after extraction, and the crossings' file holds it there too. Figures from `signoff sim signoff/crossings_sky130.toml loop` and `signoff run signoff/sc_integrator_sky130.toml` on the tree of commit eb747bf, extracted (margin in degrees / crossover in MHz):
 
 | corner or crossing | differential, p2 | common mode, p2 | differential, p1 | common mode, p1 |
 |---|---|---|---|---|
-| tt | 66.5 / 11.0 | 55.8 / 8.9 | 62.1 / 18.8 | 49.6 / 11.3 |
-| ss_hot | 70.4 / 8.6 | 59.3 / 7.5 | 68.1 / 14.9 | 53.2 / 9.0 |
-| ff_cold | 66.2 / 15.0 | 56.0 / 10.9 | 63.6 / 25.7 | 49.8 / 14.4 |
-| ss_cold | 88.3 / 14.0 | 73.0 / 11.1 | 97.0 / 32.4 | 77.4 / 11.9 |
-| ff_hot_low | 72.1 / 9.6 | 61.4 / 7.6 | 71.1 / 16.7 | 56.6 / 9.6 |
-| ss_caps_low | 65.3 / 10.5 | 55.0 / 8.4 | 62.4 / 18.1 | 46.4 / 10.6 |
-| ss_cold_caps_high | 91.4 / 12.8 | 75.9 / 10.7 | 101.1 / 30.5 | 80.5 / 11.4 |
-| ff_caps_high | 71.6 / 12.3 | 60.5 / 9.8 | 69.7 / 21.3 | 56.6 / 12.3 |
+| tt | 66.4 / 11.0 | 55.7 / 8.9 | 62.0 / 18.8 | 49.5 / 11.3 |
+| ss_hot | 70.3 / 8.6 | 59.2 / 7.5 | 67.9 / 14.9 | 53.1 / 9.0 |
+| ff_cold | 66.1 / 14.9 | 55.9 / 10.9 | 63.5 / 25.7 | 49.7 / 14.3 |
+| ss_cold | 88.2 / 14.0 | 72.9 / 11.1 | 96.8 / 32.4 | 77.3 / 11.8 |
+| ff_hot_low | 72.0 / 9.6 | 61.4 / 7.6 | 70.9 / 16.7 | 56.5 / 9.6 |
+| ss_caps_low | 65.2 / 10.5 | 55.0 / 8.4 | 62.3 / 18.1 | 46.3 / 10.5 |
+| ss_cold_caps_high | 91.3 / 12.8 | 75.8 / 10.6 | 100.9 / 30.5 | 80.4 / 11.3 |
+| ff_caps_high | 71.5 / 12.3 | 60.5 / 9.8 | 69.5 / 21.3 | 56.5 / 12.3 |
 
 The same deck on the op-amp with its nulling device's gate at vdd (the netlists of commit cd06c83, run with this bench's deck and command) gave at ss_cold −6.7 degrees at 108 MHz for the differential loop in p1, −23.5 degrees at 50 MHz for the common-mode loop in p1 and 26.6 degrees at 62 MHz for the differential loop in p2, and the same at ss_cold_caps_high. At ff_cold the common-mode loop in p1 had 44.9 degrees. At tt the margins were within 2 degrees of those above.
 
-The common-mode loop in p1 has the least margin, 46.4 degrees at ss_caps_low. The hand margins of the differential loop are within 1 degree of the bench's at tt and within 7 degrees at ff_cold (Sizing), where the bench reads more, and the hand crossover is 22 % over the bench's at tt.
+The common-mode loop in p1 has the least margin, 46.3 degrees at ss_caps_low. The hand margins of the differential loop are within 1 degree of the bench's at tt and within 7 degrees at ff_cold (Sizing), where the bench reads more, and the hand crossover is 22 % over the bench's at tt.
 
 Each run of the bench takes about 10 s of one core, extraction included.
 
 ## Layout
 
-Each half is one row of devices in groups from its outer edge inward: the substrate NMOS, the PMOS in the vdd n-well, and the input device in an n-well of its own on tail. A channel of metal2 tracks runs above the row, and the half's three MIM capacitors sit above the channel. The two halves are mirrored about the centre column, which holds every shared device in one row. One p+ ring on vss closes around the whole cell, and the ports are metal2 pins at the track ends. The cell was 338.8 x 50.8 um, 17,300 um² as signoff measures it, with 1,321 fF of extracted wiring (commit 6c7adab). With vbnc_cap and the ready replica in the centre column and ready's track on top of the channel it is 362.2 x 51.7 um, 18,824 um² (signoff's lvs item during the stage issue); ready is pinned on the left edge only, where the stage takes it. Resized for the stage (Sizing) it is 405.7 x 56.2 um (make at commit 10be2c7). The input devices sit at the inner edge of each half, on either side of the centre column, so a gradient across the cell adds to the offset, which the seeds of the offset row do not show.
+Each half is one row of devices in groups from its outer edge inward: the substrate NMOS, the PMOS in the vdd n-well, and the input device in an n-well of its own on tail. A channel of metal2 tracks runs above the row, and the half's three MIM capacitors sit above the channel. The two halves are mirrored about the centre column, which holds every shared device in one row. One p+ ring on vss closes around the whole cell, and the ports are metal2 pins at the track ends. The cell was 338.8 x 50.8 um, 17,300 um² as signoff measures it, with 1,321 fF of extracted wiring (commit 6c7adab). With vbnc_cap and the ready replica in the centre column and ready's track on top of the channel it is 362.2 x 51.7 um, 18,824 um² (signoff's lvs item during the stage issue); ready is pinned on the left edge only, where the stage takes it. Resized for the stage (Sizing) it is 405.7 x 56.2 um (make at commit 10be2c7). With the CMFB's transmission gates and o1_off, and off on a full-width track between vss and vdd so that o1_off reaches it in the halves, it is 457.0 x 59.0 um (make at commit eb747bf). The input devices sit at the inner edge of each half, on either side of the centre column, so a gradient across the cell adds to the offset, which the seeds of the offset row do not show.
 
 ## Open points
 

@@ -48,7 +48,7 @@ The op-amp's inp takes the n half's summing node because Ci of the p half runs f
 
 S2 opens on the fall of p1, 2 ns before S1 opens on p1d, so the sampled charge is set by the top plate and S1's injection does not depend on the signal. In p2, S3 returns the bottom plate to vcm and S4 joins the top plate to the summing node, and the op-amp moves the charge onto Ci. A full-scale differential input (each input 0.3 VDD from vcm) moves each output by a1·0.3·VDD, 0.46 V at 1.8 V.
 
-S2, S4, the latches and the op-amp's CMFB switches of p2 run on p1g, p1b, p2g and p2b, which the logic gates with en ahead of their inverters. The CMFB switches of p1, which join each output to its refresh capacitor and the refresh node to ctl, run on p1cm and p1cmb, gated by the last latch, so they stay open until the preset falls. In power-down the outputs float down to vss while each CMFB sample node keeps the vcm of its last p2, and a p1 that joined them as en rose would take the refresh nodes and ctl about 0.5 V under vss. With en low those lines are static and the bootstrapped switches hold themselves off, so a clock that keeps running moves only the NAND inputs of the logic and of the four bootstrapped switches. The keepers hold both Cs bottom plates at vcm through power-down and the preset, because S3 is off then, so the first sample after the preset sees a plate at vcm (review of the turn-off order, case T8).
+S2, S4, the latches and the op-amp's CMFB switches of p2 run on p1g, p1b, p2g and p2b, which the logic gates with en ahead of their inverters. The CMFB switches of p1, which join each output to its refresh capacitor and the refresh node to ctl, run on p1cm and p1cmb, gated by the last latch, so they stay open until the preset falls. In power-down the op-amp holds its drivers off, and the outputs rest where leakage leaves them while each CMFB sample node keeps the vcm of its last p2. A p1 that joined them as en rose would move the refresh nodes and ctl by the difference, and an output near vss took them about 0.5 V under vss. With en low those lines are static and the bootstrapped switches hold themselves off, so a clock that keeps running moves only the NAND inputs of the logic and of the four bootstrapped switches. The keepers hold both Cs bottom plates at vcm through power-down and the preset, because S3 is off then, so the first sample after the preset sees a plate at vcm (review of the turn-off order, case T8).
 
 The preset is high from en rising until the third latch takes ready, at the second rise of p1 after ready. ready is a replica inside the op-amp's bias block: a PMOS on vbp sized for twice ibias against an NMOS on nbias sized for ibias, so it rises once vbp has come most of the way down from vdd, however slowly the supply or the bias comes up. While the preset is high, S2 and S4 both conduct so the summing nodes sit at vcmx, the op-amp holds both outputs at vcm with its output stage cut off and ties ctl to nbias, so Ci is emptied of the last burst's charge and the CMFB's sense capacitors follow the bias as it starts. Its fall stores vcm − nbias on the sense capacitors. After a long power-down, with en rising 5 ns after a rise of p1, the preset falls 1169 ns after en at tt on the extracted stage, three periods (the startup bench's run from power-down, "Start-up" below, which gives the fall for every run and corner). The first integration after the preset carries the sample taken in the p1 that the preset's fall starts.
 
@@ -93,29 +93,29 @@ The hand Ron of a 10 um NMOS at vcmx is 15 to 19 % over ngspice (109 against 95 
 
 ## Results
 
-Figures from `signoff run signoff/sc_integrator_sky130.toml` on the extracted stage, on the tree of commit 5f7c97d (SIGNOFF OPEN, 7.1 minutes on 8 cores), except where a row says otherwise.
+Figures from `signoff run signoff/sc_integrator_sky130.toml` on the extracted stage, on the tree of commit eb747bf (17.0 minutes on 8 cores, shared with runs at the crossings), except where a row says otherwise.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| settle: error at the fall of p2 (%) | 0.0046 | 0.0184 | 0.0027 | at most 0.1 |
+| settle: error at the fall of p2 (%) | 0.0048 | 0.0186 | 0.0026 | at most 0.1 |
 | settle: step, differential (V) | 0.9314 | 0.8380 | 1.0252 | |
-| settle: stress (x VDD) | 1.0748 | 1.0783 | 1.0746 | at most 1.1 |
-| hold: output in p1, peak to peak over the step (%) | 0.0071 | 0.0036 | 0.0067 | at most 0.1 (our own row) |
-| hold: output common mode in p1, peak to peak (mV) | 4.8 | 3.2 | 4.7 | printed |
+| settle: stress (x VDD) | 1.0748 | 1.0786 | 1.0757 | at most 1.1 |
+| hold: output in p1, peak to peak over the step (%) | 0.0072 | 0.0036 | 0.0068 | at most 0.1 (our own row) |
+| hold: output common mode in p1, peak to peak (mV) | 4.9 | 3.2 | 4.8 | printed |
 | active current, vdd and ibias (uA) | 190.2 | 189.5 | 189.6 | at most 150 (stretch) |
-| output common mode after the step's hold (V) | 0.919 | 0.843 | 1.002 | vcm 0.90, 0.81, 0.99 |
-| ratio: Cs/Ci by charge transfer | 0.859614 | 0.859525 | 0.859716 | 0.854407 to 0.862993 |
-| ratio: output change of the zero-input integration (uV) | 22 | −38 | 155 | |
-| ratio: stress (x VDD) | 1.0744 | 1.0783 | 1.0746 | at most 1.1 |
-| standby: vdd and ibias with en low (nA) | 8.93 | | | at most 100 |
+| output common mode after the step's hold (V) | 0.920 | 0.844 | 1.003 | vcm 0.90, 0.81, 0.99 |
+| ratio: Cs/Ci by charge transfer | 0.859618 | 0.859530 | 0.859722 | 0.854407 to 0.862993 |
+| ratio: output change of the zero-input integration (uV) | 18 | −41 | 153 | |
+| ratio: stress (x VDD) | 1.0749 | 1.0786 | 1.0757 | at most 1.1 |
+| standby: vdd and ibias with en low (nA) | 8.47 | | | at most 100 |
 | standby: clock drivers' sourced current (nA) | 1959 | | | printed |
-| area (um²) | 92,545 | | | at most 50,000 (stretch) |
+| area (um²) | 93,927 | | | at most 50,000 (stretch) |
 
 - bias_gate_removed, which ties the bias block's enable gate active, fails the standby row in every signoff run, and the other six faults are caught as well (faults 7 of 7 in the same run).
 - The clock drivers' figure is the charge that the four clock sources put into the stage's clock pins in power-down, mostly into the wiring of the long clock lanes and the NAND inputs of the logic and of the four bootstrapped switches. The specification's row counts vdd and ibias only, and the figure is printed so that the loop's clock driver can be sized for it.
 - The hand bench counts the leakage of every gate of the preset logic as a path of its own ("Hand bench").
-- The area is the bounding box of the cell, 475.5 x 194.4 um in its LEF. The op-amp sets the width, and the array and the four bootstrapped switches set the height of the band. The stretch row is missed.
-- The output common mode sits 12 to 33 mV above vcm, the op-amp's static common-mode offset with the refresh's own injection (doc/opamp.md), which the swing to 0.8 VDD loses.
+- The area is the bounding box of the cell, 480.4 x 195.3 um in its LEF. The op-amp sets the width, and the array and the four bootstrapped switches set the height of the band. The stretch row is missed.
+- The output common mode sits 13 to 34 mV above vcm, the op-amp's static common-mode offset with the refresh's own injection (doc/opamp.md), which the swing to 0.8 VDD loses.
 - The settle deck reads the hold over the last 60 ns of the p1 of periods 6 to 10, at zero input after the preset, and holds the largest differential swing to the settle row's 0.1 % of a full-scale step, because the next stage samples the output at the end of p1. On the symmetric schematic at zero input the differential figure is about 1e-11 % and shows nothing, so the row is read after extraction. In scratch copies of the extracted settle deck with the output common mode written out (the stage of commit 3a4cbff at tt, and an intermediate sizing of this op-amp at tt and at ss, −40 C), the output common mode is kicked about 0.2 V at the start of each phase and is back within about 40 ns at tt and 120 ns at ss, −40 C. The schematic of commit 3a4cbff and of this stage shows no such kick at tt. No row judges it.
 
 Halving the maximum step of the settle transient at tt (0.5 ns instead of 1 ns, the same deck run by hand on the extracted netlist of the intermediate sizing, commit 0535617) gave 0.00512 % against 0.00541 % and the same stress, 1.0853 VDD (design review DR13). It was not run again on the sizings since.
@@ -124,32 +124,33 @@ The hand figures are held to ngspice by the hand bench ("Hand bench" below).
 
 ## Start-up
 
-The startup bench (benches/startup.sp, with checks/startup.tcl as signoff's command) runs the stage through three starts: two in one transient of 51 clock periods, and a third in a transient of its own from the power-down operating point.
+The startup bench (benches/startup.sp, with checks/startup.tcl as signoff's command) runs the stage through four starts: two in one transient of 51 clock periods, and two more in a transient of its own from the power-down operating point.
 
 | run | from | then |
 |---|---|---|
 | power-up | every node at 0 V; vdd ramps from 0 to VDD in 1 us with en tied to it and the clocks running | 20 periods, counted from the start of the ramp |
 | after a burst | one full-scale sample and one of the remainder (1/a1 − 1 of full scale), which leave the outputs 0.6 VDD apart, at the ends of their swing; en falls in the middle of the next p2 and rises again 4.2 periods later, 4 ns before a rise of p1 | 20 periods, counted from en rising |
-| from power-down | the operating point with vdd up and en low, where the outputs have drifted to vss and each CMFB sample node holds vcm; en rises 5 ns after the first rise of p1 | 8 periods; stress, junction and the preset's fall only |
+| from power-down | the operating point with vdd up and en low, where leakage has set the outputs (1.27, 0.30 and 1.45 V at tt, ss_hot and ff_cold) and each CMFB sample node holds vcm; en rises 5 ns after the first rise of p1 | 8 periods; stress, junction and the preset's fall only |
+| restart | in the same transient, one full-scale sample in period 10, which leaves the outputs about 0.76 and 0.24 VDD; en falls 100 ns into the next p2 and rises 50 ns into the p2 a period later, with p2d high | 5 periods from en rising, judged from en falling; stress, junction and the preset's fall only |
 
-A current of gm·Vos/2 between the op-amp's two folding nodes stands for 5 mV of input offset from the burst on, with the largest gm of the input pair over the corners, so the offset is at least 5 mV at every corner. The run from power-down has no offset and its input at vcm. The ibias source gives its current only with 0.2 V of headroom, as a PMOS mirror would.
+A current of gm·Vos/2 between the op-amp's two folding nodes stands for 5 mV of input offset from the burst on, with the largest gm of the input pair over the corners, so the offset is at least 5 mV at every corner. The runs from power-down have no offset. The ibias source gives its current only with 0.2 V of headroom, as a PMOS mirror would.
 
-checks/startup.tcl finds the four charge devices in the extracted netlist by their nets, adds their source-junction currents to the deck, runs it and samples the waveforms that it writes. Each bootstrap capacitor is read 2 ns before its switch closes (p1d for S1, p2d for S3), and the output common mode 2 ns before each fall of p2. boot_cycles is the cycle from which every capacitor stays within 1 % of its value in the run's last cycle, and cm_cycles the same for the common mode. The first two runs print both, their stress, the peak forward bias of the charge devices' source junctions and the charge through them, the voltages of Cb, the hold capacitor and Ci when en rises, and the instant the preset falls. The run from power-down prints its stress, the junction figures and the preset's fall, and the command fails unless the preset falls a period and a half before that run ends, so that its stress covers the first p1 in which the CMFB joins its sample nodes to the outputs.
+checks/startup.tcl finds the four charge devices in the extracted netlist by their nets, adds their source-junction currents to the deck, runs it and samples the waveforms that it writes. Each bootstrap capacitor is read 2 ns before its switch closes (p1d for S1, p2d for S3), and the output common mode 2 ns before each fall of p2. boot_cycles is the cycle from which every capacitor stays within 1 % of its value in the run's last cycle, and cm_cycles the same for the common mode. The first two runs print both, their stress, the peak forward bias of the charge devices' source junctions and the charge through them, the voltages of Cb, the hold capacitor and Ci when en rises, and the instant the preset falls. The run from power-down and the restart print their stress, the junction figures and the preset's fall after en rises, and the command fails unless the preset falls a period and a half before either run ends, so that its stress covers the first p1 in which the CMFB joins its sample nodes to the outputs.
 
 Each of the first two runs is judged over 20 periods, more than twice the rows' 8 cycles. With 40 periods a run the 8-core signoff run of commit a2a2697 took 120 core-minutes, which we estimated too close to CI's hour on two cores; it was not run on two cores.
 
-Figures from the signoff run on the tree of commit 5f7c97d, extracted (power-up / after the burst / from power-down):
+Figures from the signoff run on the tree of commit eb747bf, extracted (power-up / after the burst / from power-down / restart):
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
 | boot_cycles | 4 / 1 | 4 / 1 | 4 / 1 | at most 8 |
 | cm_cycles | 7 / 6 | 7 / 6 | 7 / 6 | at most 8 |
-| stress (x VDD) | 1.0741 / 1.0758 / 1.0742 | 1.0783 / 1.0848 / 1.0783 | 1.0719 / 1.0759 / 1.0718 | at most 1.1 |
-| preset falls, after the run's start or en (ns) | 1569 / 1178 / 1169 | 1570 / 1178 / 1169 | 1569 / 1177 / 1168 | |
-| junction forward bias, peak (V) | 0.565 / 0.380 / 0.380 | 0.499 / 0.384 / 0.384 | 0.596 / 0.394 / 0.394 | 0.6, see doc/boot_switch.md |
-| charge through the junction (fC) | 0.15 / −0.002 / −0.001 | 2.59 / 0.08 / 0.03 | −0.001 / −0.003 / −0.001 | |
+| stress (x VDD) | 1.0750 / 1.0765 / 1.0750 / 1.0746 | 1.0784 / 1.0855 / 1.0786 / 1.0786 | 1.0721 / 1.0767 / 1.0717 / 1.0721 | at most 1.1 |
+| preset falls, after the run's start or en rising (ns) | 1569 / 1178 / 1169 / 1319 | 1570 / 1178 / 1169 / 1320 | 1569 / 1177 / 1168 / 1319 | |
+| junction forward bias, peak (V) | 0.565 / 0.380 / 0.380 / 0.380 | 0.499 / 0.384 / 0.384 / 0.384 | 0.595 / 0.394 / 0.394 / 0.394 | 0.6, see doc/boot_switch.md |
+| charge through the junction (fC) | 0.15 / −0.002 / −0.001 / −0.0001 | 2.59 / 0.08 / 0.03 / 0.01 | −0.001 / −0.003 / −0.001 / −0.0002 | |
 | Cb when en rises (V) | 7e-9 / 1.80 | 6e-9 / 1.62 | 8e-9 / 1.98 | |
-| Ci when en rises (V) | 1e-9 / 0.79 | 4e-10 / 0.67 | 2e-9 / 0.92 | |
+| Ci when en rises (V) | 1e-9 / 1.15 | 4e-10 / 1.02 | 2e-9 / 1.31 | |
 
 The Cb and Ci rows are printed by the first two runs only.
 
@@ -161,8 +162,8 @@ The Cb and Ci rows are printed by the first two runs only.
 
 ## Open points
 
-- The hand row misses at 50.0 % on ln(step/error) alone (Hand bench). It stands in signoff/pending. Of the other rows the DC gain comes nearest to the 25 %, at 24.8 %.
-- Active current and area miss their stretch rows: 190.2 uA against 150 and 92,545 um² against 50,000.
+- The hand row misses at 49.9 % on ln(step/error) alone (Hand bench). It stands in signoff/pending. Of the other rows the DC gain comes nearest to the 25 %, at 24.8 %.
+- Active current and area miss their stretch rows: 190.2 uA against 150 and 93,927 um² against 50,000.
 - At the slow, cold crossings startup_cm misses (9 to 11 cycles, the refresh switches, case SU19) and our own deadstart row misses (doc/crossings.md). signoff/pending names them. The settle row holds there, at 0.055 % with the capacitors high, and so does our own burst row, which runs twelve alternating full-scale samples with the clocks as in the loop (doc/crossings.md).
 - The power-up run's junction forward bias peaks at 0.596 V at ff_cold, while vdd is under 0.9 V and the logic has not resolved (case SU17).
 - The schematic view of the startup bench overstresses as en falls in the middle of p2 (case SU3).
@@ -193,27 +194,27 @@ The choices made in the comparison:
 
 The standby hand model is size/standby.tcl. With en low every bias line, clock gate and latch sits at a rail, so each path from vdd or ibias to vss runs through devices that are off. The model lists these paths by device and solves each stack in weak inversion, with the body effect of each device's source and the drain-induced barrier lowering of each device's drain. Minimum-length devices take the kit's off-current table at the nearest of its finger widths, 0.5 to 4 um. The table holds the off current at |Vds| = VDD and VDD/2 and the slope of its logarithm between the two, 2.5 to 2.7 /V for PMOS fingers of 1 to 4 um at tt and 0.8 to 1.0 /V for NMOS. size/characterise.tcl writes it apart from the device tables, whose widths of 0.5 to 3 um the sizer's nearest-width lookup keeps, so the sizes do not move. Longer devices take the saturation tables. Without barrier lowering two equal devices in series draw half of what one alone draws (tests/standby.test), where summing both would count the current four times over. With it the lower device sees only the middle node across it, and the stack draws far less.
 
-Figures from the signoff run on the tree of commit 5f7c97d, extracted, at tt:
+Figures from the signoff run on the tree of commit eb747bf, extracted, at tt:
 
 | row | hand | ngspice | error (%) |
 |---|---|---|---|
 | gm, input (uS) | 174.0 | 168.0 | 3.5 |
-| gm, ncas (uS) | 172.6 | 185.4 | 6.9 |
+| gm, ncas (uS) | 172.6 | 185.3 | 6.9 |
 | gm, pcas (uS) | 174.8 | 204.5 | 14.5 |
-| gm, driver (uS) | 844.6 | 771.3 | 9.5 |
-| gm, sink (uS) | 203.7 | 205.6 | 1.0 |
+| gm, driver (uS) | 844.6 | 771.1 | 9.5 |
+| gm, sink (uS) | 203.7 | 205.6 | 0.9 |
 | gm, top (uS) | 98.6 | 105.3 | 6.4 |
 | gm, load (uS) | 482.4 | 471.6 | 2.3 |
 | gm, tail (uS) | 197.2 | 194.8 | 1.3 |
-| DC gain (V/V) | 237,110 | 315,110 | 24.8 |
+| DC gain (V/V) | 237,110 | 315,100 | 24.8 |
 | Ron at vin = 0 (ohm) | 88.2 | 93.1 | 5.2 |
 | Ron at vin = VDD (ohm) | 94.3 | 96.4 | 2.3 |
 | Vgs_boot at vin = 0 (V) | 1.737 | 1.662 | 4.5 |
 | Vgs_boot at vin = VDD (V) | 1.648 | 1.597 | 3.2 |
 | Cb charge time constant (ns) | 2.835 | 2.851 | 0.6 |
-| slew time to the handover (ns) | 61.8 | 60.7 | 1.8 |
-| ln(step/error) at 114.2 ns | 2.30 | 4.61 | 50.0 |
-| CMFB refresh contraction | 0.333 | 0.311 | 7.1 |
+| slew time to the handover (ns) | 61.8 | 60.7 | 1.7 |
+| ln(step/error) at 114.2 ns | 2.31 | 4.61 | 49.9 |
+| CMFB refresh contraction | 0.333 | 0.314 | 6.2 |
 | standby, boot switches' inverters (nA) | 1.699 | 1.687 | 0.7 |
 | standby, boot switches' connect devices (nA) | 1.699 | 1.686 | 0.7 |
 | standby, clock drivers (nA) | 1.823 | 1.811 | 0.7 |
@@ -226,13 +227,13 @@ Figures from the signoff run on the tree of commit 5f7c97d, extracted, at tt:
 | standby, op-amp enable inverters (nA) | 0.427 | 0.422 | 1.2 |
 | standby, ibias pin switch (nA) | 0.912 | 0.905 | 0.8 |
 | active current (uA) | 182.6 | 190.2 | 4.0 |
-| max_error_pct | | | 50.0 |
+| max_error_pct | | | 49.9 |
 
 The eight standby paths under 10 pA are printed and not judged. The first runs of the bench, on the working tree of commit 0851db2 with predictions from a scratch folder, gave 73.3 % from the DC gain, before the gain model read each mirror's gds at its own drain voltage (doc/opamp.md), and 20.3 % for ln(step/error), before the refresh capacitor grew.
 
-The bench took 3.4 minutes in that run, extraction included, with one ngspice run at a time and every bench of the run sharing 8 cores. Each figure was checked once against a change of method:
+The bench took 8.8 minutes in that run, extraction included, with one ngspice run at a time and every bench of the run sharing 8 cores. Each figure was checked once against a change of method:
 
-- The gain between the set-points of ±0.05 V is 315,252 against 315,106 between ±0.1 V. The same deck of the signoff run of commit a2a2697, run outside signoff at reltol 1e-4, gave 285,281 for that op-amp against 285,237 in signoff, and between ±0.36 V 283,095.
+- The gain between the set-points of ±0.05 V is 315,244 against 315,101 between ±0.1 V. The same deck of the signoff run of commit a2a2697, run outside signoff at reltol 1e-4, gave 285,281 for that op-amp against 285,237 in signoff, and between ±0.36 V 283,095.
 - Ron with a probe of 50 uA is 92.7 and 96.4 ohm against 93.1 and 96.4 ohm (the clocked deck of the signoff run of commit a2a2697, changed and run by hand).
 
 The hand row is missed by ln(step/error) alone. In the extracted settle transient at tt (the hand bench's settle deck of commit 4baf68f, run by hand with the error written out) the output crosses zero 75 ns after p2 rises and overshoots by 10.2 % at 91 ns, then falls to 0.75 % by 120 ns. The step model crosses at 82 ns and peaks at 10.7 % only at 108 ns, so at the 1 % instant it still holds 6.2 % of the step. The later peak comes from the time that the model gives the cut-off driver's gate to climb back, 26 ns against about 16 ns seen. With the refresh capacitor at a quarter of the sense capacitor the stage peaked later, and the same model met the row at 20.3 %. The row is not eased, and the model's recovery time is left to the op-amp's note.
