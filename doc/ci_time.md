@@ -4,7 +4,19 @@ CI must end within 60 minutes on a machine of two cores. We measure the whole `.
 
 ## Measurement
 
-One run of `bash .ci/run` in a clean clone of commit 58753f6, after the CMFB's clock gate, the startup bench's run from power-down, the hold row, the nulling device's tracking bias and the loop bench, timed by farm-bench, placed beside the shared folder so that signoff compared the lock, pinned to cores 0 and 1 by CPU affinity, with an empty HOME. It ended with exit status 0 and SIGNOFF OPEN, and the unit tests closed with 543 passed and 4 failed, the four listed misses. `signoff run signoff/sc_integrator_sky130.toml` took 3138 s, spec 2810 s and the faults 326 s.
+One run of `bash .ci/run` in a clean clone of commit 4f12e10, after the CMFB's transmission gates to ctl and the op-amp's o1 pull-down in power-down, with the startup bench's restart run. It was timed as a whole process and placed beside the shared folder so that signoff compared the lock. It was pinned to cores 0 and 1 by CPU affinity and ran with an empty HOME, on a machine of 8 cores (Intel Xeon at 2.60 GHz, 24 GiB). It ended with exit status 0. Its output was not kept, so the verdict comes from signoff's report of the same run: OPEN, with the faults 7 of 7 caught. The unit tests closed with 559 passed and 4 failed, the four listed misses. By the report's own times, the spec item took 1494 s and the faults 138 s.
+
+| figure | value |
+|---|---|
+| wall time (s) | 1672.1 |
+| CPU time, user and system (s) | 3269.9 |
+| peak memory of one process (MiB) | 719.5 |
+
+The wall time is 27.9 minutes against 60, and the CPU time is 54.5 core-minutes against the CI budget of 90 (design review DR9). This is half the time of the measurement of commit 58753f6 below, although the benches have grown since. That measurement was made on the machine of an earlier session, so the two runs compare machines as much as commits. Only one run was made, so no spread is given. The SG13G2 kit is not built yet.
+
+## Measurement of commit 58753f6
+
+One run of `bash .ci/run` in a clean clone of commit 58753f6, after the CMFB's clock gate, the startup bench's run from power-down, the hold row, the nulling device's tracking bias and the loop bench, timed as a whole process, placed beside the shared folder so that signoff compared the lock, pinned to cores 0 and 1 by CPU affinity, with an empty HOME. It ended with exit status 0 and SIGNOFF OPEN, and the unit tests closed with 543 passed and 4 failed, the four listed misses. `signoff run signoff/sc_integrator_sky130.toml` took 3138 s, spec 2810 s and the faults 326 s.
 
 | figure | value |
 |---|---|

@@ -93,7 +93,7 @@ The hand Ron of a 10 um NMOS at vcmx is 15 to 19 % over ngspice (109 against 95 
 
 ## Results
 
-Figures from `signoff run signoff/sc_integrator_sky130.toml` on the extracted stage, on the tree of commit eb747bf (17.0 minutes on 8 cores, shared with runs at the crossings), except where a row says otherwise.
+Figures from `signoff run signoff/sc_integrator_sky130.toml` on the extracted stage, on the tree of commit eb747bf (17.0 minutes on 8 cores, shared with runs at the crossings), except where a row says otherwise. The clean-clone CI run of commit 4f12e10 on two cores (doc/ci_time.md) printed the same figures in its spec table and the same hand bench rows.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
