@@ -73,6 +73,8 @@ let error_v = 0
 let drift_v = 0
 let common_v = 0
 @SAMPLES_READ@
+* A preset that has not fallen leaves preset_fall, and so the sample error,
+* undefined.
 let sample_error_pct = 100 * error_v / step_v + 0 * preset_fall
 let drift_pct = 100 * drift_v / step_v
 let cm_pct = 100 * common_v / vdd_v

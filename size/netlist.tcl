@@ -1154,7 +1154,8 @@ proc ::netlist::stress_window_control {pairs from to} {
 # third run is a transient of its own from the operating point with en low,
 # and en rises inside the first p1. The fourth run follows in the same
 # transient: one full-scale sample, then en low for a period, from inside
-# one p2 to inside the next.
+# one p2 to inside the next. The stress windows of each transient meet, so
+# every instant of it is judged, the fourth run's sample included.
 proc ::netlist::startup_bench {spec sizes predicted} {
     variable startup_cycles
     variable burst_cycles
@@ -1265,7 +1266,7 @@ proc ::netlist::startup_bench {spec sizes predicted} {
         @STRESS_RUN1@ [stress_window_control $pairs 0 [format %.6e $run1_to]] \
         @STRESS_RUN2@ [stress_window_control $pairs [format %.6e $run1_to] [format %.6e $stop]] \
         @STRESS_RUN3@ [stress_window_control $pairs 0 [format %.6e $down_stop]] \
-        @STRESS_RUN4@ [stress_window_control $pairs [format %.6e $restart_fall] [format %.6e $restart_stop]]]]
+        @STRESS_RUN4@ [stress_window_control $pairs [format %.6e $down_stop] [format %.6e $restart_stop]]]]
     return [string map $map [template startup.sp]]
 }
 

@@ -465,6 +465,21 @@ test stage-10.1 {the fourth run samples full scale in period 10, drops en 100 ns
     list $in_period [format %.2f [expr {($stop - $rise) / $period}]] [regexp {@[A-Z_0-9]+@} $deck]
 } -result {{9 20.0 10 20.0 11 100.0 12 50.0} 5.00 0}
 
+test stage-10.3 {the stress windows of each transient meet, so the fourth run's sample is judged} -body {
+    set deck [::netlist::startup_bench $stage_spec [stage_test::sizes] [stage_test::predicted]]
+    set windows {}
+    foreach {-> from to} [regexp -all -inline -line {^meas tran probe max probe_v from=(\S+) to=(\S+)$} $deck] {
+        if {[lindex $windows end] ne [list $from $to]} {
+            lappend windows [list $from $to]
+        }
+    }
+    regexp -line {^alter @vwindow\[pwl\] = \[ 0 0 (\S+) } $deck -> sample
+    lassign $windows run1 run2 run3 run4
+    list [llength $windows] [expr {[lindex $run1 0] == 0 && [lindex $run1 1] == [lindex $run2 0]}] \
+        [expr {[lindex $run3 0] == 0 && [lindex $run3 1] == [lindex $run4 0]}] \
+        [expr {[lindex $run4 0] < $sample}]
+} -result {4 1 1 1}
+
 test stage-10.2 {a fourth run whose sample falls inside the third run, or whose en leaves p2, fails} -body {
     set results {}
     foreach {name value} {restart_sample 9 restart_on 0.2e-9} {

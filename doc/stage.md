@@ -131,7 +131,7 @@ The startup bench (benches/startup.sp, with checks/startup.tcl as signoff's comm
 | power-up | every node at 0 V; vdd ramps from 0 to VDD in 1 us with en tied to it and the clocks running | 20 periods, counted from the start of the ramp |
 | after a burst | one full-scale sample and one of the remainder (1/a1 − 1 of full scale), which leave the outputs 0.6 VDD apart, at the ends of their swing; en falls in the middle of the next p2 and rises again 4.2 periods later, 4 ns before a rise of p1 | 20 periods, counted from en rising |
 | from power-down | the operating point with vdd up and en low, where leakage has set the outputs (1.27, 0.30 and 1.45 V at tt, ss_hot and ff_cold) and each CMFB sample node holds vcm; en rises 5 ns after the first rise of p1 | 8 periods; stress, junction and the preset's fall only |
-| restart | in the same transient, one full-scale sample in period 10, which leaves the outputs about 0.76 and 0.24 VDD; en falls 100 ns into the next p2 and rises 50 ns into the p2 a period later, with p2d high | 5 periods from en rising, judged from en falling; stress, junction and the preset's fall only |
+| restart | in the same transient, one full-scale sample in period 10, which leaves the outputs about 0.76 and 0.24 VDD; en falls 100 ns into the next p2 and rises 50 ns into the p2 a period later, with p2d high | 5 periods from en rising; the stress from the end of the run from power-down, the sample included, the junction from en falling, and the preset's fall |
 
 A current of gm·Vos/2 between the op-amp's two folding nodes stands for 5 mV of input offset from the burst on, with the largest gm of the input pair over the corners, so the offset is at least 5 mV at every corner. The runs from power-down have no offset. The ibias source gives its current only with 0.2 V of headroom, as a PMOS mirror would.
 
