@@ -186,7 +186,7 @@ The startup bench on the extracted sc_integrator, from `signoff sim signoff/cros
 | ff_caps_high | 4 / 1 | 7 / 5 | 0.611 / 0.340 / 0.340 / 0.340 | 1.0721 / 1.0768 / 1.0716 / 1.0717 |
 | limit | 8 | 8 | 0.6, see doc/boot_switch.md | 1.1 |
 
-Every run stays at 1.086 VDD or under at every crossing.
+The restart's stress in the table is judged from en falling. Judged from the end of the run from power-down, with its sample, it is the same to the fourth decimal at every crossing (`signoff sim signoff/crossings_sky130.toml startup` on the tree of commit 6f3f0b1). Every run stays at 1.086 VDD or under at every crossing.
 
 Both slow, cold crossings miss startup_cm, by one to three cycles (9 and 9 cycles at ss_cold, 10 and 11 at ss_cold_caps_high). The switch from each refresh node to nbias, a 1 um NMOS, barely conducts at −40 C and 1.62 V, and the refresh capacitor, twice the sense capacitor since the start-up work, does not settle in a phase. In a scratch copy of the extracted ss_cold deck of commit 2a274d3 with the four refresh switches widened to 4 um, the common mode kept 0.65 of its error a cycle and was within 1 % in cycle 10 of the power-up run (design review, case SU19). The miss is listed in signoff/pending.
 

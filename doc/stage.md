@@ -152,7 +152,7 @@ Figures from the signoff run on the tree of commit eb747bf, extracted (power-up 
 | Cb when en rises (V) | 7e-9 / 1.80 | 6e-9 / 1.62 | 8e-9 / 1.98 | |
 | Ci when en rises (V) | 1e-9 / 1.15 | 4e-10 / 1.02 | 2e-9 / 1.31 | |
 
-The Cb and Ci rows are printed by the first two runs only.
+The Cb and Ci rows are printed by the first two runs only. The restart's stress was judged from en falling in that run; judged from the end of the run from power-down, with its sample, it is the same to the fourth decimal at each corner (`signoff sim signoff/sc_integrator_sky130.toml startup` on the tree of commit 6f3f0b1).
 
 - The power-up run starts every capacitor empty, and the bench prints them so at the instant en starts to rise (design review, case R2.2). Its cycles are counted from the start of the ramp, 2.6 periods before vdd is up.
 - The run after the burst starts with Ci holding 1.0 to 1.3 V of the burst, which the preset empties (case R2.1). Its bootstrap capacitors are full, because the charge devices keep them full in power-down.
