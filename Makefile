@@ -7,7 +7,7 @@ SIZES := $(BUILD)/sizes.tcl
 NETLISTS := $(BUILD)/netlist/boot_switch.spice $(BUILD)/netlist/opamp.spice $(BUILD)/netlist/cap_array.spice $(BUILD)/netlist/sc_integrator.spice
 BENCHES := $(BUILD)/benches/ron.sp $(BUILD)/benches/openloop.sp $(BUILD)/benches/caps.sp $(BUILD)/benches/deadstart.sp \
 	$(BUILD)/benches/settle.sp $(BUILD)/benches/ratio.sp $(BUILD)/benches/standby.sp $(BUILD)/benches/startup.sp \
-	$(BUILD)/benches/loop.sp $(BUILD)/benches/burst.sp
+	$(BUILD)/benches/loop.sp $(BUILD)/benches/burst.sp $(BUILD)/benches/settle_neg.sp $(BUILD)/benches/settle_neg_next.sp
 LAYOUTS := $(BUILD)/layout/boot_switch.gds $(BUILD)/layout/opamp.gds $(BUILD)/layout/cap_array.gds \
 	$(BUILD)/layout/sc_integrator.gds
 

@@ -29,8 +29,9 @@ Bp2 p2 0 V = v(vdd) * max(v(phase2), u(time - @HOLD_FROM@))
 Bp2d p2d 0 V = v(vdd) * max(v(phase2d), u(time - @HOLD_FROM@))
 
 * INPUT
-* Zero until the p2 before the step's sample, full scale for one sample.
-Vwindow window 0 pwl(0 0 @STEP_ON@ 0 @STEP_ON_END@ 1 @STEP_OFF@ 1 @STEP_OFF_END@ 0)
+* Zero until the p2 before the step's sample, full scale of sign @SIGN@ for
+* one sample, then @AFTER@ times full scale from 20 ns into the step's p2.
+Vwindow window 0 pwl(0 0 @STEP_ON@ 0 @STEP_ON_END@ @SIGN@ @STEP_OFF@ @SIGN@ @STEP_OFF_END@ @AFTER@)
 Bvinp vinp 0 V = v(vdd) * (0.5 + @HALF_SWING@ * v(window))
 Bvinn vinn 0 V = v(vdd) * (0.5 - @HALF_SWING@ * v(window))
 

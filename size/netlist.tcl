@@ -226,6 +226,9 @@ namespace eval ::netlist {
     # STAGE BENCHES
     variable settle_cycle    10     ;# the period whose sample is the step
     variable settle_hold     5e-6   ;# s, p2 held for the settled value
+    # The -FS benches of the crossings take their step 24 periods after the
+    # preset, when the common mode has settled at the slow, cold crossings.
+    variable settle_late_cycle 28
     variable hold_cycles     {6 7 8 9 10}   ;# periods whose p1 ends are read for the hold
     variable hold_window     60e-9  ;# s, read at the end of each of those p1
     variable ratio_slowdown  8      ;# clock period over the stage's
@@ -925,7 +928,11 @@ proc ::netlist::hold_control {spec period start cycles window} {
     return [join $lines \n]
 }
 
-proc ::netlist::settle_bench {spec sizes predicted {maxstep 1e-9}} {
+# OPTIONS may set the step's period (cycle), its sign (sign, 1 or -1) and
+# the input that arrives 20 ns into the step's p2 (after, in full-scale
+# units): 0 returns the input to vcm, as the bench in CI does, and 1 brings
+# the next sample's +FS input.
+proc ::netlist::settle_bench {spec sizes predicted {options {}}} {
     variable settle_cycle
     variable settle_hold
     variable hold_cycles
@@ -934,8 +941,21 @@ proc ::netlist::settle_bench {spec sizes predicted {maxstep 1e-9}} {
     require $sizes {vcmx ibias} sizes
     require $predicted opamp_handover_fraction_tt predictions
     lassign [phase_timing $spec] period edge width
+    set options [dict merge [dict create cycle $settle_cycle sign 1 after 0] $options]
+    if {[dict size $options] != 3} {
+        error "the settle bench takes cycle, sign and after, not [join [dict keys $options] {, }]"
+    }
+    dict with options {}
+    if {![string is integer -strict $cycle]} {
+        error "the settle bench's step period is $cycle, not a whole number"
+    }
+    if {$sign ni {1 -1}} {
+        error "the settle bench's step sign is $sign, not 1 or -1"
+    }
+    if {$after ni {0 1 -1}} {
+        error "the settle bench's input after the step is $after, not 0, 1 or -1"
+    }
     set start 5e-9
-    set cycle $settle_cycle
     set sample [expr {$start + ($cycle - 1) * $period}]
     set rise [expr {$sample + $period / 2}]
     set fall [expr {$rise + $edge + $width}]
@@ -956,6 +976,8 @@ proc ::netlist::settle_bench {spec sizes predicted {maxstep 1e-9}} {
         @EN@ 1e-9 \
         @EN_HIGH@ 2e-9 \
         @HALF_SWING@ [format %.6g [expr {($high - $low) / 2.0}]] \
+        @SIGN@ $sign \
+        @AFTER@ $after \
         @STEP_ON@ [format %.6e [expr {$rise - $period + 20e-9}]] \
         @STEP_ON_END@ [format %.6e [expr {$rise - $period + 21e-9}]] \
         @STEP_OFF@ [format %.6e [expr {$rise + 20e-9}]] \
@@ -970,7 +992,7 @@ proc ::netlist::settle_bench {spec sizes predicted {maxstep 1e-9}} {
         @CYCLE_TO@ [format %.6e $sample] \
         @HANDOVER@ [format %.6g [dict get $predicted opamp_handover_fraction_tt]] \
         @STEP@ 0.1n \
-        @MAXSTEP@ [format %.3g $maxstep] \
+        @MAXSTEP@ 1e-09 \
         @STOP@ [format %.6e $stop] \
         @STRESS@ [stress_control [stage_pairs]]]]
     return [string map $map [template settle.sp]]
@@ -1280,6 +1302,7 @@ proc ::netlist::write_file {path text} {
 
 proc ::netlist::main {arguments} {
     variable root
+    variable settle_late_cycle
     if {[llength $arguments] != 2} {
         error "usage: tclsh size/netlist.tcl KIT OUTDIR"
     }
@@ -1306,6 +1329,10 @@ proc ::netlist::main {arguments} {
     dict set outputs benches/deadstart.sp [deadstart_bench $spec $sizes $predicted]
     dict set outputs benches/loop.sp [loop_bench $spec $sizes $predicted]
     dict set outputs benches/settle.sp [settle_bench $spec $sizes $predicted]
+    dict set outputs benches/settle_neg.sp \
+        [settle_bench $spec $sizes $predicted [list cycle $settle_late_cycle sign -1]]
+    dict set outputs benches/settle_neg_next.sp \
+        [settle_bench $spec $sizes $predicted [list cycle $settle_late_cycle sign -1 after 1]]
     dict set outputs benches/burst.sp [burst_bench $spec $sizes]
     dict set outputs benches/ratio.sp [ratio_bench $spec $sizes]
     dict set outputs benches/standby.sp [standby_bench $spec $sizes]

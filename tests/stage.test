@@ -281,6 +281,37 @@ test stage-6.8 {a hold read after the step's sample fails} -body {
     list $code $message
 } -result {1 {the hold is read after the step's sample}}
 
+test stage-6.9 {the -FS bench with the next input steps down in period 28 and brings +FS 20 ns into its p2} -body {
+    set deck [::netlist::settle_bench $stage_spec [stage_test::sizes] [stage_test::predicted] {cycle 28 sign -1 after 1}]
+    lassign [::netlist::phase_timing $stage_spec] period edge width
+    regexp -line {^Vwindow window 0 pwl\(0 0 (\S+) 0 \S+ (\S+) (\S+) (\S+) \S+ (\S+)\)$} $deck -> on sign off held after
+    set rise [expr {5e-9 + 27 * $period + $period / 2}]
+    regexp -line {^meas tran at_fall find output at=(\S+)$} $deck -> fall
+    list [regexp {@[A-Z_]+@} $deck] $sign $held $after [stage_test::near $on [expr {$rise - $period + 20e-9}] 1e-6] \
+        [stage_test::near $off [expr {$rise + 20e-9}] 1e-6] [stage_test::near $fall [expr {$rise + $edge + $width}] 1e-6]
+} -result {0 -1 -1 1 1 1 1}
+
+test stage-6.10 {the -FS bench that returns to zero differs from the CI bench only in its step's period and sign} -body {
+    set ci [::netlist::settle_bench $stage_spec [stage_test::sizes] [stage_test::predicted]]
+    set late [::netlist::settle_bench $stage_spec [stage_test::sizes] [stage_test::predicted] {cycle 10 sign -1}]
+    set changed {}
+    foreach a [split $ci \n] b [split $late \n] {
+        if {$a ne $b} {
+            lappend changed [lindex [split $a] 0]
+        }
+    }
+    set changed
+} -result {* Vwindow}
+
+test stage-6.11 {a settle bench with a bad sign, input after, period or option fails} -body {
+    set results {}
+    foreach options {{sign 0} {after 2} {cycle 12.5} {cycle x} {sgn -1}} {
+        lappend results [catch {::netlist::settle_bench $stage_spec [stage_test::sizes] \
+            [stage_test::predicted] $options} message] $message
+    }
+    set results
+} -result {1 {the settle bench's step sign is 0, not 1 or -1} 1 {the settle bench's input after the step is 2, not 0, 1 or -1} 1 {the settle bench's step period is 12.5, not a whole number} 1 {the settle bench's step period is x, not a whole number} 1 {the settle bench takes cycle, sign and after, not cycle, sign, after, sgn}}
+
 test stage-6.6 {the ratio bench reads the output in p1 before and after each integration} -body {
     set deck [::netlist::ratio_bench $stage_spec [stage_test::sizes]]
     lassign [::netlist::phase_timing $stage_spec] period edge width
