@@ -536,3 +536,8 @@ The start-up issue added the startup and hand benches and changed the op-amp's s
      - serious
      - o1 pulled to vss with en low.
      - stress_startup, restart run.
+   * - SU24
+     - The vinp lane beside ibias coupled 7.9 fF into the bias: a −FS step followed by +FS in p2 missed settle, 0.109 % at ss_cold_caps_high.
+     - minor
+     - A vss lane between them.
+     - Rows settle_neg, settle_neg_next, at the crossings.

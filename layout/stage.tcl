@@ -11,8 +11,10 @@ namespace eval ::stage {
     # rising edge lifted the NAND output beside it 0.18 V over vdd when they
     # ran side by side, and ready, which only a replica's current holds, runs
     # between the two references, because a clock lane beside it kicked it
-    # 0.31 V under vss.
-    variable lanes {vinp ibias vcmx ready vcm p1d p2d p1 p2 hold run preset presetb
+    # 0.31 V under vss. shield is a vss lane between vinp and ibias, a
+    # high-impedance current input, so that an input change in p2 does not
+    # kick the op-amp's bias while the output settles.
+    variable lanes {vinp shield ibias vcmx ready vcm p1d p2d p1 p2 hold run preset presetb
                     p1g p1cm p1cmb en p2g p2b vss sumn vdd voutp}
     variable lane_widths {vss 1.0 vdd 1.0}
 
@@ -538,6 +540,14 @@ proc ::stage::main {} {
         connect $net $x $y m4
         set x [expr {$x + 0.8}]
     }
+
+    # SHIELD
+    # From the foot of the lanes to the op-amp's ibias pin, tied to the vss
+    # track under the band.
+    set x [dict get $lane_x shield]
+    lane_point vss $x 0.2
+    lane_point vss $x [expr {$amp_y + [pin_y $amp ibias]}]
+    connect vss $x [dict get $bottom_y vss] m4
 
     # OP-AMP, LEFT EDGE
     foreach {port net} $amp_nets {
