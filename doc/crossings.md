@@ -130,37 +130,49 @@ The two halves have moved apart since commit 4e4fcae, when both plates of every 
 
 ## Stage
 
-The settle bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml settle`, on the tree of commit eb747bf after `make`. The bench also reads the hold through p1, which our own row holds to 0.1 % of a full-scale step (doc/stage.md, "Results"). The schematic view was not run at the crossings.
+The settle bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml settle`, on the tree of commit bac19c8 after `make`. The bench also reads the hold through p1, which our own row holds to 0.1 % of a full-scale step (doc/stage.md, "Results"). The schematic view was not run at the crossings.
 
 | crossing | error at the fall of p2 (%) | slew time to the handover (ns) | hold in p1 (%) | output common mode in p1, peak to peak (mV) | output common mode (V) | stress (x VDD) |
 |---|---|---|---|---|---|---|
-| tt, for reference | 0.0048 | 60.7 | 0.0072 | 4.9 | 0.920 | 1.075 |
-| ss_cold | 0.0038 | 58.5 | 0.0465 | 32.0 | 0.843 | 1.083 |
-| ff_hot_low | 0.0004 | 60.4 | 0.0058 | 4.0 | 0.821 | 1.077 |
-| ss_caps_low | 0.0045 | 51.5 | 0.0067 | 4.0 | 0.844 | 1.079 |
-| ss_cold_caps_high | 0.0404 | 69.8 | 0.0271 | 22.6 | 0.845 | 1.082 |
-| ff_caps_high | 0.0017 | 74.9 | 0.0054 | 4.7 | 1.001 | 1.076 |
+| tt, for reference | 0.0052 | 60.3 | 0.0071 | 4.9 | 0.921 | 1.075 |
+| ss_cold | 0.0025 | 60.4 | 0.0459 | 31.6 | 0.844 | 1.082 |
+| ff_hot_low | 0.0002 | 59.8 | 0.0056 | 3.9 | 0.821 | 1.078 |
+| ss_caps_low | 0.0048 | 51.3 | 0.0065 | 3.9 | 0.844 | 1.079 |
+| ss_cold_caps_high | 0.0538 | 71.1 | 0.0267 | 22.3 | 0.846 | 1.083 |
+| ff_caps_high | 0.0018 | 75.2 | 0.0053 | 4.6 | 1.001 | 1.076 |
 | limit | 0.1 | | 0.1 | | | 1.1 |
 
-Every crossing meets the settle and hold rows. ss_cold_caps_high comes nearest the settle row, at 0.040 %, and ss_cold nearest the hold row, at 0.047 %. At both slow, cold crossings the output common mode still moves by 23 to 32 mV over the last 60 ns of p1, where the other crossings read 4 to 5 mV.
+The settle bench takes a +FS step in period 10. The settle_neg and settle_neg_next benches are the same deck with a −FS step (vinp low, vinn high) in period 28, 24 periods after the preset, when the common mode has settled at the slow, cold crossings. In settle_neg the input returns to vcm 20 ns into the step's p2, as in the settle bench. In settle_neg_next the next sample's +FS input arrives then, as in the loop. Their rows in signoff/crossings_sky130.toml hold each to the settle row's 0.1 %. From `signoff sim signoff/crossings_sky130.toml settle_neg` and `settle_neg_next` on the same tree:
+
+| crossing | settle_neg: error at the fall of p2 (%) | settle_neg_next: error at the fall of p2 (%) | stress, both (x VDD) |
+|---|---|---|---|
+| tt, for reference | 0.0092 | 0.0092 | 1.075 |
+| ss_cold | 0.0015 | 0.0015 | 1.082 |
+| ff_hot_low | 0.0034 | 0.0034 | 1.078 |
+| ss_caps_low | 0.0091 | 0.0091 | 1.079 |
+| ss_cold_caps_high | 0.0696 | 0.0697 | 1.083 |
+| ff_caps_high | 0.0013 | 0.0012 | 1.076 |
+| limit | 0.1 | 0.1 | 1.1 |
+
+Every crossing meets the settle and hold rows with a step of either sign, and with the input that follows it in p2. ss_cold_caps_high comes nearest the settle row, at 0.054 % for the +FS step and 0.070 % for the −FS step, and ss_cold nearest the hold row, at 0.046 %. The input that arrives in p2 moves the error by at most 0.0002 points, because a vss lane runs between the vinp and ibias lanes (doc/stage.md, "Results"). At both slow, cold crossings the output common mode still moves by 22 to 32 mV over the last 60 ns of p1, where the other crossings read 4 to 5 mV.
 
 With the nulling device's gate at vdd (the same bench at commit b0d2f01) the op-amp oscillated in p1 at the slow, cold crossings, 0.49 and 1.00 % of a full-scale step peak to peak where every other crossing read under 0.008 %, and the settle row missed at 0.71 and 1.41 %. The loop bench's margins at every crossing, before and after, are in doc/opamp.md ("The loop bench").
 
-The burst bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml burst`, on the same tree. en rises 5 ns after a rise of p1, and after the preset and 12 periods at vcm the differential input alternates between −FS and +FS for 12 samples, each input 0.3 VDD from vcm, with the clocks running as in the loop. The clocks and en come from 300 ohm, the inputs from 100 ohm, vcm and vcmx from 50 ohm, and ibias from a PMOS mirror. benches/burst.sp reads the differential output and its common mode at the nominal fall of each p2. Our own row burst holds each sample's change of the output within 0.6 % of a full-scale step of a1 times its input, the ratio row's 0.5 % of a1 and the settle row's 0.1 % together.
+The burst bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml burst`, on the tree of commit bac19c8. en rises 5 ns after a rise of p1, and after the preset and 12 periods at vcm the differential input alternates between −FS and +FS for 12 samples, each input 0.3 VDD from vcm, with the clocks running as in the loop. The clocks and en come from 300 ohm, the inputs from 100 ohm, vcm and vcmx from 50 ohm, and ibias from a PMOS mirror. benches/burst.sp reads the differential output and its common mode at the nominal fall of each p2. Our own row burst holds each sample's change of the output within 0.6 % of a full-scale step of a1 times its input, the ratio row's 0.5 % of a1 and the settle row's 0.1 % together.
 
 | crossing | sample error (%) | drift from the ideal integrator (%) | common mode from vcm, largest (% of VDD) | highest output (x VDD) | lowest output (x VDD) | stress (x VDD) |
 |---|---|---|---|---|---|---|
-| tt, for reference | 0.138 | 0.223 | 2.31 | 0.909 | 0.144 | 1.075 |
-| ss_cold | 0.149 | 0.322 | 3.27 | 0.946 | 0.105 | 1.082 |
-| ff_hot_low | 0.131 | 0.257 | 1.49 | 0.885 | 0.126 | 1.078 |
-| ss_caps_low | 0.159 | 0.332 | 3.24 | 0.917 | 0.157 | 1.079 |
-| ss_cold_caps_high | 0.260 | 0.518 | 3.12 | 0.934 | 0.089 | 1.082 |
-| ff_caps_high | 0.103 | 0.099 | 1.70 | 0.882 | 0.129 | 1.072 |
+| tt, for reference | 0.138 | 0.233 | 2.24 | 0.909 | 0.144 | 1.075 |
+| ss_cold | 0.142 | 0.340 | 3.23 | 0.946 | 0.103 | 1.082 |
+| ff_hot_low | 0.132 | 0.266 | 1.41 | 0.885 | 0.127 | 1.076 |
+| ss_caps_low | 0.160 | 0.340 | 3.18 | 0.917 | 0.158 | 1.079 |
+| ss_cold_caps_high | 0.229 | 0.484 | 3.07 | 0.934 | 0.088 | 1.083 |
+| ff_caps_high | 0.110 | 0.122 | 1.66 | 0.882 | 0.129 | 1.072 |
 | limit | 0.6 | | | | | |
 
 Every crossing meets the burst row. The sample error includes the realised ratio's own offset from a1, 0.1 % at tt (ratio row). The common mode is read at the falls of p2 and the highest and lowest outputs over the whole burst, the transients of each phase included. Each run takes about 2 minutes of one core. At tt, ss_hot and ff_cold it would add about 6 core-minutes to each CI run. CI on two cores took 28 minutes of its 60 at commit 4f12e10 and 54 at commit 58753f6 on a slower machine (doc/ci_time.md), so the bench runs at the crossings only (design review, case SU22).
 
-The deadstart bench on the extracted op-amp at the crossings, from `signoff sim signoff/crossings_sky130.toml deadstart` on the same tree. Each figure is the worse of the two starts.
+The deadstart bench on the extracted op-amp at the crossings, from `signoff sim signoff/crossings_sky130.toml deadstart` on the tree of commit eb747bf, whose op-amp GDS, netlist and deadstart deck `make` builds byte for byte as at commit bac19c8. Each figure is the worse of the two starts.
 
 | crossing | tail (uA) | each second stage (uA) | vdd and ibias current (uA) | branch_error_pct | biased after, guess (us) |
 |---|---|---|---|---|---|
@@ -174,19 +186,19 @@ The deadstart bench on the extracted op-amp at the crossings, from `signoff sim 
 
 Every branch conducts at the end of both starts everywhere. Both slow, cold crossings miss our own deadstart row, because the tail and the second stages carry 13 to 16 % under the size report's ideal mirror ratios at −40 C (doc/opamp.md, "The deadstart bench").
 
-The startup bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml startup`, on the tree of commit eb747bf after `make` (20 periods in each of the first two runs, 8 in the run from power-down and 5 in the restart after it; the entry allows 90 minutes, because the crossings run at once). Each cell gives the power-up run, the run after the burst and, for the junction and the stress, the run from power-down and the restart.
+The startup bench on the extracted sc_integrator, from `signoff sim signoff/crossings_sky130.toml startup`, on the tree of commit bac19c8 after `make` (20 periods in each of the first two runs, 8 in the run from power-down and 5 in the restart after it; the entry allows 90 minutes, because the crossings run at once). Each cell gives the power-up run, the run after the burst and, for the junction and the stress, the run from power-down and the restart.
 
 | crossing | boot_cycles | cm_cycles | junction forward bias (V) | stress (x VDD) |
 |---|---|---|---|---|
-| tt, for reference | 4 / 1 | 7 / 6 | 0.565 / 0.380 / 0.380 / 0.380 | 1.0750 / 1.0765 / 1.0750 / 1.0746 |
-| ss_cold | 4 / 1 | 9 / 9 | 0.763 / 0.354 / 0.354 / 0.354 | 1.0825 / 1.0826 / 1.0819 / 1.0821 |
-| ff_hot_low | 4 / 1 | 7 / 6 | 0.363 / 0.340 / 0.340 / 0.340 | 1.0765 / 1.0775 / 1.0766 / 1.0776 |
-| ss_caps_low | 4 / 1 | 7 / 6 | 0.493 / 0.420 / 0.420 / 0.420 | 1.0787 / 1.0855 / 1.0786 / 1.0785 |
-| ss_cold_caps_high | 4 / 1 | 10 / 11 | 0.769 / 0.332 / 0.332 / 0.332 | 1.0825 / 1.0822 / 1.0820 / 1.0824 |
-| ff_caps_high | 4 / 1 | 7 / 5 | 0.611 / 0.340 / 0.340 / 0.340 | 1.0721 / 1.0768 / 1.0716 / 1.0717 |
+| tt, for reference | 4 / 1 | 7 / 6 | 0.565 / 0.380 / 0.380 / 0.380 | 1.0744 / 1.0763 / 1.0749 / 1.0749 |
+| ss_cold | 4 / 1 | 9 / 9 | 0.763 / 0.354 / 0.354 / 0.354 | 1.0826 / 1.0825 / 1.0819 / 1.0824 |
+| ff_hot_low | 4 / 1 | 7 / 6 | 0.363 / 0.340 / 0.340 / 0.340 | 1.0768 / 1.0773 / 1.0772 / 1.0776 |
+| ss_caps_low | 4 / 1 | 7 / 6 | 0.493 / 0.420 / 0.420 / 0.420 | 1.0785 / 1.0854 / 1.0786 / 1.0786 |
+| ss_cold_caps_high | 4 / 1 | 10 / 11 | 0.768 / 0.333 / 0.332 / 0.332 | 1.0825 / 1.0819 / 1.0825 / 1.0824 |
+| ff_caps_high | 4 / 1 | 7 / 5 | 0.611 / 0.340 / 0.340 / 0.340 | 1.0721 / 1.0767 / 1.0717 / 1.0716 |
 | limit | 8 | 8 | 0.6, see doc/boot_switch.md | 1.1 |
 
-The restart's stress in the table is judged from en falling. Judged from the end of the run from power-down, with its sample, it is the same to the fourth decimal at every crossing (`signoff sim signoff/crossings_sky130.toml startup` on the tree of commit 6f3f0b1). Every run stays at 1.086 VDD or under at every crossing.
+The restart's stress is judged from the end of the run from power-down, so its full-scale sample is judged too. Every run stays at 1.086 VDD or under at every crossing.
 
 Both slow, cold crossings miss startup_cm, by one to three cycles (9 and 9 cycles at ss_cold, 10 and 11 at ss_cold_caps_high). The switch from each refresh node to nbias, a 1 um NMOS, barely conducts at −40 C and 1.62 V, and the refresh capacitor, twice the sense capacitor since the start-up work, does not settle in a phase. In a scratch copy of the extracted ss_cold deck of commit 2a274d3 with the four refresh switches widened to 4 um, the common mode kept 0.65 of its error a cycle and was within 1 % in cycle 10 of the power-up run (design review, case SU19). The miss is listed in signoff/pending.
 

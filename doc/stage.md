@@ -93,29 +93,30 @@ The hand Ron of a 10 um NMOS at vcmx is 15 to 19 % over ngspice (109 against 95 
 
 ## Results
 
-Figures from `signoff run signoff/sc_integrator_sky130.toml` on the extracted stage, on the tree of commit eb747bf (17.0 minutes on 8 cores, shared with runs at the crossings), except where a row says otherwise. The clean-clone CI run of commit 4f12e10 on two cores (doc/ci_time.md) printed the same figures in its spec table and the same hand bench rows.
+Figures from `.ci/run` on a clean clone of commit bac19c8 with an empty HOME (17.3 minutes on 8 cores, shared with runs at the crossings), whose `make test` runs `signoff run signoff/sc_integrator_sky130.toml` on the extracted stage, except where a row says otherwise.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| settle: error at the fall of p2 (%) | 0.0048 | 0.0186 | 0.0026 | at most 0.1 |
+| settle: error at the fall of p2 (%) | 0.0052 | 0.0207 | 0.0027 | at most 0.1 |
 | settle: step, differential (V) | 0.9314 | 0.8380 | 1.0252 | |
-| settle: stress (x VDD) | 1.0748 | 1.0786 | 1.0757 | at most 1.1 |
-| hold: output in p1, peak to peak over the step (%) | 0.0072 | 0.0036 | 0.0068 | at most 0.1 (our own row) |
-| hold: output common mode in p1, peak to peak (mV) | 4.9 | 3.2 | 4.8 | printed |
-| active current, vdd and ibias (uA) | 190.2 | 189.5 | 189.6 | at most 150 (stretch) |
-| output common mode after the step's hold (V) | 0.920 | 0.844 | 1.003 | vcm 0.90, 0.81, 0.99 |
-| ratio: Cs/Ci by charge transfer | 0.859618 | 0.859530 | 0.859722 | 0.854407 to 0.862993 |
-| ratio: output change of the zero-input integration (uV) | 18 | −41 | 153 | |
-| ratio: stress (x VDD) | 1.0749 | 1.0786 | 1.0757 | at most 1.1 |
-| standby: vdd and ibias with en low (nA) | 8.47 | | | at most 100 |
-| standby: clock drivers' sourced current (nA) | 1959 | | | printed |
-| area (um²) | 93,927 | | | at most 50,000 (stretch) |
+| settle: stress (x VDD) | 1.0749 | 1.0786 | 1.0757 | at most 1.1 |
+| hold: output in p1, peak to peak over the step (%) | 0.0071 | 0.0034 | 0.0067 | at most 0.1 (our own row) |
+| hold: output common mode in p1, peak to peak (mV) | 4.9 | 3.1 | 4.7 | printed |
+| active current, vdd and ibias (uA) | 189.6 | 189.0 | 188.9 | at most 150 (stretch) |
+| output common mode after the step's hold (V) | 0.921 | 0.844 | 1.004 | vcm 0.90, 0.81, 0.99 |
+| ratio: Cs/Ci by charge transfer | 0.859617 | 0.859529 | 0.859722 | 0.854407 to 0.862993 |
+| ratio: output change of the zero-input integration (uV) | 20 | −41 | 152 | |
+| ratio: stress (x VDD) | 1.0748 | 1.0786 | 1.0757 | at most 1.1 |
+| standby: vdd and ibias with en low (nA) | 8.60 | | | at most 100 |
+| standby: clock drivers' sourced current (nA) | 1960 | | | printed |
+| area (um²) | 94,083 | | | at most 50,000 (stretch) |
 
 - bias_gate_removed, which ties the bias block's enable gate active, fails the standby row in every signoff run, and the other six faults are caught as well (faults 7 of 7 in the same run).
 - The clock drivers' figure is the charge that the four clock sources put into the stage's clock pins in power-down, mostly into the wiring of the long clock lanes and the NAND inputs of the logic and of the four bootstrapped switches. The specification's row counts vdd and ibias only, and the figure is printed so that the loop's clock driver can be sized for it.
 - The hand bench counts the leakage of every gate of the preset logic as a path of its own ("Hand bench").
-- The area is the bounding box of the cell, 480.4 x 195.3 um in its LEF. The op-amp sets the width, and the array and the four bootstrapped switches set the height of the band. The stretch row is missed.
-- The output common mode sits 13 to 34 mV above vcm, the op-amp's static common-mode offset with the refresh's own injection (doc/opamp.md), which the swing to 0.8 VDD loses.
+- The area is the bounding box of the cell, 481.2 x 195.3 um in its LEF. The op-amp sets the width, and the array and the four bootstrapped switches set the height of the band. The stretch row is missed.
+- In the left channel a vss lane runs between the vinp and ibias lanes, because ibias is a high-impedance current input, and an input change in p2 beside it would kick the op-amp's bias while the output settles. The extracted stage has 0.07 fF from vinp to the ibias pin net. The crossings' rows settle_neg and settle_neg_next, a −FS step with the input returning to vcm or followed by the next +FS input in p2, judge it (doc/crossings.md).
+- The output common mode sits 14 to 34 mV above vcm, the op-amp's static common-mode offset with the refresh's own injection (doc/opamp.md), which the swing to 0.8 VDD loses.
 - The settle deck reads the hold over the last 60 ns of the p1 of periods 6 to 10, at zero input after the preset, and holds the largest differential swing to the settle row's 0.1 % of a full-scale step, because the next stage samples the output at the end of p1. On the symmetric schematic at zero input the differential figure is about 1e-11 % and shows nothing, so the row is read after extraction. In scratch copies of the extracted settle deck with the output common mode written out (the stage of commit 3a4cbff at tt, and an intermediate sizing of this op-amp at tt and at ss, −40 C), the output common mode is kicked about 0.2 V at the start of each phase and is back within about 40 ns at tt and 120 ns at ss, −40 C. The schematic of commit 3a4cbff and of this stage shows no such kick at tt. No row judges it.
 
 Halving the maximum step of the settle transient at tt (0.5 ns instead of 1 ns, the same deck run by hand on the extracted netlist of the intermediate sizing, commit 0535617) gave 0.00512 % against 0.00541 % and the same stress, 1.0853 VDD (design review DR13). It was not run again on the sizings since.
@@ -139,20 +140,20 @@ checks/startup.tcl finds the four charge devices in the extracted netlist by the
 
 Each of the first two runs is judged over 20 periods, more than twice the rows' 8 cycles. With 40 periods a run the 8-core signoff run of commit a2a2697 took 120 core-minutes, which we estimated too close to CI's hour on two cores; it was not run on two cores.
 
-Figures from the signoff run on the tree of commit eb747bf, extracted (power-up / after the burst / from power-down / restart):
+Figures from the same CI run of commit bac19c8, extracted (power-up / after the burst / from power-down / restart):
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
 | boot_cycles | 4 / 1 | 4 / 1 | 4 / 1 | at most 8 |
 | cm_cycles | 7 / 6 | 7 / 6 | 7 / 6 | at most 8 |
-| stress (x VDD) | 1.0750 / 1.0765 / 1.0750 / 1.0746 | 1.0784 / 1.0855 / 1.0786 / 1.0786 | 1.0721 / 1.0767 / 1.0717 / 1.0721 | at most 1.1 |
+| stress (x VDD) | 1.0744 / 1.0763 / 1.0749 / 1.0749 | 1.0784 / 1.0855 / 1.0786 / 1.0785 | 1.0720 / 1.0767 / 1.0717 / 1.0717 | at most 1.1 |
 | preset falls, after the run's start or en rising (ns) | 1569 / 1178 / 1169 / 1319 | 1570 / 1178 / 1169 / 1320 | 1569 / 1177 / 1168 / 1319 | |
 | junction forward bias, peak (V) | 0.565 / 0.380 / 0.380 / 0.380 | 0.499 / 0.384 / 0.384 / 0.384 | 0.595 / 0.394 / 0.394 / 0.394 | 0.6, see doc/boot_switch.md |
 | charge through the junction (fC) | 0.15 / −0.002 / −0.001 / −0.0001 | 2.59 / 0.08 / 0.03 / 0.01 | −0.001 / −0.003 / −0.001 / −0.0002 | |
 | Cb when en rises (V) | 7e-9 / 1.80 | 6e-9 / 1.62 | 8e-9 / 1.98 | |
 | Ci when en rises (V) | 1e-9 / 1.15 | 4e-10 / 1.02 | 2e-9 / 1.31 | |
 
-The Cb and Ci rows are printed by the first two runs only. The restart's stress was judged from en falling in that run; judged from the end of the run from power-down, with its sample, it is the same to the fourth decimal at each corner (`signoff sim signoff/sc_integrator_sky130.toml startup` on the tree of commit 6f3f0b1).
+The Cb and Ci rows are printed by the first two runs only. The restart's stress is judged from the end of the run from power-down, so its full-scale sample is judged too.
 
 - The power-up run starts every capacitor empty, and the bench prints them so at the instant en starts to rise (design review, case R2.2). Its cycles are counted from the start of the ramp, 2.6 periods before vdd is up.
 - The run after the burst starts with Ci holding 1.0 to 1.3 V of the burst, which the preset empties (case R2.1). Its bootstrap capacitors are full, because the charge devices keep them full in power-down.
@@ -162,13 +163,14 @@ The Cb and Ci rows are printed by the first two runs only. The restart's stress 
 
 ## Open points
 
-- The hand row misses at 49.9 % on ln(step/error) alone (Hand bench). It stands in signoff/pending. Of the other rows the DC gain comes nearest to the 25 %, at 24.8 %.
-- Active current and area miss their stretch rows: 190.2 uA against 150 and 93,927 um² against 50,000.
-- At the slow, cold crossings startup_cm misses (9 to 11 cycles, the refresh switches, case SU19) and our own deadstart row misses (doc/crossings.md). signoff/pending names them. The settle row holds there, at 0.055 % with the capacitors high, and so does our own burst row, which runs twelve alternating full-scale samples with the clocks as in the loop (doc/crossings.md).
+- The hand row misses at 49.0 % on ln(step/error) alone (Hand bench). It stands in signoff/pending. Of the other rows the DC gain comes nearest to the 25 %, at 24.8 %.
+- Active current and area miss their stretch rows: 189.6 uA against 150 and 94,083 um² against 50,000.
+- At the slow, cold crossings startup_cm misses (9 to 11 cycles, the refresh switches, case SU19) and our own deadstart row misses (doc/crossings.md). signoff/pending names them. The settle row holds there, with the capacitors high at 0.054 % for a +FS step and 0.070 % for a −FS step followed in p2 by the next +FS input, and so does our own burst row, which runs twelve alternating full-scale samples with the clocks as in the loop (doc/crossings.md).
 - The power-up run's junction forward bias peaks at 0.596 V at ff_cold, while vdd is under 0.9 V and the logic has not resolved (case SU17).
 - The schematic view of the startup bench overstresses as en falls in the middle of p2 (case SU3).
 - The thd and noise benches are not built (signoff/pending).
 - The summing nodes of the two halves couple by 0.78 pF in the array, which lowers the feedback factor from 0.517 to 0.434.
+- Inside the op-amp the ibias pin net has 31 fF to the p1 pin net, which the stage drives from p1cm, and 31 fF to en (the extracted op-amp of the CI run of commit bac19c8). p1cm's edges at each phase boundary kick the bias alike for steps of either sign. It was not traced further.
 
 ## Hand bench
 
@@ -194,27 +196,27 @@ The choices made in the comparison:
 
 The standby hand model is size/standby.tcl. With en low every bias line, clock gate and latch sits at a rail, so each path from vdd or ibias to vss runs through devices that are off. The model lists these paths by device and solves each stack in weak inversion, with the body effect of each device's source and the drain-induced barrier lowering of each device's drain. Minimum-length devices take the kit's off-current table at the nearest of its finger widths, 0.5 to 4 um. The table holds the off current at |Vds| = VDD and VDD/2 and the slope of its logarithm between the two, 2.5 to 2.7 /V for PMOS fingers of 1 to 4 um at tt and 0.8 to 1.0 /V for NMOS. size/characterise.tcl writes it apart from the device tables, whose widths of 0.5 to 3 um the sizer's nearest-width lookup keeps, so the sizes do not move. Longer devices take the saturation tables. Without barrier lowering two equal devices in series draw half of what one alone draws (tests/standby.test), where summing both would count the current four times over. With it the lower device sees only the middle node across it, and the stack draws far less.
 
-Figures from the signoff run on the tree of commit eb747bf, extracted, at tt:
+Figures from the same CI run of commit bac19c8, extracted, at tt:
 
 | row | hand | ngspice | error (%) |
 |---|---|---|---|
-| gm, input (uS) | 174.0 | 168.0 | 3.5 |
-| gm, ncas (uS) | 172.6 | 185.3 | 6.9 |
-| gm, pcas (uS) | 174.8 | 204.5 | 14.5 |
-| gm, driver (uS) | 844.6 | 771.1 | 9.5 |
-| gm, sink (uS) | 203.7 | 205.6 | 0.9 |
-| gm, top (uS) | 98.6 | 105.3 | 6.4 |
-| gm, load (uS) | 482.4 | 471.6 | 2.3 |
-| gm, tail (uS) | 197.2 | 194.8 | 1.3 |
+| gm, input (uS) | 174.0 | 167.5 | 3.8 |
+| gm, ncas (uS) | 172.6 | 184.4 | 6.4 |
+| gm, pcas (uS) | 174.8 | 203.3 | 14.0 |
+| gm, driver (uS) | 844.6 | 769.0 | 9.8 |
+| gm, sink (uS) | 203.7 | 205.1 | 0.7 |
+| gm, top (uS) | 98.6 | 104.8 | 6.0 |
+| gm, load (uS) | 482.4 | 470.7 | 2.5 |
+| gm, tail (uS) | 197.2 | 194.4 | 1.4 |
 | DC gain (V/V) | 237,110 | 315,100 | 24.8 |
 | Ron at vin = 0 (ohm) | 88.2 | 93.1 | 5.2 |
 | Ron at vin = VDD (ohm) | 94.3 | 96.4 | 2.3 |
 | Vgs_boot at vin = 0 (V) | 1.737 | 1.662 | 4.5 |
 | Vgs_boot at vin = VDD (V) | 1.648 | 1.597 | 3.2 |
 | Cb charge time constant (ns) | 2.835 | 2.851 | 0.6 |
-| slew time to the handover (ns) | 61.8 | 60.7 | 1.7 |
-| ln(step/error) at 114.2 ns | 2.31 | 4.61 | 49.9 |
-| CMFB refresh contraction | 0.333 | 0.314 | 6.2 |
+| slew time to the handover (ns) | 61.8 | 60.3 | 2.5 |
+| ln(step/error) at 114.6 ns | 2.35 | 4.61 | 49.0 |
+| CMFB refresh contraction | 0.333 | 0.309 | 7.7 |
 | standby, boot switches' inverters (nA) | 1.699 | 1.687 | 0.7 |
 | standby, boot switches' connect devices (nA) | 1.699 | 1.686 | 0.7 |
 | standby, clock drivers (nA) | 1.823 | 1.811 | 0.7 |
@@ -226,12 +228,12 @@ Figures from the signoff run on the tree of commit eb747bf, extracted, at tt:
 | standby, CMFB clock gate (nA) | 0.425 | 0.422 | 0.7 |
 | standby, op-amp enable inverters (nA) | 0.427 | 0.422 | 1.2 |
 | standby, ibias pin switch (nA) | 0.912 | 0.905 | 0.8 |
-| active current (uA) | 182.6 | 190.2 | 4.0 |
-| max_error_pct | | | 49.9 |
+| active current (uA) | 182.6 | 189.6 | 3.7 |
+| max_error_pct | | | 49.0 |
 
 The eight standby paths under 10 pA are printed and not judged. The first runs of the bench, on the working tree of commit 0851db2 with predictions from a scratch folder, gave 73.3 % from the DC gain, before the gain model read each mirror's gds at its own drain voltage (doc/opamp.md), and 20.3 % for ln(step/error), before the refresh capacitor grew.
 
-The bench took 8.8 minutes in that run, extraction included, with one ngspice run at a time and every bench of the run sharing 8 cores. Each figure was checked once against a change of method:
+The bench took 7.5 minutes in that run, after the extraction, with one ngspice run at a time and every bench of the run sharing 8 cores. Each figure was checked once against a change of method:
 
 - The gain between the set-points of ±0.05 V is 315,244 against 315,101 between ±0.1 V. The same deck of the signoff run of commit a2a2697, run outside signoff at reltol 1e-4, gave 285,281 for that op-amp against 285,237 in signoff, and between ±0.36 V 283,095.
 - Ron with a probe of 50 uA is 92.7 and 96.4 ohm against 93.1 and 96.4 ohm (the clocked deck of the signoff run of commit a2a2697, changed and run by hand).
