@@ -291,7 +291,7 @@ test stage-6.9 {the -FS bench with the next input steps down in period 28 and br
         [stage_test::near $off [expr {$rise + 20e-9}] 1e-6] [stage_test::near $fall [expr {$rise + $edge + $width}] 1e-6]
 } -result {0 -1 -1 1 1 1 1}
 
-test stage-6.10 {the -FS bench that returns to zero differs from the CI bench only in its step's period and sign} -body {
+test stage-6.10 {a -FS step in the CI bench's period changes only the input window and the comment that names its sign} -body {
     set ci [::netlist::settle_bench $stage_spec [stage_test::sizes] [stage_test::predicted]]
     set late [::netlist::settle_bench $stage_spec [stage_test::sizes] [stage_test::predicted] {cycle 10 sign -1}]
     set changed {}
