@@ -4,6 +4,18 @@ CI must end within 60 minutes on a machine of two cores. We measure the whole `.
 
 ## Measurement
 
+One run of `bash .ci/run` in a clean clone of commit 0eb18dc, after the vss lane between the stage's vinp and ibias lanes and the −FS settle benches of the crossings, which `make` writes but CI does not run. It was timed as a whole process and placed beside the shared folder so that signoff compared the lock. It was pinned to cores 0 and 1 by CPU affinity and ran with an empty HOME, on a machine of 8 cores (Intel Xeon at 2.60 GHz, 24 GiB). It ended with exit status 0 and SIGNOFF OPEN, with hand and stress_thd the open spec items and the faults 7 of 7 caught. The unit tests closed with 563 passed and 4 failed, the four listed misses. By the report's own times, the spec item took 1365 s and the faults 118 s.
+
+| figure | value |
+|---|---|
+| wall time (s) | 1556.2 |
+| CPU time, user and system (s) | 3014.0 |
+| peak memory of one process (MiB) | 720.9 |
+
+The wall time is 25.9 minutes against 60, and the CPU time is 50.2 core-minutes against the CI budget of 90 (design review DR9). Only one run was made, so no spread is given. The SG13G2 kit is not built yet.
+
+## Measurement of commit 4f12e10
+
 One run of `bash .ci/run` in a clean clone of commit 4f12e10, after the CMFB's transmission gates to ctl and the op-amp's o1 pull-down in power-down, with the startup bench's restart run. It was timed as a whole process and placed beside the shared folder so that signoff compared the lock. It was pinned to cores 0 and 1 by CPU affinity and ran with an empty HOME, on a machine of 8 cores (Intel Xeon at 2.60 GHz, 24 GiB). It ended with exit status 0. Its output was not kept, so the verdict comes from signoff's report of the same run: OPEN, with the faults 7 of 7 caught. The unit tests closed with 559 passed and 4 failed, the four listed misses. By the report's own times, the spec item took 1494 s and the faults 138 s.
 
 | figure | value |

@@ -170,7 +170,7 @@ The burst bench on the extracted sc_integrator, from `signoff sim signoff/crossi
 | ff_caps_high | 0.110 | 0.122 | 1.66 | 0.882 | 0.129 | 1.072 |
 | limit | 0.6 | | | | | |
 
-Every crossing meets the burst row. The sample error includes the realised ratio's own offset from a1, 0.1 % at tt (ratio row). The common mode is read at the falls of p2 and the highest and lowest outputs over the whole burst, the transients of each phase included. Each run takes about 2 minutes of one core. At tt, ss_hot and ff_cold it would add about 6 core-minutes to each CI run. CI on two cores took 28 minutes of its 60 at commit 4f12e10 and 54 at commit 58753f6 on a slower machine (doc/ci_time.md), so the bench runs at the crossings only (design review, case SU22).
+Every crossing meets the burst row. The sample error includes the realised ratio's own offset from a1, 0.1 % at tt (ratio row). The common mode is read at the falls of p2 and the highest and lowest outputs over the whole burst, the transients of each phase included. Each run takes about 2 minutes of one core. At tt, ss_hot and ff_cold it would add about 6 core-minutes to each CI run. CI on two cores took 26 minutes of its 60 at commit 0eb18dc and 54 at commit 58753f6 on a slower machine (doc/ci_time.md), so the bench runs at the crossings only (design review, case SU22).
 
 The deadstart bench on the extracted op-amp at the crossings, from `signoff sim signoff/crossings_sky130.toml deadstart` on the tree of commit eb747bf, whose op-amp GDS, netlist and deadstart deck `make` builds byte for byte as at commit bac19c8. Each figure is the worse of the two starts.
 
