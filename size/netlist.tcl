@@ -952,8 +952,8 @@ proc ::netlist::settle_bench {spec sizes predicted {options {}}} {
     if {$sign ni {1 -1}} {
         error "the settle bench's step sign is $sign, not 1 or -1"
     }
-    if {$after ni {0 1 -1}} {
-        error "the settle bench's input after the step is $after, not 0, 1 or -1"
+    if {$after ni {0 1}} {
+        error "the settle bench's input after the step is $after, not 0 or 1"
     }
     set start 5e-9
     set sample [expr {$start + ($cycle - 1) * $period}]

@@ -305,12 +305,12 @@ test stage-6.10 {a -FS step in the CI bench's period changes only the input wind
 
 test stage-6.11 {a settle bench with a bad sign, input after, period or option fails} -body {
     set results {}
-    foreach options {{sign 0} {after 2} {cycle 12.5} {cycle x} {sgn -1}} {
+    foreach options {{sign 0} {after 2} {after -1} {cycle 12.5} {cycle x} {sgn -1}} {
         lappend results [catch {::netlist::settle_bench $stage_spec [stage_test::sizes] \
             [stage_test::predicted] $options} message] $message
     }
     set results
-} -result {1 {the settle bench's step sign is 0, not 1 or -1} 1 {the settle bench's input after the step is 2, not 0, 1 or -1} 1 {the settle bench's step period is 12.5, not a whole number} 1 {the settle bench's step period is x, not a whole number} 1 {the settle bench takes cycle, sign and after, not cycle, sign, after, sgn}}
+} -result {1 {the settle bench's step sign is 0, not 1 or -1} 1 {the settle bench's input after the step is 2, not 0 or 1} 1 {the settle bench's input after the step is -1, not 0 or 1} 1 {the settle bench's step period is 12.5, not a whole number} 1 {the settle bench's step period is x, not a whole number} 1 {the settle bench takes cycle, sign and after, not cycle, sign, after, sgn}}
 
 test stage-6.6 {the ratio bench reads the output in p1 before and after each integration} -body {
     set deck [::netlist::ratio_bench $stage_spec [stage_test::sizes]]

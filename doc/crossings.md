@@ -154,7 +154,7 @@ The settle bench takes a +FS step in period 10. The settle_neg and settle_neg_ne
 | ff_caps_high | 0.0013 | 0.0012 | 1.076 |
 | limit | 0.1 | 0.1 | 1.1 |
 
-Every crossing meets the settle and hold rows with a step of either sign, and with the input that follows it in p2. ss_cold_caps_high comes nearest the settle row, at 0.054 % for the +FS step and 0.070 % for the −FS step, and ss_cold nearest the hold row, at 0.046 %. The input that arrives in p2 moves the error by at most 0.0002 points, because a vss lane runs between the vinp and ibias lanes (doc/stage.md, "Results"). At both slow, cold crossings the output common mode still moves by 22 to 32 mV over the last 60 ns of p1, where the other crossings read 4 to 5 mV.
+At the locked corners, where CI does not run these two benches, the same decks run once by `signoff sim` from a scratch configuration that held ss_hot and ff_cold with these two benches, on the tree of commit 9856e1d, read 0.0211 and 0.0211 % at ss_hot and 0.0014 and 0.0014 % at ff_cold, with a stress of 1.079 and 1.076 VDD. Every crossing meets the settle and hold rows with a step of either sign, and with the input that follows it in p2. ss_cold_caps_high comes nearest the settle row, at 0.054 % for the +FS step and 0.070 % for the −FS step, and ss_cold nearest the hold row, at 0.046 %. The input that arrives in p2 moves the error by at most 0.0002 points, because a vss lane runs between the vinp and ibias lanes (doc/stage.md, "Results"). At both slow, cold crossings the output common mode still moves by 22 to 32 mV over the last 60 ns of p1, where the other crossings read 4 to 5 mV.
 
 With the nulling device's gate at vdd (the same bench at commit b0d2f01) the op-amp oscillated in p1 at the slow, cold crossings, 0.49 and 1.00 % of a full-scale step peak to peak where every other crossing read under 0.008 %, and the settle row missed at 0.71 and 1.41 %. The loop bench's margins at every crossing, before and after, are in doc/opamp.md ("The loop bench").
 
